@@ -1,0 +1,30 @@
+# busizer: two commands do all the set-up on a fresh machine.
+#   make library   build and check the library (the main job)
+#   make test      run the tests
+# Both create the virtualenv and install the package into it when missing.
+
+PYTHON ?= python3.11
+VENV   := .venv
+BIN    := $(VENV)/bin
+STAMP  := $(VENV)/.installed
+JOBS   ?= $(shell nproc)
+
+.PHONY: library test venv clean
+
+$(STAMP): pyproject.toml
+	@command -v $(PYTHON) >/dev/null || { echo "busizer: $(PYTHON) not found: install Python 3.11 or pass PYTHON=/path/to/python3.11" >&2; exit 2; }
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e .
+	touch $@
+
+venv: $(STAMP)
+
+library: $(STAMP)
+	$(BIN)/busizer cdl -o build/cdl
+
+test: $(STAMP)
+	$(BIN)/python -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+"""Command line: ``busizer tree|cells|cdl ...``. Errors: one stderr line, exit 2."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import cdl, evaluate, pfal, slx, trees
+from .algebra import H, L
+from .cells import PFAL_CELLS, STATIC_CELLS, PfalCell
+from .errors import BusizerError
+from .expr import parse, truth_table
+
+# Transistor counts the references give for the same functions. They are
+# single-rail pass networks with variable sources and no latch, so they are
+# a floor for the tree alone, not for a dual-rail PFAL gate.
+REFERENCE_COUNTS = {
+    "and2": "2 (Pedram-Wu Fig. 9b, single rail)",
+    "or2": "2 (Pedram-Wu Fig. 9c, single rail)",
+    "xor2": "2 (Pedram-Wu Fig. 9a, single rail)",
+    "fa": "12 (Hu-Smith Fig. 5) / 14 (Pedram-Wu Fig. 10a), single rail",
+}
+
+
+def cmd_tree(args) -> int:
+    f = parse(args.expr)
+    names = f.variables()
+    if not names:
+        raise BusizerError(f"expression {args.expr!r} is constant: a tie cell gives it, not a tree")
+    spec = PfalCell("expr", tuple(names), (("Y", args.expr),), "")
+    gate = pfal.gates(spec)[0]
+    circ = pfal.pfal_circuit_from(spec)
+    print(f"function      : Y = {args.expr}")
+    print(f"variable order: {', '.join(gate.order)}")
+    print(f"switch level  : Y = {gate.slx}")
+    print("tree (PC side -> rail side, gate):")
+    for u, v, d in sorted(gate.tree.edges(data=True), key=lambda e: (e[0] != "PC", e[0], e[1], e[2]["gate"])):
+        print(f"  {u:>4} -> {v:<4} {d['gate']}")
+    ntree = gate.tree.number_of_edges()
+    print(f"transistors   : {ntree} in the tree, {len(circ.devices)} with the PFAL latch; "
+          f"depth {trees.tree_depth(gate.tree, ('Y', 'Y_N'))}")
+    want = truth_table(f, names)
+    rows = evaluate.truth_table(circ, names, ["Y"])
+    bad = 0
+    print(" ".join(names) + " | F | Y Y_N (hold) | Y Y_N (reset)")
+    for vec, hold, reset in rows:
+        bits = tuple(1 if v is H else 0 for v in vec)
+        ok = hold["Y"] is (H if want[bits] else L) and hold["Y_N"] is (L if want[bits] else H) \
+            and reset["Y"] is L and reset["Y_N"] is L
+        bad += not ok
+        print(" ".join(str(b) for b in bits) + f" | {want[bits]} | {hold['Y']} {hold['Y_N']}"
+              f"          | {reset['Y']} {reset['Y_N']}" + ("" if ok else "   <-- MISMATCH"))
+    print("checked: " + ("every vector matches" if not bad else f"{bad} vectors differ"))
+    return 0 if not bad else 1
+
+
+def cmd_cells(args) -> int:
+    print(f"{'cell':<10} {'kind':<7} function")
+    for c in PFAL_CELLS.values():
+        fn = "; ".join(f"{y} = {e}" for y, e in c.outputs)
+        print(f"{c.name:<10} {'pfal':<7} {fn}  ({c.summary})")
+    for name, fn in STATIC_CELLS.items():
+        print(f"{name:<10} {'static':<7} {fn}")
+    return 0
+
+
+def cmd_cdl(args) -> int:
+    out = Path(args.out)
+    circuits = []
+    print(f"{'cell':<8} {'function':<34} {'tree':>4} {'total':>5} {'depth':>5}  reference count")
+    for name, spec in PFAL_CELLS.items():
+        gs = pfal.gates(spec)
+        c = pfal.pfal_circuit(name)
+        circuits.append(c)
+        fn = "; ".join(f"{y}={e}" for y, e in spec.outputs)
+        ntree = sum(g.tree.number_of_edges() for g in gs)
+        depth = max(trees.tree_depth(g.tree, (g.y, g.y + "_N")) for g in gs)
+        print(f"{name:<8} {fn:<34} {ntree:>4} {len(c.devices):>5} {depth:>5}  {REFERENCE_COUNTS.get(name, '-')}")
+        cdl.write_atomic(out / f"{c.name}.cdl", cdl.library([c], c.name))
+    cdl.write_atomic(out / "busizer_pfal.cdl", cdl.library(circuits, "busizer PFAL cells"))
+    print(f"wrote {len(circuits)} subcircuits to {out}")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="busizer", description="adiabatic (PFAL) standard cells for SKY130")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    t = sub.add_parser("tree", help="derive, print and check the PFAL tree of an expression")
+    t.add_argument("expr")
+    t.set_defaults(fn=cmd_tree)
+    c = sub.add_parser("cells", help="list the library's cells and their functions")
+    c.set_defaults(fn=cmd_cells)
+    d = sub.add_parser("cdl", help="write every PFAL cell's CDL (the LVS reference)")
+    d.add_argument("-o", "--out", default="build/cdl")
+    d.set_defaults(fn=cmd_cdl)
+    args = ap.parse_args(argv)
+    try:
+        return args.fn(args)
+    except (BusizerError, slx.SlxError) as e:
+        print(f"busizer: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
