@@ -52,6 +52,12 @@ PFAL_CELLS: dict[str, PfalCell] = {c.name: c for c in [
              "full adder: two PFAL gates in one cell"),
 ]}
 
+# Cells between static CMOS and PFAL; their netlists are in interface_cells.py.
+INTERFACE_SUMMARY: dict[str, str] = {
+    "conv": "Y = D, Y_N = !D (static to dual rail, valid in hold)",
+    "sense": "Q = A captured in hold, held through reset (dual rail to static)",
+}
+
 # Static cells OpenROAD needs; their transistor netlists live in static_cells.py.
 STATIC_CELLS: dict[str, str] = {
     "inv_1": "Y = !A",

@@ -7,8 +7,9 @@ from pathlib import Path
 
 from . import cdl, evaluate, pfal, slx, trees
 from .algebra import H, L
-from .cells import PFAL_CELLS, STATIC_CELLS, PfalCell
+from .cells import INTERFACE_SUMMARY, PFAL_CELLS, STATIC_CELLS, PfalCell
 from .errors import BusizerError
+from .interface_cells import INTERFACE_CELLS
 from .expr import parse, truth_table
 
 # Transistor counts the references give for the same functions. They are
@@ -59,6 +60,8 @@ def cmd_cells(args) -> int:
     for c in PFAL_CELLS.values():
         fn = "; ".join(f"{y} = {e}" for y, e in c.outputs)
         print(f"{c.name:<10} {'pfal':<7} {fn}  ({c.summary})")
+    for name, fn in INTERFACE_SUMMARY.items():
+        print(f"{name:<10} {'iface':<7} {fn}")
     for name, fn in STATIC_CELLS.items():
         print(f"{name:<10} {'static':<7} {fn}")
     return 0
@@ -78,7 +81,13 @@ def cmd_cdl(args) -> int:
         print(f"{name:<8} {fn:<34} {ntree:>4} {len(c.devices):>5} {depth:>5}  {REFERENCE_COUNTS.get(name, '-')}")
         cdl.write_atomic(out / f"{c.name}.cdl", cdl.library([c], c.name))
     cdl.write_atomic(out / "busizer_pfal.cdl", cdl.library(circuits, "busizer PFAL cells"))
-    print(f"wrote {len(circuits)} subcircuits to {out}")
+    n = len(circuits)
+    for name, make in INTERFACE_CELLS.items():
+        c = make()
+        print(f"{name:<8} {INTERFACE_SUMMARY[name]:<34} {'':>4} {len(c.devices):>5}")
+        cdl.write_atomic(out / f"{c.name}.cdl", cdl.library([c], c.name))
+        n += 1
+    print(f"wrote {n} subcircuits to {out}")
     return 0
 
 

@@ -9,8 +9,9 @@ have: at the start of the evaluate ramp both rails sit at L (left there by
 reset) and both pFETs are on, so a plain fixed point would charge both rails.
 What decides the race in silicon is the tree, which conducts from the first
 millivolts of PC while the latch only amplifies. So evaluation runs in two
-steps: (1) only switches gated by primary inputs (the tree) act, nets they
-leave floating keep their stored charge; (2) the whole circuit, latch
+steps: (1) only switches not gated by the rails (the tree) act, nets they
+leave floating keep their stored charge (static logic inside the cell,
+such as an input inverter, settles here too); (2) the whole circuit, latch
 included, is iterated from that state to a fixed point. A net that still
 changes after many rounds is reported U.
 """
@@ -52,24 +53,28 @@ def _network(c: Circuit, fixed: dict[str, V4], gate_val, active) -> dict[str, V4
 
 
 def settle(c: Circuit, inputs: dict[str, V4], pc: V4, stored: dict[str, V4],
-           rounds: int = 16) -> dict[str, V4]:
-    """Net values of c with PC at ``pc`` and inputs applied, from ``stored``."""
+           latch_gates: frozenset[str] = frozenset(), rounds: int = 16) -> dict[str, V4]:
+    """Net values of c with PC at ``pc`` and inputs applied, from ``stored``.
+
+    ``latch_gates`` are the PFAL rails: switches they gate (the latch) wait
+    until everything else, the tree and any static logic, has settled.
+    """
     fixed = {**SUPPLIES, **inputs, "PC": pc}
-    primary = set(inputs)
-
-    # (1) the tree alone: switches gated by primary inputs
-    val = _network(c, fixed, lambda g: fixed.get(g, L), lambda d: d.g in primary)
-    state = {n: (stored.get(n, Z) if v is Z else v) for n, v in val.items()}
-
-    # (2) the latch joins; floating nets keep their charge
-    for _ in range(rounds):
-        cur = state
-        val = _network(c, fixed, lambda g: fixed.get(g, cur.get(g, U)), lambda d: True)
-        nxt = {n: (cur.get(n, Z) if v is Z else v) for n, v in val.items()}
-        if nxt == state:
-            return state
-        state = nxt
-    return {n: (v if v == cur.get(n) else U) for n, v in state.items()}
+    state = dict(stored)
+    for stage in (lambda d: d.g not in latch_gates, lambda d: True):
+        base = state
+        for _ in range(rounds):
+            cur = state
+            val = _network(c, fixed, lambda g: fixed.get(g, cur.get(g, U)), stage)
+            # a floating net keeps the charge it had when this stage began
+            # (not a value seen in an earlier round, which may be a transient)
+            nxt = {n: (base.get(n, Z) if v is Z else v) for n, v in val.items()}
+            if nxt == cur:
+                break
+            state = nxt
+        else:
+            return {n: (v if v == cur.get(n) else U) for n, v in state.items()}
+    return state
 
 
 def dual_rail_inputs(names, bits) -> dict[str, V4]:
@@ -84,8 +89,8 @@ def evaluate_cycle(c: Circuit, inputs: dict[str, V4], outputs: list[str]):
     """Evaluate/hold (PC = H) from reset, then reset (PC = L). Rail values of each."""
     rails = [r for y in outputs for r in (y, y + "_N")]
     reset0 = {r: L for r in rails}
-    hold = settle(c, inputs, H, reset0)
-    reset = settle(c, inputs, L, hold)
+    hold = settle(c, inputs, H, reset0, frozenset(rails))
+    reset = settle(c, inputs, L, hold, frozenset(rails))
     return {r: hold[r] for r in rails}, {r: reset[r] for r in rails}
 
 
