@@ -84,7 +84,7 @@ def cmd_cdl(args) -> int:
     n = len(circuits)
     for name, make in INTERFACE_CELLS.items():
         c = make()
-        print(f"{name:<8} {INTERFACE_SUMMARY[name]:<34} {'':>4} {len(c.devices):>5}")
+        print(f"{name:<8} {'(' + INTERFACE_SUMMARY[name].split(' (')[0] + ')':<34} {'-':>4} {len(c.devices):>5}")
         cdl.write_atomic(out / f"{c.name}.cdl", cdl.library([c], c.name))
         n += 1
     print(f"wrote {n} subcircuits to {out}")
