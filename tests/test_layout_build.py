@@ -1,0 +1,93 @@
+"""Layout generator: every cell builds, deterministically, on the template."""
+from __future__ import annotations
+
+import io
+import tokenize
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from busizer import template as T
+from busizer.layout import CELL_NAMES, build_library, gds_name
+from busizer.layout.cells import build_cell, cell_width_nm
+from busizer.rules import GRID_NM, L, RULES
+
+LAYOUT_SRC = Path(__file__).resolve().parents[1] / "src" / "busizer" / "layout"
+
+
+@pytest.mark.parametrize("cell", CELL_NAMES)
+def test_cell_on_template(cell):
+    g = build_cell(cell)
+    assert g.name == gds_name(cell)
+    w = cell_width_nm(g)
+    assert w % T.SITE_WIDTH == 0 and w > 0
+    (x0, y0), (x1, y1) = [p.bounding_box() for p in g.polygons if (p.layer, p.datatype) == L("areaid.sc")][0]
+    assert round(y0 * 1000) == 0 and round(y1 * 1000) == T.CELL_HEIGHT and round(x0 * 1000) == 0
+    for p in g.polygons:
+        for x, y in p.points:
+            for v in (x, y):
+                nm = round(v * 1000)
+                assert abs(v * 1000 - nm) < 1e-6 and nm % GRID_NM == 0, (cell, p.layer, v)
+
+
+def test_ports_labelled():
+    from busizer.layout.cells import _circuit
+    for cell in CELL_NAMES:
+        g = build_cell(cell)
+        texts = {lb.text for lb in g.labels}
+        assert set(_circuit(cell).ports) <= texts, cell
+
+
+def test_pc_is_met1_pin():
+    g = build_cell("pfal_buf")
+    pcs = [lb for lb in g.labels if lb.text == "PC"]
+    assert pcs and all((lb.layer, lb.texttype) == L("met1.label") for lb in pcs)
+    assert any((p.layer, p.datatype) == L("met1.pin") for p in g.polygons)
+
+
+def test_deterministic(tmp_path):
+    a = build_library(outdir=tmp_path / "a")
+    b = build_library(outdir=tmp_path / "b")
+    for k in a:
+        assert Path(a[k]).read_bytes() == Path(b[k]).read_bytes(), k
+
+
+def test_rules_on_grid():
+    for r in RULES.values():
+        assert r.value_nm % GRID_NM == 0
+
+
+def test_no_bare_numbers_in_generator():
+    """Drawing code names rules/template constants; only 0, 1, 2 may appear."""
+    for name in ("generator.py", "cells.py"):
+        src = (LAYOUT_SRC / name).read_text()
+        for tok in tokenize.generate_tokens(io.StringIO(src).readline):
+            if tok.type == tokenize.NUMBER:
+                assert tok.string in {"0", "1", "2"}, f"{name}:{tok.start[0]}: bare number {tok.string}"
+
+
+def test_bigger_tree_places_and_routes():
+    """A xor3-like PFAL tree (24 lvt tree devices + latch + loads) routes."""
+    from busizer.layout.generator import CellLayout, CellSpec
+    from busizer.netlist import NFET, NFET_LVT, PFET, Circuit, Device
+    devs = [Device("XP0", PFET, "Y", "Y_N", "PC", "VPB", 840, 150),
+            Device("XP1", PFET, "Y_N", "Y", "PC", "VPB", 840, 150),
+            Device("XL0", NFET, "Y", "Y_N", "VGND", "VNB", 420, 150),
+            Device("XL1", NFET, "Y_N", "Y", "VGND", "VNB", 420, 150)]
+    paths = {"Y": [["A", "B", "C"], ["A", "B_N", "C_N"], ["A_N", "B", "C_N"], ["A_N", "B_N", "C"]],
+             "Y_N": [["A", "B", "C_N"], ["A", "B_N", "C"], ["A_N", "B", "C"], ["A_N", "B_N", "C_N"]]}
+    k = 0
+    for out, ps in paths.items():
+        for p in ps:
+            prev = "PC"
+            for j, g in enumerate(p):
+                nxt = out if j == len(p) - 1 else f"n{k}_{j}"
+                devs.append(Device(f"XT{k}_{j}", NFET_LVT, nxt, g, prev, "VNB", 840, 150))
+                prev = nxt
+            k += 1
+    ports = ["A", "B", "C", "A_N", "B_N", "C_N", "Y", "Y_N", "PC", "VPWR", "VGND", "VPB", "VNB"]
+    lay = CellLayout(CellSpec("busizer_t_xor3", Circuit("t_xor3", ports, devs)))
+    assert lay.width % T.SITE_WIDTH == 0
+    assert "PC" in lay.routing.tracks
+    lay.draw()
