@@ -1,0 +1,91 @@
+"""netgen batch LVS against a reference netlist (X-instance CDL/SPICE)."""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from .common import CheckResult, run_tool, tech_dir, work_dir, write_report
+
+MATCH_LINE = "Final result: Circuits match uniquely."
+# Text that makes a run fail even if some line above claims a match.
+BAD_TEXT = ("Property errors were found", "Netlists do not match",
+            "failed pin matching", "Final result: Top level cell failed pin matching",
+            "have no pins", "contains no devices")
+
+
+def netgen_setup() -> Path:
+    return tech_dir() / "netgen" / "sky130A_setup.tcl"
+
+
+def parse_netgen(report_text: str, js) -> dict:
+    final = re.findall(r"^Final result:\s*(.*?)\s*$", report_text, re.M)
+    # netgen prints "Final result: " and the verdict on the next line in the
+    # console; in the report file it is on one line. Normalise both.
+    flat = re.sub(r"Final result:\s*\n", "Final result: ", report_text)
+    matched = MATCH_LINE in flat
+    bad_text = [b for b in BAD_TEXT if b in flat]
+    badnets = badelements = props = 0
+    pins_ok = True
+    cells = []
+    for entry in js or []:
+        if "name" not in entry:
+            continue
+        bn = entry.get("badnets", [])
+        be = entry.get("badelements", [])
+        pr = entry.get("properties", [])
+        badnets += len(bn)
+        badelements += len(be)
+        props += len(pr) if isinstance(pr, list) else int(bool(pr))
+        pins = entry.get("pins")
+        if pins and len(pins) == 2 and sorted(map(str, pins[0])) != sorted(map(str, pins[1])):
+            pins_ok = False
+        cells.append({"name": entry["name"], "nets": entry.get("nets"),
+                      "badnets": bn, "badelements": be, "properties": pr})
+    return {"matched_line": matched, "final": final, "bad_text": bad_text,
+            "badnets": badnets, "badelements": badelements, "property_errors": props,
+            "pins_ok": pins_ok, "cells": cells, "json_ok": js is not None and bool(cells)}
+
+
+def lvs(layout_spice, layout_top: str, ref_cdl, ref_top: str) -> CheckResult:
+    """Pass only if netgen prints 'Circuits match uniquely.' AND the JSON has no
+    bad nets, bad elements, property errors or pin-list differences."""
+    layout_spice = Path(layout_spice).resolve()
+    ref_cdl = Path(ref_cdl).resolve()
+    wd = work_dir("lvs", layout_top)
+    out = wd / f"{layout_top}.lvs.out"
+    jsf = out.with_suffix(".json")
+    for f in (out, jsf):
+        if f.exists():
+            f.unlink()
+    run = run_tool(["netgen", "-batch", "lvs", f"{layout_spice} {layout_top}",
+                    f"{ref_cdl} {ref_top}", netgen_setup(), out.name, "-json"],
+                   cwd=wd, log=wd / "netgen.log")
+    text = out.read_text(errors="replace") if out.exists() else ""
+    js = None
+    if jsf.exists():
+        try:
+            js = json.loads(jsf.read_text())
+        except json.JSONDecodeError:
+            js = None
+    p = parse_netgen(text, js)
+    passed = (p["matched_line"] and p["json_ok"] and not p["bad_text"] and p["badnets"] == 0
+              and p["badelements"] == 0 and p["property_errors"] == 0 and p["pins_ok"])
+    count = p["badnets"] + p["badelements"] + p["property_errors"] + (0 if p["pins_ok"] else 1)
+    if not passed and count == 0:
+        count = 1
+    res = CheckResult("lvs", layout_top, passed=passed, count=count, seconds=run.seconds,
+                      workdir=wd, details={**p, "report_file": out, "json_file": jsf,
+                                           "ref": str(ref_cdl), "ref_top": ref_top})
+    lines = [f"layout: {layout_spice} ({layout_top})", f"reference: {ref_cdl} ({ref_top})",
+             f"final result lines: {p['final']}",
+             f"'{MATCH_LINE}' present: {p['matched_line']}",
+             f"badnets={p['badnets']} badelements={p['badelements']} "
+             f"property_errors={p['property_errors']} pins_ok={p['pins_ok']} json_ok={p['json_ok']}"]
+    lines += [f"report says: {b}" for b in p["bad_text"]]
+    for c in p["cells"]:
+        for k in ("badnets", "badelements", "properties"):
+            if c[k]:
+                lines.append(f"{c['name']} {k}: {json.dumps(c[k])[:2000]}")
+    write_report(res, lines)
+    return res
