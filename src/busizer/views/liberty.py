@@ -1,0 +1,188 @@
+"""Minimal Liberty for place and route, rendered from the cell views.
+
+Enough for OpenROAD/OpenSTA to read the netlist, place and route: area,
+pg_pins, pin directions, functions derived from the circuits (switch-level
+evaluation for static cells, the cell description's expression for PFAL
+cells), input capacitance from gate area, and placeholder scalar timing.
+PFAL cells carry PC as a ``clock : true`` pin and their outputs time from
+the rising edge of PC. NOT characterised: every delay/transition is a
+fixed placeholder until the characterised Liberty exists.
+"""
+from __future__ import annotations
+
+import itertools
+from pathlib import Path
+
+from ..cdl import write_atomic
+from .cellview import CLOCK_NETS, POWER_NETS, CellView
+
+VDD = 1.8
+COX_FF_PER_UM2 = 8.5          # thin-oxide gate capacitance, placeholder for C_in
+PLACEHOLDER_DELAY_NS = 0.1
+PLACEHOLDER_SLEW_NS = 0.05
+
+_PG = {"VPWR": "primary_power", "VGND": "primary_ground",
+       "VPB": "backup_power", "VNB": "backup_ground"}
+
+
+def sop(names: list[str], table: dict[tuple[int, ...], int]) -> str:
+    """Sum of products in Liberty syntax ("1"/"0" for constants)."""
+    ones = [bits for bits, v in table.items() if v]
+    if not ones:
+        return "0"
+    if len(ones) == len(table):
+        return "1"
+    # single-literal functions read better
+    for i, n in enumerate(names):
+        if all(v == bits[i] for bits, v in table.items()):
+            return n
+        if all(v != bits[i] for bits, v in table.items()):
+            return f"!{n}"
+    terms = ["&".join(n if b else f"!{n}" for n, b in zip(names, bits)) for bits in ones]
+    return " | ".join(f"({t})" for t in terms)
+
+
+def _static_functions(cv: CellView) -> dict[str, str]:
+    from ..algebra import H, L
+    from ..evaluate import settle
+    from .cellview import tie_value
+    c = cv.circuit
+    ins = [p.name for p in cv.signal_pins() if p.direction == "INPUT"]
+    outs = [p.name for p in cv.signal_pins() if p.direction == "OUTPUT"]
+    t = tie_value(c)
+    if t is not None:
+        return {outs[0]: str(t)}
+    out = {}
+    for y in outs:
+        table = {}
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            vals = settle(c, {n: (H if b else L) for n, b in zip(ins, bits)}, L, {})
+            v = vals[y]
+            if v not in (H, L):
+                raise ValueError(f"{cv.name}: {y} is {v} for inputs {dict(zip(ins, bits))}")
+            table[bits] = 1 if v is H else 0
+        out[y] = sop(ins, table)
+    return out
+
+
+def _pfal_functions(cv: CellView) -> dict[str, str]:
+    from ..cells import pfal_cell
+    from ..expr import truth_table
+    spec = pfal_cell(cv.name.split("busizer_pfal_", 1)[1])
+    ins = list(spec.inputs)
+    out = {}
+    for y, f in spec.functions():
+        tt = truth_table(f, ins)
+        out[y] = sop(ins, tt)
+        out[y + "_N"] = sop(ins, {k: 1 - v for k, v in tt.items()})
+    return out
+
+
+def is_pfal(cv: CellView) -> bool:
+    return "PC" in cv.pins
+
+
+def functions(cv: CellView) -> dict[str, str]:
+    return _pfal_functions(cv) if is_pfal(cv) else _static_functions(cv)
+
+
+def _q(s: str) -> str:
+    return f'"{s}"'
+
+
+def _timing(related: str, kind: str | None, indent: str) -> list[str]:
+    i2 = indent + "  "
+    out = [f"{indent}timing () {{", f"{i2}related_pin : {_q(related)} ;"]
+    if kind:
+        out.append(f"{i2}timing_type : {kind} ;")
+    else:
+        out.append(f"{i2}timing_sense : non_unate ;")
+    for t in ("cell_rise", "cell_fall"):
+        out.append(f"{i2}{t} (scalar) {{ values ({_q(str(PLACEHOLDER_DELAY_NS))}) ; }}")
+    for t in ("rise_transition", "fall_transition"):
+        out.append(f"{i2}{t} (scalar) {{ values ({_q(str(PLACEHOLDER_SLEW_NS))}) ; }}")
+    out.append(f"{indent}}}")
+    return out
+
+
+def cell_liberty(cv: CellView) -> str:
+    L = [f"  cell ({_q(cv.name)}) {{", f"    area : {cv.area_um2:.4f} ;"]
+    if not cv.signal_pins():
+        L.append("    dont_touch : true ;")
+        L.append("    dont_use : true ;")
+    fn = functions(cv) if cv.signal_pins() else {}
+    for name, p in cv.pins.items():
+        if name in POWER_NETS:
+            L += [f"    pg_pin ({_q(name)}) {{", f"      pg_type : {_PG[name]} ;",
+                  f"      voltage_name : {_q(name)} ;", "    }"]
+    for p in cv.signal_pins():
+        L.append(f"    pin ({_q(p.name)}) {{")
+        if p.direction == "INPUT":
+            L.append("      direction : input ;")
+            cap_pf = max(p.antenna_gate_um2 * COX_FF_PER_UM2 / 1000, 0.0005)
+            L.append(f"      capacitance : {cap_pf:.5f} ;")
+            if p.name in CLOCK_NETS:
+                L.append("      clock : true ;")
+        elif p.direction == "OUTPUT":
+            L.append("      direction : output ;")
+            L.append(f"      function : {_q(fn[p.name])} ;")
+            L.append("      max_capacitance : 0.2 ;")
+            if is_pfal(cv):
+                L += _timing("PC", "rising_edge", "      ")
+            else:
+                for q in cv.signal_pins():
+                    if q.direction == "INPUT":
+                        L += _timing(q.name, None, "      ")
+        else:
+            L.append("      direction : inout ;")
+        L.append("    }")
+    L.append("  }")
+    return "\n".join(L) + "\n"
+
+
+def library_liberty(cells: list[CellView], name: str = "busizer") -> str:
+    head = f"""/* busizer minimal Liberty for place and route; generated, do not edit.
+   NOT characterised: delays and transitions are placeholders. */
+library ({name}) {{
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  nom_process : 1 ;
+  nom_temperature : 25 ;
+  nom_voltage : {VDD} ;
+  voltage_map (VPWR, {VDD}) ;
+  voltage_map (VPB, {VDD}) ;
+  voltage_map (VGND, 0) ;
+  voltage_map (VNB, 0) ;
+  default_operating_conditions : typical ;
+  operating_conditions (typical) {{
+    process : 1 ;
+    temperature : 25 ;
+    voltage : {VDD} ;
+  }}
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  slew_upper_threshold_pct_rise : 80 ;
+  input_threshold_pct_fall : 50 ;
+  input_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  default_max_transition : 1.5 ;
+  default_fanout_load : 1 ;
+  default_input_pin_cap : 0.002 ;
+  default_output_pin_cap : 0 ;
+  default_inout_pin_cap : 0.002 ;
+  default_leakage_power_density : 0 ;
+"""
+    return head + "".join(cell_liberty(c) for c in cells) + "}\n"
+
+
+def write_liberty(cells: list[CellView], path, name: str = "busizer") -> Path:
+    path = Path(path)
+    write_atomic(path, library_liberty(cells, name))
+    return path

@@ -1,0 +1,88 @@
+"""LEF / Liberty rendered from the drawn cells, and the LEF-vs-GDS pin check."""
+import re
+
+import pytest
+
+from busizer import template as T
+from busizer.signoff.common import build_dir
+from busizer.views.lef import check_lef_vs_gds, parse_lef_pins
+from busizer.views.library import build_views
+
+
+@pytest.fixture(scope="module")
+def views():
+    return build_views(build_dir() / "tests" / "lef")
+
+
+def test_lef_matches_gds(views):
+    assert views.lef_problems == []
+
+
+def test_site_and_macros(views):
+    text = views.lef.read_text()
+    assert re.search(r"SITE busizer_site\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.460 BY 5.440 ;", text)
+    assert "unithd" not in text
+    m = parse_lef_pins(text)
+    assert set(m) == set(views.cells)
+    for name, d in m.items():
+        w, h = d["size"]
+        assert h == T.CELL_HEIGHT and w % T.SITE_WIDTH == 0, name
+        assert {"VPWR", "VGND", "VPB", "VNB"} <= set(d["pins"]), name
+    assert m["busizer_tap"]["class"] == "CORE WELLTAP"
+    assert m["busizer_fill_1"]["class"] == "CORE SPACER"
+    assert m["busizer_tiehi"]["class"] == "CORE TIEHIGH"
+    assert m["busizer_tielo"]["class"] == "CORE TIELOW"
+    assert m["busizer_pfal_buf"]["class"] == "CORE"
+    # PC is a met1 pin, the signal pins are li1
+    assert {l for l, _ in m["busizer_pfal_buf"]["pins"]["PC"]} == {"met1"}
+    assert {l for l, _ in m["busizer_inv_1"]["pins"]["A"]} == {"li1"}
+
+
+def test_pin_directions(views):
+    pf = views.cells["busizer_pfal_buf"].pins
+    assert (pf["A"].direction, pf["Y_N"].direction) == ("INPUT", "OUTPUT")
+    assert (pf["PC"].direction, pf["PC"].use) == ("INPUT", "CLOCK")
+    assert pf["VPWR"].use == "POWER" and pf["VNB"].use == "GROUND"
+
+
+def _move_pin(text, macro, pin, dx):
+    """Shift the first RECT of macro/pin by dx um."""
+    start = text.index(f"MACRO {macro}\n")
+    p = text.index(f"  PIN {pin}\n", start)
+    m = re.compile(r"RECT (\S+) (\S+) (\S+) (\S+) ;").search(text, p)
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    new = f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
+    return text[:m.start()] + new + text[m.end():]
+
+
+@pytest.mark.parametrize("macro,pin,dx", [("busizer_inv_1", "A", 0.46),
+                                          ("busizer_pfal_buf", "PC", 0.2),
+                                          ("busizer_pfal_buf", "Y_N", -0.46)])
+def test_moved_pin_is_caught(views, macro, pin, dx):
+    bad = _move_pin(views.lef.read_text(), macro, pin, dx)
+    problems = check_lef_vs_gds(bad, views.gds, [macro])
+    assert any(f"{macro}/{pin}" in p for p in problems), problems
+
+
+def test_renamed_pin_is_caught(views):
+    text = views.lef.read_text()
+    start = text.index("MACRO busizer_pfal_buf\n")
+    bad = text[:start] + text[start:].replace("PIN A_N\n", "PIN A_X\n", 1).replace("END A_N\n", "END A_X\n", 1)
+    problems = check_lef_vs_gds(bad, views.gds, ["busizer_pfal_buf"])
+    assert any("A_X" in p for p in problems) and any("A_N missing" in p for p in problems)
+
+
+def test_liberty_parses(views):
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(views.lib.read_text())
+    cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
+    assert set(cells) == set(views.cells)
+    pf = cells["busizer_pfal_buf"]
+    pins = {str(p.args[0]).strip('"'): p for p in pf.get_groups("pin")}
+    assert pins["PC"]["clock"] in (True, "true")
+    assert str(pins["Y"]["function"]).strip('"') == "A"
+    assert str(pins["Y_N"]["function"]).strip('"') == "!A"
+    inv = {str(p.args[0]).strip('"'): p for p in cells["busizer_inv_1"].get_groups("pin")}
+    assert str(inv["Y"]["function"]).strip('"') == "!A"
+    hi = {str(p.args[0]).strip('"'): p for p in cells["busizer_tiehi"].get_groups("pin")}
+    assert str(hi["Y"]["function"]).strip('"') == "1"
