@@ -22,6 +22,8 @@ venv: $(STAMP)
 
 library: $(STAMP)
 	$(BIN)/busizer cdl -o build/cdl
+	$(BIN)/busizer check -j $(JOBS)
+	$(BIN)/busizer block tests/cases/pnr/bz_demo.v
 
 test: $(STAMP)
 	$(BIN)/python -m pytest -q

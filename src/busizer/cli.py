@@ -91,6 +91,23 @@ def cmd_cdl(args) -> int:
     return 0
 
 
+def cmd_check(args) -> int:
+    from . import harness, tools
+    tools.require("magic", "netgen", "klayout", "ngspice")
+    rows = harness.run(args.cells or None, jobs=args.jobs, array=not args.no_array)
+    return 0 if all(r.passed for r in rows) else 1
+
+
+def cmd_block(args) -> int:
+    from . import tools
+    from .pnr.flow import run_block
+    tools.require("openroad", "magic", "netgen", "klayout")
+    if not Path(args.verilog).is_file():
+        raise BusizerError(f"block netlist {args.verilog} not found: give a structural Verilog file of busizer cells")
+    r = run_block(args.verilog, args.top)
+    return 0 if r.passed else 1
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="busizer", description="adiabatic (PFAL) standard cells for SKY130")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -102,6 +119,15 @@ def main(argv=None) -> int:
     d = sub.add_parser("cdl", help="write every PFAL cell's CDL (the LVS reference)")
     d.add_argument("-o", "--out", default="build/cdl")
     d.set_defaults(fn=cmd_cdl)
+    k = sub.add_parser("check", help="draw cells and run every sign-off check (DRC x2, LVS, extracted sim)")
+    k.add_argument("cells", nargs="*", help="cells to check (default: every drawn cell)")
+    k.add_argument("-j", "--jobs", type=int, default=None, help="parallel workers (default: cores)")
+    k.add_argument("--no-array", action="store_true", help="skip the abutment array")
+    k.set_defaults(fn=cmd_check)
+    b = sub.add_parser("block", help="place and route a block in OpenROAD and sign off the merged GDS")
+    b.add_argument("verilog")
+    b.add_argument("--top", default=None)
+    b.set_defaults(fn=cmd_block)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)
