@@ -1,0 +1,174 @@
+"""Verilog models with specify blocks, rendered from the cell descriptions.
+
+PFAL cells: the rails are valid while PC is high (evaluate + hold) and both 0
+while PC is low (recover + wait). The function is sampled when PC rises,
+which is when the inputs, driven by the stage on the previous phase, are in
+their hold phase. Inputs whose rails are not complementary at that edge give
+X. Static cells are plain continuous assignments; the sense latch is written
+from its set/reset behaviour. Power pins appear under ``USE_POWER_PINS`` as
+in the kit's models.
+"""
+from __future__ import annotations
+
+import itertools
+from pathlib import Path
+
+from ..cdl import write_atomic
+from ..netlist import Circuit
+from .cellview import CLOCK_NETS, POWER_NETS, port_direction, tie_value
+
+# Until the characterised Liberty exists every arc carries this delay (ns); the
+# characterisation issue replaces it with measured values per cell.
+PLACEHOLDER_DELAY_NS = 0.1
+PLACEHOLDER_SETUP_NS = 0.0
+
+
+def _ports(c: Circuit):
+    sig = [p for p in c.ports if p not in POWER_NETS]
+    pwr = [p for p in c.ports if p in POWER_NETS]
+    ins = [p for p in sig if port_direction(c, p) == "INPUT"]
+    outs = [p for p in sig if port_direction(c, p) == "OUTPUT"]
+    return sig, pwr, ins, outs
+
+
+def _header(c: Circuit) -> list[str]:
+    sig, pwr, ins, outs = _ports(c)
+    lines = ["`celldefine", f"module {c.name} ({', '.join(sig)}"]
+    if pwr:
+        lead = ", " if sig else ""
+        lines += ["`ifdef USE_POWER_PINS", f"  {lead}{', '.join(pwr)}", "`endif"]
+    lines.append(");")
+    if ins:
+        lines.append(f"  input {', '.join(ins)};")
+    if outs:
+        lines.append(f"  output {', '.join(outs)};")
+    if pwr:
+        lines += ["`ifdef USE_POWER_PINS", f"  inout {', '.join(pwr)};", "`else"]
+        lines += [f"  {'supply1' if POWER_NETS[p] == 'POWER' else 'supply0'} {p};" for p in pwr]
+        lines.append("`endif")
+    return lines
+
+
+def _footer() -> list[str]:
+    return ["endmodule", "`endcelldefine", ""]
+
+
+def pfal_module(c: Circuit, outputs: list[tuple[str, str]], inputs: list[str],
+                delay_ns: float = PLACEHOLDER_DELAY_NS, setup_ns: float = PLACEHOLDER_SETUP_NS) -> str:
+    """``outputs``: (rail, Verilog expression over the true input rails)."""
+    L = _header(c)
+    valid = " & ".join(f"({a} ^ {a}_N)" for a in inputs)
+    for y, expr in outputs:
+        L += [f"  reg {y}_q;",
+              f"  always @(posedge PC) {y}_q <= ({valid}) ? ({expr}) : 1'bx;",
+              f"  assign {y} = PC & {y}_q;",
+              f"  assign {y}_N = PC & ~{y}_q;"]
+    L.append("  specify")
+    for y, _ in outputs:
+        for r in (y, y + "_N"):
+            L.append(f"    (posedge PC => ({r} +: 1'b1)) = ({delay_ns}, {delay_ns});")
+            L.append(f"    (negedge PC => ({r} +: 1'b0)) = ({delay_ns}, {delay_ns});")
+    for a in inputs:
+        for r in (a, a + "_N"):
+            L.append(f"    $setup({r}, posedge PC, {setup_ns});")
+            L.append(f"    $hold(posedge PC, {r}, {setup_ns});")
+    L.append("  endspecify")
+    return "\n".join(L + _footer())
+
+
+def static_module(c: Circuit, functions: dict[str, str], delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
+    L = _header(c)
+    _, _, ins, outs = _ports(c)
+    for y in outs:
+        L.append(f"  assign {y} = {functions[y]};")
+    if ins and outs:
+        L.append("  specify")
+        L += [f"    ({a} => {y}) = ({delay_ns}, {delay_ns});" for a in ins for y in outs]
+        L.append("  endspecify")
+    return "\n".join(L + _footer())
+
+
+def sense_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
+    """The dual-rail-to-static latch: set by A, reset by A_N, holds when both are 0."""
+    L = _header(c)
+    L += ["  reg q;",
+          "  initial q = 1'bx;",
+          "  always @(A or A_N)",
+          "    if (A & ~A_N) q = 1'b1;",
+          "    else if (~A & A_N) q = 1'b0;",
+          "    else if (A & A_N) q = 1'bx;",
+          "  assign Q = q;",
+          "  specify",
+          f"    (A => Q) = ({delay_ns}, {delay_ns});",
+          f"    (A_N => Q) = ({delay_ns}, {delay_ns});",
+          "  endspecify"]
+    return "\n".join(L + _footer())
+
+
+def cell_module(c: Circuit) -> str:
+    """The model of any busizer circuit, chosen by what the cell is."""
+    from ..cells import INTERFACE_SUMMARY, PFAL_CELLS
+    from .liberty import sop
+    short = c.name.removeprefix("busizer_")
+    if short.startswith("pfal_"):
+        base = short[len("pfal_"):].split("_x")[0]
+        spec = PFAL_CELLS[base]
+        ins = list(spec.inputs)
+        outs = []
+        for y, f in spec.functions():
+            table = {bits: f.eval(dict(zip(ins, bits))) for bits in itertools.product((0, 1), repeat=len(ins))}
+            outs.append((y, sop(ins, table)))
+        return pfal_module(c, outs, ins)
+    if short == "conv":
+        return _conv_module(c)
+    if short == "sense":
+        return sense_module(c)
+    t = tie_value(c)
+    if t is not None:
+        _, _, _, outs = _ports(c)
+        return static_module(c, {outs[0]: f"1'b{t}"})
+    return static_module(c, _static_functions(c))
+
+
+def _conv_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
+    L = _header(c)
+    L += ["  reg y_q;",
+          "  always @(posedge PC) y_q <= D;",
+          "  assign Y = PC & y_q;",
+          "  assign Y_N = PC & ~y_q;",
+          "  specify"]
+    for r in ("Y", "Y_N"):
+        L.append(f"    (posedge PC => ({r} +: 1'b1)) = ({delay_ns}, {delay_ns});")
+        L.append(f"    (negedge PC => ({r} +: 1'b0)) = ({delay_ns}, {delay_ns});")
+    L += [f"    $setup(D, posedge PC, {PLACEHOLDER_SETUP_NS});",
+          f"    $hold(posedge PC, D, {PLACEHOLDER_SETUP_NS});", "  endspecify"]
+    return "\n".join(L + _footer())
+
+
+def _static_functions(c: Circuit) -> dict[str, str]:
+    from ..algebra import H, L
+    from ..evaluate import settle
+    from .liberty import sop
+    _, _, ins, outs = _ports(c)
+    out = {}
+    for y in outs:
+        table = {}
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            v = settle(c, {n: (H if b else L) for n, b in zip(ins, bits)}, L, {})[y]
+            if v not in (H, L):
+                raise ValueError(f"{c.name}: {y} is {v} for {dict(zip(ins, bits))}")
+            table[bits] = int(v is H)
+        out[y] = sop(ins, table)
+    return out
+
+
+def library_verilog(circuits: list[Circuit]) -> str:
+    head = ["// busizer cell models; generated from the cell descriptions, do not edit.",
+            "`timescale 1ns / 1ps", ""]
+    return "\n".join(head) + "\n".join(cell_module(c) for c in circuits)
+
+
+def write_verilog(circuits: list[Circuit], path) -> Path:
+    path = Path(path)
+    write_atomic(path, library_verilog(circuits))
+    return path
