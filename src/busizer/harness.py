@@ -136,7 +136,7 @@ def run(cells: list[str] | None = None, jobs: int | None = None, build: str = "b
     t0 = time.monotonic()
     paths = build_library(cells, outdir=build_p / "gds")
     print(f"drew {len(cells)} cells into {build_p / 'gds'} ({time.monotonic() - t0:.1f} s)", flush=True)
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or len(os.sched_getaffinity(0)) or 2
     rows: dict[str, Row] = {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {ex.submit(check_cell, c, str(Path(paths[c]).resolve()), str(build_p)): c for c in cells}
