@@ -1,0 +1,121 @@
+"""The static sky130_fd_sc_hd equivalents, simulated by us for comparison only.
+
+Each datasheet sets a PFAL cell beside the kit's static cell of the same
+function. Their area comes from the kit's LEF SIZE; their delay and energy
+from our own ngspice run of the kit's netlist (read in place, never copied),
+at the same load and corner as the PFAL characterisation:
+
+* inputs walk every input vector in a fixed order (each vector held one
+  period), with ideal ramps of ``slew`` between vectors;
+* delay: 50 % input to 50 % output, averaged over every output transition
+  (and the worst one);
+* energy per operation: the energy drawn from VPWR over the whole walk
+  divided by the number of vectors, so it includes leakage at that period
+  and is comparable with a PFAL gate's energy per power-clock cycle.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .signoff.common import build_dir, run_tool, tech_dir
+from .signoff.spice import SPICEINIT, VDD, lib_line
+
+# PFAL cell -> (hd cell, hd input pins in our input order, hd output pins per our outputs)
+EQUIVALENTS = {
+    "xor2": ("sky130_fd_sc_hd__xor2_1", ["A", "B"], {"Y": "X"}),
+    "mux2": ("sky130_fd_sc_hd__mux2_1", ["A0", "A1", "S"], {"Y": "X"}),
+    "maj3": ("sky130_fd_sc_hd__maj3_1", ["A", "B", "C"], {"Y": "X"}),
+    "fa": ("sky130_fd_sc_hd__fa_1", ["A", "B", "CIN"], {"SUM": "SUM", "COUT": "COUT"}),
+    "and2": ("sky130_fd_sc_hd__and2_1", ["A", "B"], {"Y": "X"}),
+    "or2": ("sky130_fd_sc_hd__or2_1", ["A", "B"], {"Y": "X"}),
+    "buf": ("sky130_fd_sc_hd__buf_1", ["A"], {"Y": "X"}),
+}
+
+
+@dataclass
+class HdResult:
+    cell: str
+    corner: str
+    area_um2: float
+    delay_avg_ps: float
+    delay_max_ps: float
+    energy_fj: float
+    period_ns: float
+    load_ff: float
+
+
+def hd_spice() -> Path:
+    return tech_dir().parent / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def hd_area_um2(cell: str) -> float:
+    lef = tech_dir().parent / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef"
+    m = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S)
+    return float(m.group(1)) * float(m.group(2))
+
+
+def _subckt_ports(cell: str) -> list[str]:
+    m = re.search(rf"^\.subckt {cell} (.*)$", hd_spice().read_text(), re.M)
+    return m.group(1).split()
+
+
+def simulate(pfal_cell: str, corner: str = "tt", load_ff: float = 2.0, period_ns: float = 10.0,
+             slew_ps: float = 50.0) -> HdResult:
+    hd, ins, outs = EQUIVALENTS[pfal_cell]
+    vectors = list(itertools.product((0, 1), repeat=len(ins)))
+    vectors = vectors + vectors[::-1]  # every vector entered from two different neighbours
+    wd = build_dir() / "hd_compare" / f"{hd}.{corner}"
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    P, S = period_ns * 1e-9, slew_ps * 1e-12
+    lines = [f"* {hd} for comparison", lib_line(corner), f".include \"{hd_spice()}\"",
+             f"VDD VPWR 0 {VDD}"]
+    for k, pin in enumerate(ins):
+        pts = [(0.0, vectors[0][k] * VDD)]
+        for n in range(1, len(vectors)):
+            t = n * P
+            pts += [(t, vectors[n - 1][k] * VDD), (t + S, vectors[n][k] * VDD)]
+        lines.append(f"V{pin} in_{pin} 0 PWL(" + " ".join(f"{t:.4e} {v:.3f}" for t, v in pts) + ")")
+    conn = {p: f"in_{p}" for p in ins}
+    conn.update({"VPWR": "VPWR", "VPB": "VPWR", "VGND": "0", "VNB": "0"})
+    for o in outs.values():
+        conn[o] = f"out_{o}"
+        lines.append(f"CL_{o} out_{o} 0 {load_ff}f")
+    lines.append(f"X1 {' '.join(conn[p] for p in _subckt_ports(hd))} {hd}")
+    probes = " ".join([f"v(in_{p})" for p in ins] + [f"v(out_{o})" for o in outs.values()] + ["i(VDD)"])
+    tstop = len(vectors) * P
+    lines += [".control", f"tran {S / 5:.3e} {tstop:.4e}", f"wrdata {wd / 'wave.txt'} {probes}", ".endc", ".end"]
+    deck = wd / "bench.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    run = run_tool(["ngspice", "-b", str(deck)], cwd=wd, timeout=600, log=wd / "ngspice.log")
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {hd}: see {wd / 'ngspice.log'}")
+    raw = np.loadtxt(wd / "wave.txt")
+    t = raw[:, 0]
+    cols = raw[:, 1::2]  # wrdata writes (t, value) pairs per vector
+    vin = cols[:, :len(ins)]
+    vout = cols[:, len(ins):len(ins) + len(outs)]
+    idd = cols[:, -1]
+    energy = -np.trapezoid(idd * VDD, t) / len(vectors)  # source current is negative when supplying
+    delays = []
+    half = VDD / 2
+    for n in range(1, len(vectors)):
+        t_in = n * P + S / 2
+        for j in range(vout.shape[1]):
+            y = vout[:, j]
+            win = (t > t_in - S) & (t < (n + 1) * P)
+            tw, yw = t[win], y[win]
+            s = np.sign(yw - half)
+            idx = np.nonzero(np.diff(s) != 0)[0]
+            if len(idx):
+                i = idx[0]
+                tc = tw[i] + (half - yw[i]) * (tw[i + 1] - tw[i]) / (yw[i + 1] - yw[i])
+                delays.append(tc - t_in)
+    d = np.array(delays) * 1e12
+    return HdResult(hd, corner, hd_area_um2(hd), float(d.mean()), float(d.max()), float(energy * 1e15),
+                    period_ns, load_ff)
