@@ -32,7 +32,7 @@ def test_cell_on_template(cell):
 
 
 def test_ports_labelled():
-    from busizer.layout.cells import _circuit
+    from busizer.layout.cells import circuit as _circuit
     for cell in CELL_NAMES:
         g = build_cell(cell)
         texts = {lb.text for lb in g.labels}
@@ -47,7 +47,9 @@ def test_pc_is_met1_pin():
 
 
 def test_deterministic(tmp_path):
+    from busizer.layout import cells as lc
     a = build_library(outdir=tmp_path / "a")
+    lc._LAYOUTS.clear()
     b = build_library(outdir=tmp_path / "b")
     for k in a:
         assert Path(a[k]).read_bytes() == Path(b[k]).read_bytes(), k
@@ -91,3 +93,55 @@ def test_bigger_tree_places_and_routes():
     assert lay.width % T.SITE_WIDTH == 0
     assert "PC" in lay.routing.tracks
     lay.draw()
+
+
+def test_circuit_for_every_cell():
+    from busizer import interface_cells, pfal, static_cells
+    from busizer.cdl import subckt
+    from busizer.layout import circuit
+    from busizer.sizing import DRIVES
+    for cell in CELL_NAMES:
+        c = circuit(cell)
+        assert c.name == gds_name(cell)
+    assert subckt(circuit("pfal_fa")).split("\n")[1:] == subckt(pfal.pfal_circuit("fa")).split("\n")[1:]
+    assert len(circuit("pfal_fa").devices) == 26
+    assert [d.w_nm for d in circuit("pfal_buf_2").devices] == [d.w_nm for d in pfal.pfal_circuit("buf", DRIVES[2]).devices]
+    assert circuit("conv").devices == interface_cells.conv_circuit().devices
+    assert circuit("sense").devices == interface_cells.sense_circuit().devices
+    assert circuit("inv_1").devices == static_cells.inv_1().devices
+
+
+def test_decap_devices_have_distinct_source_and_drain():
+    """A MOS cap with S = D makes Magic warn 'device missing 1 terminal'."""
+    from busizer.layout import circuit
+    for cell in ("decap_4", "decap_8"):
+        assert all(d.s != d.d for d in circuit(cell).devices)
+
+
+def test_same_bytes_across_processes(tmp_path):
+    """Placement search is order-deterministic: same GDS under different hash seeds."""
+    import os
+    import subprocess
+    import sys
+    code = ("import sys; from busizer.layout import build_library; "
+            "build_library(['pfal_xor2', 'sense', 'decap_8'], outdir=sys.argv[1])")
+    outs = []
+    for seed in ("1", "2"):
+        d = tmp_path / seed
+        subprocess.run([sys.executable, "-c", code, str(d)], check=True,
+                       env={**os.environ, "PYTHONHASHSEED": seed})
+        outs.append((d / "busizer_cells.gds").read_bytes())
+    assert outs[0] == outs[1]
+
+
+def test_area_report_is_current():
+    """reports/area.md is what area_report() writes for the current generator."""
+    from busizer.layout.report import area_markdown, area_rows
+    committed = Path(__file__).resolve().parents[1] / "reports" / "area.md"
+    assert committed.read_text() == area_markdown(area_rows())
+
+
+def test_two_nmos_rows_make_pfal_cells_narrower():
+    from busizer.layout.cells import layout
+    assert "n1" in layout("pfal_xor3").rows
+    assert layout("pfal_xor3").nsites < 22      # one nMOS row needed 22 sites

@@ -1,77 +1,100 @@
-"""Magic / KLayout checks of the generated cells in their test arrangements."""
-from __future__ import annotations
+"""Generated cells through the sign-off harness (busizer.signoff): Magic and
+KLayout DRC between taps and in the all-pairs abutment array, and netgen LVS
+of every cell with devices against the CDL written from its circuit.
 
-import os
-import shutil
+Each test works in its own build directory (BUSIZER_BUILD -> tmp_path), so
+tests share no work directories and can run in parallel.
+"""
+from __future__ import annotations
 
 import pytest
 
-from busizer.layout import CELL_NAMES
+from conftest import need_tool
+
+from busizer import cdl, signoff
+from busizer.layout import LAYOUT_CELLS as CELL_NAMES
 from busizer.layout.arrays import abutment_array, tap_row
-from busizer.layout.drc import klayout_drc, magic_drc, magic_extract
+from busizer.layout.cells import build_library, circuit, gds_name
 
-needs_magic = pytest.mark.skipif(
-    shutil.which("magic") is None or not os.environ.get("PDK_ROOT"), reason="magic / PDK not available")
-needs_klayout = pytest.mark.skipif(
-    shutil.which("klayout") is None or not os.environ.get("PDK_ROOT"), reason="klayout / PDK not available")
+DEVICE_CELLS = [c for c in CELL_NAMES if circuit(c).devices]
 
 
-@needs_magic
+@pytest.fixture
+def own_build(tmp_path, monkeypatch, kit):
+    monkeypatch.setenv("BUSIZER_BUILD", str(tmp_path / "build"))
+    return tmp_path
+
+
 @pytest.mark.parametrize("cell", CELL_NAMES)
-def test_magic_tap_row_clean(cell, tmp_path):
-    gds, top = tap_row(cell, outdir=tmp_path)
-    n, why, _ = magic_drc(gds, top)
-    assert n == 0, why
+def test_magic_tap_row_clean(cell, own_build):
+    need_tool("magic")
+    gds, top = tap_row(cell, outdir=own_build)
+    r = signoff.magic_drc(gds, top)
+    assert r.details["complete"], r.details["errors"]
+    assert r.passed and r.count == 0, r.details["rules"]
 
 
-@needs_magic
-def test_magic_lone_cell_reports_latchup(tmp_path):
-    """The helper really counts: a lone logic cell has no taps (LU.2/LU.3)."""
-    from busizer.layout.cells import build_cell
-    from busizer.layout.geom import new_library, write_library
-    lib = new_library()
-    lib.add(build_cell("inv_1"))
-    p = tmp_path / "inv.gds"
-    write_library(lib, p)
-    n, why, _ = magic_drc(p, "busizer_inv_1")
-    assert n > 0 and any("LU." in w for w in why)
+@pytest.mark.parametrize("cell", CELL_NAMES)
+def test_klayout_tap_row_clean(cell, own_build):
+    need_tool("klayout")
+    gds, top = tap_row(cell, outdir=own_build)
+    r = signoff.klayout_drc(gds, top)
+    assert r.passed and r.count == 0, (r.details["counts"], r.details["errors"])
 
 
-@needs_magic
-def test_magic_abutment_array_clean(tmp_path):
-    gds, top = abutment_array(outdir=tmp_path)
-    n, why, _ = magic_drc(gds, top)
-    assert n == 0, why
+def test_magic_lone_cell_reports_latchup(own_build):
+    """The check really counts: a lone logic cell has no taps (LU.2/LU.3)."""
+    need_tool("magic")
+    gds = build_library(["inv_1"], outdir=own_build, libname="lone")["inv_1"]
+    r = signoff.magic_drc(gds, gds_name("inv_1"))
+    assert not r.passed and any("LU." in w for w in r.details["rules"]), r.details["rules"]
 
 
-@needs_klayout
-def test_klayout_abutment_array_clean(tmp_path):
-    gds, top = abutment_array(outdir=tmp_path)
-    n, cats = klayout_drc(gds, top)
-    assert n == 0, cats
+def test_magic_abutment_array_clean(own_build):
+    need_tool("magic")
+    gds, top = abutment_array(outdir=own_build, topname="abut_array_magic")
+    r = signoff.magic_drc(gds, top)
+    assert r.details["complete"], r.details["errors"]
+    assert r.passed and r.count == 0, r.details["rules"]
 
 
-@needs_magic
-def test_extract_pfal_buf(tmp_path):
-    from busizer.layout.cells import build_cell
-    from busizer.layout.geom import new_library, write_library
-    from busizer.pfal import pfal_circuit
-    lib = new_library()
-    lib.add(build_cell("pfal_buf"))
-    p = tmp_path / "pfal_buf.gds"
-    write_library(lib, p)
-    sp = magic_extract(p, "busizer_pfal_buf")
-    devs = []
-    for line in sp.splitlines():
-        if line.startswith("X"):
-            f = line.split()
-            params = dict(kv.split("=") for kv in f[6:] if "=" in kv)
-            devs.append((f[5], round(float(params["w"]) * 1000), round(float(params["l"]) * 1000),
-                         frozenset((f[1], f[3])), f[2], f[4]))
-    want = []
-    for d in pfal_circuit("buf").devices:
-        want.append((d.model, d.w_nm, d.l_nm, frozenset((d.d, d.s)), d.g, d.b))
-    from collections import Counter
-    assert Counter(devs) == Counter(want)
-    header = [l for l in sp.splitlines() if l.startswith(".subckt")][0].split()[2:]
-    assert set(header) == set(pfal_circuit("buf").ports)
+def test_klayout_abutment_array_clean(own_build):
+    need_tool("klayout")
+    gds, top = abutment_array(outdir=own_build, topname="abut_array_klayout")
+    r = signoff.klayout_drc(gds, top)
+    assert r.passed and r.count == 0, (r.details["counts"], r.details["errors"])
+
+
+@pytest.mark.parametrize("cell", DEVICE_CELLS)
+def test_lvs_matches_circuit(cell, own_build):
+    """Extracted layout == the circuit (reference written from the algebra /
+    the hand netlists, never from the layout); no extraction warnings."""
+    need_tool("magic")
+    need_tool("netgen")
+    top = gds_name(cell)
+    gds = build_library([cell], outdir=own_build / "gds", libname="lib")[cell]
+    e = signoff.extract(gds, top, pex=False)
+    assert e.passed, e.details["errors"]
+    log = (e.workdir / "magic.log").read_text()
+    assert "warning" not in log.split("Extracting", 1)[-1].lower(), log[-2000:]
+    ref = own_build / f"{top}.ref.spice"
+    ref.write_text(cdl.subckt(circuit(cell)))
+    r = signoff.lvs(e.details["lvs_spice"], top, ref, top)
+    assert r.passed, r.report.read_text()[:3000]
+
+
+def test_lvs_catches_a_wrong_reference(own_build):
+    """A reference with one gate swapped does not match."""
+    need_tool("magic")
+    need_tool("netgen")
+    cell = "pfal_and2"
+    top = gds_name(cell)
+    gds = build_library([cell], outdir=own_build / "gds", libname="lib")[cell]
+    e = signoff.extract(gds, top, pex=False)
+    c = circuit(cell)
+    t = next(i for i, d in enumerate(c.devices) if d.name.startswith("XT"))
+    d = c.devices[t]
+    c.devices[t] = type(d)(d.name, d.model, d.d, "B_N" if d.g != "B_N" else "A", d.s, d.b, d.w_nm, d.l_nm)
+    ref = own_build / "wrong.spice"
+    ref.write_text(cdl.subckt(c))
+    assert not signoff.lvs(e.details["lvs_spice"], top, ref, top).passed

@@ -16,3 +16,13 @@ class Sizing:
 
 
 DEFAULT = Sizing()
+
+
+# Drive strengths of the PFAL cells: the sizing record each is drawn and
+# netlisted with ("pfal_buf" is x1, "pfal_buf_2" is x2). x2 doubles every
+# width: the tree, the latch pull-downs and the pFET loads.
+DRIVES: dict[int, Sizing] = {
+    1: DEFAULT,
+    2: Sizing(tree_w_nm=2 * DEFAULT.tree_w_nm, latch_n_w_nm=2 * DEFAULT.latch_n_w_nm,
+              load_p_w_nm=2 * DEFAULT.load_p_w_nm, l_nm=DEFAULT.l_nm),
+}

@@ -55,10 +55,20 @@ def tielo() -> Circuit:
 
 
 def _decap(name: str, fingers: int) -> Circuit:
+    """Cross-coupled decap: gate capacitance between the rails, no S=D devices.
+
+    The nFETs' gates sit on HI, which a pFET (gate XL) pulls to VPWR; the
+    pFETs' gates sit on XL, which an nFET (gate HI) pulls to VGND. In the
+    stable state HI = VPWR and XL = VGND, so every gate oxide lies between the
+    rails (the decoupling capacitance) behind a channel resistance, and each
+    device's source and drain are different nodes: a MOS capacitor with S = D
+    makes Magic warn "device missing 1 terminal" on extraction (the kit's own
+    decaps do the same).
+    """
     devs = []
     for k in range(fingers):
-        devs.append(Device(f"XN0_{k}", NFET, "VGND", "VPWR", "VGND", "VNB", 1000, L_DECAP))
-        devs.append(Device(f"XP0_{k}", PFET, "VPWR", "VGND", "VPWR", "VPB", 1000, L_DECAP))
+        devs.append(Device(f"XN0_{k}", NFET, "XL", "HI", "VGND", "VNB", 1000, L_DECAP))
+        devs.append(Device(f"XP0_{k}", PFET, "HI", "XL", "VPWR", "VPB", 1000, L_DECAP))
     return Circuit(name, list(_PORTS_PWR), devs)
 
 

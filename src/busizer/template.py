@@ -76,3 +76,19 @@ TAP_RECOMMENDED_DISTANCE = 14000
 def sites(width_nm: int) -> int:
     """Number of sites a width needs (rounded up)."""
     return -(-width_nm // SITE_WIDTH)
+
+
+# --- generator search bounds (not dimensions) ------------------------------
+# nMOS finger widths the generator tries, as multiples of the minimum width
+# (difftap.2), widest first.
+FINGER_CAP_MULTIPLES = (8, 6, 4, 3, 2, 1)
+# Row-offset combinations tried per cell width.
+PLACE_MAX_OFFSET_COMBOS = 400
+# Two nMOS rows: skip splits whose longer row exceeds half the one-row
+# length by more than this many columns.
+SPLIT_SLACK_COLS = 2
+# Row plans (row count, finger width, split of the nMOS strips) tried per
+# cell, narrowest first.
+PLACE_MAX_CANDIDATES = 16
+# Two nMOS rows: splits are enumerated over at most this many strips.
+SPLIT_MAX_UNITS = 12

@@ -11,7 +11,7 @@ from pathlib import Path
 import gdstk
 
 from .. import template as T
-from .cells import CELL_NAMES, build_cell, cell_width_nm, gds_name
+from .cells import LAYOUT_CELLS, build_cell, cell_width_nm, gds_name
 from .geom import NM, new_library, write_library
 
 # Tap cell spacing inside test rows: well below the LU.2/LU.3 limit.
@@ -93,7 +93,7 @@ def abutment_sequence(cells: list[str]) -> list[tuple[str, str]]:
 def abutment_array(cells: list[str] | None = None, outdir="build/drc", row_width: int = 60000,
                    topname: str = "abut_array") -> tuple[Path, str]:
     """All-pairs abutment array: R0/MY side by side, rows alternating R0/MX."""
-    cells = list(cells or [c for c in CELL_NAMES])
+    cells = list(cells or LAYOUT_CELLS)
     b = _Builder(cells)
     top = gdstk.Cell(topname)
     seq = abutment_sequence(cells)

@@ -5,40 +5,89 @@ from pathlib import Path
 
 import gdstk
 
+import dataclasses
+
 from .. import static_cells as sc
+from ..cells import PFAL_CELLS
+from ..interface_cells import INTERFACE_CELLS
+from ..netlist import Circuit
 from ..pfal import pfal_circuit
-from .generator import CellSpec, draw_cell, draw_fill, draw_tap
+from ..sizing import DRIVES
+from .generator import CellLayout, CellSpec, draw_fill, draw_tap
 from ..rules import L
 from .geom import NM, new_library, write_library
 
 PREFIX = "busizer_"
 STATIC = ["inv_1", "buf_1", "buf_4", "tiehi", "tielo", "tap",
           "fill_1", "fill_2", "fill_4", "decap_4", "decap_8"]
-PFAL = ["pfal_buf"]
+# PFAL cells at x1 drive, one per entry of busizer.cells, then the larger drives.
+PFAL = [f"pfal_{n}" for n in PFAL_CELLS]
+INTERFACE = list(INTERFACE_CELLS)
 CELL_NAMES = STATIC + PFAL
+# Interface cells and larger drives: drawn, DRC/LVS-checked and in the area
+# report, but kept out of CELL_NAMES (what the views render) until
+# views/liberty.py knows conv/sense and the "_<drive>" suffix.
+EXTRA_CELLS = INTERFACE + ["pfal_buf_2"]
+LAYOUT_CELLS = CELL_NAMES + EXTRA_CELLS
 
 
 def gds_name(cell: str) -> str:
     return PREFIX + cell
 
 
-def _circuit(cell: str):
+def _pfal_drive(cell: str) -> tuple[str, int]:
+    """'pfal_buf_2' -> ('buf', 2); 'pfal_and2' -> ('and2', 1)."""
+    base = cell[len("pfal_"):]
+    head, _, tail = base.rpartition("_")
+    if head in PFAL_CELLS and tail.isdigit() and int(tail) in DRIVES:
+        return head, int(tail)
+    return base, 1
+
+
+def circuit(cell: str) -> Circuit:
+    """The transistor circuit of a library cell, named as its GDS cell.
+
+    PFAL cells (``pfal_<name>[_<drive>]``) come from the algebra's trees via
+    ``busizer.pfal.pfal_circuit`` with the drive's sizing record, ``conv`` and
+    ``sense`` from ``busizer.interface_cells``, the rest from
+    ``busizer.static_cells``.
+    """
     if cell.startswith("pfal_"):
-        return pfal_circuit(cell[len("pfal_"):])
-    return sc.static_circuit(cell)
+        base, drive = _pfal_drive(cell)
+        if base not in PFAL_CELLS:
+            raise KeyError(f"unknown PFAL cell {cell!r}")
+        c = pfal_circuit(base, DRIVES[drive])
+    elif cell in INTERFACE_CELLS:
+        c = INTERFACE_CELLS[cell]()
+    elif cell in sc.STATIC_CELLS:
+        c = sc.static_circuit(cell)
+    else:
+        raise KeyError(f"unknown cell {cell!r}")
+    return dataclasses.replace(c, name=gds_name(cell), devices=list(c.devices))
+
+
+_circuit = circuit   # old private name, still imported by views (to be updated by the lead)
 
 
 def build_cell(cell: str) -> gdstk.Cell:
     """The gdstk cell for one busizer cell (fresh object every call)."""
-    circ = _circuit(cell)
+    circ = circuit(cell)
     name = gds_name(cell)
     if cell == "tap":
         return draw_tap(name, circ).cell
     if cell in sc.FILL_SITES:
         return draw_fill(name, circ, sc.FILL_SITES[cell]).cell
-    spec = CellSpec(name, circ, min_sites=sc.DECAP_SITES.get(cell, 0))
-    dr, _ = draw_cell(spec)
-    return dr.cell
+    return layout(cell).draw().cell
+
+
+_LAYOUTS: dict[str, CellLayout] = {}
+
+
+def layout(cell: str) -> CellLayout:
+    """Placed and routed cell (cached: placement is deterministic and the slow part)."""
+    if cell not in _LAYOUTS:
+        _LAYOUTS[cell] = CellLayout(CellSpec(gds_name(cell), circuit(cell), min_sites=sc.DECAP_SITES.get(cell, 0)))
+    return _LAYOUTS[cell]
 
 
 def cell_width_nm(gcell: gdstk.Cell) -> int:
