@@ -11,7 +11,8 @@ from busizer.views.library import build_views
 
 @pytest.fixture(scope="module")
 def views():
-    return build_views(build_dir() / "tests" / "lef")
+    from busizer.layout.cells import LAYOUT_CELLS
+    return build_views(build_dir() / "tests" / "lef", LAYOUT_CELLS)
 
 
 def test_lef_matches_gds(views):
@@ -86,3 +87,24 @@ def test_liberty_parses(views):
     assert str(inv["Y"]["function"]).strip('"') == "!A"
     hi = {str(p.args[0]).strip('"'): p for p in cells["busizer_tiehi"].get_groups("pin")}
     assert str(hi["Y"]["function"]).strip('"') == "1"
+
+
+def test_opensta_reads_the_liberty_without_warnings(views, tmp_path):
+    import subprocess
+    from conftest import need_tool
+    need_tool("sta")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {views.lib}\n"
+                      "puts \"cells: [llength [get_lib_cells busizer/*]]\"\nexit\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert f"cells: {len(views.cells)}" in out
+    assert "Warning" not in out and "Error" not in out, out[-2000:]
+
+
+def test_sense_is_a_set_reset_latch(views):
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(views.lib.read_text())
+    sense = next(c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == "busizer_sense")
+    latch = sense.get_groups("latch")[0]
+    assert str(latch["preset"]).strip('"') == "A" and str(latch["clear"]).strip('"') == "A_N"

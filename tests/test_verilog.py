@@ -1,22 +1,17 @@
 """Verilog models: Yosys reads them, an Icarus four-phase chain computes right."""
-import dataclasses
 import re
 import subprocess
 
 import pytest
 
-from busizer import interface_cells as ic
-from busizer import pfal, static_cells as sc
-from busizer.cells import PFAL_CELLS
 from busizer.views.verilog import write_verilog
 from conftest import CASES, need_tool
 
 
 @pytest.fixture(scope="module")
 def models(tmp_path_factory):
-    cs = [pfal.pfal_circuit(n) for n in PFAL_CELLS] + [ic.conv_circuit(), ic.sense_circuit()]
-    cs += [dataclasses.replace(sc.static_circuit(n), name="busizer_" + n) for n in sc.STATIC_CELLS]
-    return write_verilog(cs, tmp_path_factory.mktemp("v") / "busizer.v")
+    from busizer.layout.cells import LAYOUT_CELLS, circuit
+    return write_verilog([circuit(c) for c in LAYOUT_CELLS], tmp_path_factory.mktemp("v") / "busizer.v")
 
 
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
@@ -26,8 +21,9 @@ def test_yosys_reads_every_model(models, defines):
                         "proc; check -assert; ls"], capture_output=True, text=True, timeout=120)
     assert r.returncode == 0, r.stderr[-2000:]
     n_modules = len(re.findall(r"^module ", models.read_text(), re.M))
-    assert n_modules == len(PFAL_CELLS) + 2 + len(sc.STATIC_CELLS)
-    assert all(f"busizer_{c}" in r.stdout for c in ("pfal_fa", "sense", "conv", "inv_1", "tap"))
+    from busizer.layout.cells import LAYOUT_CELLS
+    assert n_modules == len(LAYOUT_CELLS)
+    assert all(f"busizer_{c}" in r.stdout for c in ("pfal_fa", "sense", "conv", "inv_1", "tap", "pfal_buf_2"))
 
 
 def _chain(models, tmp_path):

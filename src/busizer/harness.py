@@ -125,9 +125,9 @@ def table(rows: list[Row]) -> str:
 
 def run(cells: list[str] | None = None, jobs: int | None = None, build: str = "build",
         array: bool = True) -> list[Row]:
-    from .layout.cells import CELL_NAMES, build_library
+    from .layout.cells import LAYOUT_CELLS, build_library
 
-    known = list(CELL_NAMES)
+    known = list(LAYOUT_CELLS)
     cells = list(cells or known)
     unknown = [c for c in cells if c not in known]
     if unknown:

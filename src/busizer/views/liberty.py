@@ -10,11 +10,11 @@ fixed placeholder until the characterised Liberty exists.
 """
 from __future__ import annotations
 
-import itertools
 from pathlib import Path
 
 from ..cdl import write_atomic
 from .cellview import CLOCK_NETS, POWER_NETS, CellView
+from .functions import cell_function, sop  # noqa: F401  (sop re-exported)
 
 VDD = 1.8
 COX_FF_PER_UM2 = 8.5          # thin-oxide gate capacitance, placeholder for C_in
@@ -25,65 +25,12 @@ _PG = {"VPWR": "primary_power", "VGND": "primary_ground",
        "VPB": "backup_power", "VNB": "backup_ground"}
 
 
-def sop(names: list[str], table: dict[tuple[int, ...], int]) -> str:
-    """Sum of products in Liberty syntax ("1"/"0" for constants)."""
-    ones = [bits for bits, v in table.items() if v]
-    if not ones:
-        return "0"
-    if len(ones) == len(table):
-        return "1"
-    # single-literal functions read better
-    for i, n in enumerate(names):
-        if all(v == bits[i] for bits, v in table.items()):
-            return n
-        if all(v != bits[i] for bits, v in table.items()):
-            return f"!{n}"
-    terms = ["&".join(n if b else f"!{n}" for n, b in zip(names, bits)) for bits in ones]
-    return " | ".join(f"({t})" for t in terms)
-
-
-def _static_functions(cv: CellView) -> dict[str, str]:
-    from ..algebra import H, L
-    from ..evaluate import settle
-    from .cellview import tie_value
-    c = cv.circuit
-    ins = [p.name for p in cv.signal_pins() if p.direction == "INPUT"]
-    outs = [p.name for p in cv.signal_pins() if p.direction == "OUTPUT"]
-    t = tie_value(c)
-    if t is not None:
-        return {outs[0]: str(t)}
-    out = {}
-    for y in outs:
-        table = {}
-        for bits in itertools.product((0, 1), repeat=len(ins)):
-            vals = settle(c, {n: (H if b else L) for n, b in zip(ins, bits)}, L, {})
-            v = vals[y]
-            if v not in (H, L):
-                raise ValueError(f"{cv.name}: {y} is {v} for inputs {dict(zip(ins, bits))}")
-            table[bits] = 1 if v is H else 0
-        out[y] = sop(ins, table)
-    return out
-
-
-def _pfal_functions(cv: CellView) -> dict[str, str]:
-    from ..cells import pfal_cell
-    from ..expr import truth_table
-    spec = pfal_cell(cv.name.split("busizer_pfal_", 1)[1])
-    ins = list(spec.inputs)
-    out = {}
-    for y, f in spec.functions():
-        tt = truth_table(f, ins)
-        out[y] = sop(ins, tt)
-        out[y + "_N"] = sop(ins, {k: 1 - v for k, v in tt.items()})
-    return out
-
-
 def is_pfal(cv: CellView) -> bool:
     return "PC" in cv.pins
 
 
 def functions(cv: CellView) -> dict[str, str]:
-    return _pfal_functions(cv) if is_pfal(cv) else _static_functions(cv)
+    return cell_function(cv.circuit).outputs
 
 
 def _q(s: str) -> str:
@@ -111,6 +58,10 @@ def cell_liberty(cv: CellView) -> str:
         L.append("    dont_touch : true ;")
         L.append("    dont_use : true ;")
     fn = functions(cv) if cv.signal_pins() else {}
+    if cell_function(cv.circuit).kind == "sense":
+        # set by the true rail, reset by the false rail, holds when both are 0
+        L += ['    latch ("IQ", "IQN") {', '      preset : "A" ;', '      clear : "A_N" ;',
+              '      clear_preset_var1 : X ;', '      clear_preset_var2 : X ;', "    }"]
     for name, p in cv.pins.items():
         if name in POWER_NETS:
             L += [f"    pg_pin ({_q(name)}) {{", f"      pg_type : {_PG[name]} ;",

@@ -14,8 +14,8 @@ from .liberty import write_liberty
 
 def cell_circuit(cell: str) -> Circuit:
     """The cell's circuit, named as its GDS cell (busizer_<cell>)."""
-    from ..layout.cells import _circuit, gds_name  # the generator's own mapping
-    return dataclasses.replace(_circuit(cell), name=gds_name(cell))
+    from ..layout.cells import circuit, gds_name  # the generator's own mapping
+    return dataclasses.replace(circuit(cell), name=gds_name(cell))
 
 
 @dataclass

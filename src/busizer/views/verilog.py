@@ -10,12 +10,12 @@ in the kit's models.
 """
 from __future__ import annotations
 
-import itertools
 from pathlib import Path
 
 from ..cdl import write_atomic
 from ..netlist import Circuit
-from .cellview import CLOCK_NETS, POWER_NETS, port_direction, tie_value
+from .cellview import POWER_NETS, port_direction
+from .functions import cell_function
 
 # Until the characterised Liberty exists every arc carries this delay (ns); the
 # characterisation issue replaces it with measured values per cell.
@@ -106,28 +106,17 @@ def sense_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
 
 
 def cell_module(c: Circuit) -> str:
-    """The model of any busizer circuit, chosen by what the cell is."""
-    from ..cells import INTERFACE_SUMMARY, PFAL_CELLS
-    from .liberty import sop
-    short = c.name.removeprefix("busizer_")
-    if short.startswith("pfal_"):
-        base = short[len("pfal_"):].split("_x")[0]
-        spec = PFAL_CELLS[base]
-        ins = list(spec.inputs)
-        outs = []
-        for y, f in spec.functions():
-            table = {bits: f.eval(dict(zip(ins, bits))) for bits in itertools.product((0, 1), repeat=len(ins))}
-            outs.append((y, sop(ins, table)))
-        return pfal_module(c, outs, ins)
-    if short == "conv":
+    """The model of any busizer circuit, chosen by what the cell computes."""
+    fn = cell_function(c)
+    if fn.kind == "pfal":
+        return pfal_module(c, [(y, e) for y, e in fn.outputs.items() if not y.endswith("_N")], fn.inputs)
+    if fn.kind == "conv":
         return _conv_module(c)
-    if short == "sense":
+    if fn.kind == "sense":
         return sense_module(c)
-    t = tie_value(c)
-    if t is not None:
-        _, _, _, outs = _ports(c)
-        return static_module(c, {outs[0]: f"1'b{t}"})
-    return static_module(c, _static_functions(c))
+    if fn.kind == "tie":
+        return static_module(c, {y: f"1'b{v}" for y, v in fn.outputs.items()})
+    return static_module(c, fn.outputs)
 
 
 def _conv_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
@@ -143,23 +132,6 @@ def _conv_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
     L += [f"    $setup(D, posedge PC, {PLACEHOLDER_SETUP_NS});",
           f"    $hold(posedge PC, D, {PLACEHOLDER_SETUP_NS});", "  endspecify"]
     return "\n".join(L + _footer())
-
-
-def _static_functions(c: Circuit) -> dict[str, str]:
-    from ..algebra import H, L
-    from ..evaluate import settle
-    from .liberty import sop
-    _, _, ins, outs = _ports(c)
-    out = {}
-    for y in outs:
-        table = {}
-        for bits in itertools.product((0, 1), repeat=len(ins)):
-            v = settle(c, {n: (H if b else L) for n, b in zip(ins, bits)}, L, {})[y]
-            if v not in (H, L):
-                raise ValueError(f"{c.name}: {y} is {v} for {dict(zip(ins, bits))}")
-            table[bits] = int(v is H)
-        out[y] = sop(ins, table)
-    return out
 
 
 def library_verilog(circuits: list[Circuit]) -> str:
