@@ -18,9 +18,13 @@ make test      # run the tests (this is what CI runs, via .ci/run)
 ```
 
 Both create the virtualenv `.venv/` and install busizer into it when missing. Everything
-they generate goes under `build/` (git-ignored). `make library` today derives every PFAL
-cell's tree and writes its CDL (`build/cdl/`), printing a table of function, tree
-transistors, total transistors and tree depth.
+they generate goes under `build/` (git-ignored). `make library`:
+
+1. derives every PFAL cell's tree and writes the CDL (`build/cdl/`), with a table of
+   function, tree transistors, total transistors and tree depth;
+2. `busizer check`: draws every cell and signs each off in parallel (table below);
+3. `busizer block tests/cases/pnr/bz_demo.v`: places and routes the demo block in
+   OpenROAD and signs off the merged GDS.
 
 Tools driven in batch (found on `PATH`, kit under `$PDK_ROOT/$PDK`, default `sky130A`):
 ngspice 45, netgen, Magic 8.3, KLayout 0.30, Yosys, OpenSTA, OpenROAD. A missing tool is
@@ -33,7 +37,24 @@ busizer tree "EXPR"     # derive the PFAL tree of EXPR, print it, its switch-lev
                         # expression, transistor count, depth and the checked truth table
 busizer cells           # the library's cells and their functions
 busizer cdl [-o DIR]    # every PFAL cell's CDL (default build/cdl)
+busizer check [CELL..]  # draw the cells and run every sign-off check (-j N workers)
+busizer block FILE.v    # place, route and sign off a block of busizer cells
 ```
+
+`busizer check` prints, and writes to `build/reports/harness.md`, one row per cell:
+
+| column | what runs | pass means |
+|---|---|---|
+| Magic DRC | Magic 8.3, `sky130A.magicrc`, style `drc(full)`, counted with `drc listall why` on the flattened cell, placed between two `tap` cells in an R0 row and an MX row | 0 errors |
+| KLayout DRC | the kit's `sky130A_mr.drc` with `feol beol offgrid seal floating_met` all on, plus the kit's pin-label deck; report databases parsed | 0 items |
+| LVS | Magic extraction of the lone cell, netgen with `sky130A_setup.tcl` against the CDL written from the algebra / the static netlist (never from the layout) | "Circuits match uniquely." and no bad nets/elements/properties in the JSON |
+| extracted sim | Magic extraction with coupling capacitance and `extresist`, ngspice 45 with `combined/sky130.lib.spice` at tt and ss | static cells rail to rail; PFAL rails follow the inputs in hold, low in reset |
+| not a kit cell | KLayout XOR of diff, poly, li1, met1 against every `sky130_fd_sc_hd` cell of the same width, in four orientations | no equal cell |
+
+plus one row for the abutment array (every cell beside every other and itself in R0, MX
+and MY, between taps) in both DRC decks. Each check has a damaged-copy test that proves
+it can fail (a spacing cut, a removed contact, swapped gate inputs, a LEF pin moved off
+its shape, a wrong phase in the routed block).
 
 Expressions: `!A` `~A` `A'` (not), `&` `*` (and), `^` (xor), `|` `+` (or), `S ? B : A`,
 `MAJ(A,B,C)`, `MUX(S,A0,A1)`, `XOR(..)`, `AND(..)`, `OR(..)`, constants `0` `1`.
@@ -87,6 +108,83 @@ source into a constant-source network, which is how the papers' own expressions
 X-instances with the kit's full model names and W/L in µm from the sizing record
 (`sizing.py`: tree 0.84 µm, latch nFETs 0.42 µm, load pFETs 0.84 µm, L 0.15 µm).
 
+## The cell template
+
+```
+ y = 5.44 ─┬──────────────────────────────┬─  VPWR: met1 0.48 + li1, centred on the edge
+           │  n-well band (5 tracks,      │     (shared with the MX row above)
+           │  1.70 µm): pfet_01v8 loads   │   psdm over the band
+ y = 3.74 ─┤ - - - - - - - - - - - - - - -│   nsdm below
+           │  p-well: one or two rows of  │   lvtn over the tree's nfet_01v8_lvt,
+           │  nfet_01v8_lvt (tree) and    │     kept 0.19 µm inside the edges
+           │  nfet_01v8 (latch) devices   │   PC: its own horizontal met1 pin
+           │                              │   signal pins: li1 stubs
+ y = 0    ─┴──────────────────────────────┴─  VGND: met1 0.48 + li1, centred on the edge
+            x = 0      sites of 0.46 µm      areaid.sc = the cell outline
+```
+
+- **Height** 16 tracks × 0.34 µm = 5.44 µm; **site** `busizer_site`, 0.46 µm × 5.44 µm,
+  declared in our LEF (CLASS CORE, SYMMETRY Y); cells are whole sites wide.
+- **Rail plan A**: VGND on the bottom edge, VPWR on the top, a narrow n-well band under
+  VPWR, the rest p-well. A PFAL gate has two pFETs against four or more nFETs (two latch
+  nFETs plus the tree), so plan A gives the nMOS side 3.7 µm — room for two nMOS rows —
+  while plan B (VPWR across the middle, rows aligned with `sky130_fd_sc_hd`) would spend
+  half the height on n-well that PFAL cells cannot use. The cost: our rows do not
+  interleave with hd rows; a block uses our static cells (inv, buf, tie, tap, fill,
+  decap) instead.
+- **Wells and implants** are drawn so that any two cells abut clean in R0, MX and MY: the
+  n-well band extends 0.19 µm beyond the left, right and top edges in every cell (even a
+  one-site fill carries a legal ≥ 0.84 µm well and neighbours merge); nsdm and psdm are
+  full-width bands split at the well edge; lvtn stays half its spacing rule inside the
+  edges; the tap cell matches those bands at all four edges.
+- **Taps** are separate one-site `tap` cells (p-tap to VGND, n-tap to VPWR in the well).
+  LU.2/LU.3 allow 15 µm from any diffusion to a tap, so taps may be at most 29.08 µm apart
+  (`TAP_MAX_PITCH`); the P&R flow places them every 14 µm in every row, and checks the
+  routed DEF against that limit.
+- **The power clock** enters each PFAL cell on its own horizontal met1 pin, never on the
+  shared rails. It is a short pin that the router connects to one of four phase nets
+  `PC0..PC3`, so cells of any phase sit in any row and successive pipeline stages can be
+  neighbours; a row-long PC by abutment would force one phase per row. The demo block
+  proves it: two PFAL chains walk PC0 → PC1 → PC2 → PC3 → PC0 and route clean. In LEF, PC
+  is `USE CLOCK`; nothing may buffer it (it is an AC supply), so the flow runs no
+  repair_design or clock-tree synthesis. Known gap: PC is routed as a minimum-width
+  signal; real power-clock current needs wider wires or straps.
+- **Devices**: trees `sky130_fd_pr__nfet_01v8_lvt` (W ≥ 0.42 µm, L 0.15 µm, lvtn drawn with
+  its rules); latch pull-downs `sky130_fd_pr__nfet_01v8`; loads `sky130_fd_pr__pfet_01v8`.
+  Wide devices are split into fingers by the generator.
+- **Rule table**: `rules.py` holds every dimension with the kit's rule name (`poly.1a`,
+  `licon.5a`, `li.3`, `m1.6`, `difftap.2`, `nsd.x`, `lvtn.x`, …) in integer nanometres on the
+  5 nm grid, and the kit's layer numbers; `template.py` derives the template from it; the
+  generator names rules, never numbers (a test enforces it).
+- **Generator** (`layout/generator.py`): Euler-path diffusion strips with shared
+  source/drain, poly gates, licon/li1 straps, met1 channel routing on horizontal tracks,
+  rails, wells, implants, pins and labels; deterministic (the same source draws the same
+  bytes). `reports/area.md` has every cell's width and area against `sky130_fd_sc_hd`.
+
+## Place and route
+
+`busizer block FILE.v` (`pnr/flow.py`, `pnr/flow.tcl`) draws the cells, renders LEF (from
+the GDS: pins on their drawn shapes, OBS for the rest, checked back against the GDS) and a
+placeholder Liberty, then runs plain OpenROAD Tcl with the sky130hd tech LEF and track
+definitions: floorplan on `busizer_site`, taps every 14 µm in every row, met1 followpins
+and met4 straps, global and detailed placement, fillers and decaps, global and detailed
+route. The routed DEF is merged with the cell GDS in KLayout, and the merged block goes
+through Magic DRC, the KLayout deck and netgen LVS against a SPICE netlist made from the
+routed Verilog and our CDL.
+
+## Views
+
+- **LEF** (`views/lef.py`): SITE, MACROs with SIZE/SYMMETRY/CLASS (tap WELLTAP, fills
+  SPACER, ties TIEHIGH/TIELOW), pins on their exact shapes (PC on met1), OBS.
+- **Verilog** (`views/verilog.py`): one model per cell with a `specify` block and
+  `USE_POWER_PINS`; PFAL outputs are valid while PC is high and both 0 while it is low,
+  the function is sampled when PC rises. An Icarus test bench runs conv → fa → buf → buf →
+  sense over four phases. Delays are placeholders until characterisation lands.
+- **Liberty** (`views/liberty.py`): today a placeholder for P&R (area, pins, functions,
+  PC as `clock : true`, fixed delays); the characterised Liberty replaces it.
+- **Comparison data** (`hd_compare.py`): our own ngspice runs of the kit's static
+  equivalents (xor2_1, mux2_1, maj3_1, fa_1, …) at the same load, for the datasheets.
+
 ## Deviations from the request, and kit facts that override it
 
 - `sky130_fd_pr__nfet_01v8_lvt` needs W ≥ 0.42 µm (model bins and Magic rule diff/tap.2);
@@ -96,11 +194,23 @@ X-instances with the kit's full model names and W/L in µm from the sizing recor
 - netgen cannot compare against the kit's CDL (unprefixed M-cards); our CDL uses
   X-instances with full model names, which netgen and ngspice both read.
 - `liberty-parser` is installed from the package index as named (0.0.29).
+- The KLayout deck takes its top cell as `-rd top_cell=NAME` (not `topcell`, which it
+  silently ignores); the harness passes it.
+- Magic 8.3.629 crashes in `extresist` on cells without devices; the parasitic netlist is
+  extracted from a flattened copy, skipped for device-less cells (tap, fill), and a crash
+  counts as a failure.
+- PFAL's high rail does not fall to 0 V in reset: it follows PC down through its pFET
+  until the pFET turns off and stays near |Vtp| (0.72–0.83 V, tt–ss, extracted). The
+  extracted check asks for both rails below VDD/2 in reset and reports the levels.
 
 ## Folder map
 
 ```
-src/busizer/     the package (algebra, expr, slx, trees, pfal, evaluate, cdl, cells, cli, ...)
+src/busizer/     algebra, expr, slx, trees, pfal, evaluate, cdl, cells: the algebra to CDL
+                 rules.py, template.py, layout/: design-rule table, template, generator
+                 signoff/: Magic, KLayout, netgen, ngspice drivers; harness.py: busizer check
+                 views/: LEF, Liberty, Verilog; pnr/: OpenROAD flow; hd_compare.py
+reports/         short committed reports (area.md)
 tests/           pytest; tests/cases/ inputs we wrote (the papers' V4 tables as CSV),
                  tests/fixtures/ files taken from elsewhere, with their origin
 build/           everything generated (GDS, netlists, reports) — never committed
