@@ -6,8 +6,9 @@ Per cell (one worker process each):
     latch-up errors until it sits between taps);
   * Magic extraction with parasitics of the lone cell; netgen LVS of it
     against the CDL written from the algebra / the static netlist;
-  * the extracted transient (static cells rail to rail, PFAL cells under the
-    trapezoidal power clock) at tt and ss;
+  * the extracted transient at tt and ss: static inverters/buffers rail to
+    rail; PFAL, conv and sense cells under the four-phase power clock, driven
+    by a PFAL stage and loading one, every input vector against the model;
   * the XOR against every sky130_fd_sc_hd cell of the same width.
 Once: the abutment array (every cell beside every other, R0/MX/MY) in both
 DRC decks. The table goes to stdout and build/reports/harness.md.
@@ -49,13 +50,30 @@ def _verdict(res, what: str, row: Row) -> str:
 
 
 def _sim_kind(cell: str) -> str | None:
-    if cell.startswith("pfal_buf"):
-        return "pfal"
+    if cell.startswith("pfal_") or cell in ("conv", "sense"):
+        return "charz"
     if cell.startswith("inv_"):
         return "inv"
     if cell.startswith("buf_"):
         return "buf"
     return None
+
+
+SIM_CORNERS = ("tt", "ss")
+
+
+def _charz_verdict(cell: str, netlist: str, row: Row) -> str:
+    """The extracted cell under the four-phase power clock (driven by a PFAL
+    stage, loading one), every vector, at the specified mid ramp, tt and ss."""
+    from .charz import RAMPS, characterise
+    bad = []
+    for corner in SIM_CORNERS:
+        res = characterise(cell, corner, (RAMPS[1],), dut_netlist=netlist, tag="harness", log=None)
+        bad += [f"{corner} {r.ramp_ns:.3g} ns: {v}" for r in res if not r.functional for v in r.violations]
+    if bad:
+        row.failures.append(f"sim: {len(bad)} violations: " + "; ".join(bad[:4]))
+        return "FAIL"
+    return "pass"
 
 
 def check_cell(cell: str, gds: str, build: str) -> Row:
@@ -66,7 +84,7 @@ def check_cell(cell: str, gds: str, build: str) -> Row:
     from .signoff.lvs import lvs
     from .signoff.magic import extract, magic_drc
     from .signoff.no_kit_cell import no_kit_cell
-    from .signoff.spice import sim_pfal, sim_static
+    from .signoff.spice import sim_static
     from .views.library import cell_circuit
 
     t0 = time.monotonic()
@@ -90,8 +108,8 @@ def check_cell(cell: str, gds: str, build: str) -> Row:
         else:
             row.lvs = "n/a"  # no devices on either side: nothing for netgen to compare
         kind = _sim_kind(cell)
-        if kind == "pfal":
-            row.sim = _verdict(sim_pfal(ext.details["pex_spice"], top), "sim", row)
+        if kind == "charz":
+            row.sim = _charz_verdict(cell, ext.details["pex_spice"], row)
         elif kind:
             row.sim = _verdict(sim_static(ext.details["pex_spice"], top, kind=kind), "sim", row)
     row.nokit = _verdict(no_kit_cell(Path(gds), top), "nokit", row)

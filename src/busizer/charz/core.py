@@ -1,0 +1,237 @@
+"""characterise(cell, corner, ramps) -> list[Result]; run_all over cells x
+corners, one process per (cell, corner); JSON under build/charz/."""
+from __future__ import annotations
+
+import json
+import multiprocessing
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from ..signoff.common import run_tool
+from ..signoff.spice import SPICEINIT
+from .bench import BUF_TOP, SENSE_LOAD_FF, TEMP, write_deck
+from .cellmodel import cell_model
+from .clock import CORNERS, PHASES, RAMPS, VDD
+from .measure import Wave, measure
+from .netlists import available_cells, charz_dir, extracted_netlist
+from .raw import read_raw
+
+SCHEMA = 1
+
+
+@dataclass
+class Result:
+    cell: str
+    corner: str
+    ramp_ns: float
+    period_ns: float
+    vdd: float
+    temp_c: float
+    energy_fj: float               # mean over vectors of energy per cycle (PC + VPWR), drawn - returned
+    energy_pc_fj: float
+    energy_vpwr_fj: float
+    energy_drivers_fj: float       # all phase-1 driver bufs' PC, per cycle (context, not the cell's)
+    energy_loads_fj: float         # all phase-3 load bufs' PC, per cycle (context, not the cell's)
+    energy_fj_min: float
+    energy_fj_max: float
+    settle_ns_max: float | None    # start of evaluate -> 90 % of the hold swing
+    settle_ns_mean: float | None
+    swing_v_min: float | None      # worst swing over the second half of hold
+    reset_hi_v_max: float | None   # residual on the rail that was 1, end of wait
+    reset_lo_v_max: float | None   # residual on the rail that was 0, end of wait
+    cin_ff: dict                   # per input rail: charge drawn while the driver evaluates / swing
+    leakage_nw: float              # mean over vectors, latched hold state
+    leakage_nw_per_vector: list
+    functional: bool
+    violations: list
+    energy_per_vector: list
+    n_vectors: int
+    sim_seconds: float
+    load: str
+    netlist: str
+    raw: str
+    extra: dict = field(default_factory=dict)
+
+
+def run_dir(top: str, corner: str, tag: str | None) -> Path:
+    d = charz_dir() / "runs" / f"{top}.{corner}{'.' + tag if tag else ''}"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str | None = None,
+                 dut_netlist=None, vdd: float = VDD, temp: float = TEMP, save: bool = True,
+                 log=print) -> list[Result]:
+    """Simulate the extracted cell at one corner for every ramp and vector
+    in one ngspice session; measure and check it. Writes
+    build/charz/<cell>.<corner>.json unless swap/tag/dut_netlist make it a
+    non-library run."""
+    m = cell_model(cell)
+    if corner not in CORNERS:
+        raise ValueError(f"corner {corner!r}: choose one of {CORNERS}")
+    _say(log, f"{m.name} {corner}: extracted netlist")
+    dut = Path(dut_netlist) if dut_netlist else extracted_netlist(m.name)
+    buf = extracted_netlist("pfal_buf")
+    wd = run_dir(m.top, corner, tag)
+    deck, raw = wd / "charz.spice", wd / "charz.raw"
+    plan = write_deck(m, dut, buf, corner, ramps, deck, raw, vdd=vdd, temp=temp, swap=swap)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    leak_raw = Path(plan["leak_raw"])
+    for f in (raw, leak_raw):
+        if f.exists():
+            f.unlink()
+    _say(log, f"{m.name} {corner}: ngspice, {plan['n_vectors']} vectors x {len(ramps)} ramps, "
+              f"{plan['tstop'] * 1e9:.0f} ns")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    run = run_tool(["ngspice", "-b", "-r", raw.name, deck.name], cwd=wd, env=env,
+                   log=wd / "charz.ngspice.log")
+    if run.returncode == 0 and raw.exists():
+        leak_deck = Path(plan["leak_deck"])
+        lrun = run_tool(["ngspice", "-b", "-r", leak_raw.name, leak_deck.name], cwd=wd, env=env,
+                        log=wd / "charz.leak.ngspice.log")
+        run.seconds += lrun.seconds
+        run.returncode = lrun.returncode
+        run.stdout += lrun.stdout
+        run.stderr += lrun.stderr
+    if run.returncode != 0 or not raw.exists() or not leak_raw.exists():
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
+        raise RuntimeError(f"ngspice failed on {deck} (rc={run.returncode}):\n{tail}")
+    wave = Wave(read_raw(raw))
+    rows = measure(plan, m, wave, Wave(read_raw(leak_raw)))
+    load = (f"PFAL buf ({BUF_TOP}, extracted) on the next phase per output pair"
+            if m.dual_rail_out else f"{SENSE_LOAD_FF} fF")
+    results = [Result(cell=m.name, corner=corner, vdd=vdd, temp_c=temp, n_vectors=plan["n_vectors"],
+                      sim_seconds=run.seconds, load=load, netlist=str(dut), raw=str(raw),
+                      extra={"swap": plan["swap"]}, **row) for row in rows]
+    for r in results:
+        _say(log, f"{m.name} {corner} ramp {r.ramp_ns:.3g} ns: E={r.energy_fj:.3f} fJ "
+                  f"settle={_f(r.settle_ns_max)} ns swing={_f(r.swing_v_min)} V "
+                  f"{'PASS' if r.functional else 'FAIL'}")
+    if save and not (swap or tag or dut_netlist):
+        write_json(results, charz_dir() / f"{m.name}.{corner}.json")
+    return results
+
+
+def _f(x, fmt=".3f"):
+    return "-" if x is None else format(x, fmt)
+
+
+def _say(log, msg):
+    if log is print:
+        print(f"[charz] {msg}", flush=True)
+    elif log:
+        log(msg)
+
+
+def write_json(results: list[Result], path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    from . import measure as ms
+    doc = {"schema": SCHEMA,
+           "clock": {"kind": "four-phase trapezoid", "phases": list(PHASES),
+                     "period": "4 * ramp (evaluate = hold = recover = wait = ramp)",
+                     "ramps_ns": [r * 1e9 for r in RAMPS]},
+           "units": {"energy": "fJ per cycle", "time": "ns", "voltage": "V",
+                     "capacitance": "fF", "leakage": "nW"},
+           "limits": {"hold_hi_min_vdd": ms.HOLD_HI_MIN, "hold_lo_max_vdd": ms.HOLD_LO_MAX,
+                      "swing_min_vdd": ms.SWING_MIN, "reset_max_vdd": ms.RESET_MAX,
+                      "settle_fraction": ms.SETTLE_FRAC},
+           "results": [asdict(r) for r in results]}
+    tmp = path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(doc, indent=1))
+    os.replace(tmp, path)
+    return path
+
+
+def load_results(path) -> list[Result]:
+    doc = json.loads(Path(path).read_text())
+    return [Result(**r) for r in doc["results"]]
+
+
+def summary_table(results: list[Result]) -> str:
+    hdr = (f"{'cell':<12} {'corner':<6} {'ramp ns':>7} {'E fJ/cyc':>9} {'settle ns':>9} "
+           f"{'swing V':>7} {'reset hi/lo V':>13} {'Cin fF':>7} {'leak nW':>8}  func")
+    lines = [hdr, "-" * len(hdr)]
+    for r in results:
+        cin = max(r.cin_ff.values()) if r.cin_ff else None
+        lines.append(f"{r.cell:<12} {r.corner:<6} {r.ramp_ns:>7.3g} {r.energy_fj:>9.3f} "
+                     f"{_f(r.settle_ns_max):>9} {_f(r.swing_v_min):>7} "
+                     f"{_f(r.reset_hi_v_max, '.2f') + '/' + _f(r.reset_lo_v_max, '.2f'):>13} "
+                     f"{_f(cin, '.2f'):>7} {r.leakage_nw:>8.3f}  {'PASS' if r.functional else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def _pin_worker(cpus) -> None:
+    """Pool initializer: pin this worker to one CPU of the allowed set.
+
+    Measured here: two single-threaded ngspice processes sharing an affinity
+    mask of two CPUs ran 30-40x slower than the same two pinned one per CPU."""
+    try:
+        cpu = cpus.get_nowait()
+    except Exception:
+        return
+    os.sched_setaffinity(0, {cpu})
+
+
+def _cpu_queue(mp, jobs):
+    q = mp.Queue()
+    allowed = sorted(os.sched_getaffinity(0))
+    for i in range(jobs):
+        q.put(allowed[i % len(allowed)])
+    return q
+
+
+def _job(cell, corner, ramps):
+    t0 = time.monotonic()
+    res = characterise(cell, corner, ramps)
+    return cell, corner, res, time.monotonic() - t0
+
+
+def run_all(cells=None, corners=("tt", "ss", "ff"), ramps=RAMPS, jobs: int | None = None) -> list[Result]:
+    """One process per (cell, corner). Extraction first (one process per cell)."""
+    cells = list(cells or available_cells())
+    jobs = jobs or len(os.sched_getaffinity(0))
+    t0 = time.monotonic()
+    names = sorted({cell_model(c).name for c in cells} | {"pfal_buf"})
+    mp = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
+                             initargs=(_cpu_queue(mp, jobs),)) as ex:
+        for p in ex.map(extracted_netlist, names):
+            print(f"[charz] extracted {p.name}", flush=True)
+    t_ext = time.monotonic() - t0
+    out, walls = [], {}
+    with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
+                             initargs=(_cpu_queue(mp, jobs),)) as ex:
+        futs = [ex.submit(_job, c, k, ramps) for c in cells for k in corners]
+        for f in as_completed(futs):
+            cell, corner, res, dt = f.result()
+            walls[(cell, corner)] = dt
+            out += res
+            print(f"[charz] done {cell} {corner} in {dt:.1f} s", flush=True)
+    order = {c: i for i, c in enumerate(cell_model(c).name for c in cells)}
+    out.sort(key=lambda r: (order.get(r.cell, 99), CORNERS.index(r.corner), r.ramp_ns))
+    wall = time.monotonic() - t0
+    write_json(out, charz_dir() / "charz.json")
+    print(summary_table(out))
+    print(f"[charz] {len(cells)} cells x {len(corners)} corners on {jobs} worker(s): "
+          f"extraction {t_ext:.1f} s, total wall {wall:.1f} s", flush=True)
+    return out
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m busizer.charz",
+                                 description="characterise extracted cells under the four-phase clock")
+    ap.add_argument("--cells", nargs="*", default=None, help="default: every drawn PFAL/interface cell")
+    ap.add_argument("--corners", nargs="*", default=list(CORNERS))
+    ap.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    res = run_all(a.cells, a.corners, jobs=a.jobs)
+    return 0 if all(r.functional for r in res) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

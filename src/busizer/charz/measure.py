@@ -1,0 +1,181 @@
+"""Measurements and the functional check, from the raw waveforms and the plan
+that bench.write_deck returned."""
+from __future__ import annotations
+
+import numpy as np
+
+# Functional limits (fractions of VDD), the same at every corner.
+HOLD_HI_MIN = 0.5     # throughout hold the 1-rail is a logic 1 ...
+HOLD_LO_MAX = 0.1     # ... and the 0-rail a clean 0
+SWING_MIN = 0.9       # swing reached in hold (second half of hold) >= 90 % VDD
+RESET_MAX = 0.5       # both rails at the end of the wait (the sign-off bench's limit)
+SETTLE_FRAC = 0.9     # settling: differential output reaches 90 % of its hold swing
+
+
+class Wave:
+    def __init__(self, vecs: dict[str, np.ndarray]):
+        self.v = vecs
+        self.t = vecs["time"]
+
+    def __call__(self, name: str) -> np.ndarray:
+        return self.v[name.lower()]
+
+    def at(self, name, t: float) -> float:
+        return float(np.interp(t, self.t, self(name)))
+
+    def seg(self, y: np.ndarray, t0: float, t1: float):
+        """(t, y) on [t0, t1] including interpolated end points."""
+        i0, i1 = np.searchsorted(self.t, [t0, t1], side="right")
+        tt = np.concatenate(([t0], self.t[i0:i1], [t1]))
+        yy = np.concatenate(([np.interp(t0, self.t, y)], y[i0:i1], [np.interp(t1, self.t, y)]))
+        return tt, yy
+
+    def integral(self, y: np.ndarray, t0: float, t1: float) -> float:
+        tt, yy = self.seg(y, t0, t1)
+        return float(np.trapezoid(yy, tt))
+
+    def extreme(self, y, t0, t1, fn) -> float:
+        return float(fn(self.seg(y, t0, t1)[1]))
+
+    def first_cross_up(self, y, t0, t1, level) -> float | None:
+        tt, yy = self.seg(y, t0, t1)
+        idx = np.nonzero(yy >= level)[0]
+        if not len(idx):
+            return None
+        i = idx[0]
+        if i == 0:
+            return tt[0]
+        return float(tt[i - 1] + (level - yy[i - 1]) * (tt[i] - tt[i - 1]) / (yy[i] - yy[i - 1]))
+
+
+def _vec_label(v: dict) -> str:
+    return "".join(f"{k}={b}" for k, b in v.items()) if len(v) == 1 else \
+        " ".join(f"{k}={b}" for k, b in v.items())
+
+
+def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
+    """One dict per ramp block (Result fields, see core.Result)."""
+    vdd = plan["vdd"]
+    nodes = plan["nodes"]
+    out = []
+    # leakage: steady currents of the latched copies at the end of their run
+    lw = leak_wave
+    tend = float(lw.t[-1])
+    leak = []
+    for j in range(plan["n_vectors"]):
+        i_pc = lw.integral(lw(f"i(vkpc{j})"), tend * 0.9, tend) / (0.1 * tend)
+        i_vp = lw.integral(lw(f"i(vkvp{j})"), tend * 0.9, tend) / (0.1 * tend)
+        leak.append(-vdd * (i_pc + i_vp))
+    pc, ipc, idut = wave("v(pc2)"), wave("i(vpc2)"), wave("i(vdut)")
+    p_pc = -pc * ipc
+    p_vp = -vdd * idut
+    p_drv = -wave("v(pc1)") * wave("i(vpc1)")
+    p_ld = -wave("v(pc3)") * wave("i(vpc3)")
+    for blk in plan["blocks"]:
+        r, T = blk["ramp"], blk["period"]
+        e_pc, e_vp, settle, swing, res_hi, res_lo, viol = [], [], [], [], [], [], []
+        per_vec, e_drv, e_ld = [], [], []
+        cin_q = {p: [] for p in plan["ammeters"]}
+        for cyc in blk["cycles"]:
+            if cyc["warmup"]:
+                continue
+            v = cyc["vector"]
+            f = model.function(v)
+            lab = _vec_label(v)
+            if model.clocked:
+                te = cyc["t_eval"]
+            else:
+                te = cyc["t_drv"]          # sense: windows of the driving phase
+            ea = wave.integral(p_pc, te, te + T) if model.clocked else 0.0
+            eb = wave.integral(p_vp, te, te + T)
+            td = cyc["t_drv"]
+            e_drv.append(wave.integral(p_drv, td, td + T))
+            e_ld.append(wave.integral(p_ld, cyc["t_eval"] + r, cyc["t_eval"] + r + T))
+            e_pc.append(ea)
+            e_vp.append(eb)
+            per_vec.append({"vector": v, "energy_fj": (ea + eb) * 1e15})
+            for y in model.outputs:
+                if model.dual_rail_out:
+                    yt, yf = f"v({nodes[y]})", f"v({nodes[y + '_N']})"
+                    hi, lo = (yt, yf) if f[y] else (yf, yt)
+                    vh, vl = wave(hi), wave(lo)
+                    h0, h1 = te + r, te + 2 * r
+                    hmin = wave.extreme(vh, h0, h1, np.min)
+                    lmax = wave.extreme(vl, h0, h1, np.max)
+                    sw = wave.extreme(vh - vl, te + 1.5 * r, h1, np.min)
+                    swing.append(sw)
+                    if hmin < HOLD_HI_MIN * vdd:
+                        viol.append(f"{lab}: {hi} min {hmin:.3f} V in hold < {HOLD_HI_MIN * vdd:.2f} V")
+                    if lmax > HOLD_LO_MAX * vdd:
+                        viol.append(f"{lab}: {lo} max {lmax:.3f} V in hold > {HOLD_LO_MAX * vdd:.2f} V")
+                    if sw < SWING_MIN * vdd:
+                        viol.append(f"{lab}: swing {sw:.3f} V in hold < {SWING_MIN * vdd:.2f} V")
+                    d = vh - vl
+                    d0 = float(np.interp(te, wave.t, d))
+                    target = d0 + SETTLE_FRAC * (sw - d0)
+                    tc = wave.first_cross_up(d, te, h1, target)
+                    settle.append(None if tc is None else tc - te)
+                    t_res = te + 4 * r - r / 20
+                    rh, rl = wave.at(hi, t_res), wave.at(lo, t_res)
+                    res_hi.append(rh)
+                    res_lo.append(rl)
+                    if max(rh, rl) > RESET_MAX * vdd:
+                        viol.append(f"{lab}: reset rails {rh:.3f}/{rl:.3f} V > {RESET_MAX * vdd:.2f} V")
+                else:
+                    # static output (sense): captured by the end of the driver's hold,
+                    # still held at the end of its wait
+                    q = wave(f"v({nodes[y]})")
+                    for when, tq in (("hold", te + 2 * r), ("reset", te + 4 * r - r / 20)):
+                        vq = wave.at(f"v({nodes[y]})", tq)
+                        ok = vq >= SWING_MIN * vdd if f[y] else vq <= (1 - SWING_MIN) * vdd
+                        if not ok:
+                            viol.append(f"{lab}: {y}={vq:.3f} V at end of {when}, want {f[y]}")
+                    swing.append(abs(wave.at(f"v({nodes[y]})", te + 2 * r) - (0 if f[y] else vdd)))
+                    lvl = (0.5 * vdd)
+                    sig = q if f[y] else vdd - q
+                    tc = wave.first_cross_up(sig, te, te + 2 * r, lvl)
+                    settle.append(None if tc is None else tc - te)
+            # input charge while the driver evaluates (the cell is in its wait)
+            for pin, src in plan["ammeters"].items():
+                base = pin[:-2] if pin.endswith("_N") else pin
+                rail_one = v[base] == (0 if pin.endswith("_N") else 1)
+                if not rail_one:
+                    continue
+                t0, t1 = cyc["t_drv"], cyc["t_drv"] + r
+                q = wave.integral(wave(f"i({src})"), t0, t1)
+                dv = wave.at(f"v({nodes[pin]})", t1) - wave.at(f"v({nodes[pin]})", t0)
+                if dv > 0.5 * vdd:
+                    cin_q[pin].append(q / dv)
+            # static input (conv): charge the ideal D source delivers on its
+            # rising edge, in the cell's wait before this cycle (PC at 0)
+            if not model.dual_rail_in:
+                for x in model.inputs:
+                    t0, t1 = cyc["t_eval"] - r, cyc["t_eval"]
+                    dv = wave.at(f"v({nodes[x]})", t1) - wave.at(f"v({nodes[x]})", t0)
+                    if dv > 0.5 * vdd:
+                        q = -wave.integral(wave(f"i(vp_{x.lower()})"), t0, t1)
+                        cin_q.setdefault(x, []).append(q / dv)
+        st = [s for s in settle if s is not None]
+        if len(st) < len(settle):
+            viol.append(f"{len(settle) - len(st)} output(s) never settled to {SETTLE_FRAC:.0%} of swing")
+        e = [a + b for a, b in zip(e_pc, e_vp)]
+        out.append({
+            "ramp_ns": r * 1e9, "period_ns": T * 1e9,
+            "energy_fj": float(np.mean(e)) * 1e15,
+            "energy_pc_fj": float(np.mean(e_pc)) * 1e15,
+            "energy_vpwr_fj": float(np.mean(e_vp)) * 1e15,
+            "energy_drivers_fj": float(np.mean(e_drv)) * 1e15,
+            "energy_loads_fj": float(np.mean(e_ld)) * 1e15,
+            "energy_fj_min": float(np.min(e)) * 1e15, "energy_fj_max": float(np.max(e)) * 1e15,
+            "energy_per_vector": per_vec,
+            "settle_ns_max": max(st) * 1e9 if st else None,
+            "settle_ns_mean": float(np.mean(st)) * 1e9 if st else None,
+            "swing_v_min": float(min(swing)) if swing else None,
+            "reset_hi_v_max": float(max(res_hi)) if res_hi else None,
+            "reset_lo_v_max": float(max(res_lo)) if res_lo else None,
+            "cin_ff": {p: float(np.mean(c)) * 1e15 for p, c in cin_q.items() if c},
+            "leakage_nw": float(np.mean(leak)) * 1e9,
+            "leakage_nw_per_vector": [x * 1e9 for x in leak],
+            "functional": not viol, "violations": viol,
+        })
+    return out

@@ -1,0 +1,91 @@
+"""Magic-extracted (R+C) netlists of the drawn cells, cached under build/charz/.
+
+The GDS of a cell is generated fresh from busizer.layout (deterministic
+bytes); the extraction is redone only when those bytes change. Magic runs in
+a private build tree (build/charz/_ext) so it never collides with other
+sign-off runs of the same cell, and a per-cell file lock serialises
+concurrent characterisation workers."""
+from __future__ import annotations
+
+import fcntl
+import hashlib
+import os
+import shutil
+from contextlib import contextmanager
+from pathlib import Path
+
+from ..signoff.common import build_dir
+
+
+def charz_dir() -> Path:
+    d = build_dir() / "charz"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def available_cells() -> list[str]:
+    """The characterisable cells the layout generator can draw right now."""
+    from ..layout import cells as lc
+    names = list(lc.CELL_NAMES) + [c for c in getattr(lc, "EXTRA_CELLS", []) if c not in lc.CELL_NAMES]
+    return [c for c in names if c.startswith("pfal_") or c in ("conv", "sense")]
+
+
+@contextmanager
+def _lock(path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
+@contextmanager
+def _private_build(d: Path):
+    old = os.environ.get("BUSIZER_BUILD")
+    os.environ["BUSIZER_BUILD"] = str(d)
+    try:
+        yield
+    finally:
+        if old is None:
+            os.environ.pop("BUSIZER_BUILD", None)
+        else:
+            os.environ["BUSIZER_BUILD"] = old
+
+
+def extracted_netlist(cell: str) -> Path:
+    """Path of the R+C extracted SPICE netlist of layout cell `cell` ('pfal_buf').
+
+    The subcircuit is named like the GDS cell (busizer_<cell>)."""
+    from ..layout import build_cell, gds_name
+    from ..layout.geom import new_library, write_library
+    from ..signoff.magic import extract
+
+    root = charz_dir()
+    top = gds_name(cell)
+    out = root / "netlists" / f"{top}.pex.spice"
+    with _lock(root / "locks" / f"{top}.lock"):
+        gds = root / "gds" / f"{top}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        tmp = gds.with_suffix(".gds.new")
+        lib = new_library(top)
+        lib.add(build_cell(cell))
+        write_library(lib, tmp)
+        digest = hashlib.sha256(tmp.read_bytes()).hexdigest()
+        stamp = out.with_suffix(".sha256")
+        if out.exists() and stamp.exists() and stamp.read_text().strip() == digest:
+            tmp.unlink()
+            return out
+        os.replace(tmp, gds)
+        # build_dir() is read per call; a private tree keeps Magic's work dir ours
+        with _private_build(root / "_ext"):
+            res = extract(gds, top, pex=True)
+        pex = res.details.get("pex_spice")
+        if not res.passed or not pex or not Path(pex).exists():
+            raise RuntimeError(f"extraction of {top} failed: {res.details.get('errors')} "
+                               f"(see {res.workdir}/magic.log)")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(pex, out)
+        stamp.write_text(digest + "\n")
+        return out

@@ -1,0 +1,101 @@
+"""Extracted (Magic R+C) PFAL cells under the four-phase power clock: the
+functional check for every vector, a damaged copy that must fail, and the
+adiabatic energy trend."""
+import functools
+
+import pytest
+
+from conftest import need_tool
+
+from busizer.charz import RAMPS, available_cells, cell_model, characterise
+from busizer.charz.measure import _vec_label as _label
+
+PFAL = [c for c in available_cells() if c.startswith("pfal_")]
+
+
+@functools.lru_cache(maxsize=None)
+def _run(cell, corner):
+    return tuple(characterise(cell, corner, RAMPS, tag="test", log=None))
+
+
+def run(cell, corner, kit):
+    need_tool("magic")
+    need_tool("ngspice")
+    return _run(cell, corner)
+
+
+def _fails(res):
+    return {f"{r.ramp_ns:.3g} ns": r.violations for r in res if not r.functional}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_pfal_buf_functional(corner, kit):
+    res = run("pfal_buf", corner, kit)
+    assert len(res) == len(RAMPS)
+    assert all(r.functional for r in res), _fails(res)
+    for r in res:
+        assert r.n_vectors == 2
+        assert r.swing_v_min >= 0.9 * r.vdd
+        assert r.settle_ns_max is not None and r.settle_ns_max < 2 * r.ramp_ns
+        # PFAL leaves a residue on the rail that was high; it must be below VDD/2
+        assert 0.0 <= r.reset_hi_v_max < 0.5 * r.vdd
+        assert set(r.cin_ff) == {"A", "A_N"} and all(0.1 < c < 20 for c in r.cin_ff.values())
+        assert 0 < r.leakage_nw < 100
+
+
+# The library is specified for ramps of 3.16 ns and slower: at 1 ns the rail
+# left at |Vtp| by the previous reset fights the next evaluate in the deep
+# trees (maj3, fa at tt; and2, ao21, xor3 at ss). See README, "Power clock".
+SPECIFIED = [r for r in RAMPS if r >= RAMPS[1]]
+
+
+@pytest.mark.parametrize("cell", [c for c in PFAL if c != "pfal_buf"])
+def test_every_pfal_cell_functional_tt(cell, kit):
+    res = [r for r in run(cell, "tt", kit) if r.ramp_ns * 1e-9 >= SPECIFIED[0] * 0.999]
+    assert len(res) == len(SPECIFIED)
+    assert all(r.functional for r in res), _fails(res)
+    for r in res:
+        assert r.swing_v_min >= 0.9 * r.vdd
+
+
+@pytest.mark.parametrize("cell", PFAL)
+def test_energy_falls_as_ramp_slows(cell, kit):
+    """Adiabatic behaviour: energy per cycle drops at every slower ramp."""
+    res = sorted(run(cell, "tt", kit), key=lambda r: r.ramp_ns)
+    e = [r.energy_fj for r in res]
+    assert all(x > 0 for x in e), e
+    assert all(a > b for a, b in zip(e, e[1:])), e
+
+
+def test_swapped_mux2_fails(kit):
+    """pfal_mux2 with select and data swapped (S<->A0 nets at the cell's pins)
+    must fail the functional check against the model."""
+    need_tool("magic")
+    need_tool("ngspice")
+    cell = "pfal_mux2" if "pfal_mux2" in PFAL else "pfal_buf"
+    swap = [("S", "A0"), ("S_N", "A0_N")] if cell == "pfal_mux2" else [("A", "A_N")]
+    res = characterise(cell, "tt", (RAMPS[1],), swap=swap, tag="swapped", log=None)
+    assert not res[0].functional
+    # exactly the vectors where the damaged cell's function differs fail
+    m = cell_model(cell)
+    a, b = swap[0]
+
+    def damaged(v):
+        w = dict(v)
+        w[a], w[b] = v[b], v[a]
+        return m.function(w)
+
+    want = {_label(v) for v in m.vectors() if damaged(v) != m.function(v)}
+    got = {x.split(":")[0] for x in res[0].violations}
+    assert want and got == want, (got, want)
+    # the undamaged cell passes on the same bench
+    good = characterise(cell, "tt", (RAMPS[1],), tag="unswapped", log=None)
+    assert good[0].functional, good[0].violations
+
+
+def test_swapped_buf_fails(kit):
+    need_tool("magic")
+    need_tool("ngspice")
+    res = characterise("pfal_buf", "tt", (RAMPS[0],), swap=("A", "A_N"), tag="swapped", log=None)
+    assert not res[0].functional
+    assert len(res[0].violations) >= 2       # both vectors wrong
