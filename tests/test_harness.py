@@ -25,7 +25,8 @@ def test_every_check_ran(rows):
     # LVS on every cell that has devices; "n/a" only for tap and fillers
     assert {r.cell for r in cells if r.lvs == "n/a"} <= {"tap", "fill_1", "fill_2", "fill_4"}
     assert all(r.lvs == "pass" for r in cells if r.lvs != "n/a")
-    assert all(r.sim == "pass" for r in cells if r.cell.startswith(("inv", "buf", "pfal_")) or r.cell in ("conv", "sense"))
+    assert all(r.sim == "pass" for r in cells
+               if r.cell.startswith(("inv", "buf", "pfal_")) or r.cell in ("conv", "sense", "tiehi", "tielo"))
 
 
 def test_unknown_cell_is_one_clear_error():

@@ -49,7 +49,32 @@ def _verdict(res, what: str, row: Row) -> str:
     return str(res.count) if what in ("magic", "klayout") else "FAIL"
 
 
+def _tie_verdict(cell: str, netlist: str, top: str, row: Row) -> str:
+    """Tie cells: the DC level of Y at tt and ss (within 1 % of its rail)."""
+    from .signoff.spice import VDD, lib_line, run_ngspice, subckt_ports
+    want = VDD if cell == "tiehi" else 0.0
+    wd = Path(netlist).parent
+    bad = []
+    for corner in SIM_CORNERS:
+        conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "Y": "y"}
+        deck = wd / f"{top}.{corner}.tie.spice"
+        deck.write_text("\n".join([f"* {top} DC level", lib_line(corner), f'.include "{netlist}"',
+                                   f"VDD vdd 0 {VDD}",
+                                   f"X1 {' '.join(conn[p] for p in subckt_ports(netlist, top))} {top}",
+                                   ".tran 1n 200n", ".meas tran vy find v(y) at=200n", ".end"]) + "\n")
+        r = run_ngspice(deck)
+        vy = r.details["meas"].get("vy")
+        if not r.passed or vy is None or abs(vy - want) > 0.01 * VDD:
+            bad.append(f"{corner}: Y = {vy} V, want {want} V")
+    if bad:
+        row.failures.append("sim: " + "; ".join(bad))
+        return "FAIL"
+    return "pass"
+
+
 def _sim_kind(cell: str) -> str | None:
+    if cell in ("tiehi", "tielo"):
+        return "tie"
     if cell.startswith("pfal_") or cell in ("conv", "sense"):
         return "charz"
     if cell.startswith("inv_"):
@@ -108,7 +133,9 @@ def check_cell(cell: str, gds: str, build: str) -> Row:
         else:
             row.lvs = "n/a"  # no devices on either side: nothing for netgen to compare
         kind = _sim_kind(cell)
-        if kind == "charz":
+        if kind == "tie":
+            row.sim = _tie_verdict(cell, ext.details["pex_spice"], top, row)
+        elif kind == "charz":
             row.sim = _charz_verdict(cell, ext.details["pex_spice"], row)
         elif kind:
             row.sim = _verdict(sim_static(ext.details["pex_spice"], top, kind=kind), "sim", row)
