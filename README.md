@@ -172,6 +172,29 @@ route. The routed DEF is merged with the cell GDS in KLayout, and the merged blo
 through Magic DRC, the KLayout deck and netgen LVS against a SPICE netlist made from the
 routed Verilog and our CDL.
 
+## Power clock and characterisation
+
+`python -m busizer.charz [--cells ..] [--corners tt ss ff]` (`charz/`) simulates each
+extracted cell (Magic R+C) in ngspice under a trapezoidal four-phase power clock:
+evaluate, hold, recover and wait each one ramp long (period = 4 × ramp), phases a quarter
+period apart, so a stage evaluates exactly while its driver holds. Ideal sources drive a
+PFAL buf on the previous phase, which drives the cell; each output pair loads a PFAL buf
+on the next phase. One ngspice session per cell and corner walks every input vector at
+every ramp. It measures energy per cycle (the signed ∫ v·i of the cell's PC and VPWR over
+whole cycles: drawn minus returned), settling (evaluate start to 90 % of the swing),
+swing, the residue left in reset, input capacitance and leakage, and checks every vector
+against the model (1-rail ≥ VDD/2 through the hold and ≥ 0.9 VDD in its second half,
+0-rail ≤ 0.1 VDD, both rails ≤ VDD/2 at the end of wait). Results go to
+`build/charz/*.json` for the Liberty writer.
+
+Ramps are fixed at 1, 3.16 and 10 ns. **Measured limitation**: at 1 ns the rail left near
+|Vtp| by the previous reset fights the next evaluate in the deeper trees — pfal_maj3 and
+pfal_fa fail the functional check at tt, and2, ao21 and xor3 also at ss. Every cell passes
+at 3.16 and 10 ns at tt, ss and ff, so the library is specified for ramps of 3.16 ns and
+slower until the sizing loop fixes the deep trees; the harness's extracted-sim column
+runs the 3.16 ns ramp at tt and ss. Energy per cycle falls at every slower ramp for every
+PFAL cell (tested).
+
 ## Views
 
 - **LEF** (`views/lef.py`): SITE, MACROs with SIZE/SYMMETRY/CLASS (tap WELLTAP, fills
