@@ -77,7 +77,11 @@ def test_liberty_parses(views):
     from liberty.parser import parse_liberty
     lib = parse_liberty(views.lib.read_text())
     cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
-    assert set(cells) == set(views.cells)
+    from busizer.cells import COMPLEMENTS
+    assert set(cells) == set(views.cells) | {f"busizer_pfal_{a}" for a in COMPLEMENTS}
+    nand = {str(p.args[0]).strip('"'): p for p in cells["busizer_pfal_nand2"].get_groups("pin")}
+    assert str(nand["Y"]["function"]).strip('"') == "(!A&!B) | (!A&B) | (A&!B)"
+    assert str(nand["Y_N"]["function"]).strip('"') == "(A&B)"
     pf = cells["busizer_pfal_buf"]
     pins = {str(p.args[0]).strip('"'): p for p in pf.get_groups("pin")}
     assert pins["PC"]["clock"] in (True, "true")
@@ -98,7 +102,8 @@ def test_opensta_reads_the_liberty_without_warnings(views, tmp_path):
                       "puts \"cells: [llength [get_lib_cells busizer/*]]\"\nexit\n")
     r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     out = r.stdout + r.stderr
-    assert f"cells: {len(views.cells)}" in out
+    from busizer.cells import COMPLEMENTS
+    assert f"cells: {len(views.cells) + len(COMPLEMENTS)}" in out
     assert "Warning" not in out and "Error" not in out, out[-2000:]
 
 

@@ -21,8 +21,9 @@ def test_yosys_reads_every_model(models, defines):
                         "proc; check -assert; ls"], capture_output=True, text=True, timeout=120)
     assert r.returncode == 0, r.stderr[-2000:]
     n_modules = len(re.findall(r"^module ", models.read_text(), re.M))
+    from busizer.cells import COMPLEMENTS
     from busizer.layout.cells import LAYOUT_CELLS
-    assert n_modules == len(LAYOUT_CELLS)
+    assert n_modules == len(LAYOUT_CELLS) + len(COMPLEMENTS)
     assert all(f"busizer_{c}" in r.stdout for c in ("pfal_fa", "sense", "conv", "inv_1", "tap", "pfal_buf_2"))
 
 
@@ -49,3 +50,12 @@ def test_damaged_model_is_caught(models, tmp_path):
     out = _chain(damaged, tmp_path)
     m = re.search(r"checked 16 vectors, (\d+) errors", out)
     assert m and int(m.group(1)) > 0
+
+
+def test_nand2_by_name(models, tmp_path):
+    need_tool("iverilog")
+    exe = tmp_path / "tb"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(exe), str(CASES / "verilog" / "nand2_tb.v"), str(models)],
+                   check=True, capture_output=True, timeout=120)
+    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=120).stdout
+    assert "nand2: 0 errors" in out

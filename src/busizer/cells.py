@@ -52,6 +52,16 @@ PFAL_CELLS: dict[str, PfalCell] = {c.name: c for c in [
              "full adder: two PFAL gates in one cell"),
 ]}
 
+# A dual-rail gate gives its complement for free: NAND2 is AND2 with Y and
+# Y_N exchanged. These names exist in Verilog and Liberty so that a user (or
+# a synthesis tool) can instantiate them; they have no layout of their own:
+# the P&R flow rewrites each instance to its base cell with the output rails
+# exchanged (pnr.verilog.resolve_aliases).
+COMPLEMENTS: dict[str, str] = {
+    "inv": "buf", "nand2": "and2", "nor2": "or2", "xnor2": "xor2",
+    "aoi21": "ao21", "xnor3": "xor3",
+}
+
 # Cells between static CMOS and PFAL; their netlists are in interface_cells.py.
 INTERFACE_SUMMARY: dict[str, str] = {
     "conv": "Y = D, Y_N = !D (static to dual rail, valid in hold)",

@@ -23,7 +23,7 @@ from ..cdl import write_atomic
 from ..errors import BusizerError
 from ..signoff.common import build_dir, reports_dir, run_tool
 from ..views.library import build_views
-from .verilog import logical_connections, read_verilog, spice_reference
+from .verilog import logical_connections, module_verilog, read_verilog, resolve_aliases, spice_reference
 
 HERE = Path(__file__).resolve().parent
 FLOW_TCL = HERE / "flow.tcl"
@@ -172,6 +172,12 @@ def run_block(verilog, top: str | None = None, outdir=None, utilization: float =
     out = Path(outdir) if outdir else build_dir() / "pnr"
     out = out.resolve()
     out.mkdir(parents=True, exist_ok=True)
+    mapped = resolve_aliases(mod)
+    if mapped.instances != mod.instances:
+        # NAND2 and its kin have no layout: route their base cells, rails exchanged
+        mod = mapped
+        verilog = out / f"{top}.mapped.v"
+        write_atomic(verilog, module_verilog(mod))
     threads = threads or max(1, min(8, os.cpu_count() or 1))
     res = BlockResult(top)
     rep = reports_dir()

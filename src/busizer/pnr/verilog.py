@@ -93,6 +93,37 @@ def read_verilog(path) -> Module:
     return parse_verilog(Path(path).read_text())
 
 
+def resolve_aliases(mod: Module) -> Module:
+    """Instances of NAND2 and its kin become their drawn base cell with the
+    output rails exchanged (busizer.cells.COMPLEMENTS)."""
+    from ..cells import COMPLEMENTS
+    insts = []
+    for i in mod.instances:
+        short = i.cell.removeprefix("busizer_pfal_")
+        if i.cell.startswith("busizer_pfal_") and short in COMPLEMENTS:
+            conns = {}
+            for pin, net in i.conns.items():
+                if pin in ("Y", "Y_N"):
+                    pin = "Y_N" if pin == "Y" else "Y"
+                conns[pin] = net
+            i = Instance(i.name, f"busizer_pfal_{COMPLEMENTS[short]}", conns)
+        insts.append(i)
+    return Module(mod.name, list(mod.ports), dict(mod.directions), set(mod.wires), insts)
+
+
+def module_verilog(mod: Module) -> str:
+    """A flat structural netlist of the module (what OpenROAD reads)."""
+    lines = [f"module {mod.name} ({', '.join(mod.ports)});"]
+    for p in mod.ports:
+        lines.append(f"  {mod.directions.get(p, 'inout')} {p};")
+    for w in sorted(mod.wires - set(mod.ports)):
+        lines.append(f"  wire {w};")
+    for i in mod.instances:
+        conns = ", ".join(f".{k}({v})" for k, v in i.conns.items())
+        lines.append(f"  {i.cell} {i.name} ({conns});")
+    return "\n".join(lines + ["endmodule", ""])
+
+
 # power pins not in a logical netlist: tied as the flow's global connections
 GLOBAL_CONNECT = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 

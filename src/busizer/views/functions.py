@@ -37,6 +37,20 @@ def sop(names: list[str], table: dict[tuple[int, ...], int]) -> str:
     return " | ".join(f"({t})" for t in terms)
 
 
+def complement_of(name: str) -> str | None:
+    """'busizer_pfal_nand2' -> 'busizer_pfal_and2' (the drawn cell it is made from)."""
+    from ..cells import COMPLEMENTS
+    short = name.removeprefix("busizer_").removeprefix("pfal_")
+    if name.removeprefix("busizer_").startswith("pfal_") and short in COMPLEMENTS:
+        return f"busizer_pfal_{COMPLEMENTS[short]}"
+    return None
+
+
+def swap_rails(outputs: dict[str, str]) -> dict[str, str]:
+    """Y <-> Y_N for every output pair."""
+    return {(y[:-2] if y.endswith("_N") else y + "_N"): e for y, e in outputs.items()}
+
+
 def pfal_base(name: str) -> str | None:
     """'busizer_pfal_buf_2' -> 'buf'; None if not a PFAL cell."""
     from ..cells import PFAL_CELLS
@@ -58,6 +72,11 @@ def signal_ports(c: Circuit) -> tuple[list[str], list[str]]:
 def cell_function(c: Circuit) -> CellFunction:
     from ..cells import PFAL_CELLS
     short = c.name.removeprefix("busizer_")
+    comp = complement_of(c.name)
+    if comp:
+        import dataclasses
+        f = cell_function(dataclasses.replace(c, name=comp))
+        return CellFunction("pfal", f.inputs, swap_rails(f.outputs))
     base = pfal_base(c.name)
     if base:
         spec = PFAL_CELLS[base]

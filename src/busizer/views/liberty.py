@@ -130,7 +130,23 @@ library ({name}) {{
   default_inout_pin_cap : 0.002 ;
   default_leakage_power_density : 0 ;
 """
-    return head + "".join(cell_liberty(c) for c in cells) + "}\n"
+    return head + "".join(cell_liberty(c) for c in cells + complement_views(cells)) + "}\n"
+
+
+def complement_views(cells: list[CellView]) -> list[CellView]:
+    """NAND2 and its kin for synthesis: the base cell's data under the alias's
+    name, functions with the rails exchanged (cell_function knows the alias).
+    No LEF macro: the P&R flow maps them back to the base cell."""
+    import dataclasses
+    from ..cells import COMPLEMENTS
+    by_name = {c.name: c for c in cells}
+    out = []
+    for alias, base in COMPLEMENTS.items():
+        cv = by_name.get(f"busizer_pfal_{base}")
+        if cv is not None:
+            name = f"busizer_pfal_{alias}"
+            out.append(dataclasses.replace(cv, name=name, circuit=dataclasses.replace(cv.circuit, name=name)))
+    return out
 
 
 def write_liberty(cells: list[CellView], path, name: str = "busizer") -> Path:

@@ -134,10 +134,35 @@ def _conv_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
     return "\n".join(L + _footer())
 
 
+def complement_module(alias: str, base: Circuit) -> str:
+    """NAND2 and its kin: the base cell with its output rails exchanged."""
+    c = Circuit(alias, list(base.ports), base.devices)
+    L = _header(c)
+    conns = []
+    for p in base.ports:
+        if p in POWER_NETS:
+            continue
+        q = p
+        if port_direction(base, p) == "OUTPUT":
+            q = p[:-2] if p.endswith("_N") else p + "_N"
+        conns.append(f".{p}({q})")
+    L += ["`ifdef USE_POWER_PINS",
+          f"  {base.name} base ({', '.join(conns)}, .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));",
+          "`else", f"  {base.name} base ({', '.join(conns)});", "`endif"]
+    return "\n".join(L + _footer())
+
+
 def library_verilog(circuits: list[Circuit]) -> str:
+    from ..cells import COMPLEMENTS
     head = ["// busizer cell models; generated from the cell descriptions, do not edit.",
             "`timescale 1ns / 1ps", ""]
-    return "\n".join(head) + "\n".join(cell_module(c) for c in circuits)
+    mods = [cell_module(c) for c in circuits]
+    by_name = {c.name: c for c in circuits}
+    for alias, base in COMPLEMENTS.items():
+        b = by_name.get(f"busizer_pfal_{base}")
+        if b is not None:
+            mods.append(complement_module(f"busizer_pfal_{alias}", b))
+    return "\n".join(head) + "\n".join(mods)
 
 
 def write_verilog(circuits: list[Circuit], path) -> Path:
