@@ -103,6 +103,14 @@ produce both polarities, so its counts are higher. `trees.expand_sources` turns 
 source into a constant-source network, which is how the papers' own expressions
 (Hu–Smith Examples 1, 3, 4, 5) are built into trees in the tests.
 
+**Complements by name.** A dual-rail gate computes its complement for free, so NAND2,
+NOR2, XNOR2, AOI21, XNOR3 and a PFAL inverter are not drawn again: `cells.COMPLEMENTS`
+names them, the Verilog view gives each a module that instantiates its base cell with `Y`
+and `Y_N` exchanged, and the Liberty gives each a cell (same area and pins, functions
+exchanged) for synthesis. They have no LEF macro; `busizer block` rewrites every such
+instance to its base cell with the output rails exchanged before OpenROAD sees the
+netlist (the demo block routes a `busizer_pfal_nand2` that way).
+
 **CDL port order**: inputs as dual-rail pairs (`A A_N B B_N …`), outputs as pairs
 (`Y Y_N`; the full adder `SUM SUM_N COUT COUT_N`), then `PC VPWR VGND VPB VNB`. Devices are
 X-instances with the kit's full model names and W/L in µm from the sizing record
