@@ -47,12 +47,15 @@ def test_pin_directions(views):
 
 
 def _move_pin(text, macro, pin, dx):
-    """Shift the first RECT of macro/pin by dx um."""
+    """Shift the first shape (RECT or POLYGON) of macro/pin by dx um."""
     start = text.index(f"MACRO {macro}\n")
     p = text.index(f"  PIN {pin}\n", start)
-    m = re.compile(r"RECT (\S+) (\S+) (\S+) (\S+) ;").search(text, p)
-    x0, y0, x1, y1 = (float(v) for v in m.groups())
-    new = f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
+    end = text.index(f"  END {pin}\n", p)
+    m = re.compile(r"(RECT|POLYGON) ([^;]+);").search(text, p, end)
+    assert m, f"no shape in {macro}/{pin}"
+    vals = [float(v) for v in m.group(2).split()]
+    moved = [v + dx if k % 2 == 0 else v for k, v in enumerate(vals)]
+    new = f"{m.group(1)} {' '.join(f'{v:.3f}' for v in moved)} ;"
     return text[:m.start()] + new + text[m.end():]
 
 

@@ -23,6 +23,22 @@ SITE_WIDTH = 460                            # = li1/met2 vertical pitch
 PIN_X_PITCH = SITE_WIDTH                    # li1 vertical tracks: offset 0.23, pitch 0.46
 PIN_X_OFFSET = SITE_WIDTH // 2
 PIN_Y_OFFSET = TRACK_PITCH // 2             # met1 horizontal tracks: offset 0.17
+# Pin access (what the template promises the router): every signal pin is a
+# vertical li1 stub centred on an li1 track (x = PIN_X_OFFSET + k * PIN_X_PITCH)
+# that covers at least PIN_MIN_TRACKS met1 track crossings
+# (y = PIN_Y_OFFSET + k * TRACK_PITCH), and at one of them at least a router
+# via (L1M1) clears the cell's own met1 by m1.2. Internal met1 (and the PC
+# pin) lies only on those same met1 tracks; the edge tracks are the rails'.
+PIN_MIN_TRACKS = 2
+
+
+def met1_tracks() -> list[int]:
+    """y of the met1 tracks a cell may use: the router's tracks whose mcon pad
+    (m1.4 across the track) clears the met1 rails by m1.2."""
+    pad_hy = R("ct.1") // 2 + R("m1.4")
+    lo = RAIL_MET1_WIDTH // 2 + R("m1.2") + pad_hy
+    return [PIN_Y_OFFSET + k * TRACK_PITCH for k in range(TRACKS)
+            if lo <= PIN_Y_OFFSET + k * TRACK_PITCH <= CELL_HEIGHT - lo]
 
 # --- rails ---------------------------------------------------------------
 RAIL_LI_WIDTH = R("li.1")                   # li1 rail, centred on the cell edge
@@ -41,6 +57,7 @@ EDGE_POLY = half_up(R("poly.2"))            # 105
 EDGE_LI = half_up(R("li.3"))                # 85
 EDGE_LVTN = half_up(R("lvtn.2"))            # 190
 EDGE_NPC = half_up(R("npc.2"))              # 135
+EDGE_M1 = half_up(R("m1.2"))                # 70
 
 # --- wells and implants ---------------------------------------------------
 # n-well band: 5 tracks (1.70 um) under VPWR, full cell width, extended by
@@ -82,6 +99,11 @@ def sites(width_nm: int) -> int:
 # nMOS finger widths the generator tries, as multiples of the minimum width
 # (difftap.2), widest first.
 FINGER_CAP_MULTIPLES = (8, 6, 4, 3, 2, 1)
+# Horizontal positions of the columns tried per placement (pin stubs on
+# the router's grid depend on where the columns fall against it).
+PLACE_X_SHIFTS = 3
+# Track assignment: dead ends backed out of per greedy order before giving up.
+ROUTE_BACKTRACK = 10
 # Row-offset combinations tried per cell width.
 PLACE_MAX_OFFSET_COMBOS = 400
 # Two nMOS rows: skip splits whose longer row exceeds half the one-row
@@ -90,5 +112,7 @@ SPLIT_SLACK_COLS = 2
 # Row plans (row count, finger width, split of the nMOS strips) tried per
 # cell, narrowest first.
 PLACE_MAX_CANDIDATES = 16
+# Two nMOS rows, multi-gate cells: splits kept per gate (narrowest first).
+GROUP_SPLITS = 4
 # Two nMOS rows: splits are enumerated over at most this many strips.
 SPLIT_MAX_UNITS = 12

@@ -17,19 +17,33 @@ Layout style (all numbers come from ``busizer.rules`` / ``busizer.template``):
   widths from wide to narrow), the pMOS strips as given and mirrored, and
   row offsets; it keeps the narrowest cell that routes (search bounds in
   ``busizer.template``).
-* Everything sits on a column grid of pitch ``COL`` (li1 pitch / mcon pitch):
+* Everything sits on a column grid of pitch ``COL`` (li.1 + li.3):
   S/D contacts on even columns, gates on odd columns of a strip. Each
   terminal owns its column in its row, so its li1 strap runs vertically;
   straps of the rows stacked in one column stay li.3 apart. Internal series
   nodes that no other device uses get no contact.
-* Nets are joined on horizontal met1 tracks (pitch: met1 around an mcon +
-  m1.2) anywhere between the met1 rails. Every net with terminals in more
-  than one column gets one track; each terminal's li1 strap runs to its
-  net's track and drops an mcon. Terminals on a rail net in the rail's row
-  run straight to their rail. A rail net used in another row (a pFET gate on
-  VGND, an n1 source on VGND) is bridged by one rail terminal that runs to
+* Nets are joined on the router's horizontal met1 tracks
+  (y = T.PIN_Y_OFFSET + k * T.TRACK_PITCH, the edge tracks left to the
+  rails): a minimum-width line with an L1M1-sized pad at each mcon. Every
+  net with terminals in more than one column gets one track; each
+  terminal's li1 strap runs to its net's track and drops an mcon (two straps
+  of one net in neighbouring columns, closer than ct.1 + ct.2, share one
+  mcon through an li1 bridge). Pads on neighbouring tracks keep m1.2 along
+  the track. Terminals on a rail net in the rail's row run straight to
+  their rail, as do rail terminals of another row whose column is free down
+  (up) to the rail; the others are bridged by one rail terminal that runs to
   the rail and to the net's track.
-* Tracks are assigned greedily.
+* Pins (what ``busizer.template`` promises the router): each signal pin
+  is an li1 stub on an li1 track (x = T.PIN_X_OFFSET + k * T.PIN_X_PITCH)
+  over at least T.PIN_MIN_TRACKS met1 tracks, joined to its net by li1
+  overlap (at least li.1) or by an mcon on the net's track, with at least
+  one crossing where a router via clears all of the cell's met1 by m1.2.
+  The columns are tried at a few horizontal positions inside the cell so
+  that stubs find room.
+* Multi-gate cells (the full adder) try, besides one row, one gate per
+  nMOS row side by side (``_stacked_gates``).
+* Tracks are assigned greedily in three net orders, with a little backtracking
+  (T.ROUTE_BACKTRACK).
 """
 from __future__ import annotations
 
@@ -52,9 +66,10 @@ BULK_NETS = {"VPB", "VNB"}
 # ---------------------------------------------------------------------------
 LICON = R("licon.1")
 HL = LICON // 2                                   # half contact
-# column pitch: li1 straps side by side (li.1 + li.3) and mcons of one track
-# in neighbouring columns (ct.1 + ct.2)
-COL = max(R("li.1") + R("li.3"), R("ct.1") + R("ct.2"))          # 360
+# column pitch: li1 straps side by side (li.1 + li.3). Two mcons of one net
+# on one track must be ct.1 + ct.2 apart, which the router checks.
+COL = R("li.1") + R("li.3")                       # 340
+CT_MIN_PITCH = R("ct.1") + R("ct.2")              # 360
 SD_ENC_X = HL + R("licon.5a")                     # diff beyond S/D contact centre (x)
 SD_ENC_Y = R("licon.5c")                          # diff beyond contact stack (y)
 CT_PITCH = LICON + R("licon.2")                   # contacts in a stack
@@ -72,10 +87,19 @@ PC_POLY_EY = R("licon.8a")
 PC_LI_EY = R("li.5")
 PC_PAD_LI_H = LICON + 2 * PC_LI_EY                # 330 -> li.6 area 170*330
 assert R("li.1") * PC_PAD_LI_H >= R("li.6")
-# channel tracks
-M1_TRACK_W = LICON + 2 * R("m1.4")                # 230
-M1_END_EXT = HL + R("m1.5")                       # met1 beyond an end mcon centre
-TRACK_PITCH_CH = M1_TRACK_W + R("m1.2")           # 370
+# met1 on the router's horizontal tracks (pitch T.TRACK_PITCH): a minimum
+# width line (m1.1) with an mcon pad at each contact (m1.5 along the track,
+# m1.4 across it, as the kit's L1M1 via)
+M1_LINE_W = R("m1.1")
+M1_PAD_HX = HL + R("m1.5")                        # 145
+M1_PAD_HY = HL + R("m1.4")                        # 115
+M1_MIN_LEN = -(-R("m1.6") // (M1_LINE_W * GRID_NM)) * GRID_NM     # a line alone meets m1.6
+# pads on neighbouring tracks are closer than m1.2 vertically, so they must
+# clear each other along the track
+assert T.TRACK_PITCH - 2 * M1_PAD_HY < R("m1.2")
+M1_PAD_CLEAR = 2 * M1_PAD_HX + R("m1.2")          # 430
+assert T.TRACK_PITCH - M1_PAD_HY - M1_LINE_W // 2 >= R("m1.2")   # pad vs neighbouring line
+TRACKS_PER_STUB = T.PIN_MIN_TRACKS
 
 
 def stack_geom(y0: int, y1: int) -> tuple[int, int, int]:
@@ -311,10 +335,34 @@ def row_terminals(row: Row, circ: Circuit, inc: dict[str, int]) -> list[Terminal
 
 
 @dataclass
+class Stub:
+    """A pin's li1 stub on the router's grid: x on an li1 track, [lo, hi] over >= 2 met1 tracks."""
+    x: int
+    lo: int
+    hi: int
+    mcon_y: int | None                   # the stub's own mcon on the net's track (None: joined by li1)
+    access: list[int]                    # met1 track ys where a router via lands clear of our met1
+
+
+@dataclass
+class Geo:
+    """Horizontal geometry of one placement: column centres and cell width (nm)."""
+    x0: int
+    width: int
+
+    def cx(self, col: int) -> int:
+        return self.x0 + col * COL
+
+
+@dataclass
 class Routing:
     terms: list[Terminal]
     tracks: dict[str, int]               # net -> track index
-    spans: dict[str, tuple[int, int]]    # net -> (min col, max col) of its met1
+    spans: dict[str, tuple[int, int]]    # net -> (x0, x1) of its met1 line (nm)
+    mcons: dict[str, list[int]] = field(default_factory=dict)   # net -> mcon xs on its track
+    bridges: dict[str, list[tuple[int, int]]] = field(default_factory=dict)  # net -> li1 joins on its track
+    stubs: dict[str, Stub] = field(default_factory=dict)        # pin net -> li1 stub
+    geo: Geo | None = None
 
 
 def _between(terms_in_col: list[Terminal], net: str) -> bool:
@@ -323,14 +371,15 @@ def _between(terms_in_col: list[Terminal], net: str) -> bool:
     return any(t.net != net and idx[0] < ROW_INDEX[t.side] < idx[-1] for t in terms_in_col)
 
 
-def _plan(terms: list[Terminal], bridges: dict[str, Terminal], forced: set[str]) -> tuple[dict, dict]:
+def _plan(terms: list[Terminal], bridges: dict[str, Terminal], forced: set[str],
+          direct: set[int] = frozenset()) -> tuple[dict, dict]:
     """Decide rail/track/pin roles. Returns (net -> channel terminals, net -> needs track)."""
     chan: dict[str, list[Terminal]] = {}
     bycol: dict[int, list[Terminal]] = {}
     for t in terms:
         bycol.setdefault(t.col, []).append(t)
         t.to_rail = t.to_track = t.pin_only = t.join = False
-        if RAIL_OF_ROW.get(t.side) == t.net:
+        if RAIL_OF_ROW.get(t.side) == t.net or id(t) in direct:
             t.to_rail = True
             if bridges.get(t.net) is t:
                 chan.setdefault(t.net, []).append(t)
@@ -350,11 +399,64 @@ def _plan(terms: list[Terminal], bridges: dict[str, Terminal], forced: set[str])
     return chan, need
 
 
-def route_channel(terms: list[Terminal], track_ys: list[int], forced: set[str]) -> Routing | None:
-    """Choose bridges for far-side rail nets and assign tracks; None if it fails."""
+def route_channel(terms: list[Terminal], track_ys: list[int], forced: set[str],
+                  geos: list[Geo] | None = None, pins: set[str] = frozenset()) -> Routing | None:
+    """Choose bridges for far-side rail nets, assign tracks and place pin stubs; None if it fails.
+
+    A pin whose stub cannot join its net by li1 alone is given a track (its
+    stub then drops an mcon on it) and the channel is routed again. geos are
+    the horizontal placements of the columns in the cell to try, in order.
+    """
+    if geos is None:
+        geos = [Geo(COL_MARGIN, 2 * COL_MARGIN + (max((t.col for t in terms), default=0)) * COL)]
+    for geo in geos:
+        rt = _route_geo(terms, track_ys, set(forced), geo, pins)
+        if rt is not None:
+            rt.geo = geo
+            return rt
+    return None
+
+
+def _route_geo(terms, track_ys, forced, geo, pins) -> Routing | None:
+    for _ in range(len(pins) + 1):
+        rt = _route_once(terms, track_ys, forced, geo)
+        if rt is None:
+            return None
+        if not pins:
+            return rt
+        stubs, missing = _place_stubs(rt, track_ys, geo, pins)
+        if not missing:
+            rt.stubs = stubs
+            return rt
+        if missing <= forced:
+            return None
+        forced |= missing
+    return None
+
+
+def _direct_to_rail(terms: list[Terminal]) -> set[int]:
+    """ids of rail-net terminals outside their rail's row whose column is free
+    of other nets between them and the rail: their li1 runs straight to it."""
+    bycol: dict[int, list[Terminal]] = {}
+    for t in terms:
+        bycol.setdefault(t.col, []).append(t)
+    out = set()
+    for t in terms:
+        if t.net not in RAIL_ROW or t.side == RAIL_ROW[t.net]:
+            continue
+        me = ROW_INDEX[t.side]
+        lower = t.net == POWER_LOWER
+        if all(o.net == t.net for o in bycol[t.col]
+               if (ROW_INDEX[o.side] < me if lower else ROW_INDEX[o.side] > me)):
+            out.add(id(t))
+    return out
+
+
+def _route_once(terms, track_ys, forced, geo) -> Routing | None:
     choices = []
+    direct = _direct_to_rail(terms)
     for net, row in sorted(RAIL_ROW.items()):
-        far = [t for t in terms if t.net == net and t.side != row]
+        far = [t for t in terms if t.net == net and t.side != row and id(t) not in direct]
         if far:
             near = [t for t in terms if t.net == net and t.side == row]
             if not near:
@@ -362,11 +464,11 @@ def route_channel(terms: list[Terminal], track_ys: list[int], forced: set[str]) 
             choices.append([(net, t) for t in near])
     for combo in itertools.product(*choices) if choices else [()]:
         bridges = dict(combo)
-        chan, need = _plan(terms, bridges, forced)
-        res = _assign_tracks(terms, chan, need, track_ys)
+        chan, need = _plan(terms, bridges, forced, direct)
+        res = _assign_tracks(terms, chan, need, track_ys, geo)
         if res is not None:
-            tracks, spans = res
-            return Routing(terms, tracks, spans)
+            tracks, spans, mcons, bridges = res
+            return Routing(terms, tracks, spans, mcons, bridges)
     return None
 
 
@@ -374,7 +476,7 @@ def li_interval(t: Terminal, y_track: int | None = None) -> tuple[int, int]:
     """Vertical extent of a terminal's li1 strap (own contacts, rail, track)."""
     lo, hi = t.base
     if t.to_rail:
-        if t.side == "n0":
+        if t.net == POWER_LOWER:
             lo = -T.RAIL_LI_WIDTH // 2
         else:
             hi = T.CELL_HEIGHT + T.RAIL_LI_WIDTH // 2
@@ -383,22 +485,85 @@ def li_interval(t: Terminal, y_track: int | None = None) -> tuple[int, int]:
     return lo, hi
 
 
-def _assign_tracks(terms, chan, need, track_ys):
-    """Greedy track assignment with per-column li1 stacking checks.
+def met1_line(xs: list[int], geo: Geo) -> tuple[int, int]:
+    """x extent of a net's met1 line through its mcons: pads at both ends, at
+    least M1_MIN_LEN long (m1.6), kept EDGE_M1 inside the cell."""
+    lo, hi = min(xs) - M1_PAD_HX, max(xs) + M1_PAD_HX
+    short = M1_MIN_LEN - (hi - lo)
+    if short > 0:
+        lo -= _snap_up(short // 2)
+        hi = lo + M1_MIN_LEN
+    if lo < T.EDGE_M1:
+        lo, hi = T.EDGE_M1, T.EDGE_M1 + max(hi - lo, M1_MIN_LEN)
+    if hi > geo.width - T.EDGE_M1:
+        hi = geo.width - T.EDGE_M1
+        lo = min(lo, hi - M1_MIN_LEN)
+    return lo, hi
 
-    Tracks may lie anywhere between the rails (met1 over diffusion or poly is
-    harmless); what limits them is li1 in each column: the straps of the
-    terminals stacked in one column (one per row) must stay li.3 apart, and
-    non-rail straps li.3 away from the rails.
+
+def _snap_up(v: int) -> int:
+    return -(-v // GRID_NM) * GRID_NM
+
+
+def _mcon_pair_ok(xs: list[int]) -> bool:
+    """mcons of one net on one track: ct.2 apart (or the same contact)."""
+    s = sorted(set(xs))
+    return all(b - a >= CT_MIN_PITCH for a, b in zip(s, s[1:]))
+
+
+def _mcons_and_bridges(xs: list[int]) -> tuple[list[int], list[tuple[int, int]]]:
+    """Straps of one net in neighbouring columns (closer than ct.1 + ct.2)
+    share one mcon: an li1 bridge on the track joins the second to the first."""
+    keep: list[int] = []
+    bridges = []
+    prev = None
+    for x in sorted(set(xs)):
+        if keep and x - keep[-1] < CT_MIN_PITCH:
+            bridges.append((prev, x))
+        else:
+            keep.append(x)
+        prev = x
+    return keep, bridges
+
+
+def li_rects(terms: list[Terminal], tracks: dict[str, int], track_ys: list[int], geo: Geo,
+             bridges: dict[str, list[tuple[int, int]]] | None = None):
+    """(x0, x1, lo, hi, net) of every terminal's li1 strap (and track bridge) as drawn."""
+    bycol: dict[int, list[Terminal]] = {}
+    for t in terms:
+        bycol.setdefault(t.col, []).append(t)
+    out = []
+    for t in sorted(terms, key=lambda t: (ROW_INDEX[t.side], t.col)):
+        yt = track_ys[tracks[t.net]] if t.to_track else None
+        lo, hi = li_interval(t, yt)
+        if t.join:                   # reach up to the next same-net terminal in this column
+            above = [o for o in bycol[t.col] if o.net == t.net and ROW_INDEX[o.side] > ROW_INDEX[t.side]]
+            if above:
+                o = min(above, key=lambda o: ROW_INDEX[o.side])
+                hi = max(hi, o.base[0])
+        x = geo.cx(t.col)
+        out.append((x - HL, x + HL, lo, hi, t.net))
+    for net, bs in sorted((bridges or {}).items()):
+        yt = track_ys[tracks[net]]
+        out += [(a - HL, b + HL, yt - HL, yt + HL, net) for a, b in bs]
+    return out
+
+
+def _assign_tracks(terms, chan, need, track_ys, geo: Geo):
+    """Greedy track assignment with per-column li1 stacking and met1/mcon checks.
+
+    Tracks are the router's horizontal met1 tracks between the rails (met1
+    over diffusion or poly is harmless); what limits them is li1 in each
+    column (the straps stacked in one column stay li.3 apart, non-rail straps
+    li.3 from the rails) and met1: lines of two nets on one track m1.2
+    apart, mcon pads on neighbouring tracks m1.2 apart.
     """
     nets = [n for n in chan if need[n]]
-    span = {}
+    xs: dict[str, list[int]] = {}
+    brs: dict[str, list[tuple[int, int]]] = {}
     for n in nets:
-        cols = [t.col for t in chan[n]]
-        lo, hi = min(cols), max(cols)
-        if lo == hi:                     # forced single-column track: widen for met1 area
-            lo, hi = lo - 1, hi + 1
-        span[n] = (lo, hi)
+        xs[n], brs[n] = _mcons_and_bridges([geo.cx(t.col) for t in chan[n] if t.to_track])
+    line = {n: met1_line(xs[n], geo) for n in nets}
     bycol: dict[int, list[Terminal]] = {}
     for t in terms:
         bycol.setdefault(t.col, []).append(t)
@@ -411,6 +576,7 @@ def _assign_tracks(terms, chan, need, track_ys):
 
     def attempt(order):
         placed: dict[str, int] = {}
+        ontrack: dict[int, list[str]] = {}
 
         def cur(t):
             if t.to_track and t.net in placed:
@@ -418,10 +584,15 @@ def _assign_tracks(terms, chan, need, track_ys):
             return li_interval(t)
 
         def ok(n, k):
-            a, b = span[n]
-            for m, km in placed.items():
-                if km == k and a <= span[m][1] + 1 and span[m][0] <= b + 1:   # m1.2: a free column
+            a, b = line[n]
+            for m in ontrack.get(k, []):
+                ma, mb = line[m]
+                if a < mb + R("m1.2") and ma < b + R("m1.2"):
                     return False
+            for kk in (k - 1, k + 1):
+                for m in ontrack.get(kk, []):
+                    if any(abs(x - y) < M1_PAD_CLEAR for x in xs[n] for y in xs[m]):
+                        return False
             for t in chan[n]:
                 if not t.to_track:
                     continue
@@ -439,26 +610,162 @@ def _assign_tracks(terms, chan, need, track_ys):
                         return False
             return True
 
-        for n in order:
+        budget = [T.ROUTE_BACKTRACK]
+
+        def dfs(i):
+            if i == len(order):
+                return True
+            n = order[i]
             ks = sorted(range(len(track_ys)), key=lambda k: (abs(track_ys[k] - natural(n)), k))
             for k in ks:
-                if ok(n, k):
-                    placed[n] = k
-                    break
-            else:
-                return None
-        return placed
+                if not ok(n, k):
+                    continue
+                placed[n] = k
+                ontrack.setdefault(k, []).append(n)
+                if dfs(i + 1):
+                    return True
+                del placed[n]
+                ontrack[k].remove(n)
+                budget[0] -= 1
+                if budget[0] < 0:
+                    return False
+            return False
+
+        return placed if dfs(0) else None
 
     orders = [
-        sorted(nets, key=lambda n: (-(span[n][1] - span[n][0]), n)),
-        sorted(nets, key=lambda n: (span[n][0], n)),
+        sorted(nets, key=lambda n: (-(line[n][1] - line[n][0]), n)),
+        sorted(nets, key=lambda n: (line[n][0], n)),
         sorted(nets, key=lambda n: (-len(chan[n]), n)),
     ]
     for order in orders:
         placed = attempt(order)
         if placed is not None:
-            return placed, span
+            return placed, dict(line), {n: list(xs[n]) for n in nets}, {n: brs[n] for n in nets if brs[n]}
     return None
+
+
+def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
+    """Put one li1 stub per pin on the router's grid; returns (stubs, pins that need a track)."""
+    li = li_rects(rt.terms, rt.tracks, track_ys, geo, rt.bridges)
+    met = {k: [] for k in range(len(track_ys))}          # track -> [(x0, x1)] met1 lines
+    pads = {k: [] for k in range(len(track_ys))}         # track -> mcon xs
+    for n, k in rt.tracks.items():
+        met[k].append(rt.spans[n])
+        pads[k] += rt.mcons[n]
+    spans = dict(rt.spans)
+    mcons = {n: list(v) for n, v in rt.mcons.items()}
+    stubs: dict[str, Stub] = {}
+    missing: set[str] = set()
+    nx = (geo.width - T.PIN_X_OFFSET) // T.PIN_X_PITCH + 1
+    grid_x = [T.PIN_X_OFFSET + i * T.PIN_X_PITCH for i in range(nx)
+              if T.EDGE_LI + HL <= T.PIN_X_OFFSET + i * T.PIN_X_PITCH <= geo.width - T.EDGE_LI - HL]
+    ny = len(track_ys)
+
+    def free(x, k, extra_pad=None):
+        """A router via (L1M1) at (x, track k) clears our met1 by m1.2."""
+        a, b = x - M1_PAD_HX - R("m1.2"), x + M1_PAD_HX + R("m1.2")
+        if any(lo < b and a < hi for lo, hi in met[k]):
+            return False
+        for kk in (k - 1, k + 1):
+            ps = pads.get(kk, []) + ([extra_pad[1]] if extra_pad and extra_pad[0] == kk else [])
+            if any(abs(p - x) < M1_PAD_CLEAR for p in ps):
+                return False
+        return True
+
+    def li_fit(x, lo, hi, net):
+        """(fits, joins a same-net strap) for an li1 rect [x +- HL] x [lo, hi]."""
+        joined = False
+        a, b = x - HL, x + HL
+        for (ox0, ox1, olo, ohi, on) in li:
+            if ox0 >= b + R("li.3") or a >= ox1 + R("li.3"):
+                continue
+            if on == net and ox0 < b and a < ox1 and min(hi, ohi) - max(lo, olo) >= R("li.1"):
+                joined = True            # overlap at least li.1 tall: the union keeps li.1 necks
+                continue
+            if olo < hi + R("li.3") and lo < ohi + R("li.3"):
+                return False, False
+        return True, joined
+
+    for net in sorted(pins):
+        k_net = rt.tracks.get(net)
+        # candidate stubs, nearest to the net's own li1 first
+        own = [((ox0 + ox1) // 2, (olo + ohi) // 2) for ox0, ox1, olo, ohi, on in li if on == net]
+        cands = []
+        for x in grid_x:
+            for n_tr in (TRACKS_PER_STUB, TRACKS_PER_STUB + 1):
+                for k0 in range(ny - n_tr + 1):
+                    ks = list(range(k0, k0 + n_tr))
+                    d = min((abs(ox - x) + abs(oy - track_ys[k0]) for ox, oy in own), default=0)
+                    cands.append((n_tr, d, x, k0, ks))
+        cands.sort(key=lambda c: c[:-1])  # every field but the track list
+        done = None
+        for n_tr, _, x, k0, ks in cands:
+            lo0, hi0 = track_ys[ks[0]] - HL, track_ys[ks[-1]] + HL
+            # the window itself, or stretched to overlap a same-net strap by li.1
+            spans_try = [(lo0, hi0)]
+            for ox0, ox1, olo, ohi, on in li:
+                if on == net and ox0 < x + HL and x - HL < ox1:
+                    spans_try.append((min(lo0, ohi - R("li.1")), max(hi0, olo + R("li.1"))))
+            for lo, hi in spans_try:
+                fits, joined = li_fit(x, lo, hi, net)
+                if fits:
+                    break
+            if not fits:
+                continue
+            if joined:
+                acc = [track_ys[k] for k in ks if free(x, k)]
+                if acc:
+                    done = (Stub(x, lo, hi, None, acc), None)
+                    break
+                continue
+            if k_net is None or k_net not in ks:
+                continue
+            # own mcon on the net's track: extend its met1 line to the stub
+            xs_new = mcons[net] + [x]
+            if not _mcon_pair_ok(xs_new):
+                continue
+            line = met1_line(xs_new, geo)
+            if any(lo2 < line[1] + R("m1.2") and line[0] < hi2 + R("m1.2")
+                   for lo2, hi2 in met[k_net] if (lo2, hi2) != spans[net]):
+                continue
+            if any(abs(p - x) < M1_PAD_CLEAR for kk in (k_net - 1, k_net + 1) for p in pads.get(kk, [])):
+                continue
+            met_k = [s for s in met[k_net] if s != spans[net]] + [line]
+            saved = met[k_net]
+            met[k_net] = met_k
+            acc = [track_ys[k] for k in ks if k != k_net and free(x, k, (k_net, x))]
+            # the stubs already placed keep an access point
+            others_ok = all(any(free(st.x, track_ys.index(y), (k_net, x)) for y in st.access)
+                            for st in stubs.values())
+            met[k_net] = saved
+            if acc and others_ok:
+                done = (Stub(x, lo, hi, track_ys[k_net], acc), (k_net, line, x))
+                break
+        if done is None:
+            if k_net is None:
+                missing.add(net)
+                continue
+            return {}, {net} | missing | set(pins)   # has a track and still no stub: give up
+        stub, ext = done
+        stubs[net] = stub
+        if ext is not None:              # keep only the access points the new met1 leaves free
+            k, line, x = ext
+            saved = met[k]
+            met[k] = [sg for sg in met[k] if sg != spans[net]] + [line]
+            for st in stubs.values():
+                st.access = [y for y in st.access if free(st.x, track_ys.index(y), (k, x))]
+            met[k] = saved
+        li.append((stub.x - HL, stub.x + HL, stub.lo, stub.hi, net))
+        if ext is not None:
+            k, line, x = ext
+            met[k] = [s for s in met[k] if s != spans[net]] + [line]
+            spans[net] = line
+            pads[k].append(x)
+            mcons[net].append(x)
+    if not missing:
+        rt.spans, rt.mcons = spans, mcons
+    return stubs, missing
 
 
 @dataclass
@@ -618,17 +925,19 @@ class CellLayout:
                 raise LayoutError(f"{d.name}: L={d.l_nm} > {MAX_GATE_L} not supported")
             if d.w_nm < R("difftap.2"):
                 raise LayoutError(f"{d.name}: W={d.w_nm} < difftap.2")
-        # met1 tracks anywhere between the rails, m1.2 clear of the met1 rails
-        y = T.RAIL_MET1_WIDTH // 2 + R("m1.2") + M1_TRACK_W // 2
-        self.track_ys: list[int] = []
-        while y + M1_TRACK_W // 2 + R("m1.2") + T.RAIL_MET1_WIDTH // 2 <= T.CELL_HEIGHT:
-            self.track_ys.append(y)
-            y += TRACK_PITCH_CH
+        # the router's met1 tracks between the rails
+        self.track_ys: list[int] = T.met1_tracks()
         self.inc = _incidence(self.circ)
         self.forced = {"PC"} & set(self.circ.ports) & set(self.inc)
+        self.pins = {p for p in self.circ.ports
+                     if p in self.inc and p not in RAIL_ROW and p not in BULK_NETS and p != "PC"}
         best = None
-        # one nMOS row first (the bound), then two rows only if narrower
-        for nrows in range(1, max_nrows + 1):
+        # one nMOS row first (the bound), then two rows only if narrower. A cell
+        # of several gates shares its inputs between them: two rows of mixed
+        # gates need more tracks than a row has, so its second row holds a
+        # gate of its own (_stacked_gates).
+        multi = sum(1 for g in self._groups() if any(d.model == NFET_LVT for d in g)) > 1
+        for nrows in range(1, (1 if multi else max_nrows) + 1):
             for cand in self._candidates(nrows)[:T.PLACE_MAX_CANDIDATES]:
                 limit = best[0][0] - 1 if best else None
                 if limit is not None and cand[0] > limit:
@@ -636,16 +945,36 @@ class CellLayout:
                 res = self._place_and_route(*cand[1:], limit=limit)
                 if res is not None and (best is None or res[0] < best[0]):
                     best = res
+        if max_nrows >= 2:
+            res = self._stacked_gates(best[0][0] - 1 if best else None)
+            if res is not None and (best is None or res[0] < best[0]):
+                best = res
         if best is None:
             raise LayoutError(f"{self.spec.name}: routing failed with {len(self.track_ys)} tracks")
         _, self.rows, self.frame, self.routing = best
         self.dev_w = {d.name: d.w_nm for r in self.rows.values() for st in r.strips for d in st.devices}
         ncols = max(r.offset + r.ncols for r in self.rows.values())
-        need_w = 2 * COL_MARGIN + max(ncols - 1, 0) * COL
-        self.nsites = max(T.sites(need_w), self.spec.min_sites)
-        self.width = self.nsites * T.SITE_WIDTH
-        self.x0 = _snap_down((self.width - max(ncols - 1, 0) * COL) // 2)
+        self.geo = self.routing.geo
+        self.nsites = self.geo.width // T.SITE_WIDTH
+        self.width = self.geo.width
+        self.x0 = self.geo.x0
         self.ncols = ncols
+
+    def _geo(self, ncols: int) -> Geo:
+        """Cell width and column origin for ncols columns (content centred)."""
+        return self._geos(ncols)[0]
+
+    def _geos(self, ncols: int) -> list[Geo]:
+        """Column origins to try for ncols columns: centred first, then spread over the slack."""
+        need_w = 2 * COL_MARGIN + max(ncols - 1, 0) * COL
+        nsites = max(T.sites(need_w), self.spec.min_sites)
+        width = nsites * T.SITE_WIDTH
+        lo = COL_MARGIN
+        hi = width - COL_MARGIN - max(ncols - 1, 0) * COL
+        mid = _snap_down((width - max(ncols - 1, 0) * COL) // 2)
+        n = T.PLACE_X_SHIFTS
+        out = [mid] + [_snap_down(lo + (hi - lo) * i // max(n - 1, 1)) for i in range(n)]
+        return [Geo(x, width) for x in dict.fromkeys(out)]
 
     # -- candidate row plans ---------------------------------------------------
     def _candidates(self, nrows: int):
@@ -681,8 +1010,112 @@ class CellLayout:
                         seen.add(key)
                         lb = max(strips_ncols(s) for s in strips.values())
                         out.append((lb, len(out), strips, fr))
+        if nrows == 2:
+            out += self._group_candidates(len(out), seen)
         out.sort(key=lambda c: c[:2])
         return [(lb, strips, fr) for lb, _, strips, fr in out]
+
+    def _groups(self) -> list[list[Device]]:
+        """Devices in groups joined by source/drain nets other than the supplies
+        and PC: one group per PFAL gate of a multi-output cell."""
+        shared = set(RAIL_ROW) | BULK_NETS | {"PC"}
+        devs = list(self.circ.devices)
+        comp = list(range(len(devs)))
+
+        def find(i):
+            while comp[i] != i:
+                comp[i] = comp[comp[i]]
+                i = comp[i]
+            return i
+
+        by_net: dict[str, int] = {}
+        for i, d in enumerate(devs):
+            for n in (d.s, d.d):
+                if n in shared:
+                    continue
+                if n in by_net:
+                    comp[find(i)] = find(by_net[n])
+                else:
+                    by_net[n] = i
+        groups: dict[int, list[Device]] = {}
+        for i, d in enumerate(devs):
+            groups.setdefault(find(i), []).append(d)
+        return sorted(groups.values(), key=lambda g: min(d.name for d in g))
+
+    def _stacked_gates(self, limit):
+        """Multi-gate cells: one gate per nMOS row (n0: latch then tree, n1:
+        tree then latch), the n1 gate slid right of n0's latch so that n0's
+        outputs reach the pMOS row past it; the pMOS strips gate by gate.
+        Offsets are searched from the far right (gates side by side) inwards."""
+        groups = self._groups()
+        if len(groups) != 2:
+            return None
+
+        def parts(g):
+            n = [d for d in g if not d.is_pmos]
+            return (model_strips([d for d in n if d.model != NFET_LVT]),
+                    model_strips([d for d in n if d.model == NFET_LVT]),
+                    model_strips(finger([d for d in g if d.is_pmos], P_W_MAX)))
+
+        best = None
+        for a, b in ((0, 1), (1, 0)):
+            (la, ta, pa), (lb, tb, pb) = parts(groups[a]), parts(groups[b])
+            for tv in (ta, reverse_strips(ta)):
+                for pv in (pa + pb, pa + reverse_strips(pb), reverse_strips(pa) + pb):
+                    strips = {"n0": la + tv, "n1": tb + lb, "p": pv}
+                    try:
+                        fr = plan_frame({k: [d for st in v for d in st.devices] for k, v in strips.items()})
+                    except LayoutError:
+                        continue
+                    lim = best[0][0] - 1 if best else limit
+                    res = self._place_and_route(strips, fr, lim, from_right=True)
+                    if res is not None and (best is None or res[0] < best[0]):
+                        best = res
+        return best
+
+    def _group_candidates(self, base: int, seen: set):
+        """Two nMOS rows for a multi-gate cell: each gate's strips split between
+        n0 and n1 on its own, the gates side by side (either order)."""
+        groups = self._groups()
+        if len(groups) < 2:
+            return []
+        out = []
+        for cap in (max((d.w_nm for d in self.circ.devices if not d.is_pmos), default=0),) + N_W_CAPS:
+            per = []
+            try:
+                for g in groups:
+                    nd = finger([d for d in g if not d.is_pmos], cap)
+                    pd = finger([d for d in g if d.is_pmos], P_W_MAX)
+                    units = model_strips(nd)
+                    sp = [(r0, r1) for r0, r1 in self._splits(units, 2)]
+                    sp.sort(key=lambda s: (max(strips_ncols(s[0]), strips_ncols(s[1])),
+                                           strips_ncols(s[0]) + strips_ncols(s[1])))
+                    per.append((sp[:T.GROUP_SPLITS], model_strips(pd)))
+            except LayoutError:
+                continue
+            for order in itertools.permutations(range(len(groups))):
+                for choice in itertools.product(*(per[k][0] for k in order)):
+                    n0 = [st for s in choice for st in s[0]]
+                    n1 = [st for s in choice for st in s[1]]
+                    if not n0 or not n1:
+                        continue
+                    pst = [st for k in order for st in per[k][1]]
+                    rows = {"n0": [d for st in n0 for d in st.devices],
+                            "n1": [d for st in n1 for d in st.devices],
+                            "p": [d for st in pst for d in st.devices]}
+                    try:
+                        fr = plan_frame(rows)
+                    except LayoutError:
+                        continue
+                    strips = {"n0": n0, "n1": n1, "p": pst}
+                    key = tuple((r, tuple((tuple(st.nets), tuple(d.name for d in st.devices)) for st in s))
+                                for r, s in sorted(strips.items()))
+                    if key in seen:
+                        continue
+                    seen.add(key)
+                    lb = max(strips_ncols(s) for s in strips.values())
+                    out.append((lb, base + len(out), strips, fr))
+        return out
 
     @staticmethod
     def _splits(units: list[Strip], nrows: int):
@@ -711,7 +1144,7 @@ class CellLayout:
                     continue
                 yield (r0, r1)
 
-    def _place_and_route(self, strips: dict[str, list[Strip]], fr: Frame, limit):
+    def _place_and_route(self, strips: dict[str, list[Strip]], fr: Frame, limit, from_right: bool = False):
         rows = {side: row_from_strips(side, s) for side, s in strips.items()}
         self.frame = fr
         # incidence over the drawn (fingered) devices: a node shared by fingers
@@ -724,7 +1157,8 @@ class CellLayout:
             W = base + extra
             if limit is not None and W > limit:
                 return None
-            ranges = [range(0, W - rows[r].ncols + 1) for r in names]
+            ranges = [range(W - rows[r].ncols, -1, -1) if from_right and r != "n0"
+                      else range(0, W - rows[r].ncols + 1) for r in names]
             best = None
             for k, offs in enumerate(itertools.product(*ranges)):
                 if k >= MAX_OFFSET_COMBOS:
@@ -734,7 +1168,7 @@ class CellLayout:
                 for o, r in zip(offs, names):
                     rows[r].offset = o
                 terms = self._terminals(rows)
-                rt = route_channel(terms, self.track_ys, self.forced)
+                rt = route_channel(terms, self.track_ys, self.forced, self._geos(W), self.pins)
                 if rt is None:
                     continue
                 key = (W, len(set(rt.tracks.values())), offs)
@@ -745,7 +1179,7 @@ class CellLayout:
                 for o, r in zip(offs, names):
                     rows[r].offset = o
                 terms = self._terminals(rows)
-                rt = route_channel(terms, self.track_ys, self.forced)
+                rt = route_channel(terms, self.track_ys, self.forced, self._geos(W), self.pins)
                 return ((W, len(set(rt.tracks.values())), len(rows)), rows, fr, rt)
         return None
 
@@ -842,38 +1276,36 @@ class CellLayout:
 
     def _draw_routing(self, dr: Drawer) -> None:
         r = self.routing
-        pin_rect: dict[str, tuple[int, int, int, int]] = {}
-        bycol: dict[int, list[Terminal]] = {}
-        for t in r.terms:
-            bycol.setdefault(t.col, []).append(t)
-        for t in sorted(r.terms, key=lambda t: (ROW_INDEX[t.side], t.col)):
-            x = self.cx(t.col)
-            yt = self.track_y(r.tracks[t.net]) if t.to_track else None
-            lo, hi = li_interval(t, yt)
-            if yt is not None:
-                dr.rect("mcon", x - HL, yt - HL, x + HL, yt + HL)
-            if t.join:                   # reach up to the next same-net terminal in this column
-                above = [o for o in bycol[t.col] if o.net == t.net and ROW_INDEX[o.side] > ROW_INDEX[t.side]]
-                if above:
-                    o = min(above, key=lambda o: ROW_INDEX[o.side])
-                    hi = max(hi, o.base[0])
-            rect = (x - HL, lo, x + HL, hi)
-            dr.rect("li1", *rect)
-            if t.net in self.circ.ports and t.net not in RAIL_ROW and t.net != "PC":
-                if t.net not in pin_rect:
-                    pin_rect[t.net] = rect
-        # met1 tracks
         for net, k in sorted(r.tracks.items()):
-            lo, hi = r.spans[net]
             yt = self.track_y(k)
-            x0, x1 = self.cx(lo) - M1_END_EXT, self.cx(hi) + M1_END_EXT
-            dr.rect("met1", x0, yt - M1_TRACK_W // 2, x1, yt + M1_TRACK_W // 2)
+            for x in sorted(set(r.mcons[net])):
+                dr.rect("mcon", x - HL, yt - HL, x + HL, yt + HL)
+        for x0, x1, lo, hi, _ in li_rects(r.terms, r.tracks, self.track_ys, self.geo, r.bridges):
+            dr.rect("li1", x0, lo, x1, hi)
+        # met1 tracks: a line through the net's mcons and a pad at each
+        for net, k in sorted(r.tracks.items()):
+            x0, x1 = r.spans[net]
+            yt = self.track_y(k)
+            hw = M1_LINE_W // 2
+            dr.rect("met1", x0, yt - hw, x1, yt + hw)
+            # pads closer than m1.2 would leave a notch beside the line: merge them
+            xs = sorted(set(r.mcons[net]))
+            runs = [[xs[0]]]
+            for x in xs[1:]:
+                if x - runs[-1][-1] < M1_PAD_CLEAR:
+                    runs[-1].append(x)
+                else:
+                    runs.append([x])
+            for run in runs:
+                dr.rect("met1", run[0] - M1_PAD_HX, yt - M1_PAD_HY, run[-1] + M1_PAD_HX, yt + M1_PAD_HY)
             if net == "PC":
-                dr.rect("met1.pin", x0, yt - M1_TRACK_W // 2, x1, yt + M1_TRACK_W // 2)
+                dr.rect("met1.pin", x0, yt - hw, x1, yt + hw)
                 dr.label("met1.label", net, _snap_down((x0 + x1) // 2), yt)
-        for net, (x0, y0, x1, y1) in sorted(pin_rect.items()):
-            dr.rect("li1.pin", x0, y0, x1, y1)
-            dr.label("li1.label", net, _snap_down((x0 + x1) // 2), _snap_down((y0 + y1) // 2))
+        # pins: the li1 stubs on the router's grid
+        for net, st in sorted(r.stubs.items()):
+            dr.rect("li1", st.x - HL, st.lo, st.x + HL, st.hi)
+            dr.rect("li1.pin", st.x - HL, st.lo, st.x + HL, st.hi)
+            dr.label("li1.label", net, st.x, st.access[0])
 
 
 def draw_cell(spec: CellSpec) -> tuple[Drawer, int]:

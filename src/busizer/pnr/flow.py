@@ -185,7 +185,8 @@ def run_block(verilog, top: str | None = None, outdir=None, utilization: float =
     # ---- cells and views
     t0 = time.monotonic()
     _say("drawing cells and rendering LEF / Liberty / CDL")
-    views = build_views(out / "lib")
+    from ..layout.cells import LAYOUT_CELLS
+    views = build_views(out / "lib", LAYOUT_CELLS)
     res.lef_problems = views.lef_problems
     res.paths.update(gds_cells=views.gds, lef=views.lef, lib=views.lib, cdl=views.cdl)
     res.stages.append(Stage("views", time.monotonic() - t0, len(views.lef_problems),

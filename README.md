@@ -140,6 +140,16 @@ X-instances with the kit's full model names and W/L in µm from the sizing recor
   half the height on n-well that PFAL cells cannot use. The cost: our rows do not
   interleave with hd rows; a block uses our static cells (inv, buf, tie, tap, fill,
   decap) instead.
+- **Pins on the router's grid**: every signal pin is a vertical li1 stub centred on an
+  li1 track (x = 0.23 + 0.46k µm, the sky130hd li1/met1 access pitch) covering at least
+  two horizontal met1 track crossings (y = 0.17 + 0.34k µm), at one of which a router
+  via clears the cell's own met1. Internal met1 and the PC pin lie only on those met1
+  tracks; the edge tracks belong to the rails. A test checks every pin of every cell.
+  The demo block, which holds every cell, routes with every pin reached.
+- **Measured under plan A**: the PFAL full adder (26 transistors, SUM and COUT in one cell)
+  is 36 sites = 16.56 µm wide (90.1 µm², 4.5× `sky130_fd_sc_hd__fa_1`); `reports/area.md`
+  has every cell. The gate pitch is 0.72 µm (one 0.36 µm column per terminal); a
+  0.46 µm contacted pitch is the next area lever.
 - **Wells and implants** are drawn so that any two cells abut clean in R0, MX and MY: the
   n-well band extends 0.19 µm beyond the left, right and top edges in every cell (even a
   one-site fill carries a legal ≥ 0.84 µm well and neighbours merge); nsdm and psdm are
