@@ -1,6 +1,7 @@
-"""Generated cells through the sign-off harness (busizer.signoff): Magic and
-KLayout DRC between taps and in the all-pairs abutment array, and netgen LVS
-of every cell with devices against the CDL written from its circuit.
+"""What the harness (tests/test_harness.py) does not already assert: a lone
+cell really shows latch-up errors, every cell extracts without a warning and
+matches its circuit, and a wrong reference is caught. (Both DRC decks on every
+cell between taps and on the abutment array run once, in the harness.)
 
 Each test works in its own build directory (BUSIZER_BUILD -> tmp_path), so
 tests share no work directories and can run in parallel.
@@ -13,7 +14,6 @@ from conftest import need_tool
 
 from busizer import cdl, signoff
 from busizer.layout import LAYOUT_CELLS as CELL_NAMES
-from busizer.layout.arrays import abutment_array, tap_row
 from busizer.layout.cells import build_library, circuit, gds_name
 
 DEVICE_CELLS = [c for c in CELL_NAMES if circuit(c).devices]
@@ -25,44 +25,12 @@ def own_build(tmp_path, monkeypatch, kit):
     return tmp_path
 
 
-@pytest.mark.parametrize("cell", CELL_NAMES)
-def test_magic_tap_row_clean(cell, own_build):
-    need_tool("magic")
-    gds, top = tap_row(cell, outdir=own_build)
-    r = signoff.magic_drc(gds, top)
-    assert r.details["complete"], r.details["errors"]
-    assert r.passed and r.count == 0, r.details["rules"]
-
-
-@pytest.mark.parametrize("cell", CELL_NAMES)
-def test_klayout_tap_row_clean(cell, own_build):
-    need_tool("klayout")
-    gds, top = tap_row(cell, outdir=own_build)
-    r = signoff.klayout_drc(gds, top)
-    assert r.passed and r.count == 0, (r.details["counts"], r.details["errors"])
-
-
 def test_magic_lone_cell_reports_latchup(own_build):
     """The check really counts: a lone logic cell has no taps (LU.2/LU.3)."""
     need_tool("magic")
     gds = build_library(["inv_1"], outdir=own_build, libname="lone")["inv_1"]
     r = signoff.magic_drc(gds, gds_name("inv_1"))
     assert not r.passed and any("LU." in w for w in r.details["rules"]), r.details["rules"]
-
-
-def test_magic_abutment_array_clean(own_build):
-    need_tool("magic")
-    gds, top = abutment_array(outdir=own_build, topname="abut_array_magic")
-    r = signoff.magic_drc(gds, top)
-    assert r.details["complete"], r.details["errors"]
-    assert r.passed and r.count == 0, r.details["rules"]
-
-
-def test_klayout_abutment_array_clean(own_build):
-    need_tool("klayout")
-    gds, top = abutment_array(outdir=own_build, topname="abut_array_klayout")
-    r = signoff.klayout_drc(gds, top)
-    assert r.passed and r.count == 0, (r.details["counts"], r.details["errors"])
 
 
 @pytest.mark.parametrize("cell", DEVICE_CELLS)
