@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 PDK = os.environ.get("PDK", "sky130A")
 KIT = PDK_ROOT / PDK
 CASES = Path(__file__).parent / "cases"

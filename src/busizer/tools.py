@@ -9,7 +9,7 @@ from .errors import BusizerError
 
 
 def kit() -> Path:
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    root = Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A")
     if not (root / "libs.tech").is_dir():
         raise BusizerError(f"process kit not found at {root}: set PDK_ROOT (and PDK=sky130A) to an open_pdks install")
     return root
