@@ -4,7 +4,8 @@ Every signal pin of every drawn cell is an li1 stub centred on an li1 track
 (x = 0.23 + 0.46k) covering at least two met1 track crossings
 (y = 0.17 + 0.34k), and at one of them a router via (the kit's L1M1: mcon
 0.17 square, met1 pad 0.29 x 0.23) lands inside the pin and clears every
-met1 shape of the cell by m1.2. Internal met1 lies on those tracks only.
+met1 shape of the cell by m1.2 except the pin's own met1 (a pin's met1
+track is a met1 pin shape too). Internal met1 lies on those tracks only.
 """
 from __future__ import annotations
 
@@ -40,6 +41,10 @@ def _label_of(cell, rect, spec):
     return None
 
 
+def _touch(a, b) -> bool:
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
 def _clear(pad, shapes) -> bool:
     """pad keeps m1.2 from every shape (both axes closer than m1.2 = too close)."""
     a0, b0, a1, b1 = pad
@@ -56,18 +61,24 @@ def access_points(cell_name: str) -> dict[str, list[tuple[int, int, bool]]]:
     g = build_cell(cell_name)
     width = max(r[2] for r in _rects(g, L("areaid.sc")))
     met1 = _rects(g, L("met1"))
+    own_pins: dict[str, list] = {}
+    for rect in _rects(g, L("met1.pin")):
+        own_pins.setdefault(_label_of(g, rect, L("met1.label")), []).append(rect)
     out: dict[str, list] = {}
     for rect in _rects(g, L("li1.pin")):
         net = _label_of(g, rect, L("li1.label"))
         x0, y0, x1, y1 = rect
         pts = out.setdefault(net, [])
+        # the pin's own met1: drawn met1 touching its met1 pin shapes
+        own = [m for m in met1 if any(_touch(m, p) for p in own_pins.get(net, []))]
+        others = [m for m in met1 if m not in own]
         for kx in range(width // T.PIN_X_PITCH + 1):
             x = T.PIN_X_OFFSET + kx * T.PIN_X_PITCH
             for ky in range(T.TRACKS):
                 y = T.PIN_Y_OFFSET + ky * T.TRACK_PITCH
                 if x0 <= x - VIA_HALF and x + VIA_HALF <= x1 and y0 <= y - VIA_HALF and y + VIA_HALF <= y1:
                     pad = (x - PAD_HX, y - PAD_HY, x + PAD_HX, y + PAD_HY)
-                    pts.append((x, y, _clear(pad, met1)))
+                    pts.append((x, y, _clear(pad, others)))
     return out
 
 

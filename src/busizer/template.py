@@ -27,9 +27,12 @@ PIN_Y_OFFSET = TRACK_PITCH // 2             # met1 horizontal tracks: offset 0.1
 # vertical li1 stub centred on an li1 track (x = PIN_X_OFFSET + k * PIN_X_PITCH)
 # that covers at least PIN_MIN_TRACKS met1 track crossings
 # (y = PIN_Y_OFFSET + k * TRACK_PITCH), and at one of them at least a router
-# via (L1M1) clears the cell's own met1 by m1.2. Internal met1 (and the PC
-# pin) lies only on those same met1 tracks; the edge tracks are the rails'.
+# via (L1M1) clears the cell's other met1 by m1.2. A pin whose net has a met1
+# track in the cell carries that met1 as a second pin shape (met1.pin), so the
+# via may land on it. Internal met1 (and the PC pin) lies only on those same
+# met1 tracks; the edge tracks are the rails'.
 PIN_MIN_TRACKS = 2
+PIN_MAX_STUB_TRACKS = 4       # longest stub the generator tries (search bound)
 
 
 def met1_tracks() -> list[int]:
@@ -112,7 +115,5 @@ SPLIT_SLACK_COLS = 2
 # Row plans (row count, finger width, split of the nMOS strips) tried per
 # cell, narrowest first.
 PLACE_MAX_CANDIDATES = 16
-# Two nMOS rows, multi-gate cells: splits kept per gate (narrowest first).
-GROUP_SPLITS = 4
 # Two nMOS rows: splits are enumerated over at most this many strips.
 SPLIT_MAX_UNITS = 12

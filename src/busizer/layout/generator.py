@@ -37,7 +37,8 @@ Layout style (all numbers come from ``busizer.rules`` / ``busizer.template``):
   is an li1 stub on an li1 track (x = T.PIN_X_OFFSET + k * T.PIN_X_PITCH)
   over at least T.PIN_MIN_TRACKS met1 tracks, joined to its net by li1
   overlap (at least li.1) or by an mcon on the net's track, with at least
-  one crossing where a router via clears all of the cell's met1 by m1.2.
+  one crossing where a router via clears the cell's other met1 by m1.2; a
+  pin net's met1 track is drawn as a met1 pin shape as well.
   The columns are tried at a few horizontal positions inside the cell so
   that stubs find room.
 * Multi-gate cells (the full adder) try, besides one row, one gate per
@@ -60,6 +61,7 @@ POWER_LOWER = "VGND"
 POWER_UPPER = "VPWR"
 RAILS = {"lower": POWER_LOWER, "upper": POWER_UPPER}
 BULK_NETS = {"VPB", "VNB"}
+DUAL_SUFFIX = "_N"          # the false rail of a dual-rail signal
 
 # ---------------------------------------------------------------------------
 # Derived dimensions (each spelled out in the rules it combines)
@@ -651,8 +653,8 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
     met = {k: [] for k in range(len(track_ys))}          # track -> [(x0, x1)] met1 lines
     pads = {k: [] for k in range(len(track_ys))}         # track -> mcon xs
     for n, k in rt.tracks.items():
-        met[k].append(rt.spans[n])
-        pads[k] += rt.mcons[n]
+        met[k].append((*rt.spans[n], n))
+        pads[k] += [(x, n) for x in rt.mcons[n]]
     spans = dict(rt.spans)
     mcons = {n: list(v) for n, v in rt.mcons.items()}
     stubs: dict[str, Stub] = {}
@@ -662,13 +664,16 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
               if T.EDGE_LI + HL <= T.PIN_X_OFFSET + i * T.PIN_X_PITCH <= geo.width - T.EDGE_LI - HL]
     ny = len(track_ys)
 
-    def free(x, k, extra_pad=None):
-        """A router via (L1M1) at (x, track k) clears our met1 by m1.2."""
+    def free(x, k, extra_pad=None, own=None):
+        """A router via (L1M1) at (x, track k) clears the cell's met1 by m1.2
+        (the pin's own met1 is part of the pin: the via may land on it)."""
         a, b = x - M1_PAD_HX - R("m1.2"), x + M1_PAD_HX + R("m1.2")
-        if any(lo < b and a < hi for lo, hi in met[k]):
+        if any(lo < b and a < hi for lo, hi, n in met[k] if n != own):
             return False
         for kk in (k - 1, k + 1):
-            ps = pads.get(kk, []) + ([extra_pad[1]] if extra_pad and extra_pad[0] == kk else [])
+            ps = [p for p, n in pads.get(kk, []) if n != own]
+            if extra_pad and extra_pad[0] == kk and extra_pad[2] != own:
+                ps.append(extra_pad[1])
             if any(abs(p - x) < M1_PAD_CLEAR for p in ps):
                 return False
         return True
@@ -693,12 +698,12 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
         own = [((ox0 + ox1) // 2, (olo + ohi) // 2) for ox0, ox1, olo, ohi, on in li if on == net]
         cands = []
         for x in grid_x:
-            for n_tr in (TRACKS_PER_STUB, TRACKS_PER_STUB + 1):
+            for n_tr in range(TRACKS_PER_STUB, T.PIN_MAX_STUB_TRACKS + 1):
                 for k0 in range(ny - n_tr + 1):
                     ks = list(range(k0, k0 + n_tr))
                     d = min((abs(ox - x) + abs(oy - track_ys[k0]) for ox, oy in own), default=0)
                     cands.append((n_tr, d, x, k0, ks))
-        cands.sort(key=lambda c: c[:-1])  # every field but the track list
+        cands.sort(key=lambda c: c[:-1])
         done = None
         for n_tr, _, x, k0, ks in cands:
             lo0, hi0 = track_ys[ks[0]] - HL, track_ys[ks[-1]] + HL
@@ -714,7 +719,7 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
             if not fits:
                 continue
             if joined:
-                acc = [track_ys[k] for k in ks if free(x, k)]
+                acc = [track_ys[k] for k in ks if free(x, k, own=net)]
                 if acc:
                     done = (Stub(x, lo, hi, None, acc), None)
                     break
@@ -727,17 +732,16 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
                 continue
             line = met1_line(xs_new, geo)
             if any(lo2 < line[1] + R("m1.2") and line[0] < hi2 + R("m1.2")
-                   for lo2, hi2 in met[k_net] if (lo2, hi2) != spans[net]):
+                   for lo2, hi2, n2 in met[k_net] if n2 != net):
                 continue
-            if any(abs(p - x) < M1_PAD_CLEAR for kk in (k_net - 1, k_net + 1) for p in pads.get(kk, [])):
+            if any(abs(p - x) < M1_PAD_CLEAR for kk in (k_net - 1, k_net + 1) for p, _ in pads.get(kk, [])):
                 continue
-            met_k = [s for s in met[k_net] if s != spans[net]] + [line]
             saved = met[k_net]
-            met[k_net] = met_k
-            acc = [track_ys[k] for k in ks if k != k_net and free(x, k, (k_net, x))]
+            met[k_net] = [sg for sg in met[k_net] if sg[2] != net] + [(*line, net)]
+            acc = [track_ys[k] for k in ks if free(x, k, (k_net, x, net), own=net)]
             # the stubs already placed keep an access point
-            others_ok = all(any(free(st.x, track_ys.index(y), (k_net, x)) for y in st.access)
-                            for st in stubs.values())
+            others_ok = all(any(free(st.x, track_ys.index(y), (k_net, x, net), own=n) for y in st.access)
+                            for n, st in stubs.items())
             met[k_net] = saved
             if acc and others_ok:
                 done = (Stub(x, lo, hi, track_ys[k_net], acc), (k_net, line, x))
@@ -749,20 +753,15 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
             return {}, {net} | missing | set(pins)   # has a track and still no stub: give up
         stub, ext = done
         stubs[net] = stub
-        if ext is not None:              # keep only the access points the new met1 leaves free
-            k, line, x = ext
-            saved = met[k]
-            met[k] = [sg for sg in met[k] if sg != spans[net]] + [line]
-            for st in stubs.values():
-                st.access = [y for y in st.access if free(st.x, track_ys.index(y), (k, x))]
-            met[k] = saved
         li.append((stub.x - HL, stub.x + HL, stub.lo, stub.hi, net))
-        if ext is not None:
+        if ext is not None:              # the new met1; the stubs keep only the access it leaves free
             k, line, x = ext
-            met[k] = [s for s in met[k] if s != spans[net]] + [line]
+            met[k] = [sg for sg in met[k] if sg[2] != net] + [(*line, net)]
             spans[net] = line
-            pads[k].append(x)
+            pads[k].append((x, net))
             mcons[net].append(x)
+            for n, st in stubs.items():
+                st.access = [y for y in st.access if free(st.x, track_ys.index(y), own=n)]
     if not missing:
         rt.spans, rt.mcons = spans, mcons
     return stubs, missing
@@ -1010,14 +1009,13 @@ class CellLayout:
                         seen.add(key)
                         lb = max(strips_ncols(s) for s in strips.values())
                         out.append((lb, len(out), strips, fr))
-        if nrows == 2:
-            out += self._group_candidates(len(out), seen)
         out.sort(key=lambda c: c[:2])
         return [(lb, strips, fr) for lb, _, strips, fr in out]
 
     def _groups(self) -> list[list[Device]]:
         """Devices in groups joined by source/drain nets other than the supplies
-        and PC: one group per PFAL gate of a multi-output cell."""
+        and PC (a dual-rail pair X / X_N counts as one net): one group per
+        PFAL gate of a multi-output cell."""
         shared = set(RAIL_ROW) | BULK_NETS | {"PC"}
         devs = list(self.circ.devices)
         comp = list(range(len(devs)))
@@ -1033,6 +1031,7 @@ class CellLayout:
             for n in (d.s, d.d):
                 if n in shared:
                     continue
+                n = n[:-len(DUAL_SUFFIX)] if n.endswith(DUAL_SUFFIX) else n   # a rail pair is one gate
                 if n in by_net:
                     comp[find(i)] = find(by_net[n])
                 else:
@@ -1072,50 +1071,6 @@ class CellLayout:
                     if res is not None and (best is None or res[0] < best[0]):
                         best = res
         return best
-
-    def _group_candidates(self, base: int, seen: set):
-        """Two nMOS rows for a multi-gate cell: each gate's strips split between
-        n0 and n1 on its own, the gates side by side (either order)."""
-        groups = self._groups()
-        if len(groups) < 2:
-            return []
-        out = []
-        for cap in (max((d.w_nm for d in self.circ.devices if not d.is_pmos), default=0),) + N_W_CAPS:
-            per = []
-            try:
-                for g in groups:
-                    nd = finger([d for d in g if not d.is_pmos], cap)
-                    pd = finger([d for d in g if d.is_pmos], P_W_MAX)
-                    units = model_strips(nd)
-                    sp = [(r0, r1) for r0, r1 in self._splits(units, 2)]
-                    sp.sort(key=lambda s: (max(strips_ncols(s[0]), strips_ncols(s[1])),
-                                           strips_ncols(s[0]) + strips_ncols(s[1])))
-                    per.append((sp[:T.GROUP_SPLITS], model_strips(pd)))
-            except LayoutError:
-                continue
-            for order in itertools.permutations(range(len(groups))):
-                for choice in itertools.product(*(per[k][0] for k in order)):
-                    n0 = [st for s in choice for st in s[0]]
-                    n1 = [st for s in choice for st in s[1]]
-                    if not n0 or not n1:
-                        continue
-                    pst = [st for k in order for st in per[k][1]]
-                    rows = {"n0": [d for st in n0 for d in st.devices],
-                            "n1": [d for st in n1 for d in st.devices],
-                            "p": [d for st in pst for d in st.devices]}
-                    try:
-                        fr = plan_frame(rows)
-                    except LayoutError:
-                        continue
-                    strips = {"n0": n0, "n1": n1, "p": pst}
-                    key = tuple((r, tuple((tuple(st.nets), tuple(d.name for d in st.devices)) for st in s))
-                                for r, s in sorted(strips.items()))
-                    if key in seen:
-                        continue
-                    seen.add(key)
-                    lb = max(strips_ncols(s) for s in strips.values())
-                    out.append((lb, base + len(out), strips, fr))
-        return out
 
     @staticmethod
     def _splits(units: list[Strip], nrows: int):
@@ -1298,7 +1253,7 @@ class CellLayout:
                     runs.append([x])
             for run in runs:
                 dr.rect("met1", run[0] - M1_PAD_HX, yt - M1_PAD_HY, run[-1] + M1_PAD_HX, yt + M1_PAD_HY)
-            if net == "PC":
+            if net == "PC" or net in r.stubs:     # a pin's met1 is part of the pin
                 dr.rect("met1.pin", x0, yt - hw, x1, yt + hw)
                 dr.label("met1.label", net, _snap_down((x0 + x1) // 2), yt)
         # pins: the li1 stubs on the router's grid
