@@ -9,7 +9,7 @@ BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 JOBS   ?= $(shell nproc)
 
-.PHONY: library test venv clean
+.PHONY: library views test venv clean
 
 $(STAMP): pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "busizer: $(PYTHON) not found: install Python 3.11 or pass PYTHON=/path/to/python3.11" >&2; exit 2; }
@@ -24,6 +24,12 @@ library: $(STAMP)
 	$(BIN)/busizer cdl -o build/cdl
 	$(BIN)/busizer check -j $(JOBS)
 	$(BIN)/busizer block tests/cases/pnr/bz_demo.v
+	$(BIN)/busizer views -j $(JOBS)
+
+# characterise every cell (tt/ss/ff) and rewrite lib/, datasheets/ and
+# reports/characterisation.md
+views: $(STAMP)
+	$(BIN)/busizer views -j $(JOBS)
 
 test: $(STAMP)
 	$(BIN)/python -m pytest -q

@@ -23,3 +23,25 @@ def kit() -> Path:
     if not KIT.is_dir():
         pytest.fail(f"process kit {KIT} not found: set PDK_ROOT and PDK")
     return KIT
+
+
+_LIBRARY = {}
+
+
+def library_charz():
+    """The library characterisation (every cell, tt/ss/ff, both loads), run
+    once per test session on every allowed core; the charz tests, the
+    Liberty regeneration and the datasheets all read this one run."""
+    if "res" not in _LIBRARY:
+        need_tool("magic")
+        need_tool("ngspice")
+        from busizer.charz.core import run_all
+        _LIBRARY["res"] = run_all(corners=("tt", "ss", "ff"))
+    return _LIBRARY["res"]
+
+
+def library_results(cell: str, corner: str, loaded: bool = False):
+    """One cell's results at one corner: the load stage alone (loaded=False)
+    or with the extra load."""
+    return tuple(r for r in library_charz()
+                 if r.cell == cell and r.corner == corner and bool(r.extra_load_ff) == loaded)

@@ -3,7 +3,7 @@ their docstrings in interface_cells.py: conv's rails follow the static D in
 hold; sense's static Q takes A in hold and keeps it through reset."""
 import pytest
 
-from conftest import need_tool
+from conftest import library_results, need_tool
 
 from busizer.charz import RAMPS, characterise
 
@@ -12,7 +12,8 @@ from busizer.charz import RAMPS, characterise
 def test_interface_cell_functional_tt(cell, kit):
     need_tool("magic")
     need_tool("ngspice")
-    res = characterise(cell, "tt", RAMPS, tag="test", log=None)
+    res = library_results(cell, "tt")
+    assert len(res) == len(RAMPS)
     assert all(r.functional for r in res), {r.ramp_ns: r.violations for r in res}
     for r in res:
         assert r.n_vectors == 2

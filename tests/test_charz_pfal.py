@@ -5,7 +5,7 @@ import functools
 
 import pytest
 
-from conftest import need_tool
+from conftest import library_results, need_tool
 
 from busizer.charz import RAMPS, available_cells, cell_model, characterise
 from busizer.charz.measure import _vec_label as _label
@@ -15,7 +15,7 @@ PFAL = [c for c in available_cells() if c.startswith("pfal_")]
 
 @functools.lru_cache(maxsize=None)
 def _run(cell, corner):
-    return tuple(characterise(cell, corner, RAMPS, tag="test", log=None))
+    return library_results(cell, corner)
 
 
 def run(cell, corner, kit):

@@ -98,6 +98,21 @@ def cmd_check(args) -> int:
     return 0 if all(r.passed for r in rows) else 1
 
 
+def cmd_views(args) -> int:
+    from . import tools
+    from .charz.clock import CORNERS
+    from .views import release
+    tools.require("magic", "ngspice")
+    bad = [k for k in args.corners if k not in CORNERS]
+    if bad:
+        raise BusizerError(f"unknown corner(s) {bad}: choose from {list(CORNERS)}")
+    if args.render_only:
+        release.render(Path(args.out), args.corners)
+    else:
+        release.build(Path(args.out), args.corners, jobs=args.jobs)
+    return 0
+
+
 def cmd_block(args) -> int:
     from . import tools
     from .pnr.flow import run_block
@@ -124,6 +139,14 @@ def main(argv=None) -> int:
     k.add_argument("-j", "--jobs", type=int, default=None, help="parallel workers (default: cores)")
     k.add_argument("--no-array", action="store_true", help="skip the abutment array")
     k.set_defaults(fn=cmd_check)
+    v = sub.add_parser("views", help="characterise every cell and write LEF, Liberty per corner, "
+                                      "Verilog, datasheets and reports/characterisation.md")
+    v.add_argument("-o", "--out", default=".", help="root of lib/, datasheets/, reports/ (default: .)")
+    v.add_argument("--corners", nargs="*", default=["tt", "ss", "ff"])
+    v.add_argument("-j", "--jobs", type=int, default=None)
+    v.add_argument("--render-only", action="store_true",
+                   help="reuse the characterisation results under build/charz")
+    v.set_defaults(fn=cmd_views)
     b = sub.add_parser("block", help="place and route a block in OpenROAD and sign off the merged GDS")
     b.add_argument("verilog")
     b.add_argument("--top", default=None)

@@ -51,6 +51,9 @@ from .cellmodel import CellModel
 from .clock import VDD, FourPhaseClock, pwl
 
 SENSE_LOAD_FF = 2.0
+# The Liberty tables' load axis: the load stage alone, and with this much
+# more on every output rail (about four more PFAL inputs plus wire).
+LOADS_FF = (0.0, 10.0)
 TEMP = 27.0
 BUF_TOP = "busizer_pfal_buf"
 
@@ -81,11 +84,14 @@ def _inst(name, ports, nodes, sub):
 
 
 def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, out: Path,
-               raw: Path, vdd: float = VDD, temp: float = TEMP, swap=None) -> dict:
+               raw: Path, vdd: float = VDD, temp: float = TEMP, swap=None,
+               extra_load_ff: float = 0.0) -> dict:
     """Write the deck; return the plan (windows, vectors, node names).
 
     swap: optional list of (port, port) pairs of the cell under test whose
-    bench nodes are exchanged: a damaged copy, for the negative tests."""
+    bench nodes are exchanged: a damaged copy, for the negative tests.
+    extra_load_ff: a capacitor to ground on every output rail, beside the
+    load stage (the Liberty tables' second load point)."""
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     vecs = m.vectors()
@@ -171,9 +177,11 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
             bn = {"A": f"o_{ny}", "A_N": f"o_{ny}_n", "Y": f"l_{ny}", "Y_N": f"l_{ny}_n",
                   "PC": "pc3", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
             L.append(_inst(f"Xload_{ny}", buf_ports, bn, BUF_TOP))
+            if extra_load_ff:
+                L += [f"Cx_{ny} o_{ny} 0 {extra_load_ff:g}f", f"Cx_{ny}_n o_{ny}_n 0 {extra_load_ff:g}f"]
     else:
         for y in m.outputs:
-            L.append(f"Cload_{_n(y)} o_{_n(y)} 0 {SENSE_LOAD_FF}f")
+            L.append(f"Cload_{_n(y)} o_{_n(y)} 0 {SENSE_LOAD_FF + extra_load_ff:g}f")
 
     # ---- leakage copies (a second deck, run after the transient)
     K = [f"* busizer charz leakage: {m.top} corner={corner}", lib_line(corner),
@@ -226,6 +234,7 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     L.append(".end")
     out.write_text("\n".join(L) + "\n")
     return {"cell": m.name, "top": m.top, "corner": corner, "vdd": vdd, "temp": temp,
+            "extra_load_ff": extra_load_ff,
             "blocks": blocks, "tstop": tstop, "ammeters": ammeters, "nodes": pin_nodes(m),
             "swap": [list(p) for p in swap] or None, "n_vectors": len(vecs), "vectors": vecs,
             "deck": str(out), "raw": str(raw), "leak_deck": str(leak_deck),

@@ -23,6 +23,10 @@ from dataclasses import dataclass
 
 VDD = 1.8
 RAMPS: tuple[float, ...] = (1e-9, 10 ** -8.5, 1e-8)   # 1 ns, 3.162 ns, 10 ns
+# The library is specified (Liberty, datasheets) for ramps of 3.16 ns and
+# slower: at 1 ns the rail left near |Vtp| by the previous reset fights the
+# next evaluate in the deep trees (see README, "Power clock").
+SPECIFIED_RAMPS: tuple[float, ...] = RAMPS[1:]
 CORNERS = ("tt", "ss", "ff")
 PHASES = ("evaluate", "hold", "recover", "wait")
 

@@ -13,14 +13,14 @@ from pathlib import Path
 
 from ..signoff.common import run_tool
 from ..signoff.spice import SPICEINIT
-from .bench import BUF_TOP, SENSE_LOAD_FF, TEMP, write_deck
+from .bench import BUF_TOP, LOADS_FF, SENSE_LOAD_FF, TEMP, write_deck
 from .cellmodel import cell_model
-from .clock import CORNERS, PHASES, RAMPS, VDD
+from .clock import CORNERS, PHASES, RAMPS, SPECIFIED_RAMPS, VDD
 from .measure import Wave, measure
 from .netlists import available_cells, charz_dir, extracted_netlist
 from .raw import read_raw
 
-SCHEMA = 1
+SCHEMA = 2
 
 
 @dataclass
@@ -54,6 +54,10 @@ class Result:
     load: str
     netlist: str
     raw: str
+    extra_load_ff: float = 0.0      # capacitance added on every output rail beside the load stage
+    pc_cap_ff: float | None = None  # PC charge while it evaluates / VDD (mean over vectors)
+    arcs_ns: dict = field(default_factory=dict)     # output -> worst rise/fall delay and transition
+    margins_ns: dict = field(default_factory=dict)  # input -> setup/hold margins verified in the run
     extra: dict = field(default_factory=dict)
 
 
@@ -65,9 +69,10 @@ def run_dir(top: str, corner: str, tag: str | None) -> Path:
 
 def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str | None = None,
                  dut_netlist=None, vdd: float = VDD, temp: float = TEMP, save: bool = True,
-                 log=print) -> list[Result]:
+                 log=print, loads=(0.0,)) -> list[Result]:
     """Simulate the extracted cell at one corner for every ramp and vector
-    in one ngspice session; measure and check it. Writes
+    in one ngspice session per load point (extra output capacitance in fF,
+    see bench.LOADS_FF); measure and check it. Writes
     build/charz/<cell>.<corner>.json unless swap/tag/dut_netlist make it a
     non-library run."""
     m = cell_model(cell)
@@ -77,40 +82,54 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
     dut = Path(dut_netlist) if dut_netlist else extracted_netlist(m.name)
     buf = extracted_netlist("pfal_buf")
     wd = run_dir(m.top, corner, tag)
-    deck, raw = wd / "charz.spice", wd / "charz.raw"
-    plan = write_deck(m, dut, buf, corner, ramps, deck, raw, vdd=vdd, temp=temp, swap=swap)
     (wd / ".spiceinit").write_text(SPICEINIT)
-    leak_raw = Path(plan["leak_raw"])
-    for f in (raw, leak_raw):
-        if f.exists():
-            f.unlink()
-    _say(log, f"{m.name} {corner}: ngspice, {plan['n_vectors']} vectors x {len(ramps)} ramps, "
-              f"{plan['tstop'] * 1e9:.0f} ns")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    run = run_tool(["ngspice", "-b", "-r", raw.name, deck.name], cwd=wd, env=env,
-                   log=wd / "charz.ngspice.log")
-    if run.returncode == 0 and raw.exists():
-        leak_deck = Path(plan["leak_deck"])
-        lrun = run_tool(["ngspice", "-b", "-r", leak_raw.name, leak_deck.name], cwd=wd, env=env,
-                        log=wd / "charz.leak.ngspice.log")
-        run.seconds += lrun.seconds
-        run.returncode = lrun.returncode
-        run.stdout += lrun.stdout
-        run.stderr += lrun.stderr
-    if run.returncode != 0 or not raw.exists() or not leak_raw.exists():
-        tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
-        raise RuntimeError(f"ngspice failed on {deck} (rc={run.returncode}):\n{tail}")
-    wave = Wave(read_raw(raw))
-    rows = measure(plan, m, wave, Wave(read_raw(leak_raw)))
-    load = (f"PFAL buf ({BUF_TOP}, extracted) on the next phase per output pair"
-            if m.dual_rail_out else f"{SENSE_LOAD_FF} fF")
-    results = [Result(cell=m.name, corner=corner, vdd=vdd, temp_c=temp, n_vectors=plan["n_vectors"],
-                      sim_seconds=run.seconds, load=load, netlist=str(dut), raw=str(raw),
-                      extra={"swap": plan["swap"]}, **row) for row in rows]
-    for r in results:
-        _say(log, f"{m.name} {corner} ramp {r.ramp_ns:.3g} ns: E={r.energy_fj:.3f} fJ "
-                  f"settle={_f(r.settle_ns_max)} ns swing={_f(r.swing_v_min)} V "
-                  f"{'PASS' if r.functional else 'FAIL'}")
+    results = []
+    leak_wave = None
+    for li, cx in enumerate(loads):
+        stem = "charz" if not cx else f"charz.c{cx:g}"
+        deck, raw = wd / f"{stem}.spice", wd / f"{stem}.raw"
+        # the extra load is tabled only over the specified ramps
+        rr = [r for r in ramps if not cx or r >= SPECIFIED_RAMPS[0] * 0.999] or list(ramps)
+        plan = write_deck(m, dut, buf, corner, rr, deck, raw, vdd=vdd, temp=temp, swap=swap,
+                          extra_load_ff=cx)
+        leak_raw = Path(plan["leak_raw"])
+        for f in (raw, leak_raw):
+            if f.exists():
+                f.unlink()
+        _say(log, f"{m.name} {corner}: ngspice, {plan['n_vectors']} vectors x {len(ramps)} ramps, "
+                  f"+{cx:g} fF, {plan['tstop'] * 1e9:.0f} ns")
+        run = run_tool(["ngspice", "-b", "-r", raw.name, deck.name], cwd=wd, env=env,
+                       log=wd / f"{stem}.ngspice.log")
+        if run.returncode == 0 and raw.exists() and leak_wave is None:
+            # leakage does not depend on the load: one run
+            lrun = run_tool(["ngspice", "-b", "-r", leak_raw.name, Path(plan["leak_deck"]).name],
+                            cwd=wd, env=env, log=wd / "charz.leak.ngspice.log")
+            run.seconds += lrun.seconds
+            run.returncode = lrun.returncode
+            run.stdout += lrun.stdout
+            run.stderr += lrun.stderr
+            if run.returncode == 0 and leak_raw.exists():
+                leak_wave = Wave(read_raw(leak_raw))
+        if run.returncode != 0 or not raw.exists() or leak_wave is None:
+            tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
+            raise RuntimeError(f"ngspice failed on {deck} (rc={run.returncode}):\n{tail}")
+        rows = measure(plan, m, Wave(read_raw(raw)), leak_wave)
+        load = (f"PFAL buf ({BUF_TOP}, extracted) on the next phase per output pair"
+                if m.dual_rail_out else f"{SENSE_LOAD_FF} fF")
+        if cx:
+            load += f" + {cx:g} fF per rail"
+        rs = [Result(cell=m.name, corner=corner, vdd=vdd, temp_c=temp, n_vectors=plan["n_vectors"],
+                     sim_seconds=run.seconds, load=load, netlist=str(dut), raw=str(raw),
+                     extra_load_ff=cx,
+                     extra={"swap": plan["swap"], "window_ns": [blk["start"] * 1e9, blk["end"] * 1e9],
+                            "stem": stem},
+                     **row) for row, blk in zip(rows, plan["blocks"])]
+        for r in rs:
+            _say(log, f"{m.name} {corner} ramp {r.ramp_ns:.3g} ns +{cx:g} fF: E={r.energy_fj:.3f} fJ "
+                      f"settle={_f(r.settle_ns_max)} ns swing={_f(r.swing_v_min)} V "
+                      f"{'PASS' if r.functional else 'FAIL'}")
+        results += rs
     if save and not (swap or tag or dut_netlist):
         write_json(results, charz_dir() / f"{m.name}.{corner}.json")
     return results
@@ -184,18 +203,29 @@ def _cpu_queue(mp, jobs):
     return q
 
 
-def _job(cell, corner, ramps):
+def _job(cell, corner, ramps, loads):
     t0 = time.monotonic()
-    res = characterise(cell, corner, ramps)
+    res = characterise(cell, corner, ramps, loads=loads, log=None)
     return cell, corner, res, time.monotonic() - t0
 
 
-def run_all(cells=None, corners=("tt", "ss", "ff"), ramps=RAMPS, jobs: int | None = None) -> list[Result]:
-    """One process per (cell, corner). Extraction first (one process per cell)."""
+def _static_job(cell, corner):
+    from .static import characterise_static
+    t0 = time.monotonic()
+    res = characterise_static(cell, corner)
+    return cell, corner, res, time.monotonic() - t0
+
+
+def run_all(cells=None, corners=("tt", "ss", "ff"), ramps=RAMPS, jobs: int | None = None,
+            loads=LOADS_FF, static_cells=None) -> list[Result]:
+    """One process per (cell, corner). Extraction first (one process per cell).
+    static_cells (default: charz.static's) get their own small run per corner."""
+    from .static import STATIC_CHARZ_CELLS
     cells = list(cells or available_cells())
+    static_cells = list(STATIC_CHARZ_CELLS if static_cells is None else static_cells)
     jobs = jobs or len(os.sched_getaffinity(0))
     t0 = time.monotonic()
-    names = sorted({cell_model(c).name for c in cells} | {"pfal_buf"})
+    names = sorted({cell_model(c).name for c in cells} | {"pfal_buf"} | set(static_cells))
     mp = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
                              initargs=(_cpu_queue(mp, jobs),)) as ex:
@@ -205,14 +235,22 @@ def run_all(cells=None, corners=("tt", "ss", "ff"), ramps=RAMPS, jobs: int | Non
     out, walls = [], {}
     with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
                              initargs=(_cpu_queue(mp, jobs),)) as ex:
-        futs = [ex.submit(_job, c, k, ramps) for c in cells for k in corners]
-        for f in as_completed(futs):
+        # longest first: the full adder's runs should not start last
+        futs = [ex.submit(_job, c, k, ramps, loads)
+                for c in sorted(cells, key=lambda c: -len(cell_model(c).vectors())) for k in corners]
+        futs += [ex.submit(_static_job, c, k) for c in static_cells for k in corners]
+        n = len(futs)
+        for i, f in enumerate(as_completed(futs), 1):
             cell, corner, res, dt = f.result()
             walls[(cell, corner)] = dt
-            out += res
-            print(f"[charz] done {cell} {corner} in {dt:.1f} s", flush=True)
+            if isinstance(res, list):
+                out += res
+                ok = all(r.functional for r in res if r.ramp_ns * 1e-9 >= SPECIFIED_RAMPS[0] * 0.999)
+            else:
+                ok = res.functional
+            print(f"[charz] {i}/{n} {cell} {corner} {'PASS' if ok else 'FAIL'} in {dt:.1f} s", flush=True)
     order = {c: i for i, c in enumerate(cell_model(c).name for c in cells)}
-    out.sort(key=lambda r: (order.get(r.cell, 99), CORNERS.index(r.corner), r.ramp_ns))
+    out.sort(key=lambda r: (order.get(r.cell, 99), CORNERS.index(r.corner), r.extra_load_ff, r.ramp_ns))
     wall = time.monotonic() - t0
     write_json(out, charz_dir() / "charz.json")
     print(summary_table(out))

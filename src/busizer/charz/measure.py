@@ -10,6 +10,10 @@ HOLD_LO_MAX = 0.1     # ... and the 0-rail a clean 0
 SWING_MIN = 0.9       # swing reached in hold (second half of hold) >= 90 % VDD
 RESET_MAX = 0.5       # both rails at the end of the wait (the sign-off bench's limit)
 SETTLE_FRAC = 0.9     # settling: differential output reaches 90 % of its hold swing
+# Liberty thresholds: delays 50 % to 50 %, transitions 20 % to 80 % of VDD
+# (the same numbers the Liberty header states).
+DELAY_FRAC = 0.5
+SLEW_LO, SLEW_HI = 0.2, 0.8
 
 
 class Wave:
@@ -48,6 +52,21 @@ class Wave:
         return float(tt[i - 1] + (level - yy[i - 1]) * (tt[i] - tt[i - 1]) / (yy[i] - yy[i - 1]))
 
 
+def _worst(d: dict, key: str, val):
+    """Keep the largest value seen under key (None when never measured)."""
+    if val is not None and (d.get(key) is None or val > d[key]):
+        d[key] = val
+
+
+def _edge(wave: "Wave", y, t0, t1, vdd):
+    """(t at 50 %, 20-80 % transition) of a rising waveform in [t0, t1]."""
+    t50 = wave.first_cross_up(y, t0, t1, DELAY_FRAC * vdd)
+    t20 = wave.first_cross_up(y, t0, t1, SLEW_LO * vdd)
+    t80 = wave.first_cross_up(y, t0, t1, SLEW_HI * vdd)
+    tr = None if t20 is None or t80 is None else t80 - t20
+    return t50, tr
+
+
 def _vec_label(v: dict) -> str:
     return "".join(f"{k}={b}" for k, b in v.items()) if len(v) == 1 else \
         " ".join(f"{k}={b}" for k, b in v.items())
@@ -76,6 +95,9 @@ def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
         e_pc, e_vp, settle, swing, res_hi, res_lo, viol = [], [], [], [], [], [], []
         per_vec, e_drv, e_ld = [], [], []
         cin_q = {p: [] for p in plan["ammeters"]}
+        arcs: dict[str, dict] = {}      # output -> worst delay/transition (s)
+        cons: dict[str, dict] = {}      # input -> smallest verified setup/hold margin (s)
+        q_pc = []
         for cyc in blk["cycles"]:
             if cyc["warmup"]:
                 continue
@@ -94,6 +116,21 @@ def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
             e_pc.append(ea)
             e_vp.append(eb)
             per_vec.append({"vector": v, "energy_fj": (ea + eb) * 1e15})
+            if model.clocked:
+                # PC's charge while it evaluates: its effective capacitance
+                q_pc.append(-wave.integral(ipc, te, te + r) / vdd)
+                t_pc50 = te + DELAY_FRAC * r
+                # the margins the inputs kept around PC's 50 % rise in this run
+                for x in model.inputs:
+                    rail = x if (not model.dual_rail_in or v[x]) else x + "_N"
+                    yin = wave(f"v({nodes[rail]})")
+                    if not model.dual_rail_in and not v[x]:
+                        yin = vdd - yin
+                    up = wave.first_cross_up(yin, te - 2 * r, t_pc50, DELAY_FRAC * vdd)
+                    down = wave.first_cross_up(vdd - yin, t_pc50, te + 4 * r, DELAY_FRAC * vdd)
+                    c = cons.setdefault(x, {})
+                    _worst(c, "setup", None if up is None else -(t_pc50 - up))
+                    _worst(c, "hold", None if down is None else -(down - t_pc50))
             for y in model.outputs:
                 if model.dual_rail_out:
                     yt, yf = f"v({nodes[y]})", f"v({nodes[y + '_N']})"
@@ -115,6 +152,13 @@ def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
                     target = d0 + SETTLE_FRAC * (sw - d0)
                     tc = wave.first_cross_up(d, te, h1, target)
                     settle.append(None if tc is None else tc - te)
+                    # Liberty arc PC -> y: "rise" is Y reaching 1, "fall" is
+                    # Y_N reaching 1 (the dual-rail output says 0)
+                    t50, tr = _edge(wave, vh, te, h1, vdd)
+                    a = arcs.setdefault(y, {})
+                    kind = "rise" if f[y] else "fall"
+                    _worst(a, f"{kind}_delay", None if t50 is None else t50 - (te + DELAY_FRAC * r))
+                    _worst(a, f"{kind}_tran", tr)
                     t_res = te + 4 * r - r / 20
                     rh, rl = wave.at(hi, t_res), wave.at(lo, t_res)
                     res_hi.append(rh)
@@ -135,6 +179,18 @@ def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
                     sig = q if f[y] else vdd - q
                     tc = wave.first_cross_up(sig, te, te + 2 * r, lvl)
                     settle.append(None if tc is None else tc - te)
+                    # arcs A -> Q (Q rises) and A_N -> Q (Q falls), only when Q changes
+                    q_before = wave.at(f"v({nodes[y]})", te)
+                    changes = (q_before < DELAY_FRAC * vdd) if f[y] else (q_before > DELAY_FRAC * vdd)
+                    if changes:
+                        x = model.inputs[0]
+                        rail = x if f[y] else x + "_N"
+                        t_in = wave.first_cross_up(wave(f"v({nodes[rail]})"), te, te + 2 * r, DELAY_FRAC * vdd)
+                        t50, tr = _edge(wave, sig, te, te + 2 * r, vdd)
+                        a = arcs.setdefault(y, {})
+                        kind = "rise" if f[y] else "fall"
+                        _worst(a, f"{kind}_delay", None if t50 is None or t_in is None else t50 - t_in)
+                        _worst(a, f"{kind}_tran", tr)
             # input charge while the driver evaluates (the cell is in its wait)
             for pin, src in plan["ammeters"].items():
                 base = pin[:-2] if pin.endswith("_N") else pin
@@ -175,6 +231,10 @@ def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
             "reset_lo_v_max": float(max(res_lo)) if res_lo else None,
             "cin_ff": {p: float(np.mean(c)) * 1e15 for p, c in cin_q.items() if c},
             "leakage_nw": float(np.mean(leak)) * 1e9,
+            "pc_cap_ff": float(np.mean(q_pc)) * 1e15 if q_pc else None,
+            "arcs_ns": {y: {k: v * 1e9 for k, v in a.items()} for y, a in arcs.items()},
+            # setup/hold stored as negated margins (worst = largest); flip back
+            "margins_ns": {x: {k: -v * 1e9 for k, v in c.items()} for x, c in cons.items()},
             "leakage_nw_per_vector": [x * 1e9 for x in leak],
             "functional": not viol, "violations": viol,
         })

@@ -17,10 +17,32 @@ from ..netlist import Circuit
 from .cellview import POWER_NETS, port_direction
 from .functions import cell_function
 
-# Until the characterised Liberty exists every arc carries this delay (ns); the
-# characterisation issue replaces it with measured values per cell.
+# Without characterisation data (write_verilog(..., timing=None)) every arc
+# carries these; `busizer views` passes the tt results instead.
 PLACEHOLDER_DELAY_NS = 0.1
 PLACEHOLDER_SETUP_NS = 0.0
+
+
+def measured_timing(name: str, timing) -> dict:
+    """Specify numbers of cell `name` (GDS name) from tt CornerData: the
+    worst delay at the first specified ramp and the load stage alone, the
+    smallest setup / hold margin. {} when the cell has no data."""
+    if timing is None:
+        return {}
+    from ..charz.clock import SPECIFIED_RAMPS
+    short = name[len("busizer_"):]
+    if short in timing.static:
+        s = timing.static[short]
+        return {"delay_ns": round(max(s.cell_rise_ns[1][1], s.cell_fall_ns[1][1]), 3)}
+    if short in timing.pfal:
+        r = timing.point(short, SPECIFIED_RAMPS[0], 0.0)
+        d = max(v for a in r.arcs_ns.values() for k, v in a.items() if k.endswith("delay"))
+        out = {"delay_ns": round(d, 3)}
+        if r.margins_ns:
+            out["setup_ns"] = round(min(m["setup"] for m in r.margins_ns.values() if "setup" in m), 3)
+            out["hold_ns"] = round(min(m["hold"] for m in r.margins_ns.values() if "hold" in m), 3)
+        return out
+    return {}
 
 
 def _ports(c: Circuit):
@@ -54,7 +76,8 @@ def _footer() -> list[str]:
 
 
 def pfal_module(c: Circuit, outputs: list[tuple[str, str]], inputs: list[str],
-                delay_ns: float = PLACEHOLDER_DELAY_NS, setup_ns: float = PLACEHOLDER_SETUP_NS) -> str:
+                delay_ns: float = PLACEHOLDER_DELAY_NS, setup_ns: float = PLACEHOLDER_SETUP_NS,
+                hold_ns: float = PLACEHOLDER_SETUP_NS) -> str:
     """``outputs``: (rail, Verilog expression over the true input rails)."""
     L = _header(c)
     valid = " & ".join(f"({a} ^ {a}_N)" for a in inputs)
@@ -71,7 +94,7 @@ def pfal_module(c: Circuit, outputs: list[tuple[str, str]], inputs: list[str],
     for a in inputs:
         for r in (a, a + "_N"):
             L.append(f"    $setup({r}, posedge PC, {setup_ns});")
-            L.append(f"    $hold(posedge PC, {r}, {setup_ns});")
+            L.append(f"    $hold(posedge PC, {r}, {hold_ns});")
     L.append("  endspecify")
     return "\n".join(L + _footer())
 
@@ -105,21 +128,23 @@ def sense_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
     return "\n".join(L + _footer())
 
 
-def cell_module(c: Circuit) -> str:
+def cell_module(c: Circuit, timing=None) -> str:
     """The model of any busizer circuit, chosen by what the cell computes."""
     fn = cell_function(c)
+    t = measured_timing(c.name, timing)
     if fn.kind == "pfal":
-        return pfal_module(c, [(y, e) for y, e in fn.outputs.items() if not y.endswith("_N")], fn.inputs)
+        return pfal_module(c, [(y, e) for y, e in fn.outputs.items() if not y.endswith("_N")], fn.inputs, **t)
     if fn.kind == "conv":
-        return _conv_module(c)
+        return _conv_module(c, **t)
     if fn.kind == "sense":
-        return sense_module(c)
+        return sense_module(c, **t)
     if fn.kind == "tie":
         return static_module(c, {y: f"1'b{v}" for y, v in fn.outputs.items()})
-    return static_module(c, fn.outputs)
+    return static_module(c, fn.outputs, **t)
 
 
-def _conv_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
+def _conv_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS,
+                 setup_ns: float = PLACEHOLDER_SETUP_NS, hold_ns: float = PLACEHOLDER_SETUP_NS) -> str:
     L = _header(c)
     L += ["  reg y_q;",
           "  always @(posedge PC) y_q <= D;",
@@ -129,8 +154,8 @@ def _conv_module(c: Circuit, delay_ns: float = PLACEHOLDER_DELAY_NS) -> str:
     for r in ("Y", "Y_N"):
         L.append(f"    (posedge PC => ({r} +: 1'b1)) = ({delay_ns}, {delay_ns});")
         L.append(f"    (negedge PC => ({r} +: 1'b0)) = ({delay_ns}, {delay_ns});")
-    L += [f"    $setup(D, posedge PC, {PLACEHOLDER_SETUP_NS});",
-          f"    $hold(posedge PC, D, {PLACEHOLDER_SETUP_NS});", "  endspecify"]
+    L += [f"    $setup(D, posedge PC, {setup_ns});",
+          f"    $hold(posedge PC, D, {hold_ns});", "  endspecify"]
     return "\n".join(L + _footer())
 
 
@@ -152,11 +177,11 @@ def complement_module(alias: str, base: Circuit) -> str:
     return "\n".join(L + _footer())
 
 
-def library_verilog(circuits: list[Circuit]) -> str:
+def library_verilog(circuits: list[Circuit], timing=None) -> str:
     from ..cells import COMPLEMENTS
     head = ["// busizer cell models; generated from the cell descriptions, do not edit.",
             "`timescale 1ns / 1ps", ""]
-    mods = [cell_module(c) for c in circuits]
+    mods = [cell_module(c, timing) for c in circuits]
     by_name = {c.name: c for c in circuits}
     for alias, base in COMPLEMENTS.items():
         b = by_name.get(f"busizer_pfal_{base}")
@@ -165,7 +190,7 @@ def library_verilog(circuits: list[Circuit]) -> str:
     return "\n".join(head) + "\n".join(mods)
 
 
-def write_verilog(circuits: list[Circuit], path) -> Path:
+def write_verilog(circuits: list[Circuit], path, timing=None) -> Path:
     path = Path(path)
-    write_atomic(path, library_verilog(circuits))
+    write_atomic(path, library_verilog(circuits, timing))
     return path

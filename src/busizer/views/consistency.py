@@ -1,0 +1,117 @@
+"""Consistency of the committed views with the source:
+
+* compare_text: a committed Liberty (or LEF) against the one regenerated
+  now. Normalisation stated: the text with every number taken out must be
+  identical byte for byte, and every number must agree within REL_TOL
+  relative or ABS_TOL absolute (in the file's units: ns, pF, pJ, nW, um).
+  That absorbs ngspice's last-digit noise between machines and nothing a
+  re-characterisation would notice.
+* resim: one arc per cell simulated afresh in a bench of its own (only the
+  first specified ramp, the load stage alone, so a different time line
+  from the library run) and compared with the committed table entry
+  within RESIM_TOL.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+REL_TOL = 0.01
+ABS_TOL = 1e-4
+RESIM_TOL = 0.10
+
+_NUM = re.compile(r"(?<![\w.])-?\d+\.?\d*(?:[eE][-+]?\d+)?(?![\w.])")
+
+
+def _split(text: str):
+    nums = [float(m.group()) for m in _NUM.finditer(text)]
+    return _NUM.sub("#", text), nums
+
+
+def compare_text(committed: str, regenerated: str, what: str = "file") -> list[str]:
+    """Differences beyond the stated normalisation; [] when equal."""
+    a, na = _split(committed)
+    b, nb = _split(regenerated)
+    if a != b:
+        la, lb = a.splitlines(), b.splitlines()
+        for i, (x, y) in enumerate(zip(la, lb)):
+            if x != y:
+                return [f"{what}: text differs at line {i + 1}: {x.strip()!r} vs {y.strip()!r}"]
+        return [f"{what}: text differs in length ({len(la)} vs {len(lb)} lines)"]
+    out = []
+    lines = committed.splitlines()
+    pos = [m for ln, text in enumerate(lines) for m in [(ln, x) for x in _NUM.findall(text)]]
+    for k, (x, y) in enumerate(zip(na, nb)):
+        if abs(x - y) > max(ABS_TOL, REL_TOL * max(abs(x), abs(y))):
+            ln = pos[k][0] if k < len(pos) else -1
+            out.append(f"{what} line {ln + 1}: committed {x:g}, regenerated {y:g}: "
+                       f"{lines[ln].strip()[:80]!r}")
+    return out
+
+
+def table_value(lib_text: str, cell: str, pin: str, related: str, table: str,
+                i: int = 0, j: int = 0) -> float:
+    """One entry of a timing table of the Liberty text (liberty-parser)."""
+    lib = parse_liberty(lib_text)
+    for c in lib.get_groups("cell"):
+        if c.args[0] != cell:
+            continue
+        for p in c.get_groups("pin"):
+            if p.args[0] != pin:
+                continue
+            for t in p.get_groups("timing"):
+                if str(t["related_pin"]).strip('"') == related:
+                    arr = t.get_group(table).get_array("values")
+                    return float(arr[i][j])
+    raise KeyError(f"{cell}/{pin} has no {table} related to {related}")
+
+
+def resim(cell: str, lib_text: str, corner: str = "tt") -> tuple[float, float, str]:
+    """(table value, fresh value, arc) of one arc of `cell` (library name,
+    e.g. 'pfal_xor2', 'sense', 'inv_1'): the first output's rise at the
+    first table point."""
+    from ..charz.cellmodel import cell_model
+    from ..charz.clock import SPECIFIED_RAMPS
+    from ..charz.core import characterise
+    from ..charz.static import STATIC_CHARZ_CELLS, characterise_static, SLEWS_NS, LOADS_FF
+    gds = f"busizer_{cell}"
+    if cell in STATIC_CHARZ_CELLS:
+        s = characterise_static(cell, corner, slews=(SLEWS_NS[0],), loads=(LOADS_FF[0],), tag="resim")
+        y = "Y"
+        return table_value(lib_text, gds, y, "A", "cell_rise"), s.cell_rise_ns[0][0], f"A->{y} cell_rise"
+    m = cell_model(cell)
+    y = m.outputs[0]
+    res = characterise(cell, corner, (SPECIFIED_RAMPS[0],), tag="resim", loads=(0.0,), log=None)
+    fresh = res[0].arcs_ns[y]["rise_delay"]
+    related = "A" if m.kind == "sense" else "PC"
+    return table_value(lib_text, gds, y, related, "cell_rise"), fresh, f"{related}->{y} cell_rise"
+
+
+def damage_liberty(lib_text: str, cell: str, pin: str, table: str = "cell_rise") -> str:
+    """A copy of the Liberty with the first value of one delay table halved
+    (the mutation the checks must catch)."""
+    start = lib_text.index(f'cell ("{cell}")')
+    p = lib_text.index(f'pin ("{pin}")', start)
+    t = lib_text.index(f"{table} (", p)
+    v = lib_text.index('"', lib_text.index("values", t)) + 1
+    m = _NUM.match(lib_text, v)
+    half = f"{float(m.group()) / 2:.5g}"
+    return lib_text[:v] + half + lib_text[m.end():]
+
+
+def check_committed(root: Path, regenerated: dict[str, Path]) -> list[str]:
+    """Committed lib/ files against their regenerated copies (same names)."""
+    out = []
+    for name, p in regenerated.items():
+        c = Path(root) / "lib" / Path(p).name
+        if not c.exists():
+            out.append(f"{c} is not committed")
+            continue
+        if Path(p).suffix == ".lef":
+            if c.read_bytes() != Path(p).read_bytes():
+                out.append(f"{c.name}: differs from the regenerated LEF")
+        else:
+            out += compare_text(c.read_text(), Path(p).read_text(), c.name)
+    return out

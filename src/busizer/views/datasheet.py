@@ -1,0 +1,242 @@
+"""One-page datasheet per cell: Markdown with a layout PNG (drawn from the
+GDS) and a waveform PNG (from the tt characterisation run), rendered from
+the cell view, the characterisation JSON and our ngspice runs of the
+kit's static equivalent. Nothing here is typed by hand."""
+from __future__ import annotations
+
+import itertools
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from ..cdl import write_atomic  # noqa: E402
+from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS  # noqa: E402
+from ..charz.measure import Wave  # noqa: E402
+from ..charz.raw import read_raw  # noqa: E402
+from .cellview import CellView  # noqa: E402
+from .functions import cell_function  # noqa: E402
+
+# drawing order and colours of the layout picture: (gds layer, datatype)
+PICTURE_LAYERS = [((64, 20), "nwell", "#d8d8f0"), ((65, 20), "diff", "#7fc97f"),
+                  ((65, 44), "tap", "#bbbbbb"), ((66, 20), "poly", "#e34a33"),
+                  ((67, 20), "li1", "#6baed6"), ((67, 44), "mcon", "#000000"),
+                  ((68, 20), "met1", "#9e9ac8")]
+DPI = 90
+
+
+def layout_png(gds_cell, path: Path) -> Path:
+    """The cell's drawing layers, flattened, one colour per layer."""
+    cell = gds_cell.copy(gds_cell.name + "_flat").flatten()
+    polys = cell.polygons
+    w = max(x for p in polys for x, _ in p.points)
+    h = max(y for p in polys for _, y in p.points)
+    fig, ax = plt.subplots(figsize=(min(14.0, max(3.5, 1.2 * w * 0.75)), 1.2 * h * 0.75))
+    for (layer, dt), name, col in PICTURE_LAYERS:
+        first = True
+        for p in polys:
+            if (p.layer, p.datatype) == (layer, dt):
+                ax.add_patch(plt.Polygon(p.points, closed=True, facecolor=col, edgecolor="k",
+                                         linewidth=0.2, alpha=0.55, label=name if first else None))
+                first = False
+    for lab in cell.labels:
+        if lab.layer in (67, 68) and lab.texttype == 5:
+            ax.annotate(lab.text, lab.origin, fontsize=6, ha="center", va="center")
+    ax.set_xlim(0, w)
+    ax.set_ylim(0, h)
+    ax.set_aspect("equal")
+    ax.set_xlabel("x (um)")
+    ax.set_ylabel("y (um)")
+    ax.legend(fontsize=5, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(fig)
+    return path
+
+
+def waveform_png(result, model, path: Path) -> Path | None:
+    """PC, the input rails and the output rails over the tt run's 3.16 ns block."""
+    raw = Path(result.raw)
+    if not raw.exists() or "window_ns" not in result.extra:
+        return None
+    w = Wave(read_raw(raw))
+    t0, t1 = (x * 1e-9 for x in result.extra["window_ns"])
+    m = (w.t >= t0) & (w.t <= t1)
+    t = (w.t[m] - t0) * 1e9
+    from ..charz.bench import pin_nodes
+    nodes = pin_nodes(model)
+    rows = [("PC (phase 2)", ["v(pc2)"] if model.clocked else ["v(pc1)"])]
+    for x in model.inputs:
+        rows.append((x, [f"v({nodes[x]})"] + ([f"v({nodes[x + '_N']})"] if model.dual_rail_in else [])))
+    for y in model.outputs:
+        rows.append((y, [f"v({nodes[y]})"] + ([f"v({nodes[y + '_N']})"] if model.dual_rail_out else [])))
+    fig, axs = plt.subplots(len(rows), 1, figsize=(7, 0.9 * len(rows) + 0.6), sharex=True)
+    for ax, (lab, sigs) in zip(np.atleast_1d(axs), rows):
+        for s, ls in zip(sigs, ("-", "--")):
+            try:
+                ax.plot(t, w(s)[m], ls, linewidth=0.8, label=s.replace("v(", "").rstrip(")"))
+            except KeyError:
+                continue
+        ax.set_ylabel(lab, fontsize=7)
+        ax.set_ylim(-0.2, 2.0)
+        ax.tick_params(labelsize=6)
+        ax.legend(fontsize=5, loc="upper right")
+    np.atleast_1d(axs)[-1].set_xlabel(f"time (ns), ramp {result.ramp_ns:.3g} ns, tt, extracted R+C")
+    fig.tight_layout()
+    fig.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(fig)
+    return path
+
+
+def _f(x, fmt=".2f"):
+    return "–" if x is None else format(x, fmt)
+
+
+def truth_table(cv: CellView) -> list[str]:
+    fn = cell_function(cv.circuit)
+    if fn.kind in ("none",):
+        return []
+    if fn.kind == "tie":
+        return ["| " + " | ".join(fn.outputs) + " |", "|" + "---|" * len(fn.outputs),
+                "| " + " | ".join(str(v) for v in fn.outputs.values()) + " |"]
+    from ..charz.cellmodel import cell_model
+    from ..layout.cells import LAYOUT_CELLS  # noqa: F401
+    short = cv.name[len("busizer_"):]
+    try:
+        m = cell_model(short)
+        ins, outs = list(m.inputs), list(m.outputs)
+        f = m.function
+    except Exception:
+        ins = [p for p in fn.inputs]
+        outs = [y for y in fn.outputs if not y.endswith("_N")]
+        from ..expr import parse
+        exprs = {y: parse(fn.outputs[y].replace("!", "~")) for y in outs}
+
+        def f(v):
+            return {y: int(e.eval(v)) for y, e in exprs.items()}
+    L = ["| " + " | ".join(ins) + " | " + " | ".join(outs) + " |",
+         "|" + "---|" * (len(ins) + len(outs))]
+    for bits in itertools.product((0, 1), repeat=len(ins)):
+        v = dict(zip(ins, bits))
+        o = f(v)
+        L.append("| " + " | ".join(map(str, bits)) + " | " + " | ".join(str(o[y]) for y in outs) + " |")
+    return L
+
+
+def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> str:
+    """data: corner -> CornerData (liberty_charz)."""
+    from ..charz.cellmodel import cell_model
+    from .liberty_charz import LOADS_FF, pc_slew_ns
+    short = cv.name[len("busizer_"):]
+    fn = cell_function(cv.circuit)
+    sites = cv.width // 460
+    n = len(cv.circuit.devices)
+    L = [f"# {cv.name}", ""]
+    if fn.outputs:
+        L.append("**Function:** " + "; ".join(f"{y} = {e}" for y, e in fn.outputs.items()) + "  ")
+    kind = {"pfal": "PFAL (adiabatic, dual rail, power clock PC)", "conv": "static to dual rail (PC clocked)",
+            "sense": "dual rail to static latch", "static": "static CMOS", "tie": "tie cell"}.get(fn.kind, "physical only")
+    L += [f"**Kind:** {kind}  ", f"**Area:** {cv.width / 1000:.2f} x {cv.height / 1000:.2f} um = "
+          f"{cv.area_um2:.2f} um2 ({sites} sites of 0.46 um)  ", f"**Transistors:** {n}", ""]
+    tt = truth_table(cv)
+    if tt and fn.kind != "tie":
+        L += ["## Truth table (rails in hold; both rails 0 in reset)" if fn.kind in ("pfal", "conv")
+              else "## Truth table", ""] + tt + [""]
+    if cv.signal_pins():
+        L += ["## Pins", "", "| pin | direction | use | C tt (fF) |", "|---|---|---|---|"]
+        ttd = data.get("tt")
+        for p in cv.signal_pins():
+            c = None
+            if ttd is not None:
+                if short in ttd.pfal and p.direction == "INPUT":
+                    r = ttd.point(short, SPECIFIED_RAMPS[0], 0.0)
+                    c = r.pc_cap_ff if p.name == "PC" else r.cin_ff.get(p.name)
+                elif short in ttd.static and p.direction == "INPUT":
+                    c = ttd.static[short].cin_ff
+            L.append(f"| {p.name} | {p.direction.lower()} | {p.use.lower()} | {_f(c)} |")
+        L.append("")
+    if any(short in d.pfal for d in data.values()):
+        m = cell_model(short)
+        L += ["## Power-clock characterisation", "",
+              "Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase "
+              "trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, "
+              "mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst).",
+              "",
+              "| corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        for k in CORNERS:
+            d = data.get(k)
+            if d is None or short not in d.pfal:
+                continue
+            for r in RAMPS:
+                row = [x for x in d.pfal[short] if abs(x.ramp_ns - r * 1e9) < 1e-6]
+                r0 = next((x for x in row if not x.extra_load_ff), None)
+                rx = next((x for x in row if x.extra_load_ff), None)
+                if r0 is None:
+                    continue
+                dl = max((v for a in r0.arcs_ns.values() for kk, v in a.items() if kk.endswith("delay")),
+                         default=None)
+                spec = "" if r >= SPECIFIED_RAMPS[0] * 0.999 else " (not specified)"
+                L.append(f"| {k} | {r * 1e9:.3g}{spec} | {r0.energy_fj:.2f} | {_f(rx.energy_fj if rx else None)}{'' if rx is None or rx.functional else ' (FAIL)'} | "
+                         f"{_f(r0.settle_ns_max)} | {_f(r0.swing_v_min)} | {_f(dl, '.3f')} | "
+                         f"{r0.leakage_nw:.3f} | {'pass' if r0.functional else 'FAIL'} |")
+        L.append("")
+        L.append(f"PC transition in the Liberty tables: {', '.join(f'{pc_slew_ns(r):.3g}' for r in SPECIFIED_RAMPS)} ns "
+                 f"(20-80 %); loads: the load stage and +{LOADS_FF[-1]:g} fF per rail. "
+                 f"Vectors: {len(m.vectors())}.")
+        L.append("")
+    if any(short in d.static for d in data.values()):
+        L += ["## Static characterisation (input slew 0.2 ns, load 10 fF)", "",
+              "| corner | rise (ns) | fall (ns) | C in (fF) | leak (nW) |", "|---|---|---|---|---|"]
+        for k in CORNERS:
+            d = data.get(k)
+            if d is not None and short in d.static:
+                s = d.static[short]
+                L.append(f"| {k} | {s.cell_rise_ns[1][1]:.3f} | {s.cell_fall_ns[1][1]:.3f} | "
+                         f"{s.cin_ff:.2f} | {s.leakage_nw:.3f} |")
+        L.append("")
+    if hd is not None:
+        ttd = data["tt"]
+        r0 = ttd.point(short, SPECIFIED_RAMPS[0], 0.0)
+        L += [f"## Beside the static {hd.cell} (comparison only)", "",
+              f"Our ngspice run of the kit's netlist, tt, {hd.load_ff:g} fF per output, every vector "
+              f"entered from two neighbours, one vector per {hd.period_ns:.3g} ns (the PFAL period at "
+              f"a {SPECIFIED_RAMPS[0] * 1e9:.3g} ns ramp).", "",
+              "| | area (um2) | delay (ps) | energy per operation (fJ) |", "|---|---|---|---|",
+              f"| {hd.cell} | {hd.area_um2:.2f} | {hd.delay_avg_ps:.0f} avg, {hd.delay_max_ps:.0f} max | {hd.energy_fj:.2f} |",
+              f"| {cv.name} | {cv.area_um2:.2f} | valid {1000 * (r0.settle_ns_max or 0):.0f} after evaluate starts "
+              f"(settling) | {r0.energy_fj:.2f} |",
+              f"| ratio | {cv.area_um2 / hd.area_um2:.2f}x | | {r0.energy_fj / hd.energy_fj:.2f}x |", ""]
+    if pngs:
+        if pngs.get("layout"):
+            L += ["## Layout", "", f"![layout of {cv.name}]({pngs['layout'].name})", ""]
+        if pngs.get("wave"):
+            L += ["## Waveforms (tt)", "", f"![waveforms of {cv.name}]({pngs['wave'].name})", ""]
+    L.append("_Generated by `busizer views` from the drawn and simulated cell; do not edit._")
+    return "\n".join(L) + "\n"
+
+
+def write_datasheets(views: dict[str, CellView], data: dict, outdir: Path, gds_lib, hd: dict,
+                     log=print) -> list[Path]:
+    from ..charz.cellmodel import cell_model
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    cells = {c.name: c for c in gds_lib.cells}
+    out = []
+    for name, cv in views.items():
+        short = name[len("busizer_"):]
+        pngs = {"layout": layout_png(cells[name], outdir / f"{name}.layout.png")}
+        ttd = data.get("tt")
+        if ttd is not None and short in ttd.pfal:
+            r = next(x for x in ttd.pfal[short]
+                     if abs(x.ramp_ns - SPECIFIED_RAMPS[0] * 1e9) < 1e-6 and not x.extra_load_ff)
+            pngs["wave"] = waveform_png(r, cell_model(short), outdir / f"{name}.wave.png")
+        p = outdir / f"{name}.md"
+        write_atomic(p, datasheet(cv, data, hd.get(short), pngs))
+        out.append(p)
+        if log:
+            log(f"[views] datasheet {p.name}")
+    return out

@@ -1,0 +1,373 @@
+"""Characterised Liberty, one file per corner, from our own ngspice runs
+(build/charz/*.json, written by busizer.charz).
+
+PFAL cells and conv: PC is the clock pin (``clock : true``). Outputs time
+from PC's rising edge (``rising_edge``): ``cell_rise`` is PC at 50 % to
+the true rail Y at 50 %, ``cell_fall`` is PC at 50 % to the false rail Y_N
+at 50 % (the moment the dual-rail output says 0); transitions 20-80 % of
+the rail that rises. Y_N pins carry the same arcs with rise and fall
+exchanged. Tables run over PC's transition (20-80 %, i.e. 0.6 x the ramp)
+and the output load: the load stage (one PFAL buf, its measured input
+capacitance) alone and with LOADS_FF[1] more per rail. Only the specified
+ramps (>= 3.16 ns) are tabled; every point tabled was functional in
+simulation, or nothing is written. A cell that fails its functional check
+with the heavier load at some corner gets, at that corner, a one-column
+table at the load stage alone and that as its max_capacitance.
+
+Setup and hold of every data rail against PC's rise are the margins the
+pipeline bench kept and verified (input rail at 50 % before / after PC at
+50 %, smallest over the vectors), not a searched minimum: a conservative
+constraint. Energy per cycle (drawn from PC and VPWR minus returned, mean
+over the input vectors, load stage only) is the PC pin's rise_power; its
+fall_power is 0 because the recovery is already netted out. Pin
+capacitances are the charge each rail drew while its driver evaluated,
+over its swing. Leakage is the latched hold state's, mean over vectors.
+
+The sense latch: A sets Q (preset arc), A_N clears it (clear arc), tables
+over the input rail's transition and Q's load. inv_1, buf_1, buf_4:
+combinational arcs over input transition x load (charz.static).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..cdl import write_atomic
+from ..cells import COMPLEMENTS
+from ..charz.bench import LOADS_FF, SENSE_LOAD_FF
+from ..charz.clock import SPECIFIED_RAMPS, VDD
+from ..charz.core import load_results
+from ..charz.measure import SLEW_HI, SLEW_LO
+from ..charz.netlists import charz_dir
+from ..charz.static import STATIC_CHARZ_CELLS, load_static
+from ..errors import BusizerError
+from .cellview import CLOCK_NETS, POWER_NETS, CellView
+from .liberty import _PG, complement_views, functions
+
+TEMP_C = 27
+CORNER_PROCESS = {"tt": 1.0, "ss": 1.2, "ff": 0.8}   # nom_process label only
+
+
+def corner_tag(corner: str, vdd: float = VDD) -> str:
+    return f"{corner}_{TEMP_C:03d}C_{vdd:.2f}".replace(".", "v")
+
+
+def liberty_name(corner: str) -> str:
+    return f"busizer__{corner_tag(corner)}"
+
+
+def pc_slew_ns(ramp_s: float) -> float:
+    return ramp_s * 1e9 * (SLEW_HI - SLEW_LO)
+
+
+def _num(v: float) -> str:
+    return f"{v:.5g}"
+
+
+def _row(vals) -> str:
+    return '"' + ", ".join(_num(v) for v in vals) + '"'
+
+
+def _table(kind: str, tmpl: str, rows: list[list[float]], i: str) -> list[str]:
+    body = ", \\\n".join(f"{i}    {_row(r)}" for r in rows)
+    return [f"{i}{kind} ({tmpl}) {{", f"{i}  values ( \\", f"{body} ) ;", f"{i}}}"]
+
+
+# ---------------------------------------------------------------------------
+# the data of one corner
+
+class CornerData:
+    """Characterisation results of one corner, looked up by library cell name."""
+
+    def __init__(self, corner: str, root: Path | None = None):
+        self.corner = corner
+        self.root = Path(root) if root else charz_dir()
+        self.pfal: dict[str, list] = {}
+        self.static = {}
+        for p in sorted(self.root.glob(f"*.{corner}.json")):
+            rs = load_results(p)
+            if rs:
+                self.pfal[rs[0].cell] = rs
+        for c in STATIC_CHARZ_CELLS:
+            p = self.root / f"{c}.{corner}.static.json"
+            if p.exists():
+                self.static[c] = load_static(p)
+
+    def point(self, cell: str, ramp: float, load: float):
+        for r in self.pfal.get(cell, []):
+            if abs(r.ramp_ns - ramp * 1e9) < 1e-6 and abs(r.extra_load_ff - load) < 1e-9:
+                if not r.functional:
+                    raise BusizerError(f"{cell} at {self.corner}, ramp {r.ramp_ns:.3g} ns, +{load:g} fF "
+                                       f"is not functional ({r.violations[:2]}): fix the cell before "
+                                       f"writing its Liberty")
+                return r
+        raise BusizerError(f"no characterisation of {cell} at {self.corner}, ramp {ramp * 1e9:.3g} ns, "
+                           f"+{load:g} fF under {self.root}: run `busizer views` first")
+
+    def loads_for(self, cell: str) -> list[float]:
+        """The extra loads tabled for `cell` at this corner: the load stage
+        alone (it must work), plus every heavier point at which the cell is
+        functional at every specified ramp. A heavier point that fails is
+        left out of this corner's tables and its max_capacitance."""
+        out = []
+        for cx in LOADS_FF:
+            pts = [r for r in self.pfal.get(cell, []) if abs(r.extra_load_ff - cx) < 1e-9
+                   and r.ramp_ns * 1e-9 >= SPECIFIED_RAMPS[0] * 0.999]
+            if cx == 0.0 or (len(pts) == len(SPECIFIED_RAMPS) and all(r.functional for r in pts)):
+                out.append(cx)
+        return out
+
+    def stage_load_pf(self) -> float:
+        """Input capacitance of one PFAL buf rail: the load stage of every table."""
+        r = self.point("pfal_buf", SPECIFIED_RAMPS[0], 0.0)
+        return sum(r.cin_ff.values()) / len(r.cin_ff) / 1000
+
+
+# ---------------------------------------------------------------------------
+
+def _head(name: str, corner: str, d: CornerData) -> str:
+    slews = ", ".join(_num(pc_slew_ns(r)) for r in SPECIFIED_RAMPS)
+    base = d.stage_load_pf()
+    loads = ", ".join(_num(base + c / 1000) for c in LOADS_FF)
+    sense = ", ".join(_num((SENSE_LOAD_FF + c) / 1000) for c in LOADS_FF)
+    from ..charz.static import LOADS_FF as SL, SLEWS_NS
+    return f"""/* busizer characterised Liberty, corner {corner} ({VDD} V, {TEMP_C} C), from
+   ngspice runs of the Magic-extracted (R+C) cells under the four-phase power
+   clock; generated by busizer.views.liberty_charz, do not edit. */
+library ({name}) {{
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  nom_process : {CORNER_PROCESS[corner]} ;
+  nom_temperature : {TEMP_C} ;
+  nom_voltage : {VDD} ;
+  voltage_map (VPWR, {VDD}) ;
+  voltage_map (VPB, {VDD}) ;
+  voltage_map (VGND, 0) ;
+  voltage_map (VNB, 0) ;
+  default_operating_conditions : {corner_tag(corner)} ;
+  operating_conditions ({corner_tag(corner)}) {{
+    process : {CORNER_PROCESS[corner]} ;
+    temperature : {TEMP_C} ;
+    voltage : {VDD} ;
+  }}
+  slew_lower_threshold_pct_fall : {SLEW_LO * 100:g} ;
+  slew_lower_threshold_pct_rise : {SLEW_LO * 100:g} ;
+  slew_upper_threshold_pct_fall : {SLEW_HI * 100:g} ;
+  slew_upper_threshold_pct_rise : {SLEW_HI * 100:g} ;
+  input_threshold_pct_fall : 50 ;
+  input_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  default_max_transition : {_num(pc_slew_ns(SPECIFIED_RAMPS[-1]))} ;
+  default_fanout_load : 1 ;
+  default_input_pin_cap : 0.002 ;
+  default_output_pin_cap : 0 ;
+  default_inout_pin_cap : 0.002 ;
+  default_leakage_power_density : 0 ;
+  lu_table_template (busizer_pc_load) {{
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("{slews}") ;
+    index_2 ("{loads}") ;
+  }}
+  lu_table_template (busizer_pc_load1) {{
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("{slews}") ;
+    index_2 ("{_num(base)}") ;
+  }}
+  lu_table_template (busizer_sense_load) {{
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("{slews}") ;
+    index_2 ("{sense}") ;
+  }}
+  lu_table_template (busizer_pc_constraint) {{
+    variable_1 : related_pin_transition ;
+    index_1 ("{slews}") ;
+  }}
+  power_lut_template (busizer_pc_energy) {{
+    variable_1 : input_transition_time ;
+    index_1 ("{slews}") ;
+  }}
+  lu_table_template (busizer_static_load) {{
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("{', '.join(_num(s) for s in SLEWS_NS)}") ;
+    index_2 ("{', '.join(_num(c / 1000) for c in SL)}") ;
+  }}
+"""
+
+
+def _grid(d: CornerData, cell: str, get) -> list[list[float]]:
+    return [[get(d.point(cell, r, c)) for c in d.loads_for(cell)] for r in SPECIFIED_RAMPS]
+
+
+def _arc_value(res, y: str, key: str) -> float:
+    v = res.arcs_ns.get(y, {}).get(key)
+    if v is None:
+        raise BusizerError(f"{res.cell} {res.corner}: no {key} measured for {y} "
+                           f"(ramp {res.ramp_ns:.3g} ns): the vectors never exercise it")
+    return v
+
+
+def _base_and_swap(cv: CellView) -> tuple[str, bool]:
+    """Characterised cell of this view and whether its output rails are exchanged."""
+    short = cv.name[len("busizer_"):]
+    for alias, base in COMPLEMENTS.items():
+        if short == f"pfal_{alias}":
+            return f"pfal_{base}", True
+    return short, False
+
+
+def _pin_cap_pf(res, pin: str) -> float:
+    return res.cin_ff.get(pin, 0.0) / 1000
+
+
+def _clocked_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
+    cell, swapped = _base_and_swap(cv)
+    nominal = d.point(cell, SPECIFIED_RAMPS[0], 0.0)
+    fn = functions(cv)
+    L = []
+    for p in cv.signal_pins():
+        L.append(f"{I}pin (\"{p.name}\") {{")
+        if p.name in CLOCK_NETS:
+            L += [f"{I}  direction : input ;", f"{I}  clock : true ;",
+                  f"{I}  capacitance : {_num(nominal.pc_cap_ff / 1000)} ;",
+                  f"{I}  internal_power () {{"]
+            L += _table("rise_power", "busizer_pc_energy",
+                        [[d.point(cell, r, 0.0).energy_fj / 1000 for r in SPECIFIED_RAMPS]], I + "    ")
+            L += _table("fall_power", "busizer_pc_energy", [[0.0 for _ in SPECIFIED_RAMPS]], I + "    ")
+            L.append(f"{I}  }}")
+        elif p.direction == "INPUT":
+            x = p.name[:-2] if p.name.endswith("_N") else p.name
+            L += [f"{I}  direction : input ;", f"{I}  capacitance : {_num(_pin_cap_pf(nominal, p.name))} ;"]
+            for kind, key in (("setup_rising", "setup"), ("hold_rising", "hold")):
+                row = [[d.point(cell, r, 0.0).margins_ns[x][key] for r in SPECIFIED_RAMPS]]
+                L += [f"{I}  timing () {{", f'{I}    related_pin : "PC" ;', f"{I}    timing_type : {kind} ;"]
+                L += _table("rise_constraint", "busizer_pc_constraint", row, I + "    ")
+                L += _table("fall_constraint", "busizer_pc_constraint", row, I + "    ")
+                L.append(f"{I}  }}")
+        else:
+            y = p.name[:-2] if p.name.endswith("_N") else p.name
+            flip = p.name.endswith("_N") != swapped
+            rise, fall = ("fall", "rise") if flip else ("rise", "fall")
+            loads = d.loads_for(cell)
+            tmpl = "busizer_pc_load" if len(loads) == len(LOADS_FF) else "busizer_pc_load1"
+            if len(loads) not in (1, len(LOADS_FF)):
+                raise BusizerError(f"{cell}: no table template for loads {loads}")
+            L += [f"{I}  direction : output ;", f'{I}  function : "{fn[p.name]}" ;',
+                  f"{I}  max_capacitance : {_num(d.stage_load_pf() + loads[-1] / 1000)} ;",
+                  f"{I}  timing () {{", f'{I}    related_pin : "PC" ;', f"{I}    timing_type : rising_edge ;"]
+            for lib_kind, ours in (("cell_rise", f"{rise}_delay"), ("rise_transition", f"{rise}_tran"),
+                                   ("cell_fall", f"{fall}_delay"), ("fall_transition", f"{fall}_tran")):
+                L += _table(lib_kind, tmpl, _grid(d, cell, lambda res: _arc_value(res, y, ours)), I + "    ")
+            L.append(f"{I}  }}")
+        L.append(f"{I}}}")
+    return L
+
+
+def _sense_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
+    nominal = d.point("sense", SPECIFIED_RAMPS[0], 0.0)
+    L = [f'{I}latch ("IQ", "IQN") {{', f'{I}  preset : "A" ;', f'{I}  clear : "A_N" ;',
+         f"{I}  clear_preset_var1 : X ;", f"{I}  clear_preset_var2 : X ;", f"{I}}}"]
+    for p in cv.signal_pins():
+        L.append(f"{I}pin (\"{p.name}\") {{")
+        if p.direction == "INPUT":
+            L += [f"{I}  direction : input ;", f"{I}  capacitance : {_num(_pin_cap_pf(nominal, p.name))} ;"]
+        else:
+            L += [f"{I}  direction : output ;", f'{I}  function : "IQ" ;',
+                  f"{I}  max_capacitance : {_num((SENSE_LOAD_FF + LOADS_FF[-1]) / 1000)} ;"]
+            for rel, kind, sense, edge in (("A", "preset", "positive_unate", "rise"),
+                                           ("A_N", "clear", "negative_unate", "fall")):
+                L += [f"{I}  timing () {{", f'{I}    related_pin : "{rel}" ;',
+                      f"{I}    timing_type : {kind} ;", f"{I}    timing_sense : {sense} ;"]
+                L += _table(f"cell_{edge}", "busizer_sense_load",
+                            _grid(d, "sense", lambda res: _arc_value(res, p.name, f"{edge}_delay")), I + "    ")
+                L += _table(f"{edge}_transition", "busizer_sense_load",
+                            _grid(d, "sense", lambda res: _arc_value(res, p.name, f"{edge}_tran")), I + "    ")
+                L.append(f"{I}  }}")
+        L.append(f"{I}}}")
+    return L
+
+
+def _static_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
+    short = cv.name[len("busizer_"):]
+    s = d.static.get(short)
+    if s is None:
+        raise BusizerError(f"no static characterisation of {short} at {d.corner}: run `busizer views` first")
+    if not s.functional:
+        raise BusizerError(f"{short} at {d.corner} is not functional: {s.violations[:2]}")
+    fn = functions(cv)
+    L = []
+    for p in cv.signal_pins():
+        L.append(f"{I}pin (\"{p.name}\") {{")
+        if p.direction == "INPUT":
+            L += [f"{I}  direction : input ;", f"{I}  capacitance : {_num(s.cin_ff / 1000)} ;"]
+        else:
+            ins = [q.name for q in cv.signal_pins() if q.direction == "INPUT"]
+            L += [f"{I}  direction : output ;", f'{I}  function : "{fn[p.name]}" ;',
+                  f"{I}  max_capacitance : {_num(s.loads_ff[-1] / 1000)} ;"]
+            for a in ins:
+                L += [f"{I}  timing () {{", f'{I}    related_pin : "{a}" ;',
+                      f"{I}    timing_sense : {'negative_unate' if s.inverting else 'positive_unate'} ;"]
+                for kind, tab in (("cell_rise", s.cell_rise_ns), ("rise_transition", s.rise_tran_ns),
+                                  ("cell_fall", s.cell_fall_ns), ("fall_transition", s.fall_tran_ns)):
+                    L += _table(kind, "busizer_static_load", tab, I + "    ")
+                L.append(f"{I}  }}")
+        L.append(f"{I}}}")
+    return L
+
+
+def _leakage_nw(cv: CellView, d: CornerData) -> float | None:
+    short = cv.name[len("busizer_"):]
+    if short in d.static:
+        return d.static[short].leakage_nw
+    cell, _ = _base_and_swap(cv)
+    if cell in d.pfal:
+        return d.point(cell, SPECIFIED_RAMPS[0], 0.0).leakage_nw
+    return None
+
+
+def cell_liberty(cv: CellView, d: CornerData) -> str:
+    I = "    "
+    L = [f'  cell ("{cv.name}") {{', f"{I}area : {cv.area_um2:.4f} ;"]
+    leak = _leakage_nw(cv, d)
+    if leak is not None:
+        L.append(f"{I}cell_leakage_power : {_num(leak)} ;")
+    if not cv.signal_pins():
+        L += [f"{I}dont_touch : true ;", f"{I}dont_use : true ;"]
+    for name in cv.pins:
+        if name in POWER_NETS:
+            L += [f'{I}pg_pin ("{name}") {{', f"{I}  pg_type : {_PG[name]} ;",
+                  f'{I}  voltage_name : "{name}" ;', f"{I}}}"]
+    short = cv.name[len("busizer_"):]
+    if "PC" in cv.pins:
+        L += _clocked_cell(cv, d, I)
+    elif short == "sense":
+        L += _sense_cell(cv, d, I)
+    elif short in STATIC_CHARZ_CELLS:
+        L += _static_cell(cv, d, I)
+    else:
+        fn = functions(cv) if cv.signal_pins() else {}
+        for p in cv.signal_pins():            # tie cells: a constant, no arcs
+            L += [f'{I}pin ("{p.name}") {{', f"{I}  direction : output ;",
+                  f'{I}  function : "{fn[p.name]}" ;', f"{I}}}"]
+    L.append("  }")
+    return "\n".join(L) + "\n"
+
+
+def library_liberty(cells: list[CellView], corner: str, root: Path | None = None) -> str:
+    d = CornerData(corner, root)
+    return (_head(liberty_name(corner), corner, d)
+            + "".join(cell_liberty(c, d) for c in cells + complement_views(cells)) + "}\n")
+
+
+def write_liberty(cells: list[CellView], corner: str, path, root: Path | None = None) -> Path:
+    path = Path(path)
+    write_atomic(path, library_liberty(cells, corner, root))
+    return path

@@ -24,7 +24,10 @@ they generate goes under `build/` (git-ignored). `make library`:
    function, tree transistors, total transistors and tree depth;
 2. `busizer check`: draws every cell and signs each off in parallel (table below);
 3. `busizer block tests/cases/pnr/bz_demo.v`: places and routes the demo block in
-   OpenROAD and signs off the merged GDS.
+   OpenROAD and signs off the merged GDS;
+4. `busizer views`: characterises every cell at tt, ss and ff and rewrites the committed
+   views: `lib/busizer.lef`, `lib/busizer__{tt,ss,ff}_027C_1v80.lib`, `lib/busizer.v`,
+   `datasheets/*.md` (+ PNGs) and `reports/characterisation.md` (also `make views`).
 
 Tools driven in batch (found on `PATH`, kit under `$PDK_ROOT/$PDK`, default `sky130A`):
 ngspice 45, netgen, Magic 8.3, KLayout 0.30, Yosys, OpenSTA, OpenROAD. A missing tool is
@@ -39,6 +42,8 @@ busizer cells           # the library's cells and their functions
 busizer cdl [-o DIR]    # every PFAL cell's CDL (default build/cdl)
 busizer check [CELL..]  # draw the cells and run every sign-off check (-j N workers)
 busizer block FILE.v    # place, route and sign off a block of busizer cells
+busizer views           # characterise every cell (tt/ss/ff) and write lib/, datasheets/,
+                        # reports/characterisation.md (--render-only: reuse build/charz)
 ```
 
 `busizer check` prints, and writes to `build/reports/harness.md`, one row per cell:
@@ -202,29 +207,73 @@ every ramp. It measures energy per cycle (the signed ∫ v·i of the cell's PC a
 whole cycles: drawn minus returned), settling (evaluate start to 90 % of the swing),
 swing, the residue left in reset, input capacitance and leakage, and checks every vector
 against the model (1-rail ≥ VDD/2 through the hold and ≥ 0.9 VDD in its second half,
-0-rail ≤ 0.1 VDD, both rails ≤ VDD/2 at the end of wait). Results go to
-`build/charz/*.json` for the Liberty writer.
+0-rail ≤ 0.1 VDD, both rails ≤ VDD/2 at the end of wait). A second session per cell and
+corner repeats the specified ramps with 10 fF more on every output rail (the Liberty's
+second load point). It also records PC-to-output delays and transitions, PC's
+capacitance and the setup/hold margins kept. Results go to `build/charz/*.json` for the
+Liberty writer; `reports/characterisation.md` is the committed summary.
 
 Ramps are fixed at 1, 3.16 and 10 ns. **Measured limitation**: at 1 ns the rail left near
 |Vtp| by the previous reset fights the next evaluate in the deeper trees — pfal_maj3 and
 pfal_fa fail the functional check at tt, and2, ao21 and xor3 also at ss. Every cell passes
 at 3.16 and 10 ns at tt, ss and ff, so the library is specified for ramps of 3.16 ns and
-slower until the sizing loop fixes the deep trees; the harness's extracted-sim column
+slower until the sizing loop fixes the deep trees. With 10 fF more on every output rail,
+pfal_maj3 and pfal_fa also fail at ss at 3.16 ns (a 0-rail rises to 0.2–0.6 V in hold;
+maj3 already with +3 fF), so their ss Liberty stops at the load stage. The harness's extracted-sim column
 runs the 3.16 ns ramp at tt and ss. Energy per cycle falls at every slower ramp for every
 PFAL cell (tested).
 
 ## Views
 
-- **LEF** (`views/lef.py`): SITE, MACROs with SIZE/SYMMETRY/CLASS (tap WELLTAP, fills
-  SPACER, ties TIEHIGH/TIELOW), pins on their exact shapes (PC on met1), OBS.
-- **Verilog** (`views/verilog.py`): one model per cell with a `specify` block and
-  `USE_POWER_PINS`; PFAL outputs are valid while PC is high and both 0 while it is low,
-  the function is sampled when PC rises. An Icarus test bench runs conv → fa → buf → buf →
-  sense over four phases. Delays are placeholders until characterisation lands.
-- **Liberty** (`views/liberty.py`): today a placeholder for P&R (area, pins, functions,
-  PC as `clock : true`, fixed delays); the characterised Liberty replaces it.
-- **Comparison data** (`hd_compare.py`): our own ngspice runs of the kit's static
-  equivalents (xor2_1, mux2_1, maj3_1, fa_1, …) at the same load, for the datasheets.
+Everything in `lib/` and `datasheets/` is rendered by `busizer views` from the drawn and
+simulated cells; nothing there is typed by hand.
+
+- **LEF** (`lib/busizer.lef`, `views/lef.py`): SITE, MACROs with SIZE/SYMMETRY/CLASS (tap
+  WELLTAP, fills SPACER, ties TIEHIGH/TIELOW), pins on their exact shapes (PC on met1),
+  OBS; checked against the GDS (every pin shape lies on a labelled shape of its net).
+- **Liberty** (`lib/busizer__<corner>_027C_1v80.lib`, `views/liberty_charz.py`), one file
+  per corner (tt, ss, ff; 1.80 V, 27 °C) from our ngspice runs of the extracted cells:
+  - PFAL cells and conv: PC is `clock : true`; outputs have `rising_edge` arcs from PC.
+    `cell_rise` = PC at 50 % to Y at 50 %; `cell_fall` = PC at 50 % to Y_N at 50 % (the
+    dual-rail output says 0); Y_N pins the same with rise/fall exchanged; transitions
+    20–80 %. Tables over PC's transition (0.6 × ramp: 1.9 and 6 ns, the specified ramps)
+    × output load (one PFAL buf's measured input, and that + 10 fF per rail). A cell that
+    fails its functional check with the heavier load at a corner has, at that corner, a
+    one-column table and `max_capacitance` at the load stage alone (today pfal_maj3 and
+    pfal_fa at ss).
+  - Data rails have `setup_rising` / `hold_rising` against PC: the margins the pipeline
+    bench kept and verified (input rail at 50 % before/after PC at 50 %), not a searched
+    minimum — conservative.
+  - Energy per cycle (PC + VPWR, drawn minus returned, mean over vectors) is the PC pin's
+    `rise_power` (pJ); `fall_power` is 0 because the recovery is already netted out. Pin
+    capacitances are measured charge over swing; `cell_leakage_power` is the latched hold
+    state's. The sense latch has preset (A→Q) and clear (A_N→Q) arcs; inv_1, buf_1, buf_4
+    have combinational tables over input slew (0.05/0.2/1 ns) × load (2/10/50 fF)
+    (`charz/static.py`). NAND2 and the other complements carry their base cell's data
+    with the output rails exchanged.
+  - The P&R flow still uses the placeholder Liberty (`views/liberty.py`), rendered with the
+    cells: it does not time-drive placement, and it needs no simulation.
+- **Verilog** (`lib/busizer.v`, `views/verilog.py`): one model per cell with a `specify`
+  block and `USE_POWER_PINS`; PFAL outputs are valid while PC is high and both 0 while it
+  is low, the function is sampled when PC rises. Specify delays, setups and holds are the
+  tt numbers at 3.16 ns. An Icarus test bench runs conv → fa → buf → buf → sense over four
+  phases.
+- **Datasheets** (`datasheets/<cell>.md`): function, truth table, pins with measured
+  capacitance, area, transistor count, energy / settling / swing / PC-to-output delay /
+  leakage at every ramp and corner, a layout PNG drawn from the GDS, a waveform PNG from
+  the tt run, and beside PFAL xor2, mux2, maj3, fa, and2, or2, buf the kit's static
+  `sky130_fd_sc_hd` equivalent with its area, delay and energy from our own ngspice run
+  of the kit's netlist at the same load and a period equal to the PFAL cycle
+  (`hd_compare.py`; comparison only, no kit file is copied).
+- **Consistency checks** (`views/consistency.py`, `tests/test_views_release.py`, in CI):
+  the committed LEF equals the regenerated one byte for byte; the committed Liberty,
+  Verilog, datasheets and report equal the regenerated ones after one stated
+  normalisation — the text with the numbers taken out is identical, and every number
+  agrees within 1 % (or 1e-4 in the file's units), which absorbs ngspice's last digits
+  between machines. One arc per cell (15 cells) is simulated afresh in a bench of its
+  own and must be within 10 % of its table entry. A copy of the tt Liberty with one
+  delay halved fails both. OpenSTA reads every Liberty with the demo netlist, four PC
+  clocks, and reports paths with no warning.
 
 ## Deviations from the request, and kit facts that override it
 
@@ -235,6 +284,8 @@ PFAL cell (tested).
 - netgen cannot compare against the kit's CDL (unprefixed M-cards); our CDL uses
   X-instances with full model names, which netgen and ngspice both read.
 - `liberty-parser` is installed from the package index as named (0.0.29).
+- `matplotlib` (3.11.2) is added to the named dependencies: it draws the datasheets'
+  layout and waveform PNGs.
 - The KLayout deck takes its top cell as `-rd top_cell=NAME` (not `topcell`, which it
   silently ignores); the harness passes it.
 - Magic 8.3.629 crashes in `extresist` on cells without devices; the parasitic netlist is
@@ -250,8 +301,11 @@ PFAL cell (tested).
 src/busizer/     algebra, expr, slx, trees, pfal, evaluate, cdl, cells: the algebra to CDL
                  rules.py, template.py, layout/: design-rule table, template, generator
                  signoff/: Magic, KLayout, netgen, ngspice drivers; harness.py: busizer check
-                 views/: LEF, Liberty, Verilog; pnr/: OpenROAD flow; hd_compare.py
-reports/         short committed reports (area.md)
+                 charz/: four-phase characterisation; views/: LEF, Liberty, Verilog,
+                 datasheets, consistency; pnr/: OpenROAD flow; hd_compare.py
+lib/             committed LEF, Liberty per corner, Verilog (rendered, never hand-edited)
+datasheets/      one page per cell, with layout and waveform PNGs
+reports/         short committed reports (area.md, characterisation.md)
 tests/           pytest; tests/cases/ inputs we wrote (the papers' V4 tables as CSV),
                  tests/fixtures/ files taken from elsewhere, with their origin
 build/           everything generated (GDS, netlists, reports) — never committed
