@@ -135,7 +135,10 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
     sites = cv.width // 460
     n = len(cv.circuit.devices)
     L = [f"# {cv.name}", ""]
-    if fn.outputs:
+    from ..cells import INTERFACE_SUMMARY
+    if short in INTERFACE_SUMMARY:
+        L.append(f"**Function:** {INTERFACE_SUMMARY[short]}  ")
+    elif fn.outputs:
         L.append("**Function:** " + "; ".join(f"{y} = {e}" for y, e in fn.outputs.items()) + "  ")
     kind = {"pfal": "PFAL (adiabatic, dual rail, power clock PC)", "conv": "static to dual rail (PC clocked)",
             "sense": "dual rail to static latch", "static": "static CMOS", "tie": "tie cell"}.get(fn.kind, "physical only")
@@ -160,12 +163,20 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
         L.append("")
     if any(short in d.pfal for d in data.values()):
         m = cell_model(short)
-        L += ["## Power-clock characterisation", "",
-              "Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase "
-              "trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, "
-              "mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst).",
-              "",
-              "| corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |",
+        if m.clocked:
+            bench = ("Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase "
+                     "trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, "
+                     "mean over the input vectors; settling = start of evaluate to 90 % of the hold swing "
+                     "(worst); delay = PC at 50 % to the rising rail at 50 % (worst).")
+            dcol = "PC to out (ns)"
+        else:
+            from ..charz.bench import SENSE_LOAD_FF
+            bench = ("Extracted R+C cell driven by PFAL buf stages under the four-phase clock, Q loaded "
+                     f"with {SENSE_LOAD_FF:g} fF. Energy = drawn from VPWR per cycle; settling = start of the "
+                     "driver's evaluate to Q at 50 %; delay = input rail at 50 % to Q at 50 % (worst).")
+            dcol = "A/A_N to Q (ns)"
+        L += ["## Power-clock characterisation", "", bench, "",
+              f"| corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | {dcol} | leak (nW) | function |",
               "|---|---|---|---|---|---|---|---|---|"]
         for k in CORNERS:
             d = data.get(k)

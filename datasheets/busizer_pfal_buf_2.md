@@ -24,7 +24,7 @@
 
 ## Power-clock characterisation
 
-Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst).
+Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|

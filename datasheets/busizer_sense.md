@@ -1,6 +1,6 @@
 # busizer_sense
 
-**Function:** Q = IQ  
+**Function:** Q = A captured in hold, held through reset (dual rail to static)  
 **Kind:** dual rail to static latch  
 **Area:** 7.36 x 5.44 um = 40.04 um2 (16 sites of 0.46 um)  
 **Transistors:** 10
@@ -22,9 +22,9 @@
 
 ## Power-clock characterisation
 
-Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst).
+Extracted R+C cell driven by PFAL buf stages under the four-phase clock, Q loaded with 2 fF. Energy = drawn from VPWR per cycle; settling = start of the driver's evaluate to Q at 50 %; delay = input rail at 50 % to Q at 50 % (worst).
 
-| corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
+| corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | A/A_N to Q (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1 (not specified) | 42.17 | – | 1.05 | 1.80 | 0.469 | 0.257 | pass |
 | tt | 3.16 | 46.78 | 62.80 | 2.22 | 1.80 | 0.572 | 0.257 | pass |
