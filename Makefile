@@ -32,7 +32,7 @@ views: $(STAMP)
 	$(BIN)/busizer views -j $(JOBS)
 
 test: $(STAMP)
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q --durations=25
 
 clean:
 	rm -rf build

@@ -31,7 +31,8 @@ def _fails(res):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_pfal_buf_functional(corner, kit):
     res = run("pfal_buf", corner, kit)
-    assert len(res) == len(RAMPS)
+    # the 1 ns ramp (outside the specified range) is run at tt only
+    assert len(res) == (len(RAMPS) if corner == "tt" else len(RAMPS) - 1)
     assert all(r.functional for r in res), _fails(res)
     for r in res:
         assert r.n_vectors == 2

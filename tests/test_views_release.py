@@ -27,8 +27,11 @@ def committed(corner: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def regenerated(kit, tmp_path_factory):
+def regenerated(tmp_path_factory):
+    from conftest import KIT
     from busizer.views.release import render
+    if not KIT.is_dir():
+        pytest.fail(f"process kit {KIT} not found: set PDK_ROOT and PDK")
     library_charz()
     out = tmp_path_factory.mktemp("regen")
     return render(out, CORNERS)

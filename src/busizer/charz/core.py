@@ -205,6 +205,9 @@ def _cpu_queue(mp, jobs):
 
 def _job(cell, corner, ramps, loads):
     t0 = time.monotonic()
+    if corner != "tt":
+        # outside the specified range only tt is run: it shows the limitation
+        ramps = [r for r in ramps if r >= SPECIFIED_RAMPS[0] * 0.999]
     res = characterise(cell, corner, ramps, loads=loads, log=None)
     return cell, corner, res, time.monotonic() - t0
 
@@ -226,6 +229,8 @@ def run_all(cells=None, corners=("tt", "ss", "ff"), ramps=RAMPS, jobs: int | Non
     jobs = jobs or len(os.sched_getaffinity(0))
     t0 = time.monotonic()
     names = sorted({cell_model(c).name for c in cells} | {"pfal_buf"} | set(static_cells))
+    from ..layout.cells import warm
+    warm(names)
     mp = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
                              initargs=(_cpu_queue(mp, jobs),)) as ex:

@@ -215,7 +215,9 @@ Liberty writer; `reports/characterisation.md` is the committed summary.
 
 Ramps are fixed at 1, 3.16 and 10 ns. **Measured limitation**: at 1 ns the rail left near
 |Vtp| by the previous reset fights the next evaluate in the deeper trees — pfal_maj3 and
-pfal_fa fail the functional check at tt, and2, ao21 and xor3 also at ss. Every cell passes
+pfal_fa fail the functional check at tt, and2, ao21 and xor3 also at ss (measured during
+development; the library run now simulates 1 ns at tt only, to keep CI inside its hour,
+and the report shows "–" for ss and ff there). Every cell passes
 at 3.16 and 10 ns at tt, ss and ff, so the library is specified for ramps of 3.16 ns and
 slower until the sizing loop fixes the deep trees. With 10 fF more on every output rail,
 pfal_maj3 and pfal_fa also fail at ss at 3.16 ns (a 0-rail rises to 0.2–0.6 V in hold;

@@ -35,12 +35,10 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 | tt | 1 (not specified) | 9.43 | – | 0.98 | 1.80 | 0.100 | 0.463 | pass |
 | tt | 3.16 | 6.59 | 14.61 | 2.93 | 1.80 | 0.110 | 0.463 | pass |
 | tt | 10 | 5.50 | 10.56 | 9.10 | 1.80 | 0.151 | 0.463 | pass |
-| ss | 1 (not specified) | 10.50 | – | 1.06 | 1.80 | 0.152 | 0.068 | FAIL |
 | ss | 3.16 | 7.24 | 17.11 | 2.94 | 1.80 | 0.187 | 0.068 | pass |
 | ss | 10 | 5.80 | 11.78 | 9.11 | 1.80 | 0.208 | 0.068 | pass |
-| ff | 1 (not specified) | 8.43 | – | 0.97 | 1.80 | 0.069 | 3.872 | pass |
 | ff | 3.16 | 6.14 | 12.86 | 2.92 | 1.80 | 0.083 | 3.872 | pass |
-| ff | 10 | 5.26 | 9.55 | 9.10 | 1.80 | 0.064 | 3.872 | pass |
+| ff | 10 | 5.26 | 9.55 | 9.10 | 1.80 | 0.065 | 3.872 | pass |
 
 PC transition in the Liberty tables: 1.9, 6 ns (20-80 %); loads: the load stage and +10 fF per rail. Vectors: 4.
 

@@ -43,12 +43,10 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 | tt | 1 (not specified) | 38.54 | – | 1.15 | 1.80 | 0.307 | 0.972 | FAIL |
 | tt | 3.16 | 27.89 | 47.75 | 2.92 | 1.80 | 0.282 | 0.972 | pass |
 | tt | 10 | 23.26 | 34.39 | 9.08 | 1.80 | 0.332 | 0.972 | pass |
-| ss | 1 (not specified) | 40.11 | – | 1.25 | 1.80 | 0.364 | 0.166 | FAIL |
-| ss | 3.16 | 30.23 | 54.55 (FAIL) | 3.04 | 1.80 | 0.461 | 0.166 | pass |
-| ss | 10 | 24.13 | 37.86 | 9.08 | 1.80 | 0.476 | 0.166 | pass |
-| ff | 1 (not specified) | 36.10 | – | 1.04 | 1.80 | 0.208 | 7.893 | pass |
-| ff | 3.16 | 26.14 | 42.30 | 2.91 | 1.80 | 0.198 | 7.893 | pass |
-| ff | 10 | 22.65 | 31.98 | 9.07 | 1.80 | 0.228 | 7.893 | pass |
+| ss | 3.16 | 30.21 | 54.55 (FAIL) | 3.04 | 1.80 | 0.461 | 0.166 | pass |
+| ss | 10 | 24.13 | 37.86 | 9.08 | 1.80 | 0.477 | 0.166 | pass |
+| ff | 3.16 | 26.13 | 42.30 | 2.91 | 1.80 | 0.198 | 7.893 | pass |
+| ff | 10 | 22.65 | 31.98 | 9.07 | 1.80 | 0.227 | 7.893 | pass |
 
 PC transition in the Liberty tables: 1.9, 6 ns (20-80 %); loads: the load stage and +10 fF per rail. Vectors: 8.
 

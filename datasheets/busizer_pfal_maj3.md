@@ -41,12 +41,10 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 | tt | 1 (not specified) | 19.14 | – | 1.28 | 1.80 | 0.460 | 0.482 | FAIL |
 | tt | 3.16 | 13.57 | 22.91 | 2.93 | 1.80 | 0.400 | 0.482 | pass |
 | tt | 10 | 11.58 | 16.83 | 9.10 | 1.80 | 0.339 | 0.482 | pass |
-| ss | 1 (not specified) | 19.51 | – | 1.47 | 1.17 | 0.516 | 0.083 | FAIL |
 | ss | 3.16 | 14.95 | 26.37 (FAIL) | 3.16 | 1.80 | 0.883 | 0.083 | pass |
 | ss | 10 | 12.03 | 18.43 | 9.10 | 1.80 | 0.625 | 0.083 | pass |
-| ff | 1 (not specified) | 17.07 | – | 1.04 | 1.80 | 0.268 | 3.912 | pass |
-| ff | 3.16 | 12.53 | 20.17 | 2.92 | 1.80 | 0.198 | 3.912 | pass |
-| ff | 10 | 11.06 | 15.52 | 9.09 | 1.80 | 0.193 | 3.912 | pass |
+| ff | 3.16 | 12.53 | 20.17 | 2.92 | 1.80 | 0.199 | 3.912 | pass |
+| ff | 10 | 11.06 | 15.52 | 9.09 | 1.80 | 0.192 | 3.912 | pass |
 
 PC transition in the Liberty tables: 1.9, 6 ns (20-80 %); loads: the load stage and +10 fF per rail. Vectors: 8.
 

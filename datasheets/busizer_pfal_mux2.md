@@ -41,11 +41,9 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 | tt | 1 (not specified) | 11.87 | – | 0.99 | 1.80 | 0.128 | 0.474 | pass |
 | tt | 3.16 | 8.69 | 17.13 | 2.95 | 1.80 | 0.145 | 0.474 | pass |
 | tt | 10 | 7.51 | 12.71 | 9.16 | 1.80 | 0.166 | 0.474 | pass |
-| ss | 1 (not specified) | 12.72 | – | 1.05 | 1.80 | 0.197 | 0.075 | pass |
-| ss | 3.16 | 9.27 | 19.72 | 2.96 | 1.80 | 0.218 | 0.075 | pass |
+| ss | 3.16 | 9.27 | 19.72 | 2.96 | 1.80 | 0.219 | 0.075 | pass |
 | ss | 10 | 7.74 | 13.96 | 9.17 | 1.80 | 0.260 | 0.075 | pass |
-| ff | 1 (not specified) | 10.89 | – | 0.98 | 1.80 | 0.089 | 3.906 | pass |
-| ff | 3.16 | 8.27 | 15.34 | 2.94 | 1.80 | 0.107 | 3.906 | pass |
+| ff | 3.16 | 8.27 | 15.34 | 2.94 | 1.80 | 0.106 | 3.906 | pass |
 | ff | 10 | 7.35 | 11.76 | 9.15 | 1.80 | 0.083 | 3.906 | pass |
 
 PC transition in the Liberty tables: 1.9, 6 ns (20-80 %); loads: the load stage and +10 fF per rail. Vectors: 8.

@@ -41,12 +41,10 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 | tt | 1 (not specified) | 15.27 | – | 1.05 | 1.80 | 0.194 | 0.491 | pass |
 | tt | 3.16 | 11.02 | 20.50 | 2.89 | 1.80 | 0.205 | 0.491 | pass |
 | tt | 10 | 9.40 | 14.81 | 8.96 | 1.80 | 0.254 | 0.491 | pass |
-| ss | 1 (not specified) | 15.83 | – | 1.12 | 1.81 | 0.291 | 0.083 | FAIL |
 | ss | 3.16 | 11.99 | 23.89 | 2.91 | 1.80 | 0.329 | 0.083 | pass |
-| ss | 10 | 9.76 | 16.45 | 8.99 | 1.80 | 0.366 | 0.083 | pass |
-| ff | 1 (not specified) | 14.00 | – | 0.98 | 1.80 | 0.131 | 3.981 | pass |
+| ss | 10 | 9.76 | 16.45 | 8.99 | 1.80 | 0.367 | 0.083 | pass |
 | ff | 3.16 | 10.41 | 18.12 | 2.87 | 1.80 | 0.148 | 3.981 | pass |
-| ff | 10 | 9.22 | 13.75 | 8.93 | 1.80 | 0.161 | 3.981 | pass |
+| ff | 10 | 9.22 | 13.75 | 8.93 | 1.80 | 0.160 | 3.981 | pass |
 
 PC transition in the Liberty tables: 1.9, 6 ns (20-80 %); loads: the load stage and +10 fF per rail. Vectors: 8.
 
