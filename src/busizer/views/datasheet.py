@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from ..cdl import write_atomic  # noqa: E402
+from ..errors import BusizerError  # noqa: E402
 from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS  # noqa: E402
 from ..charz.measure import Wave  # noqa: E402
 from ..charz.raw import read_raw  # noqa: E402
@@ -103,17 +104,16 @@ def truth_table(cv: CellView) -> list[str]:
         return ["| " + " | ".join(fn.outputs) + " |", "|" + "---|" * len(fn.outputs),
                 "| " + " | ".join(str(v) for v in fn.outputs.values()) + " |"]
     from ..charz.cellmodel import cell_model
-    from ..layout.cells import LAYOUT_CELLS  # noqa: F401
     short = cv.name[len("busizer_"):]
     try:
         m = cell_model(short)
         ins, outs = list(m.inputs), list(m.outputs)
         f = m.function
-    except Exception:
-        ins = [p for p in fn.inputs]
+    except BusizerError:                 # static cells: their function's expression
+        ins = list(fn.inputs)
         outs = [y for y in fn.outputs if not y.endswith("_N")]
         from ..expr import parse
-        exprs = {y: parse(fn.outputs[y].replace("!", "~")) for y in outs}
+        exprs = {y: parse(fn.outputs[y]) for y in outs}
 
         def f(v):
             return {y: int(e.eval(v)) for y, e in exprs.items()}
