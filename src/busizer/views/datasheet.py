@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from .. import template as T  # noqa: E402
 from ..cdl import write_atomic  # noqa: E402
 from ..errors import BusizerError  # noqa: E402
 from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS  # noqa: E402
@@ -132,7 +133,7 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
     from .liberty_charz import LOADS_FF, pc_slew_ns
     short = cv.name[len("busizer_"):]
     fn = cell_function(cv.circuit)
-    sites = cv.width // 460
+    sites = cv.width // T.SITE_WIDTH
     n = len(cv.circuit.devices)
     L = [f"# {cv.name}", ""]
     from ..cells import INTERFACE_SUMMARY
@@ -143,7 +144,7 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
     kind = {"pfal": "PFAL (adiabatic, dual rail, power clock PC)", "conv": "static to dual rail (PC clocked)",
             "sense": "dual rail to static latch", "static": "static CMOS", "tie": "tie cell"}.get(fn.kind, "physical only")
     L += [f"**Kind:** {kind}  ", f"**Area:** {cv.width / 1000:.2f} x {cv.height / 1000:.2f} um = "
-          f"{cv.area_um2:.2f} um2 ({sites} sites of 0.46 um)  ", f"**Transistors:** {n}", ""]
+          f"{cv.area_um2:.2f} um2 ({sites} sites of {T.SITE_WIDTH / 1000:g} um)  ", f"**Transistors:** {n}", ""]
     tt = truth_table(cv)
     if tt and fn.kind != "tie":
         L += ["## Truth table (rails in hold; both rails 0 in reset)" if fn.kind in ("pfal", "conv")

@@ -91,9 +91,13 @@ def cell_liberty(cv: CellView) -> str:
     return "\n".join(L) + "\n"
 
 
-def library_liberty(cells: list[CellView], name: str = "busizer") -> str:
-    head = f"""/* busizer minimal Liberty for place and route; generated, do not edit.
-   NOT characterised: delays and transitions are placeholders. */
+def library_head(name: str, comment: str, opcond: str, process, temp, max_transition) -> str:
+    """The library group's opening, shared by the placeholder and the
+    characterised Liberty: units, supplies, one operating condition, the
+    thresholds the characteriser measures with (charz.measure)."""
+    from ..charz.measure import DELAY_FRAC, SLEW_HI, SLEW_LO
+    lo, hi, mid = (f"{x * 100:g}" for x in (SLEW_LO, SLEW_HI, DELAY_FRAC))
+    return f"""/* {comment} */
 library ({name}) {{
   delay_model : table_lookup ;
   time_unit : "1ns" ;
@@ -102,34 +106,40 @@ library ({name}) {{
   pulling_resistance_unit : "1kohm" ;
   leakage_power_unit : "1nW" ;
   capacitive_load_unit (1, pf) ;
-  nom_process : 1 ;
-  nom_temperature : 25 ;
+  nom_process : {process} ;
+  nom_temperature : {temp} ;
   nom_voltage : {VDD} ;
   voltage_map (VPWR, {VDD}) ;
   voltage_map (VPB, {VDD}) ;
   voltage_map (VGND, 0) ;
   voltage_map (VNB, 0) ;
-  default_operating_conditions : typical ;
-  operating_conditions (typical) {{
-    process : 1 ;
-    temperature : 25 ;
+  default_operating_conditions : {opcond} ;
+  operating_conditions ({opcond}) {{
+    process : {process} ;
+    temperature : {temp} ;
     voltage : {VDD} ;
   }}
-  slew_lower_threshold_pct_fall : 20 ;
-  slew_lower_threshold_pct_rise : 20 ;
-  slew_upper_threshold_pct_fall : 80 ;
-  slew_upper_threshold_pct_rise : 80 ;
-  input_threshold_pct_fall : 50 ;
-  input_threshold_pct_rise : 50 ;
-  output_threshold_pct_fall : 50 ;
-  output_threshold_pct_rise : 50 ;
-  default_max_transition : 1.5 ;
+  slew_lower_threshold_pct_fall : {lo} ;
+  slew_lower_threshold_pct_rise : {lo} ;
+  slew_upper_threshold_pct_fall : {hi} ;
+  slew_upper_threshold_pct_rise : {hi} ;
+  input_threshold_pct_fall : {mid} ;
+  input_threshold_pct_rise : {mid} ;
+  output_threshold_pct_fall : {mid} ;
+  output_threshold_pct_rise : {mid} ;
+  default_max_transition : {max_transition} ;
   default_fanout_load : 1 ;
   default_input_pin_cap : 0.002 ;
   default_output_pin_cap : 0 ;
   default_inout_pin_cap : 0.002 ;
   default_leakage_power_density : 0 ;
 """
+
+
+def library_liberty(cells: list[CellView], name: str = "busizer") -> str:
+    head = library_head(name, "busizer minimal Liberty for place and route; generated, do not edit.\n"
+                        "   NOT characterised: delays and transitions are placeholders.",
+                        "typical", 1, 25, 1.5)
     return head + "".join(cell_liberty(c) for c in cells + complement_views(cells)) + "}\n"
 
 
