@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from busizer import cdl, pfal
+from busizer import cdl, names, pfal
 from busizer.cells import PFAL_CELLS
 from conftest import need_tool
 
@@ -31,9 +31,9 @@ def test_every_cell_runs_a_dc_operating_point(library, kit, tmp_path):
                 conn.append({"VPB": "VPWR"}.get(p, p))
             elif p in ("VGND", "VNB"):
                 conn.append("0")
-            elif p.endswith("_N") and p[:-2] in c.ports and p[:-2] in PFAL_CELLS[c.name[13:]].inputs:
+            elif p.endswith("_N") and p[:-2] in c.ports and p[:-2] in PFAL_CELLS[names.pfal_base(c.name)[0]].inputs:
                 conn.append(f"{p[:-2]}_{k}_n")
-            elif p in PFAL_CELLS[c.name[13:]].inputs:
+            elif p in PFAL_CELLS[names.pfal_base(c.name)[0]].inputs:
                 conn.append(f"{p}_{k}")
                 lines += [f"V{p}_{k} {p}_{k} 0 1.8", f"V{p}_{k}_n {p}_{k}_n 0 0"]
             else:

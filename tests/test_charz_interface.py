@@ -8,7 +8,7 @@ from conftest import library_results, need_tool
 from busizer.charz import RAMPS, characterise
 
 
-@pytest.mark.parametrize("cell", ["conv", "sense"])
+@pytest.mark.parametrize("cell", ["conv_1", "sense_1"])
 def test_interface_cell_functional_tt(cell, kit):
     need_tool("magic")
     need_tool("ngspice")
@@ -22,5 +22,5 @@ def test_interface_cell_functional_tt(cell, kit):
 def test_sense_with_rails_swapped_fails(kit):
     need_tool("magic")
     need_tool("ngspice")
-    res = characterise("sense", "tt", (RAMPS[1],), swap=("A", "A_N"), tag="swapped", log=None)
+    res = characterise("sense_1", "tt", (RAMPS[1],), swap=("A", "A_N"), tag="swapped", log=None)
     assert not res[0].functional

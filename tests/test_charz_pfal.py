@@ -30,7 +30,7 @@ def _fails(res):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_pfal_buf_functional(corner, kit):
-    res = run("pfal_buf", corner, kit)
+    res = run("pfal_buf_1", corner, kit)
     # the 1 ns ramp (outside the specified range) is run at tt only
     assert len(res) == (len(RAMPS) if corner == "tt" else len(RAMPS) - 1)
     assert all(r.functional for r in res), _fails(res)
@@ -50,7 +50,7 @@ def test_pfal_buf_functional(corner, kit):
 SPECIFIED = [r for r in RAMPS if r >= RAMPS[1]]
 
 
-@pytest.mark.parametrize("cell", [c for c in PFAL if c != "pfal_buf"])
+@pytest.mark.parametrize("cell", [c for c in PFAL if c != "pfal_buf_1"])
 def test_every_pfal_cell_functional_tt(cell, kit):
     res = [r for r in run(cell, "tt", kit) if r.ramp_ns * 1e-9 >= SPECIFIED[0] * 0.999]
     assert len(res) == len(SPECIFIED)
@@ -73,8 +73,8 @@ def test_swapped_mux2_fails(kit):
     must fail the functional check against the model."""
     need_tool("magic")
     need_tool("ngspice")
-    cell = "pfal_mux2" if "pfal_mux2" in PFAL else "pfal_buf"
-    swap = [("S", "A0"), ("S_N", "A0_N")] if cell == "pfal_mux2" else [("A", "A_N")]
+    cell = "pfal_mux2_1" if "pfal_mux2_1" in PFAL else "pfal_buf_1"
+    swap = [("S", "A0"), ("S_N", "A0_N")] if cell == "pfal_mux2_1" else [("A", "A_N")]
     res = characterise(cell, "tt", (RAMPS[1],), swap=swap, tag="swapped", log=None)
     assert not res[0].functional
     # exactly the vectors where the damaged cell's function differs fail
@@ -97,6 +97,6 @@ def test_swapped_mux2_fails(kit):
 def test_swapped_buf_fails(kit):
     need_tool("magic")
     need_tool("ngspice")
-    res = characterise("pfal_buf", "tt", (RAMPS[0],), swap=("A", "A_N"), tag="swapped", log=None)
+    res = characterise("pfal_buf_1", "tt", (RAMPS[0],), swap=("A", "A_N"), tag="swapped", log=None)
     assert not res[0].functional
     assert len(res[0].violations) >= 2       # both vectors wrong

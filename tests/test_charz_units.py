@@ -28,20 +28,20 @@ def test_pwl_refuses_a_step():
 
 
 @pytest.mark.parametrize("name,vec,out", [
-    ("pfal_buf", {"A": 1}, {"Y": 1}),
-    ("pfal_mux2", {"A0": 0, "A1": 1, "S": 1}, {"Y": 1}),
-    ("pfal_mux2", {"A0": 0, "A1": 1, "S": 0}, {"Y": 0}),
-    ("pfal_fa", {"A": 1, "B": 1, "CIN": 0}, {"SUM": 0, "COUT": 1}),
+    ("pfal_buf_1", {"A": 1}, {"Y": 1}),
+    ("pfal_mux2_1", {"A0": 0, "A1": 1, "S": 1}, {"Y": 1}),
+    ("pfal_mux2_1", {"A0": 0, "A1": 1, "S": 0}, {"Y": 0}),
+    ("pfal_fa_1", {"A": 1, "B": 1, "CIN": 0}, {"SUM": 0, "COUT": 1}),
     ("pfal_buf_2", {"A": 0}, {"Y": 0}),
-    ("conv", {"D": 1}, {"Y": 1}),
-    ("sense", {"A": 0}, {"Q": 0}),
+    ("conv_1", {"D": 1}, {"Y": 1}),
+    ("sense_1", {"A": 0}, {"Q": 0}),
 ])
 def test_cell_models_follow_busizer_cells(name, vec, out):
     assert cell_model(name).function(vec) == out
 
 
 def test_every_vector_is_walked():
-    assert len(cell_model("pfal_fa").vectors()) == 8
+    assert len(cell_model("pfal_fa_1").vectors()) == 8
 
 
 def _write_raw(path, names, data, binary=True):

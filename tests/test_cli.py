@@ -19,8 +19,9 @@ def test_tree_prints_checked_table():
 def test_cells_lists_library():
     r = run("cells")
     assert r.returncode == 0
-    for name in ("buf", "and2", "xor3", "fa", "inv_1", "tap"):
-        assert f"\n{name} " in "\n" + r.stdout
+    for name in ("pfal_buf_1", "pfal_and2_1", "pfal_xor3_1", "pfal_fa_1", "pfal_nand2_1", "inv_1", "tap_1",
+                 "conv_1", "decap_8"):
+        assert f"\nbusizer__{name} " in "\n" + r.stdout
 
 
 @pytest.mark.parametrize("args", [("tree", "A & (B"), ("tree", ""), ("tree", "A | !A")])
@@ -35,5 +36,6 @@ def test_bad_input_one_line_status_2(args, tmp_path):
 def test_cdl_command_writes_every_cell(tmp_path):
     r = run("cdl", "-o", str(tmp_path))
     assert r.returncode == 0
-    assert len(list(tmp_path.glob("busizer_pfal_*.cdl"))) == 9
-    assert (tmp_path / "busizer_pfal.cdl").read_text().count(".subckt") == 9
+    from busizer.layout.cells import LAYOUT_CELLS
+    assert len(list(tmp_path.glob("busizer__pfal_*_1.cdl"))) == 9
+    assert (tmp_path / "busizer.cdl").read_text().count(".subckt") == len(LAYOUT_CELLS)

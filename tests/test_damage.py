@@ -43,14 +43,14 @@ def _sim_ok(cell, netlist) -> bool:
 
 
 def test_undamaged_cells_pass_the_same_checks(tools, tmp_path):
-    for cell in ("pfal_mux2", "pfal_xor3"):
+    for cell in ("pfal_mux2_1", "pfal_xor3_1"):
         ext, res = _lvs(_gds(cell, tmp_path), cell, tmp_path)
         assert res.passed
         assert _sim_ok(cell, ext.details["pex_spice"])
 
 
 def test_mux2_with_select_and_data_swapped_fails(tools, tmp_path):
-    cell = "pfal_mux2"
+    cell = "pfal_mux2_1"
     good = _gds(cell, tmp_path)
     top = gds_name(cell)
     step = mutate.swap_labels(good, top, "S", "A0", tmp_path / "swap1.gds")
@@ -61,7 +61,7 @@ def test_mux2_with_select_and_data_swapped_fails(tools, tmp_path):
 
 
 def test_pfal_buf_with_gate_inputs_swapped_fails_lvs(tools, tmp_path):
-    cell = "pfal_buf"
+    cell = "pfal_buf_1"
     bad = mutate.swap_labels(_gds(cell, tmp_path), gds_name(cell), "A", "A_N", tmp_path / "swapped.gds")
     _, res = _lvs(bad, cell, tmp_path)
     assert not res.passed
@@ -100,7 +100,7 @@ def cut_node(gds, top, x, y, out) -> int:
 
 
 def test_xor3_with_an_inner_node_cut_fails(tools, tmp_path):
-    cell = "pfal_xor3"
+    cell = "pfal_xor3_1"
     good = _gds(cell, tmp_path)
     top = gds_name(cell)
     ext, res = _lvs(good, cell, tmp_path)

@@ -23,10 +23,10 @@ def test_every_check_ran(rows):
     assert all(r.magic == "0" and r.klayout == "0" for r in rows)
     assert all(r.nokit == "pass" for r in cells)
     # LVS on every cell that has devices; "n/a" only for tap and fillers
-    assert {r.cell for r in cells if r.lvs == "n/a"} <= {"tap", "fill_1", "fill_2", "fill_4"}
+    assert {r.cell for r in cells if r.lvs == "n/a"} <= {"tap_1", "fill_1", "fill_2", "fill_4"}
     assert all(r.lvs == "pass" for r in cells if r.lvs != "n/a")
     assert all(r.sim == "pass" for r in cells
-               if r.cell.startswith(("inv", "buf", "pfal_")) or r.cell in ("conv", "sense", "tiehi", "tielo"))
+               if r.cell.startswith(("inv", "buf", "pfal_")) or r.cell in ("conv_1", "sense_1", "tiehi_1", "tielo_1"))
 
 
 def test_unknown_cell_is_one_clear_error():

@@ -40,7 +40,7 @@ def test_ports_labelled():
 
 
 def test_pc_is_met1_pin():
-    g = build_cell("pfal_buf")
+    g = build_cell("pfal_buf_1")
     pcs = [lb for lb in g.labels if lb.text == "PC"]
     assert pcs and all((lb.layer, lb.texttype) == L("met1.label") for lb in pcs)
     assert any((p.layer, p.datatype) == L("met1.pin") for p in g.polygons)
@@ -103,11 +103,11 @@ def test_circuit_for_every_cell():
     for cell in CELL_NAMES:
         c = circuit(cell)
         assert c.name == gds_name(cell)
-    assert subckt(circuit("pfal_fa")).split("\n")[1:] == subckt(pfal.pfal_circuit("fa")).split("\n")[1:]
-    assert len(circuit("pfal_fa").devices) == 26
+    assert subckt(circuit("pfal_fa_1")).split("\n")[1:] == subckt(pfal.pfal_circuit("fa")).split("\n")[1:]
+    assert len(circuit("pfal_fa_1").devices) == 26
     assert [d.w_nm for d in circuit("pfal_buf_2").devices] == [d.w_nm for d in pfal.pfal_circuit("buf", DRIVES[2]).devices]
-    assert circuit("conv").devices == interface_cells.conv_circuit().devices
-    assert circuit("sense").devices == interface_cells.sense_circuit().devices
+    assert circuit("conv_1").devices == interface_cells.conv_circuit().devices
+    assert circuit("sense_1").devices == interface_cells.sense_circuit().devices
     assert circuit("inv_1").devices == static_cells.inv_1().devices
 
 
@@ -124,7 +124,7 @@ def test_same_bytes_across_processes(tmp_path):
     import subprocess
     import sys
     code = ("import sys; from busizer.layout import build_library; "
-            "build_library(['pfal_xor2', 'sense', 'decap_8'], outdir=sys.argv[1])")
+            "build_library(['pfal_xor2_1', 'sense_1', 'decap_8'], outdir=sys.argv[1])")
     outs = []
     for seed in ("1", "2"):
         d = tmp_path / seed
@@ -143,5 +143,5 @@ def test_area_report_is_current():
 
 def test_two_nmos_rows_make_pfal_cells_narrower():
     from busizer.layout.cells import layout
-    assert "n1" in layout("pfal_xor3").rows
-    assert layout("pfal_xor3").nsites < 22      # one nMOS row needed 22 sites
+    assert "n1" in layout("pfal_xor3_1").rows
+    assert layout("pfal_xor3_1").nsites < 22      # one nMOS row needed 22 sites

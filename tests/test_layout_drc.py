@@ -55,7 +55,7 @@ def test_lvs_catches_a_wrong_reference(own_build):
     """A reference with one gate swapped does not match."""
     need_tool("magic")
     need_tool("netgen")
-    cell = "pfal_and2"
+    cell = "pfal_and2_1"
     top = gds_name(cell)
     gds = build_library([cell], outdir=own_build / "gds", libname="lib")[cell]
     e = signoff.extract(gds, top, pex=False)

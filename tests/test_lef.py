@@ -29,18 +29,18 @@ def test_site_and_macros(views):
         w, h = d["size"]
         assert h == T.CELL_HEIGHT and w % T.SITE_WIDTH == 0, name
         assert {"VPWR", "VGND", "VPB", "VNB"} <= set(d["pins"]), name
-    assert m["busizer_tap"]["class"] == "CORE WELLTAP"
-    assert m["busizer_fill_1"]["class"] == "CORE SPACER"
-    assert m["busizer_tiehi"]["class"] == "CORE TIEHIGH"
-    assert m["busizer_tielo"]["class"] == "CORE TIELOW"
-    assert m["busizer_pfal_buf"]["class"] == "CORE"
+    assert m["busizer__tap_1"]["class"] == "CORE WELLTAP"
+    assert m["busizer__fill_1"]["class"] == "CORE SPACER"
+    assert m["busizer__tiehi_1"]["class"] == "CORE TIEHIGH"
+    assert m["busizer__tielo_1"]["class"] == "CORE TIELOW"
+    assert m["busizer__pfal_buf_1"]["class"] == "CORE"
     # PC is a met1 pin, the signal pins are li1
-    assert {l for l, _ in m["busizer_pfal_buf"]["pins"]["PC"]} == {"met1"}
-    assert {l for l, _ in m["busizer_inv_1"]["pins"]["A"]} == {"li1"}
+    assert {l for l, _ in m["busizer__pfal_buf_1"]["pins"]["PC"]} == {"met1"}
+    assert {l for l, _ in m["busizer__inv_1"]["pins"]["A"]} == {"li1"}
 
 
 def test_pin_directions(views):
-    pf = views.cells["busizer_pfal_buf"].pins
+    pf = views.cells["busizer__pfal_buf_1"].pins
     assert (pf["A"].direction, pf["Y_N"].direction) == ("INPUT", "OUTPUT")
     assert (pf["PC"].direction, pf["PC"].use) == ("INPUT", "CLOCK")
     assert pf["VPWR"].use == "POWER" and pf["VNB"].use == "GROUND"
@@ -59,9 +59,9 @@ def _move_pin(text, macro, pin, dx):
     return text[:m.start()] + new + text[m.end():]
 
 
-@pytest.mark.parametrize("macro,pin,dx", [("busizer_inv_1", "A", 0.46),
-                                          ("busizer_pfal_buf", "PC", 0.2),
-                                          ("busizer_pfal_buf", "Y_N", -0.46)])
+@pytest.mark.parametrize("macro,pin,dx", [("busizer__inv_1", "A", 0.46),
+                                          ("busizer__pfal_buf_1", "PC", 0.2),
+                                          ("busizer__pfal_buf_1", "Y_N", -0.46)])
 def test_moved_pin_is_caught(views, macro, pin, dx):
     bad = _move_pin(views.lef.read_text(), macro, pin, dx)
     problems = check_lef_vs_gds(bad, views.gds, [macro])
@@ -70,9 +70,9 @@ def test_moved_pin_is_caught(views, macro, pin, dx):
 
 def test_renamed_pin_is_caught(views):
     text = views.lef.read_text()
-    start = text.index("MACRO busizer_pfal_buf\n")
+    start = text.index("MACRO busizer__pfal_buf_1\n")
     bad = text[:start] + text[start:].replace("PIN A_N\n", "PIN A_X\n", 1).replace("END A_N\n", "END A_X\n", 1)
-    problems = check_lef_vs_gds(bad, views.gds, ["busizer_pfal_buf"])
+    problems = check_lef_vs_gds(bad, views.gds, ["busizer__pfal_buf_1"])
     assert any("A_X" in p for p in problems) and any("A_N missing" in p for p in problems)
 
 
@@ -81,18 +81,18 @@ def test_liberty_parses(views):
     lib = parse_liberty(views.lib.read_text())
     cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
     from busizer.cells import COMPLEMENTS
-    assert set(cells) == set(views.cells) | {f"busizer_pfal_{a}" for a in COMPLEMENTS}
-    nand = {str(p.args[0]).strip('"'): p for p in cells["busizer_pfal_nand2"].get_groups("pin")}
+    assert set(cells) == set(views.cells) | {f"busizer__pfal_{a}_1" for a in COMPLEMENTS}
+    nand = {str(p.args[0]).strip('"'): p for p in cells["busizer__pfal_nand2_1"].get_groups("pin")}
     assert str(nand["Y"]["function"]).strip('"') == "(!A&!B) | (!A&B) | (A&!B)"
     assert str(nand["Y_N"]["function"]).strip('"') == "(A&B)"
-    pf = cells["busizer_pfal_buf"]
+    pf = cells["busizer__pfal_buf_1"]
     pins = {str(p.args[0]).strip('"'): p for p in pf.get_groups("pin")}
     assert pins["PC"]["clock"] in (True, "true")
     assert str(pins["Y"]["function"]).strip('"') == "A"
     assert str(pins["Y_N"]["function"]).strip('"') == "!A"
-    inv = {str(p.args[0]).strip('"'): p for p in cells["busizer_inv_1"].get_groups("pin")}
+    inv = {str(p.args[0]).strip('"'): p for p in cells["busizer__inv_1"].get_groups("pin")}
     assert str(inv["Y"]["function"]).strip('"') == "!A"
-    hi = {str(p.args[0]).strip('"'): p for p in cells["busizer_tiehi"].get_groups("pin")}
+    hi = {str(p.args[0]).strip('"'): p for p in cells["busizer__tiehi_1"].get_groups("pin")}
     assert str(hi["Y"]["function"]).strip('"') == "1"
 
 
@@ -113,6 +113,6 @@ def test_opensta_reads_the_liberty_without_warnings(views, tmp_path):
 def test_sense_is_a_set_reset_latch(views):
     from liberty.parser import parse_liberty
     lib = parse_liberty(views.lib.read_text())
-    sense = next(c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == "busizer_sense")
+    sense = next(c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == "busizer__sense_1")
     latch = sense.get_groups("latch")[0]
     assert str(latch["preset"]).strip('"') == "A" and str(latch["clear"]).strip('"') == "A_N"

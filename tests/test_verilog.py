@@ -24,7 +24,7 @@ def test_yosys_reads_every_model(models, defines):
     from busizer.cells import COMPLEMENTS
     from busizer.layout.cells import LAYOUT_CELLS
     assert n_modules == len(LAYOUT_CELLS) + len(COMPLEMENTS)
-    assert all(f"busizer_{c}" in r.stdout for c in ("pfal_fa", "sense", "conv", "inv_1", "tap", "pfal_buf_2"))
+    assert all(f"busizer__{c}" in r.stdout for c in ("pfal_fa_1", "sense_1", "conv_1", "inv_1", "tap_1", "pfal_buf_2"))
 
 
 def _chain(models, tmp_path):

@@ -18,8 +18,8 @@ from busizer.views.liberty_charz import liberty_name
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib"
-CHARZ_CELLS = ["pfal_buf", "pfal_and2", "pfal_or2", "pfal_xor2", "pfal_mux2", "pfal_ao21", "pfal_maj3",
-               "pfal_xor3", "pfal_fa", "pfal_buf_2", "conv", "sense"]
+CHARZ_CELLS = ["pfal_buf_1", "pfal_and2_1", "pfal_or2_1", "pfal_xor2_1", "pfal_mux2_1", "pfal_ao21_1", "pfal_maj3_1",
+               "pfal_xor3_1", "pfal_fa_1", "pfal_buf_2", "conv_1", "sense_1"]
 
 
 def committed(corner: str) -> str:
@@ -63,9 +63,9 @@ def test_damaged_liberty_is_caught(regenerated):
     """A copy of the tt Liberty with one delay halved fails the comparison
     with the regenerated file, at that one number."""
     good = committed("tt")
-    bad = damage_liberty(good, "busizer_pfal_xor2", "Y")
-    v_good = table_value(good, "busizer_pfal_xor2", "Y", "PC", "cell_rise")
-    v_bad = table_value(bad, "busizer_pfal_xor2", "Y", "PC", "cell_rise")
+    bad = damage_liberty(good, "busizer__pfal_xor2_1", "Y")
+    v_good = table_value(good, "busizer__pfal_xor2_1", "Y", "PC", "cell_rise")
+    v_bad = table_value(bad, "busizer__pfal_xor2_1", "Y", "PC", "cell_rise")
     assert v_bad == pytest.approx(v_good / 2, rel=1e-3)
     probs = compare_text(bad, Path(regenerated["lib_tt"]).read_text(), "tt")
     assert len(probs) == 1 and "committed" in probs[0], probs
@@ -78,10 +78,10 @@ def test_one_arc_resimulates_within_10_percent(cell, kit):
     need_tool("ngspice")
     table, fresh, arc = resim(cell, committed("tt"))
     assert abs(table - fresh) <= RESIM_TOL * abs(table), f"{cell} {arc}: table {table}, fresh {fresh}"
-    if cell == "pfal_xor2":
+    if cell == "pfal_xor2_1":
         # the halved copy would not pass this check either
-        bad = table_value(damage_liberty(committed("tt"), "busizer_pfal_xor2", "Y"),
-                          "busizer_pfal_xor2", "Y", "PC", "cell_rise")
+        bad = table_value(damage_liberty(committed("tt"), "busizer__pfal_xor2_1", "Y"),
+                          "busizer__pfal_xor2_1", "Y", "PC", "cell_rise")
         assert abs(bad - fresh) > RESIM_TOL * abs(bad)
 
 
@@ -90,8 +90,8 @@ def test_every_liberty_parses_with_clock_pc_and_tables():
     for k in CORNERS:
         lib = parse_liberty(committed(k))
         cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
-        assert "busizer_pfal_fa" in cells and "busizer_pfal_nand2" in cells
-        fa = cells["busizer_pfal_fa"]
+        assert "busizer__pfal_fa_1" in cells and "busizer__pfal_nand2_1" in cells
+        fa = cells["busizer__pfal_fa_1"]
         pins = {str(p.args[0]).strip('"'): p for p in fa.get_groups("pin")}
         assert str(pins["PC"]["clock"]) == "true"
         e = pins["PC"].get_groups("internal_power")[0].get_group("rise_power").get_array("values")
@@ -110,8 +110,8 @@ def test_every_liberty_parses_with_clock_pc_and_tables():
 
 
 def test_ss_is_slower_than_ff():
-    s = table_value(committed("ss"), "busizer_pfal_fa", "SUM", "PC", "cell_rise")
-    f = table_value(committed("ff"), "busizer_pfal_fa", "SUM", "PC", "cell_rise")
+    s = table_value(committed("ss"), "busizer__pfal_fa_1", "SUM", "PC", "cell_rise")
+    f = table_value(committed("ff"), "busizer__pfal_fa_1", "SUM", "PC", "cell_rise")
     assert s > f
 
 
@@ -134,4 +134,4 @@ def test_opensta_reads_every_liberty_with_lef_and_netlist(corner, tmp_path):
                        timeout=300, cwd=tmp_path)
     out = r.stdout + r.stderr
     assert "Warning" not in out and "Error" not in out, out[-3000:]
-    assert "slack" in out and "busizer_pfal_" in out, out[-3000:]
+    assert "slack" in out and "busizer__pfal_" in out, out[-3000:]

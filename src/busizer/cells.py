@@ -64,8 +64,8 @@ COMPLEMENTS: dict[str, str] = {
 
 # Cells between static CMOS and PFAL; their netlists are in interface_cells.py.
 INTERFACE_SUMMARY: dict[str, str] = {
-    "conv": "Y = D, Y_N = !D (static to dual rail, valid in hold)",
-    "sense": "Q = A captured in hold, held through reset (dual rail to static)",
+    "conv_1": "Y = D, Y_N = !D (static to dual rail, valid in hold)",
+    "sense_1": "Q = A captured in hold, held through reset (dual rail to static)",
 }
 
 # Static cells OpenROAD needs; their transistor netlists live in static_cells.py.
@@ -73,9 +73,9 @@ STATIC_CELLS: dict[str, str] = {
     "inv_1": "Y = !A",
     "buf_1": "Y = A",
     "buf_4": "Y = A (4x drive)",
-    "tiehi": "HI = 1",
-    "tielo": "LO = 0",
-    "tap": "well and substrate taps",
+    "tiehi_1": "HI = 1",
+    "tielo_1": "LO = 0",
+    "tap_1": "well and substrate taps",
     "fill_1": "filler, 1 site",
     "fill_2": "filler, 2 sites",
     "fill_4": "filler, 4 sites",

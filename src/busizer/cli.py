@@ -5,9 +5,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cdl, evaluate, pfal, slx, trees
+from . import cdl, evaluate, names, pfal, slx, trees
 from .algebra import H, L
-from .cells import INTERFACE_SUMMARY, PFAL_CELLS, STATIC_CELLS, PfalCell
+from .cells import COMPLEMENTS, INTERFACE_SUMMARY, PFAL_CELLS, STATIC_CELLS, PfalCell
 from .errors import BusizerError
 from .interface_cells import INTERFACE_CELLS
 from .expr import parse, truth_table
@@ -56,38 +56,44 @@ def cmd_tree(args) -> int:
 
 
 def cmd_cells(args) -> int:
-    print(f"{'cell':<10} {'kind':<7} function")
+    from .layout.cells import EXTRA_CELLS
+    w = 24
+    print(f"{'cell':<{w}} {'kind':<7} function")
     for c in PFAL_CELLS.values():
         fn = "; ".join(f"{y} = {e}" for y, e in c.outputs)
-        print(f"{c.name:<10} {'pfal':<7} {fn}  ({c.summary})")
+        drives = [d for d in EXTRA_CELLS if (names.pfal_base(d) or ("", 0))[0] == c.name]
+        more = f"; also {', '.join(names.full(d) for d in drives)}" if drives else ""
+        print(f"{names.full(names.pfal(c.name)):<{w}} {'pfal':<7} {fn}  ({c.summary}{more})")
+    for alias, base in COMPLEMENTS.items():
+        print(f"{names.full(names.pfal(alias)):<{w}} {'pfal':<7} {names.full(names.pfal(base))} with Y and Y_N "
+              "exchanged (no layout of its own)")
     for name, fn in INTERFACE_SUMMARY.items():
-        print(f"{name:<10} {'iface':<7} {fn}")
+        print(f"{names.full(name):<{w}} {'iface':<7} {fn}")
     for name, fn in STATIC_CELLS.items():
-        print(f"{name:<10} {'static':<7} {fn}")
+        print(f"{names.full(name):<{w}} {'static':<7} {fn}")
     return 0
 
 
 def cmd_cdl(args) -> int:
     out = Path(args.out)
-    circuits = []
     print(f"{'cell':<8} {'function':<34} {'tree':>4} {'total':>5} {'depth':>5}  reference count")
     for name, spec in PFAL_CELLS.items():
         gs = pfal.gates(spec)
         c = pfal.pfal_circuit(name)
-        circuits.append(c)
         fn = "; ".join(f"{y}={e}" for y, e in spec.outputs)
         ntree = sum(g.tree.number_of_edges() for g in gs)
         depth = max(trees.tree_depth(g.tree, (g.y, g.y + "_N")) for g in gs)
         print(f"{name:<8} {fn:<34} {ntree:>4} {len(c.devices):>5} {depth:>5}  {REFERENCE_COUNTS.get(name, '-')}")
-        cdl.write_atomic(out / f"{c.name}.cdl", cdl.library([c], c.name))
-    cdl.write_atomic(out / "busizer_pfal.cdl", cdl.library(circuits, "busizer PFAL cells"))
-    n = len(circuits)
     for name, make in INTERFACE_CELLS.items():
         c = make()
         print(f"{name:<8} {'(' + INTERFACE_SUMMARY[name].split(' (')[0] + ')':<34} {'-':>4} {len(c.devices):>5}")
+    # every drawn cell, PFAL ones under their library names with their drive's sizing
+    from .layout.cells import LAYOUT_CELLS, circuit
+    every = [circuit(n) for n in LAYOUT_CELLS]
+    for c in every:
         cdl.write_atomic(out / f"{c.name}.cdl", cdl.library([c], c.name))
-        n += 1
-    print(f"wrote {n} subcircuits to {out}")
+    cdl.write_atomic(out / f"{names.LIBRARY}.cdl", cdl.library(every, "busizer: every drawn cell"))
+    print(f"wrote {len(every)} subcircuits to {out} ({names.LIBRARY}.cdl and one file per cell)")
     return 0
 
 

@@ -51,15 +51,16 @@ def _verdict(res, what: str, row: Row) -> str:
 
 def _tie_verdict(cell: str, netlist: str, top: str, row: Row) -> str:
     """Tie cells: the DC level of Y at tt and ss (within 1 % of its rail)."""
-    from .signoff.spice import VDD, lib_line, run_ngspice, subckt_ports
-    want = VDD if cell == "tiehi" else 0.0
+    from .signoff.spice import corner_supply, lib_line, run_ngspice, subckt_ports
     wd = Path(netlist).parent
     bad = []
     for corner in SIM_CORNERS:
+        VDD, temp = corner_supply(corner)
+        want = VDD if cell.startswith("tiehi") else 0.0
         conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "Y": "y"}
         deck = wd / f"{top}.{corner}.tie.spice"
         deck.write_text("\n".join([f"* {top} DC level", lib_line(corner), f'.include "{netlist}"',
-                                   f"VDD vdd 0 {VDD}",
+                                   f".temp {temp}", f"VDD vdd 0 {VDD}",
                                    f"X1 {' '.join(conn[p] for p in subckt_ports(netlist, top))} {top}",
                                    ".tran 1n 200n", ".meas tran vy find v(y) at=200n", ".end"]) + "\n")
         r = run_ngspice(deck)
@@ -73,9 +74,9 @@ def _tie_verdict(cell: str, netlist: str, top: str, row: Row) -> str:
 
 
 def _sim_kind(cell: str) -> str | None:
-    if cell in ("tiehi", "tielo"):
+    if cell.startswith(("tiehi_", "tielo_")):
         return "tie"
-    if cell.startswith("pfal_") or cell in ("conv", "sense"):
+    if cell.startswith(("pfal_", "conv_", "sense_")):
         return "charz"
     if cell.startswith("inv_"):
         return "inv"

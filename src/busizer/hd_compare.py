@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from .signoff.common import build_dir, run_tool, tech_dir
-from .signoff.spice import SPICEINIT, VDD, lib_line
+from .signoff.spice import SPICEINIT, corner_supply, lib_line
 
 # PFAL cell -> (hd cell, hd input pins in our input order, hd output pins per our outputs)
 EQUIVALENTS = {
@@ -67,6 +67,7 @@ def _subckt_ports(cell: str) -> list[str]:
 def simulate(pfal_cell: str, corner: str = "tt", load_ff: float = 2.0, period_ns: float = 10.0,
              slew_ps: float = 50.0) -> HdResult:
     hd, ins, outs = EQUIVALENTS[pfal_cell]
+    VDD, temp = corner_supply(corner)
     vectors = list(itertools.product((0, 1), repeat=len(ins)))
     vectors = vectors + vectors[::-1]  # every vector entered from two different neighbours
     wd = build_dir() / "hd_compare" / f"{hd}.{corner}"
@@ -74,7 +75,7 @@ def simulate(pfal_cell: str, corner: str = "tt", load_ff: float = 2.0, period_ns
     (wd / ".spiceinit").write_text(SPICEINIT)
     P, S = period_ns * 1e-9, slew_ps * 1e-12
     lines = [f"* {hd} for comparison", lib_line(corner), f".include \"{hd_spice()}\"",
-             f"VDD VPWR 0 {VDD}"]
+             f".temp {temp}", f"VDD VPWR 0 {VDD}"]
     for k, pin in enumerate(ins):
         pts = [(0.0, vectors[0][k] * VDD)]
         for n in range(1, len(vectors)):

@@ -13,6 +13,7 @@ and wait until the next hold. Static supplies only (VPWR/VGND).
 """
 from __future__ import annotations
 
+from .names import full
 from .netlist import NFET, NFET_LVT, PFET, Circuit, Device
 from .pfal import latch_devices
 from .sizing import DEFAULT, Sizing
@@ -22,7 +23,7 @@ STATIC_WN, STATIC_WP = 420, 640   # smallest static pair that fits the template'
 
 def conv_circuit(sizing: Sizing = DEFAULT) -> Circuit:
     s = sizing
-    c = Circuit("busizer_conv", ["D", "Y", "Y_N", "PC", "VPWR", "VGND", "VPB", "VNB"])
+    c = Circuit(full("conv_1"), ["D", "Y", "Y_N", "PC", "VPWR", "VGND", "VPB", "VNB"])
     c.devices = latch_devices("Y", 0, s) + [
         Device("XT0", NFET_LVT, "Y", "D", "PC", "VNB", s.tree_w_nm, s.l_nm),
         Device("XT1", NFET_LVT, "Y_N", "DB", "PC", "VNB", s.tree_w_nm, s.l_nm),
@@ -44,7 +45,7 @@ def _nor2(tag: str, a: str, b: str, y: str, l_nm: int) -> list[Device]:
 
 def sense_circuit(sizing: Sizing = DEFAULT) -> Circuit:
     l_nm = sizing.l_nm
-    c = Circuit("busizer_sense", ["A", "A_N", "Q", "VPWR", "VGND", "VPB", "VNB"])
+    c = Circuit(full("sense_1"), ["A", "A_N", "Q", "VPWR", "VGND", "VPB", "VNB"])
     c.devices = (_nor2("0", "A", "QI", "QB", l_nm)        # QB = NOR(A, QI)
                  + _nor2("1", "A_N", "QB", "QI", l_nm)    # QI = NOR(A_N, QB)
                  + [Device("XNO", NFET, "Q", "QB", "VGND", "VNB", STATIC_WN * 2, l_nm),
@@ -52,4 +53,4 @@ def sense_circuit(sizing: Sizing = DEFAULT) -> Circuit:
     return c
 
 
-INTERFACE_CELLS = {"conv": conv_circuit, "sense": sense_circuit}
+INTERFACE_CELLS = {"conv_1": conv_circuit, "sense_1": sense_circuit}

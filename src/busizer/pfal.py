@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import networkx as nx
 
-from . import trees
+from . import names, trees
 from .cells import PfalCell, pfal_cell
 from .netlist import NFET, NFET_LVT, PFET, Circuit, Device
 from .sizing import DEFAULT, Sizing
@@ -61,8 +61,8 @@ def latch_devices(y: str, k: int, sizing: Sizing) -> list[Device]:
     ]
 
 
-def cell_name(cell: str) -> str:
-    return f"busizer_pfal_{cell}"
+def cell_name(cell: str, drive: int = 1) -> str:
+    return names.full(names.pfal(cell, drive))
 
 
 def pfal_circuit(cell: str, sizing: Sizing = DEFAULT) -> Circuit:

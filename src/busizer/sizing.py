@@ -19,7 +19,7 @@ DEFAULT = Sizing()
 
 
 # Drive strengths of the PFAL cells: the sizing record each is drawn and
-# netlisted with ("pfal_buf" is x1, "pfal_buf_2" is x2). x2 doubles every
+# netlisted with ("pfal_buf_1" is x1, "pfal_buf_2" is x2). x2 doubles every
 # width: the tree, the latch pull-downs and the pFET loads.
 DRIVES: dict[int, Sizing] = {
     1: DEFAULT,

@@ -39,16 +39,16 @@ def buf_4() -> Circuit:
                    _inv("0", "A", "X", 650, 1000) + _inv("1", "X", "Y", 650, 1000, fingers=4))
 
 
-def tiehi() -> Circuit:
+def tiehi_1() -> Circuit:
     # nFET holds the internal node low, pFET it drives pulls Y up.
-    return Circuit("tiehi", list(_PORTS_TIE), [
+    return Circuit("tiehi_1", list(_PORTS_TIE), [
         Device("XN0", NFET, "LO", "Y", "VGND", "VNB", 420, L_MIN),
         Device("XP0", PFET, "Y", "LO", "VPWR", "VPB", 640, L_MIN),
     ])
 
 
-def tielo() -> Circuit:
-    return Circuit("tielo", list(_PORTS_TIE), [
+def tielo_1() -> Circuit:
+    return Circuit("tielo_1", list(_PORTS_TIE), [
         Device("XP0", PFET, "HI", "Y", "VPWR", "VPB", 640, L_MIN),
         Device("XN0", NFET, "Y", "HI", "VGND", "VNB", 420, L_MIN),
     ])
@@ -84,8 +84,8 @@ def _empty(name: str) -> Circuit:
     return Circuit(name, list(_PORTS_PWR), [])
 
 
-def tap() -> Circuit:
-    return _empty("tap")
+def tap_1() -> Circuit:
+    return _empty("tap_1")
 
 
 def fill_1() -> Circuit:
@@ -102,13 +102,13 @@ def fill_4() -> Circuit:
 
 STATIC_CELLS = {
     "inv_1": inv_1, "buf_1": buf_1, "buf_4": buf_4,
-    "tiehi": tiehi, "tielo": tielo,
+    "tiehi_1": tiehi_1, "tielo_1": tielo_1,
     "decap_4": decap_4, "decap_8": decap_8,
-    "tap": tap, "fill_1": fill_1, "fill_2": fill_2, "fill_4": fill_4,
+    "tap_1": tap_1, "fill_1": fill_1, "fill_2": fill_2, "fill_4": fill_4,
 }
 
 # Fixed widths (sites) of the cells that carry no devices.
-FILL_SITES = {"fill_1": 1, "fill_2": 2, "fill_4": 4, "tap": 1}
+FILL_SITES = {"fill_1": 1, "fill_2": 2, "fill_4": 4, "tap_1": 1}
 DECAP_SITES = {"decap_4": 4, "decap_8": 8}
 
 

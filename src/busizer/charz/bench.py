@@ -46,16 +46,17 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..signoff.spice import lib_line, subckt_ports
+from ..signoff.spice import corner_supply, lib_line, subckt_ports
+from ..names import full
 from .cellmodel import CellModel
-from .clock import VDD, FourPhaseClock, pwl
+from .clock import FourPhaseClock, pwl
 
 SENSE_LOAD_FF = 2.0
 # The Liberty tables' load axis: the load stage alone, and with this much
 # more on every output rail (about four more PFAL inputs plus wire).
 LOADS_FF = (0.0, 10.0)
-TEMP = 27.0
-BUF_TOP = "busizer_pfal_buf"
+BUF_CELL = "pfal_buf_1"          # the driver and load stage of every bench
+BUF_TOP = full(BUF_CELL)
 
 
 def _n(s: str) -> str:
@@ -84,7 +85,7 @@ def _inst(name, ports, nodes, sub):
 
 
 def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, out: Path,
-               raw: Path, vdd: float = VDD, temp: float = TEMP, swap=None,
+               raw: Path, vdd: float | None = None, temp: float | None = None, swap=None,
                extra_load_ff: float = 0.0) -> dict:
     """Write the deck; return the plan (windows, vectors, node names).
 
@@ -92,6 +93,7 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     bench nodes are exchanged: a damaged copy, for the negative tests.
     extra_load_ff: a capacitor to ground on every output rail, beside the
     load stage (the Liberty tables' second load point)."""
+    vdd, temp = corner_supply(corner, vdd, temp)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     vecs = m.vectors()

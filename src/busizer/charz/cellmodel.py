@@ -7,14 +7,15 @@ import itertools
 from dataclasses import dataclass
 from typing import Callable
 
+from .. import names
 from ..cells import PFAL_CELLS, pfal_cell
 from ..errors import BusizerError
 
 
 @dataclass(frozen=True)
 class CellModel:
-    name: str                            # library name, e.g. "pfal_buf", "conv"
-    top: str                             # GDS / subckt name, e.g. "busizer_pfal_buf"
+    name: str                            # short name, e.g. "pfal_buf_1", "conv_1"
+    top: str                             # GDS / subckt name, e.g. "busizer__pfal_buf_1"
     kind: str                            # "pfal" | "conv" | "sense"
     inputs: tuple[str, ...]              # logical inputs (dual-rail A/A_N unless kind=conv)
     outputs: tuple[str, ...]             # logical outputs (dual-rail Y/Y_N unless kind=sense)
@@ -44,24 +45,23 @@ def _pfal_model(short: str, name: str) -> CellModel:
     def f(env, fns=fns):
         return {y: int(node.eval(env)) for y, node in fns}
 
-    return CellModel(name, f"busizer_{name}", "pfal", tuple(spec.inputs),
+    return CellModel(name, names.full(name), "pfal", tuple(spec.inputs),
                      tuple(y for y, _ in fns), f)
 
 
 def cell_model(cell: str) -> CellModel:
-    """Accepts 'buf', 'pfal_buf', 'busizer_pfal_buf', 'conv', 'sense'."""
-    c = cell[len("busizer_"):] if cell.startswith("busizer_") else cell
-    if c == "conv":
+    """Accepts 'pfal_buf_1', 'busizer__pfal_buf_1', 'conv_1', 'sense_1'
+    (and the bare PFAL function name 'buf' for x1)."""
+    c = names.short(cell)
+    if c == "conv_1":
         # Y = D, Y_N = !D, valid in hold (interface_cells.conv_circuit)
-        return CellModel("conv", "busizer_conv", "conv", ("D",), ("Y",), lambda e: {"Y": e["D"]})
-    if c == "sense":
+        return CellModel(c, names.full(c), "conv", ("D",), ("Y",), lambda e: {"Y": e["D"]})
+    if c == "sense_1":
         # Q = A captured in hold, held through reset (interface_cells.sense_circuit)
-        return CellModel("sense", "busizer_sense", "sense", ("A",), ("Q",), lambda e: {"Q": e["A"]})
-    short = c[len("pfal_"):] if c.startswith("pfal_") else c
-    if short in PFAL_CELLS:
-        return _pfal_model(short, f"pfal_{short}")
-    # larger drives: pfal_<cell>_<n> has the function of pfal_<cell>
-    head, _, tail = short.rpartition("_")
-    if head in PFAL_CELLS and tail.isdigit():
-        return _pfal_model(head, f"pfal_{short}")
+        return CellModel(c, names.full(c), "sense", ("A",), ("Q",), lambda e: {"Q": e["A"]})
+    if c in PFAL_CELLS:
+        return _pfal_model(c, names.pfal(c))
+    bd = names.pfal_base(c)
+    if bd and bd[0] in PFAL_CELLS:
+        return _pfal_model(bd[0], c)
     raise BusizerError(f"no characterisation model for cell {cell!r}")

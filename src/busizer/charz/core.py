@@ -12,10 +12,10 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from ..signoff.common import run_tool
-from ..signoff.spice import SPICEINIT
-from .bench import BUF_TOP, LOADS_FF, SENSE_LOAD_FF, TEMP, write_deck
+from ..signoff.spice import SPICEINIT, corner_supply
+from .bench import BUF_CELL, BUF_TOP, LOADS_FF, SENSE_LOAD_FF, write_deck
 from .cellmodel import cell_model
-from .clock import CORNERS, PHASES, RAMPS, SPECIFIED_RAMPS, VDD
+from .clock import CORNERS, PHASES, RAMPS, SPECIFIED_RAMPS
 from .measure import Wave, measure
 from .netlists import available_cells, charz_dir, extracted_netlist
 from .raw import read_raw
@@ -68,7 +68,7 @@ def run_dir(top: str, corner: str, tag: str | None) -> Path:
 
 
 def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str | None = None,
-                 dut_netlist=None, vdd: float = VDD, temp: float = TEMP, save: bool = True,
+                 dut_netlist=None, vdd: float | None = None, temp: float | None = None, save: bool = True,
                  log=print, loads=(0.0,)) -> list[Result]:
     """Simulate the extracted cell at one corner for every ramp and vector
     in one ngspice session per load point (extra output capacitance in fF,
@@ -78,9 +78,10 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
     m = cell_model(cell)
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r}: choose one of {CORNERS}")
+    vdd, temp = corner_supply(corner, vdd, temp)
     _say(log, f"{m.name} {corner}: extracted netlist")
     dut = Path(dut_netlist) if dut_netlist else extracted_netlist(m.name)
-    buf = extracted_netlist("pfal_buf")
+    buf = extracted_netlist(BUF_CELL)
     wd = run_dir(m.top, corner, tag)
     (wd / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -228,7 +229,7 @@ def run_all(cells=None, corners=("tt", "ss", "ff"), ramps=RAMPS, jobs: int | Non
     static_cells = list(STATIC_CHARZ_CELLS if static_cells is None else static_cells)
     jobs = jobs or len(os.sched_getaffinity(0))
     t0 = time.monotonic()
-    names = sorted({cell_model(c).name for c in cells} | {"pfal_buf"} | set(static_cells))
+    names = sorted({cell_model(c).name for c in cells} | {BUF_CELL} | set(static_cells))
     from ..layout.cells import warm
     warm(names)
     mp = multiprocessing.get_context("fork")

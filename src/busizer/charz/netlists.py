@@ -27,7 +27,7 @@ def available_cells() -> list[str]:
     """The characterisable cells the layout generator can draw right now."""
     from ..layout import cells as lc
     names = list(lc.CELL_NAMES) + [c for c in getattr(lc, "EXTRA_CELLS", []) if c not in lc.CELL_NAMES]
-    return [c for c in names if c.startswith("pfal_") or c in ("conv", "sense")]
+    return [c for c in names if c.startswith(("pfal_", "conv_", "sense_"))]
 
 
 @contextmanager
@@ -55,9 +55,9 @@ def _private_build(d: Path):
 
 
 def extracted_netlist(cell: str) -> Path:
-    """Path of the R+C extracted SPICE netlist of layout cell `cell` ('pfal_buf').
+    """Path of the R+C extracted SPICE netlist of layout cell `cell` ('pfal_buf_1').
 
-    The subcircuit is named like the GDS cell (busizer_<cell>)."""
+    The subcircuit is named like the GDS cell (busizer__<cell>)."""
     from ..layout import build_cell, gds_name
     from ..layout.geom import new_library, write_library
     from ..signoff.magic import extract

@@ -18,9 +18,7 @@ import numpy as np
 
 from ..errors import BusizerError
 from ..signoff.common import run_tool
-from ..signoff.spice import SPICEINIT, lib_line, subckt_ports
-from .bench import TEMP
-from .clock import VDD
+from ..signoff.spice import SPICEINIT, corner_supply, lib_line, subckt_ports
 from .measure import DELAY_FRAC, SLEW_HI, SLEW_LO, Wave
 from .netlists import charz_dir, extracted_netlist
 from .raw import read_raw
@@ -63,7 +61,7 @@ def _cross(t, y, t0, t1, level, rising):
     return float(tt[i - 1] + (lv - yy[i - 1]) * (tt[i] - tt[i - 1]) / (yy[i] - yy[i - 1]))
 
 
-def characterise_static(cell: str, corner: str = "tt", vdd: float = VDD, temp: float = TEMP,
+def characterise_static(cell: str, corner: str = "tt", vdd: float | None = None, temp: float | None = None,
                         save: bool = True, slews=SLEWS_NS, loads=LOADS_FF,
                         tag: str | None = None) -> StaticResult:
     """slews / loads / tag: a smaller grid in its own run directory (the
@@ -71,6 +69,7 @@ def characterise_static(cell: str, corner: str = "tt", vdd: float = VDD, temp: f
     if cell not in STATIC_CHARZ_CELLS:
         raise BusizerError(f"no static characterisation for {cell!r}: choose one of {STATIC_CHARZ_CELLS}")
     from ..layout.cells import gds_name
+    vdd, temp = corner_supply(corner, vdd, temp)
     top = gds_name(cell)
     net = extracted_netlist(cell)
     ports = subckt_ports(net, top)

@@ -11,7 +11,7 @@ from pathlib import Path
 import gdstk
 
 from .. import template as T
-from .cells import LAYOUT_CELLS, build_cell, cell_width_nm, gds_name
+from .cells import LAYOUT_CELLS, TAP, build_cell, cell_width_nm, gds_name
 from .geom import NM, new_library, write_library
 
 # Tap cell spacing inside test rows: well below the LU.2/LU.3 limit.
@@ -38,7 +38,7 @@ def _place(top: gdstk.Cell, cell: gdstk.Cell, x: int, row: int, orient: str, wid
 class _Builder:
     def __init__(self, cells: list[str]):
         self.lib = new_library("busizer_test")
-        self.cells = {c: build_cell(c) for c in sorted(set(cells) | {"tap"})}
+        self.cells = {c: build_cell(c) for c in sorted(set(cells) | {TAP})}
         self.width = {c: cell_width_nm(g) for c, g in self.cells.items()}
         for g in self.cells.values():
             self.lib.add(g)
@@ -47,19 +47,19 @@ class _Builder:
         """Place a row with taps at both ends and every TEST_TAP_RUN; returns width."""
         x = 0
         since = 0
-        self._put(top, "tap", "R0", x, row)
-        x += self.width["tap"]
+        self._put(top, TAP, "R0", x, row)
+        x += self.width[TAP]
         for c, o in seq:
             w = self.width[c]
             if since + w > TEST_TAP_RUN:
-                self._put(top, "tap", "R0", x, row)
-                x += self.width["tap"]
+                self._put(top, TAP, "R0", x, row)
+                x += self.width[TAP]
                 since = 0
             self._put(top, c, o, x, row)
             x += w
             since += w
-        self._put(top, "tap", "R0", x, row)
-        return x + self.width["tap"]
+        self._put(top, TAP, "R0", x, row)
+        return x + self.width[TAP]
 
     def _put(self, top, c, o, x, row):
         _place(top, self.cells[c], x, row, o, self.width[c])

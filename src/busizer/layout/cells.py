@@ -7,7 +7,7 @@ import gdstk
 
 import dataclasses
 
-from .. import static_cells as sc
+from .. import names, static_cells as sc
 from ..cells import PFAL_CELLS
 from ..interface_cells import INTERFACE_CELLS
 from ..netlist import Circuit
@@ -17,44 +17,34 @@ from .generator import CellLayout, CellSpec, draw_fill, draw_tap
 from ..rules import L
 from .geom import NM, new_library, write_library
 
-PREFIX = "busizer_"
-STATIC = ["inv_1", "buf_1", "buf_4", "tiehi", "tielo", "tap",
+STATIC = ["inv_1", "buf_1", "buf_4", "tiehi_1", "tielo_1", "tap_1",
           "fill_1", "fill_2", "fill_4", "decap_4", "decap_8"]
+TAP = "tap_1"
 # PFAL cells at x1 drive, one per entry of busizer.cells, then the larger drives.
-PFAL = [f"pfal_{n}" for n in PFAL_CELLS]
+PFAL = [names.pfal(n) for n in PFAL_CELLS]
 INTERFACE = list(INTERFACE_CELLS)
 CELL_NAMES = STATIC + PFAL
-# Interface cells and larger drives: drawn, DRC/LVS-checked and in the area
-# report, but kept out of CELL_NAMES (what the views render) until
-# views/liberty.py knows conv/sense and the "_<drive>" suffix.
+# Interface cells and larger drives, listed after the static and x1 PFAL cells.
 EXTRA_CELLS = INTERFACE + ["pfal_buf_2"]
 LAYOUT_CELLS = CELL_NAMES + EXTRA_CELLS
 
 
 def gds_name(cell: str) -> str:
-    return PREFIX + cell
-
-
-def _pfal_drive(cell: str) -> tuple[str, int]:
-    """'pfal_buf_2' -> ('buf', 2); 'pfal_and2' -> ('and2', 1)."""
-    base = cell[len("pfal_"):]
-    head, _, tail = base.rpartition("_")
-    if head in PFAL_CELLS and tail.isdigit() and int(tail) in DRIVES:
-        return head, int(tail)
-    return base, 1
+    """'pfal_xor2_1' -> 'busizer__pfal_xor2_1' (busizer.names)."""
+    return names.full(cell)
 
 
 def circuit(cell: str) -> Circuit:
     """The transistor circuit of a library cell, named as its GDS cell.
 
-    PFAL cells (``pfal_<name>[_<drive>]``) come from the algebra's trees via
+    PFAL cells (``pfal_<name>_<drive>``) come from the algebra's trees via
     ``busizer.pfal.pfal_circuit`` with the drive's sizing record, ``conv`` and
     ``sense`` from ``busizer.interface_cells``, the rest from
     ``busizer.static_cells``.
     """
     if cell.startswith("pfal_"):
-        base, drive = _pfal_drive(cell)
-        if base not in PFAL_CELLS:
+        base, drive = names.pfal_base(cell) or (cell, 0)
+        if base not in PFAL_CELLS or drive not in DRIVES:
             raise KeyError(f"unknown PFAL cell {cell!r}")
         c = pfal_circuit(base, DRIVES[drive])
     elif cell in INTERFACE_CELLS:
@@ -66,14 +56,13 @@ def circuit(cell: str) -> Circuit:
     return dataclasses.replace(c, name=gds_name(cell), devices=list(c.devices))
 
 
-_circuit = circuit   # old private name, still imported by views (to be updated by the lead)
 
 
 def build_cell(cell: str) -> gdstk.Cell:
     """The gdstk cell for one busizer cell (fresh object every call)."""
     circ = circuit(cell)
     name = gds_name(cell)
-    if cell == "tap":
+    if cell == TAP:
         return draw_tap(name, circ).cell
     if cell in sc.FILL_SITES:
         return draw_fill(name, circ, sc.FILL_SITES[cell]).cell
@@ -95,7 +84,7 @@ def warm(cells=None) -> None:
     pools: placement (about 90 s for the library) is the slow part, and a
     forked worker inherits the cache instead of placing its cell again."""
     for c in cells or LAYOUT_CELLS:
-        if c != "tap" and c not in sc.FILL_SITES:
+        if c not in sc.FILL_SITES:
             layout(c)
 
 

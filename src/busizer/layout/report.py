@@ -10,10 +10,10 @@ from .. import static_cells as sc
 # sky130_fd_sc_hd cells of the same static function (area in um^2, from the
 # kit's LEF SIZE); comparison points only.
 HD_REFERENCE = {
-    "pfal_xor2": ("sky130_fd_sc_hd__xor2_1", 8.758),
-    "pfal_mux2": ("sky130_fd_sc_hd__mux2_1", 11.261),
-    "pfal_maj3": ("sky130_fd_sc_hd__maj3_1", 10.010),
-    "pfal_fa": ("sky130_fd_sc_hd__fa_1", 20.019),
+    "pfal_xor2_1": ("sky130_fd_sc_hd__xor2_1", 8.758),
+    "pfal_mux2_1": ("sky130_fd_sc_hd__mux2_1", 11.261),
+    "pfal_maj3_1": ("sky130_fd_sc_hd__maj3_1", 10.010),
+    "pfal_fa_1": ("sky130_fd_sc_hd__fa_1", 20.019),
 }
 UM = 1000
 

@@ -18,7 +18,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import template as T
+from .. import names, template as T
+from ..layout.cells import TAP
 from ..cdl import write_atomic
 from ..errors import BusizerError
 from ..signoff.common import build_dir, reports_dir, run_tool
@@ -30,9 +31,9 @@ FLOW_TCL = HERE / "flow.tcl"
 MERGE_PY = HERE / "merge_gds.py"
 
 TAP_DISTANCE_UM = T.TAP_RECOMMENDED_DISTANCE / 1000
-FILLERS = ["busizer_decap_8", "busizer_decap_4", "busizer_fill_4", "busizer_fill_2",
-           "busizer_fill_1"]
-PHYSICAL = {"busizer_tap"} | set(FILLERS)
+FILLERS = [names.full(c) for c in ("decap_8", "decap_4", "fill_4", "fill_2", "fill_1")]
+TAP_CELL = names.full(TAP)
+PHYSICAL = {TAP_CELL} | set(FILLERS)
 
 
 def flow_home() -> Path:
@@ -133,7 +134,7 @@ def check_tap_distance(def_text: str, widths_nm: dict[str, int], tap: str, limit
     for y, items in rows.items():
         taps = [x + widths_nm[tap] / 2 for _, c, x in items if c == tap]
         for name, cell, x in items:
-            if cell == tap or cell.startswith("busizer_fill"):
+            if cell == tap or cell.startswith(names.full("fill_")):
                 continue
             w = widths_nm.get(cell, 0)
             far = max(min(abs(t - x) for t in taps) if taps else math.inf,
@@ -203,7 +204,7 @@ def run_block(verilog, top: str | None = None, outdir=None, utilization: float =
     env = {"BZ_TLEF": tech_lef(), "BZ_LEF": views.lef, "BZ_LIB": views.lib,
            "BZ_VERILOG": verilog, "BZ_TOP": top, "BZ_OUT": out, "BZ_PLATFORM": platform_dir(),
            "BZ_DIE": " ".join(map(str, die)), "BZ_CORE": " ".join(map(str, core)),
-           "BZ_TAP_DISTANCE": TAP_DISTANCE_UM, "BZ_TAP": "busizer_tap",
+           "BZ_TAP_DISTANCE": TAP_DISTANCE_UM, "BZ_TAP": TAP_CELL,
            "BZ_FILLERS": " ".join(FILLERS), "BZ_THREADS": threads,
            "BZ_PDN_PITCH": pitch, "BZ_PDN_OFFSET": round(pitch / 2, 2), "BZ_DENSITY": density}
     for f in ("drt_drc.rpt", f"{top}.def", f"{top}.pnr.v"):
@@ -235,7 +236,7 @@ def run_block(verilog, top: str | None = None, outdir=None, utilization: float =
     res.netlist_problems = [f"{k}: input {want.get(k)} routed {got.get(k)}"
                             for k in sorted(set(want) | set(got)) if want.get(k) != got.get(k)]
     widths = {n: v.width for n, v in views.cells.items()}
-    res.tap_problems = check_tap_distance(def_path.read_text(), widths, "busizer_tap",
+    res.tap_problems = check_tap_distance(def_path.read_text(), widths, TAP_CELL,
                                           T.TAP_MAX_PITCH // 2)
     res.stages.append(Stage("netlist+taps", 0.0, len(res.netlist_problems) + len(res.tap_problems),
                             "routed vs input netlist; LU tap distance"))

@@ -11,6 +11,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import names
 from ..errors import BusizerError
 from ..netlist import Circuit
 
@@ -99,14 +100,14 @@ def resolve_aliases(mod: Module) -> Module:
     from ..cells import COMPLEMENTS
     insts = []
     for i in mod.instances:
-        short = i.cell.removeprefix("busizer_pfal_")
-        if i.cell.startswith("busizer_pfal_") and short in COMPLEMENTS:
+        bd = names.pfal_base(i.cell)
+        if bd and bd[0] in COMPLEMENTS:
             conns = {}
             for pin, net in i.conns.items():
                 if pin in ("Y", "Y_N"):
                     pin = "Y_N" if pin == "Y" else "Y"
                 conns[pin] = net
-            i = Instance(i.name, f"busizer_pfal_{COMPLEMENTS[short]}", conns)
+            i = Instance(i.name, names.full(names.pfal(COMPLEMENTS[bd[0]], bd[1])), conns)
         insts.append(i)
     return Module(mod.name, list(mod.ports), dict(mod.directions), set(mod.wires), insts)
 

@@ -1,6 +1,6 @@
 """Run every sign-off check on the cells of some GDS files.
 
-    python -m busizer.signoff.run_all build/gds/busizer_inv_1.gds ... [--cdl FILE ...]
+    python -m busizer.signoff.run_all build/gds/busizer__inv_1.gds ... [--cdl FILE ...]
 
 Per top cell: one Magic process (DRC + LVS/PEX extraction), KLayout DRC,
 no-kit-cell, netgen LVS against the first reference CDL that defines the cell,
@@ -24,9 +24,9 @@ from .spice import sim_pfal, sim_static
 
 
 def find_ref(cdls, top):
-    """(file, subckt name) of the reference; also accepts the name without 'busizer_'."""
-    names = [top] + ([top[len("busizer_"):]] if top.startswith("busizer_") else [])
-    for n in names:
+    """(file, subckt name) of the reference; also accepts the short name (busizer.names)."""
+    from ..names import short
+    for n in dict.fromkeys([top, short(top)]):
         for f in cdls:
             if re.search(rf"^\.subckt\s+{re.escape(n)}\s", Path(f).read_text(), re.M | re.I):
                 return Path(f), n
@@ -39,7 +39,7 @@ def _ref_has_devices(ref: Path, name: str) -> bool:
 
 
 def sim_kind(top: str, ports: list[str]):
-    if "PC" in ports and {"A", "A_N", "Y", "Y_N"} <= set(ports) and top.endswith("pfal_buf"):
+    if "PC" in ports and {"A", "A_N", "Y", "Y_N"} <= set(ports) and "pfal_buf_" in top:
         return "pfal"
     if set(ports) <= {"A", "Y", "VPWR", "VGND", "VPB", "VNB"} and {"A", "Y"} <= set(ports):
         return "inv" if "inv" in top else ("buf" if "buf" in top else None)

@@ -21,7 +21,16 @@ def model_lib() -> Path:
 
 
 def lib_line(corner: str = "tt") -> str:
-    return f".lib \"{model_lib()}\" {corner}"
+    from ..charz.clock import pvt
+    return f".lib \"{model_lib()}\" {pvt(corner).model}"
+
+
+def corner_supply(corner: str, vdd: float | None = None, temp: float | None = None):
+    """(VDD, temperature) of a corner unless given: every bench runs at its
+    corner's supply, and the power clock swings to that supply."""
+    from ..charz.clock import pvt
+    c = pvt(corner)
+    return (c.vdd if vdd is None else vdd), (c.temp_c if temp is None else temp)
 
 
 def subckt_ports(netlist, name: str) -> list[str]:
@@ -95,12 +104,13 @@ def _pwl(points):
 
 
 def write_static_bench(netlist, subckt: str, out, kind: str = "inv", corner: str = "tt",
-                       vdd: float = VDD, period: float = 2e-9, slew: float = 50e-12,
-                       load_ff: float = 2.0, temp: float = 27.0) -> Path:
+                       vdd: float | None = None, period: float = 2e-9, slew: float = 50e-12,
+                       load_ff: float = 2.0, temp: float | None = None) -> Path:
     """Inverter/buffer bench: A pulses; checks Y rails and delays.
 
     Measures: y_low/y_high (Y level in each input state, sampled late in the
     half period), tphl/tplh (50 % delays). Ports A Y VPWR VGND [VPB VNB]."""
+    vdd, temp = corner_supply(corner, vdd, temp)
     ports = subckt_ports(netlist, subckt)
     m = {"A": "a", "Y": "y", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
     half = period / 2
@@ -134,9 +144,9 @@ Cl y 0 {load_ff}f
 
 
 def write_pfal_bench(netlist, subckt: str, out, bits=(1, 0, 1, 1, 0), corner: str = "tt",
-                     vdd: float = VDD, timing: PfalTiming = PfalTiming(),
+                     vdd: float | None = None, timing: PfalTiming = PfalTiming(),
                      inputs=(("A", "A_N"),), outputs=(("Y", "Y_N"),),
-                     load_ff: float = 2.0, temp: float = 27.0,
+                     load_ff: float = 2.0, temp: float | None = None,
                      truth=None) -> Path:
     """PFAL cell under a trapezoidal power clock PC (0 -> vdd ramp, hold, ramp down, wait).
 
@@ -152,6 +162,7 @@ def write_pfal_bench(netlist, subckt: str, out, bits=(1, 0, 1, 1, 0), corner: st
       o{i}_wait_{k} / o{i}n_wait_{k}  both rails at the end of the wait (reset).
     The expected values are written as comments '* expect name hi|lo' that
     `check_pfal` reads."""
+    vdd, temp = corner_supply(corner, vdd, temp)
     ports = subckt_ports(netlist, subckt)
     T = timing
     m = {"PC": "pc", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -241,7 +252,7 @@ def sim_static(netlist, subckt: str, kind: str = "inv", corners=("tt", "ss"), **
         deck = write_static_bench(netlist, subckt, wd / f"{subckt}.{c}.static.spice", kind, c, **kw)
         r = run_ngspice(deck)
         secs += r.seconds
-        vdd = kw.get("vdd", VDD)
+        vdd = corner_supply(c, kw.get("vdd"))[0]
         meas = r.details["meas"]
         bad = list(r.details["failed_meas"])
         if meas.get("y_high", 0) < 0.95 * vdd:
@@ -268,7 +279,7 @@ def sim_pfal(netlist, subckt: str, corners=("tt", "ss"), reset_lo_max: float = 0
         deck = write_pfal_bench(netlist, subckt, wd / f"{subckt}.{c}.pfal.spice", corner=c, **kw)
         r = run_ngspice(deck)
         secs += r.seconds
-        bad = list(r.details["failed_meas"]) + check_levels(r, deck, kw.get("vdd", VDD),
+        bad = list(r.details["failed_meas"]) + check_levels(r, deck, corner_supply(c, kw.get("vdd"))[0],
                                                            reset_lo_max=reset_lo_max)
         ok &= r.passed and not bad
         det[c] = {"meas": r.details["meas"], "violations": bad, "seconds": r.seconds,

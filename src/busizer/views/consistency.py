@@ -18,6 +18,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .. import names
+
 REL_TOL = 0.01
 ABS_TOL = 1e-4
 RESIM_TOL = 0.10
@@ -70,13 +72,13 @@ def table_value(lib_text: str, cell: str, pin: str, related: str, table: str,
 
 def resim(cell: str, lib_text: str, corner: str = "tt") -> tuple[float, float, str]:
     """(table value, fresh value, arc) of one arc of `cell` (library name,
-    e.g. 'pfal_xor2', 'sense', 'inv_1'): the first output's rise at the
+    e.g. 'pfal_xor2_1', 'sense_1', 'inv_1'): the first output's rise at the
     first table point."""
     from ..charz.cellmodel import cell_model
     from ..charz.clock import SPECIFIED_RAMPS
     from ..charz.core import characterise
     from ..charz.static import STATIC_CHARZ_CELLS, characterise_static, SLEWS_NS, LOADS_FF
-    gds = f"busizer_{cell}"
+    gds = names.full(cell)
     if cell in STATIC_CHARZ_CELLS:
         s = characterise_static(cell, corner, slews=(SLEWS_NS[0],), loads=(LOADS_FF[0],), tag="resim")
         y = "Y"

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .. import template as T  # noqa: E402
+from .. import names, template as T  # noqa: E402
 from ..cdl import write_atomic  # noqa: E402
 from ..errors import BusizerError  # noqa: E402
 from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS  # noqa: E402
@@ -105,7 +105,7 @@ def truth_table(cv: CellView) -> list[str]:
         return ["| " + " | ".join(fn.outputs) + " |", "|" + "---|" * len(fn.outputs),
                 "| " + " | ".join(str(v) for v in fn.outputs.values()) + " |"]
     from ..charz.cellmodel import cell_model
-    short = cv.name[len("busizer_"):]
+    short = names.short(cv.name)
     try:
         m = cell_model(short)
         ins, outs = list(m.inputs), list(m.outputs)
@@ -131,7 +131,7 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
     """data: corner -> CornerData (liberty_charz)."""
     from ..charz.cellmodel import cell_model
     from .liberty_charz import LOADS_FF, pc_slew_ns
-    short = cv.name[len("busizer_"):]
+    short = names.short(cv.name)
     fn = cell_function(cv.circuit)
     sites = cv.width // T.SITE_WIDTH
     n = len(cv.circuit.devices)
@@ -239,7 +239,7 @@ def write_datasheets(views: dict[str, CellView], data: dict, outdir: Path, gds_l
     cells = {c.name: c for c in gds_lib.cells}
     out = []
     for name, cv in views.items():
-        short = name[len("busizer_"):]
+        short = names.short(name)
         pngs = {"layout": layout_png(cells[name], outdir / f"{name}.layout.png")}
         ttd = data.get("tt")
         if ttd is not None and short in ttd.pfal:

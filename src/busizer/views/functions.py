@@ -10,6 +10,7 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
+from .. import names
 from ..netlist import Circuit
 from .cellview import POWER_NETS, port_direction, tie_value
 
@@ -38,11 +39,11 @@ def sop(names: list[str], table: dict[tuple[int, ...], int]) -> str:
 
 
 def complement_of(name: str) -> str | None:
-    """'busizer_pfal_nand2' -> 'busizer_pfal_and2' (the drawn cell it is made from)."""
+    """'busizer__pfal_nand2_1' -> 'busizer__pfal_and2_1' (the drawn cell it is made from)."""
     from ..cells import COMPLEMENTS
-    short = name.removeprefix("busizer_").removeprefix("pfal_")
-    if name.removeprefix("busizer_").startswith("pfal_") and short in COMPLEMENTS:
-        return f"busizer_pfal_{COMPLEMENTS[short]}"
+    bd = names.pfal_base(name)
+    if bd and bd[0] in COMPLEMENTS:
+        return names.full(names.pfal(COMPLEMENTS[bd[0]], bd[1]))
     return None
 
 
@@ -52,15 +53,10 @@ def swap_rails(outputs: dict[str, str]) -> dict[str, str]:
 
 
 def pfal_base(name: str) -> str | None:
-    """'busizer_pfal_buf_2' -> 'buf'; None if not a PFAL cell."""
+    """'busizer__pfal_buf_2' -> 'buf'; None if not a PFAL cell."""
     from ..cells import PFAL_CELLS
-    short = name.removeprefix("busizer_")
-    if not short.startswith("pfal_"):
-        return None
-    base = short[len("pfal_"):]
-    if base not in PFAL_CELLS and "_" in base and base.rsplit("_", 1)[1].isdigit():
-        base = base.rsplit("_", 1)[0]
-    return base if base in PFAL_CELLS else None
+    bd = names.pfal_base(name)
+    return bd[0] if bd and bd[0] in PFAL_CELLS else None
 
 
 def signal_ports(c: Circuit) -> tuple[list[str], list[str]]:
@@ -71,7 +67,7 @@ def signal_ports(c: Circuit) -> tuple[list[str], list[str]]:
 
 def cell_function(c: Circuit) -> CellFunction:
     from ..cells import PFAL_CELLS
-    short = c.name.removeprefix("busizer_")
+    short = names.short(c.name)
     comp = complement_of(c.name)
     if comp:
         import dataclasses
@@ -87,9 +83,9 @@ def cell_function(c: Circuit) -> CellFunction:
             outs[y] = sop(ins, table)
             outs[y + "_N"] = sop(ins, {k: 1 - v for k, v in table.items()})
         return CellFunction("pfal", ins, outs)
-    if short == "conv":
+    if short == "conv_1":
         return CellFunction("conv", ["D"], {"Y": "D", "Y_N": "!D"})
-    if short == "sense":
+    if short == "sense_1":
         return CellFunction("sense", ["A"], {"Q": "IQ"})
     ins, outs = signal_ports(c)
     if not outs:

@@ -12,6 +12,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .. import names
 from ..cdl import write_atomic
 from .cellview import CLOCK_NETS, POWER_NETS, CellView
 from .functions import cell_function, sop  # noqa: F401  (sop re-exported)
@@ -91,7 +92,8 @@ def cell_liberty(cv: CellView) -> str:
     return "\n".join(L) + "\n"
 
 
-def library_head(name: str, comment: str, opcond: str, process, temp, max_transition) -> str:
+def library_head(name: str, comment: str, opcond: str, process, temp, max_transition,
+                 vdd: float = VDD) -> str:
     """The library group's opening, shared by the placeholder and the
     characterised Liberty: units, supplies, one operating condition, the
     thresholds the characteriser measures with (charz.measure)."""
@@ -108,16 +110,16 @@ library ({name}) {{
   capacitive_load_unit (1, pf) ;
   nom_process : {process} ;
   nom_temperature : {temp} ;
-  nom_voltage : {VDD} ;
-  voltage_map (VPWR, {VDD}) ;
-  voltage_map (VPB, {VDD}) ;
+  nom_voltage : {vdd} ;
+  voltage_map (VPWR, {vdd}) ;
+  voltage_map (VPB, {vdd}) ;
   voltage_map (VGND, 0) ;
   voltage_map (VNB, 0) ;
   default_operating_conditions : {opcond} ;
   operating_conditions ({opcond}) {{
     process : {process} ;
     temperature : {temp} ;
-    voltage : {VDD} ;
+    voltage : {vdd} ;
   }}
   slew_lower_threshold_pct_fall : {lo} ;
   slew_lower_threshold_pct_rise : {lo} ;
@@ -152,9 +154,9 @@ def complement_views(cells: list[CellView]) -> list[CellView]:
     by_name = {c.name: c for c in cells}
     out = []
     for alias, base in COMPLEMENTS.items():
-        cv = by_name.get(f"busizer_pfal_{base}")
+        cv = by_name.get(names.full(names.pfal(base)))
         if cv is not None:
-            name = f"busizer_pfal_{alias}"
+            name = names.full(names.pfal(alias))
             out.append(dataclasses.replace(cv, name=name, circuit=dataclasses.replace(cv.circuit, name=name)))
     return out
 

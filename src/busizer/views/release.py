@@ -13,6 +13,7 @@ from __future__ import annotations
 import time
 from pathlib import Path
 
+from .. import names
 from ..cdl import write_atomic
 from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS
 from ..errors import BusizerError
@@ -63,8 +64,8 @@ def render(root: Path, corners=CORNERS, views=None, charz_root=None, datasheets:
         period = 4 * SPECIFIED_RAMPS[0] * 1e9
         load = round(data["tt"].stage_load_pf() * 1000, 1) if "tt" in data else 2.0
         for short, _ in EQUIVALENTS.items():
-            name = f"pfal_{short}"
-            if f"busizer_{name}" in v.cells:
+            name = names.pfal(short)
+            if names.full(name) in v.cells:
                 hd[name] = simulate(short, "tt", load_ff=load, period_ns=period)
         write_datasheets(v.cells, data, root / DATASHEET_DIR, gdstk.read_gds(str(v.gds)), hd, log=log)
     out["report"] = write_report(root / REPORT, data)

@@ -12,6 +12,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .. import names
 from ..cdl import write_atomic
 from ..netlist import Circuit
 from .cellview import POWER_NETS, port_direction
@@ -30,7 +31,7 @@ def measured_timing(name: str, timing) -> dict:
     if timing is None:
         return {}
     from ..charz.clock import SPECIFIED_RAMPS
-    short = name[len("busizer_"):]
+    short = names.short(name)
     if short in timing.static:
         s = timing.static[short]
         return {"delay_ns": round(max(s.cell_rise_ns[1][1], s.cell_fall_ns[1][1]), 3)}
@@ -184,9 +185,9 @@ def library_verilog(circuits: list[Circuit], timing=None) -> str:
     mods = [cell_module(c, timing) for c in circuits]
     by_name = {c.name: c for c in circuits}
     for alias, base in COMPLEMENTS.items():
-        b = by_name.get(f"busizer_pfal_{base}")
+        b = by_name.get(names.full(names.pfal(base)))
         if b is not None:
-            mods.append(complement_module(f"busizer_pfal_{alias}", b))
+            mods.append(complement_module(names.full(names.pfal(alias)), b))
     return "\n".join(head) + "\n".join(mods)
 
 

@@ -13,17 +13,17 @@ module chain_tb;
   initial begin #(T/8 + T/2);   forever begin PC2 = 1; #(T/2); PC2 = 0; #(T/2); end end
   initial begin #(T/8 + 3*T/4); forever begin PC3 = 1; #(T/2); PC3 = 0; #(T/2); end end
   wire A, A_N, B, B_N, C, C_N, S1, S1_N, C1, C1_N, S2, S2_N, C2, C2_N, S3, S3_N, C3, C3_N, SQ, CQ;
-  busizer_conv ua (.D(a), .Y(A), .Y_N(A_N), .PC(PC0));
-  busizer_conv ub (.D(b), .Y(B), .Y_N(B_N), .PC(PC0));
-  busizer_conv uc (.D(c), .Y(C), .Y_N(C_N), .PC(PC0));
-  busizer_pfal_fa ufa (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .CIN(C), .CIN_N(C_N),
+  busizer__conv_1 ua (.D(a), .Y(A), .Y_N(A_N), .PC(PC0));
+  busizer__conv_1 ub (.D(b), .Y(B), .Y_N(B_N), .PC(PC0));
+  busizer__conv_1 uc (.D(c), .Y(C), .Y_N(C_N), .PC(PC0));
+  busizer__pfal_fa_1 ufa (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .CIN(C), .CIN_N(C_N),
                        .SUM(S1), .SUM_N(S1_N), .COUT(C1), .COUT_N(C1_N), .PC(PC1));
-  busizer_pfal_buf us2 (.A(S1), .A_N(S1_N), .Y(S2), .Y_N(S2_N), .PC(PC2));
-  busizer_pfal_buf uc2 (.A(C1), .A_N(C1_N), .Y(C2), .Y_N(C2_N), .PC(PC2));
-  busizer_pfal_buf us3 (.A(S2), .A_N(S2_N), .Y(S3), .Y_N(S3_N), .PC(PC3));
-  busizer_pfal_buf uc3 (.A(C2), .A_N(C2_N), .Y(C3), .Y_N(C3_N), .PC(PC3));
-  busizer_sense uss (.A(S3), .A_N(S3_N), .Q(SQ));
-  busizer_sense ucs (.A(C3), .A_N(C3_N), .Q(CQ));
+  busizer__pfal_buf_1 us2 (.A(S1), .A_N(S1_N), .Y(S2), .Y_N(S2_N), .PC(PC2));
+  busizer__pfal_buf_1 uc2 (.A(C1), .A_N(C1_N), .Y(C2), .Y_N(C2_N), .PC(PC2));
+  busizer__pfal_buf_1 us3 (.A(S2), .A_N(S2_N), .Y(S3), .Y_N(S3_N), .PC(PC3));
+  busizer__pfal_buf_1 uc3 (.A(C2), .A_N(C2_N), .Y(C3), .Y_N(C3_N), .PC(PC3));
+  busizer__sense_1 uss (.A(S3), .A_N(S3_N), .Q(SQ));
+  busizer__sense_1 ucs (.A(C3), .A_N(C3_N), .Q(CQ));
   integer k, errors = 0, checked = 0;
   reg [2:0] v;
   initial begin

@@ -4,7 +4,7 @@ module nand2_tb;
   reg PC = 0, a = 0, b = 0;
   wire Y, Y_N;
   integer k, errors = 0;
-  busizer_pfal_nand2 u (.A(a), .A_N(~a), .B(b), .B_N(~b), .Y(Y), .Y_N(Y_N), .PC(PC));
+  busizer__pfal_nand2_1 u (.A(a), .A_N(~a), .B(b), .B_N(~b), .Y(Y), .Y_N(Y_N), .PC(PC));
   initial begin
     for (k = 0; k < 4; k = k + 1) begin
       {a, b} = k;

@@ -1,0 +1,182 @@
+"""The one list of unmet figures: reports/unmet.md, generated, never edited.
+
+Every figure the library promises and has not yet met is a row with its
+measured number. The rows come from the library's own measurements:
+
+* function at a specified ramp (3.16 and 10 ns) at a corner, with the load
+  stage alone or with the Liberty's second load point: a failing point is
+  a row, and the Liberty of that corner leaves it out (the cell's PC
+  transition axis or its load axis is cut, and max_capacitance with it);
+* function at the 1 ns ramp at tt, which the sizing issue promises;
+* the energy targets of the sizing issue (post-layout, tt, 10 ns);
+* an adiabatic cell that does not spend less energy per operation than its
+  static sky130_fd_sc_hd equivalent at the same period and load.
+
+A failing measurement that the Liberty cannot leave out -- a cell with no
+specified ramp that works with the load stage alone at some corner, or a
+static cell that fails -- fails the build instead (`check_shippable`).
+`check_covered` fails the build when the measurements show an unmet figure
+that the committed list does not have: a new failure is never silently
+absorbed, someone has to commit it to the list.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..charz.clock import RAMPS, SPECIFIED_RAMPS, pvt
+from ..errors import BusizerError
+
+# Sizing issue targets: post-layout energy per cycle at tt, 10 ns ramp (fJ).
+ENERGY_TARGETS_FJ = {"pfal_buf_1": 0.8, "pfal_xor2_1": 2.5, "pfal_fa_1": 10.0}
+TARGET_RAMP = RAMPS[-1]
+# Ramps outside the specified set that a cell must still work at, per corner.
+PROMISED_EXTRA_RAMPS = {"tt": (RAMPS[0],)}
+
+TITLE = "# Unmet figures"
+HEADER = "| what | target | measured | cell | corner | where measured |"
+
+
+@dataclass(frozen=True)
+class Row:
+    what: str
+    target: str
+    measured: str
+    cell: str
+    corner: str
+    where: str
+
+    @property
+    def key(self) -> tuple[str, str, str]:
+        return (self.what, self.cell, self.corner)
+
+    def line(self) -> str:
+        return (f"| {self.what} | {self.target} | {self.measured} | {self.cell} | {self.corner} | "
+                f"{self.where} |")
+
+
+def _specified(r) -> bool:
+    return r.ramp_ns * 1e-9 >= SPECIFIED_RAMPS[0] * 0.999
+
+
+def _promised(r) -> bool:
+    extra = PROMISED_EXTRA_RAMPS.get(r.corner, ())
+    return _specified(r) or any(abs(r.ramp_ns - x * 1e9) < 1e-6 for x in extra)
+
+
+def _violation_text(r) -> str:
+    v = r.violations
+    first = v[0].replace("|", "/") if v else "no violation text"
+    return f"{len(v)} violation(s); first: {first}"
+
+
+def function_rows(data: dict) -> list[Row]:
+    """data: corner -> liberty_charz.CornerData."""
+    rows = []
+    for corner, d in data.items():
+        tag = pvt(corner).tag
+        for cell, results in d.pfal.items():
+            for r in results:
+                if r.functional or not _promised(r):
+                    continue
+                load = f"load stage + {r.extra_load_ff:g} fF per rail" if r.extra_load_ff else "load stage"
+                cut = ("Liberty cuts this load" if r.extra_load_ff and _specified(r)
+                       else "Liberty cuts this ramp" if _specified(r) else "outside the Liberty")
+                rows.append(Row(f"function at {r.ramp_ns:.3g} ns ramp, {load}",
+                                "every vector", f"{_violation_text(r)} ({cut})", cell, tag,
+                                "reports/characterisation.md"))
+    return rows
+
+
+def energy_rows(data: dict) -> list[Row]:
+    d = data.get("tt")
+    if d is None:
+        return []
+    rows = []
+    for cell, target in ENERGY_TARGETS_FJ.items():
+        r = next((x for x in d.pfal.get(cell, []) if not x.extra_load_ff
+                  and abs(x.ramp_ns - TARGET_RAMP * 1e9) < 1e-6), None)
+        if r is None:
+            raise BusizerError(f"no tt {TARGET_RAMP * 1e9:.3g} ns result for {cell}: "
+                               "the energy target cannot be judged; run `busizer views`")
+        if r.energy_fj > target:
+            rows.append(Row(f"energy per cycle at {TARGET_RAMP * 1e9:.3g} ns ramp", f"<= {target:g} fJ",
+                            f"{r.energy_fj:.2f} fJ", cell, pvt("tt").tag, "reports/characterisation.md"))
+    return rows
+
+
+def static_rows(data: dict, hd: dict) -> list[Row]:
+    """hd: PFAL short name -> hd_compare.HdResult at tt, the first specified ramp's period."""
+    d = data.get("tt")
+    rows = []
+    for cell, h in hd.items():
+        r = next((x for x in (d.pfal.get(cell, []) if d else []) if not x.extra_load_ff
+                  and abs(x.ramp_ns - SPECIFIED_RAMPS[0] * 1e9) < 1e-6), None)
+        if r is None or r.energy_fj < h.energy_fj:
+            continue
+        rows.append(Row(f"energy below the static {h.cell} (period {h.period_ns:.3g} ns, "
+                        f"{h.load_ff:g} fF)", f"< {h.energy_fj:.2f} fJ",
+                        f"{r.energy_fj:.2f} fJ ({r.energy_fj / h.energy_fj:.2f}x)", cell,
+                        pvt("tt").tag, f"datasheets/busizer__{cell}.md"))
+    return rows
+
+
+def rows_for(data: dict, hd: dict | None = None) -> list[Row]:
+    return function_rows(data) + energy_rows(data) + static_rows(data, hd or {})
+
+
+def check_shippable(data: dict) -> None:
+    """Fail where the Liberty could promise nothing: a clocked cell with no
+    specified ramp that works with the load stage alone, or a failing static
+    cell, at any corner."""
+    bad = []
+    for corner, d in data.items():
+        for cell, results in d.pfal.items():
+            ok = [r for r in results if _specified(r) and not r.extra_load_ff and r.functional]
+            if not ok:
+                bad.append(f"{cell} at {pvt(corner).tag} fails at every specified ramp")
+        for cell, s in d.static.items():
+            if not s.functional:
+                bad.append(f"{cell} at {pvt(corner).tag}: {s.violations[:1]}")
+    if bad:
+        raise BusizerError("not shippable, nothing to promise: " + "; ".join(bad[:4])
+                           + ": fix the cell (no Liberty written)")
+
+
+def render(rows: list[Row]) -> str:
+    L = [TITLE, "",
+         "Generated by `busizer views` (busizer.views.unmet) from the library's own measurements; "
+         "never edited by hand. Every figure the library promises and has not yet met, with its "
+         "measured number. The Liberty of each corner leaves out every ramp and load listed here. "
+         "`make release` refuses while this list has a row.", ""]
+    if not rows:
+        return "\n".join(L + ["No unmet figures.", ""])
+    L += [f"{len(rows)} unmet figure(s).", "", HEADER, "|---|---|---|---|---|---|"]
+    L += [r.line() for r in rows]
+    return "\n".join(L) + "\n"
+
+
+def parse(text: str) -> list[Row]:
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("| ") or line == HEADER:
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split(" | ")]
+        if len(cells) == 6:
+            rows.append(Row(*cells))
+    return rows
+
+
+def check_covered(rows: list[Row], committed: list[Row]) -> None:
+    """Every unmet figure measured now must already be in the committed list."""
+    have = {r.key for r in committed}
+    new = [r for r in rows if r.key not in have]
+    if new:
+        raise BusizerError(
+            f"{len(new)} unmet figure(s) measured but not in reports/unmet.md, e.g. "
+            f"{new[0].cell} {new[0].corner}: {new[0].what}: {new[0].measured}: fix the cell, or "
+            "run `make views` and commit the regenerated list")
+
+
+def row_count(path: Path) -> int:
+    return len(parse(Path(path).read_text())) if Path(path).exists() else 0
