@@ -9,7 +9,7 @@ BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 JOBS   ?= $(shell nproc)
 
-.PHONY: library views test venv clean
+.PHONY: library views test release venv clean
 
 $(STAMP): pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "busizer: $(PYTHON) not found: install Python 3.11 or pass PYTHON=/path/to/python3.11" >&2; exit 2; }
@@ -20,19 +20,28 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP)
 
+# Draw every cell and sign it off (DRC x2, LVS, the characterisation at
+# every corner), route the demo block, render every view under build/views
+# and compare it with the committed lib/, datasheets/ and reports/.
 library: $(STAMP)
 	$(BIN)/busizer cdl -o build/cdl
 	$(BIN)/busizer check -j $(JOBS)
 	$(BIN)/busizer block tests/cases/pnr/bz_demo.v
-	$(BIN)/busizer views -j $(JOBS)
+	$(BIN)/busizer views --check -j $(JOBS)
 
-# characterise every cell (tt/ss/ff) and rewrite lib/, datasheets/ and
-# reports/characterisation.md
+# rewrite the committed lib/, datasheets/, reports/characterisation.md and
+# reports/unmet.md (characterising first unless `busizer check` just did)
 views: $(STAMP)
 	$(BIN)/busizer views -j $(JOBS)
 
-test: $(STAMP)
+# The tests check what `make library` measured (build/records/) and add the
+# damaged copies and the checks of their own; a failing main command fails them.
+test: library
 	$(BIN)/python -m pytest -q --durations=25
+
+# a tag and a tarball under build/release/; refused while reports/unmet.md has a row
+release: library
+	$(BIN)/busizer release
 
 clean:
 	rm -rf build

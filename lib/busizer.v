@@ -1,7 +1,7 @@
 // busizer cell models; generated from the cell descriptions, do not edit.
 `timescale 1ns / 1ps
 `celldefine
-module busizer_inv_1 (A, Y
+module busizer__inv_1 (A, Y
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -18,13 +18,13 @@ module busizer_inv_1 (A, Y
 `endif
   assign Y = !A;
   specify
-    (A => Y) = (0.16, 0.16);
+    (A => Y) = (0.161, 0.161);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_buf_1 (A, Y
+module busizer__buf_1 (A, Y
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -47,7 +47,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_buf_4 (A, Y
+module busizer__buf_4 (A, Y
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -70,7 +70,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_tiehi (Y
+module busizer__tiehi_1 (Y
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -89,7 +89,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_tielo (Y
+module busizer__tielo_1 (Y
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -108,7 +108,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_tap (
+module busizer__tap_1 (
 `ifdef USE_POWER_PINS
   VPWR, VGND, VPB, VNB
 `endif
@@ -125,7 +125,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_fill_1 (
+module busizer__fill_1 (
 `ifdef USE_POWER_PINS
   VPWR, VGND, VPB, VNB
 `endif
@@ -142,7 +142,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_fill_2 (
+module busizer__fill_2 (
 `ifdef USE_POWER_PINS
   VPWR, VGND, VPB, VNB
 `endif
@@ -159,7 +159,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_fill_4 (
+module busizer__fill_4 (
 `ifdef USE_POWER_PINS
   VPWR, VGND, VPB, VNB
 `endif
@@ -176,7 +176,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_decap_4 (
+module busizer__decap_4 (
 `ifdef USE_POWER_PINS
   VPWR, VGND, VPB, VNB
 `endif
@@ -193,7 +193,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_decap_8 (
+module busizer__decap_8 (
 `ifdef USE_POWER_PINS
   VPWR, VGND, VPB, VNB
 `endif
@@ -210,7 +210,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_buf (A, A_N, Y, Y_N, PC
+module busizer__pfal_buf_1 (A, A_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -235,15 +235,15 @@ module busizer_pfal_buf (A, A_N, Y, Y_N, PC
     (posedge PC => (Y_N +: 1'b1)) = (0.045, 0.045);
     (negedge PC => (Y_N +: 1'b0)) = (0.045, 0.045);
     $setup(A, posedge PC, 3.107);
-    $hold(posedge PC, A, 3.488);
+    $hold(posedge PC, A, 3.499);
     $setup(A_N, posedge PC, 3.107);
-    $hold(posedge PC, A_N, 3.488);
+    $hold(posedge PC, A_N, 3.499);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_and2 (A, A_N, B, B_N, Y, Y_N, PC
+module busizer__pfal_and2_1 (A, A_N, B, B_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -268,19 +268,19 @@ module busizer_pfal_and2 (A, A_N, B, B_N, Y, Y_N, PC
     (posedge PC => (Y_N +: 1'b1)) = (0.11, 0.11);
     (negedge PC => (Y_N +: 1'b0)) = (0.11, 0.11);
     $setup(A, posedge PC, 3.103);
-    $hold(posedge PC, A, 3.446);
+    $hold(posedge PC, A, 3.456);
     $setup(A_N, posedge PC, 3.103);
-    $hold(posedge PC, A_N, 3.446);
+    $hold(posedge PC, A_N, 3.456);
     $setup(B, posedge PC, 3.103);
-    $hold(posedge PC, B, 3.446);
+    $hold(posedge PC, B, 3.456);
     $setup(B_N, posedge PC, 3.103);
-    $hold(posedge PC, B_N, 3.446);
+    $hold(posedge PC, B_N, 3.456);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_or2 (A, A_N, B, B_N, Y, Y_N, PC
+module busizer__pfal_or2_1 (A, A_N, B, B_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -304,20 +304,20 @@ module busizer_pfal_or2 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.129, 0.129);
     (posedge PC => (Y_N +: 1'b1)) = (0.129, 0.129);
     (negedge PC => (Y_N +: 1'b0)) = (0.129, 0.129);
-    $setup(A, posedge PC, 3.102);
-    $hold(posedge PC, A, 3.458);
-    $setup(A_N, posedge PC, 3.102);
-    $hold(posedge PC, A_N, 3.458);
-    $setup(B, posedge PC, 3.102);
-    $hold(posedge PC, B, 3.458);
-    $setup(B_N, posedge PC, 3.102);
-    $hold(posedge PC, B_N, 3.458);
+    $setup(A, posedge PC, 3.101);
+    $hold(posedge PC, A, 3.469);
+    $setup(A_N, posedge PC, 3.101);
+    $hold(posedge PC, A_N, 3.469);
+    $setup(B, posedge PC, 3.101);
+    $hold(posedge PC, B, 3.469);
+    $setup(B_N, posedge PC, 3.101);
+    $hold(posedge PC, B_N, 3.469);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_xor2 (A, A_N, B, B_N, Y, Y_N, PC
+module busizer__pfal_xor2_1 (A, A_N, B, B_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -341,20 +341,20 @@ module busizer_pfal_xor2 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.118, 0.118);
     (posedge PC => (Y_N +: 1'b1)) = (0.118, 0.118);
     (negedge PC => (Y_N +: 1'b0)) = (0.118, 0.118);
-    $setup(A, posedge PC, 3.089);
-    $hold(posedge PC, A, 3.448);
-    $setup(A_N, posedge PC, 3.089);
-    $hold(posedge PC, A_N, 3.448);
-    $setup(B, posedge PC, 3.089);
-    $hold(posedge PC, B, 3.448);
-    $setup(B_N, posedge PC, 3.089);
-    $hold(posedge PC, B_N, 3.448);
+    $setup(A, posedge PC, 3.09);
+    $hold(posedge PC, A, 3.458);
+    $setup(A_N, posedge PC, 3.09);
+    $hold(posedge PC, A_N, 3.458);
+    $setup(B, posedge PC, 3.09);
+    $hold(posedge PC, B, 3.458);
+    $setup(B_N, posedge PC, 3.09);
+    $hold(posedge PC, B_N, 3.458);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_mux2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
+module busizer__pfal_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -374,28 +374,28 @@ module busizer_pfal_mux2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.145, 0.145);
-    (negedge PC => (Y +: 1'b0)) = (0.145, 0.145);
-    (posedge PC => (Y_N +: 1'b1)) = (0.145, 0.145);
-    (negedge PC => (Y_N +: 1'b0)) = (0.145, 0.145);
-    $setup(A0, posedge PC, 3.091);
-    $hold(posedge PC, A0, 3.464);
-    $setup(A0_N, posedge PC, 3.091);
-    $hold(posedge PC, A0_N, 3.464);
-    $setup(A1, posedge PC, 3.091);
-    $hold(posedge PC, A1, 3.464);
-    $setup(A1_N, posedge PC, 3.091);
-    $hold(posedge PC, A1_N, 3.464);
-    $setup(S, posedge PC, 3.091);
-    $hold(posedge PC, S, 3.464);
-    $setup(S_N, posedge PC, 3.091);
-    $hold(posedge PC, S_N, 3.464);
+    (posedge PC => (Y +: 1'b1)) = (0.144, 0.144);
+    (negedge PC => (Y +: 1'b0)) = (0.144, 0.144);
+    (posedge PC => (Y_N +: 1'b1)) = (0.144, 0.144);
+    (negedge PC => (Y_N +: 1'b0)) = (0.144, 0.144);
+    $setup(A0, posedge PC, 3.09);
+    $hold(posedge PC, A0, 3.475);
+    $setup(A0_N, posedge PC, 3.09);
+    $hold(posedge PC, A0_N, 3.475);
+    $setup(A1, posedge PC, 3.09);
+    $hold(posedge PC, A1, 3.475);
+    $setup(A1_N, posedge PC, 3.09);
+    $hold(posedge PC, A1_N, 3.475);
+    $setup(S, posedge PC, 3.09);
+    $hold(posedge PC, S, 3.475);
+    $setup(S_N, posedge PC, 3.09);
+    $hold(posedge PC, S_N, 3.475);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_ao21 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
+module busizer__pfal_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -420,23 +420,23 @@ module busizer_pfal_ao21 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
     (posedge PC => (Y_N +: 1'b1)) = (0.203, 0.203);
     (negedge PC => (Y_N +: 1'b0)) = (0.203, 0.203);
     $setup(A1, posedge PC, 3.095);
-    $hold(posedge PC, A1, 3.461);
+    $hold(posedge PC, A1, 3.471);
     $setup(A1_N, posedge PC, 3.095);
-    $hold(posedge PC, A1_N, 3.461);
+    $hold(posedge PC, A1_N, 3.471);
     $setup(A2, posedge PC, 3.095);
-    $hold(posedge PC, A2, 3.461);
+    $hold(posedge PC, A2, 3.471);
     $setup(A2_N, posedge PC, 3.095);
-    $hold(posedge PC, A2_N, 3.461);
+    $hold(posedge PC, A2_N, 3.471);
     $setup(B1, posedge PC, 3.095);
-    $hold(posedge PC, B1, 3.461);
+    $hold(posedge PC, B1, 3.471);
     $setup(B1_N, posedge PC, 3.095);
-    $hold(posedge PC, B1_N, 3.461);
+    $hold(posedge PC, B1_N, 3.471);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_maj3 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -456,28 +456,28 @@ module busizer_pfal_maj3 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.4, 0.4);
-    (negedge PC => (Y +: 1'b0)) = (0.4, 0.4);
-    (posedge PC => (Y_N +: 1'b1)) = (0.4, 0.4);
-    (negedge PC => (Y_N +: 1'b0)) = (0.4, 0.4);
+    (posedge PC => (Y +: 1'b1)) = (0.406, 0.406);
+    (negedge PC => (Y +: 1'b0)) = (0.406, 0.406);
+    (posedge PC => (Y_N +: 1'b1)) = (0.406, 0.406);
+    (negedge PC => (Y_N +: 1'b0)) = (0.406, 0.406);
     $setup(A, posedge PC, 3.089);
-    $hold(posedge PC, A, 3.455);
+    $hold(posedge PC, A, 3.465);
     $setup(A_N, posedge PC, 3.089);
-    $hold(posedge PC, A_N, 3.455);
+    $hold(posedge PC, A_N, 3.465);
     $setup(B, posedge PC, 3.089);
-    $hold(posedge PC, B, 3.455);
+    $hold(posedge PC, B, 3.465);
     $setup(B_N, posedge PC, 3.089);
-    $hold(posedge PC, B_N, 3.455);
+    $hold(posedge PC, B_N, 3.465);
     $setup(C, posedge PC, 3.089);
-    $hold(posedge PC, C, 3.455);
+    $hold(posedge PC, C, 3.465);
     $setup(C_N, posedge PC, 3.089);
-    $hold(posedge PC, C_N, 3.455);
+    $hold(posedge PC, C_N, 3.465);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_xor3 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+module busizer__pfal_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -497,28 +497,28 @@ module busizer_pfal_xor3 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.205, 0.205);
-    (negedge PC => (Y +: 1'b0)) = (0.205, 0.205);
-    (posedge PC => (Y_N +: 1'b1)) = (0.205, 0.205);
-    (negedge PC => (Y_N +: 1'b0)) = (0.205, 0.205);
+    (posedge PC => (Y +: 1'b1)) = (0.204, 0.204);
+    (negedge PC => (Y +: 1'b0)) = (0.204, 0.204);
+    (posedge PC => (Y_N +: 1'b1)) = (0.204, 0.204);
+    (negedge PC => (Y_N +: 1'b0)) = (0.204, 0.204);
     $setup(A, posedge PC, 3.083);
-    $hold(posedge PC, A, 3.488);
+    $hold(posedge PC, A, 3.499);
     $setup(A_N, posedge PC, 3.083);
-    $hold(posedge PC, A_N, 3.488);
+    $hold(posedge PC, A_N, 3.499);
     $setup(B, posedge PC, 3.083);
-    $hold(posedge PC, B, 3.488);
+    $hold(posedge PC, B, 3.499);
     $setup(B_N, posedge PC, 3.083);
-    $hold(posedge PC, B_N, 3.488);
+    $hold(posedge PC, B_N, 3.499);
     $setup(C, posedge PC, 3.083);
-    $hold(posedge PC, C, 3.488);
+    $hold(posedge PC, C, 3.499);
     $setup(C_N, posedge PC, 3.083);
-    $hold(posedge PC, C_N, 3.488);
+    $hold(posedge PC, C_N, 3.499);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_fa (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N, PC
+module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -542,32 +542,32 @@ module busizer_pfal_fa (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N, PC
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.282, 0.282);
-    (negedge PC => (SUM +: 1'b0)) = (0.282, 0.282);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.282, 0.282);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.282, 0.282);
-    (posedge PC => (COUT +: 1'b1)) = (0.282, 0.282);
-    (negedge PC => (COUT +: 1'b0)) = (0.282, 0.282);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.282, 0.282);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.282, 0.282);
-    $setup(A, posedge PC, 3.033);
-    $hold(posedge PC, A, 3.607);
-    $setup(A_N, posedge PC, 3.033);
-    $hold(posedge PC, A_N, 3.607);
-    $setup(B, posedge PC, 3.033);
-    $hold(posedge PC, B, 3.607);
-    $setup(B_N, posedge PC, 3.033);
-    $hold(posedge PC, B_N, 3.607);
-    $setup(CIN, posedge PC, 3.033);
-    $hold(posedge PC, CIN, 3.607);
-    $setup(CIN_N, posedge PC, 3.033);
-    $hold(posedge PC, CIN_N, 3.607);
+    (posedge PC => (SUM +: 1'b1)) = (0.284, 0.284);
+    (negedge PC => (SUM +: 1'b0)) = (0.284, 0.284);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.284, 0.284);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.284, 0.284);
+    (posedge PC => (COUT +: 1'b1)) = (0.284, 0.284);
+    (negedge PC => (COUT +: 1'b0)) = (0.284, 0.284);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.284, 0.284);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.284, 0.284);
+    $setup(A, posedge PC, 3.032);
+    $hold(posedge PC, A, 3.622);
+    $setup(A_N, posedge PC, 3.032);
+    $hold(posedge PC, A_N, 3.622);
+    $setup(B, posedge PC, 3.032);
+    $hold(posedge PC, B, 3.622);
+    $setup(B_N, posedge PC, 3.032);
+    $hold(posedge PC, B_N, 3.622);
+    $setup(CIN, posedge PC, 3.032);
+    $hold(posedge PC, CIN, 3.622);
+    $setup(CIN_N, posedge PC, 3.032);
+    $hold(posedge PC, CIN_N, 3.622);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_conv (D, Y, Y_N, PC
+module busizer__conv_1 (D, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -587,10 +587,10 @@ module busizer_conv (D, Y, Y_N, PC
   assign Y = PC & y_q;
   assign Y_N = PC & ~y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.044, 0.044);
-    (negedge PC => (Y +: 1'b0)) = (0.044, 0.044);
-    (posedge PC => (Y_N +: 1'b1)) = (0.044, 0.044);
-    (negedge PC => (Y_N +: 1'b0)) = (0.044, 0.044);
+    (posedge PC => (Y +: 1'b1)) = (0.045, 0.045);
+    (negedge PC => (Y +: 1'b0)) = (0.045, 0.045);
+    (posedge PC => (Y_N +: 1'b1)) = (0.045, 0.045);
+    (negedge PC => (Y_N +: 1'b0)) = (0.045, 0.045);
     $setup(D, posedge PC, 4.585);
     $hold(posedge PC, D, 8.064);
   endspecify
@@ -598,7 +598,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_sense (A, A_N, Q
+module busizer__sense_1 (A, A_N, Q
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -628,7 +628,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_buf_2 (A, A_N, Y, Y_N, PC
+module busizer__pfal_buf_2 (A, A_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -653,15 +653,15 @@ module busizer_pfal_buf_2 (A, A_N, Y, Y_N, PC
     (posedge PC => (Y_N +: 1'b1)) = (0.038, 0.038);
     (negedge PC => (Y_N +: 1'b0)) = (0.038, 0.038);
     $setup(A, posedge PC, 3.102);
-    $hold(posedge PC, A, 3.504);
+    $hold(posedge PC, A, 3.516);
     $setup(A_N, posedge PC, 3.102);
-    $hold(posedge PC, A_N, 3.504);
+    $hold(posedge PC, A_N, 3.516);
   endspecify
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_inv (A, A_N, Y, Y_N, PC
+module busizer__pfal_inv_1 (A, A_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -677,15 +677,15 @@ module busizer_pfal_inv (A, A_N, Y, Y_N, PC
   supply0 VNB;
 `endif
 `ifdef USE_POWER_PINS
-  busizer_pfal_buf base (.A(A), .A_N(A_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+  busizer__pfal_buf_1 base (.A(A), .A_N(A_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
 `else
-  busizer_pfal_buf base (.A(A), .A_N(A_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+  busizer__pfal_buf_1 base (.A(A), .A_N(A_N), .Y(Y_N), .Y_N(Y), .PC(PC));
 `endif
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_nand2 (A, A_N, B, B_N, Y, Y_N, PC
+module busizer__pfal_nand2_1 (A, A_N, B, B_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -701,15 +701,15 @@ module busizer_pfal_nand2 (A, A_N, B, B_N, Y, Y_N, PC
   supply0 VNB;
 `endif
 `ifdef USE_POWER_PINS
-  busizer_pfal_and2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+  busizer__pfal_and2_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
 `else
-  busizer_pfal_and2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+  busizer__pfal_and2_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
 `endif
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_nor2 (A, A_N, B, B_N, Y, Y_N, PC
+module busizer__pfal_nor2_1 (A, A_N, B, B_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -725,15 +725,15 @@ module busizer_pfal_nor2 (A, A_N, B, B_N, Y, Y_N, PC
   supply0 VNB;
 `endif
 `ifdef USE_POWER_PINS
-  busizer_pfal_or2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+  busizer__pfal_or2_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
 `else
-  busizer_pfal_or2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+  busizer__pfal_or2_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
 `endif
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_xnor2 (A, A_N, B, B_N, Y, Y_N, PC
+module busizer__pfal_xnor2_1 (A, A_N, B, B_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -749,15 +749,15 @@ module busizer_pfal_xnor2 (A, A_N, B, B_N, Y, Y_N, PC
   supply0 VNB;
 `endif
 `ifdef USE_POWER_PINS
-  busizer_pfal_xor2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+  busizer__pfal_xor2_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
 `else
-  busizer_pfal_xor2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+  busizer__pfal_xor2_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
 `endif
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_aoi21 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
+module busizer__pfal_aoi21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -773,15 +773,15 @@ module busizer_pfal_aoi21 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   supply0 VNB;
 `endif
 `ifdef USE_POWER_PINS
-  busizer_pfal_ao21 base (.A1(A1), .A1_N(A1_N), .A2(A2), .A2_N(A2_N), .B1(B1), .B1_N(B1_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+  busizer__pfal_ao21_1 base (.A1(A1), .A1_N(A1_N), .A2(A2), .A2_N(A2_N), .B1(B1), .B1_N(B1_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
 `else
-  busizer_pfal_ao21 base (.A1(A1), .A1_N(A1_N), .A2(A2), .A2_N(A2_N), .B1(B1), .B1_N(B1_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+  busizer__pfal_ao21_1 base (.A1(A1), .A1_N(A1_N), .A2(A2), .A2_N(A2_N), .B1(B1), .B1_N(B1_N), .Y(Y_N), .Y_N(Y), .PC(PC));
 `endif
 endmodule
 `endcelldefine
 
 `celldefine
-module busizer_pfal_xnor3 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+module busizer__pfal_xnor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
 `ifdef USE_POWER_PINS
   , VPWR, VGND, VPB, VNB
 `endif
@@ -797,9 +797,9 @@ module busizer_pfal_xnor3 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   supply0 VNB;
 `endif
 `ifdef USE_POWER_PINS
-  busizer_pfal_xor3 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .C(C), .C_N(C_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+  busizer__pfal_xor3_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .C(C), .C_N(C_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
 `else
-  busizer_pfal_xor3 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .C(C), .C_N(C_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+  busizer__pfal_xor3_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .C(C), .C_N(C_N), .Y(Y_N), .Y_N(Y), .PC(PC));
 `endif
 endmodule
 `endcelldefine

@@ -28,15 +28,26 @@ def kit() -> Path:
 _LIBRARY = {}
 
 
+def record(name: str):
+    """What `make library` measured on these sources (busizer.records); a
+    missing or stale record fails the test with what to run."""
+    from busizer import records
+    from busizer.errors import BusizerError
+    try:
+        return records.load(name)
+    except BusizerError as e:
+        pytest.fail(str(e))
+
+
 def library_charz():
-    """The library characterisation (every cell, tt/ss/ff, both loads), run
-    once per test session on every allowed core; the charz tests, the
-    Liberty regeneration and the datasheets all read this one run."""
+    """The library characterisation (every clocked cell at every corner and
+    ramp, both loads) that `busizer check` ran in `make library`; the charz
+    tests, the Liberty checks and the datasheets all read this one run."""
     if "res" not in _LIBRARY:
-        need_tool("magic")
-        need_tool("ngspice")
-        from busizer.charz.core import run_all
-        _LIBRARY["res"] = run_all(corners=("tt", "ss", "ff"))
+        record("charz")
+        from busizer.charz.core import load_results
+        from busizer.charz.netlists import charz_dir
+        _LIBRARY["res"] = load_results(charz_dir() / "charz.json")
     return _LIBRARY["res"]
 
 

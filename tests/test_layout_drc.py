@@ -1,6 +1,6 @@
 """What the harness (tests/test_harness.py) does not already assert: a lone
-cell really shows latch-up errors, every cell extracts without a warning and
-matches its circuit, and a wrong reference is caught. (Both DRC decks on every
+cell really shows latch-up errors, every cell's extraction ran without a
+warning, and a wrong reference is caught. (Both DRC decks on every
 cell between taps and on the abutment array run once, in the harness.)
 
 Each test works in its own build directory (BUSIZER_BUILD -> tmp_path), so
@@ -34,21 +34,14 @@ def test_magic_lone_cell_reports_latchup(own_build):
 
 
 @pytest.mark.parametrize("cell", DEVICE_CELLS)
-def test_lvs_matches_circuit(cell, own_build):
-    """Extracted layout == the circuit (reference written from the algebra /
-    the hand netlists, never from the layout); no extraction warnings."""
+def test_extraction_has_no_warning(cell):
+    """The extraction the harness matched with LVS (the cache `make library`
+    filled, keyed by the cell's GDS bytes) ran without a Magic warning."""
     need_tool("magic")
-    need_tool("netgen")
-    top = gds_name(cell)
-    gds = build_library([cell], outdir=own_build / "gds", libname="lib")[cell]
-    e = signoff.extract(gds, top, pex=False)
-    assert e.passed, e.details["errors"]
-    log = (e.workdir / "magic.log").read_text()
+    from busizer.charz.netlists import extraction
+    log = extraction(cell)["log"].read_text()
+    assert "Extracting" in log
     assert "warning" not in log.split("Extracting", 1)[-1].lower(), log[-2000:]
-    ref = own_build / f"{top}.ref.spice"
-    ref.write_text(cdl.subckt(circuit(cell)))
-    r = signoff.lvs(e.details["lvs_spice"], top, ref, top)
-    assert r.passed, r.report.read_text()[:3000]
 
 
 def test_lvs_catches_a_wrong_reference(own_build):

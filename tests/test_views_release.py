@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, library_charz, need_tool
+from conftest import CASES, need_tool, record
 
 from busizer.charz.clock import CORNERS
 from busizer.charz.static import STATIC_CHARZ_CELLS
@@ -27,14 +27,13 @@ def committed(corner: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
-    from conftest import KIT
-    from busizer.views.release import render
-    if not KIT.is_dir():
-        pytest.fail(f"process kit {KIT} not found: set PDK_ROOT and PDK")
-    library_charz()
-    out = tmp_path_factory.mktemp("regen")
-    return render(out, CORNERS)
+def regenerated():
+    """The views `make library` rendered under build/views (record `views`)."""
+    return {k: Path(v) for k, v in record("views")["paths"].items()}
+
+
+def test_make_library_found_no_difference():
+    assert record("views")["problems"] == []
 
 
 def test_committed_lef_liberty_verilog_equal_regenerated(regenerated):
@@ -43,20 +42,26 @@ def test_committed_lef_liberty_verilog_equal_regenerated(regenerated):
     assert check_committed(ROOT, files) == []
 
 
-def test_committed_datasheets_and_report_equal_regenerated(regenerated):
-    out = Path(regenerated["report"]).parents[1]
-    probs = compare_text((ROOT / "reports" / "characterisation.md").read_text(),
-                         Path(regenerated["report"]).read_text(), "characterisation.md")
-    sheets = sorted((out / "datasheets").glob("*.md"))
-    assert len(sheets) >= 20
-    for p in sheets:
-        c = ROOT / "datasheets" / p.name
-        assert c.exists(), f"{p.name} not committed"
-        probs += compare_text(c.read_text(), p.read_text(), p.name)
-        for png in ("layout", "wave"):
-            if f"{png}.png" in p.read_text():
-                assert (ROOT / "datasheets" / f"{p.stem}.{png}.png").exists()
-    assert probs == []
+def test_committed_views_and_reports_equal_regenerated(regenerated):
+    from busizer.views.release import compare_with_committed
+    assert compare_with_committed(ROOT, regenerated, Path(regenerated["report"]).parents[1]) == []
+    assert len(list((ROOT / "datasheets").glob("*.md"))) >= 20
+
+
+def test_a_changed_datasheet_number_is_caught(regenerated, tmp_path):
+    import shutil
+    from busizer.views.release import compare_with_committed
+    repo = tmp_path / "repo"
+    for d in ("lib", "datasheets", "reports"):
+        shutil.copytree(ROOT / d, repo / d)
+    page = repo / "datasheets" / "busizer__pfal_fa_1.md"
+    text = page.read_text()
+    i = text.index("| tt_025C_1v80 |")
+    j = text.index("|", text.index("|", i + 1) + 1)      # the ramp column, then the energy
+    k = text.index("|", j + 1)
+    page.write_text(text[:j + 1] + " 999 " + text[k:])
+    probs = compare_with_committed(repo, regenerated, Path(regenerated["report"]).parents[1])
+    assert len(probs) == 1 and "busizer__pfal_fa_1.md" in probs[0], probs
 
 
 def test_damaged_liberty_is_caught(regenerated):
@@ -102,11 +107,58 @@ def test_every_liberty_parses_with_clock_pc_and_tables():
         assert str(arc["timing_type"]) == "rising_edge"
         rise = arc.get_group("cell_rise").get_array("values")
         assert (rise > 0).all()
-        # the heavier load column is there unless the cell failed with it at
-        # this corner (pfal_fa at ss: see reports/characterisation.md)
-        assert rise.shape == ((2, 2) if k != "ss" else (2, 1)), rise.shape
+        assert rise.shape == tuple(len(x) for x in tabled_axes(committed(k), "busizer__pfal_fa_1"))
         if rise.shape[1] == 2:
             assert (rise[:, 1] > rise[:, 0]).all()      # more load, later
+
+
+def tabled_axes(lib_text: str, cell: str) -> tuple[list[float], list[float]]:
+    """(PC transitions, loads) of the first output table of a clocked cell:
+    the table's own index_1/index_2 where given, else the template's."""
+    import re
+    def nums(t):
+        return [float(x) for x in t.split(",")]
+    tmpl = re.search(r"lu_table_template \(busizer_pc_load\) \{\s*variable_1[^;]*;\s*variable_2[^;]*;\s*"
+                     r'index_1 \("([^"]*)"\) ;\s*index_2 \("([^"]*)"\)', lib_text)
+    start = lib_text.index(f'cell ("{cell}")')
+    t = lib_text.index("cell_rise (busizer_pc_load)", start)
+    body = lib_text[t:lib_text.index("values", t)]
+    i1 = re.search(r'index_1 \("([^"]*)"\)', body)
+    i2 = re.search(r'index_2 \("([^"]*)"\)', body)
+    return (nums(i1.group(1) if i1 else tmpl.group(1)), nums(i2.group(1) if i2 else tmpl.group(2)))
+
+
+def promised_unmet(lib_texts: dict) -> list[str]:
+    """Every row of reports/unmet.md at a specified ramp whose point the
+    corner's Liberty still tables ([] when the Liberty keeps its promise)."""
+    import re
+    from busizer.charz.clock import PVT, SPECIFIED_RAMPS
+    from busizer.views.liberty_charz import pc_slew_ns
+    from busizer.views.unmet import parse
+    by_tag = {c.tag: k for k, c in PVT.items()}
+    bad = []
+    for row in parse((ROOT / "reports" / "unmet.md").read_text()):
+        m = re.match(r"function at ([\d.]+) ns ramp, load stage( \+ ([\d.]+) fF per rail)?$", row.what)
+        if not m or float(m.group(1)) < SPECIFIED_RAMPS[0] * 1e9 * 0.999:
+            continue
+        corner = by_tag[row.corner]
+        slews, loads = tabled_axes(lib_texts[corner], f"busizer__{row.cell}")
+        ramp_tabled = any(abs(s - pc_slew_ns(float(m.group(1)) * 1e-9)) < 1e-3 for s in slews)
+        # a failing heavier load is left out by cutting that load, or the ramp it failed at
+        if ramp_tabled and (not m.group(3) or len(loads) > 1):
+            bad.append(f"{row.cell} {row.corner}: {row.what} is unmet but tabled ({slews} x {loads})")
+    return bad
+
+
+def test_the_liberty_tables_no_unmet_point():
+    texts = {k: committed(k) for k in CORNERS}
+    assert promised_unmet(texts) == []
+    # a copy whose cut tables have their template's full axes again is caught
+    import re
+    table_index = re.compile(r"\n {8,}index_[12] \([^)]*\) ;")     # templates sit at 4 spaces
+    uncut = {k: table_index.sub("", t) for k, t in texts.items()}
+    if any(table_index.search(t) for t in texts.values()):   # some table is cut: its uncut copy is caught
+        assert promised_unmet(uncut) != []
 
 
 def test_ss_is_slower_than_ff():
@@ -135,3 +187,32 @@ def test_opensta_reads_every_liberty_with_lef_and_netlist(corner, tmp_path):
     out = r.stdout + r.stderr
     assert "Warning" not in out and "Error" not in out, out[-3000:]
     assert "slack" in out and "busizer__pfal_" in out, out[-3000:]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_a_path_from_hd_cells_into_a_converter(corner, tmp_path, kit):
+    """Our Liberty with the kit's sky130_fd_sc_hd Liberty of the same PVT
+    corner in one OpenSTA session: a flop and an inverter of the kit drive a
+    busizer converter, whose D setup is checked against its power clock."""
+    from busizer.charz.clock import pvt
+    need_tool("sta")
+    hd = kit / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{pvt(corner).tag}.lib"
+    assert hd.exists(), hd
+    script = tmp_path / "sta.tcl"
+    script.write_text(
+        f"read_liberty {hd}\n"
+        f"read_liberty {LIB / f'{liberty_name(corner)}.lib'}\n"
+        f"read_verilog {CASES / 'sta' / 'hd_to_conv.v'}\n"
+        "link_design hd_to_conv\n"
+        "create_clock -name clk -period 12.649 [get_ports clk]\n"
+        "create_clock -name pc0 -period 12.649 -waveform {6.325 12.649} [get_ports PC0]\n"
+        "set_input_delay 0 -clock clk [get_ports d]\n"
+        "report_checks -to cv/D -path_delay max -format full\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                       timeout=300, cwd=tmp_path)
+    out = r.stdout + r.stderr
+    assert "Error" not in out, out[-3000:]
+    path = out[out.index("Startpoint"):]
+    assert "Startpoint: ff" in path and "Endpoint: cv" in path, path[:2000]
+    assert "sky130_fd_sc_hd__inv_1" in path and "busizer__conv_1" in path and "setup time" in path
+    assert "slack (MET)" in path, path[:3000]

@@ -112,10 +112,19 @@ def cmd_views(args) -> int:
     bad = [k for k in args.corners if k not in CORNERS]
     if bad:
         raise BusizerError(f"unknown corner(s) {bad}: choose from {list(CORNERS)}")
-    if args.render_only:
+    if args.check:
+        release.check(Path("."), args.corners, jobs=args.jobs)
+    elif args.render_only:
         release.render(Path(args.out), args.corners)
     else:
         release.build(Path(args.out), args.corners, jobs=args.jobs)
+    return 0
+
+
+def cmd_release(args) -> int:
+    from importlib.metadata import version
+    from .views import release
+    release.release(Path("."), args.version or version("busizer"), tag=not args.no_tag)
     return 0
 
 
@@ -148,11 +157,19 @@ def main(argv=None) -> int:
     v = sub.add_parser("views", help="characterise every cell and write LEF, Liberty per corner, "
                                       "Verilog, datasheets and reports/characterisation.md")
     v.add_argument("-o", "--out", default=".", help="root of lib/, datasheets/, reports/ (default: .)")
-    v.add_argument("--corners", nargs="*", default=["tt", "ss", "ff"])
+    v.add_argument("--corners", nargs="*", default=["tt", "ss", "ff"],
+                   help="tt = tt_025C_1v80, ss = ss_100C_1v60, ff = ff_n40C_1v95")
     v.add_argument("-j", "--jobs", type=int, default=None)
     v.add_argument("--render-only", action="store_true",
                    help="reuse the characterisation results under build/charz")
+    v.add_argument("--check", action="store_true",
+                   help="render under build/views and compare with the committed views (make library)")
     v.set_defaults(fn=cmd_views)
+    r = sub.add_parser("release", help="tag and pack LEF/Liberty/Verilog/CDL/GDS under build/release "
+                                       "(refused while reports/unmet.md has a row)")
+    r.add_argument("--version", default=None, help="default: the package version")
+    r.add_argument("--no-tag", action="store_true", help="pack without a git tag")
+    r.set_defaults(fn=cmd_release)
     b = sub.add_parser("block", help="place and route a block in OpenROAD and sign off the merged GDS")
     b.add_argument("verilog")
     b.add_argument("--top", default=None)

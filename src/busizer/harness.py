@@ -88,27 +88,37 @@ def _sim_kind(cell: str) -> str | None:
 SIM_CORNERS = ("tt", "ss")
 
 
-def _charz_verdict(cell: str, netlist: str, row: Row) -> str:
-    """The extracted cell under the four-phase power clock (driven by a PFAL
-    stage, loading one), every vector, at the specified mid ramp, tt and ss."""
-    from .charz import RAMPS, characterise
-    bad = []
-    for corner in SIM_CORNERS:
-        res = characterise(cell, corner, (RAMPS[1],), dut_netlist=netlist, tag="harness", log=None)
-        bad += [f"{corner} {r.ramp_ns:.3g} ns: {v}" for r in res if not r.functional for v in r.violations]
-    if bad:
-        row.failures.append(f"sim: {len(bad)} violations: " + "; ".join(bad[:4]))
+def charz_verdict(cell: str, results: list, row: Row) -> str:
+    """The extracted cell under the four-phase power clock, every vector,
+    every ramp, both Liberty load points, every corner (the library
+    characterisation, run once here and read by `busizer views`). "pass":
+    every promised point works; "unmet N": N points fail and are rows of
+    reports/unmet.md (the Liberty leaves them out); "FAIL": some corner has
+    no specified ramp that works with the load stage alone."""
+    from .charz.clock import SPECIFIED_RAMPS
+    specified = [r for r in results if r.ramp_ns * 1e-9 >= SPECIFIED_RAMPS[0] * 0.999]
+    dead = sorted({r.corner for r in specified}
+                  - {r.corner for r in specified if not r.extra_load_ff and r.functional})
+    if dead:
+        row.failures.append(f"sim: {cell} works at no specified ramp at {', '.join(dead)}: "
+                            + "; ".join(v for r in specified if not r.functional for v in r.violations[:1]))
         return "FAIL"
-    return "pass"
+    from .views.unmet import PROMISED_EXTRA_RAMPS
+    promised = specified + [r for r in results if r not in specified and any(
+        abs(r.ramp_ns - x * 1e9) < 1e-6 for x in PROMISED_EXTRA_RAMPS.get(r.corner, ()))]
+    bad = [r for r in promised if not r.functional]
+    return f"unmet {len(bad)}" if bad else "pass"
 
 
 def check_cell(cell: str, gds: str, build: str) -> Row:
-    """Every per-cell check. Runs in a worker; paths are absolute strings."""
+    """Every per-cell check but the clocked cells' simulation (charz jobs of
+    their own). Runs in a worker; paths are absolute strings."""
+    from .charz.netlists import extraction
     from .layout.arrays import tap_row
     from .layout.cells import cell_width_nm, build_cell, gds_name
     from .signoff.klayout_drc import klayout_drc
     from .signoff.lvs import lvs
-    from .signoff.magic import extract, magic_drc
+    from .signoff.magic import magic_drc
     from .signoff.no_kit_cell import no_kit_cell
     from .signoff.spice import sim_static
     from .views.library import cell_circuit
@@ -122,24 +132,24 @@ def check_cell(cell: str, gds: str, build: str) -> Row:
     row.klayout = _verdict(klayout_drc(tr_gds, tr_top), "klayout", row)
 
     circ = cell_circuit(cell)
-    ext = extract(Path(gds), top, pex=bool(circ.devices))
-    if not ext.passed:
-        row.failures.append(f"extract: {ext.summary()}")
+    try:
+        ext = extraction(cell)
+    except RuntimeError as e:
+        row.failures.append(f"extract: {e}")
         row.lvs = row.sim = "FAIL"
-    else:
+        ext = None
+    if ext:
         if circ.devices:
             ref = work / f"{top}.ref.cdl"
             write_atomic(ref, cdl_library([circ], f"{top}: LVS reference from the cell's netlist"))
-            row.lvs = _verdict(lvs(ext.details["lvs_spice"], top, ref, top), "lvs", row)
+            row.lvs = _verdict(lvs(ext["lvs"], top, ref, top), "lvs", row)
         else:
             row.lvs = "n/a"  # no devices on either side: nothing for netgen to compare
         kind = _sim_kind(cell)
         if kind == "tie":
-            row.sim = _tie_verdict(cell, ext.details["pex_spice"], top, row)
-        elif kind == "charz":
-            row.sim = _charz_verdict(cell, ext.details["pex_spice"], row)
-        elif kind:
-            row.sim = _verdict(sim_static(ext.details["pex_spice"], top, kind=kind), "sim", row)
+            row.sim = _tie_verdict(cell, ext["pex"], top, row)
+        elif kind in ("inv", "buf"):
+            row.sim = _verdict(sim_static(ext["pex"], top, kind=kind, corners=SIM_CORNERS), "sim", row)
     row.nokit = _verdict(no_kit_cell(Path(gds), top), "nokit", row)
     row.seconds = time.monotonic() - t0
     return row
@@ -171,6 +181,21 @@ def table(rows: list[Row]) -> str:
 
 def run(cells: list[str] | None = None, jobs: int | None = None, build: str = "build",
         array: bool = True) -> list[Row]:
+    """Every check of every cell in one pool of workers pinned one per core:
+    DRC, LVS and the static simulations per cell (check_cell), the
+    characterisation of every clocked cell at every corner (one job per cell
+    and corner, the longest first), the static cells' characterisation, and
+    the abutment array. Writes build/reports/harness.md, build/charz/ and the
+    records `harness` and `charz` that `busizer views` and the tests read."""
+    import dataclasses
+    import multiprocessing
+    from . import records
+    from .charz.bench import LOADS_FF
+    from .charz.cellmodel import cell_model
+    from .charz.clock import CORNERS, RAMPS
+    from .charz.core import _cpu_queue, _job, _pin_worker, _static_job, sort_results, write_json
+    from .charz.netlists import charz_dir
+    from .charz.static import STATIC_CHARZ_CELLS
     from .layout.cells import LAYOUT_CELLS, build_library
 
     known = list(LAYOUT_CELLS)
@@ -180,19 +205,51 @@ def run(cells: list[str] | None = None, jobs: int | None = None, build: str = "b
         raise BusizerError(f"unknown cell {', '.join(unknown)}: run 'busizer cells' for the library's cells")
     build_p = Path(build).resolve()
     t0 = time.monotonic()
-    paths = build_library(cells, outdir=build_p / "gds")
+    paths = build_library(cells, outdir=build_p / "gds")   # places every cell before the workers fork
     print(f"drew {len(cells)} cells into {build_p / 'gds'} ({time.monotonic() - t0:.1f} s)", flush=True)
     jobs = jobs or len(os.sched_getaffinity(0)) or 2
+    clocked = sorted((c for c in cells if _sim_kind(c) == "charz"), key=lambda c: -len(cell_model(c).vectors()))
+    statics = [c for c in cells if c in STATIC_CHARZ_CELLS]
     rows: dict[str, Row] = {}
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(check_cell, c, str(Path(paths[c]).resolve()), str(build_p)): c for c in cells}
+    charz: dict[str, list] = {c: [] for c in clocked}
+    static_res = []
+    mp = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
+                             initargs=(_cpu_queue(mp, jobs),)) as ex:
+        futs = {}
+        for c in clocked:           # the long simulations first
+            for k in CORNERS:
+                futs[ex.submit(_job, c, k, RAMPS, LOADS_FF)] = "charz"
+        for c in cells:
+            futs[ex.submit(check_cell, c, str(Path(paths[c]).resolve()), str(build_p))] = "cell"
+        for c in statics:
+            for k in CORNERS:
+                futs[ex.submit(_static_job, c, k)] = "static"
         if array:
-            futs[ex.submit(check_array, cells, str(build_p))] = "(abutment array)"
-        for k, f in enumerate(as_completed(futs), 1):
-            r = f.result()
-            rows[r.cell] = r
-            print(f"[{k}/{len(futs)}] {r.cell:<18} {'clean' if r.passed else 'FAILED'} ({r.seconds:.0f} s)",
-                  flush=True)
+            futs[ex.submit(check_array, cells, str(build_p))] = "array"
+        for n, f in enumerate(as_completed(futs), 1):
+            kind = futs[f]
+            if kind == "charz":
+                c, k, res, dt = f.result()
+                charz[c] += res
+                ok = all(r.functional for r in res)
+                print(f"[{n}/{len(futs)}] {c:<18} charz {k}: {'pass' if ok else 'some points fail'} ({dt:.0f} s)",
+                      flush=True)
+            elif kind == "static":
+                c, k, res, dt = f.result()
+                static_res.append(res)
+                print(f"[{n}/{len(futs)}] {c:<18} static charz {k}: "
+                      f"{'pass' if res.functional else 'FAIL'} ({dt:.0f} s)", flush=True)
+            else:
+                r = f.result()
+                rows[r.cell] = r
+                print(f"[{n}/{len(futs)}] {r.cell:<18} {'checks clean' if r.passed else 'FAILED'} "
+                      f"({r.seconds:.0f} s)", flush=True)
+    for c, res in charz.items():
+        rows[c].sim = charz_verdict(c, res, rows[c])
+    for s in static_res:
+        if not s.functional:
+            rows[s.cell].failures.append(f"static charz {s.corner}: {s.violations[:2]}")
     order = [rows[c] for c in cells] + ([rows["(abutment array)"]] if array else [])
     text = table(order)
     bad = [f for r in order for f in r.failures]
@@ -201,6 +258,11 @@ def run(cells: list[str] | None = None, jobs: int | None = None, build: str = "b
     rep = build_p / "reports" / "harness.md"
     write_atomic(rep, "# busizer sign-off\n\n" + text + "\n\n" + summary + "\n"
                  + "".join(f"\n- {b}" for b in bad) + "\n")
+    all_res = sort_results([r for res in charz.values() for r in res])
+    write_json(all_res, charz_dir() / "charz.json")
+    if cells == known and array:
+        records.save("charz", {"cells": clocked, "static": statics, "corners": list(CORNERS)})
+        records.save("harness", [dataclasses.asdict(r) | {"passed": r.passed} for r in order])
     print(text)
     print(summary)
     for b in bad:

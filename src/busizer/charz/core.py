@@ -220,7 +220,7 @@ def _static_job(cell, corner):
     return cell, corner, res, time.monotonic() - t0
 
 
-def run_all(cells=None, corners=("tt", "ss", "ff"), ramps=RAMPS, jobs: int | None = None,
+def run_all(cells=None, corners=CORNERS, ramps=RAMPS, jobs: int | None = None,
             loads=LOADS_FF, static_cells=None) -> list[Result]:
     """One process per (cell, corner). Extraction first (one process per cell).
     static_cells (default: charz.static's) get their own small run per corner."""
@@ -255,14 +255,24 @@ def run_all(cells=None, corners=("tt", "ss", "ff"), ramps=RAMPS, jobs: int | Non
             else:
                 ok = res.functional
             print(f"[charz] {i}/{n} {cell} {corner} {'PASS' if ok else 'FAIL'} in {dt:.1f} s", flush=True)
-    order = {c: i for i, c in enumerate(cell_model(c).name for c in cells)}
-    out.sort(key=lambda r: (order.get(r.cell, 99), CORNERS.index(r.corner), r.extra_load_ff, r.ramp_ns))
+    out = sort_results(out, [cell_model(c).name for c in cells])
     wall = time.monotonic() - t0
     write_json(out, charz_dir() / "charz.json")
+    if set(cells) >= set(available_cells()) and set(corners) == set(CORNERS) and tuple(ramps) == RAMPS \
+            and tuple(loads) == LOADS_FF and set(static_cells) >= set(STATIC_CHARZ_CELLS):
+        from .. import records
+        records.save("charz", {"cells": cells, "static": static_cells, "corners": list(corners)})
     print(summary_table(out))
     print(f"[charz] {len(cells)} cells x {len(corners)} corners on {jobs} worker(s): "
           f"extraction {t_ext:.1f} s, total wall {wall:.1f} s", flush=True)
     return out
+
+
+def sort_results(results: list[Result], cells=None) -> list[Result]:
+    """Library order (busizer.layout's), then corner, load and ramp."""
+    order = {c: i for i, c in enumerate(cells or available_cells())}
+    return sorted(results, key=lambda r: (order.get(r.cell, len(order)), CORNERS.index(r.corner),
+                                          r.extra_load_ff, r.ramp_ns))
 
 
 def main(argv=None):

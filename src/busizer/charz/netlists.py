@@ -54,38 +54,52 @@ def _private_build(d: Path):
             os.environ["BUSIZER_BUILD"] = old
 
 
-def extracted_netlist(cell: str) -> Path:
-    """Path of the R+C extracted SPICE netlist of layout cell `cell` ('pfal_buf_1').
-
-    The subcircuit is named like the GDS cell (busizer__<cell>)."""
-    from ..layout import build_cell, gds_name
+def extraction(cell: str) -> dict[str, Path]:
+    """Magic extraction of layout cell `cell` ('pfal_buf_1'), cached by the
+    digest of its GDS bytes: {'gds', 'lvs', 'pex', 'log'} (pex only for cells with
+    devices; Magic's extresist crashes on cells without). The harness's LVS,
+    its extracted simulation and the characterisation all read this one
+    extraction. Subcircuits are named like the GDS cell (busizer__<cell>)."""
+    from ..layout import build_cell, circuit, gds_name
     from ..layout.geom import new_library, write_library
     from ..signoff.magic import extract
 
     root = charz_dir()
     top = gds_name(cell)
-    out = root / "netlists" / f"{top}.pex.spice"
+    pex = bool(circuit(cell).devices)
+    out = {"gds": root / "gds" / f"{top}.gds", "lvs": root / "netlists" / f"{top}.lvs.spice",
+           "log": root / "netlists" / f"{top}.magic.log"}
+    if pex:
+        out["pex"] = root / "netlists" / f"{top}.pex.spice"
     with _lock(root / "locks" / f"{top}.lock"):
-        gds = root / "gds" / f"{top}.gds"
+        gds = out["gds"]
         gds.parent.mkdir(parents=True, exist_ok=True)
         tmp = gds.with_suffix(".gds.new")
         lib = new_library(top)
         lib.add(build_cell(cell))
         write_library(lib, tmp)
         digest = hashlib.sha256(tmp.read_bytes()).hexdigest()
-        stamp = out.with_suffix(".sha256")
-        if out.exists() and stamp.exists() and stamp.read_text().strip() == digest:
+        stamp = out["lvs"].with_suffix(".sha256")
+        if stamp.exists() and stamp.read_text().strip() == digest and all(p.exists() for p in out.values()):
             tmp.unlink()
             return out
         os.replace(tmp, gds)
         # build_dir() is read per call; a private tree keeps Magic's work dir ours
         with _private_build(root / "_ext"):
-            res = extract(gds, top, pex=True)
-        pex = res.details.get("pex_spice")
-        if not res.passed or not pex or not Path(pex).exists():
-            raise RuntimeError(f"extraction of {top} failed: {res.details.get('errors')} "
+            res = extract(gds, top, pex=pex)
+        got = {"lvs": res.details.get("lvs_spice"), "pex": res.details.get("pex_spice")}
+        if not res.passed or any(not got[k] or not Path(got[k]).exists() for k in ("lvs", "pex") if k in out):
+            raise RuntimeError(f"extraction of {top} failed: {res.summary()} "
                                f"(see {res.workdir}/magic.log)")
-        out.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(pex, out)
+        out["lvs"].parent.mkdir(parents=True, exist_ok=True)
+        got["log"] = res.workdir / "magic.log"
+        for k in out:
+            if k != "gds":
+                shutil.copyfile(got[k], out[k])
         stamp.write_text(digest + "\n")
         return out
+
+
+def extracted_netlist(cell: str) -> Path:
+    """Path of the R+C extracted SPICE netlist of layout cell `cell` ('pfal_buf_1')."""
+    return extraction(cell)["pex"]

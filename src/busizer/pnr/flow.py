@@ -18,7 +18,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import names, template as T
+from .. import names, records, template as T
 from ..layout.cells import TAP
 from ..cdl import write_atomic
 from ..errors import BusizerError
@@ -293,6 +293,19 @@ def run_block(verilog, top: str | None = None, outdir=None, utilization: float =
     return res
 
 
+def record(res: BlockResult) -> dict:
+    """What the tests read of a routed block (records.load('block.<top>'))."""
+    kd, lv, ex = (res.checks.get(k) for k in ("klayout_drc", "lvs", "extract"))
+    return {"top": res.top, "passed": res.passed, "drt_violations": res.drt_violations,
+            "unrouted_nets": res.unrouted_nets, "magic_drc": res.magic_drc, "klayout_drc": res.klayout_drc,
+            "klayout_counts": kd.details.get("counts") if kd else None,
+            "klayout_errors": kd.details.get("errors") if kd else None,
+            "lvs_match": res.lvs_match, "lvs_report": str(lv.details["report_file"]) if lv else None,
+            "lvs_spice": str(ex.details["lvs_spice"]) if ex else None,
+            "lef_problems": res.lef_problems, "netlist_problems": res.netlist_problems,
+            "tap_problems": res.tap_problems, "paths": {k: str(v) for k, v in res.paths.items()}}
+
+
 def _finish(res: BlockResult, rep: Path) -> None:
     lines = [f"busizer block {res.top}: {'PASS' if res.passed else 'FAIL'}", "", res.table(), "",
              f"detailed-route violations: {res.drt_violations}",
@@ -307,6 +320,7 @@ def _finish(res: BlockResult, rep: Path) -> None:
     path = rep / f"pnr.{res.top}.txt"
     path.write_text("\n".join(lines) + "\n")
     res.paths["report"] = path
+    records.save(f"block.{res.top}", record(res))
     print(res.table(), flush=True)
     _say(f"report: {path}")
 

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from .. import names, template as T  # noqa: E402
 from ..cdl import write_atomic  # noqa: E402
 from ..errors import BusizerError  # noqa: E402
-from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS  # noqa: E402
+from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS, pvt  # noqa: E402
 from ..charz.measure import Wave  # noqa: E402
 from ..charz.raw import read_raw  # noqa: E402
 from .cellview import CellView  # noqa: E402
@@ -130,7 +130,7 @@ def truth_table(cv: CellView) -> list[str]:
 def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> str:
     """data: corner -> CornerData (liberty_charz)."""
     from ..charz.cellmodel import cell_model
-    from .liberty_charz import LOADS_FF, pc_slew_ns
+    from .liberty_charz import pc_slew_ns
     short = names.short(cv.name)
     fn = cell_function(cv.circuit)
     sites = cv.width // T.SITE_WIDTH
@@ -192,13 +192,19 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
                 dl = max((v for a in r0.arcs_ns.values() for kk, v in a.items() if kk.endswith("delay")),
                          default=None)
                 spec = "" if r >= SPECIFIED_RAMPS[0] * 0.999 else " (not specified)"
-                L.append(f"| {k} | {r * 1e9:.3g}{spec} | {r0.energy_fj:.2f} | {_f(rx.energy_fj if rx else None)}{'' if rx is None or rx.functional else ' (FAIL)'} | "
+                L.append(f"| {pvt(k).tag} | {r * 1e9:.3g}{spec} | {r0.energy_fj:.2f} | {_f(rx.energy_fj if rx else None)}{'' if rx is None or rx.functional else ' (FAIL)'} | "
                          f"{_f(r0.settle_ns_max)} | {_f(r0.swing_v_min)} | {_f(dl, '.3f')} | "
                          f"{r0.leakage_nw:.3f} | {'pass' if r0.functional else 'FAIL'} |")
         L.append("")
-        L.append(f"PC transition in the Liberty tables: {', '.join(f'{pc_slew_ns(r):.3g}' for r in SPECIFIED_RAMPS)} ns "
-                 f"(20-80 %); loads: the load stage and +{LOADS_FF[-1]:g} fF per rail. "
-                 f"Vectors: {len(m.vectors())}.")
+        L.append(f"Vectors: {len(m.vectors())}. The Liberty tables only what worked (a FAIL above is a "
+                 "row of reports/unmet.md):")
+        L.append("")
+        for k in CORNERS:
+            d = data.get(k)
+            if d is not None and short in d.pfal:
+                loads = ["the load stage"] + [f"+{c:g} fF per rail" for c in d.loads_for(short) if c]
+                L.append(f"- {pvt(k).tag}: PC transition {', '.join(f'{pc_slew_ns(r):.3g}' for r in d.ramps_for(short))} ns "
+                         f"(20-80 %); loads: {', '.join(loads)}.")
         L.append("")
     if any(short in d.static for d in data.values()):
         L += ["## Static characterisation (input slew 0.2 ns, load 10 fF)", "",
@@ -207,7 +213,7 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
             d = data.get(k)
             if d is not None and short in d.static:
                 s = d.static[short]
-                L.append(f"| {k} | {s.cell_rise_ns[1][1]:.3f} | {s.cell_fall_ns[1][1]:.3f} | "
+                L.append(f"| {pvt(k).tag} | {s.cell_rise_ns[1][1]:.3f} | {s.cell_fall_ns[1][1]:.3f} | "
                          f"{s.cin_ff:.2f} | {s.leakage_nw:.3f} |")
         L.append("")
     if hd is not None:

@@ -10,9 +10,12 @@ exchanged. Tables run over PC's transition (20-80 %, i.e. 0.6 x the ramp)
 and the output load: the load stage (one PFAL buf, its measured input
 capacitance) alone and with LOADS_FF[1] more per rail. Only the specified
 ramps (>= 3.16 ns) are tabled; every point tabled was functional in
-simulation, or nothing is written. A cell that fails its functional check
-with the heavier load at some corner gets, at that corner, a one-column
-table at the load stage alone and that as its max_capacitance.
+simulation, or nothing is written. Each cell's tables are cut, per corner,
+to what was measured to work: a ramp at which it fails with the load
+stage alone leaves its PC-transition axis, a heavier load that fails at
+any tabled ramp leaves its load axis and max_capacitance (the cut axes are
+written as the table's own index_1 / index_2). Every cut point is a row of
+reports/unmet.md.
 
 Setup and hold of every data rail against PC's rise are the margins the
 pipeline bench kept and verified (input rail at 50 % before / after PC at
@@ -70,9 +73,12 @@ def _row(vals) -> str:
     return '"' + ", ".join(_num(v) for v in vals) + '"'
 
 
-def _table(kind: str, tmpl: str, rows: list[list[float]], i: str) -> list[str]:
+def _table(kind: str, tmpl: str, rows: list[list[float]], i: str, index_1=None, index_2=None) -> list[str]:
+    """A table on template `tmpl`; index_1/index_2 override the template's
+    axes where this cell's tables are cut to what was measured to work."""
     body = ", \\\n".join(f"{i}    {_row(r)}" for r in rows)
-    return [f"{i}{kind} ({tmpl}) {{", f"{i}  values ( \\", f"{body} ) ;", f"{i}}}"]
+    idx = [f"{i}  index_{k} ({_row(v)}) ;" for k, v in ((1, index_1), (2, index_2)) if v is not None]
+    return [f"{i}{kind} ({tmpl}) {{", *idx, f"{i}  values ( \\", f"{body} ) ;", f"{i}}}"]
 
 
 # ---------------------------------------------------------------------------
@@ -106,22 +112,37 @@ class CornerData:
         raise BusizerError(f"no characterisation of {cell} at {self.corner}, ramp {ramp * 1e9:.3g} ns, "
                            f"+{load:g} fF under {self.root}: run `busizer views` first")
 
+    def _ok(self, cell: str, ramp: float, load: float) -> bool:
+        return any(abs(r.ramp_ns - ramp * 1e9) < 1e-6 and abs(r.extra_load_ff - load) < 1e-9
+                   and r.functional for r in self.pfal.get(cell, []))
+
+    def ramps_for(self, cell: str) -> list[float]:
+        """The specified ramps tabled for `cell` at this corner: those at
+        which it works with the load stage alone. A ramp that fails is left
+        out of this corner's tables (and is a row of reports/unmet.md); a
+        cell that works at none cannot be shipped."""
+        out = [r for r in SPECIFIED_RAMPS if self._ok(cell, r, 0.0)]
+        if not out:
+            raise BusizerError(f"{cell} at {corner_tag(self.corner)} works at no specified ramp: "
+                               "nothing to promise, fix the cell before writing its Liberty")
+        return out
+
     def loads_for(self, cell: str) -> list[float]:
         """The extra loads tabled for `cell` at this corner: the load stage
-        alone (it must work), plus every heavier point at which the cell is
-        functional at every specified ramp. A heavier point that fails is
-        left out of this corner's tables and its max_capacitance."""
-        out = []
-        for cx in LOADS_FF:
-            pts = [r for r in self.pfal.get(cell, []) if abs(r.extra_load_ff - cx) < 1e-9
-                   and r.ramp_ns * 1e-9 >= SPECIFIED_RAMPS[0] * 0.999]
-            if cx == 0.0 or (len(pts) == len(SPECIFIED_RAMPS) and all(r.functional for r in pts)):
-                out.append(cx)
-        return out
+        alone, plus every heavier point at which the cell works at every
+        tabled ramp. A heavier point that fails is left out of this corner's
+        tables and its max_capacitance (and is a row of reports/unmet.md)."""
+        ramps = self.ramps_for(cell)
+        return [cx for cx in LOADS_FF if cx == 0.0 or all(self._ok(cell, r, cx) for r in ramps)]
+
+    def nominal(self, cell: str):
+        """The result pin capacitances and leakage are read from: the first
+        tabled ramp, the load stage alone."""
+        return self.point(cell, self.ramps_for(cell)[0], 0.0)
 
     def stage_load_pf(self) -> float:
         """Input capacitance of one PFAL buf rail: the load stage of every table."""
-        r = self.point(BUF_CELL, SPECIFIED_RAMPS[0], 0.0)
+        r = self.nominal(BUF_CELL)
         return sum(r.cin_ff.values()) / len(r.cin_ff) / 1000
 
 
@@ -145,12 +166,6 @@ def _head(name: str, corner: str, d: CornerData) -> str:
     variable_2 : total_output_net_capacitance ;
     index_1 ("{slews}") ;
     index_2 ("{loads}") ;
-  }}
-  lu_table_template (busizer_pc_load1) {{
-    variable_1 : input_net_transition ;
-    variable_2 : total_output_net_capacitance ;
-    index_1 ("{slews}") ;
-    index_2 ("{_num(base)}") ;
   }}
   lu_table_template (busizer_sense_load) {{
     variable_1 : input_net_transition ;
@@ -176,7 +191,18 @@ def _head(name: str, corner: str, d: CornerData) -> str:
 
 
 def _grid(d: CornerData, cell: str, get) -> list[list[float]]:
-    return [[get(d.point(cell, r, c)) for c in d.loads_for(cell)] for r in SPECIFIED_RAMPS]
+    return [[get(d.point(cell, r, c)) for c in d.loads_for(cell)] for r in d.ramps_for(cell)]
+
+
+def _axes(d: CornerData, cell: str, base_pf: float) -> dict:
+    """index_1/index_2 of `cell`'s tables where they differ from the template's."""
+    ramps, loads = d.ramps_for(cell), d.loads_for(cell)
+    out = {}
+    if len(ramps) != len(SPECIFIED_RAMPS):
+        out["index_1"] = [pc_slew_ns(r) for r in ramps]
+    if len(loads) != len(LOADS_FF):
+        out["index_2"] = [base_pf + c / 1000 for c in loads]
+    return out
 
 
 def _arc_value(res, y: str, key: str) -> float:
@@ -202,7 +228,10 @@ def _pin_cap_pf(res, pin: str) -> float:
 
 def _clocked_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
     cell, swapped = _base_and_swap(cv)
-    nominal = d.point(cell, SPECIFIED_RAMPS[0], 0.0)
+    nominal = d.nominal(cell)
+    ramps = d.ramps_for(cell)
+    axes = _axes(d, cell, d.stage_load_pf())
+    ramp_axis = {k: v for k, v in axes.items() if k == "index_1"}
     fn = functions(cv)
     L = []
     for p in cv.signal_pins():
@@ -212,39 +241,38 @@ def _clocked_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
                   f"{I}  capacitance : {_num(nominal.pc_cap_ff / 1000)} ;",
                   f"{I}  internal_power () {{"]
             L += _table("rise_power", "busizer_pc_energy",
-                        [[d.point(cell, r, 0.0).energy_fj / 1000 for r in SPECIFIED_RAMPS]], I + "    ")
-            L += _table("fall_power", "busizer_pc_energy", [[0.0 for _ in SPECIFIED_RAMPS]], I + "    ")
+                        [[d.point(cell, r, 0.0).energy_fj / 1000 for r in ramps]], I + "    ", **ramp_axis)
+            L += _table("fall_power", "busizer_pc_energy", [[0.0 for _ in ramps]], I + "    ", **ramp_axis)
             L.append(f"{I}  }}")
         elif p.direction == "INPUT":
             x = p.name[:-2] if p.name.endswith("_N") else p.name
             L += [f"{I}  direction : input ;", f"{I}  capacitance : {_num(_pin_cap_pf(nominal, p.name))} ;"]
             for kind, key in (("setup_rising", "setup"), ("hold_rising", "hold")):
-                row = [[d.point(cell, r, 0.0).margins_ns[x][key] for r in SPECIFIED_RAMPS]]
+                row = [[d.point(cell, r, 0.0).margins_ns[x][key] for r in ramps]]
                 L += [f"{I}  timing () {{", f'{I}    related_pin : "PC" ;', f"{I}    timing_type : {kind} ;"]
-                L += _table("rise_constraint", "busizer_pc_constraint", row, I + "    ")
-                L += _table("fall_constraint", "busizer_pc_constraint", row, I + "    ")
+                L += _table("rise_constraint", "busizer_pc_constraint", row, I + "    ", **ramp_axis)
+                L += _table("fall_constraint", "busizer_pc_constraint", row, I + "    ", **ramp_axis)
                 L.append(f"{I}  }}")
         else:
             y = p.name[:-2] if p.name.endswith("_N") else p.name
             flip = p.name.endswith("_N") != swapped
             rise, fall = ("fall", "rise") if flip else ("rise", "fall")
             loads = d.loads_for(cell)
-            tmpl = "busizer_pc_load" if len(loads) == len(LOADS_FF) else "busizer_pc_load1"
-            if len(loads) not in (1, len(LOADS_FF)):
-                raise BusizerError(f"{cell}: no table template for loads {loads}")
             L += [f"{I}  direction : output ;", f'{I}  function : "{fn[p.name]}" ;',
                   f"{I}  max_capacitance : {_num(d.stage_load_pf() + loads[-1] / 1000)} ;",
                   f"{I}  timing () {{", f'{I}    related_pin : "PC" ;', f"{I}    timing_type : rising_edge ;"]
             for lib_kind, ours in (("cell_rise", f"{rise}_delay"), ("rise_transition", f"{rise}_tran"),
                                    ("cell_fall", f"{fall}_delay"), ("fall_transition", f"{fall}_tran")):
-                L += _table(lib_kind, tmpl, _grid(d, cell, lambda res: _arc_value(res, y, ours)), I + "    ")
+                L += _table(lib_kind, "busizer_pc_load", _grid(d, cell, lambda res: _arc_value(res, y, ours)),
+                            I + "    ", **axes)
             L.append(f"{I}  }}")
         L.append(f"{I}}}")
     return L
 
 
 def _sense_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
-    nominal = d.point(SENSE, SPECIFIED_RAMPS[0], 0.0)
+    nominal = d.nominal(SENSE)
+    axes = _axes(d, SENSE, SENSE_LOAD_FF / 1000)
     L = [f'{I}latch ("IQ", "IQN") {{', f'{I}  preset : "A" ;', f'{I}  clear : "A_N" ;',
          f"{I}  clear_preset_var1 : X ;", f"{I}  clear_preset_var2 : X ;", f"{I}}}"]
     for p in cv.signal_pins():
@@ -253,15 +281,17 @@ def _sense_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
             L += [f"{I}  direction : input ;", f"{I}  capacitance : {_num(_pin_cap_pf(nominal, p.name))} ;"]
         else:
             L += [f"{I}  direction : output ;", f'{I}  function : "IQ" ;',
-                  f"{I}  max_capacitance : {_num((SENSE_LOAD_FF + LOADS_FF[-1]) / 1000)} ;"]
+                  f"{I}  max_capacitance : {_num((SENSE_LOAD_FF + d.loads_for(SENSE)[-1]) / 1000)} ;"]
             for rel, kind, sense, edge in (("A", "preset", "positive_unate", "rise"),
                                            ("A_N", "clear", "negative_unate", "fall")):
                 L += [f"{I}  timing () {{", f'{I}    related_pin : "{rel}" ;',
                       f"{I}    timing_type : {kind} ;", f"{I}    timing_sense : {sense} ;"]
                 L += _table(f"cell_{edge}", "busizer_sense_load",
-                            _grid(d, SENSE, lambda res: _arc_value(res, p.name, f"{edge}_delay")), I + "    ")
+                            _grid(d, SENSE, lambda res: _arc_value(res, p.name, f"{edge}_delay")), I + "    ",
+                            **axes)
                 L += _table(f"{edge}_transition", "busizer_sense_load",
-                            _grid(d, SENSE, lambda res: _arc_value(res, p.name, f"{edge}_tran")), I + "    ")
+                            _grid(d, SENSE, lambda res: _arc_value(res, p.name, f"{edge}_tran")), I + "    ",
+                            **axes)
                 L.append(f"{I}  }}")
         L.append(f"{I}}}")
     return L
@@ -301,7 +331,7 @@ def _leakage_nw(cv: CellView, d: CornerData) -> float | None:
         return d.static[short].leakage_nw
     cell, _ = _base_and_swap(cv)
     if cell in d.pfal:
-        return d.point(cell, SPECIFIED_RAMPS[0], 0.0).leakage_nw
+        return d.nominal(cell).leakage_nw
     return None
 
 

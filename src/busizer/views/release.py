@@ -1,21 +1,29 @@
 """`busizer views`: every view of every cell, from the drawn and simulated
-cells, into the committed folders:
+cells:
 
   lib/busizer.lef                  LEF (SITE + MACROs), checked against the GDS
-  lib/busizer__<corner>.lib        characterised Liberty, tt / ss / ff
+  lib/busizer__<pvt>.lib           characterised Liberty per corner
+                                   (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
   lib/busizer.v                    Verilog models with specify (tt numbers)
   datasheets/<cell>.md (+ PNGs)    one page per cell
   reports/characterisation.md      the summary table
+  reports/unmet.md                 the one list of unmet figures
 
+`busizer views` writes them into the checkout (`make views`); `busizer
+views --check` (the last step of `make library`) writes them under
+build/views/ and compares them with the committed ones. `busizer release`
+packs a release and refuses while reports/unmet.md has a row.
 GDS, extraction and waveforms stay under build/."""
 from __future__ import annotations
 
+import os
+import subprocess
 import time
 from pathlib import Path
 
 from .. import names
 from ..cdl import write_atomic
-from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS
+from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS, pvt
 from ..errors import BusizerError
 from ..signoff.common import build_dir
 from .liberty_charz import CornerData, liberty_name, write_liberty
@@ -23,6 +31,7 @@ from .liberty_charz import CornerData, liberty_name, write_liberty
 LIB_DIR = "lib"
 DATASHEET_DIR = "datasheets"
 REPORT = "reports/characterisation.md"
+UNMET = "reports/unmet.md"
 
 
 def _views():
@@ -34,22 +43,38 @@ def _views():
     return v
 
 
+def hd_comparison(v, data) -> dict:
+    """The static sky130_fd_sc_hd equivalents at tt, at the first specified
+    ramp's period and the PFAL load stage's capacitance (datasheets, unmet list)."""
+    from ..hd_compare import EQUIVALENTS, simulate
+    hd = {}
+    period = 4 * SPECIFIED_RAMPS[0] * 1e9
+    load = round(data["tt"].stage_load_pf() * 1000, 1) if "tt" in data else 2.0
+    for short in EQUIVALENTS:
+        name = names.pfal(short)
+        if names.full(name) in v.cells:
+            hd[name] = simulate(short, "tt", load_ff=load, period_ns=period)
+    return hd
+
+
 def render(root: Path, corners=CORNERS, views=None, charz_root=None, datasheets: bool = True,
            log=print) -> dict[str, Path]:
-    """Write LEF, Liberty per corner, Verilog, datasheets and the report from
+    """Write LEF, Liberty per corner, Verilog, datasheets and the reports from
     the characterisation results already under build/charz."""
     import gdstk
     from ..layout.cells import LAYOUT_CELLS, circuit
+    from .unmet import check_shippable, render as render_unmet, rows_for
     from .verilog import write_verilog
     root = Path(root)
     v = views or _views()
     order = list(v.cells.values())
+    data = {k: CornerData(k, charz_root) for k in corners}
+    check_shippable(data)
     out = {}
     lib = root / LIB_DIR
     lib.mkdir(parents=True, exist_ok=True)
     write_atomic(lib / "busizer.lef", v.lef.read_text())
     out["lef"] = lib / "busizer.lef"
-    data = {k: CornerData(k, charz_root) for k in corners}
     for k in corners:
         p = write_liberty(order, k, lib / f"{liberty_name(k)}.lib", charz_root)
         out[f"lib_{k}"] = p
@@ -57,18 +82,13 @@ def render(root: Path, corners=CORNERS, views=None, charz_root=None, datasheets:
             log(f"[views] {p.name}")
     out["verilog"] = write_verilog([circuit(c) for c in LAYOUT_CELLS], lib / "busizer.v",
                                    timing=data.get("tt"))
+    hd = hd_comparison(v, data)
     if datasheets:
-        from ..hd_compare import EQUIVALENTS, simulate
         from .datasheet import write_datasheets
-        hd = {}
-        period = 4 * SPECIFIED_RAMPS[0] * 1e9
-        load = round(data["tt"].stage_load_pf() * 1000, 1) if "tt" in data else 2.0
-        for short, _ in EQUIVALENTS.items():
-            name = names.pfal(short)
-            if names.full(name) in v.cells:
-                hd[name] = simulate(short, "tt", load_ff=load, period_ns=period)
         write_datasheets(v.cells, data, root / DATASHEET_DIR, gdstk.read_gds(str(v.gds)), hd, log=log)
     out["report"] = write_report(root / REPORT, data)
+    write_atomic(root / UNMET, render_unmet(rows_for(data, hd)))
+    out["unmet"] = root / UNMET
     return out
 
 
@@ -83,8 +103,11 @@ def write_report(path: Path, data: dict) -> Path:
          "below VDD/2 at the end of the wait. The library is specified for ramps of "
          f"{SPECIFIED_RAMPS[0] * 1e9:.3g} ns and slower; the 1 ns column is run at tt only and shown as "
          "measured. "
-         "func +10 fF: the same check with 10 fF more on every output rail at the specified ramps "
-         "(a FAIL there drops that load column from the corner's Liberty). conv's energy can be "
+         "func +10 fF: the same check with 10 fF more on every output rail at the specified ramps. "
+         "A FAIL at a specified ramp cuts that ramp (or that load) from the cell's tables in the "
+         "corner's Liberty, and every FAIL is a row of reports/unmet.md. Corners: "
+         + ", ".join(f"{k} = {pvt(k).tag} ({pvt(k).vdd:g} V, {pvt(k).temp_c:g} C)" for k in CORNERS)
+         + "; the power clock swings to the corner's VDD. conv's energy can be "
          "negative: its input is static, so nothing is bootstrapped on a driver, while the load "
          "stage's power clock still pushes charge back into its rails.", ""]
     hdr = "| cell | corner | " + " | ".join(f"E {r * 1e9:.3g} ns (fJ)" for r in RAMPS) + \
@@ -110,7 +133,7 @@ def write_report(path: Path, data: dict) -> Path:
             sw = min((x.swing_v_min for x in row if x and x.swing_v_min is not None), default=None)
             fu = " / ".join("–" if x is None else ("pass" if x.functional else "FAIL") for x in row)
             fh = "pass" if heavy and all(x.functional for x in heavy) else ("FAIL" if heavy else "–")
-            L.append(f"| {c} | {k} | {e} | {st} | {'–' if sw is None else f'{sw:.3f}'} | {fu} | {fh} |")
+            L.append(f"| {c} | {pvt(k).tag} | {e} | {st} | {'–' if sw is None else f'{sw:.3f}'} | {fu} | {fh} |")
     st_cells = []
     for d in data.values():
         st_cells += [c for c in d.static if c not in st_cells]
@@ -122,22 +145,118 @@ def write_report(path: Path, data: dict) -> Path:
             for k, d in data.items():
                 s = d.static.get(c)
                 if s:
-                    L.append(f"| {c} | {k} | {s.cell_rise_ns[1][1]:.3f} | {s.cell_fall_ns[1][1]:.3f} | "
+                    L.append(f"| {c} | {pvt(k).tag} | {s.cell_rise_ns[1][1]:.3f} | {s.cell_fall_ns[1][1]:.3f} | "
                              f"{s.cin_ff:.2f} | {s.leakage_nw:.3f} | {'pass' if s.functional else 'FAIL'} |")
     write_atomic(path, "\n".join(L) + "\n")
     return path
 
 
-def build(root: Path, corners=CORNERS, jobs: int | None = None) -> dict[str, Path]:
-    """Characterise every cell at every corner, then render every view."""
+def characterised(corners=CORNERS, jobs: int | None = None) -> None:
+    """The library characterisation: reused when `busizer check` ran it on
+    these sources (record `charz`), otherwise run now."""
+    from .. import records
+    if records.fresh("charz") and set(corners) <= set(records.load("charz")["corners"]):
+        print("[views] characterisation from this build's `busizer check` (build/charz)", flush=True)
+        return
     from ..charz.core import run_all
+    run_all(corners=corners, jobs=jobs)
+
+
+def build(root: Path, corners=CORNERS, jobs: int | None = None) -> dict[str, Path]:
+    """Characterise every cell at every corner (unless already done), then render every view."""
     t0 = time.monotonic()
     v = _views()
-    res = run_all(corners=corners, jobs=jobs)
-    bad = sorted({(r.cell, r.corner) for r in res
-                  if not r.functional and r.ramp_ns * 1e-9 >= SPECIFIED_RAMPS[0] * 0.999})
-    if bad:
-        raise BusizerError(f"not functional at a specified ramp: {bad}; no Liberty written")
+    characterised(corners, jobs)
     out = render(root, corners, views=v)
     print(f"[views] done in {time.monotonic() - t0:.0f} s: " + ", ".join(str(p) for p in out.values()))
+    return out
+
+
+def compare_with_committed(repo: Path, out: dict[str, Path], gen_root: Path) -> list[str]:
+    """The committed views against the ones just rendered under gen_root:
+    LEF byte for byte, the rest after consistency.compare_text's stated
+    normalisation; every datasheet page and its PNGs present."""
+    from .consistency import check_committed, compare_text
+    from .unmet import check_covered, parse
+    probs = check_committed(repo, {k: p for k, p in out.items() if k == "lef" or k.startswith("lib_")
+                                   or k == "verilog"})
+    for rel in (REPORT, UNMET):
+        c = repo / rel
+        probs += ([f"{rel} is not committed"] if not c.exists()
+                  else compare_text(c.read_text(), (gen_root / rel).read_text(), rel))
+    committed_unmet = (repo / UNMET).read_text() if (repo / UNMET).exists() else ""
+    try:
+        check_covered(parse((gen_root / UNMET).read_text()), parse(committed_unmet))
+    except BusizerError as e:
+        probs.insert(0, str(e))
+    gen_sheets = sorted((gen_root / DATASHEET_DIR).glob("*.md"))
+    committed = {p.name for p in (repo / DATASHEET_DIR).glob("*.md")}
+    probs += [f"{DATASHEET_DIR}/{n} is not rendered any more" for n in sorted(committed - {p.name for p in gen_sheets})]
+    for p in gen_sheets:
+        c = repo / DATASHEET_DIR / p.name
+        if not c.exists():
+            probs.append(f"{DATASHEET_DIR}/{p.name} is not committed")
+            continue
+        probs += compare_text(c.read_text(), p.read_text(), p.name)
+        for png in ("layout", "wave"):
+            if f"{png}.png" in p.read_text() and not (repo / DATASHEET_DIR / f"{p.stem}.{png}.png").exists():
+                probs.append(f"{DATASHEET_DIR}/{p.stem}.{png}.png is not committed")
+    return probs
+
+
+def check(repo: Path, corners=CORNERS, jobs: int | None = None) -> dict[str, Path]:
+    """`busizer views --check`: render under build/views and compare with the
+    committed views; record the result (`views`) for the tests."""
+    from .. import records
+    gen_root = build_dir() / "views"
+    out = build(gen_root, corners, jobs)
+    probs = compare_with_committed(Path(repo), out, gen_root)
+    from .unmet import parse
+    rows = parse(Path(out["unmet"]).read_text())
+    records.save("views", {"paths": {k: str(p) for k, p in out.items()}, "problems": probs,
+                           "unmet_rows": len(rows)})
+    print(f"[views] {len(rows)} unmet figure(s) (reports/unmet.md)")
+    if probs:
+        raise BusizerError(f"{len(probs)} difference(s) between the committed views and the ones rendered "
+                           f"now, first: {probs[0]}: fix the cause, or run `make views` and commit")
+    print("[views] the committed views equal the ones rendered from this build")
+    return out
+
+
+def release(repo: Path, version: str, tag: bool = True) -> Path:
+    """A tarball of LEF, Liberty, Verilog, CDL, GDS and datasheets under
+    build/release/, and a git tag. Refused while reports/unmet.md has a row."""
+    import tarfile
+    from .. import records
+    from .unmet import parse
+    rec = records.load("views")
+    if rec["problems"]:
+        raise BusizerError("release refused: the committed views differ from this build's: run `make library`")
+    rows = parse((build_dir() / "views" / UNMET).read_text())
+    if rows:
+        raise BusizerError(f"release refused: reports/unmet.md lists {len(rows)} unmet figure(s), first "
+                           f"{rows[0].cell} {rows[0].corner}: {rows[0].what} ({rows[0].measured}): "
+                           "meet them first")
+    repo = Path(repo)
+    files = {f"{LIB_DIR}/{f.name}": f for f in sorted((repo / LIB_DIR).iterdir())}
+    files |= {f"{DATASHEET_DIR}/{f.name}": f for f in sorted((repo / DATASHEET_DIR).iterdir())}
+    files |= {f"cdl/{names.LIBRARY}.cdl": build_dir() / "cdl" / f"{names.LIBRARY}.cdl",
+              f"gds/{names.LIBRARY}.gds": build_dir() / "gds" / "busizer_cells.gds",
+              UNMET: repo / UNMET, REPORT: repo / REPORT}
+    missing = [str(f) for f in files.values() if not f.exists()]
+    if missing:
+        raise BusizerError(f"release refused: {missing[0]} is missing: run `make library`")
+    out = build_dir() / "release" / f"{names.LIBRARY}-{version}.tar.gz"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    with tarfile.open(tmp, "w:gz") as t:
+        for arc, f in files.items():
+            t.add(f, arcname=f"{names.LIBRARY}-{version}/{arc}")
+    if tag:
+        r = subprocess.run(["git", "tag", f"v{version}"], cwd=repo, capture_output=True, text=True)
+        if r.returncode:
+            tmp.unlink()
+            raise BusizerError(f"release refused: git tag v{version}: {r.stderr.strip()}")
+    os.replace(tmp, out)
+    print(f"[release] {out}")
     return out

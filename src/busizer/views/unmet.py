@@ -76,12 +76,14 @@ def function_rows(data: dict) -> list[Row]:
     for corner, d in data.items():
         tag = pvt(corner).tag
         for cell, results in d.pfal.items():
+            dead_ramps = {round(r.ramp_ns, 3) for r in results if not r.extra_load_ff and not r.functional}
             for r in results:
                 if r.functional or not _promised(r):
                     continue
                 load = f"load stage + {r.extra_load_ff:g} fF per rail" if r.extra_load_ff else "load stage"
-                cut = ("Liberty cuts this load" if r.extra_load_ff and _specified(r)
-                       else "Liberty cuts this ramp" if _specified(r) else "outside the Liberty")
+                cut = ("outside the Liberty" if not _specified(r)
+                       else "Liberty cuts this ramp" if round(r.ramp_ns, 3) in dead_ramps
+                       else "Liberty cuts this load")
                 rows.append(Row(f"function at {r.ramp_ns:.3g} ns ramp, {load}",
                                 "every vector", f"{_violation_text(r)} ({cut})", cell, tag,
                                 "reports/characterisation.md"))
