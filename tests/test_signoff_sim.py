@@ -38,9 +38,10 @@ def test_extracted_inverter_rail_to_rail_tt_ss(inv_pex, kit):
     need_tool("ngspice")
     r = sim_static(inv_pex, "bzt_inv", kind="inv", corners=("tt", "ss"))
     assert r.passed, r.details
+    from busizer.charz.clock import pvt
     for c in ("tt", "ss"):
         m = r.details[c]["meas"]
-        assert m["y_high"] > 1.7 and m["y_low"] < 0.1
+        assert m["y_high"] > 0.95 * pvt(c).vdd and m["y_low"] < 0.1
         assert 0 < m["tphl"] < 1e-9 and 0 < m["tplh"] < 1e-9
 
 

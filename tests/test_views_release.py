@@ -143,7 +143,8 @@ def promised_unmet(lib_texts: dict) -> list[str]:
             continue
         corner = by_tag[row.corner]
         slews, loads = tabled_axes(lib_texts[corner], f"busizer__{row.cell}")
-        ramp_tabled = any(abs(s - pc_slew_ns(float(m.group(1)) * 1e-9)) < 1e-3 for s in slews)
+        # the row names the ramp to 3 digits (3.16 ns): 1 % tells the tabled ramps apart
+        ramp_tabled = any(abs(s / pc_slew_ns(float(m.group(1)) * 1e-9) - 1) < 0.01 for s in slews)
         # a failing heavier load is left out by cutting that load, or the ramp it failed at
         if ramp_tabled and (not m.group(3) or len(loads) > 1):
             bad.append(f"{row.cell} {row.corner}: {row.what} is unmet but tabled ({slews} x {loads})")

@@ -171,7 +171,7 @@ names them, the Verilog view gives each a module that instantiates its base cell
 and `Y_N` exchanged, and the Liberty gives each a cell (same area and pins, functions
 exchanged) for synthesis. They have no LEF macro; `busizer block` rewrites every such
 instance to its base cell with the output rails exchanged before OpenROAD sees the
-netlist (the demo block routes a `busizer_pfal_nand2` that way).
+netlist (the demo block routes a `busizer__pfal_nand2_1` that way).
 
 **CDL port order**: inputs as dual-rail pairs (`A A_N B B_N …`), outputs as pairs
 (`Y Y_N`; the full adder `SUM SUM_N COUT COUT_N`), then `PC VPWR VGND VPB VNB`. Devices are
@@ -254,13 +254,15 @@ routed Verilog and our CDL.
 
 ## Power clock and characterisation
 
-`python -m busizer.charz [--cells ..] [--corners tt ss ff]` (`charz/`) simulates each
+`busizer check` runs it for the library; `python -m busizer.charz [--cells ..] [--corners
+tt ss ff]` (`charz/`) runs it alone. It simulates each
 extracted cell (Magic R+C) in ngspice under a trapezoidal four-phase power clock:
 evaluate, hold, recover and wait each one ramp long (period = 4 × ramp), phases a quarter
 period apart, so a stage evaluates exactly while its driver holds. Ideal sources drive a
 PFAL buf on the previous phase, which drives the cell; each output pair loads a PFAL buf
 on the next phase. One ngspice session per cell and corner walks every input vector at
-every ramp. It measures energy per cycle (the signed ∫ v·i of the cell's PC and VPWR over
+every ramp, at the corner's temperature and VDD (the power clock swings to that VDD).
+It measures energy per cycle (the signed ∫ v·i of the cell's PC and VPWR over
 whole cycles: drawn minus returned), settling (evaluate start to 90 % of the swing),
 swing, the residue left in reset, input capacitance and leakage, and checks every vector
 against the model (1-rail ≥ VDD/2 through the hold and ≥ 0.9 VDD in its second half,
@@ -270,17 +272,22 @@ second load point). It also records PC-to-output delays and transitions, PC's
 capacitance and the setup/hold margins kept. Results go to `build/charz/*.json` for the
 Liberty writer; `reports/characterisation.md` is the committed summary.
 
-Ramps are fixed at 1, 3.16 and 10 ns. **Measured limitation**: at 1 ns the rail left near
-|Vtp| by the previous reset fights the next evaluate in the deeper trees — pfal_maj3 and
-pfal_fa fail the functional check at tt, and2, ao21 and xor3 also at ss (measured during
-development; the library run now simulates 1 ns at tt only, to keep CI inside its hour,
-and the report shows "–" for ss and ff there). Every cell passes
-at 3.16 and 10 ns at tt, ss and ff, so the library is specified for ramps of 3.16 ns and
-slower until the sizing loop fixes the deep trees. With 10 fF more on every output rail,
-pfal_maj3 and pfal_fa also fail at ss at 3.16 ns (a 0-rail rises to 0.2–0.6 V in hold;
-maj3 already with +3 fF), so their ss Liberty stops at the load stage. The harness's extracted-sim column
-runs the 3.16 ns ramp at tt and ss. Energy per cycle falls at every slower ramp for every
-PFAL cell (tested).
+Ramps are fixed at 1, 3.16 and 10 ns; the library is specified for 3.16 ns and slower.
+The 1 ns ramp is simulated at tt only (the sizing issue promises it there; at ss and ff
+it is outside every promise). **Measured** (`reports/characterisation.md`, every failure a
+row of `reports/unmet.md`):
+
+- at 1 ns, tt_025C_1v80, the rail left near |Vtp| by the previous reset fights the next
+  evaluate in the deep trees: pfal_maj3_1 and pfal_fa_1 fail (a 0-rail at 0.40–0.46 V in
+  hold);
+- at ss_100C_1v60 (1.60 V, 100 °C) and 3.16 ns, pfal_maj3_1 fails with the load stage
+  alone (0.50 V on a 0-rail), so its ss Liberty tables the 10 ns ramp only; and2, or2,
+  xor2, mux2, ao21, xor3 and fa fail with 10 fF more per rail, so their ss tables stop at
+  the load stage;
+- everything else works at every corner: every cell at 3.16 and 10 ns at tt_025C_1v80 and
+  ff_n40C_1v95 at both loads, and every cell at 10 ns at ss_100C_1v60 at both loads.
+
+Energy per cycle falls at every slower ramp for every PFAL cell (tested).
 
 ## Views
 
@@ -290,16 +297,19 @@ simulated cells; nothing there is typed by hand.
 - **LEF** (`lib/busizer.lef`, `views/lef.py`): SITE, MACROs with SIZE/SYMMETRY/CLASS (tap
   WELLTAP, fills SPACER, ties TIEHIGH/TIELOW), pins on their exact shapes (PC on met1),
   OBS; checked against the GDS (every pin shape lies on a labelled shape of its net).
-- **Liberty** (`lib/busizer__<corner>_027C_1v80.lib`, `views/liberty_charz.py`), one file
-  per corner (tt, ss, ff; 1.80 V, 27 °C) from our ngspice runs of the extracted cells:
+- **Liberty** (`lib/busizer__tt_025C_1v80.lib`, `lib/busizer__ss_100C_1v60.lib`,
+  `lib/busizer__ff_n40C_1v95.lib`, `views/liberty_charz.py`), one file per corner, each with
+  its corner's temperature and voltage, from our ngspice runs of the extracted cells:
   - PFAL cells and conv: PC is `clock : true`; outputs have `rising_edge` arcs from PC.
     `cell_rise` = PC at 50 % to Y at 50 %; `cell_fall` = PC at 50 % to Y_N at 50 % (the
     dual-rail output says 0); Y_N pins the same with rise/fall exchanged; transitions
     20–80 %. Tables over PC's transition (0.6 × ramp: 1.9 and 6 ns, the specified ramps)
-    × output load (one PFAL buf's measured input, and that + 10 fF per rail). A cell that
-    fails its functional check with the heavier load at a corner has, at that corner, a
-    one-column table and `max_capacitance` at the load stage alone (today pfal_maj3 and
-    pfal_fa at ss).
+    × output load (one PFAL buf's measured input, and that + 10 fF per rail). Each cell's
+    tables are cut, per corner, to what worked: a ramp that fails with the load stage
+    leaves the PC-transition axis, a heavier load that fails leaves the load axis and
+    `max_capacitance`; the cut axes are the table's own `index_1` / `index_2`, and every
+    cut point is a row of `reports/unmet.md` (a test checks the Liberty against the list,
+    and that a copy with the full axes restored is caught).
   - Data rails have `setup_rising` / `hold_rising` against PC: the margins the pipeline
     bench kept and verified (input rail at 50 % before/after PC at 50 %), not a searched
     minimum — conservative.
@@ -332,7 +342,9 @@ simulated cells; nothing there is typed by hand.
   between machines. One arc per cell (15 cells) is simulated afresh in a bench of its
   own and must be within 10 % of its table entry. A copy of the tt Liberty with one
   delay halved fails both. OpenSTA reads every Liberty with the demo netlist, four PC
-  clocks, and reports paths with no warning.
+  clocks, and reports paths with no warning; and at each corner it reads our Liberty
+  together with the kit's `sky130_fd_sc_hd` Liberty of the same PVT name and times a path
+  from an hd flop through an hd inverter into `busizer__conv_1`'s D (setup against PC).
 
 ## Deviations from the request, and kit facts that override it
 
@@ -358,15 +370,18 @@ simulated cells; nothing there is typed by hand.
 
 ```
 src/busizer/     algebra, expr, slx, trees, pfal, evaluate, cdl, cells: the algebra to CDL
+                 names.py: busizer__<cell>_<drive>; records.py: what make library measured
                  rules.py, template.py, layout/: design-rule table, template, generator
                  signoff/: Magic, KLayout, netgen, ngspice drivers; harness.py: busizer check
-                 charz/: four-phase characterisation; views/: LEF, Liberty, Verilog,
-                 datasheets, consistency; pnr/: OpenROAD flow; hd_compare.py
+                 charz/: four-phase characterisation, PVT corners; views/: LEF, Liberty,
+                 Verilog, datasheets, consistency, unmet list, release; pnr/: OpenROAD
+                 flow; hd_compare.py
 lib/             committed LEF, Liberty per corner, Verilog (rendered, never hand-edited)
 datasheets/      one page per cell, with layout and waveform PNGs
-reports/         short committed reports (area.md, characterisation.md)
-tests/           pytest; tests/cases/ inputs we wrote (the papers' V4 tables as CSV),
-                 tests/fixtures/ files taken from elsewhere, with their origin
-build/           everything generated (GDS, netlists, reports) — never committed
-.ci/run          calls `make test`
+reports/         short committed reports (area.md, characterisation.md, unmet.md)
+benchmarks/      speed figures that print their numbers (not tests)
+tests/           pytest; tests/cases/ inputs we wrote (the papers' V4 tables as CSV,
+                 block and STA netlists), tests/fixtures/ files taken from elsewhere
+build/           everything generated (GDS, netlists, records, reports) — never committed
+.ci/run          calls `make test`, then prints the unmet list
 ```
