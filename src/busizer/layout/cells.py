@@ -92,8 +92,8 @@ def layout(cell: str) -> CellLayout:
 
 def warm(cells=None) -> None:
     """Place every cell once in this process. Call before forking worker
-    pools: placement (about 90 s for the library) is the slow part, and a
-    forked worker inherits the cache instead of placing its cell again."""
+    pools: placement is the slow part, and a forked worker inherits the
+    cache instead of placing its cell again."""
     for c in cells or LAYOUT_CELLS:
         if c != "tap" and c not in sc.FILL_SITES:
             layout(c)

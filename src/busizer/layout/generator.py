@@ -48,7 +48,9 @@ Layout style (all numbers come from ``busizer.rules`` / ``busizer.template``):
 """
 from __future__ import annotations
 
+import bisect
 import dataclasses
+import functools
 import itertools
 from dataclasses import dataclass, field
 
@@ -102,6 +104,14 @@ assert T.TRACK_PITCH - 2 * M1_PAD_HY < R("m1.2")
 M1_PAD_CLEAR = 2 * M1_PAD_HX + R("m1.2")          # 430
 assert T.TRACK_PITCH - M1_PAD_HY - M1_LINE_W // 2 >= R("m1.2")   # pad vs neighbouring line
 TRACKS_PER_STUB = T.PIN_MIN_TRACKS
+# rules the router reads in its inner loops
+LI1 = R("li.1")
+LI3 = R("li.3")
+M12 = R("m1.2")
+RAIL_LI_CLEAR = T.RAIL_LI_WIDTH // 2 + LI3        # a non-rail strap's lowest point
+# straps of two nets in one column, both running to their tracks: the lower
+# one's track pad (+- HL) stays li.3 below the upper one's
+STRAP_TRACK_GAP = 2 * HL + LI3
 
 
 def stack_geom(y0: int, y1: int) -> tuple[int, int, int]:
@@ -144,7 +154,7 @@ class Strip:
         return 2 * len(self.devices) + 1
 
 
-@dataclass
+@dataclass(slots=True)
 class Terminal:
     side: str                           # row: "n0" | "n1" | "p"
     col: int                            # absolute column
@@ -373,24 +383,18 @@ def _between(terms_in_col: list[Terminal], net: str) -> bool:
     return any(t.net != net and idx[0] < ROW_INDEX[t.side] < idx[-1] for t in terms_in_col)
 
 
-def _plan(terms: list[Terminal], bridges: dict[str, Terminal], forced: set[str],
-          direct: set[int] = frozenset()) -> tuple[dict, dict]:
+def _plan(ch: _Channel, bridges: dict[str, Terminal], forced: set[str]) -> tuple[dict, dict]:
     """Decide rail/track/pin roles. Returns (net -> channel terminals, net -> needs track)."""
     chan: dict[str, list[Terminal]] = {}
-    bycol: dict[int, list[Terminal]] = {}
-    for t in terms:
-        bycol.setdefault(t.col, []).append(t)
-        t.to_rail = t.to_track = t.pin_only = t.join = False
-        if RAIL_OF_ROW.get(t.side) == t.net or id(t) in direct:
-            t.to_rail = True
-            if bridges.get(t.net) is t:
-                chan.setdefault(t.net, []).append(t)
-        else:
+    for t in ch.terms:
+        t.to_track = t.pin_only = t.join = False
+        t.to_rail = id(t) in ch.railed
+        if not t.to_rail or bridges.get(t.net) is t:
             chan.setdefault(t.net, []).append(t)
     need: dict[str, bool] = {}
     for net, ts in chan.items():
         cols = {t.col for t in ts}
-        need[net] = len(cols) > 1 or net in forced or (len(ts) > 1 and _between(bycol[ts[0].col], net))
+        need[net] = len(cols) > 1 or net in forced or (len(ts) > 1 and _between(ch.bycol[ts[0].col], net))
         for t in ts:
             if need[net]:
                 t.to_track = True
@@ -399,6 +403,44 @@ def _plan(terms: list[Terminal], bridges: dict[str, Terminal], forced: set[str],
             else:                         # terminals of one column: li joins them
                 t.join = True
     return chan, need
+
+
+class _Channel:
+    """Terminals being routed, with what every horizontal placement and
+    every round of forced nets shares: the terminals by column, those whose
+    li1 runs to a rail, the bridge choices (None: a far-side rail terminal
+    that no rail terminal can bridge), and the plans already found to leave
+    some net without a track."""
+
+    def __init__(self, terms: list[Terminal], track_ys: list[int]):
+        self.terms = terms
+        self.track_ys = tuple(track_ys)
+        self.bycol: dict[int, list[Terminal]] = {}
+        for t in terms:
+            self.bycol.setdefault(t.col, []).append(t)
+        direct = _direct_to_rail(terms, self.bycol)
+        self.railed = {id(t) for t in terms if RAIL_OF_ROW.get(t.side) == t.net or id(t) in direct}
+        choices = []
+        for net, row in sorted(RAIL_ROW.items()):
+            far = [t for t in terms if t.net == net and t.side != row and id(t) not in direct]
+            if far:
+                near = [t for t in terms if t.net == net and t.side == row]
+                if not near:
+                    self.combos = None
+                    break
+                choices.append([(net, t) for t in near])
+        else:
+            self.combos = list(itertools.product(*choices))
+        # (forced nets, bridge choice): whether a plan leaves a net without a
+        # track does not depend on the horizontal placement
+        self.dead: set[tuple[frozenset[str], int]] = set()
+        # (forced nets, bridge choice) -> track searches already run (_assign_tracks)
+        self.searched: dict[tuple[frozenset[str], int], dict] = {}
+
+    def hopeless(self, forced: set[str]) -> bool:
+        """After routing failed from forced: did it fail before looking at any
+        horizontal geometry (every plan leaves some net without a track)?"""
+        return self.combos is None or all((frozenset(forced), i) in self.dead for i in range(len(self.combos)))
 
 
 def route_channel(terms: list[Terminal], track_ys: list[int], forced: set[str],
@@ -411,22 +453,29 @@ def route_channel(terms: list[Terminal], track_ys: list[int], forced: set[str],
     """
     if geos is None:
         geos = [Geo(COL_MARGIN, 2 * COL_MARGIN + (max((t.col for t in terms), default=0)) * COL)]
+    return _route_channel(_Channel(terms, track_ys), forced, geos, pins)
+
+
+def _route_channel(ch: _Channel, forced: set[str], geos: list[Geo], pins: set[str]) -> Routing | None:
+    """route_channel over terminals already gathered in a _Channel."""
+    if ch.combos is None:
+        return None
     for geo in geos:
-        rt = _route_geo(terms, track_ys, set(forced), geo, pins)
+        rt = _route_geo(ch, set(forced), geo, pins)
         if rt is not None:
             rt.geo = geo
             return rt
     return None
 
 
-def _route_geo(terms, track_ys, forced, geo, pins) -> Routing | None:
+def _route_geo(ch: _Channel, forced, geo, pins) -> Routing | None:
     for _ in range(len(pins) + 1):
-        rt = _route_once(terms, track_ys, forced, geo)
+        rt = _route_once(ch, forced, geo)
         if rt is None:
             return None
         if not pins:
             return rt
-        stubs, missing = _place_stubs(rt, track_ys, geo, pins)
+        stubs, missing = _place_stubs(rt, ch.track_ys, geo, pins)
         if not missing:
             rt.stubs = stubs
             return rt
@@ -436,12 +485,9 @@ def _route_geo(terms, track_ys, forced, geo, pins) -> Routing | None:
     return None
 
 
-def _direct_to_rail(terms: list[Terminal]) -> set[int]:
+def _direct_to_rail(terms: list[Terminal], bycol: dict[int, list[Terminal]]) -> set[int]:
     """ids of rail-net terminals outside their rail's row whose column is free
     of other nets between them and the rail: their li1 runs straight to it."""
-    bycol: dict[int, list[Terminal]] = {}
-    for t in terms:
-        bycol.setdefault(t.col, []).append(t)
     out = set()
     for t in terms:
         if t.net not in RAIL_ROW or t.side == RAIL_ROW[t.net]:
@@ -454,23 +500,20 @@ def _direct_to_rail(terms: list[Terminal]) -> set[int]:
     return out
 
 
-def _route_once(terms, track_ys, forced, geo) -> Routing | None:
-    choices = []
-    direct = _direct_to_rail(terms)
-    for net, row in sorted(RAIL_ROW.items()):
-        far = [t for t in terms if t.net == net and t.side != row and id(t) not in direct]
-        if far:
-            near = [t for t in terms if t.net == net and t.side == row]
-            if not near:
-                return None              # no rail terminal can bridge it
-            choices.append([(net, t) for t in near])
-    for combo in itertools.product(*choices) if choices else [()]:
-        bridges = dict(combo)
-        chan, need = _plan(terms, bridges, forced, direct)
-        res = _assign_tracks(terms, chan, need, track_ys, geo)
+def _route_once(ch: _Channel, forced, geo) -> Routing | None:
+    for i, combo in enumerate(ch.combos):
+        key = (frozenset(forced), i)
+        if key in ch.dead:
+            continue
+        chan, need = _plan(ch, dict(combo), forced)
+        options = _track_options(ch, chan, need)
+        if options is None:
+            ch.dead.add(key)
+            continue
+        res = _assign_tracks(chan, ch.track_ys, geo, options, ch.searched.setdefault(key, {}))
         if res is not None:
             tracks, spans, mcons, bridges = res
-            return Routing(terms, tracks, spans, mcons, bridges)
+            return Routing(ch.terms, tracks, spans, mcons, bridges)
     return None
 
 
@@ -551,83 +594,175 @@ def li_rects(terms: list[Terminal], tracks: dict[str, int], track_ys: list[int],
     return out
 
 
-def _assign_tracks(terms, chan, need, track_ys, geo: Geo):
+def _track_options(ch: _Channel, chan, need):
+    """The geometry-free half of track assignment, shared by every horizontal
+    placement of one plan: (net -> the tracks it can take whatever the
+    other nets do, in order of preference; pairs (a, b) whose straps share
+    a column with a's below b's, so a's track must sit STRAP_TRACK_GAP
+    below b's), or None if some net can take no track at all.
+
+    A strap running to track y covers its own extent and [y - HL, y + HL]:
+    its li1 checks against the straps of its column split into a range of
+    tracks for the net alone and, where both straps run to tracks, a gap
+    between the two nets' tracks.
+    """
+    track_ys, bycol = ch.track_ys, ch.bycol
+    rail_hi = T.CELL_HEIGHT - RAIL_LI_CLEAR
+    options: dict[str, list[int]] = {}
+    below: set[tuple[str, str]] = set()
+    for n in chan:
+        if not need[n]:
+            continue
+        ylo, yhi = track_ys[0], track_ys[-1]
+        for t in chan[n]:
+            if not t.to_track:
+                continue
+            lo, hi = li_interval(t)
+            if not t.to_rail:
+                if lo < RAIL_LI_CLEAR or hi > rail_hi:
+                    return None
+                ylo, yhi = max(ylo, RAIL_LI_CLEAR + HL), min(yhi, rail_hi - HL)
+            me = ROW_INDEX[t.side]
+            for o in bycol[t.col]:
+                if o.net == n or ROW_INDEX[o.side] == me:
+                    continue
+                olo, ohi = li_interval(o)
+                if ROW_INDEX[o.side] < me:
+                    if ohi + LI3 > lo:
+                        return None
+                    ylo = max(ylo, ohi + LI3 + HL)
+                    if o.to_track:
+                        below.add((o.net, n))
+                else:
+                    if hi + LI3 > olo:
+                        return None
+                    yhi = min(yhi, olo - LI3 - HL)
+        ys = [sum(t.base) // 2 for t in chan[n]]
+        natural = sum(ys) // len(ys)
+        options[n] = [k for k in _by_distance(track_ys, natural) if ylo <= track_ys[k] <= yhi]
+        if not options[n]:
+            return None
+    return options, below
+
+
+@functools.cache
+def _by_distance(track_ys: tuple[int, ...], y: int) -> list[int]:
+    """Track indices, nearest to y first (ties: lower index)."""
+    return sorted(range(len(track_ys)), key=lambda k: (abs(track_ys[k] - y), k))
+
+
+# What one net's track asks of another's (bits, combined): keep at least
+# STRAP_TRACK_GAP under it or over it, not the same track, not a neighbour
+KEEP_UNDER = 1
+KEEP_OVER = KEEP_UNDER << 1
+NOT_SAME = KEEP_OVER << 1
+NOT_NEXT = NOT_SAME << 1
+
+
+@functools.cache
+def _blocked_masks(track_ys: tuple[int, ...]) -> list[list[int]]:
+    """[relation bits][track km] -> bitmask of the tracks a net so related to
+    a net on km cannot take."""
+    n = len(track_ys)
+    not_under = [sum(1 << j for j, y in enumerate(track_ys) if yk - y < STRAP_TRACK_GAP) for yk in track_ys]
+    not_over = [sum(1 << j for j, y in enumerate(track_ys) if y - yk < STRAP_TRACK_GAP) for yk in track_ys]
+    out = []
+    for r in range(NOT_NEXT << 1):
+        row = []
+        for km in range(n):
+            m = 0
+            if r & KEEP_UNDER:
+                m |= not_under[km]
+            if r & KEEP_OVER:
+                m |= not_over[km]
+            if r & NOT_SAME:
+                m |= 1 << km
+            if r & NOT_NEXT:
+                m |= 1 << km + 1
+                if km:
+                    m |= 1 << km - 1
+            row.append(m)
+        out.append(row)
+    return out
+
+
+def _assign_tracks(chan, track_ys, geo: Geo, options, searched: dict):
     """Greedy track assignment with per-column li1 stacking and met1/mcon checks.
 
     Tracks are the router's horizontal met1 tracks between the rails (met1
     over diffusion or poly is harmless); what limits them is li1 in each
     column (the straps stacked in one column stay li.3 apart, non-rail straps
     li.3 from the rails) and met1: lines of two nets on one track m1.2
-    apart, mcon pads on neighbouring tracks m1.2 apart.
+    apart, mcon pads on neighbouring tracks m1.2 apart. options: what
+    _track_options found for this plan.
+
+    The search compares x positions only with each other, so another
+    horizontal placement of the same plan whose lines and mcons sit the same
+    relative to the columns (most do: only lines clipped at the cell edge
+    move differently) gets the same answer: searched keeps the answers per
+    relative layout.
     """
-    nets = [n for n in chan if need[n]]
+    nets = list(options[0])
     xs: dict[str, list[int]] = {}
     brs: dict[str, list[tuple[int, int]]] = {}
     for n in nets:
         xs[n], brs[n] = _mcons_and_bridges([geo.cx(t.col) for t in chan[n] if t.to_track])
     line = {n: met1_line(xs[n], geo) for n in nets}
-    bycol: dict[int, list[Terminal]] = {}
-    for t in terms:
-        bycol.setdefault(t.col, []).append(t)
-    rail_lo = T.RAIL_LI_WIDTH // 2 + R("li.3")
-    rail_hi = T.CELL_HEIGHT - rail_lo
+    key = tuple((line[n][0] - geo.x0, line[n][1] - geo.x0, *(x - geo.x0 for x in xs[n])) for n in nets)
+    if key not in searched:
+        searched[key] = _search_tracks(chan, track_ys, options, xs, line)
+    if searched[key] is None:
+        return None
+    return dict(searched[key]), dict(line), {n: list(xs[n]) for n in nets}, {n: brs[n] for n in nets if brs[n]}
 
-    def natural(n):
-        ys = [sum(t.base) // 2 for t in chan[n]]
-        return sum(ys) // len(ys)
+
+def _search_tracks(chan, track_ys, options, xs, line) -> dict[str, int] | None:
+    """net -> track for the nets of options, or None: the depth-first search
+    in three net orders with a budget of dead ends per order."""
+    ks_of, below = options
+    nets = list(ks_of)
+    # lines closer than m1.2 along a track: sweep over the lines by left end
+    same = set()
+    starts = sorted((line[n], n) for n in nets)
+    lefts = [ln[0] for ln, _ in starts]
+    for i, ((_, a1), a) in enumerate(starts):
+        same.update((a, b) for _, b in starts[i + 1:bisect.bisect_left(lefts, a1 + M12)])
+    # pads closer than M1_PAD_CLEAR on neighbouring tracks
+    near = set()
+    pads = sorted((x, n) for n in nets for x in xs[n])
+    pxs = [x for x, _ in pads]
+    for i, (x, a) in enumerate(pads):
+        near.update((a, b) for _, b in pads[i + 1:bisect.bisect_left(pxs, x + M1_PAD_CLEAR)] if b != a)
+    # rel[a][b]: what b's track asks of a's
+    rel: dict[str, dict[str, int]] = {n: {} for n in nets}
+    for pairs, ab, ba in ((below, KEEP_UNDER, KEEP_OVER), (same, NOT_SAME, NOT_SAME), (near, NOT_NEXT, NOT_NEXT)):
+        for a, b in pairs:
+            rel[a][b] = rel[a].get(b, 0) | ab
+            rel[b][a] = rel[b].get(a, 0) | ba
+    masks = _blocked_masks(track_ys)
 
     def attempt(order):
         placed: dict[str, int] = {}
-        ontrack: dict[int, list[str]] = {}
-
-        def cur(t):
-            if t.to_track and t.net in placed:
-                return li_interval(t, track_ys[placed[t.net]])
-            return li_interval(t)
-
-        def ok(n, k):
-            a, b = line[n]
-            for m in ontrack.get(k, []):
-                ma, mb = line[m]
-                if a < mb + R("m1.2") and ma < b + R("m1.2"):
-                    return False
-            for kk in (k - 1, k + 1):
-                for m in ontrack.get(kk, []):
-                    if any(abs(x - y) < M1_PAD_CLEAR for x in xs[n] for y in xs[m]):
-                        return False
-            for t in chan[n]:
-                if not t.to_track:
-                    continue
-                lo, hi = li_interval(t, track_ys[k])
-                if not t.to_rail and (lo < rail_lo or hi > rail_hi):
-                    return False
-                me = ROW_INDEX[t.side]
-                for o in bycol[t.col]:
-                    if o is t or o.net == n:
-                        continue
-                    olo, ohi = cur(o)
-                    if ROW_INDEX[o.side] < me and ohi + R("li.3") > lo:
-                        return False
-                    if ROW_INDEX[o.side] > me and hi + R("li.3") > olo:
-                        return False
-            return True
-
         budget = [T.ROUTE_BACKTRACK]
 
         def dfs(i):
             if i == len(order):
                 return True
             n = order[i]
-            ks = sorted(range(len(track_ys)), key=lambda k: (abs(track_ys[k] - natural(n)), k))
-            for k in ks:
-                if not ok(n, k):
+            # the tracks the nets placed so far leave n without; the same at
+            # every k below (a failed branch undoes itself)
+            out = 0
+            for m, r in rel[n].items():
+                km = placed.get(m)
+                if km is not None:
+                    out |= masks[r][km]
+            for k in ks_of[n]:
+                if out >> k & 1:
                     continue
                 placed[n] = k
-                ontrack.setdefault(k, []).append(n)
                 if dfs(i + 1):
                     return True
                 del placed[n]
-                ontrack[k].remove(n)
                 budget[0] -= 1
                 if budget[0] < 0:
                     return False
@@ -640,10 +775,14 @@ def _assign_tracks(terms, chan, need, track_ys, geo: Geo):
         sorted(nets, key=lambda n: (line[n][0], n)),
         sorted(nets, key=lambda n: (-len(chan[n]), n)),
     ]
+    tried = set()
     for order in orders:
+        if tuple(order) in tried:        # the search is deterministic: same order, same failure
+            continue
+        tried.add(tuple(order))
         placed = attempt(order)
         if placed is not None:
-            return placed, dict(line), {n: list(xs[n]) for n in nets}, {n: brs[n] for n in nets if brs[n]}
+            return placed
     return None
 
 
@@ -667,7 +806,7 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
     def free(x, k, extra_pad=None, own=None):
         """A router via (L1M1) at (x, track k) clears the cell's met1 by m1.2
         (the pin's own met1 is part of the pin: the via may land on it)."""
-        a, b = x - M1_PAD_HX - R("m1.2"), x + M1_PAD_HX + R("m1.2")
+        a, b = x - M1_PAD_HX - M12, x + M1_PAD_HX + M12
         if any(lo < b and a < hi for lo, hi, n in met[k] if n != own):
             return False
         for kk in (k - 1, k + 1):
@@ -678,42 +817,55 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
                 return False
         return True
 
-    def li_fit(x, lo, hi, net):
-        """(fits, joins a same-net strap) for an li1 rect [x +- HL] x [lo, hi]."""
+    def li_fit(near, x, lo, hi, net):
+        """(fits, joins a same-net strap) for an li1 rect [x +- HL] x [lo, hi];
+        near: the li1 rects within li.3 of the column [x +- HL]."""
         joined = False
         a, b = x - HL, x + HL
-        for (ox0, ox1, olo, ohi, on) in li:
-            if ox0 >= b + R("li.3") or a >= ox1 + R("li.3"):
-                continue
-            if on == net and ox0 < b and a < ox1 and min(hi, ohi) - max(lo, olo) >= R("li.1"):
+        for (ox0, ox1, olo, ohi, on) in near:
+            if on == net and ox0 < b and a < ox1 and min(hi, ohi) - max(lo, olo) >= LI1:
                 joined = True            # overlap at least li.1 tall: the union keeps li.1 necks
                 continue
-            if olo < hi + R("li.3") and lo < ohi + R("li.3"):
+            if olo < hi + LI3 and lo < ohi + LI3:
                 return False, False
         return True, joined
 
     for net in sorted(pins):
         k_net = rt.tracks.get(net)
-        # candidate stubs, nearest to the net's own li1 first
-        own = [((ox0 + ox1) // 2, (olo + ohi) // 2) for ox0, ox1, olo, ohi, on in li if on == net]
+        # candidate stubs, nearest to the net's own li1 first. A stub joins its
+        # net by li1 only where it overlaps one of the net's own rects (own_of),
+        # else by an mcon on the net's track: leave out those that can do neither.
+        mine = [r for r in li if r[-1] == net]
+        own_of = {x: [r for r in mine if r[0] < x + HL and x - HL < r[1]] for x in grid_x}
+        own = [((ox0 + ox1) // 2, (olo + ohi) // 2) for ox0, ox1, olo, ohi, _ in mine]
         cands = []
         for x in grid_x:
-            for n_tr in range(TRACKS_PER_STUB, T.PIN_MAX_STUB_TRACKS + 1):
-                for k0 in range(ny - n_tr + 1):
-                    ks = list(range(k0, k0 + n_tr))
-                    d = min((abs(ox - x) + abs(oy - track_ys[k0]) for ox, oy in own), default=0)
-                    cands.append((n_tr, d, x, k0, ks))
-        cands.sort(key=lambda c: c[:-1])
+            if own_of[x]:
+                k0s = range(ny - TRACKS_PER_STUB + 1)
+            elif k_net is not None:
+                k0s = range(max(k_net - T.PIN_MAX_STUB_TRACKS + 1, 0), min(k_net, ny - TRACKS_PER_STUB) + 1)
+            else:
+                continue
+            for k0 in k0s:
+                d = min((abs(ox - x) + abs(oy - track_ys[k0]) for ox, oy in own), default=0)
+                cands += [(n_tr, d, x, k0) for n_tr in range(TRACKS_PER_STUB, min(T.PIN_MAX_STUB_TRACKS, ny - k0) + 1)
+                          if own_of[x] or k0 + n_tr > k_net]
+        cands.sort()
+        # li1 stays as it is while this pin's candidates are tried: per
+        # column, the rects that can touch a stub there
+        near_of: dict[int, list] = {}
         done = None
-        for n_tr, _, x, k0, ks in cands:
+        for n_tr, _, x, k0 in cands:
+            ks = range(k0, k0 + n_tr)
             lo0, hi0 = track_ys[ks[0]] - HL, track_ys[ks[-1]] + HL
             # the window itself, or stretched to overlap a same-net strap by li.1
             spans_try = [(lo0, hi0)]
-            for ox0, ox1, olo, ohi, on in li:
-                if on == net and ox0 < x + HL and x - HL < ox1:
-                    spans_try.append((min(lo0, ohi - R("li.1")), max(hi0, olo + R("li.1"))))
+            for ox0, ox1, olo, ohi, on in own_of[x]:
+                spans_try.append((min(lo0, ohi - LI1), max(hi0, olo + LI1)))
+            if x not in near_of:
+                near_of[x] = [r for r in li if r[0] < x + HL + LI3 and x - HL < r[1] + LI3]
             for lo, hi in spans_try:
-                fits, joined = li_fit(x, lo, hi, net)
+                fits, joined = li_fit(near_of[x], x, lo, hi, net)
                 if fits:
                     break
             if not fits:
@@ -731,7 +883,7 @@ def _place_stubs(rt: Routing, track_ys: list[int], geo: Geo, pins: set[str]):
             if not _mcon_pair_ok(xs_new):
                 continue
             line = met1_line(xs_new, geo)
-            if any(lo2 < line[1] + R("m1.2") and line[0] < hi2 + R("m1.2")
+            if any(lo2 < line[1] + M12 and line[0] < hi2 + M12
                    for lo2, hi2, n2 in met[k_net] if n2 != net):
                 continue
             if any(abs(p - x) < M1_PAD_CLEAR for kk in (k_net - 1, k_net + 1) for p, _ in pads.get(kk, [])):
@@ -1107,7 +1259,12 @@ class CellLayout:
         self.inc = _incidence(Circuit(self.circ.name, self.circ.ports,
                                       [d for s in strips.values() for st in s for d in st.devices]))
         base = max(r.ncols for r in rows.values())
+        protos = self._row_terminals(rows)
         names = sorted(rows, key=lambda r: ROW_INDEX[r])
+        # offsets of the rows relative to the first one whose terminals no plan
+        # gives tracks: that depends only on which terminals share a column,
+        # so it holds wherever the rows sit together, at every width
+        hopeless: set[tuple[int, ...]] = set()
         for extra in range(0, base + 1):
             W = base + extra
             if limit is not None and W > limit:
@@ -1120,11 +1277,16 @@ class CellLayout:
                     break
                 if max(o + rows[r].ncols for o, r in zip(offs, names)) != W:
                     continue
+                shape = tuple(o - offs[0] for o in offs)
+                if shape in hopeless:
+                    continue
                 for o, r in zip(offs, names):
                     rows[r].offset = o
-                terms = self._terminals(rows)
-                rt = route_channel(terms, self.track_ys, self.forced, self._geos(W), self.pins)
+                ch = _Channel(self._terminals(rows, protos), self.track_ys)
+                rt = _route_channel(ch, self.forced, self._geos(W), self.pins)
                 if rt is None:
+                    if ch.hopeless(self.forced):
+                        hopeless.add(shape)
                     continue
                 key = (W, len(set(rt.tracks.values())), offs)
                 if best is None or key < best[0]:
@@ -1133,24 +1295,32 @@ class CellLayout:
                 key, offs, rt = best
                 for o, r in zip(offs, names):
                     rows[r].offset = o
-                terms = self._terminals(rows)
+                terms = self._terminals(rows, protos)
                 rt = route_channel(terms, self.track_ys, self.forced, self._geos(W), self.pins)
                 return ((W, len(set(rt.tracks.values())), len(rows)), rows, fr, rt)
         return None
 
-    def _terminals(self, rows: dict[str, Row]) -> list[Terminal]:
-        terms = []
-        for side in sorted(rows, key=lambda r: ROW_INDEX[r]):
-            terms += row_terminals(rows[side], self.circ, self.inc)
-        for t in terms:
-            if t.kind == "sd":
-                y0, y1 = self.diff_span(t.side, t.h)
-                yb, _, stack = stack_geom(y0, y1)
-                t.base = (yb - R("li.5"), yb + stack + R("li.5"))
-            else:
-                ypc = self.pc_y(t.side)
-                t.base = (ypc - PC_LI_EY, ypc + LICON + PC_LI_EY)
-        return terms
+    def _terminals(self, rows: dict[str, Row], protos: dict[str, list[Terminal]]) -> list[Terminal]:
+        """Fresh terminals (routing marks them) of the rows at their offsets;
+        protos: each row's terminals at offset 0 (_row_terminals)."""
+        return [Terminal(t.side, t.col + rows[side].offset, t.net, t.kind, h=t.h, base=t.base)
+                for side in sorted(rows, key=lambda r: ROW_INDEX[r]) for t in protos[side]]
+
+    def _row_terminals(self, rows: dict[str, Row]) -> dict[str, list[Terminal]]:
+        """Each row's terminals with their li1 extents, at offset 0: only
+        their columns change with the offsets the placement tries."""
+        out = {}
+        for side, row in rows.items():
+            out[side] = row_terminals(dataclasses.replace(row, offset=0), self.circ, self.inc)
+            for t in out[side]:
+                if t.kind == "sd":
+                    y0, y1 = self.diff_span(t.side, t.h)
+                    yb, _, stack = stack_geom(y0, y1)
+                    t.base = (yb - R("li.5"), yb + stack + R("li.5"))
+                else:
+                    ypc = self.pc_y(t.side)
+                    t.base = (ypc - PC_LI_EY, ypc + LICON + PC_LI_EY)
+        return out
 
     # -- coordinates ---------------------------------------------------------
     def cx(self, col: int) -> int:
