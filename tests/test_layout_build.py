@@ -46,8 +46,10 @@ def test_pc_is_met1_pin():
     assert any((p.layer, p.datatype) == L("met1.pin") for p in g.polygons)
 
 
-def test_deterministic(tmp_path):
+def test_deterministic(tmp_path, monkeypatch):
     from busizer.layout import cells as lc
+    monkeypatch.setenv("BUSIZER_LAYOUT_CACHE", "0")      # place afresh, twice
+    lc._LAYOUTS.clear()
     a = build_library(outdir=tmp_path / "a")
     lc._LAYOUTS.clear()
     b = build_library(outdir=tmp_path / "b")
@@ -129,7 +131,7 @@ def test_same_bytes_across_processes(tmp_path):
     for seed in ("1", "2"):
         d = tmp_path / seed
         subprocess.run([sys.executable, "-c", code, str(d)], check=True,
-                       env={**os.environ, "PYTHONHASHSEED": seed})
+                       env={**os.environ, "PYTHONHASHSEED": seed, "BUSIZER_LAYOUT_CACHE": "0"})
         outs.append((d / "busizer_cells.gds").read_bytes())
     assert outs[0] == outs[1]
 

@@ -28,8 +28,26 @@ def test_hash_file_lists_every_cell_once_sorted():
     assert names == sorted(gds_name(c) for c in LAYOUT_CELLS)
 
 
+@pytest.fixture(scope="module")
+def fresh():
+    """Place every cell afresh: neither this process's placements nor the
+    build/cache ones (which are keyed by the generator's sources)."""
+    import os
+    from busizer.layout import cells as lc
+    old, kept = os.environ.get("BUSIZER_LAYOUT_CACHE"), dict(lc._LAYOUTS)
+    os.environ["BUSIZER_LAYOUT_CACHE"] = "0"
+    lc._LAYOUTS.clear()
+    yield
+    lc._LAYOUTS.clear()
+    lc._LAYOUTS.update(kept)
+    if old is None:
+        os.environ.pop("BUSIZER_LAYOUT_CACHE")
+    else:
+        os.environ["BUSIZER_LAYOUT_CACHE"] = old
+
+
 @pytest.mark.parametrize("cell", LAYOUT_CELLS)
-def test_gds_bytes_unchanged(cell, tmp_path):
+def test_gds_bytes_unchanged(cell, tmp_path, fresh):
     lib = new_library(gds_name(cell))
     lib.add(build_cell(cell))
     path = tmp_path / f"{gds_name(cell)}.gds"

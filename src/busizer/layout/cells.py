@@ -1,11 +1,13 @@
 """Build every busizer cell as gdstk cells and write the GDS files."""
 from __future__ import annotations
 
+import dataclasses
+import hashlib
+import os
+import pickle
 from pathlib import Path
 
 import gdstk
-
-import dataclasses
 
 from .. import names, static_cells as sc
 from ..cells import PFAL_CELLS
@@ -70,12 +72,39 @@ def build_cell(cell: str) -> gdstk.Cell:
 
 
 _LAYOUTS: dict[str, CellLayout] = {}
+# Placements on disk, keyed by the generator's sources and the cell's spec, so
+# that the processes of one `make library` / `make test` run (check, block,
+# views, the tests) place each cell once. BUSIZER_LAYOUT_CACHE=0 turns it off
+# (the determinism and hash tests place afresh).
+_SOURCES = [Path(__file__).parent / f for f in ("generator.py", "geom.py", "cells.py")] + \
+    [Path(__file__).parents[1] / f for f in ("rules.py", "template.py", "netlist.py")]
+
+
+def _cache_path(spec: CellSpec) -> Path | None:
+    if os.environ.get("BUSIZER_LAYOUT_CACHE", "1") == "0":
+        return None
+    from ..signoff.common import build_dir
+    h = hashlib.sha256(repr(spec).encode())
+    for f in _SOURCES:
+        h.update(f.read_bytes())
+    return build_dir() / "cache" / "layout" / f"{spec.name}.{h.hexdigest()[:20]}.pickle"
 
 
 def layout(cell: str) -> CellLayout:
-    """Placed and routed cell (cached: placement is deterministic and the slow part)."""
+    """Placed and routed cell (cached in the process and under build/cache:
+    placement is deterministic and the slow part)."""
     if cell not in _LAYOUTS:
-        _LAYOUTS[cell] = CellLayout(CellSpec(gds_name(cell), circuit(cell), min_sites=sc.DECAP_SITES.get(cell, 0)))
+        spec = CellSpec(gds_name(cell), circuit(cell), min_sites=sc.DECAP_SITES.get(cell, 0))
+        p = _cache_path(spec)
+        if p is not None and p.exists():
+            _LAYOUTS[cell] = pickle.loads(p.read_bytes())
+        else:
+            _LAYOUTS[cell] = CellLayout(spec)
+            if p is not None:
+                p.parent.mkdir(parents=True, exist_ok=True)
+                tmp = p.with_suffix(f".{os.getpid()}.tmp")
+                tmp.write_bytes(pickle.dumps(_LAYOUTS[cell]))
+                os.replace(tmp, p)
     return _LAYOUTS[cell]
 
 

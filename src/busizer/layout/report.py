@@ -4,7 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import template as T
-from .cells import LAYOUT_CELLS, circuit, layout
+from .cells import LAYOUT_CELLS, circuit, gds_name, layout
 from .. import static_cells as sc
 
 # sky130_fd_sc_hd cells of the same static function (area in um^2, from the
@@ -48,7 +48,7 @@ def area_markdown(rows) -> str:
     for r in rows:
         hd = f"{r['hd_area']:.3f}" if r["hd_area"] else "–"
         ratio = f"{r['ratio']:.2f}" if r["ratio"] else "–"
-        out.append(f"| {r['cell']} | {r['sites']} | {r['width_um']:.2f} | {r['area_um2']:.3f} | "
+        out.append(f"| {gds_name(r['cell'])} | {r['sites']} | {r['width_um']:.2f} | {r['area_um2']:.3f} | "
                    f"{r['devices']} | {r['nmos_rows'] or '–'} | {r['hd_cell'] or '–'} | {hd} | {ratio} |")
     return "\n".join(out) + "\n"
 

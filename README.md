@@ -240,6 +240,15 @@ X-instances with the kit's full model names and W/L in µm from the sizing recor
   source/drain, poly gates, licon/li1 straps, met1 channel routing on horizontal tracks,
   rails, wells, implants, pins and labels; deterministic (the same source draws the same
   bytes). `reports/area.md` has every cell's width and area against `sky130_fd_sc_hd`.
+- **Speed**: the placement search answers its questions from bitmasks and memoised,
+  position-free facts, so the whole library draws in 6–10 s on one core (it took about
+  170 s; `taskset -c 0 python benchmarks/draw_library.py` prints the figures), with the
+  same bytes: `tests/cases/gds_sha256.txt` holds every cell's GDS sha256 and
+  `tests/test_layout_speed_hashes.py` draws every cell afresh against it. Placements are
+  cached under `build/cache/layout/` keyed by the generator's sources and the cell's
+  circuit, and extractions under `build/charz/netlists/` keyed by the cell's GDS bytes,
+  so the processes of one run place and extract each cell once
+  (`BUSIZER_LAYOUT_CACHE=0` places afresh).
 
 ## Place and route
 
