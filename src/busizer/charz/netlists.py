@@ -54,12 +54,19 @@ def _private_build(d: Path):
             os.environ["BUSIZER_BUILD"] = old
 
 
+_FLOW = [Path(__file__).parents[1] / "signoff" / f for f in ("magic.py", "magic_signoff.tcl", "pex.py")]
+
+
 def extraction(cell: str) -> dict[str, Path]:
     """Magic extraction of layout cell `cell` ('pfal_buf_1'), cached by the
-    digest of its GDS bytes: {'gds', 'lvs', 'pex', 'log'} (pex only for cells with
-    devices; Magic's extresist crashes on cells without). The harness's LVS,
-    its extracted simulation and the characterisation all read this one
-    extraction. Subcircuits are named like the GDS cell (busizer__<cell>)."""
+    digest of its GDS bytes and of the extraction flow's sources:
+    {'gds', 'lvs', 'log', 'pex', 'pex_raw', 'conly'} (the R+C netlists only
+    for cells with devices; Magic's extresist crashes on cells without).
+    'pex' is the R+C netlist with its capacitance counted once
+    (signoff/pex.py), 'pex_raw' what Magic wrote, 'conly' the C-only netlist.
+    The harness's LVS, its extracted simulation and the characterisation all
+    read this one extraction. Subcircuits are named like the GDS cell
+    (busizer__<cell>)."""
     from ..layout import build_cell, circuit, gds_name
     from ..layout.geom import new_library, write_library
     from ..signoff.magic import extract
@@ -70,7 +77,8 @@ def extraction(cell: str) -> dict[str, Path]:
     out = {"gds": root / "gds" / f"{top}.gds", "lvs": root / "netlists" / f"{top}.lvs.spice",
            "log": root / "netlists" / f"{top}.magic.log"}
     if pex:
-        out["pex"] = root / "netlists" / f"{top}.pex.spice"
+        for k in ("pex", "pex_raw", "conly"):
+            out[k] = root / "netlists" / f"{top}.{k.replace('_', '.')}.spice"
     with _lock(root / "locks" / f"{top}.lock"):
         gds = out["gds"]
         gds.parent.mkdir(parents=True, exist_ok=True)
@@ -78,7 +86,10 @@ def extraction(cell: str) -> dict[str, Path]:
         lib = new_library(top)
         lib.add(build_cell(cell))
         write_library(lib, tmp)
-        digest = hashlib.sha256(tmp.read_bytes()).hexdigest()
+        h = hashlib.sha256(tmp.read_bytes())
+        for f in _FLOW:
+            h.update(f.read_bytes())
+        digest = h.hexdigest()
         stamp = out["lvs"].with_suffix(".sha256")
         if stamp.exists() and stamp.read_text().strip() == digest and all(p.exists() for p in out.values()):
             tmp.unlink()
@@ -87,8 +98,8 @@ def extraction(cell: str) -> dict[str, Path]:
         # build_dir() is read per call; a private tree keeps Magic's work dir ours
         with _private_build(root / "_ext"):
             res = extract(gds, top, pex=pex)
-        got = {"lvs": res.details.get("lvs_spice"), "pex": res.details.get("pex_spice")}
-        if not res.passed or any(not got[k] or not Path(got[k]).exists() for k in ("lvs", "pex") if k in out):
+        got = {k: res.details.get(f"{k}_spice") for k in ("lvs", "pex", "pex_raw", "conly")}
+        if not res.passed or any(not got[k] or not Path(got[k]).exists() for k in out if k not in ("gds", "log")):
             raise RuntimeError(f"extraction of {top} failed: {res.summary()} "
                                f"(see {res.workdir}/magic.log)")
         out["lvs"].parent.mkdir(parents=True, exist_ok=True)

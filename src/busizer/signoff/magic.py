@@ -10,6 +10,7 @@ import re
 from pathlib import Path
 
 from .common import (HERE, CheckResult, run_tool, tech_dir, work_dir, write_report)
+from .pex import count_once
 
 TCL = HERE / "magic_signoff.tcl"
 
@@ -55,6 +56,8 @@ def parse_magic_output(text: str) -> dict:
             out["total"] = int(f[1])
         elif tag == "BZ_EXT_LVS":
             out["lvs"] = f[1]
+        elif tag == "BZ_EXT_CONLY":
+            out["conly"] = f[1]
         elif tag == "BZ_EXT_PEX":
             out["pex"] = f[1]
             out["pex_cell"] = f[2] if len(f) > 2 else None
@@ -94,13 +97,23 @@ def _ext_result(top, wd, run, p, pex: bool) -> CheckResult:
     lvs = wd / p["lvs"] if p["lvs"] else None
     pexf = wd / p["pex"] if p["pex"] else None
     pex_needed = pex and not p.get("pex_skipped")
+    conly = wd / p["conly"] if p.get("conly") else None
+    raw = None
     if pexf and pexf.exists() and p.get("pex_cell"):
-        # name the flattened copy's subcircuit like the cell
-        txt = pexf.read_text()
-        pexf.write_text(re.sub(rf"\b{re.escape(p['pex_cell'])}\b", top, txt))
+        # name the flattened copy's subcircuits like the cell
+        for f in (pexf, conly):
+            if f and f.exists():
+                f.write_text(re.sub(rf"\b{re.escape(p['pex_cell'])}\b", top, f.read_text()))
+        if not (conly and conly.exists()):
+            p["errors"].append("no C-only netlist to count the R+C capacitance once against")
+        else:
+            raw = pexf.with_name(pexf.name.replace(".pex.spice", ".pex.raw.spice"))
+            pexf.replace(raw)
+            pexf.write_text(count_once(raw.read_text(), conly.read_text()))
     ok = bool(p["done"] and not p["errors"] and lvs and lvs.exists()
               and (not pex_needed or (pexf and pexf.exists())))
-    det = {"lvs_spice": lvs, "pex_spice": pexf, "errors": p["errors"],
+    det = {"lvs_spice": lvs, "pex_spice": pexf, "pex_raw_spice": raw, "conly_spice": conly,
+           "errors": p["errors"],
            "warnings": p.get("warnings", []), "pex_skipped": p.get("pex_skipped"),
            "magic_returncode": run.returncode}
     n_dev = n_r = n_c = 0

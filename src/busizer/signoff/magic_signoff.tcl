@@ -75,6 +75,12 @@ if {$bz_do_ext} {
         load $pflat
         select top cell
         extract all
+        # the same cell without resistance: the capacitance of record (signoff/pex.py
+        # counts the R+C netlist's capacitance once against it, Magic issue #550)
+        ext2spice lvs
+        ext2spice cthresh 0
+        if {[catch {ext2spice -o ${bz_top}.conly.spice} msg]} { bz_puts BZ_ERROR "ext2spice conly: $msg" }
+        bz_puts BZ_EXT_CONLY ${bz_top}.conly.spice
         extresist tolerance 10
         if {[catch {extresist all} msg]} { bz_puts BZ_WARN "extresist: $msg" }
         ext2spice lvs

@@ -1,0 +1,63 @@
+"""The R+C netlists count each node's capacitance once: their per-node totals
+equal the C-only extraction's (Magic issue #550 made them up to 1.8x larger)."""
+import pytest
+
+from busizer.layout.cells import LAYOUT_CELLS, circuit
+from busizer.signoff.pex import count_once, node_totals
+from conftest import need_tool
+
+DEVICE_CELLS = [c for c in LAYOUT_CELLS if circuit(c).devices]
+TOL_FF = 1e-3      # the netlists print 5 significant digits
+
+
+def _worst(a: dict, b: dict) -> tuple[float, str]:
+    return max((abs(a[n] - b.get(n, 0.0)), n) for n in a)
+
+
+@pytest.mark.parametrize("cell", DEVICE_CELLS)
+def test_rc_node_totals_equal_c_only(cell):
+    """The extraction `make library` made (the cache keyed by the GDS bytes):
+    every node of the simulated R+C netlist carries the C-only capacitance,
+    and Magic's own R+C netlist, the damaged copy here, does not."""
+    need_tool("magic")
+    from busizer.charz.netlists import extraction
+    e = extraction(cell)
+    conly = node_totals(e["conly"].read_text())
+    err, node = _worst(conly, node_totals(e["pex"].read_text(), set(conly)))
+    assert err < TOL_FF, f"{node}: {err:.4f} fF off"
+    raw_err, raw_node = _worst(conly, node_totals(e["pex_raw"].read_text(), set(conly)))
+    assert raw_err > 0.1, (raw_node, raw_err)
+    # the resistor network is Magic's, untouched
+    rs = [ln for ln in e["pex"].read_text().splitlines() if ln[:1] == "R"]
+    assert rs == [ln for ln in e["pex_raw"].read_text().splitlines() if ln[:1] == "R"] and rs
+
+
+CONLY = """.subckt c A B
+C0 A B 1f
+C1 A VNB 2f
+C2 B VNB 3f
+.ends
+"""
+# what extresist writes: A kept with a network, the coupling also moved to
+# A's subnodes; B replaced by B.t0/B.n0 (named 'B#' nowhere any more)
+RAW = """.subckt c A B
+R0 A.t0 A 10
+R1 B.t0 B.n0 10
+C0 A B.n0 1f
+C1 A VNB 1.5f
+C2 A.t0 VNB 1.5f
+C3 B.t0 VNB 3.5f
+C4 B.n0 VNB 0.5f
+.ends
+"""
+
+
+def test_count_once_on_a_made_up_pair():
+    fixed = count_once(RAW, CONLY)
+    want = node_totals(CONLY)
+    assert node_totals(RAW, set(want))["A"] == pytest.approx(4.0)
+    got = node_totals(fixed, set(want))
+    for n in want:
+        assert got[n] == pytest.approx(want[n], abs=1e-9), (n, fixed)
+    # the extra ground capacitance stays where extresist put it, scaled
+    assert "C2 A.t0 VNB 0.5f" in fixed

@@ -110,7 +110,7 @@ busizer release         # tag and pack a release; refused while reports/unmet.md
 | Magic DRC | Magic 8.3, `sky130A.magicrc`, style `drc(full)`, counted with `drc listall why` on the flattened cell, placed between two `tap` cells in an R0 row and an MX row | 0 errors |
 | KLayout DRC | the kit's `sky130A_mr.drc` with `feol beol offgrid seal floating_met` all on, plus the kit's pin-label deck; report databases parsed | 0 items |
 | LVS | Magic extraction of the lone cell, netgen with `sky130A_setup.tcl` against the CDL written from the algebra / the static netlist (never from the layout) | "Circuits match uniquely." and no bad nets/elements/properties in the JSON |
-| extracted sim | the same Magic extraction with coupling capacitance and `extresist`; static cells: a transient at tt and ss; clocked cells (PFAL, conv, sense): the library characterisation, every vector at every ramp, both load points, every corner | static cells rail to rail; clocked cells `pass`, or `unmet N` when N promised points fail and are rows of the unmet list; `FAIL` when a corner has no working specified ramp |
+| extracted sim | the same Magic extraction with coupling capacitance and `extresist`, each node's capacitance counted once (see Deviations); static cells: a transient at tt and ss; clocked cells (PFAL, conv, sense): the library characterisation, every vector at every ramp, both load points, every corner | static cells rail to rail; clocked cells `pass`, or `unmet N` when N promised points fail and are rows of the unmet list; `FAIL` when a corner has no working specified ramp |
 | not a kit cell | KLayout XOR of diff, poly, li1, met1 against every `sky130_fd_sc_hd` cell of the same width, in four orientations | no equal cell |
 
 plus one row for the abutment array (every cell beside every other and itself in R0, MX
@@ -368,6 +368,18 @@ simulated cells; nothing there is typed by hand.
   layout and waveform PNGs.
 - The KLayout deck takes its top cell as `-rd top_cell=NAME` (not `topcell`, which it
   silently ignores); the harness passes it.
+- Magic's `extresist`, after a coupling-capacitance extraction, adds every coupling
+  capacitor a second time as substrate capacitance on the resistor network's subnodes
+  and keeps the original (Magic issue #550): pfal_buf_1's Y carried 2.93 fF in the R+C
+  netlist against 1.67 fF in the C-only one, and its energy per cycle at 10 ns read
+  1.95 fJ instead of 1.09 fJ. The extraction therefore writes both netlists of the same
+  flattened cell in one Magic run, and `signoff/pex.py` keeps Magic's devices and
+  resistor network and every capacitor between named nodes, scaling the subnodes'
+  substrate capacitors so that each node carries exactly its C-only total (a node that
+  extresist replaced entirely gets its coupling capacitors back on its most loaded
+  subnode). `tests/test_pex.py` compares the per-node totals of every cell's simulated
+  netlist with the C-only ones (and shows Magic's own R+C netlist failing that check).
+  Everything characterised since is on the corrected netlists.
 - Magic 8.3.629 crashes in `extresist` on cells without devices; the parasitic netlist is
   extracted from a flattened copy, skipped for device-less cells (tap, fill), and a crash
   counts as a failure.
