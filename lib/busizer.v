@@ -18,7 +18,7 @@ module busizer__inv_1 (A, Y
 `endif
   assign Y = !A;
   specify
-    (A => Y) = (0.161, 0.161);
+    (A => Y) = (0.158, 0.158);
   endspecify
 endmodule
 `endcelldefine
@@ -41,7 +41,7 @@ module busizer__buf_1 (A, Y
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.188, 0.188);
+    (A => Y) = (0.202, 0.202);
   endspecify
 endmodule
 `endcelldefine
@@ -64,7 +64,7 @@ module busizer__buf_4 (A, Y
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.207, 0.207);
+    (A => Y) = (0.224, 0.224);
   endspecify
 endmodule
 `endcelldefine
@@ -230,14 +230,14 @@ module busizer__pfal_buf_1 (A, A_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.045, 0.045);
-    (negedge PC => (Y +: 1'b0)) = (0.045, 0.045);
-    (posedge PC => (Y_N +: 1'b1)) = (0.045, 0.045);
-    (negedge PC => (Y_N +: 1'b0)) = (0.045, 0.045);
-    $setup(A, posedge PC, 3.107);
-    $hold(posedge PC, A, 3.499);
-    $setup(A_N, posedge PC, 3.107);
-    $hold(posedge PC, A_N, 3.499);
+    (posedge PC => (Y +: 1'b1)) = (0.037, 0.037);
+    (negedge PC => (Y +: 1'b0)) = (0.037, 0.037);
+    (posedge PC => (Y_N +: 1'b1)) = (0.037, 0.037);
+    (negedge PC => (Y_N +: 1'b0)) = (0.037, 0.037);
+    $setup(A, posedge PC, 3.114);
+    $hold(posedge PC, A, 3.415);
+    $setup(A_N, posedge PC, 3.114);
+    $hold(posedge PC, A_N, 3.415);
   endspecify
 endmodule
 `endcelldefine
@@ -263,18 +263,18 @@ module busizer__pfal_and2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.11, 0.11);
-    (negedge PC => (Y +: 1'b0)) = (0.11, 0.11);
-    (posedge PC => (Y_N +: 1'b1)) = (0.11, 0.11);
-    (negedge PC => (Y_N +: 1'b0)) = (0.11, 0.11);
-    $setup(A, posedge PC, 3.103);
-    $hold(posedge PC, A, 3.456);
-    $setup(A_N, posedge PC, 3.103);
-    $hold(posedge PC, A_N, 3.456);
-    $setup(B, posedge PC, 3.103);
-    $hold(posedge PC, B, 3.456);
-    $setup(B_N, posedge PC, 3.103);
-    $hold(posedge PC, B_N, 3.456);
+    (posedge PC => (Y +: 1'b1)) = (0.098, 0.098);
+    (negedge PC => (Y +: 1'b0)) = (0.098, 0.098);
+    (posedge PC => (Y_N +: 1'b1)) = (0.098, 0.098);
+    (negedge PC => (Y_N +: 1'b0)) = (0.098, 0.098);
+    $setup(A, posedge PC, 3.11);
+    $hold(posedge PC, A, 3.392);
+    $setup(A_N, posedge PC, 3.11);
+    $hold(posedge PC, A_N, 3.392);
+    $setup(B, posedge PC, 3.11);
+    $hold(posedge PC, B, 3.392);
+    $setup(B_N, posedge PC, 3.11);
+    $hold(posedge PC, B_N, 3.392);
   endspecify
 endmodule
 `endcelldefine
@@ -300,18 +300,18 @@ module busizer__pfal_or2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.129, 0.129);
-    (negedge PC => (Y +: 1'b0)) = (0.129, 0.129);
-    (posedge PC => (Y_N +: 1'b1)) = (0.129, 0.129);
-    (negedge PC => (Y_N +: 1'b0)) = (0.129, 0.129);
-    $setup(A, posedge PC, 3.101);
-    $hold(posedge PC, A, 3.469);
-    $setup(A_N, posedge PC, 3.101);
-    $hold(posedge PC, A_N, 3.469);
-    $setup(B, posedge PC, 3.101);
-    $hold(posedge PC, B, 3.469);
-    $setup(B_N, posedge PC, 3.101);
-    $hold(posedge PC, B_N, 3.469);
+    (posedge PC => (Y +: 1'b1)) = (0.116, 0.116);
+    (negedge PC => (Y +: 1'b0)) = (0.116, 0.116);
+    (posedge PC => (Y_N +: 1'b1)) = (0.116, 0.116);
+    (negedge PC => (Y_N +: 1'b0)) = (0.116, 0.116);
+    $setup(A, posedge PC, 3.109);
+    $hold(posedge PC, A, 3.402);
+    $setup(A_N, posedge PC, 3.109);
+    $hold(posedge PC, A_N, 3.402);
+    $setup(B, posedge PC, 3.109);
+    $hold(posedge PC, B, 3.402);
+    $setup(B_N, posedge PC, 3.109);
+    $hold(posedge PC, B_N, 3.402);
   endspecify
 endmodule
 `endcelldefine
@@ -337,18 +337,18 @@ module busizer__pfal_xor2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.118, 0.118);
-    (negedge PC => (Y +: 1'b0)) = (0.118, 0.118);
-    (posedge PC => (Y_N +: 1'b1)) = (0.118, 0.118);
-    (negedge PC => (Y_N +: 1'b0)) = (0.118, 0.118);
-    $setup(A, posedge PC, 3.09);
-    $hold(posedge PC, A, 3.458);
-    $setup(A_N, posedge PC, 3.09);
-    $hold(posedge PC, A_N, 3.458);
-    $setup(B, posedge PC, 3.09);
-    $hold(posedge PC, B, 3.458);
-    $setup(B_N, posedge PC, 3.09);
-    $hold(posedge PC, B_N, 3.458);
+    (posedge PC => (Y +: 1'b1)) = (0.102, 0.102);
+    (negedge PC => (Y +: 1'b0)) = (0.102, 0.102);
+    (posedge PC => (Y_N +: 1'b1)) = (0.102, 0.102);
+    (negedge PC => (Y_N +: 1'b0)) = (0.102, 0.102);
+    $setup(A, posedge PC, 3.102);
+    $hold(posedge PC, A, 3.393);
+    $setup(A_N, posedge PC, 3.102);
+    $hold(posedge PC, A_N, 3.393);
+    $setup(B, posedge PC, 3.102);
+    $hold(posedge PC, B, 3.393);
+    $setup(B_N, posedge PC, 3.102);
+    $hold(posedge PC, B_N, 3.393);
   endspecify
 endmodule
 `endcelldefine
@@ -374,22 +374,22 @@ module busizer__pfal_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.144, 0.144);
-    (negedge PC => (Y +: 1'b0)) = (0.144, 0.144);
-    (posedge PC => (Y_N +: 1'b1)) = (0.144, 0.144);
-    (negedge PC => (Y_N +: 1'b0)) = (0.144, 0.144);
-    $setup(A0, posedge PC, 3.09);
-    $hold(posedge PC, A0, 3.475);
-    $setup(A0_N, posedge PC, 3.09);
-    $hold(posedge PC, A0_N, 3.475);
-    $setup(A1, posedge PC, 3.09);
-    $hold(posedge PC, A1, 3.475);
-    $setup(A1_N, posedge PC, 3.09);
-    $hold(posedge PC, A1_N, 3.475);
-    $setup(S, posedge PC, 3.09);
-    $hold(posedge PC, S, 3.475);
-    $setup(S_N, posedge PC, 3.09);
-    $hold(posedge PC, S_N, 3.475);
+    (posedge PC => (Y +: 1'b1)) = (0.131, 0.131);
+    (negedge PC => (Y +: 1'b0)) = (0.131, 0.131);
+    (posedge PC => (Y_N +: 1'b1)) = (0.131, 0.131);
+    (negedge PC => (Y_N +: 1'b0)) = (0.131, 0.131);
+    $setup(A0, posedge PC, 3.097);
+    $hold(posedge PC, A0, 3.398);
+    $setup(A0_N, posedge PC, 3.097);
+    $hold(posedge PC, A0_N, 3.398);
+    $setup(A1, posedge PC, 3.097);
+    $hold(posedge PC, A1, 3.398);
+    $setup(A1_N, posedge PC, 3.097);
+    $hold(posedge PC, A1_N, 3.398);
+    $setup(S, posedge PC, 3.097);
+    $hold(posedge PC, S, 3.398);
+    $setup(S_N, posedge PC, 3.097);
+    $hold(posedge PC, S_N, 3.398);
   endspecify
 endmodule
 `endcelldefine
@@ -415,22 +415,22 @@ module busizer__pfal_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.203, 0.203);
-    (negedge PC => (Y +: 1'b0)) = (0.203, 0.203);
-    (posedge PC => (Y_N +: 1'b1)) = (0.203, 0.203);
-    (negedge PC => (Y_N +: 1'b0)) = (0.203, 0.203);
-    $setup(A1, posedge PC, 3.095);
-    $hold(posedge PC, A1, 3.471);
-    $setup(A1_N, posedge PC, 3.095);
-    $hold(posedge PC, A1_N, 3.471);
-    $setup(A2, posedge PC, 3.095);
-    $hold(posedge PC, A2, 3.471);
-    $setup(A2_N, posedge PC, 3.095);
-    $hold(posedge PC, A2_N, 3.471);
-    $setup(B1, posedge PC, 3.095);
-    $hold(posedge PC, B1, 3.471);
-    $setup(B1_N, posedge PC, 3.095);
-    $hold(posedge PC, B1_N, 3.471);
+    (posedge PC => (Y +: 1'b1)) = (0.18, 0.18);
+    (negedge PC => (Y +: 1'b0)) = (0.18, 0.18);
+    (posedge PC => (Y_N +: 1'b1)) = (0.18, 0.18);
+    (negedge PC => (Y_N +: 1'b0)) = (0.18, 0.18);
+    $setup(A1, posedge PC, 3.099);
+    $hold(posedge PC, A1, 3.397);
+    $setup(A1_N, posedge PC, 3.099);
+    $hold(posedge PC, A1_N, 3.397);
+    $setup(A2, posedge PC, 3.099);
+    $hold(posedge PC, A2, 3.397);
+    $setup(A2_N, posedge PC, 3.099);
+    $hold(posedge PC, A2_N, 3.397);
+    $setup(B1, posedge PC, 3.099);
+    $hold(posedge PC, B1, 3.397);
+    $setup(B1_N, posedge PC, 3.099);
+    $hold(posedge PC, B1_N, 3.397);
   endspecify
 endmodule
 `endcelldefine
@@ -460,18 +460,18 @@ module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.406, 0.406);
     (posedge PC => (Y_N +: 1'b1)) = (0.406, 0.406);
     (negedge PC => (Y_N +: 1'b0)) = (0.406, 0.406);
-    $setup(A, posedge PC, 3.089);
-    $hold(posedge PC, A, 3.465);
-    $setup(A_N, posedge PC, 3.089);
-    $hold(posedge PC, A_N, 3.465);
-    $setup(B, posedge PC, 3.089);
-    $hold(posedge PC, B, 3.465);
-    $setup(B_N, posedge PC, 3.089);
-    $hold(posedge PC, B_N, 3.465);
-    $setup(C, posedge PC, 3.089);
-    $hold(posedge PC, C, 3.465);
-    $setup(C_N, posedge PC, 3.089);
-    $hold(posedge PC, C_N, 3.465);
+    $setup(A, posedge PC, 3.088);
+    $hold(posedge PC, A, 3.396);
+    $setup(A_N, posedge PC, 3.088);
+    $hold(posedge PC, A_N, 3.396);
+    $setup(B, posedge PC, 3.088);
+    $hold(posedge PC, B, 3.396);
+    $setup(B_N, posedge PC, 3.088);
+    $hold(posedge PC, B_N, 3.396);
+    $setup(C, posedge PC, 3.088);
+    $hold(posedge PC, C, 3.396);
+    $setup(C_N, posedge PC, 3.088);
+    $hold(posedge PC, C_N, 3.396);
   endspecify
 endmodule
 `endcelldefine
@@ -497,22 +497,22 @@ module busizer__pfal_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.204, 0.204);
-    (negedge PC => (Y +: 1'b0)) = (0.204, 0.204);
-    (posedge PC => (Y_N +: 1'b1)) = (0.204, 0.204);
-    (negedge PC => (Y_N +: 1'b0)) = (0.204, 0.204);
-    $setup(A, posedge PC, 3.083);
-    $hold(posedge PC, A, 3.499);
-    $setup(A_N, posedge PC, 3.083);
-    $hold(posedge PC, A_N, 3.499);
-    $setup(B, posedge PC, 3.083);
-    $hold(posedge PC, B, 3.499);
-    $setup(B_N, posedge PC, 3.083);
-    $hold(posedge PC, B_N, 3.499);
-    $setup(C, posedge PC, 3.083);
-    $hold(posedge PC, C, 3.499);
-    $setup(C_N, posedge PC, 3.083);
-    $hold(posedge PC, C_N, 3.499);
+    (posedge PC => (Y +: 1'b1)) = (0.171, 0.171);
+    (negedge PC => (Y +: 1'b0)) = (0.171, 0.171);
+    (posedge PC => (Y_N +: 1'b1)) = (0.171, 0.171);
+    (negedge PC => (Y_N +: 1'b0)) = (0.171, 0.171);
+    $setup(A, posedge PC, 3.088);
+    $hold(posedge PC, A, 3.414);
+    $setup(A_N, posedge PC, 3.088);
+    $hold(posedge PC, A_N, 3.414);
+    $setup(B, posedge PC, 3.088);
+    $hold(posedge PC, B, 3.414);
+    $setup(B_N, posedge PC, 3.088);
+    $hold(posedge PC, B_N, 3.414);
+    $setup(C, posedge PC, 3.088);
+    $hold(posedge PC, C, 3.414);
+    $setup(C_N, posedge PC, 3.088);
+    $hold(posedge PC, C_N, 3.414);
   endspecify
 endmodule
 `endcelldefine
@@ -542,26 +542,26 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.284, 0.284);
-    (negedge PC => (SUM +: 1'b0)) = (0.284, 0.284);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.284, 0.284);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.284, 0.284);
-    (posedge PC => (COUT +: 1'b1)) = (0.284, 0.284);
-    (negedge PC => (COUT +: 1'b0)) = (0.284, 0.284);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.284, 0.284);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.284, 0.284);
-    $setup(A, posedge PC, 3.032);
-    $hold(posedge PC, A, 3.622);
-    $setup(A_N, posedge PC, 3.032);
-    $hold(posedge PC, A_N, 3.622);
-    $setup(B, posedge PC, 3.032);
-    $hold(posedge PC, B, 3.622);
-    $setup(B_N, posedge PC, 3.032);
-    $hold(posedge PC, B_N, 3.622);
-    $setup(CIN, posedge PC, 3.032);
-    $hold(posedge PC, CIN, 3.622);
-    $setup(CIN_N, posedge PC, 3.032);
-    $hold(posedge PC, CIN_N, 3.622);
+    (posedge PC => (SUM +: 1'b1)) = (0.297, 0.297);
+    (negedge PC => (SUM +: 1'b0)) = (0.297, 0.297);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.297, 0.297);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.297, 0.297);
+    (posedge PC => (COUT +: 1'b1)) = (0.297, 0.297);
+    (negedge PC => (COUT +: 1'b0)) = (0.297, 0.297);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.297, 0.297);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.297, 0.297);
+    $setup(A, posedge PC, 3.039);
+    $hold(posedge PC, A, 3.481);
+    $setup(A_N, posedge PC, 3.039);
+    $hold(posedge PC, A_N, 3.481);
+    $setup(B, posedge PC, 3.039);
+    $hold(posedge PC, B, 3.481);
+    $setup(B_N, posedge PC, 3.039);
+    $hold(posedge PC, B_N, 3.481);
+    $setup(CIN, posedge PC, 3.039);
+    $hold(posedge PC, CIN, 3.481);
+    $setup(CIN_N, posedge PC, 3.039);
+    $hold(posedge PC, CIN_N, 3.481);
   endspecify
 endmodule
 `endcelldefine
@@ -587,10 +587,10 @@ module busizer__conv_1 (D, Y, Y_N, PC
   assign Y = PC & y_q;
   assign Y_N = PC & ~y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.045, 0.045);
-    (negedge PC => (Y +: 1'b0)) = (0.045, 0.045);
-    (posedge PC => (Y_N +: 1'b1)) = (0.045, 0.045);
-    (negedge PC => (Y_N +: 1'b0)) = (0.045, 0.045);
+    (posedge PC => (Y +: 1'b1)) = (0.039, 0.039);
+    (negedge PC => (Y +: 1'b0)) = (0.039, 0.039);
+    (posedge PC => (Y_N +: 1'b1)) = (0.039, 0.039);
+    (negedge PC => (Y_N +: 1'b0)) = (0.039, 0.039);
     $setup(D, posedge PC, 4.585);
     $hold(posedge PC, D, 8.064);
   endspecify
@@ -621,8 +621,8 @@ module busizer__sense_1 (A, A_N, Q
     else if (A & A_N) q = 1'bx;
   assign Q = q;
   specify
-    (A => Q) = (0.572, 0.572);
-    (A_N => Q) = (0.572, 0.572);
+    (A => Q) = (0.588, 0.588);
+    (A_N => Q) = (0.588, 0.588);
   endspecify
 endmodule
 `endcelldefine
@@ -648,14 +648,14 @@ module busizer__pfal_buf_2 (A, A_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.038, 0.038);
-    (negedge PC => (Y +: 1'b0)) = (0.038, 0.038);
-    (posedge PC => (Y_N +: 1'b1)) = (0.038, 0.038);
-    (negedge PC => (Y_N +: 1'b0)) = (0.038, 0.038);
-    $setup(A, posedge PC, 3.102);
-    $hold(posedge PC, A, 3.516);
-    $setup(A_N, posedge PC, 3.102);
-    $hold(posedge PC, A_N, 3.516);
+    (posedge PC => (Y +: 1'b1)) = (0.037, 0.037);
+    (negedge PC => (Y +: 1'b0)) = (0.037, 0.037);
+    (posedge PC => (Y_N +: 1'b1)) = (0.037, 0.037);
+    (negedge PC => (Y_N +: 1'b0)) = (0.037, 0.037);
+    $setup(A, posedge PC, 3.11);
+    $hold(posedge PC, A, 3.437);
+    $setup(A_N, posedge PC, 3.11);
+    $hold(posedge PC, A_N, 3.437);
   endspecify
 endmodule
 `endcelldefine

@@ -287,12 +287,18 @@ it is outside every promise). **Measured** (`reports/characterisation.md`, every
 row of `reports/unmet.md`):
 
 - at 1 ns, tt_025C_1v80, the rail left near |Vtp| by the previous reset fights the next
-  evaluate in the deep trees: pfal_maj3_1 and pfal_fa_1 fail (a 0-rail at 0.40–0.46 V in
-  hold);
+  evaluate in the deep trees: pfal_maj3_1 and pfal_fa_1 fail (a 0-rail at 0.25–0.27 V in
+  hold, limit 0.18 V);
 - at ss_100C_1v60 (1.60 V, 100 °C) and 3.16 ns, pfal_maj3_1 fails with the load stage
-  alone (0.50 V on a 0-rail), so its ss Liberty tables the 10 ns ramp only; and2, or2,
-  xor2, mux2, ao21, xor3 and fa fail with 10 fF more per rail, so their ss tables stop at
-  the load stage;
+  alone (0.35 V on a 0-rail, limit 0.16 V), so its ss Liberty tables the 10 ns ramp only;
+  and2, or2, xor2, mux2, ao21, xor3 and fa fail with 10 fF more per rail (0.18–0.43 V),
+  so their ss tables stop at the load stage;
+- energy per cycle at tt, 10 ns (corrected bench): pfal_buf_1 1.09 fJ, pfal_xor2_1
+  4.77 fJ, pfal_fa_1 20.5 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ; at the
+  3.16 ns ramp's period every PFAL cell compared with a static `sky130_fd_sc_hd` cell
+  but the buffer still spends more per operation than it (xor2 1.10x, mux2 1.13x,
+  and2 2.1x, or2 2.2x, fa 2.1x, maj3 2.6x): rows of the unmet list until the sizing loop
+  and a like-for-like (extracted) static comparison exist;
 - everything else works at every corner: every cell at 3.16 and 10 ns at tt_025C_1v80 and
   ff_n40C_1v95 at both loads, and every cell at 10 ns at ss_100C_1v60 at both loads.
 

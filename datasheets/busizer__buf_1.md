@@ -16,16 +16,16 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.16 |
+| A | input | signal | 2.40 |
 | Y | output | signal | – |
 
 ## Static characterisation (input slew 0.2 ns, load 10 fF)
 
 | corner | rise (ns) | fall (ns) | C in (fF) | leak (nW) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.177 | 0.188 | 2.16 | 0.361 |
-| ss_100C_1v60 | 0.248 | 0.245 | 2.11 | 2.328 |
-| ff_n40C_1v95 | 0.134 | 0.149 | 2.21 | 0.082 |
+| tt_025C_1v80 | 0.188 | 0.202 | 2.40 | 0.361 |
+| ss_100C_1v60 | 0.263 | 0.264 | 2.29 | 2.342 |
+| ff_n40C_1v95 | 0.143 | 0.160 | 2.49 | 0.082 |
 
 ## Layout
 

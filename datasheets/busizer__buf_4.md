@@ -16,16 +16,16 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 3.57 |
+| A | input | signal | 3.79 |
 | Y | output | signal | – |
 
 ## Static characterisation (input slew 0.2 ns, load 10 fF)
 
 | corner | rise (ns) | fall (ns) | C in (fF) | leak (nW) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.170 | 0.207 | 3.57 | 1.278 |
-| ss_100C_1v60 | 0.226 | 0.261 | 3.50 | 7.082 |
-| ff_n40C_1v95 | 0.130 | 0.177 | 3.62 | 0.303 |
+| tt_025C_1v80 | 0.183 | 0.224 | 3.79 | 1.278 |
+| ss_100C_1v60 | 0.243 | 0.283 | 3.62 | 7.082 |
+| ff_n40C_1v95 | 0.140 | 0.191 | 3.91 | 0.303 |
 
 ## Layout
 

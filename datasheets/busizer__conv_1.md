@@ -16,10 +16,10 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| D | input | signal | 4.75 |
+| D | input | signal | 3.91 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 12.28 |
+| PC | input | clock | 9.57 |
 
 ## Power-clock characterisation
 
@@ -27,13 +27,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 0.23 | – | 0.98 | 1.80 | 0.040 | 0.501 | pass |
-| tt_025C_1v80 | 3.16 | -1.53 | 1.10 | 2.93 | 1.80 | 0.045 | 0.501 | pass |
-| tt_025C_1v80 | 10 | -1.74 | -0.91 | 9.13 | 1.80 | 0.045 | 0.501 | pass |
-| ss_100C_1v60 | 3.16 | -0.61 | 2.68 | 2.96 | 1.60 | 0.118 | 2.990 | pass |
-| ss_100C_1v60 | 10 | -1.29 | -0.19 | 9.16 | 1.60 | 0.138 | 2.990 | pass |
-| ff_n40C_1v95 | 3.16 | -2.18 | -0.05 | 2.92 | 1.95 | 0.022 | 0.119 | pass |
-| ff_n40C_1v95 | 10 | -1.32 | -0.66 | 9.12 | 1.95 | 0.022 | 0.119 | pass |
+| tt_025C_1v80 | 1 (not specified) | -0.21 | – | 0.97 | 1.80 | 0.031 | 0.501 | pass |
+| tt_025C_1v80 | 3.16 | -1.42 | 0.73 | 2.93 | 1.80 | 0.039 | 0.501 | pass |
+| tt_025C_1v80 | 10 | -1.51 | -0.85 | 9.15 | 1.80 | 0.034 | 0.501 | pass |
+| ss_100C_1v60 | 3.16 | -0.66 | 2.08 | 2.95 | 1.60 | 0.098 | 2.990 | pass |
+| ss_100C_1v60 | 10 | -1.13 | -0.26 | 9.17 | 1.60 | 0.124 | 2.990 | pass |
+| ff_n40C_1v95 | 3.16 | -1.98 | -0.26 | 2.92 | 1.95 | 0.017 | 0.119 | pass |
+| ff_n40C_1v95 | 10 | -1.09 | -0.54 | 9.14 | 1.95 | 0.017 | 0.119 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -16,16 +16,16 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 3.35 |
+| A | input | signal | 2.93 |
 | Y | output | signal | – |
 
 ## Static characterisation (input slew 0.2 ns, load 10 fF)
 
 | corner | rise (ns) | fall (ns) | C in (fF) | leak (nW) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0.161 | 0.117 | 3.35 | 0.278 |
-| ss_100C_1v60 | 0.187 | 0.159 | 3.25 | 1.773 |
-| ff_n40C_1v95 | 0.146 | 0.084 | 3.43 | 0.063 |
+| tt_025C_1v80 | 0.158 | 0.115 | 2.93 | 0.275 |
+| ss_100C_1v60 | 0.183 | 0.156 | 2.82 | 1.738 |
+| ff_n40C_1v95 | 0.143 | 0.081 | 3.02 | 0.062 |
 
 ## Layout
 

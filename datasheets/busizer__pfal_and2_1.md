@@ -18,13 +18,13 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.12 |
-| A_N | input | signal | 1.48 |
-| B | input | signal | 1.41 |
-| B_N | input | signal | 2.11 |
+| A | input | signal | 1.68 |
+| A_N | input | signal | 1.33 |
+| B | input | signal | 1.30 |
+| B_N | input | signal | 1.75 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 14.51 |
+| PC | input | clock | 11.52 |
 
 ## Power-clock characterisation
 
@@ -32,13 +32,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.42 | – | 0.98 | 1.80 | 0.100 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 6.59 | 14.63 | 2.93 | 1.80 | 0.110 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 5.50 | 10.59 | 9.10 | 1.80 | 0.151 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 6.68 | 15.26 (FAIL) | 2.95 | 1.60 | 0.327 | 2.306 | pass |
-| ss_100C_1v60 | 10 | 4.93 | 9.66 | 9.13 | 1.60 | 0.380 | 2.306 | pass |
-| ff_n40C_1v95 | 3.16 | 6.89 | 14.58 | 2.92 | 1.95 | 0.060 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 6.00 | 11.21 | 9.10 | 1.95 | 0.050 | 0.108 | pass |
+| tt_025C_1v80 | 1 (not specified) | 7.07 | – | 0.97 | 1.80 | 0.089 | 0.411 | pass |
+| tt_025C_1v80 | 3.16 | 5.18 | 12.68 | 2.92 | 1.80 | 0.098 | 0.411 | pass |
+| tt_025C_1v80 | 10 | 4.47 | 9.33 | 9.10 | 1.80 | 0.127 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 5.23 | 13.17 (FAIL) | 2.94 | 1.60 | 0.266 | 2.306 | pass |
+| ss_100C_1v60 | 10 | 4.01 | 8.42 | 9.12 | 1.60 | 0.332 | 2.306 | pass |
+| ff_n40C_1v95 | 3.16 | 5.19 | 12.58 | 2.91 | 1.95 | 0.051 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.60 | 9.83 | 9.10 | 1.95 | 0.039 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -48,13 +48,13 @@ Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__and2_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 2.4 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__and2_1 | 6.26 | 95 avg, 109 max | 2.77 |
-| busizer__pfal_and2_1 | 22.52 | valid 2927 after evaluate starts (settling) | 6.59 |
-| ratio | 3.60x | | 2.38x |
+| sky130_fd_sc_hd__and2_1 | 6.26 | 91 avg, 106 max | 2.51 |
+| busizer__pfal_and2_1 | 22.52 | valid 2917 after evaluate starts (settling) | 5.18 |
+| ratio | 3.60x | | 2.06x |
 
 ## Layout
 

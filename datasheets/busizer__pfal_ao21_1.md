@@ -22,15 +22,15 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A1 | input | signal | 1.90 |
-| A1_N | input | signal | 1.98 |
-| A2 | input | signal | 2.21 |
-| A2_N | input | signal | 1.55 |
-| B1 | input | signal | 1.90 |
-| B1_N | input | signal | 2.43 |
+| A1 | input | signal | 1.53 |
+| A1_N | input | signal | 1.63 |
+| A2 | input | signal | 1.73 |
+| A2_N | input | signal | 1.46 |
+| B1 | input | signal | 1.64 |
+| B1_N | input | signal | 2.02 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 17.61 |
+| PC | input | clock | 14.05 |
 
 ## Power-clock characterisation
 
@@ -38,13 +38,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 12.83 | – | 1.01 | 1.80 | 0.204 | 0.421 | pass |
-| tt_025C_1v80 | 3.16 | 9.48 | 18.38 | 2.92 | 1.80 | 0.203 | 0.421 | pass |
-| tt_025C_1v80 | 10 | 8.33 | 13.64 | 9.09 | 1.80 | 0.248 | 0.421 | pass |
-| ss_100C_1v60 | 3.16 | 9.31 | 19.35 (FAIL) | 2.98 | 1.60 | 0.649 | 2.325 | pass |
-| ss_100C_1v60 | 10 | 7.22 | 12.50 | 9.13 | 1.60 | 0.689 | 2.325 | pass |
-| ff_n40C_1v95 | 3.16 | 9.98 | 18.22 | 2.91 | 1.95 | 0.110 | 0.120 | pass |
-| ff_n40C_1v95 | 10 | 9.07 | 14.59 | 9.09 | 1.95 | 0.078 | 0.120 | pass |
+| tt_025C_1v80 | 1 (not specified) | 10.09 | – | 0.97 | 1.80 | 0.162 | 0.421 | pass |
+| tt_025C_1v80 | 3.16 | 7.89 | 16.15 | 2.91 | 1.80 | 0.180 | 0.421 | pass |
+| tt_025C_1v80 | 10 | 7.21 | 12.28 | 9.09 | 1.80 | 0.189 | 0.421 | pass |
+| ss_100C_1v60 | 3.16 | 7.62 | 16.95 (FAIL) | 2.94 | 1.60 | 0.525 | 2.325 | pass |
+| ss_100C_1v60 | 10 | 6.22 | 11.09 | 9.13 | 1.60 | 0.604 | 2.325 | pass |
+| ff_n40C_1v95 | 3.16 | 8.23 | 16.07 | 2.90 | 1.95 | 0.093 | 0.120 | pass |
+| ff_n40C_1v95 | 10 | 7.66 | 13.10 | 9.10 | 1.95 | 0.062 | 0.120 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

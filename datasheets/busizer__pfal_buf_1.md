@@ -16,11 +16,11 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.48 |
-| A_N | input | signal | 2.28 |
+| A | input | signal | 1.89 |
+| A_N | input | signal | 1.77 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 11.70 |
+| PC | input | clock | 8.91 |
 
 ## Power-clock characterisation
 
@@ -28,13 +28,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 4.60 | – | 0.97 | 1.80 | 0.039 | 0.401 | pass |
-| tt_025C_1v80 | 3.16 | 2.78 | 9.84 | 2.92 | 1.80 | 0.045 | 0.401 | pass |
-| tt_025C_1v80 | 10 | 1.95 | 6.67 | 9.11 | 1.80 | 0.043 | 0.401 | pass |
-| ss_100C_1v60 | 3.16 | 3.33 | 12.22 | 2.89 | 1.60 | 0.130 | 2.280 | pass |
-| ss_100C_1v60 | 10 | 2.27 | 7.09 | 8.94 | 1.60 | 0.168 | 2.280 | pass |
-| ff_n40C_1v95 | 3.16 | 3.16 | 10.12 | 2.91 | 1.95 | 0.022 | 0.098 | pass |
-| ff_n40C_1v95 | 10 | 2.41 | 7.39 | 9.10 | 1.95 | 0.022 | 0.098 | pass |
+| tt_025C_1v80 | 1 (not specified) | 2.81 | – | 0.96 | 1.80 | 0.031 | 0.401 | pass |
+| tt_025C_1v80 | 3.16 | 1.62 | 8.30 | 2.91 | 1.80 | 0.037 | 0.401 | pass |
+| tt_025C_1v80 | 10 | 1.09 | 5.73 | 9.11 | 1.80 | 0.033 | 0.401 | pass |
+| ss_100C_1v60 | 3.16 | 2.21 | 10.41 | 2.89 | 1.60 | 0.103 | 2.280 | pass |
+| ss_100C_1v60 | 10 | 1.61 | 6.13 | 8.97 | 1.60 | 0.143 | 2.280 | pass |
+| ff_n40C_1v95 | 3.16 | 1.98 | 8.30 | 2.91 | 1.95 | 0.017 | 0.098 | pass |
+| ff_n40C_1v95 | 10 | 1.50 | 6.04 | 9.10 | 1.95 | 0.016 | 0.098 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -44,13 +44,13 @@ Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__buf_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 2.4 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__buf_1 | 3.75 | 63 avg, 64 max | 4.56 |
-| busizer__pfal_buf_1 | 17.52 | valid 2923 after evaluate starts (settling) | 2.78 |
-| ratio | 4.67x | | 0.61x |
+| sky130_fd_sc_hd__buf_1 | 3.75 | 58 avg, 61 max | 4.04 |
+| busizer__pfal_buf_1 | 17.52 | valid 2914 after evaluate starts (settling) | 1.62 |
+| ratio | 4.67x | | 0.40x |
 
 ## Layout
 

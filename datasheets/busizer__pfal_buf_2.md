@@ -16,11 +16,11 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 3.27 |
-| A_N | input | signal | 3.79 |
+| A | input | signal | 2.79 |
+| A_N | input | signal | 3.06 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 19.78 |
+| PC | input | clock | 15.67 |
 
 ## Power-clock characterisation
 
@@ -28,13 +28,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 8.38 | – | 0.95 | 1.80 | 0.028 | 0.800 | pass |
-| tt_025C_1v80 | 3.16 | 6.16 | 12.73 | 2.88 | 1.80 | 0.038 | 0.800 | pass |
-| tt_025C_1v80 | 10 | 5.22 | 9.86 | 8.98 | 1.80 | 0.032 | 0.800 | pass |
-| ss_100C_1v60 | 3.16 | 6.42 | 13.14 | 2.85 | 1.60 | 0.084 | 4.596 | pass |
-| ss_100C_1v60 | 10 | 5.03 | 9.03 | 8.86 | 1.60 | 0.122 | 4.596 | pass |
-| ff_n40C_1v95 | 3.16 | 6.31 | 12.79 | 2.90 | 1.95 | 0.017 | 0.186 | pass |
-| ff_n40C_1v95 | 10 | 5.40 | 10.28 | 9.07 | 1.95 | 0.017 | 0.186 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.86 | – | 0.93 | 1.80 | 0.024 | 0.800 | pass |
+| tt_025C_1v80 | 3.16 | 5.31 | 11.59 | 2.85 | 1.80 | 0.037 | 0.800 | pass |
+| tt_025C_1v80 | 10 | 4.68 | 9.20 | 8.89 | 1.80 | 0.025 | 0.800 | pass |
+| ss_100C_1v60 | 3.16 | 5.47 | 11.71 | 2.83 | 1.60 | 0.073 | 4.596 | pass |
+| ss_100C_1v60 | 10 | 4.43 | 8.19 | 8.83 | 1.60 | 0.117 | 4.596 | pass |
+| ff_n40C_1v95 | 3.16 | 5.13 | 11.60 | 2.87 | 1.95 | 0.014 | 0.186 | pass |
+| ff_n40C_1v95 | 10 | 4.63 | 9.58 | 8.99 | 1.95 | 0.013 | 0.186 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

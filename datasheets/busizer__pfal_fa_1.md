@@ -22,17 +22,17 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 5.92 |
-| A_N | input | signal | 5.50 |
-| B | input | signal | 8.84 |
-| B_N | input | signal | 9.50 |
-| CIN | input | signal | 6.37 |
-| CIN_N | input | signal | 8.08 |
+| A | input | signal | 4.22 |
+| A_N | input | signal | 3.83 |
+| B | input | signal | 6.86 |
+| B_N | input | signal | 7.23 |
+| CIN | input | signal | 5.37 |
+| CIN_N | input | signal | 6.09 |
 | COUT | output | signal | – |
 | COUT_N | output | signal | – |
 | SUM | output | signal | – |
 | SUM_N | output | signal | – |
-| PC | input | clock | 43.16 |
+| PC | input | clock | 33.79 |
 
 ## Power-clock characterisation
 
@@ -40,13 +40,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 38.47 | – | 1.15 | 1.80 | 0.305 | 0.865 | FAIL |
-| tt_025C_1v80 | 3.16 | 27.90 | 47.82 | 2.92 | 1.80 | 0.284 | 0.865 | pass |
-| tt_025C_1v80 | 10 | 23.27 | 34.47 | 9.08 | 1.80 | 0.331 | 0.865 | pass |
-| ss_100C_1v60 | 3.16 | 26.26 | 47.22 (FAIL) | 3.21 | 1.60 | 0.836 | 4.763 | pass |
-| ss_100C_1v60 | 10 | 19.96 | 31.68 | 9.11 | 1.60 | 0.902 | 4.763 | pass |
-| ff_n40C_1v95 | 3.16 | 29.58 | 47.71 | 2.90 | 1.95 | 0.150 | 0.252 | pass |
-| ff_n40C_1v95 | 10 | 26.22 | 37.66 | 9.09 | 1.95 | 0.163 | 0.252 | pass |
+| tt_025C_1v80 | 1 (not specified) | 31.62 | – | 1.08 | 1.80 | 0.321 | 0.865 | FAIL |
+| tt_025C_1v80 | 3.16 | 23.75 | 41.90 | 2.91 | 1.80 | 0.297 | 0.865 | pass |
+| tt_025C_1v80 | 10 | 20.52 | 30.95 | 9.08 | 1.80 | 0.337 | 0.865 | pass |
+| ss_100C_1v60 | 3.16 | 21.74 | 41.00 (FAIL) | 3.10 | 1.60 | 0.808 | 4.763 | pass |
+| ss_100C_1v60 | 10 | 17.37 | 28.08 | 9.11 | 1.60 | 0.805 | 4.763 | pass |
+| ff_n40C_1v95 | 3.16 | 25.80 | 42.55 | 2.90 | 1.95 | 0.144 | 0.252 | pass |
+| ff_n40C_1v95 | 10 | 23.79 | 34.45 | 9.07 | 1.95 | 0.130 | 0.252 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -56,13 +56,13 @@ Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__fa_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 2.4 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | 20.02 | 214 avg, 332 max | 12.42 |
-| busizer__pfal_fa_1 | 90.09 | valid 2922 after evaluate starts (settling) | 27.90 |
-| ratio | 4.50x | | 2.25x |
+| sky130_fd_sc_hd__fa_1 | 20.02 | 208 avg, 328 max | 11.41 |
+| busizer__pfal_fa_1 | 90.09 | valid 2906 after evaluate starts (settling) | 23.75 |
+| ratio | 4.50x | | 2.08x |
 
 ## Layout
 

@@ -22,15 +22,15 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.32 |
-| A_N | input | signal | 2.41 |
-| B | input | signal | 3.49 |
-| B_N | input | signal | 3.80 |
-| C | input | signal | 1.62 |
-| C_N | input | signal | 1.48 |
+| A | input | signal | 1.99 |
+| A_N | input | signal | 1.96 |
+| B | input | signal | 3.06 |
+| B_N | input | signal | 3.15 |
+| C | input | signal | 1.41 |
+| C_N | input | signal | 1.35 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 20.38 |
+| PC | input | clock | 16.44 |
 
 ## Power-clock characterisation
 
@@ -38,13 +38,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 19.15 | – | 1.29 | 1.80 | 0.464 | 0.429 | FAIL |
-| tt_025C_1v80 | 3.16 | 13.59 | 22.96 | 2.93 | 1.80 | 0.406 | 0.429 | pass |
-| tt_025C_1v80 | 10 | 11.60 | 16.87 | 9.10 | 1.80 | 0.339 | 0.429 | pass |
-| ss_100C_1v60 | 3.16 | 12.69 | 22.77 (FAIL) | 3.36 | 1.60 | 1.076 | 2.352 | FAIL |
-| ss_100C_1v60 | 10 | 9.51 | 14.99 | 9.14 | 1.60 | 0.934 | 2.352 | pass |
-| ff_n40C_1v95 | 3.16 | 14.93 | 23.32 | 2.91 | 1.95 | 0.177 | 0.126 | pass |
-| ff_n40C_1v95 | 10 | 13.88 | 18.92 | 9.10 | 1.95 | 0.147 | 0.126 | pass |
+| tt_025C_1v80 | 1 (not specified) | 15.73 | – | 1.23 | 1.80 | 0.456 | 0.429 | FAIL |
+| tt_025C_1v80 | 3.16 | 11.63 | 19.97 | 2.92 | 1.80 | 0.406 | 0.429 | pass |
+| tt_025C_1v80 | 10 | 10.35 | 15.02 | 9.09 | 1.80 | 0.321 | 0.429 | pass |
+| ss_100C_1v60 | 3.16 | 10.49 | 19.71 (FAIL) | 3.27 | 1.60 | 1.046 | 2.352 | FAIL |
+| ss_100C_1v60 | 10 | 8.17 | 13.11 | 9.13 | 1.60 | 0.855 | 2.352 | pass |
+| ff_n40C_1v95 | 3.16 | 12.76 | 20.22 | 2.90 | 1.95 | 0.171 | 0.126 | pass |
+| ff_n40C_1v95 | 10 | 12.50 | 16.75 | 9.09 | 1.95 | 0.124 | 0.126 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -54,13 +54,13 @@ Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__maj3_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 2.4 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__maj3_1 | 10.01 | 157 avg, 258 max | 4.79 |
-| busizer__pfal_maj3_1 | 37.54 | valid 2931 after evaluate starts (settling) | 13.59 |
-| ratio | 3.75x | | 2.84x |
+| sky130_fd_sc_hd__maj3_1 | 10.01 | 151 avg, 252 max | 4.41 |
+| busizer__pfal_maj3_1 | 37.54 | valid 2917 after evaluate starts (settling) | 11.63 |
+| ratio | 3.75x | | 2.64x |
 
 ## Layout
 

@@ -22,15 +22,15 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 2.47 |
-| A0_N | input | signal | 1.60 |
-| A1 | input | signal | 1.98 |
-| A1_N | input | signal | 2.05 |
-| S | input | signal | 2.30 |
-| S_N | input | signal | 2.46 |
+| A0 | input | signal | 1.81 |
+| A0_N | input | signal | 1.42 |
+| A1 | input | signal | 1.56 |
+| A1_N | input | signal | 1.60 |
+| S | input | signal | 1.91 |
+| S_N | input | signal | 1.97 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 16.82 |
+| PC | input | clock | 13.15 |
 
 ## Power-clock characterisation
 
@@ -38,13 +38,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 11.85 | – | 0.99 | 1.80 | 0.128 | 0.421 | pass |
-| tt_025C_1v80 | 3.16 | 8.68 | 17.16 | 2.95 | 1.80 | 0.144 | 0.421 | pass |
-| tt_025C_1v80 | 10 | 7.50 | 12.74 | 9.16 | 1.80 | 0.164 | 0.421 | pass |
-| ss_100C_1v60 | 3.16 | 8.55 | 17.71 (FAIL) | 2.99 | 1.60 | 0.468 | 2.342 | pass |
-| ss_100C_1v60 | 10 | 6.68 | 11.75 | 9.19 | 1.60 | 0.515 | 2.342 | pass |
-| ff_n40C_1v95 | 3.16 | 9.22 | 17.28 | 2.93 | 1.95 | 0.063 | 0.117 | pass |
-| ff_n40C_1v95 | 10 | 8.28 | 13.67 | 9.15 | 1.95 | 0.062 | 0.117 | pass |
+| tt_025C_1v80 | 1 (not specified) | 9.06 | – | 0.98 | 1.80 | 0.104 | 0.421 | pass |
+| tt_025C_1v80 | 3.16 | 6.97 | 14.89 | 2.94 | 1.80 | 0.131 | 0.421 | pass |
+| tt_025C_1v80 | 10 | 6.24 | 11.26 | 9.18 | 1.80 | 0.145 | 0.421 | pass |
+| ss_100C_1v60 | 3.16 | 6.90 | 15.42 (FAIL) | 2.97 | 1.60 | 0.403 | 2.342 | pass |
+| ss_100C_1v60 | 10 | 5.62 | 10.35 | 9.21 | 1.60 | 0.473 | 2.342 | pass |
+| ff_n40C_1v95 | 3.16 | 7.33 | 15.00 | 2.93 | 1.95 | 0.058 | 0.117 | pass |
+| ff_n40C_1v95 | 10 | 6.73 | 12.06 | 9.17 | 1.95 | 0.050 | 0.117 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -54,13 +54,13 @@ Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__mux2_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 2.4 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__mux2_1 | 11.26 | 167 avg, 221 max | 6.53 |
-| busizer__pfal_mux2_1 | 27.53 | valid 2948 after evaluate starts (settling) | 8.68 |
-| ratio | 2.44x | | 1.33x |
+| sky130_fd_sc_hd__mux2_1 | 11.26 | 161 avg, 215 max | 6.15 |
+| busizer__pfal_mux2_1 | 27.53 | valid 2943 after evaluate starts (settling) | 6.97 |
+| ratio | 2.44x | | 1.13x |
 
 ## Layout
 

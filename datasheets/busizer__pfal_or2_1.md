@@ -18,13 +18,13 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.74 |
-| A_N | input | signal | 2.10 |
-| B | input | signal | 1.98 |
-| B_N | input | signal | 1.75 |
+| A | input | signal | 1.54 |
+| A_N | input | signal | 1.65 |
+| B | input | signal | 1.73 |
+| B_N | input | signal | 1.46 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 14.56 |
+| PC | input | clock | 11.51 |
 
 ## Power-clock characterisation
 
@@ -32,13 +32,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.16 | – | 0.98 | 1.80 | 0.106 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 6.41 | 14.41 | 2.93 | 1.80 | 0.129 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 5.31 | 10.41 | 9.10 | 1.80 | 0.167 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 6.50 | 15.27 (FAIL) | 2.95 | 1.60 | 0.375 | 2.306 | pass |
-| ss_100C_1v60 | 10 | 4.84 | 9.70 | 9.13 | 1.60 | 0.436 | 2.306 | pass |
-| ff_n40C_1v95 | 3.16 | 6.95 | 14.51 | 2.92 | 1.95 | 0.068 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 6.01 | 11.25 | 9.10 | 1.95 | 0.049 | 0.108 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.75 | – | 0.97 | 1.80 | 0.085 | 0.411 | pass |
+| tt_025C_1v80 | 3.16 | 4.94 | 12.44 | 2.92 | 1.80 | 0.116 | 0.411 | pass |
+| tt_025C_1v80 | 10 | 4.26 | 9.16 | 9.11 | 1.80 | 0.122 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 5.06 | 13.21 (FAIL) | 2.94 | 1.60 | 0.304 | 2.306 | pass |
+| ss_100C_1v60 | 10 | 3.95 | 8.49 | 9.13 | 1.60 | 0.388 | 2.306 | pass |
+| ff_n40C_1v95 | 3.16 | 5.33 | 12.42 | 2.91 | 1.95 | 0.050 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.73 | 9.73 | 9.11 | 1.95 | 0.039 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -48,13 +48,13 @@ Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__or2_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 2.4 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__or2_1 | 6.26 | 111 avg, 158 max | 2.56 |
-| busizer__pfal_or2_1 | 22.52 | valid 2927 after evaluate starts (settling) | 6.41 |
-| ratio | 3.60x | | 2.50x |
+| sky130_fd_sc_hd__or2_1 | 6.26 | 106 avg, 153 max | 2.30 |
+| busizer__pfal_or2_1 | 22.52 | valid 2919 after evaluate starts (settling) | 4.94 |
+| ratio | 3.60x | | 2.15x |
 
 ## Layout
 

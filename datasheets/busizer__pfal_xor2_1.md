@@ -18,13 +18,13 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.48 |
-| A_N | input | signal | 2.00 |
-| B | input | signal | 3.01 |
-| B_N | input | signal | 4.18 |
+| A | input | signal | 1.33 |
+| A_N | input | signal | 1.69 |
+| B | input | signal | 2.72 |
+| B_N | input | signal | 3.38 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 15.03 |
+| PC | input | clock | 12.02 |
 
 ## Power-clock characterisation
 
@@ -32,13 +32,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.80 | – | 0.98 | 1.80 | 0.104 | 0.420 | pass |
-| tt_025C_1v80 | 3.16 | 6.83 | 14.97 | 2.90 | 1.80 | 0.118 | 0.420 | pass |
-| tt_025C_1v80 | 10 | 5.66 | 10.67 | 9.03 | 1.80 | 0.151 | 0.420 | pass |
-| ss_100C_1v60 | 3.16 | 6.65 | 15.49 (FAIL) | 2.93 | 1.60 | 0.335 | 2.353 | pass |
-| ss_100C_1v60 | 10 | 5.00 | 9.87 | 9.06 | 1.60 | 0.390 | 2.353 | pass |
-| ff_n40C_1v95 | 3.16 | 7.33 | 15.13 | 2.89 | 1.95 | 0.065 | 0.112 | pass |
-| ff_n40C_1v95 | 10 | 6.41 | 11.65 | 9.02 | 1.95 | 0.051 | 0.112 | pass |
+| tt_025C_1v80 | 1 (not specified) | 7.54 | – | 0.96 | 1.80 | 0.089 | 0.420 | pass |
+| tt_025C_1v80 | 3.16 | 5.53 | 13.06 | 2.89 | 1.80 | 0.102 | 0.420 | pass |
+| tt_025C_1v80 | 10 | 4.77 | 9.50 | 9.02 | 1.80 | 0.133 | 0.420 | pass |
+| ss_100C_1v60 | 3.16 | 5.35 | 13.54 (FAIL) | 2.92 | 1.60 | 0.270 | 2.353 | pass |
+| ss_100C_1v60 | 10 | 4.25 | 8.76 | 9.05 | 1.60 | 0.334 | 2.353 | pass |
+| ff_n40C_1v95 | 3.16 | 5.85 | 13.21 | 2.88 | 1.95 | 0.054 | 0.112 | pass |
+| ff_n40C_1v95 | 10 | 5.24 | 10.34 | 9.00 | 1.95 | 0.040 | 0.112 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -48,13 +48,13 @@ Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__xor2_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 2.4 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__xor2_1 | 8.76 | 81 avg, 100 max | 5.53 |
-| busizer__pfal_xor2_1 | 27.53 | valid 2904 after evaluate starts (settling) | 6.83 |
-| ratio | 3.14x | | 1.23x |
+| sky130_fd_sc_hd__xor2_1 | 8.76 | 75 avg, 93 max | 5.03 |
+| busizer__pfal_xor2_1 | 27.53 | valid 2893 after evaluate starts (settling) | 5.53 |
+| ratio | 3.14x | | 1.10x |
 
 ## Layout
 

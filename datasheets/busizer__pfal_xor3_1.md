@@ -22,15 +22,15 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.81 |
-| A_N | input | signal | 1.80 |
-| B | input | signal | 3.19 |
-| B_N | input | signal | 3.48 |
-| C | input | signal | 3.99 |
-| C_N | input | signal | 3.96 |
+| A | input | signal | 2.22 |
+| A_N | input | signal | 1.55 |
+| B | input | signal | 2.97 |
+| B_N | input | signal | 3.05 |
+| C | input | signal | 3.14 |
+| C_N | input | signal | 3.17 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 18.50 |
+| PC | input | clock | 15.05 |
 
 ## Power-clock characterisation
 
@@ -38,13 +38,13 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 15.25 | – | 1.05 | 1.80 | 0.194 | 0.436 | pass |
-| tt_025C_1v80 | 3.16 | 11.02 | 20.53 | 2.89 | 1.80 | 0.204 | 0.436 | pass |
-| tt_025C_1v80 | 10 | 9.39 | 14.84 | 8.96 | 1.80 | 0.254 | 0.436 | pass |
-| ss_100C_1v60 | 3.16 | 10.65 | 21.08 (FAIL) | 3.05 | 1.60 | 0.625 | 2.416 | pass |
-| ss_100C_1v60 | 10 | 8.27 | 14.03 | 8.97 | 1.60 | 0.690 | 2.416 | pass |
-| ff_n40C_1v95 | 3.16 | 11.65 | 20.26 | 2.89 | 1.95 | 0.111 | 0.125 | pass |
-| ff_n40C_1v95 | 10 | 10.48 | 16.00 | 9.01 | 1.95 | 0.106 | 0.125 | pass |
+| tt_025C_1v80 | 1 (not specified) | 12.56 | – | 1.01 | 1.81 | 0.156 | 0.436 | pass |
+| tt_025C_1v80 | 3.16 | 9.61 | 18.41 | 2.87 | 1.80 | 0.171 | 0.436 | pass |
+| tt_025C_1v80 | 10 | 8.50 | 13.67 | 8.93 | 1.80 | 0.232 | 0.436 | pass |
+| ss_100C_1v60 | 3.16 | 9.09 | 18.82 (FAIL) | 2.98 | 1.60 | 0.496 | 2.416 | pass |
+| ss_100C_1v60 | 10 | 7.46 | 12.81 | 8.94 | 1.60 | 0.580 | 2.416 | pass |
+| ff_n40C_1v95 | 3.16 | 10.11 | 18.23 | 2.88 | 1.95 | 0.098 | 0.125 | pass |
+| ff_n40C_1v95 | 10 | 9.34 | 14.73 | 8.98 | 1.95 | 0.079 | 0.125 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

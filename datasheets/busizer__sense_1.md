@@ -16,8 +16,8 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 3.74 |
-| A_N | input | signal | 4.10 |
+| A | input | signal | 3.45 |
+| A_N | input | signal | 3.37 |
 | Q | output | signal | – |
 
 ## Power-clock characterisation
@@ -26,13 +26,13 @@ Extracted R+C cell driven by PFAL buf stages under the four-phase clock, Q loade
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | A/A_N to Q (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 42.05 | – | 1.05 | 1.80 | 0.470 | 0.228 | pass |
-| tt_025C_1v80 | 3.16 | 46.51 | 62.54 | 2.23 | 1.80 | 0.572 | 0.228 | pass |
-| tt_025C_1v80 | 10 | 60.33 | 76.15 | 5.79 | 1.80 | 0.711 | 0.228 | pass |
-| ss_100C_1v60 | 3.16 | 36.41 | 49.26 | 2.99 | 1.60 | 1.217 | 1.800 | pass |
-| ss_100C_1v60 | 10 | 42.71 | 55.38 | 6.99 | 1.60 | 1.786 | 1.800 | pass |
-| ff_n40C_1v95 | 3.16 | 58.40 | 77.00 | 1.91 | 1.95 | 0.287 | 0.070 | pass |
-| ff_n40C_1v95 | 10 | 87.91 | 106.06 | 5.25 | 1.95 | 0.221 | 0.070 | pass |
+| tt_025C_1v80 | 1 (not specified) | 44.80 | – | 1.05 | 1.80 | 0.473 | 0.228 | pass |
+| tt_025C_1v80 | 3.16 | 49.16 | 65.26 | 2.23 | 1.80 | 0.588 | 0.228 | pass |
+| tt_025C_1v80 | 10 | 63.65 | 79.31 | 5.82 | 1.80 | 0.734 | 0.228 | pass |
+| ss_100C_1v60 | 3.16 | 38.58 | 51.59 | 2.95 | 1.60 | 1.199 | 1.800 | pass |
+| ss_100C_1v60 | 10 | 44.61 | 57.32 | 6.95 | 1.60 | 1.762 | 1.800 | pass |
+| ff_n40C_1v95 | 3.16 | 61.86 | 80.38 | 1.92 | 1.95 | 0.300 | 0.070 | pass |
+| ff_n40C_1v95 | 10 | 92.90 | 110.53 | 5.28 | 1.95 | 0.251 | 0.070 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
