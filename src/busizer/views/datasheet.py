@@ -217,17 +217,26 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
                          f"{s.cin_ff:.2f} | {s.leakage_nw:.3f} |")
         L.append("")
     if hd is not None:
+        from .unmet import STATIC_REFERENCE
         ttd = data["tt"]
         r0 = ttd.point(short, SPECIFIED_RAMPS[0], 0.0)
-        L += [f"## Beside the static {hd.cell} (comparison only)", "",
-              f"Our ngspice run of the kit's netlist, tt, {hd.load_ff:g} fF per output, every vector "
-              f"entered from two neighbours, one vector per {hd.period_ns:.3g} ns (the PFAL period at "
-              f"a {SPECIFIED_RAMPS[0] * 1e9:.3g} ns ramp).", "",
-              "| | area (um2) | delay (ps) | energy per operation (fJ) |", "|---|---|---|---|",
-              f"| {hd.cell} | {hd.area_um2:.2f} | {hd.delay_avg_ps:.0f} avg, {hd.delay_max_ps:.0f} max | {hd.energy_fj:.2f} |",
-              f"| {cv.name} | {cv.area_um2:.2f} | valid {1000 * (r0.settle_ns_max or 0):.0f} after evaluate starts "
-              f"(settling) | {r0.energy_fj:.2f} |",
-              f"| ratio | {cv.area_um2 / hd.area_um2:.2f}x | | {r0.energy_fj / hd.energy_fj:.2f}x |", ""]
+        ref = hd[STATIC_REFERENCE]
+        L += [f"## Beside the static {ref.cell} (comparison only)", "",
+              f"Our ngspice runs at tt, {ref.load_ff:g} fF per output (the PFAL load stage), one "
+              f"operation per {ref.period_ns:.3g} ns (the PFAL period at a {SPECIFIED_RAMPS[0] * 1e9:.3g} ns "
+              "ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, "
+              "with the first output toggling in every operation (activity 1) or in half of them "
+              "(0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over "
+              "its input vectors, each evaluated in a cycle of its own (min and max over the vectors "
+              "beside it); the ratio is against the extracted cell at activity "
+              f"{STATIC_REFERENCE[1]:g}.", "",
+              "| | area (um2) | delay (ps) | energy per operation (fJ) |", "|---|---|---|---|"]
+        for (src, act), h in hd.items():
+            L.append(f"| {h.cell}, {src}, activity {act:g} | {h.area_um2:.2f} | {h.delay_avg_ps:.0f} avg, "
+                     f"{h.delay_max_ps:.0f} max | {h.energy_fj:.2f} |")
+        L += [f"| {cv.name} | {cv.area_um2:.2f} | valid {1000 * (r0.settle_ns_max or 0):.0f} after evaluate "
+              f"starts (settling) | {r0.energy_fj:.2f} ({r0.energy_fj_min:.2f}-{r0.energy_fj_max:.2f}) |",
+              f"| ratio | {cv.area_um2 / ref.area_um2:.2f}x | | {r0.energy_fj / ref.energy_fj:.2f}x |", ""]
     if pngs:
         if pngs.get("layout"):
             L += ["## Layout", "", f"![layout of {cv.name}]({pngs['layout'].name})", ""]

@@ -45,15 +45,29 @@ def _views():
 
 def hd_comparison(v, data) -> dict:
     """The static sky130_fd_sc_hd equivalents at tt, at the first specified
-    ramp's period and the PFAL load stage's capacitance (datasheets, unmet list)."""
-    from ..hd_compare import EQUIVALENTS, simulate
-    hd = {}
+    ramp's period and the PFAL load stage's capacitance, from the kit's
+    netlist and from its extracted layout, at activity 1 and 0.5
+    (datasheets, unmet list): PFAL cell -> {(source, activity): HdResult}."""
+    from concurrent.futures import ProcessPoolExecutor
+    from ..hd_compare import ACTIVITIES, EQUIVALENTS, SOURCES, extracted_netlist, simulate
     period = 4 * SPECIFIED_RAMPS[0] * 1e9
     load = round(data["tt"].stage_load_pf() * 1000, 1) if "tt" in data else 2.0
-    for short in EQUIVALENTS:
-        name = names.pfal(short)
-        if names.full(name) in v.cells:
-            hd[name] = simulate(short, "tt", load_ff=load, period_ns=period)
+    shorts = [s for s in EQUIVALENTS if names.full(names.pfal(s)) in v.cells]
+    for s in shorts:                      # one Magic run per kit cell, before the pool
+        extracted_netlist(EQUIVALENTS[s][0])
+    runs = [(s, src, a) for s in shorts for src in SOURCES for a in ACTIVITIES]
+    import multiprocessing
+    from ..charz.core import _cpu_queue, _pin_worker
+    jobs = len(os.sched_getaffinity(0))
+    mp = multiprocessing.get_context("fork")
+    # workers pinned one per core: ngspice runs sharing cores crawl (charz.core._pin_worker)
+    with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
+                             initargs=(_cpu_queue(mp, jobs),)) as ex:
+        futs = [ex.submit(simulate, s, "tt", load_ff=load, period_ns=period, source=src, activity=a)
+                for s, src, a in runs]
+        hd: dict = {}
+        for (s, src, a), f in zip(runs, futs):
+            hd.setdefault(names.pfal(s), {})[(src, a)] = f.result()
     return hd
 
 

@@ -107,17 +107,24 @@ def energy_rows(data: dict) -> list[Row]:
     return rows
 
 
+# The static reference an adiabatic cell must beat: the kit cell's extracted
+# layout (like for like with ours) at random data (half the operations toggle).
+STATIC_REFERENCE = ("extracted", 0.5)
+
+
 def static_rows(data: dict, hd: dict) -> list[Row]:
-    """hd: PFAL short name -> hd_compare.HdResult at tt, the first specified ramp's period."""
+    """hd: PFAL short name -> {(source, activity): hd_compare.HdResult} at tt,
+    the first specified ramp's period (release.hd_comparison)."""
     d = data.get("tt")
     rows = []
-    for cell, h in hd.items():
+    for cell, runs in hd.items():
+        h = runs[STATIC_REFERENCE]
         r = next((x for x in (d.pfal.get(cell, []) if d else []) if not x.extra_load_ff
                   and abs(x.ramp_ns - SPECIFIED_RAMPS[0] * 1e9) < 1e-6), None)
         if r is None or r.energy_fj < h.energy_fj:
             continue
-        rows.append(Row(f"energy below the static {h.cell} (period {h.period_ns:.3g} ns, "
-                        f"{h.load_ff:g} fF)", f"< {h.energy_fj:.2f} fJ",
+        rows.append(Row(f"energy below the static {h.cell} (extracted, activity {h.activity:g}, "
+                        f"period {h.period_ns:.3g} ns, {h.load_ff:g} fF)", f"< {h.energy_fj:.2f} fJ",
                         f"{r.energy_fj:.2f} fJ ({r.energy_fj / h.energy_fj:.2f}x)", cell,
                         pvt("tt").tag, f"datasheets/busizer__{cell}.md"))
     return rows

@@ -81,7 +81,8 @@ measured number, cell, corner and where it is measured:
 - the sizing issue's energy targets (post-layout, tt, 10 ns: buf 0.8, xor2 2.5,
   fa 10 fJ);
 - a PFAL cell spending no less energy per operation than its static `sky130_fd_sc_hd`
-  equivalent at the same period and load.
+  equivalent, extracted with our flow, at random data (half the operations toggle), the
+  same period and the same load.
 
 A failing measurement the Liberty cannot leave out fails the build instead: a clocked
 cell with no specified ramp that works with the load stage alone at some corner, or a
@@ -294,11 +295,13 @@ row of `reports/unmet.md`):
   and2, or2, xor2, mux2, ao21, xor3 and fa fail with 10 fF more per rail (0.18–0.43 V),
   so their ss tables stop at the load stage;
 - energy per cycle at tt, 10 ns (corrected bench): pfal_buf_1 1.09 fJ, pfal_xor2_1
-  4.77 fJ, pfal_fa_1 20.5 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ; at the
-  3.16 ns ramp's period every PFAL cell compared with a static `sky130_fd_sc_hd` cell
-  but the buffer still spends more per operation than it (xor2 1.10x, mux2 1.13x,
-  and2 2.1x, or2 2.2x, fa 2.1x, maj3 2.6x): rows of the unmet list until the sizing loop
-  and a like-for-like (extracted) static comparison exist;
+  4.77 fJ, pfal_fa_1 20.5 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ;
+- against the static `sky130_fd_sc_hd` cell extracted with our flow at activity 0.5, at
+  the 3.16 ns ramp's period and the load stage's 1.8 fF: xor2 0.62x, mux2 below it too,
+  and2, or2 and buf below it, but maj3 1.35x and fa 1.43x: those two are rows of the
+  unmet list. (Against the kit's bare netlist at activity 1, the comparison the
+  datasheets used to make alone, xor2 was 1.10x; the extracted hd xor2_1 costs 14.2 fJ
+  at activity 1 and 8.9 fJ at 0.5 against the bare netlist's 9.8 and 6.1.)
 - everything else works at every corner: every cell at 3.16 and 10 ns at tt_025C_1v80 and
   ff_n40C_1v95 at both loads, and every cell at 10 ns at ss_100C_1v60 at both loads.
 
@@ -346,9 +349,12 @@ simulated cells; nothing there is typed by hand.
   capacitance, area, transistor count, energy / settling / swing / PC-to-output delay /
   leakage at every ramp and corner, a layout PNG drawn from the GDS, a waveform PNG from
   the tt run, and beside PFAL xor2, mux2, maj3, fa, and2, or2, buf the kit's static
-  `sky130_fd_sc_hd` equivalent with its area, delay and energy from our own ngspice run
-  of the kit's netlist at the same load and a period equal to the PFAL cycle
-  (`hd_compare.py`; comparison only, no kit file is copied).
+  `sky130_fd_sc_hd` equivalent with its area, delay and energy from our own ngspice runs
+  of the kit's netlist and of the kit cell's layout extracted with our Magic flow, at
+  activity 1 and 0.5 (a seeded sequence in which the first output toggles in exactly
+  that share of the operations), at the PFAL load stage and a period equal to the PFAL
+  cycle (`hd_compare.py`; comparison only, the kit's files are read in place, never
+  copied). The PFAL figure is the mean over its input vectors, with min and max.
 - **Consistency checks** (`views/consistency.py`, `tests/test_views_release.py`, in CI):
   the committed LEF equals the regenerated one byte for byte; the committed Liberty,
   Verilog, datasheets and report equal the regenerated ones after one stated

@@ -48,13 +48,16 @@ Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__and2_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__and2_1 | 6.26 | 91 avg, 106 max | 2.51 |
-| busizer__pfal_and2_1 | 22.52 | valid 2917 after evaluate starts (settling) | 5.18 |
-| ratio | 3.60x | | 2.06x |
+| sky130_fd_sc_hd__and2_1, kit, activity 1 | 6.26 | 86 avg, 118 max | 9.12 |
+| sky130_fd_sc_hd__and2_1, kit, activity 0.5 | 6.26 | 87 avg, 114 max | 4.59 |
+| sky130_fd_sc_hd__and2_1, extracted, activity 1 | 6.26 | 124 avg, 157 max | 13.03 |
+| sky130_fd_sc_hd__and2_1, extracted, activity 0.5 | 6.26 | 125 avg, 153 max | 6.57 |
+| busizer__pfal_and2_1 | 22.52 | valid 2917 after evaluate starts (settling) | 5.18 (3.24-6.48) |
+| ratio | 3.60x | | 0.79x |
 
 ## Layout
 

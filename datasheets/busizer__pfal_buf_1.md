@@ -44,13 +44,16 @@ Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__buf_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__buf_1 | 3.75 | 58 avg, 61 max | 4.04 |
-| busizer__pfal_buf_1 | 17.52 | valid 2914 after evaluate starts (settling) | 1.62 |
-| ratio | 4.67x | | 0.40x |
+| sky130_fd_sc_hd__buf_1, kit, activity 1 | 3.75 | 59 avg, 69 max | 8.19 |
+| sky130_fd_sc_hd__buf_1, kit, activity 0.5 | 3.75 | 59 avg, 66 max | 4.09 |
+| sky130_fd_sc_hd__buf_1, extracted, activity 1 | 3.75 | 87 avg, 100 max | 11.65 |
+| sky130_fd_sc_hd__buf_1, extracted, activity 0.5 | 3.75 | 87 avg, 97 max | 5.82 |
+| busizer__pfal_buf_1 | 17.52 | valid 2914 after evaluate starts (settling) | 1.62 (1.45-1.79) |
+| ratio | 4.67x | | 0.28x |
 
 ## Layout
 

@@ -56,13 +56,16 @@ Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__fa_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | 20.02 | 208 avg, 328 max | 11.41 |
-| busizer__pfal_fa_1 | 90.09 | valid 2906 after evaluate starts (settling) | 23.75 |
-| ratio | 4.50x | | 2.08x |
+| sky130_fd_sc_hd__fa_1, kit, activity 1 | 20.02 | 203 avg, 352 max | 18.15 |
+| sky130_fd_sc_hd__fa_1, kit, activity 0.5 | 20.02 | 174 avg, 342 max | 10.64 |
+| sky130_fd_sc_hd__fa_1, extracted, activity 1 | 20.02 | 336 avg, 621 max | 27.51 |
+| sky130_fd_sc_hd__fa_1, extracted, activity 0.5 | 20.02 | 284 avg, 618 max | 16.64 |
+| busizer__pfal_fa_1 | 90.09 | valid 2906 after evaluate starts (settling) | 23.75 (16.16-30.35) |
+| ratio | 4.50x | | 1.43x |
 
 ## Layout
 

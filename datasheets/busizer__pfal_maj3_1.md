@@ -54,13 +54,16 @@ Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__maj3_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__maj3_1 | 10.01 | 151 avg, 252 max | 4.41 |
-| busizer__pfal_maj3_1 | 37.54 | valid 2917 after evaluate starts (settling) | 11.63 |
-| ratio | 3.75x | | 2.64x |
+| sky130_fd_sc_hd__maj3_1, kit, activity 1 | 10.01 | 141 avg, 238 max | 11.25 |
+| sky130_fd_sc_hd__maj3_1, kit, activity 0.5 | 10.01 | 139 avg, 225 max | 5.86 |
+| sky130_fd_sc_hd__maj3_1, extracted, activity 1 | 10.01 | 214 avg, 402 max | 16.49 |
+| sky130_fd_sc_hd__maj3_1, extracted, activity 0.5 | 10.01 | 221 avg, 410 max | 8.64 |
+| busizer__pfal_maj3_1 | 37.54 | valid 2917 after evaluate starts (settling) | 11.63 (6.88-20.87) |
+| ratio | 3.75x | | 1.35x |
 
 ## Layout
 

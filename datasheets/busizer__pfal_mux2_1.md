@@ -54,13 +54,16 @@ Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__mux2_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__mux2_1 | 11.26 | 161 avg, 215 max | 6.15 |
-| busizer__pfal_mux2_1 | 27.53 | valid 2943 after evaluate starts (settling) | 6.97 |
-| ratio | 2.44x | | 1.13x |
+| sky130_fd_sc_hd__mux2_1, kit, activity 1 | 11.26 | 139 avg, 211 max | 10.84 |
+| sky130_fd_sc_hd__mux2_1, kit, activity 0.5 | 11.26 | 141 avg, 204 max | 5.94 |
+| sky130_fd_sc_hd__mux2_1, extracted, activity 1 | 11.26 | 209 avg, 351 max | 16.26 |
+| sky130_fd_sc_hd__mux2_1, extracted, activity 0.5 | 11.26 | 210 avg, 330 max | 9.03 |
+| busizer__pfal_mux2_1 | 27.53 | valid 2943 after evaluate starts (settling) | 6.97 (5.12-9.60) |
+| ratio | 2.44x | | 0.77x |
 
 ## Layout
 

@@ -48,13 +48,16 @@ Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__or2_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__or2_1 | 6.26 | 106 avg, 153 max | 2.30 |
-| busizer__pfal_or2_1 | 22.52 | valid 2919 after evaluate starts (settling) | 4.94 |
-| ratio | 3.60x | | 2.15x |
+| sky130_fd_sc_hd__or2_1, kit, activity 1 | 6.26 | 111 avg, 177 max | 9.17 |
+| sky130_fd_sc_hd__or2_1, kit, activity 0.5 | 6.26 | 114 avg, 190 max | 4.65 |
+| sky130_fd_sc_hd__or2_1, extracted, activity 1 | 6.26 | 152 avg, 231 max | 12.96 |
+| sky130_fd_sc_hd__or2_1, extracted, activity 0.5 | 6.26 | 154 avg, 233 max | 6.55 |
+| busizer__pfal_or2_1 | 22.52 | valid 2919 after evaluate starts (settling) | 4.94 (3.67-6.99) |
+| ratio | 3.60x | | 0.75x |
 
 ## Layout
 

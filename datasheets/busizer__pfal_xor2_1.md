@@ -48,13 +48,16 @@ Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of report
 
 ## Beside the static sky130_fd_sc_hd__xor2_1 (comparison only)
 
-Our ngspice run of the kit's netlist, tt, 1.8 fF per output, every vector entered from two neighbours, one vector per 12.6 ns (the PFAL period at a 3.16 ns ramp).
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
 
 | | area (um2) | delay (ps) | energy per operation (fJ) |
 |---|---|---|---|
-| sky130_fd_sc_hd__xor2_1 | 8.76 | 75 avg, 93 max | 5.03 |
-| busizer__pfal_xor2_1 | 27.53 | valid 2893 after evaluate starts (settling) | 5.53 |
-| ratio | 3.14x | | 1.10x |
+| sky130_fd_sc_hd__xor2_1, kit, activity 1 | 8.76 | 78 avg, 111 max | 9.82 |
+| sky130_fd_sc_hd__xor2_1, kit, activity 0.5 | 8.76 | 84 avg, 113 max | 6.07 |
+| sky130_fd_sc_hd__xor2_1, extracted, activity 1 | 8.76 | 116 avg, 169 max | 14.15 |
+| sky130_fd_sc_hd__xor2_1, extracted, activity 0.5 | 8.76 | 129 avg, 172 max | 8.94 |
+| busizer__pfal_xor2_1 | 27.53 | valid 2893 after evaluate starts (settling) | 5.53 (5.16-5.70) |
+| ratio | 3.14x | | 0.62x |
 
 ## Layout
 
