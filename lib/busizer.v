@@ -234,9 +234,9 @@ module busizer__pfal_buf_1 (A, A_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.037, 0.037);
     (posedge PC => (Y_N +: 1'b1)) = (0.037, 0.037);
     (negedge PC => (Y_N +: 1'b0)) = (0.037, 0.037);
-    $setup(A, posedge PC, 3.114);
+    $setup(A, posedge PC, 3.113);
     $hold(posedge PC, A, 3.415);
-    $setup(A_N, posedge PC, 3.114);
+    $setup(A_N, posedge PC, 3.113);
     $hold(posedge PC, A_N, 3.415);
   endspecify
 endmodule
@@ -550,17 +550,17 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
     (negedge PC => (COUT +: 1'b0)) = (0.297, 0.297);
     (posedge PC => (COUT_N +: 1'b1)) = (0.297, 0.297);
     (negedge PC => (COUT_N +: 1'b0)) = (0.297, 0.297);
-    $setup(A, posedge PC, 3.039);
+    $setup(A, posedge PC, 3.04);
     $hold(posedge PC, A, 3.481);
-    $setup(A_N, posedge PC, 3.039);
+    $setup(A_N, posedge PC, 3.04);
     $hold(posedge PC, A_N, 3.481);
-    $setup(B, posedge PC, 3.039);
+    $setup(B, posedge PC, 3.04);
     $hold(posedge PC, B, 3.481);
-    $setup(B_N, posedge PC, 3.039);
+    $setup(B_N, posedge PC, 3.04);
     $hold(posedge PC, B_N, 3.481);
-    $setup(CIN, posedge PC, 3.039);
+    $setup(CIN, posedge PC, 3.04);
     $hold(posedge PC, CIN, 3.481);
-    $setup(CIN_N, posedge PC, 3.039);
+    $setup(CIN_N, posedge PC, 3.04);
     $hold(posedge PC, CIN_N, 3.481);
   endspecify
 endmodule

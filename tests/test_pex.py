@@ -61,3 +61,33 @@ def test_count_once_on_a_made_up_pair():
         assert got[n] == pytest.approx(want[n], abs=1e-9), (n, fixed)
     # the extra ground capacitance stays where extresist put it, scaled
     assert "C2 A.t0 VNB 0.5f" in fixed
+
+
+def test_canonical_order_does_not_depend_on_magics_order():
+    from busizer.signoff.pex import canonical
+    a = ".subckt c A B\nX0 A B VNB nfet\nC0 A B 1f\nC1 B VNB 2f\nC2 A VNB 3f\n.ends\n"
+    b = ".subckt c A B\nX0 A B VNB nfet\nC0 A VNB 3f\nC1 A B 1f\nC2 B VNB 2f\n.ends\n"
+    assert canonical(a) == canonical(b)
+    assert node_totals(canonical(a)) == node_totals(a)
+    assert canonical(a).splitlines()[1] == "X0 A B VNB nfet"
+
+
+def test_compare_allows_one_unit_of_the_last_printed_digit_and_no_more():
+    from busizer.views.consistency import compare_text
+    assert compare_text("| 0.051 |", "| 0.050 |") == []
+    assert compare_text("| 0.051 |", "| 0.049 |") != []
+    assert compare_text("| 5.19 |", "| 5.24 |") == []          # within 1 %
+    assert compare_text("| 5.19 |", "| 5.26 |") != []
+
+
+def test_the_same_layout_extracts_to_the_same_bytes(tmp_path, monkeypatch):
+    """Two extractions of one cell in build trees of their own give the same
+    netlists byte for byte (what makes the characterisation repeatable)."""
+    need_tool("magic")
+    from busizer.charz.netlists import extraction
+    got = []
+    for k in (1, 2):
+        monkeypatch.setenv("BUSIZER_BUILD", str(tmp_path / f"b{k}"))
+        e = extraction("pfal_and2_1")
+        got.append({x: e[x].read_bytes() for x in ("pex", "pex_raw", "conly", "lvs")})
+    assert got[0] == got[1]

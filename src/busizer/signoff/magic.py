@@ -10,7 +10,7 @@ import re
 from pathlib import Path
 
 from .common import (HERE, CheckResult, run_tool, tech_dir, work_dir, write_report)
-from .pex import count_once
+from .pex import canonical, count_once
 
 TCL = HERE / "magic_signoff.tcl"
 
@@ -103,7 +103,7 @@ def _ext_result(top, wd, run, p, pex: bool) -> CheckResult:
         # name the flattened copy's subcircuits like the cell
         for f in (pexf, conly):
             if f and f.exists():
-                f.write_text(re.sub(rf"\b{re.escape(p['pex_cell'])}\b", top, f.read_text()))
+                f.write_text(canonical(re.sub(rf"\b{re.escape(p['pex_cell'])}\b", top, f.read_text())))
         if not (conly and conly.exists()):
             p["errors"].append("no C-only netlist to count the R+C capacitance once against")
         else:

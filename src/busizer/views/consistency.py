@@ -3,8 +3,10 @@
 * compare_text: a committed Liberty (or LEF) against the one regenerated
   now. Normalisation stated: the text with every number taken out must be
   identical byte for byte, and every number must agree within REL_TOL
-  relative or ABS_TOL absolute (in the file's units: ns, pF, pJ, nW, um).
-  That absorbs ngspice's last-digit noise between machines and nothing a
+  relative or ABS_TOL absolute (in the file's units: ns, pF, pJ, nW, um),
+  or within one unit of the last digit the number is printed with (a
+  delay of 0.051 ns printed from 0.0505 may read 0.050 next time). That
+  absorbs ngspice's last-digit noise between machines and nothing a
   re-characterisation would notice.
 * resim: one arc per cell simulated afresh in a bench of its own (only the
   first specified ramp, the load stage alone, so a different time line
@@ -28,8 +30,15 @@ _NUM = re.compile(r"(?<![\w.])-?\d+\.?\d*(?:[eE][-+]?\d+)?(?![\w.])")
 
 
 def _split(text: str):
-    nums = [float(m.group()) for m in _NUM.finditer(text)]
+    nums = [m.group() for m in _NUM.finditer(text)]
     return _NUM.sub("#", text), nums
+
+
+def _last_digit(tok: str) -> float:
+    """One unit in the last printed digit of a number without exponent."""
+    if "e" in tok.lower() or "." not in tok:
+        return 0.0
+    return 10.0 ** -len(tok.split(".")[1])
 
 
 def compare_text(committed: str, regenerated: str, what: str = "file") -> list[str]:
@@ -45,8 +54,11 @@ def compare_text(committed: str, regenerated: str, what: str = "file") -> list[s
     out = []
     lines = committed.splitlines()
     pos = [m for ln, text in enumerate(lines) for m in [(ln, x) for x in _NUM.findall(text)]]
-    for k, (x, y) in enumerate(zip(na, nb)):
-        if abs(x - y) > max(ABS_TOL, REL_TOL * max(abs(x), abs(y))):
+    for k, (tx, ty) in enumerate(zip(na, nb)):
+        x, y = float(tx), float(ty)
+        # a number printed with few digits may round either way on a last-digit difference
+        unit = max(_last_digit(tx), _last_digit(ty))
+        if abs(x - y) > max(ABS_TOL, REL_TOL * max(abs(x), abs(y)), unit * (1 + 1e-9)):
             ln = pos[k][0] if k < len(pos) else -1
             out.append(f"{what} line {ln + 1}: committed {x:g}, regenerated {y:g}: "
                        f"{lines[ln].strip()[:80]!r}")

@@ -307,6 +307,28 @@ row of `reports/unmet.md`):
 
 Energy per cycle falls at every slower ramp for every PFAL cell (tested).
 
+**Known bench gap (the sizing issue's second defect), measured**: the bench above puts the
+cell between one driver stage fed by ideal sources and one load stage, and that
+understates what a stage costs inside a pipeline. `benchmarks/pipeline_energy.py`
+(a chain of 8 extracted pfal_buf_1, each on a power-clock source of its own, 64 cycles,
+the 6 stages with neighbours on both sides) measures at tt:
+
+| ramp | data | mean fJ/cycle | cheaper / dearer stage | mean after 32 / 64 cycles |
+|---|---|---|---|---|
+| 10 ns | random | 1.85 | 1.51 / 2.19 | 1.87 / 1.85 |
+| 10 ns | alternating | 2.15 | 1.33 / 2.96 | 2.15 / 2.15 |
+| 10 ns | equal | 1.57 | 1.57 / 1.57 | 1.57 / 1.57 |
+| 3.16 ns | random | 2.48 | 2.04 / 2.92 | 2.50 / 2.48 |
+| 3.16 ns | alternating | 2.92 | 1.87 / 3.97 | 2.92 / 2.92 |
+| 3.16 ns | equal | 2.08 | 2.08 / 2.08 | 2.08 / 2.08 |
+
+Neighbouring stages alternate between a cheap and a dear cycle (with random data too),
+a rail that toggles costs more than one that repeats, and the random mean is within 1 %
+after 32 cycles. The library bench's 1.09 fJ (10 ns) and 1.62 fJ (3.16 ns) for the
+same buf are 41 % and 35 % below the random pipeline mean: until the characterisation
+bench becomes such a pipeline, the Liberty's energies and the unmet list's energy rows
+are optimistic.
+
 ## Views
 
 Everything in `lib/` and `datasheets/` is rendered by `busizer views` from the drawn and
@@ -359,8 +381,12 @@ simulated cells; nothing there is typed by hand.
   the committed LEF equals the regenerated one byte for byte; the committed Liberty,
   Verilog, datasheets and report equal the regenerated ones after one stated
   normalisation — the text with the numbers taken out is identical, and every number
-  agrees within 1 % (or 1e-4 in the file's units), which absorbs ngspice's last digits
-  between machines. One arc per cell (15 cells) is simulated afresh in a bench of its
+  agrees within 1 % (or 1e-4 in the file's units, or one unit of its last printed
+  digit: a 0.051 ns delay printed from 0.0505 may read 0.050), which absorbs ngspice's
+  last digits between machines. Magic writes an extraction's capacitors in an order
+  that changes from run to run and ngspice's last digits follow it, so the extracted
+  netlists are put in one order (`signoff/pex.py`, `canonical`): the same layout
+  simulates to the same bits on one machine. One arc per cell (15 cells) is simulated afresh in a bench of its
   own and must be within 10 % of its table entry. A copy of the tt Liberty with one
   delay halved fails both. OpenSTA reads every Liberty with the demo netlist, four PC
   clocks, and reports paths with no warning; and at each corner it reads our Liberty

@@ -32,7 +32,7 @@ Extracted R+C cell driven by PFAL buf stages under the four-phase clock, Q loade
 | ss_100C_1v60 | 3.16 | 38.58 | 51.59 | 2.95 | 1.60 | 1.199 | 1.800 | pass |
 | ss_100C_1v60 | 10 | 44.61 | 57.32 | 6.95 | 1.60 | 1.762 | 1.800 | pass |
 | ff_n40C_1v95 | 3.16 | 61.86 | 80.38 | 1.92 | 1.95 | 0.300 | 0.070 | pass |
-| ff_n40C_1v95 | 10 | 92.90 | 110.53 | 5.28 | 1.95 | 0.251 | 0.070 | pass |
+| ff_n40C_1v95 | 10 | 92.90 | 110.52 | 5.28 | 1.95 | 0.251 | 0.070 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
