@@ -95,18 +95,14 @@ def charz_verdict(cell: str, results: list, row: Row) -> str:
     every promised point works; "unmet N": N points fail and are rows of
     reports/unmet.md (the Liberty leaves them out); "FAIL": some corner has
     no specified ramp that works with the load stage alone."""
-    from .charz.clock import SPECIFIED_RAMPS
-    specified = [r for r in results if r.ramp_ns * 1e-9 >= SPECIFIED_RAMPS[0] * 0.999]
-    dead = sorted({r.corner for r in specified}
-                  - {r.corner for r in specified if not r.extra_load_ff and r.functional})
+    from .views.unmet import promised, specified
+    spec = [r for r in results if specified(r)]
+    dead = sorted({r.corner for r in spec} - {r.corner for r in spec if not r.extra_load_ff and r.functional})
     if dead:
         row.failures.append(f"sim: {cell} works at no specified ramp at {', '.join(dead)}: "
-                            + "; ".join(v for r in specified if not r.functional for v in r.violations[:1]))
+                            + "; ".join(v for r in spec if not r.functional for v in r.violations[:1]))
         return "FAIL"
-    from .views.unmet import PROMISED_EXTRA_RAMPS
-    promised = specified + [r for r in results if r not in specified and any(
-        abs(r.ramp_ns - x * 1e9) < 1e-6 for x in PROMISED_EXTRA_RAMPS.get(r.corner, ()))]
-    bad = [r for r in promised if not r.functional]
+    bad = [r for r in results if promised(r) and not r.functional]
     return f"unmet {len(bad)}" if bad else "pass"
 
 

@@ -55,13 +55,13 @@ class Row:
                 f"{self.where} |")
 
 
-def _specified(r) -> bool:
+def specified(r) -> bool:
     return r.ramp_ns * 1e-9 >= SPECIFIED_RAMPS[0] * 0.999
 
 
-def _promised(r) -> bool:
+def promised(r) -> bool:
     extra = PROMISED_EXTRA_RAMPS.get(r.corner, ())
-    return _specified(r) or any(abs(r.ramp_ns - x * 1e9) < 1e-6 for x in extra)
+    return specified(r) or any(abs(r.ramp_ns - x * 1e9) < 1e-6 for x in extra)
 
 
 def _violation_text(r) -> str:
@@ -78,10 +78,10 @@ def function_rows(data: dict) -> list[Row]:
         for cell, results in d.pfal.items():
             dead_ramps = {round(r.ramp_ns, 3) for r in results if not r.extra_load_ff and not r.functional}
             for r in results:
-                if r.functional or not _promised(r):
+                if r.functional or not promised(r):
                     continue
                 load = f"load stage + {r.extra_load_ff:g} fF per rail" if r.extra_load_ff else "load stage"
-                cut = ("outside the Liberty" if not _specified(r)
+                cut = ("outside the Liberty" if not specified(r)
                        else "Liberty cuts this ramp" if round(r.ramp_ns, 3) in dead_ramps
                        else "Liberty cuts this load")
                 rows.append(Row(f"function at {r.ramp_ns:.3g} ns ramp, {load}",
@@ -141,7 +141,7 @@ def check_shippable(data: dict) -> None:
     bad = []
     for corner, d in data.items():
         for cell, results in d.pfal.items():
-            ok = [r for r in results if _specified(r) and not r.extra_load_ff and r.functional]
+            ok = [r for r in results if specified(r) and not r.extra_load_ff and r.functional]
             if not ok:
                 bad.append(f"{cell} at {pvt(corner).tag} fails at every specified ramp")
         for cell, s in d.static.items():
