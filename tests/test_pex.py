@@ -66,7 +66,7 @@ def test_count_once_on_a_made_up_pair():
 def test_canonical_order_does_not_depend_on_magics_order():
     from busizer.signoff.pex import canonical
     a = ".subckt c A B\nX0 A B VNB nfet\nC0 A B 1f\nC1 B VNB 2f\nC2 A VNB 3f\n.ends\n"
-    b = ".subckt c A B\nX0 A B VNB nfet\nC0 A VNB 3f\nC1 A B 1f\nC2 B VNB 2f\n.ends\n"
+    b = ".subckt c A B\nX0 A B VNB nfet\nC0 VNB A 3f\nC1 A B 1f\nC2 B VNB 2f\n.ends\n"
     assert canonical(a) == canonical(b)
     assert node_totals(canonical(a)) == node_totals(a)
     assert canonical(a).splitlines()[1] == "X0 A B VNB nfet"

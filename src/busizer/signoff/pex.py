@@ -70,12 +70,15 @@ def node_totals(text: str, named: set[str] | None = None) -> dict[str, float]:
 
 def canonical(text: str) -> str:
     """The netlist with its capacitor cards in one order (by what they
-    connect and their value) and numbered in it. Magic writes them in an
+    connect, their two nodes in name order, and their value) and numbered in it. Magic writes them in an
     order that changes from run to run, and ngspice's last digits follow the
     card order; in one order, the same layout simulates to the same bits."""
     lines = text.splitlines()
     idx = [i for i, ln in enumerate(lines) if ln[:1] in "Cc" and len(ln.split()) >= 4]
-    body = sorted(" ".join(lines[i].split()[1:]) for i in idx)
+    def card(ln: str) -> str:
+        f = ln.split()      # Magic also swaps a capacitor's two nodes between runs
+        return " ".join(sorted(f[1:3]) + f[3:])
+    body = sorted(card(lines[i]) for i in idx)
     for n, (i, rest) in enumerate(zip(idx, body)):
         lines[i] = f"C{n} {rest}"
     return "\n".join(lines) + "\n"

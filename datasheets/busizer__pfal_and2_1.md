@@ -37,7 +37,7 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 | tt_025C_1v80 | 10 | 4.47 | 9.33 | 9.10 | 1.80 | 0.127 | 0.411 | pass |
 | ss_100C_1v60 | 3.16 | 5.23 | 13.17 (FAIL) | 2.94 | 1.60 | 0.266 | 2.306 | pass |
 | ss_100C_1v60 | 10 | 4.01 | 8.42 | 9.12 | 1.60 | 0.332 | 2.306 | pass |
-| ff_n40C_1v95 | 3.16 | 5.19 | 12.58 | 2.91 | 1.95 | 0.050 | 0.108 | pass |
+| ff_n40C_1v95 | 3.16 | 5.19 | 12.58 | 2.91 | 1.95 | 0.051 | 0.108 | pass |
 | ff_n40C_1v95 | 10 | 4.60 | 9.83 | 9.10 | 1.95 | 0.039 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):

@@ -43,7 +43,7 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 | tt_025C_1v80 | 10 | 10.35 | 15.02 | 9.09 | 1.80 | 0.321 | 0.429 | pass |
 | ss_100C_1v60 | 3.16 | 10.49 | 19.71 (FAIL) | 3.27 | 1.60 | 1.046 | 2.352 | FAIL |
 | ss_100C_1v60 | 10 | 8.17 | 13.11 | 9.13 | 1.60 | 0.855 | 2.352 | pass |
-| ff_n40C_1v95 | 3.16 | 12.76 | 20.22 | 2.90 | 1.95 | 0.172 | 0.126 | pass |
+| ff_n40C_1v95 | 3.16 | 12.76 | 20.22 | 2.90 | 1.95 | 0.171 | 0.126 | pass |
 | ff_n40C_1v95 | 10 | 12.50 | 16.75 | 9.09 | 1.95 | 0.124 | 0.126 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):

@@ -32,7 +32,7 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 6.75 | – | 0.97 | 1.80 | 0.085 | 0.411 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.75 | – | 0.97 | 1.80 | 0.086 | 0.411 | pass |
 | tt_025C_1v80 | 3.16 | 4.94 | 12.44 | 2.92 | 1.80 | 0.116 | 0.411 | pass |
 | tt_025C_1v80 | 10 | 4.26 | 9.16 | 9.11 | 1.80 | 0.122 | 0.411 | pass |
 | ss_100C_1v60 | 3.16 | 5.06 | 13.21 (FAIL) | 2.94 | 1.60 | 0.304 | 2.306 | pass |

@@ -37,7 +37,7 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 | tt_025C_1v80 | 10 | 4.77 | 9.50 | 9.02 | 1.80 | 0.133 | 0.420 | pass |
 | ss_100C_1v60 | 3.16 | 5.35 | 13.54 (FAIL) | 2.92 | 1.60 | 0.271 | 2.353 | pass |
 | ss_100C_1v60 | 10 | 4.25 | 8.76 | 9.05 | 1.60 | 0.334 | 2.353 | pass |
-| ff_n40C_1v95 | 3.16 | 5.85 | 13.21 | 2.88 | 1.95 | 0.053 | 0.112 | pass |
+| ff_n40C_1v95 | 3.16 | 5.85 | 13.21 | 2.88 | 1.95 | 0.054 | 0.112 | pass |
 | ff_n40C_1v95 | 10 | 5.24 | 10.34 | 9.00 | 1.95 | 0.040 | 0.112 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):

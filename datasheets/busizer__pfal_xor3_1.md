@@ -40,10 +40,10 @@ Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-p
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 12.56 | – | 1.01 | 1.81 | 0.156 | 0.436 | pass |
 | tt_025C_1v80 | 3.16 | 9.61 | 18.41 | 2.87 | 1.80 | 0.171 | 0.436 | pass |
-| tt_025C_1v80 | 10 | 8.50 | 13.67 | 8.93 | 1.80 | 0.232 | 0.436 | pass |
+| tt_025C_1v80 | 10 | 8.51 | 13.67 | 8.93 | 1.80 | 0.232 | 0.436 | pass |
 | ss_100C_1v60 | 3.16 | 9.09 | 18.82 (FAIL) | 2.98 | 1.60 | 0.496 | 2.416 | pass |
 | ss_100C_1v60 | 10 | 7.46 | 12.81 | 8.94 | 1.60 | 0.580 | 2.416 | pass |
-| ff_n40C_1v95 | 3.16 | 10.11 | 18.23 | 2.88 | 1.95 | 0.097 | 0.125 | pass |
+| ff_n40C_1v95 | 3.16 | 10.11 | 18.23 | 2.88 | 1.95 | 0.098 | 0.125 | pass |
 | ff_n40C_1v95 | 10 | 9.34 | 14.73 | 8.98 | 1.95 | 0.079 | 0.125 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
