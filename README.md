@@ -43,8 +43,8 @@ what the main command does not do: the damaged copies that prove each check can 
 one arc per cell re-simulated in a bench of its own, OpenSTA, Yosys and Icarus runs.
 `.ci/run` runs `make test` and then prints the unmet list as this run rendered it.
 Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
-it): 24 min 41 s in all, of which `busizer check` 802 s (every cell's DRC, LVS and the
-whole characterisation), the routed block 74 s, the views 104 s and the tests 450 s
+it): 22 min 10 s in all, of which `busizer check` 709 s (every cell's DRC, LVS and the
+whole characterisation), the routed block 67 s, the views 108 s and the tests 403 s
 (360 passed); the budget is 45 minutes.
 
 `make release` (after `make library`) tags `v<version>` and packs LEF, the Liberty files,
