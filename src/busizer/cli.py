@@ -138,6 +138,18 @@ def cmd_block(args) -> int:
     return 0 if r.passed else 1
 
 
+def cmd_synth(args) -> int:
+    from .synth.flow import run
+    run(args.rtl, args.top, args.out, dual_rail_ports=args.dual_rail_ports, slang=args.slang)
+    return 0
+
+
+def cmd_balance(args) -> int:
+    from .synth.check import check_file
+    print(check_file(args.netlist).summary())
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="busizer", description="adiabatic (PFAL) standard cells for SKY130")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -174,6 +186,17 @@ def main(argv=None) -> int:
     b.add_argument("verilog")
     b.add_argument("--top", default=None)
     b.set_defaults(fn=cmd_block)
+    s = sub.add_parser("synth", help="combinational RTL -> phase-balanced dual-rail PFAL netlist")
+    s.add_argument("rtl", help="Verilog (or, with --slang, SystemVerilog) of combinational logic")
+    s.add_argument("--top", required=True)
+    s.add_argument("-o", "--out", required=True, help="structural Verilog to write")
+    s.add_argument("--dual-rail-ports", action="store_true",
+                   help="keep ports dual rail (x, x_n) for blocks that feed other PFAL blocks: no conv, no sense")
+    s.add_argument("--slang", action="store_true", help="read the RTL with read_slang instead of read_verilog")
+    s.set_defaults(fn=cmd_synth)
+    bl = sub.add_parser("balance", help="check that a PFAL netlist is phase-balanced (busizer.synth.check)")
+    bl.add_argument("netlist")
+    bl.set_defaults(fn=cmd_balance)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)
