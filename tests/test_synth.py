@@ -2,6 +2,7 @@
 checker, and gate-level Icarus runs of what comes out against the RTL.
 
 Standalone: nothing here reads build/records."""
+import os
 import re
 import subprocess
 import time
@@ -99,12 +100,24 @@ def test_dual_rail_ports():
     assert r.checked.dual_rail_ports and r.checked.depth == 8
 
 
-def test_wide_fanout_is_split_into_a_tree(tmp_path):
-    """One input read by 16 gates: the limit holds, every path stays balanced."""
-    rtl = tmp_path / "fan16.v"
-    rtl.write_text("module fan16(input c, input [15:0] a, output [15:0] y); assign y = {16{c}} & a; endmodule\n")
+FANOUT_RTL = {
+    # c read by 16 gates that could all sit on stage 1
+    "fan16": "module fan16(input c, input [15:0] a, output [15:0] y); assign y = {16{c}} & a; endmodule\n",
+    # c read by 20 gates on stage 2: the source cannot even feed the five
+    # buffers that stage would need
+    "fan20": "module fan20(input c, input [19:0] a, b, output [19:0] y); assign y = {20{c}} & (a ^ b); "
+             "endmodule\n",
+}
+
+
+@pytest.mark.parametrize("top", sorted(FANOUT_RTL))
+def test_wide_fanout_is_split_into_a_tree(tmp_path, top):
+    """One input read by 16 or 20 gates: the limit holds, every path stays
+    balanced, and the block still computes its RTL."""
+    rtl = tmp_path / f"{top}.v"
+    rtl.write_text(FANOUT_RTL[top])
     need_tool("yosys")
-    r = synthesize(rtl, "fan16")
+    r = synthesize(rtl, top)
     assert r.checked.max_fanout <= FANOUT_MAX
     loads = Counter()
     mod = parse_verilog(r.text)
@@ -113,8 +126,13 @@ def test_wide_fanout_is_split_into_a_tree(tmp_path):
             if not pin.endswith("_N") and pin not in ("PC", "Q", "D", "Y", "SUM", "COUT"):
                 loads[net] += 1
     assert max(loads.values()) <= FANOUT_MAX
-    assert r.balanced.moved > 0                      # 16 readers do not fit under conv alone
-    assert _instances(r.text)["busizer__pfal_and2_1"] == 16
+    assert r.balanced.moved > 0                      # the readers do not fit under conv alone
+    assert _instances(r.text)["busizer__pfal_and2_1"] == (16 if top == "fan16" else 20)
+    net = tmp_path / f"{top}_pfal.v"
+    net.write_text(r.text)
+    tb = _generic_bench(tmp_path, r.text, top, 500, exhaustive=False)
+    out, _ = _icarus(tmp_path, [tb, net, _gold(tmp_path, rtl, top)], {})
+    assert "checked 500 vectors, 0 errors" in out, out[-2000:]
 
 
 # ---------------------------------------------------------------- checker
@@ -297,14 +315,9 @@ def _gold(tmp_path, rtl, top):
     gold = tmp_path / f"{top}_gold.v"
     r = subprocess.run(["yosys", "-q", "-p", f"read_verilog -sv {rtl}; hierarchy -top {top}; proc; flatten; "
                         f"splitnets -ports -format _; rename {top} {top}_gold; write_verilog -noattr {gold}"],
-                       capture_output=True, text=True, timeout=120, env={"TMPDIR": "/tmp", "PATH": _path()})
+                       capture_output=True, text=True, timeout=120, env={**os.environ, "TMPDIR": "/tmp"})
     assert r.returncode == 0, r.stderr
     return gold
-
-
-def _path():
-    import os
-    return os.environ["PATH"]
 
 
 def _generic_bench(tmp_path, text, top, n, exhaustive):

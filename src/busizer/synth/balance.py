@@ -11,12 +11,13 @@ each output's latency is the same number of periods.
    that minimises the buffers, counted as one chain per signal (the
    buffer chain of a signal is shared by all its readers: a reader at
    stage j taps the chain at j-1). The constraints are differences of
-   stage numbers, so the LP optimum is already integral.
+   stage numbers, so the LP optimum is integral (solved as a MILP anyway).
 2. Fan-out: each dual-rail output drives at most FANOUT_MAX inputs. A
    signal with more readers gets a tree: nodes at each stage after the
-   source, as few as hold the readers and the next stage's nodes. Readers
-   the source itself cannot hold are moved one stage later (those with the
-   most slack first) and step 1 is solved again.
+   source, as few as hold the readers and the next stage's nodes. When
+   the source itself cannot hold its readers and first nodes, the readers
+   nearest to it move outward a stage at a time (those with the most slack
+   first) until the tree fits, and step 1 is solved again with them there.
 """
 from __future__ import annotations
 
@@ -30,13 +31,14 @@ from scipy.sparse import coo_matrix
 from ..errors import BusizerError
 from .dualrail import CONST, Gate, Network
 
-# Inputs one dual-rail output may drive. The Liberty tables a PFAL output
-# at the load stage (one buf input, 1.8 fF a rail) and at 10 fF more a
-# rail, the heaviest load characterised at tt and ff. Four inputs of the
-# common cells (1.3-3.2 fF a rail, datasheets) plus their wire stay under
-# that; a fa's B and CIN (5.4-7.2 fF) weigh like two or three (not
-# modelled: the limit counts inputs). At ss most cells are tabled at the
-# load stage alone, so any fan-out above one is outside what ss promises.
+# Inputs one dual-rail output may drive. The Liberty's heavier load point is
+# the load stage (one buf input, 1.8 fF a rail) plus 10 fF a rail, tabled at
+# tt and ff: four inputs of buf, and2, or2, mux2, ao21 (1.3-2.0 fF a rail,
+# datasheets) and their wire fit under it; four of the larger ones (xor2 B,
+# xor3, maj3 B, sense: 2.7-3.5 fF) reach it or go a little above, and a fa's
+# B and CIN (5.4-7.2 fF) weigh like two to four: the limit counts inputs and
+# does not model that. At ss most cells are tabled at the load stage alone,
+# so any fan-out above one is beyond what ss promises.
 FANOUT_MAX = 4
 
 
@@ -87,7 +89,7 @@ def _consumers(net: Network, gates: list[Gate]):
     return cons
 
 
-def _asap(gates, producer, weight, out_edges, npi_levels):
+def _asap(gates, producer, weight, out_edges):
     lv = []
     for gi, g in enumerate(gates):
         lvl = 0
@@ -194,6 +196,15 @@ def _tree_nodes(offsets: dict[int, int], m: int, f: int) -> dict[int, int]:
     return n
 
 
+def _fits(off: dict, load: dict, f: int) -> bool:
+    """Can the source itself drive what its readers at these offsets need?"""
+    offs: dict[int, int] = {}
+    for rd, o in off.items():
+        offs[o] = offs.get(o, 0) + load[rd]
+    n = _tree_nodes(offs, max(offs), f)
+    return offs.get(1, 0) + n.get(1, 0) <= f
+
+
 def balance(net: Network, dual_rail_ports: bool = False, fanout_max: int = FANOUT_MAX) -> Balanced:
     gates = list(net.gates)
     outputs = list(net.outputs)
@@ -216,7 +227,7 @@ def balance(net: Network, dual_rail_ports: bool = False, fanout_max: int = FANOU
     load = {rd: (fanout_max if (rd[0] == "o" and dual_rail_ports) else 1) for rs in cons.values() for rd in rs}
     out_edges = [(oi, s) for oi, (_, (s, _)) in enumerate(outputs) if s != CONST]
     weight: dict = {}
-    lv0, top0 = _asap(gates, producer, weight, out_edges, None)
+    lv0, top0 = _asap(gates, producer, weight, out_edges)
     min_top = 2 if (dual_rail_ports and out_edges) else 1   # a dual-rail port is never the input port itself
     top0 = max(top0, min_top)
 
@@ -228,43 +239,34 @@ def balance(net: Network, dual_rail_ports: bool = False, fanout_max: int = FANOU
         full += sum(d)
         shared += max(d)
 
-    moved = 0
-    top = top0
+    moved: set = set()
     while True:
-        lv_asap, top_w = _asap(gates, producer, weight, out_edges, None)
+        _, top_w = _asap(gates, producer, weight, out_edges)
         top = max(top_w, min_top)
         lv = _solve(gates, producer, cons, weight, top)
         al = _alap(gates, producer, cons, weight, top)
         fixes = {}
         for s in sorted(cons):
             ls = _level_of(s, producer, lv)
-            offs: dict[int, int] = {}
-            for rd in cons[s]:
-                o = _reader_level(rd, lv, top) - ls
-                offs[o] = offs.get(o, 0) + load[rd]
-            m = max(offs)
-            n = _tree_nodes(offs, m, fanout_max)
-            over = offs.get(1, 0) + n.get(1, 0) - fanout_max
-            if over > 0:
-                near = [rd for rd in cons[s] if _reader_level(rd, lv, top) - ls == 1]
-                if n.get(1, 0) == 0:
-                    over += 1           # the readers moved need a buffer at offset 1
-                # most slack first; a port (no slack) last
-                near.sort(key=lambda rd: (-(al[rd[1]] - lv[rd[1]]) if rd[0] == "g" else 1, rd))
-                k = 0
-                for rd in near:
-                    if k >= over:
-                        break
-                    fixes[rd] = 2
-                    k += load[rd]
+            off = {rd: _reader_level(rd, lv, top) - ls for rd in cons[s]}
+            if _fits(off, load, fanout_max):
+                continue
+            # push the innermost readers outward, most slack first (an
+            # output has none: it goes last), until the tree fits under
+            # the source; the stages are then solved again with them there
+            def key(rd):
+                return (off[rd], -(al[rd[1]] - lv[rd[1]]) if rd[0] == "g" else 1, rd)
+            while not _fits(off, load, fanout_max):
+                rd = min(cons[s], key=key)
+                off[rd] += 1
+                fixes[rd] = max(fixes.get(rd, 1), off[rd], weight.get(rd, 1))
         if not fixes:
             break
         weight.update(fixes)
-        moved += len(fixes)
+        moved.update(fixes)
 
     # build the trees
     nid = work.nsig
-    insts: list[Inst] = []
     gate_inst = []
     for gi, g in enumerate(gates):
         gate_inst.append(Inst(g.cell, lv[gi], [None] * len(g.ins), list(g.outs)))
@@ -328,5 +330,5 @@ def balance(net: Network, dual_rail_ports: bool = False, fanout_max: int = FANOU
             par, pinv = out_net[oi]
             outs.append((bit, par, pinv))
     return Balanced(net.name, top - 1, list(net.inputs), outs, insts, fanout_max,
-                    buffers + extra_port_bufs, shared + extra_port_bufs, full + extra_port_bufs, moved,
+                    buffers + extra_port_bufs, shared + extra_port_bufs, full + extra_port_bufs, len(moved),
                     {"depth_asap": top0 - 1}, origin)

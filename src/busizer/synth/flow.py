@@ -24,7 +24,7 @@ class SynthResult:
     def report(self) -> str:
         b = self.balanced
         logic = {k: v for k, v in self.cells.items() if k != names.pfal("buf")}
-        lines = [f"cells: " + ", ".join(f"{names.full(k)} {v}" for k, v in sorted(self.cells.items()))
+        lines = ["cells: " + ", ".join(f"{names.full(k)} {v}" for k, v in sorted(self.cells.items()))
                  + f" ({sum(self.cells.values())} instances)"]
         lines.append(f"  logic {sum(v for k, v in logic.items() if k.startswith('pfal_'))} PFAL gates, "
                      f"{self.cells.get(names.pfal('buf'), 0)} balancing buffers")
