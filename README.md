@@ -102,6 +102,8 @@ busizer cells           # the library's cells (busizer__<cell>_<drive>) and thei
 busizer cdl [-o DIR]    # every drawn cell's CDL (default build/cdl)
 busizer check [CELL..]  # draw the cells and run every sign-off check (-j N workers)
 busizer block FILE.v    # place, route and sign off a block of busizer cells
+busizer synth RTL.v --top TOP -o OUT.v   # combinational RTL -> balanced dual-rail PFAL netlist
+busizer balance OUT.v   # prove a PFAL netlist phase-balanced (the checker synth runs itself)
 busizer views           # characterise (unless `check` just did) and write lib/, datasheets/,
                         # reports/ (--check: under build/views, compared with the committed;
                         # --render-only: reuse build/charz as it is)
@@ -265,6 +267,89 @@ and met4 straps, global and detailed placement, fillers and decaps, global and d
 route. The routed DEF is merged with the cell GDS in KLayout, and the merged block goes
 through Magic DRC, the KLayout deck and netgen LVS against a SPICE netlist made from the
 routed Verilog and our CDL.
+
+## Synthesis
+
+`busizer synth RTL.v --top TOP -o OUT.v` (`synth/`) turns combinational RTL into a flat
+netlist of busizer cells that `busizer block` routes:
+
+1. **Yosys** reads the RTL (`read_verilog -sv`, or `read_slang` with `--slang`), flattens it
+   and refuses state (flip-flops, latches, memories: a PFAL stage holds its value for one
+   phase, so the pipeline needs none), combinational loops, undriven outputs and syntax
+   errors, each with one line and exit status 2; nothing is written (the output is written
+   to a temporary file and renamed at the end). Arithmetic (`$alu` after `alumacc`, the
+   carry-save rows `maccmap` makes of a multiplier) becomes one `fa` per bit chained
+   through the carries, so `a + b + ci` on 8 bits is 8 fa; a fa with a constant input goes
+   back to logic. ABC maps the rest onto the single-output cells (buf, and2, or2, xor2,
+   mux2, ao21, maj3, xor3) from a genlib written from `cells.py`: one unit of delay per
+   cell (one stage), its LEF width as area, and an inverter of zero delay and area.
+2. **Dual rail**: every gate is matched, up to inverted inputs and output, onto one
+   library cell; an inversion is the two rails exchanged, no cell and no stage. The
+   complements (nand2, ...) are written as their base cells with exchanged rails.
+3. **Balancing**: stage 0 is conv (or the dual-rail input ports), a gate on stage k reads
+   only stage k-1, and every output leaves from the same stage D, the fewest the network
+   allows. Each gate's stage within that depth is chosen by an integer program (scipy's
+   HiGHS) that minimises the buffers counted as one `pfal_buf_1` chain per signal, shared
+   by all its readers (a reader on stage j taps the chain at j-1).
+4. **Fan-out**: a dual-rail output drives at most `FANOUT_MAX = 4` input pairs
+   (`synth/balance.py`). The Liberty's heavier load point is the load stage (1.8 fF) plus
+   10 fF a rail, tabled at tt and ff: four inputs of buf, and2, or2, mux2 or ao21 (1.3-2.0
+   fF a rail) and their wire fit under it; four of the larger inputs (xor2's B, xor3,
+   maj3's B, sense: 2.7-3.5 fF) come to 11-14 fF, at or a little beyond it; a fa's B and
+   CIN (5.4-7.2 fF) weigh like two to four inputs. The count does not model these
+   differences. At ss most cells are tabled at the load stage alone, so any fan-out above
+   one is beyond what ss promises. A signal with more readers gets a buffer tree (fewest
+   nodes per stage); when the source cannot drive its readers and first nodes, the nearest
+   readers move outward a stage at a time, those with the most slack first, and the stages
+   are solved again.
+5. **Phases and boundary**: stage k runs on `PC(k mod 4)`; static inputs enter through
+   `busizer__conv_1` on PC0, outputs leave through `busizer__sense_1`; ports keep the RTL's
+   names (bit i of bus `a` is `a_i`) plus `PC0..PC3`. `--dual-rail-ports` keeps `x`/`x_n`
+   pairs instead, for blocks that feed other PFAL blocks (inputs are expected from a stage
+   on PC0; outputs leave on `PC(D mod 4)`). Constant outputs come from tiehi/tielo;
+   constants inside the logic are folded away.
+6. **Check**: the written netlist is first read back by the balance checker
+   (`synth/check.py`, also `busizer balance FILE.v`), which knows nothing of the
+   synthesis: every input pair must be the two rails of one cell, one port pair or a tie
+   pair; every cell's drivers on one stage and the cell on the next phase; conv on PC0;
+   every sense latch on the last stage; fan-out within the limit; no loops. It counts the
+   paths and their shortest and longest stage counts. It fails, naming the instance, on a
+   copy with one buffer removed, with one PC net swapped, with one rail from another
+   signal, or with the limit set below the fan-out used.
+
+Measured (`tests/cases/rtl/`, static ports; `busizer synth` prints these figures):
+
+| block | cells | PFAL stages | latency (periods) | buffers | full path balancing | area (um2) |
+|---|---|---|---|---|---|---|
+| add8 | 8 fa, 84 buf, 17 conv, 9 sense | 8 | 3 | 84 | 84 | 2893 |
+| add32 | 32 fa, 1488 buf, 65 conv, 33 sense | 32 | 9 | 1488 | 1488 | 31570 |
+| mul4 | 7 fa, 23 and2, 8 xor2, 1 or2, 57 buf, 8 conv, 8 sense | 9 | 3 | 57 | 62 | 2870 |
+
+"Full path balancing" pads every edge on its own on ASAP stages and ignores the fan-out
+limit. The ripple adders gain nothing from sharing (each input bit has one reader, so a_i
+and b_i wait i stages and s_i 7-i or 31-i: 3 x 28 and 3 x 496 buffers, the fewest a ripple
+allows); buffers are 92 % of add32's instances and 83 % of its area. mul4 saves 5 of 62
+(8 %); one shared chain per signal on ASAP stages alone would give 60. The 4x4 multiplier's
+final adder is a ripple too, which is where most of its 9 stages go.
+
+The committed `tests/cases/rtl/add8_pfal.v` is `busizer synth` of `add8.v` (a test
+re-synthesises it byte for byte). `tests/cases/rtl/add8_tb.v` runs it in Icarus with
+`lib/busizer.v` (`-gspecify`) under the four phases against the RTL itself: all 2^17
+vectors, a new one every period, each output compared with the vector applied three periods
+(the latency) earlier: 0 errors in 17 s on one core, and a copy with one fa on the next
+phase net fails. mul4 (all 256 vectors), add32 (2000 random vectors), a mixed block (mux,
+xor trees, inversions, constants, an input straight to two outputs and read by 12 cells, an
+adder-subtractor; all 2048 vectors, static and dual-rail ports, and a copy with one gate on
+the wrong phase that fails) and one input read by 16 or 20 gates run in the same kind of
+bench, written by the test. `busizer block` on add8_pfal.v (2 cores, 91 s): 0
+detailed-route violations, 0 unrouted nets, Magic DRC 0, KLayout 0, LVS "Circuits match
+uniquely".
+
+Open: arithmetic becomes ripple chains, so an adder or comparator takes as many stages as
+it has bits (a 32-bit `a < b` is 32 stages) and its balancing buffers grow with the square
+of the width; a prefix carry network would cut both. The fan-out limit counts inputs, not
+their capacitance. `--dual-rail-ports` expects its inputs from a stage on PC0; a block
+whose driver ends on another phase needs its own offset, which synth does not take yet.
 
 ## Power clock and characterisation
 
@@ -438,13 +523,14 @@ src/busizer/     algebra, expr, slx, trees, pfal, evaluate, cdl, cells: the alge
                  signoff/: Magic, KLayout, netgen, ngspice drivers; harness.py: busizer check
                  charz/: four-phase characterisation, PVT corners; views/: LEF, Liberty,
                  Verilog, datasheets, consistency, unmet list, release; pnr/: OpenROAD
-                 flow; hd_compare.py
+                 flow; synth/: RTL to balanced PFAL netlists and the balance checker;
+                 hd_compare.py
 lib/             committed LEF, Liberty per corner, Verilog (rendered, never hand-edited)
 datasheets/      one page per cell, with layout and waveform PNGs
 reports/         short committed reports (area.md, characterisation.md, unmet.md)
 benchmarks/      speed figures that print their numbers (not tests)
 tests/           pytest; tests/cases/ inputs we wrote (the papers' V4 tables as CSV,
-                 block and STA netlists), tests/fixtures/ files taken from elsewhere
+                 block and STA netlists, RTL for synth with its benches), tests/fixtures/ files taken from elsewhere
 build/           everything generated (GDS, netlists, records, reports) — never committed
 .ci/run          calls `make test`, then prints the unmet list
 ```
