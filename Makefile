@@ -9,7 +9,7 @@ BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 JOBS   ?= $(shell nproc)
 
-.PHONY: library views test release venv clean
+.PHONY: library views test release venv clean adder
 
 $(STAMP): pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "busizer: $(PYTHON) not found: install Python 3.11 or pass PYTHON=/path/to/python3.11" >&2; exit 2; }
@@ -27,7 +27,13 @@ library: $(STAMP)
 	$(BIN)/busizer cdl -o build/cdl
 	$(BIN)/busizer check -j $(JOBS)
 	$(BIN)/busizer block tests/cases/pnr/bz_demo.v
+	$(BIN)/busizer block tests/cases/rtl/add8_pfal.v
 	$(BIN)/busizer views --check -j $(JOBS)
+
+# the 8-bit ripple adder: RTL -> busizer synth -> OpenROAD -> merged-GDS sign-off
+adder: $(STAMP)
+	$(BIN)/busizer synth tests/cases/rtl/add8.v --top add8 -o build/synth/add8_pfal.v
+	$(BIN)/busizer block build/synth/add8_pfal.v
 
 # rewrite the committed lib/, datasheets/, reports/characterisation.md and
 # reports/unmet.md (characterising first unless `busizer check` just did)

@@ -10,7 +10,11 @@ over whole cycles). The chain's input is an ideal dual-rail source carrying a
 seeded random bit stream (or all-alternating, or all-equal); the last stage
 drives one more buf as its load. One ngspice run per pattern and ramp.
 
-    taskset -c 0 python benchmarks/pipeline_energy.py [--cycles 64] [--ramps 10 3.16]
+    taskset -c 0 python benchmarks/pipeline_energy.py [--cycles 64] [--ramps 10 3.162]
+
+The last column is the library's characterisation bench (charz/bench.py: two
+contexts, the de Bruijn sequence) on the same buf, for comparison with the
+random pipeline's mean.
 """
 from __future__ import annotations
 
@@ -117,11 +121,19 @@ def main(argv=None) -> int:
                   flush=True)
             rows.append((ramp, pattern, inner.mean(), per_stage.min(), per_stage.max(), running[-2],
                          running[-1]))
+    # the library's characterisation bench on the same buf (both contexts,
+    # the de Bruijn sequence): what the Liberty and the sizing loop use
+    from busizer.charz.core import characterise
+    lib = {round(r.ramp_ns, 2): r for r in characterise(BUF_CELL, "tt", [x * 1e-9 for x in a.ramps],
+                                                          tag="pipeline-compare", save=False, log=None)}
     print()
-    print("| ramp (ns) | data | mean fJ/cycle | stage min | stage max | mean at half | mean at end |")
-    print("|---|---|---|---|---|---|---|")
+    print("| ramp (ns) | data | mean fJ/cycle | stage min | stage max | mean at half | mean at end | "
+          "library bench fJ/cycle |")
+    print("|---|---|---|---|---|---|---|---|")
     for r in rows:
-        print(f"| {r[0]:g} | {r[1]} | {r[2]:.3f} | {r[3]:.3f} | {r[4]:.3f} | {r[5]:.3f} | {r[6]:.3f} |")
+        b = lib.get(round(r[0], 2))
+        lib_e = f"{b.energy_fj:.3f}" if b else "-"
+        print(f"| {r[0]:g} | {r[1]} | {r[2]:.3f} | {r[3]:.3f} | {r[4]:.3f} | {r[5]:.3f} | {r[6]:.3f} | {lib_e} |")
     return 0
 
 

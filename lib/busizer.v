@@ -230,14 +230,14 @@ module busizer__pfal_buf_1 (A, A_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.037, 0.037);
-    (negedge PC => (Y +: 1'b0)) = (0.037, 0.037);
-    (posedge PC => (Y_N +: 1'b1)) = (0.037, 0.037);
-    (negedge PC => (Y_N +: 1'b0)) = (0.037, 0.037);
-    $setup(A, posedge PC, 3.113);
-    $hold(posedge PC, A, 3.415);
-    $setup(A_N, posedge PC, 3.113);
-    $hold(posedge PC, A_N, 3.415);
+    (posedge PC => (Y +: 1'b1)) = (0.046, 0.046);
+    (negedge PC => (Y +: 1'b0)) = (0.046, 0.046);
+    (posedge PC => (Y_N +: 1'b1)) = (0.046, 0.046);
+    (negedge PC => (Y_N +: 1'b0)) = (0.046, 0.046);
+    $setup(A, posedge PC, 3.116);
+    $hold(posedge PC, A, 3.406);
+    $setup(A_N, posedge PC, 3.116);
+    $hold(posedge PC, A_N, 3.406);
   endspecify
 endmodule
 `endcelldefine
@@ -263,18 +263,18 @@ module busizer__pfal_and2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.098, 0.098);
-    (negedge PC => (Y +: 1'b0)) = (0.098, 0.098);
-    (posedge PC => (Y_N +: 1'b1)) = (0.098, 0.098);
-    (negedge PC => (Y_N +: 1'b0)) = (0.098, 0.098);
-    $setup(A, posedge PC, 3.11);
-    $hold(posedge PC, A, 3.392);
-    $setup(A_N, posedge PC, 3.11);
-    $hold(posedge PC, A_N, 3.392);
-    $setup(B, posedge PC, 3.11);
-    $hold(posedge PC, B, 3.392);
-    $setup(B_N, posedge PC, 3.11);
-    $hold(posedge PC, B_N, 3.392);
+    (posedge PC => (Y +: 1'b1)) = (0.145, 0.145);
+    (negedge PC => (Y +: 1'b0)) = (0.145, 0.145);
+    (posedge PC => (Y_N +: 1'b1)) = (0.145, 0.145);
+    (negedge PC => (Y_N +: 1'b0)) = (0.145, 0.145);
+    $setup(A, posedge PC, 3.112);
+    $hold(posedge PC, A, 3.385);
+    $setup(A_N, posedge PC, 3.112);
+    $hold(posedge PC, A_N, 3.385);
+    $setup(B, posedge PC, 3.112);
+    $hold(posedge PC, B, 3.385);
+    $setup(B_N, posedge PC, 3.112);
+    $hold(posedge PC, B_N, 3.385);
   endspecify
 endmodule
 `endcelldefine
@@ -300,18 +300,18 @@ module busizer__pfal_or2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.116, 0.116);
-    (negedge PC => (Y +: 1'b0)) = (0.116, 0.116);
-    (posedge PC => (Y_N +: 1'b1)) = (0.116, 0.116);
-    (negedge PC => (Y_N +: 1'b0)) = (0.116, 0.116);
-    $setup(A, posedge PC, 3.109);
-    $hold(posedge PC, A, 3.402);
-    $setup(A_N, posedge PC, 3.109);
-    $hold(posedge PC, A_N, 3.402);
-    $setup(B, posedge PC, 3.109);
-    $hold(posedge PC, B, 3.402);
-    $setup(B_N, posedge PC, 3.109);
-    $hold(posedge PC, B_N, 3.402);
+    (posedge PC => (Y +: 1'b1)) = (0.15, 0.15);
+    (negedge PC => (Y +: 1'b0)) = (0.15, 0.15);
+    (posedge PC => (Y_N +: 1'b1)) = (0.15, 0.15);
+    (negedge PC => (Y_N +: 1'b0)) = (0.15, 0.15);
+    $setup(A, posedge PC, 3.117);
+    $hold(posedge PC, A, 3.394);
+    $setup(A_N, posedge PC, 3.117);
+    $hold(posedge PC, A_N, 3.394);
+    $setup(B, posedge PC, 3.117);
+    $hold(posedge PC, B, 3.394);
+    $setup(B_N, posedge PC, 3.117);
+    $hold(posedge PC, B_N, 3.394);
   endspecify
 endmodule
 `endcelldefine
@@ -337,18 +337,18 @@ module busizer__pfal_xor2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.102, 0.102);
-    (negedge PC => (Y +: 1'b0)) = (0.102, 0.102);
-    (posedge PC => (Y_N +: 1'b1)) = (0.102, 0.102);
-    (negedge PC => (Y_N +: 1'b0)) = (0.102, 0.102);
-    $setup(A, posedge PC, 3.102);
-    $hold(posedge PC, A, 3.393);
-    $setup(A_N, posedge PC, 3.102);
-    $hold(posedge PC, A_N, 3.393);
-    $setup(B, posedge PC, 3.102);
-    $hold(posedge PC, B, 3.393);
-    $setup(B_N, posedge PC, 3.102);
-    $hold(posedge PC, B_N, 3.393);
+    (posedge PC => (Y +: 1'b1)) = (0.201, 0.201);
+    (negedge PC => (Y +: 1'b0)) = (0.201, 0.201);
+    (posedge PC => (Y_N +: 1'b1)) = (0.201, 0.201);
+    (negedge PC => (Y_N +: 1'b0)) = (0.201, 0.201);
+    $setup(A, posedge PC, 3.104);
+    $hold(posedge PC, A, 3.386);
+    $setup(A_N, posedge PC, 3.104);
+    $hold(posedge PC, A_N, 3.386);
+    $setup(B, posedge PC, 3.104);
+    $hold(posedge PC, B, 3.386);
+    $setup(B_N, posedge PC, 3.104);
+    $hold(posedge PC, B_N, 3.386);
   endspecify
 endmodule
 `endcelldefine
@@ -374,22 +374,22 @@ module busizer__pfal_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.131, 0.131);
-    (negedge PC => (Y +: 1'b0)) = (0.131, 0.131);
-    (posedge PC => (Y_N +: 1'b1)) = (0.131, 0.131);
-    (negedge PC => (Y_N +: 1'b0)) = (0.131, 0.131);
-    $setup(A0, posedge PC, 3.097);
-    $hold(posedge PC, A0, 3.398);
-    $setup(A0_N, posedge PC, 3.097);
-    $hold(posedge PC, A0_N, 3.398);
-    $setup(A1, posedge PC, 3.097);
-    $hold(posedge PC, A1, 3.398);
-    $setup(A1_N, posedge PC, 3.097);
-    $hold(posedge PC, A1_N, 3.398);
-    $setup(S, posedge PC, 3.097);
-    $hold(posedge PC, S, 3.398);
-    $setup(S_N, posedge PC, 3.097);
-    $hold(posedge PC, S_N, 3.398);
+    (posedge PC => (Y +: 1'b1)) = (0.205, 0.205);
+    (negedge PC => (Y +: 1'b0)) = (0.205, 0.205);
+    (posedge PC => (Y_N +: 1'b1)) = (0.205, 0.205);
+    (negedge PC => (Y_N +: 1'b0)) = (0.205, 0.205);
+    $setup(A0, posedge PC, 3.105);
+    $hold(posedge PC, A0, 3.385);
+    $setup(A0_N, posedge PC, 3.105);
+    $hold(posedge PC, A0_N, 3.385);
+    $setup(A1, posedge PC, 3.105);
+    $hold(posedge PC, A1, 3.385);
+    $setup(A1_N, posedge PC, 3.105);
+    $hold(posedge PC, A1_N, 3.385);
+    $setup(S, posedge PC, 3.105);
+    $hold(posedge PC, S, 3.385);
+    $setup(S_N, posedge PC, 3.105);
+    $hold(posedge PC, S_N, 3.385);
   endspecify
 endmodule
 `endcelldefine
@@ -415,22 +415,22 @@ module busizer__pfal_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.18, 0.18);
-    (negedge PC => (Y +: 1'b0)) = (0.18, 0.18);
-    (posedge PC => (Y_N +: 1'b1)) = (0.18, 0.18);
-    (negedge PC => (Y_N +: 1'b0)) = (0.18, 0.18);
-    $setup(A1, posedge PC, 3.099);
-    $hold(posedge PC, A1, 3.397);
-    $setup(A1_N, posedge PC, 3.099);
-    $hold(posedge PC, A1_N, 3.397);
-    $setup(A2, posedge PC, 3.099);
-    $hold(posedge PC, A2, 3.397);
-    $setup(A2_N, posedge PC, 3.099);
-    $hold(posedge PC, A2_N, 3.397);
-    $setup(B1, posedge PC, 3.099);
-    $hold(posedge PC, B1, 3.397);
-    $setup(B1_N, posedge PC, 3.099);
-    $hold(posedge PC, B1_N, 3.397);
+    (posedge PC => (Y +: 1'b1)) = (0.306, 0.306);
+    (negedge PC => (Y +: 1'b0)) = (0.306, 0.306);
+    (posedge PC => (Y_N +: 1'b1)) = (0.306, 0.306);
+    (negedge PC => (Y_N +: 1'b0)) = (0.306, 0.306);
+    $setup(A1, posedge PC, 3.112);
+    $hold(posedge PC, A1, 3.376);
+    $setup(A1_N, posedge PC, 3.112);
+    $hold(posedge PC, A1_N, 3.376);
+    $setup(A2, posedge PC, 3.112);
+    $hold(posedge PC, A2, 3.376);
+    $setup(A2_N, posedge PC, 3.112);
+    $hold(posedge PC, A2_N, 3.376);
+    $setup(B1, posedge PC, 3.112);
+    $hold(posedge PC, B1, 3.376);
+    $setup(B1_N, posedge PC, 3.112);
+    $hold(posedge PC, B1_N, 3.376);
   endspecify
 endmodule
 `endcelldefine
@@ -456,22 +456,22 @@ module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.406, 0.406);
-    (negedge PC => (Y +: 1'b0)) = (0.406, 0.406);
-    (posedge PC => (Y_N +: 1'b1)) = (0.406, 0.406);
-    (negedge PC => (Y_N +: 1'b0)) = (0.406, 0.406);
-    $setup(A, posedge PC, 3.088);
-    $hold(posedge PC, A, 3.396);
-    $setup(A_N, posedge PC, 3.088);
-    $hold(posedge PC, A_N, 3.396);
-    $setup(B, posedge PC, 3.088);
-    $hold(posedge PC, B, 3.396);
-    $setup(B_N, posedge PC, 3.088);
-    $hold(posedge PC, B_N, 3.396);
-    $setup(C, posedge PC, 3.088);
-    $hold(posedge PC, C, 3.396);
-    $setup(C_N, posedge PC, 3.088);
-    $hold(posedge PC, C_N, 3.396);
+    (posedge PC => (Y +: 1'b1)) = (0.523, 0.523);
+    (negedge PC => (Y +: 1'b0)) = (0.523, 0.523);
+    (posedge PC => (Y_N +: 1'b1)) = (0.523, 0.523);
+    (negedge PC => (Y_N +: 1'b0)) = (0.523, 0.523);
+    $setup(A, posedge PC, 3.103);
+    $hold(posedge PC, A, 3.385);
+    $setup(A_N, posedge PC, 3.103);
+    $hold(posedge PC, A_N, 3.385);
+    $setup(B, posedge PC, 3.103);
+    $hold(posedge PC, B, 3.385);
+    $setup(B_N, posedge PC, 3.103);
+    $hold(posedge PC, B_N, 3.385);
+    $setup(C, posedge PC, 3.103);
+    $hold(posedge PC, C, 3.385);
+    $setup(C_N, posedge PC, 3.103);
+    $hold(posedge PC, C_N, 3.385);
   endspecify
 endmodule
 `endcelldefine
@@ -497,22 +497,22 @@ module busizer__pfal_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.171, 0.171);
-    (negedge PC => (Y +: 1'b0)) = (0.171, 0.171);
-    (posedge PC => (Y_N +: 1'b1)) = (0.171, 0.171);
-    (negedge PC => (Y_N +: 1'b0)) = (0.171, 0.171);
-    $setup(A, posedge PC, 3.088);
-    $hold(posedge PC, A, 3.414);
-    $setup(A_N, posedge PC, 3.088);
-    $hold(posedge PC, A_N, 3.414);
-    $setup(B, posedge PC, 3.088);
-    $hold(posedge PC, B, 3.414);
-    $setup(B_N, posedge PC, 3.088);
-    $hold(posedge PC, B_N, 3.414);
-    $setup(C, posedge PC, 3.088);
-    $hold(posedge PC, C, 3.414);
-    $setup(C_N, posedge PC, 3.088);
-    $hold(posedge PC, C_N, 3.414);
+    (posedge PC => (Y +: 1'b1)) = (0.573, 0.573);
+    (negedge PC => (Y +: 1'b0)) = (0.573, 0.573);
+    (posedge PC => (Y_N +: 1'b1)) = (0.573, 0.573);
+    (negedge PC => (Y_N +: 1'b0)) = (0.573, 0.573);
+    $setup(A, posedge PC, 3.094);
+    $hold(posedge PC, A, 3.406);
+    $setup(A_N, posedge PC, 3.094);
+    $hold(posedge PC, A_N, 3.406);
+    $setup(B, posedge PC, 3.094);
+    $hold(posedge PC, B, 3.406);
+    $setup(B_N, posedge PC, 3.094);
+    $hold(posedge PC, B_N, 3.406);
+    $setup(C, posedge PC, 3.094);
+    $hold(posedge PC, C, 3.406);
+    $setup(C_N, posedge PC, 3.094);
+    $hold(posedge PC, C_N, 3.406);
   endspecify
 endmodule
 `endcelldefine
@@ -542,26 +542,26 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.297, 0.297);
-    (negedge PC => (SUM +: 1'b0)) = (0.297, 0.297);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.297, 0.297);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.297, 0.297);
-    (posedge PC => (COUT +: 1'b1)) = (0.297, 0.297);
-    (negedge PC => (COUT +: 1'b0)) = (0.297, 0.297);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.297, 0.297);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.297, 0.297);
-    $setup(A, posedge PC, 3.04);
-    $hold(posedge PC, A, 3.481);
-    $setup(A_N, posedge PC, 3.04);
-    $hold(posedge PC, A_N, 3.481);
-    $setup(B, posedge PC, 3.04);
-    $hold(posedge PC, B, 3.481);
-    $setup(B_N, posedge PC, 3.04);
-    $hold(posedge PC, B_N, 3.481);
-    $setup(CIN, posedge PC, 3.04);
-    $hold(posedge PC, CIN, 3.481);
-    $setup(CIN_N, posedge PC, 3.04);
-    $hold(posedge PC, CIN_N, 3.481);
+    (posedge PC => (SUM +: 1'b1)) = (1.202, 1.202);
+    (negedge PC => (SUM +: 1'b0)) = (1.202, 1.202);
+    (posedge PC => (SUM_N +: 1'b1)) = (1.202, 1.202);
+    (negedge PC => (SUM_N +: 1'b0)) = (1.202, 1.202);
+    (posedge PC => (COUT +: 1'b1)) = (1.202, 1.202);
+    (negedge PC => (COUT +: 1'b0)) = (1.202, 1.202);
+    (posedge PC => (COUT_N +: 1'b1)) = (1.202, 1.202);
+    (negedge PC => (COUT_N +: 1'b0)) = (1.202, 1.202);
+    $setup(A, posedge PC, 3.062);
+    $hold(posedge PC, A, 3.472);
+    $setup(A_N, posedge PC, 3.062);
+    $hold(posedge PC, A_N, 3.472);
+    $setup(B, posedge PC, 3.062);
+    $hold(posedge PC, B, 3.472);
+    $setup(B_N, posedge PC, 3.062);
+    $hold(posedge PC, B_N, 3.472);
+    $setup(CIN, posedge PC, 3.062);
+    $hold(posedge PC, CIN, 3.472);
+    $setup(CIN_N, posedge PC, 3.062);
+    $hold(posedge PC, CIN_N, 3.472);
   endspecify
 endmodule
 `endcelldefine
@@ -587,10 +587,10 @@ module busizer__conv_1 (D, Y, Y_N, PC
   assign Y = PC & y_q;
   assign Y_N = PC & ~y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.039, 0.039);
-    (negedge PC => (Y +: 1'b0)) = (0.039, 0.039);
-    (posedge PC => (Y_N +: 1'b1)) = (0.039, 0.039);
-    (negedge PC => (Y_N +: 1'b0)) = (0.039, 0.039);
+    (posedge PC => (Y +: 1'b1)) = (0.038, 0.038);
+    (negedge PC => (Y +: 1'b0)) = (0.038, 0.038);
+    (posedge PC => (Y_N +: 1'b1)) = (0.038, 0.038);
+    (negedge PC => (Y_N +: 1'b0)) = (0.038, 0.038);
     $setup(D, posedge PC, 4.585);
     $hold(posedge PC, D, 8.064);
   endspecify
@@ -621,8 +621,8 @@ module busizer__sense_1 (A, A_N, Q
     else if (A & A_N) q = 1'bx;
   assign Q = q;
   specify
-    (A => Q) = (0.588, 0.588);
-    (A_N => Q) = (0.588, 0.588);
+    (A => Q) = (0.586, 0.586);
+    (A_N => Q) = (0.586, 0.586);
   endspecify
 endmodule
 `endcelldefine
@@ -648,14 +648,338 @@ module busizer__pfal_buf_2 (A, A_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.037, 0.037);
-    (negedge PC => (Y +: 1'b0)) = (0.037, 0.037);
-    (posedge PC => (Y_N +: 1'b1)) = (0.037, 0.037);
-    (negedge PC => (Y_N +: 1'b0)) = (0.037, 0.037);
+    (posedge PC => (Y +: 1'b1)) = (0.038, 0.038);
+    (negedge PC => (Y +: 1'b0)) = (0.038, 0.038);
+    (posedge PC => (Y_N +: 1'b1)) = (0.038, 0.038);
+    (negedge PC => (Y_N +: 1'b0)) = (0.038, 0.038);
     $setup(A, posedge PC, 3.11);
-    $hold(posedge PC, A, 3.437);
+    $hold(posedge PC, A, 3.445);
     $setup(A_N, posedge PC, 3.11);
-    $hold(posedge PC, A_N, 3.437);
+    $hold(posedge PC, A_N, 3.445);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_and2_2 (A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg Y_q;
+  always @(posedge PC) Y_q <= ((A ^ A_N) & (B ^ B_N)) ? ((A&B)) : 1'bx;
+  assign Y = PC & Y_q;
+  assign Y_N = PC & ~Y_q;
+  specify
+    (posedge PC => (Y +: 1'b1)) = (0.265, 0.265);
+    (negedge PC => (Y +: 1'b0)) = (0.265, 0.265);
+    (posedge PC => (Y_N +: 1'b1)) = (0.265, 0.265);
+    (negedge PC => (Y_N +: 1'b0)) = (0.265, 0.265);
+    $setup(A, posedge PC, 3.112);
+    $hold(posedge PC, A, 3.378);
+    $setup(A_N, posedge PC, 3.112);
+    $hold(posedge PC, A_N, 3.378);
+    $setup(B, posedge PC, 3.112);
+    $hold(posedge PC, B, 3.378);
+    $setup(B_N, posedge PC, 3.112);
+    $hold(posedge PC, B_N, 3.378);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_or2_2 (A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg Y_q;
+  always @(posedge PC) Y_q <= ((A ^ A_N) & (B ^ B_N)) ? ((!A&B) | (A&!B) | (A&B)) : 1'bx;
+  assign Y = PC & Y_q;
+  assign Y_N = PC & ~Y_q;
+  specify
+    (posedge PC => (Y +: 1'b1)) = (0.233, 0.233);
+    (negedge PC => (Y +: 1'b0)) = (0.233, 0.233);
+    (posedge PC => (Y_N +: 1'b1)) = (0.233, 0.233);
+    (negedge PC => (Y_N +: 1'b0)) = (0.233, 0.233);
+    $setup(A, posedge PC, 3.113);
+    $hold(posedge PC, A, 3.387);
+    $setup(A_N, posedge PC, 3.113);
+    $hold(posedge PC, A_N, 3.387);
+    $setup(B, posedge PC, 3.113);
+    $hold(posedge PC, B, 3.387);
+    $setup(B_N, posedge PC, 3.113);
+    $hold(posedge PC, B_N, 3.387);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_xor2_2 (A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg Y_q;
+  always @(posedge PC) Y_q <= ((A ^ A_N) & (B ^ B_N)) ? ((!A&B) | (A&!B)) : 1'bx;
+  assign Y = PC & Y_q;
+  assign Y_N = PC & ~Y_q;
+  specify
+    (posedge PC => (Y +: 1'b1)) = (0.216, 0.216);
+    (negedge PC => (Y +: 1'b0)) = (0.216, 0.216);
+    (posedge PC => (Y_N +: 1'b1)) = (0.216, 0.216);
+    (negedge PC => (Y_N +: 1'b0)) = (0.216, 0.216);
+    $setup(A, posedge PC, 3.098);
+    $hold(posedge PC, A, 3.402);
+    $setup(A_N, posedge PC, 3.098);
+    $hold(posedge PC, A_N, 3.402);
+    $setup(B, posedge PC, 3.098);
+    $hold(posedge PC, B, 3.402);
+    $setup(B_N, posedge PC, 3.098);
+    $hold(posedge PC, B_N, 3.402);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_mux2_2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A0, A0_N, A1, A1_N, S, S_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg Y_q;
+  always @(posedge PC) Y_q <= ((A0 ^ A0_N) & (A1 ^ A1_N) & (S ^ S_N)) ? ((!A0&A1&S) | (A0&!A1&!S) | (A0&A1&!S) | (A0&A1&S)) : 1'bx;
+  assign Y = PC & Y_q;
+  assign Y_N = PC & ~Y_q;
+  specify
+    (posedge PC => (Y +: 1'b1)) = (0.204, 0.204);
+    (negedge PC => (Y +: 1'b0)) = (0.204, 0.204);
+    (posedge PC => (Y_N +: 1'b1)) = (0.204, 0.204);
+    (negedge PC => (Y_N +: 1'b0)) = (0.204, 0.204);
+    $setup(A0, posedge PC, 3.107);
+    $hold(posedge PC, A0, 3.385);
+    $setup(A0_N, posedge PC, 3.107);
+    $hold(posedge PC, A0_N, 3.385);
+    $setup(A1, posedge PC, 3.107);
+    $hold(posedge PC, A1, 3.385);
+    $setup(A1_N, posedge PC, 3.107);
+    $hold(posedge PC, A1_N, 3.385);
+    $setup(S, posedge PC, 3.107);
+    $hold(posedge PC, S, 3.385);
+    $setup(S_N, posedge PC, 3.107);
+    $hold(posedge PC, S_N, 3.385);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_ao21_2 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A1, A1_N, A2, A2_N, B1, B1_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg Y_q;
+  always @(posedge PC) Y_q <= ((A1 ^ A1_N) & (A2 ^ A2_N) & (B1 ^ B1_N)) ? ((!A1&!A2&B1) | (!A1&A2&B1) | (A1&!A2&B1) | (A1&A2&!B1) | (A1&A2&B1)) : 1'bx;
+  assign Y = PC & Y_q;
+  assign Y_N = PC & ~Y_q;
+  specify
+    (posedge PC => (Y +: 1'b1)) = (0.302, 0.302);
+    (negedge PC => (Y +: 1'b0)) = (0.302, 0.302);
+    (posedge PC => (Y_N +: 1'b1)) = (0.302, 0.302);
+    (negedge PC => (Y_N +: 1'b0)) = (0.302, 0.302);
+    $setup(A1, posedge PC, 3.105);
+    $hold(posedge PC, A1, 3.389);
+    $setup(A1_N, posedge PC, 3.105);
+    $hold(posedge PC, A1_N, 3.389);
+    $setup(A2, posedge PC, 3.105);
+    $hold(posedge PC, A2, 3.389);
+    $setup(A2_N, posedge PC, 3.105);
+    $hold(posedge PC, A2_N, 3.389);
+    $setup(B1, posedge PC, 3.105);
+    $hold(posedge PC, B1, 3.389);
+    $setup(B1_N, posedge PC, 3.105);
+    $hold(posedge PC, B1_N, 3.389);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_maj3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, C, C_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg Y_q;
+  always @(posedge PC) Y_q <= ((A ^ A_N) & (B ^ B_N) & (C ^ C_N)) ? ((!A&B&C) | (A&!B&C) | (A&B&!C) | (A&B&C)) : 1'bx;
+  assign Y = PC & Y_q;
+  assign Y_N = PC & ~Y_q;
+  specify
+    (posedge PC => (Y +: 1'b1)) = (0.391, 0.391);
+    (negedge PC => (Y +: 1'b0)) = (0.391, 0.391);
+    (posedge PC => (Y_N +: 1'b1)) = (0.391, 0.391);
+    (negedge PC => (Y_N +: 1'b0)) = (0.391, 0.391);
+    $setup(A, posedge PC, 3.104);
+    $hold(posedge PC, A, 3.383);
+    $setup(A_N, posedge PC, 3.104);
+    $hold(posedge PC, A_N, 3.383);
+    $setup(B, posedge PC, 3.104);
+    $hold(posedge PC, B, 3.383);
+    $setup(B_N, posedge PC, 3.104);
+    $hold(posedge PC, B_N, 3.383);
+    $setup(C, posedge PC, 3.104);
+    $hold(posedge PC, C, 3.383);
+    $setup(C_N, posedge PC, 3.104);
+    $hold(posedge PC, C_N, 3.383);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_xor3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, C, C_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg Y_q;
+  always @(posedge PC) Y_q <= ((A ^ A_N) & (B ^ B_N) & (C ^ C_N)) ? ((!A&!B&C) | (!A&B&!C) | (A&!B&!C) | (A&B&C)) : 1'bx;
+  assign Y = PC & Y_q;
+  assign Y_N = PC & ~Y_q;
+  specify
+    (posedge PC => (Y +: 1'b1)) = (0.535, 0.535);
+    (negedge PC => (Y +: 1'b0)) = (0.535, 0.535);
+    (posedge PC => (Y_N +: 1'b1)) = (0.535, 0.535);
+    (negedge PC => (Y_N +: 1'b0)) = (0.535, 0.535);
+    $setup(A, posedge PC, 3.094);
+    $hold(posedge PC, A, 3.392);
+    $setup(A_N, posedge PC, 3.094);
+    $hold(posedge PC, A_N, 3.392);
+    $setup(B, posedge PC, 3.094);
+    $hold(posedge PC, B, 3.392);
+    $setup(B_N, posedge PC, 3.094);
+    $hold(posedge PC, B_N, 3.392);
+    $setup(C, posedge PC, 3.094);
+    $hold(posedge PC, C, 3.392);
+    $setup(C_N, posedge PC, 3.094);
+    $hold(posedge PC, C_N, 3.392);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_fa_2 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, CIN, CIN_N, PC;
+  output SUM, SUM_N, COUT, COUT_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+  reg SUM_q;
+  always @(posedge PC) SUM_q <= ((A ^ A_N) & (B ^ B_N) & (CIN ^ CIN_N)) ? ((!A&!B&CIN) | (!A&B&!CIN) | (A&!B&!CIN) | (A&B&CIN)) : 1'bx;
+  assign SUM = PC & SUM_q;
+  assign SUM_N = PC & ~SUM_q;
+  reg COUT_q;
+  always @(posedge PC) COUT_q <= ((A ^ A_N) & (B ^ B_N) & (CIN ^ CIN_N)) ? ((!A&B&CIN) | (A&!B&CIN) | (A&B&!CIN) | (A&B&CIN)) : 1'bx;
+  assign COUT = PC & COUT_q;
+  assign COUT_N = PC & ~COUT_q;
+  specify
+    (posedge PC => (SUM +: 1'b1)) = (0.528, 0.528);
+    (negedge PC => (SUM +: 1'b0)) = (0.528, 0.528);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.528, 0.528);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.528, 0.528);
+    (posedge PC => (COUT +: 1'b1)) = (0.528, 0.528);
+    (negedge PC => (COUT +: 1'b0)) = (0.528, 0.528);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.528, 0.528);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.528, 0.528);
+    $setup(A, posedge PC, 3.072);
+    $hold(posedge PC, A, 3.455);
+    $setup(A_N, posedge PC, 3.072);
+    $hold(posedge PC, A_N, 3.455);
+    $setup(B, posedge PC, 3.072);
+    $hold(posedge PC, B, 3.455);
+    $setup(B_N, posedge PC, 3.072);
+    $hold(posedge PC, B_N, 3.455);
+    $setup(CIN, posedge PC, 3.072);
+    $hold(posedge PC, CIN, 3.455);
+    $setup(CIN_N, posedge PC, 3.072);
+    $hold(posedge PC, CIN_N, 3.455);
   endspecify
 endmodule
 `endcelldefine
@@ -800,6 +1124,150 @@ module busizer__pfal_xnor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   busizer__pfal_xor3_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .C(C), .C_N(C_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
 `else
   busizer__pfal_xor3_1 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .C(C), .C_N(C_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_inv_2 (A, A_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+`ifdef USE_POWER_PINS
+  busizer__pfal_buf_2 base (.A(A), .A_N(A_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+`else
+  busizer__pfal_buf_2 base (.A(A), .A_N(A_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_nand2_2 (A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+`ifdef USE_POWER_PINS
+  busizer__pfal_and2_2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+`else
+  busizer__pfal_and2_2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_nor2_2 (A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+`ifdef USE_POWER_PINS
+  busizer__pfal_or2_2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+`else
+  busizer__pfal_or2_2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_xnor2_2 (A, A_N, B, B_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+`ifdef USE_POWER_PINS
+  busizer__pfal_xor2_2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+`else
+  busizer__pfal_xor2_2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_aoi21_2 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A1, A1_N, A2, A2_N, B1, B1_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+`ifdef USE_POWER_PINS
+  busizer__pfal_ao21_2 base (.A1(A1), .A1_N(A1_N), .A2(A2), .A2_N(A2_N), .B1(B1), .B1_N(B1_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+`else
+  busizer__pfal_ao21_2 base (.A1(A1), .A1_N(A1_N), .A2(A2), .A2_N(A2_N), .B1(B1), .B1_N(B1_N), .Y(Y_N), .Y_N(Y), .PC(PC));
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module busizer__pfal_xnor3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
+`ifdef USE_POWER_PINS
+  , VPWR, VGND, VPB, VNB
+`endif
+);
+  input A, A_N, B, B_N, C, C_N, PC;
+  output Y, Y_N;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`else
+  supply1 VPWR;
+  supply0 VGND;
+  supply1 VPB;
+  supply0 VNB;
+`endif
+`ifdef USE_POWER_PINS
+  busizer__pfal_xor3_2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .C(C), .C_N(C_N), .Y(Y_N), .Y_N(Y), .PC(PC), .VPWR(VPWR), .VGND(VGND), .VPB(VPB), .VNB(VNB));
+`else
+  busizer__pfal_xor3_2 base (.A(A), .A_N(A_N), .B(B), .B_N(B_N), .C(C), .C_N(C_N), .Y(Y_N), .Y_N(Y), .PC(PC));
 `endif
 endmodule
 `endcelldefine

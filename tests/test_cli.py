@@ -24,7 +24,9 @@ def test_cells_lists_library():
         assert f"\nbusizer__{name} " in "\n" + r.stdout
 
 
-@pytest.mark.parametrize("args", [("tree", "A & (B"), ("tree", ""), ("tree", "A | !A")])
+@pytest.mark.parametrize("args", [("tree", "A & (B"), ("tree", ""), ("tree", "A | !A"),
+                                  ("size", "pfal_nand3_1"), ("size", "pfal_xor2_7"), ("size", "inv_1"),
+                                  ("size", "xor2", "--max-points", "1")])
 def test_bad_input_one_line_status_2(args, tmp_path):
     r = run(*args, cwd=tmp_path)
     assert r.returncode == 2

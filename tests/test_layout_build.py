@@ -101,13 +101,16 @@ def test_circuit_for_every_cell():
     from busizer import interface_cells, pfal, static_cells
     from busizer.cdl import subckt
     from busizer.layout import circuit
-    from busizer.sizing import DRIVES
+    from busizer.sizing import for_cell
     for cell in CELL_NAMES:
         c = circuit(cell)
         assert c.name == gds_name(cell)
-    assert subckt(circuit("pfal_fa_1")).split("\n")[1:] == subckt(pfal.pfal_circuit("fa")).split("\n")[1:]
+    # every PFAL cell is drawn with its sizing record (the loop's choice, else its drive's default)
+    fa = pfal.pfal_circuit("fa", for_cell("fa", 1))
+    assert subckt(circuit("pfal_fa_1")).split("\n")[1:] == subckt(fa).split("\n")[1:]
     assert len(circuit("pfal_fa_1").devices) == 26
-    assert [d.w_nm for d in circuit("pfal_buf_2").devices] == [d.w_nm for d in pfal.pfal_circuit("buf", DRIVES[2]).devices]
+    assert [d.w_nm for d in circuit("pfal_buf_2").devices] == \
+        [d.w_nm for d in pfal.pfal_circuit("buf", for_cell("buf", 2)).devices]
     assert circuit("conv_1").devices == interface_cells.conv_circuit().devices
     assert circuit("sense_1").devices == interface_cells.sense_circuit().devices
     assert circuit("inv_1").devices == static_cells.inv_1().devices

@@ -7,8 +7,18 @@ import pytest
 from conftest import record
 
 
+# Routed by `make library`: the hand-written demo block and the 8-bit adder
+# that `busizer synth` made of tests/cases/rtl/add8.v (add8_pfal.v).
+BLOCKS = ["bz_demo", "add8"]
+
+
+@pytest.fixture(scope="module", params=BLOCKS)
+def block(request):
+    return record(f"block.{request.param}")
+
+
 @pytest.fixture(scope="module")
-def block():
+def demo():
     return record("block.bz_demo")
 
 
@@ -33,9 +43,10 @@ def test_merged_block_lvs(block):
     assert block["passed"]
 
 
-def test_lvs_catches_wrong_phase(block, tmp_path):
+def test_lvs_catches_wrong_phase(demo, tmp_path):
     """Put one PFAL stage on the wrong power-clock phase in the reference."""
     from busizer.signoff.lvs import lvs
+    block = demo
     ref = Path(block["paths"]["ref_spice"]).read_text().splitlines()
     i = next(k for k, l in enumerate(ref) if l.startswith("Xpa1 "))
     assert " PC1 " in ref[i]

@@ -66,6 +66,16 @@ def test_energy_targets_are_rows_until_met():
     assert next(r for r in rows if r.cell == "pfal_fa_1").measured == "11.00 fJ"
 
 
+def test_energy_not_falling_with_slower_ramps_is_a_row():
+    falls = [_res("pfal_buf_1", "tt", r, energy=e) for r, e in zip(RAMPS, (3.0, 2.0, 1.5))]
+    flat = [_res("pfal_fa_1", "tt", r, energy=e) for r, e in zip(RAMPS, (39.9, 40.6, 25.6))]
+    heavier = [_res("pfal_fa_1", "tt", r, load=10.0, energy=50.0) for r in RAMPS[1:]]
+    sense = [_res("sense_1", "tt", r, energy=e) for r, e in zip(RAMPS, (22.0, 24.0, 31.0))]
+    rows = unmet.ramp_rows(_data(falls + flat + heavier + sense))
+    assert [r.cell for r in rows] == ["pfal_fa_1"]
+    assert rows[0].measured == "39.90 / 40.60 / 25.60 fJ" and rows[0].corner == pvt("tt").tag
+
+
 def test_release_refuses_while_the_list_has_rows():
     rows = record("views")["unmet_rows"]
     r = subprocess.run([sys.executable, "-m", "busizer.cli", "release", "--no-tag"], cwd=ROOT,

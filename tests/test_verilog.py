@@ -23,7 +23,8 @@ def test_yosys_reads_every_model(models, defines):
     n_modules = len(re.findall(r"^module ", models.read_text(), re.M))
     from busizer.cells import COMPLEMENTS
     from busizer.layout.cells import LAYOUT_CELLS
-    assert n_modules == len(LAYOUT_CELLS) + len(COMPLEMENTS)
+    from busizer.sizing import DRIVES
+    assert n_modules == len(LAYOUT_CELLS) + len(COMPLEMENTS) * len(DRIVES)
     assert all(f"busizer__{c}" in r.stdout for c in ("pfal_fa_1", "sense_1", "conv_1", "inv_1", "tap_1", "pfal_buf_2"))
 
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -66,7 +67,7 @@ def cmd_cells(args) -> int:
         print(f"{names.full(names.pfal(c.name)):<{w}} {'pfal':<7} {fn}  ({c.summary}{more})")
     for alias, base in COMPLEMENTS.items():
         print(f"{names.full(names.pfal(alias)):<{w}} {'pfal':<7} {names.full(names.pfal(base))} with Y and Y_N "
-              "exchanged (no layout of its own)")
+              f"exchanged (no layout of its own; also {names.full(names.pfal(alias, 2))})")
     for name, fn in INTERFACE_SUMMARY.items():
         print(f"{names.full(name):<{w}} {'iface':<7} {fn}")
     for name, fn in STATIC_CELLS.items():
@@ -128,6 +129,69 @@ def cmd_release(args) -> int:
     return 0
 
 
+def cmd_size(args) -> int:
+    from . import tools
+    from .cells import PFAL_CELLS
+    from .signoff.common import build_dir
+    from .sizeloop import report, size_cells
+    from .sizing import write_record
+    tools.require("magic", "ngspice")
+    cells = []
+    from .sizing import DRIVES
+    for c in args.cells or [names.pfal(n, k) for k in DRIVES for n in PFAL_CELLS]:
+        bd = names.pfal_base(c) or names.pfal_base(names.pfal(c))
+        if not bd or bd[0] not in PFAL_CELLS or bd[1] not in DRIVES:
+            raise BusizerError(f"cannot size {c!r}: give PFAL cells such as pfal_xor2_1, pfal_xor2_2 or "
+                               f"xor2 (functions: {', '.join(PFAL_CELLS)}; drives: "
+                               f"{', '.join(map(str, DRIVES))})")
+        cells.append(names.pfal(*bd))
+    if args.max_points < 2:
+        raise BusizerError("--max-points must be at least 2 (the start and one more point)")
+    out = Path(args.out)
+    work = build_dir() / "sizing"
+    import time
+    from .charz.bench import BUF_CELL
+    t0 = time.monotonic()
+
+    def record(rs):
+        write_record({r["cell"]: (r["chosen"].sizing, f"busizer size: {len(r['points'])} points, "
+                                  f"chosen {r['chosen'].key} over start {r['start'].key}")
+                      for r in rs})
+
+    # pfal_buf_1 is every bench's driver and load stage: with --write-record
+    # it is sized first and recorded, and the other cells are sized among it
+    phases = [[c for c in cells if c == BUF_CELL], [c for c in cells if c != BUF_CELL]] \
+        if args.write_record else [cells]
+    res = []
+    for ph in (p for p in phases if p):
+        rs = size_cells(ph, work, jobs=args.jobs, max_points=args.max_points,
+                        constraints=not args.tt_only)
+        if args.write_record:
+            record(rs)
+        res += rs
+    wall = time.monotonic() - t0
+    for r in res:
+        report.write_csv(r, out / f"{r['cell']}.csv")
+        report.write_png(r, out / f"{r['cell']}.png")
+    print(report.table([out / f"{r['cell']}.csv" for r in res]))
+    tab = report.table(report.cell_csvs(out))
+    npts = sum(len(r["points"]) for r in res)
+    print(f"{len(res)} cell(s), {npts} points in {wall:.0f} s on {args.jobs or len(os.sched_getaffinity(0))} worker(s)")
+    if args.write_record:
+        (out / "summary.md").write_text(
+            "# Sizing loop: start versus chosen\n\nWritten by `busizer size --write-record` "
+            "(busizer.sizeloop; the strategy is in search.py). Energies: post-layout, corrected bench, "
+            "tt_025C_1v80, load stage (one PFAL buf per output pair for an x1 cell, four for an x2), "
+            "mean over the bench's sequence in both contexts. "
+            "Failing points: promised (corner, ramp, load) points at which the cell fails, "
+            "over tt 1/3.16/10 ns with the load stage, tt 3.16/10 ns +10 fF, ss and ff 3.16/10 ns at "
+            "both loads; every point is simulated at all of them. "
+            "pfal_buf_1, every bench's driver and load stage, is sized first; the others among "
+            f"its chosen point. Each row is the cell's last run (its CSV beside this file).\n\n{tab}\n")
+        print(f"sizing record updated; per-cell CSV and PNG under {out}")
+    return 0
+
+
 def cmd_block(args) -> int:
     from . import tools
     from .pnr.flow import run_block
@@ -182,6 +246,16 @@ def main(argv=None) -> int:
     r.add_argument("--version", default=None, help="default: the package version")
     r.add_argument("--no-tag", action="store_true", help="pack without a git tag")
     r.set_defaults(fn=cmd_release)
+    z = sub.add_parser("size", help="the sizing loop: search widths on post-layout energy, settling and area")
+    z.add_argument("cells", nargs="*", help="PFAL cells (default: every PFAL function at every drive)")
+    z.add_argument("-j", "--jobs", type=int, default=None)
+    z.add_argument("--max-points", type=int, default=24, help="evaluated points per cell (default 24)")
+    z.add_argument("--tt-only", action="store_true",
+                   help="simulate tt alone (no ss/ff, no second load point): a quick look, not a choice")
+    z.add_argument("-o", "--out", default="reports/sizing", help="CSV and PNG per cell (default reports/sizing)")
+    z.add_argument("--write-record", action="store_true",
+                   help="write the chosen points into the sizing record (busizer/sizing_record.json)")
+    z.set_defaults(fn=cmd_size)
     b = sub.add_parser("block", help="place and route a block in OpenROAD and sign off the merged GDS")
     b.add_argument("verilog")
     b.add_argument("--top", default=None)

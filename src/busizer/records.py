@@ -16,7 +16,7 @@ from .errors import BusizerError
 from .signoff.common import build_dir
 
 PACKAGE = Path(__file__).resolve().parent
-_SUFFIXES = {".py", ".tcl", ".drc", ".lyp", ".lyt"}
+_SUFFIXES = {".py", ".tcl", ".drc", ".lyp", ".lyt", ".json"}
 
 
 def source_digest() -> str:

@@ -114,6 +114,10 @@ PLACE_MAX_OFFSET_COMBOS = 400
 SPLIT_SLACK_COLS = 2
 # Row plans (row count, finger width, split of the nMOS strips) tried per
 # cell, narrowest first.
-PLACE_MAX_CANDIDATES = 16
+PLACE_MAX_CANDIDATES = 32
+# Row frames tried besides each plan's own: the frame its devices would
+# have at least this wide (narrow devices drawn in a taller frame route in
+# fewer columns; layout.generator._floored).
+FRAME_W_FLOORS = (840,)
 # Two nMOS rows: splits are enumerated over at most this many strips.
 SPLIT_MAX_UNITS = 12

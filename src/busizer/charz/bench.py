@@ -1,19 +1,31 @@
 """One ngspice deck per cell per corner: every input vector at every ramp in
 one long transient, under the four-phase power clock.
 
-Pipeline (phase n+1 lags phase n by a quarter period):
+Pipeline (phase n+1 lags phase n by a quarter period), in two contexts side
+by side in the same deck (CONTEXTS, below):
 
-  phase 0  ideal dual-rail sources shaped like a PFAL output (a trapezoid on
-           the rail that is 1, nothing on the other)
-  phase 1  driver: one extracted PFAL buf per input pair (so the cell's
-           inputs are real PFAL rails, with their resistance and timing)
-  phase 2  the cell under test (extracted, R+C)
-  phase 3  load: one extracted PFAL buf per output pair
+  context 1: phase 0 ideal dual-rail sources shaped like a PFAL output (a
+             trapezoid on the rail that is 1, nothing on the other)
+             phase 1 driver: one extracted PFAL buf per input pair
+             phase 2 the cell under test (extracted, R+C)
+             phase 3 load: one extracted PFAL buf per output pair (four
+             for an x2 cell: FANOUT)
+  context 2: the same with one more buf per input (phase 0) between the
+             ideal sources (phase 3 of the cycle before) and the driver
+
+In a PFAL pipeline a stage's |Vtp| residue (the rail that was 1 stays near
+|Vtp| after recovery) is drained through its own tree during its wait when
+its driver's rails still carry their residue, and survives when they do
+not; so neighbouring stages alternate between a cheap and a dear cycle. The
+ideal sources carry no residue: context 1 puts the cell on the cheap side,
+context 2 on the dear one, and the cell's figures are the mean of the two
+(energies) or the worse (limits). With the sequence below the buf's mean
+equals the mean stage of a long random pipeline (benchmarks/pipeline_energy.py).
 
 conv (static input D): D comes from an ideal source with edge time ramp/10
 that changes at the start of the cell's wait, so it is stable from before
 evaluate to after hold. sense (static output Q, no power clock): inputs from
-phase-1 drivers, Q loaded with SENSE_LOAD_FF.
+phase-1 drivers, Q loaded with SENSE_LOAD_FF. Both have context 1 only.
 
 Energy attribution: the cell's energy is what its own power clock (and
 VPWR) delivers minus what they take back over whole cycles. In a PFAL
@@ -24,11 +36,11 @@ during the cell's hold, pushes charge back into the cell's rails and PC.
 Summed over a pipeline every stage is counted once, so per-cell numbers
 add up; for conv (static input, nothing to bootstrap) the net can be
 negative. The drivers' and loads' power-clock energies per cycle are
-reported alongside (energy_drivers_fj, energy_loads_fj).
+reported alongside (energy_drivers_fj, energy_loads_fj; both contexts).
 
 Zero-volt sources between the drivers and the cell's input pins measure the
 charge each input rail draws. The cell's power clock and its VPWR have their
-own sources, so their energies are the cell's alone.
+own sources in each context, so their energies are the cell's alone.
 
 Leakage (a second, small deck run after the transient: inside the
 transient the copies tripled its run time): one copy of the cell per input vector, power clock held at
@@ -38,17 +50,19 @@ are the leakage per vector.
 
 Time line: the ramps are run one after the other as blocks; block b starts
 when every phase of block b-1 has finished its last trapezoid (plus one
-ramp). In each block cycle 0 is a warm-up with the last vector; cycles
-1..N walk the vectors in order. The plan returned with the deck records
-every time window the measurement step needs.
+ramp). In each block cycle 0 is a warm-up with the sequence's last vector;
+cycles 1..8 walk the sequence (sequence()). The plan returned with the deck
+records every time window the measurement step needs.
 """
 from __future__ import annotations
 
+import functools
+import itertools
 from pathlib import Path
 
 from ..signoff.spice import corner_supply, lib_line, subckt_ports
 from ..names import full
-from .cellmodel import CellModel
+from .cellmodel import CellModel, cell_model as cell_model_of
 from .clock import FourPhaseClock, pwl
 
 SENSE_LOAD_FF = 2.0
@@ -57,6 +71,17 @@ SENSE_LOAD_FF = 2.0
 LOADS_FF = (0.0, 10.0)
 BUF_CELL = "pfal_buf_1"          # the driver and load stage of every bench
 BUF_TOP = full(BUF_CELL)
+# PFAL inputs each output pair of a cell drives in the bench, by drive: an
+# x1 one PFAL buf, an x2 four (the fan-out the synthesis issue needs them
+# for); the Liberty's load axis is this many buf inputs, plus LOADS_FF.
+FANOUT = {1: 1, 2: 4}
+
+
+def fanout(cell: str) -> int:
+    """Load stages per output pair of `cell` ('pfal_xor2_2' -> 4)."""
+    from ..names import pfal_base
+    bd = pfal_base(cell)
+    return FANOUT.get(bd[1], 1) if bd else 1
 
 
 def _n(s: str) -> str:
@@ -84,39 +109,155 @@ def _inst(name, ports, nodes, sub):
     return f"{name} {' '.join(nodes[p] for p in ports)} {sub}"
 
 
+def random_share(m: CellModel, y: str) -> float:
+    """Share of cycles in which output y toggles under uniform random input
+    vectors: 2 p (1 - p), p the share of vectors with y = 1."""
+    vecs = m.vectors()
+    p = sum(m.function(v)[y] for v in vecs) / len(vecs)
+    return 2 * p * (1 - p)
+
+
+# A binary de Bruijn cycle of order 3: every run of three bits once in eight
+# cycles. A stage's energy depends on its inputs' history over more than one
+# cycle (whether the driver's |Vtp| residue survives, whether the cell's own
+# rail repeats): pfal_buf_1 on this sequence in both bench contexts costs
+# 1.850 / 2.494 fJ at 10 / 3.16 ns, against 1.85 / 2.48 fJ as the mean stage
+# of an 8-stage pipeline over 64 random cycles (benchmarks/pipeline_energy.py)
+# and 1.60 / 2.23 fJ on the earlier one-pass sequence.
+DE_BRUIJN_3 = (0, 0, 0, 1, 0, 1, 1, 1)
+
+
+@functools.lru_cache(maxsize=None)
+def _sequence(name: str) -> tuple[tuple[int, ...], ...]:
+    m = cell_model_of(name)
+    n = len(DE_BRUIJN_3)
+    variants = []
+    for seq in (DE_BRUIJN_3, DE_BRUIJN_3[::-1]):
+        for inv in (0, 1):
+            for r in range(n):
+                variants.append(tuple(seq[(k + r) % n] ^ inv for k in range(n)))
+    variants = list(dict.fromkeys(variants))
+    k = len(m.inputs)
+    want = {y: random_share(m, y) for y in m.outputs}
+    p1 = {y: sum(m.function(v)[y] for v in m.vectors()) / len(m.vectors()) for y in m.outputs}
+    best, best_key = None, None
+    # the first input's stream is fixed: rotating every stream together is the same cycle
+    for rest in itertools.product(variants, repeat=k - 1):
+        streams = (DE_BRUIJN_3,) + rest
+        vecs = [dict(zip(m.inputs, (s[c] for s in streams))) for c in range(n)]
+        missing = len(m.vectors()) - len({tuple(v.values()) for v in vecs})
+        key_t = key_w = 0.0
+        for y in m.outputs:
+            o = [m.function(v)[y] for v in vecs]
+            key_t += abs(sum(o[c - 1] != o[c] for c in range(n)) / n - want[y])
+            # three-cycle windows of the output against iid bits with its p
+            for w in itertools.product((0, 1), repeat=3):
+                got = sum(tuple(o[(c + d) % n] for d in range(3)) == w for c in range(n)) / n
+                exp = 1.0
+                for b in w:
+                    exp *= p1[y] if b else 1 - p1[y]
+                key_w += abs(got - exp)
+        key = (missing, round(key_t, 9), round(key_w, 9))
+        if best_key is None or key < best_key:
+            best, best_key = streams, key
+    return tuple(tuple(s[c] for s in best) for c in range(n))
+
+
+def sequence(m: CellModel) -> list[dict]:
+    """The vectors in the order the bench applies them, read as a cycle (the
+    last one is also the warm-up before the first): eight cycles in which
+    every input carries the order-3 de Bruijn cycle (a rotation, reversal or
+    complement of DE_BRUIJN_3 of its own), chosen so that every input vector
+    occurs where eight cycles allow, then so that each output toggles in the
+    share of cycles uniform random data gives it (random_share), then so that
+    its runs of three cycles come as often as random data makes them."""
+    return [dict(zip(m.inputs, bits)) for bits in _sequence(m.name)]
+
+
+# Context of the cell under test: its inputs come either from a driver buf
+# fed by ideal sources ("1": that driver keeps its |Vtp| residue, which then
+# drains the cell's own residue through the cell's tree during its wait) or
+# from a driver that is itself driven by a buf ("2": the driver's residue was
+# drained, the cell keeps its own). In a long pipeline these alternate stage
+# by stage (benchmarks/pipeline_energy.py: 1.33 / 2.96 fJ for pfal_buf_1 at
+# 10 ns, alternating data), so the cell's energy is the mean of the two and
+# its function must hold in both. conv and sense have one context.
+CONTEXTS = ("1", "2")
+
+
+def contexts_of(m: CellModel) -> tuple[str, ...]:
+    return CONTEXTS if m.kind == "pfal" else CONTEXTS[:1]
+
+
+def ctx_nodes(m: CellModel, ctx: str) -> dict[str, str]:
+    """Bench nodes of the cell under test in context ctx."""
+    nodes = pin_nodes(m)
+    if ctx == CONTEXTS[0]:
+        return nodes
+    out = {}
+    for port, node in nodes.items():
+        if node == "0":
+            out[port] = node
+        elif node == "pc2":
+            out[port] = "pc2b"
+        elif node == "vdut":
+            out[port] = "vdutb"
+        else:
+            out[port] = node + "_b"
+    return out
+
+
+def ctx_names(ctx: str) -> dict[str, str]:
+    """Wave names of the cell's own supplies in context ctx."""
+    if ctx == CONTEXTS[0]:
+        return {}
+    return {"v(pc2)": "v(pc2b)", "i(vpc2)": "i(vpc2b)", "i(vdut)": "i(vdutb)"}
+
+
 def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, out: Path,
                raw: Path, vdd: float | None = None, temp: float | None = None, swap=None,
-               extra_load_ff: float = 0.0) -> dict:
+               extra_load_ff: float = 0.0, seq=None) -> dict:
     """Write the deck; return the plan (windows, vectors, node names).
 
     swap: optional list of (port, port) pairs of the cell under test whose
     bench nodes are exchanged: a damaged copy, for the negative tests.
     extra_load_ff: a capacitor to ground on every output rail, beside the
-    load stage (the Liberty tables' second load point)."""
+    load stage (the Liberty tables' second load point).
+    seq: the vectors in order (default sequence(m)); the last is also the
+    warm-up."""
     vdd, temp = corner_supply(corner, vdd, temp)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     vecs = m.vectors()
-    seq = [vecs[-1]] + vecs          # warm-up, then every vector
+    order = list(seq or sequence(m))
+    seq = [order[-1]] + order        # warm-up, then the sequence
+    ctxs = contexts_of(m)
     dut_ports = subckt_ports(dut_net, m.top)
     buf_ports = subckt_ports(buf_net, BUF_TOP)
-    nodes = pin_nodes(m)
     if swap and isinstance(swap[0], str):
         swap = [swap]                       # one pair given as ("A", "A_N")
     swap = [tuple(p) for p in (swap or [])]
-    for a, b in swap:
-        nodes[a], nodes[b] = nodes[b], nodes[a]
+    cnodes = {}
+    for c in ctxs:
+        cnodes[c] = ctx_nodes(m, c)
+        for a, b in swap:
+            cnodes[c][a], cnodes[c][b] = cnodes[c][b], cnodes[c][a]
+    nodes = cnodes[ctxs[0]]
     L = [f"* busizer charz: {m.top} corner={corner} ramps={','.join(f'{r:.4g}' for r in ramps)}",
          lib_line(corner), f'.include "{Path(dut_net).resolve()}"']
     if Path(buf_net).resolve() != Path(dut_net).resolve():
         L.append(f'.include "{Path(buf_net).resolve()}"')
     L += [f".temp {temp}", f"Vdd vdd 0 {vdd}", f"Vdut vdut 0 {vdd}"]
+    if len(ctxs) > 1:
+        L.append(f"Vdutb vdutb 0 {vdd}")
 
     # ---- power clocks and stimuli, block by block
     pc_pts = {p: [] for p in range(4)}
     in_pts: dict[str, list] = {}
     blocks = []
-    t = 0.0
+    # one quarter period of lead: context 2's ideal sources evaluate a
+    # phase before the first cycle
+    t = ramps[0]
     for r in ramps:
         ck = FourPhaseClock(r)
         T = ck.period
@@ -132,6 +273,9 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
                         pts = in_pts.setdefault(rail, [])
                         if v[x] == pol:
                             pts += ck.trapezoid(S + k * T, vdd)
+                            if len(ctxs) > 1:
+                                in_pts.setdefault(rail + "_b", []).extend(
+                                    ck.trapezoid(S + k * T - ck.shift(1), vdd))
                 else:
                     # static D: changes at the start of the cell's wait before cycle k
                     t_change = S + ck.shift(2) + k * T - r
@@ -149,6 +293,8 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     tstop = t
     for p in range(4):
         L.append(f"Vpc{p} pc{p} 0 {pwl(pc_pts[p])}")
+    if len(ctxs) > 1:
+        L.append(f"Vpc2b pc2b 0 {pwl(pc_pts[2])}")
     for node, pts in sorted(in_pts.items()):
         if m.dual_rail_in:
             L.append(f"V{node} {node} 0 {pwl(pts)}")
@@ -157,33 +303,46 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
             L.append(f"V{node} {node} 0 {pwl(pts + [(tstop, pts[-1][1])])}")
 
     # ---- drivers (phase 1) and input ammeters
-    ammeters = {}
-    if m.dual_rail_in:
-        for x in m.inputs:
-            nx = _n(x)
-            bn = {"A": f"i_{nx}", "A_N": f"i_{nx}_n", "Y": f"d_{nx}", "Y_N": f"d_{nx}_n",
-                  "PC": "pc1", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-            L.append(_inst(f"Xdrv_{nx}", buf_ports, bn, BUF_TOP))
-            for pin, dn in ((x, f"d_{nx}"), (x + "_N", f"d_{nx}_n")):
-                src = f"vam_{_n(pin)}"
-                L.append(f"{src} {dn} {pin_nodes(m)[pin]} 0")
-                ammeters[pin] = src
+    ammeters = {c: {} for c in ctxs}
+    for c in ctxs:
+        b = "" if c == ctxs[0] else "_b"
+        if m.dual_rail_in:
+            for x in m.inputs:
+                nx = _n(x)
+                src_t, src_f = f"i_{nx}{b}", f"i_{nx}_n{b}"
+                if b:
+                    # context 2: a pre-driver buf on phase 0 between the ideal
+                    # sources (phase 3 of the cycle before) and the driver
+                    bn = {"A": src_t, "A_N": src_f, "Y": f"e_{nx}", "Y_N": f"e_{nx}_n",
+                          "PC": "pc0", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+                    L.append(_inst(f"Xpre_{nx}", buf_ports, bn, BUF_TOP))
+                    src_t, src_f = f"e_{nx}", f"e_{nx}_n"
+                bn = {"A": src_t, "A_N": src_f, "Y": f"d_{nx}{b}", "Y_N": f"d_{nx}_n{b}",
+                      "PC": "pc1", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+                L.append(_inst(f"Xdrv_{nx}{b}", buf_ports, bn, BUF_TOP))
+                for pin, dn in ((x, f"d_{nx}{b}"), (x + "_N", f"d_{nx}_n{b}")):
+                    src = f"vam_{_n(pin)}{b}"
+                    L.append(f"{src} {dn} {ctx_nodes(m, c)[pin]} 0")
+                    ammeters[c][pin] = src
 
-    # ---- the cell under test (phase 2)
-    L.append(_inst("Xdut", dut_ports, nodes, m.top))
+        # ---- the cell under test (phase 2)
+        L.append(_inst(f"Xdut{b}", dut_ports, cnodes[c], m.top))
 
-    # ---- loads (phase 3) or a stated capacitance
-    if m.dual_rail_out:
-        for y in m.outputs:
-            ny = _n(y)
-            bn = {"A": f"o_{ny}", "A_N": f"o_{ny}_n", "Y": f"l_{ny}", "Y_N": f"l_{ny}_n",
-                  "PC": "pc3", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-            L.append(_inst(f"Xload_{ny}", buf_ports, bn, BUF_TOP))
-            if extra_load_ff:
-                L += [f"Cx_{ny} o_{ny} 0 {extra_load_ff:g}f", f"Cx_{ny}_n o_{ny}_n 0 {extra_load_ff:g}f"]
-    else:
-        for y in m.outputs:
-            L.append(f"Cload_{_n(y)} o_{_n(y)} 0 {SENSE_LOAD_FF + extra_load_ff:g}f")
+        # ---- loads (phase 3) or a stated capacitance
+        if m.dual_rail_out:
+            for y in m.outputs:
+                ny = _n(y) + b
+                for j in range(fanout(m.name)):
+                    bn = {"A": f"o_{ny}", "A_N": f"o_{_n(y)}_n{b}", "Y": f"l_{ny}_{j}",
+                          "Y_N": f"l_{_n(y)}_n{b}_{j}",
+                          "PC": "pc3", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+                    L.append(_inst(f"Xload_{ny}" + (f"_{j}" if j else ""), buf_ports, bn, BUF_TOP))
+                if extra_load_ff:
+                    L += [f"Cx_{ny} o_{ny} 0 {extra_load_ff:g}f",
+                          f"Cx_{_n(y)}_n{b} o_{_n(y)}_n{b} 0 {extra_load_ff:g}f"]
+        else:
+            for y in m.outputs:
+                L.append(f"Cload_{_n(y)} o_{_n(y)} 0 {SENSE_LOAD_FF + extra_load_ff:g}f")
 
     # ---- leakage copies (a second deck, run after the transient)
     K = [f"* busizer charz leakage: {m.top} corner={corner}", lib_line(corner),
@@ -220,24 +379,35 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     # ---- analysis
     rmin = min(ramps)
     saves = ["v(pc1)", "i(vpc1)", "v(pc2)", "i(vpc2)", "v(pc3)", "i(vpc3)", "i(vdut)"]
-    for x in m.inputs:
-        pins = [x, x + "_N"] if m.dual_rail_in else [x]
-        saves += [f"v({pin_nodes(m)[p]})" for p in pins]
-        saves += [f"i({ammeters[p]})" for p in pins if p in ammeters]
-        if not m.dual_rail_in:
-            saves.append(f"i(vp_{_n(x)})")
-    for y in m.outputs:
-        saves.append(f"v(o_{_n(y)})")
-        if m.dual_rail_out:
-            saves.append(f"v(o_{_n(y)}_n)")
+    if len(ctxs) > 1:
+        saves += ["v(pc2b)", "i(vpc2b)", "i(vdutb)"]
+    for c in ctxs:
+        cn = ctx_nodes(m, c)
+        for x in m.inputs:
+            pins = [x, x + "_N"] if m.dual_rail_in else [x]
+            saves += [f"v({cn[p]})" for p in pins]
+            saves += [f"i({ammeters[c][p]})" for p in pins if p in ammeters[c]]
+            if not m.dual_rail_in:
+                saves.append(f"i(vp_{_n(x)})")
+        for y in m.outputs:
+            saves.append(f"v({cn[y]})")
+            if m.dual_rail_out:
+                saves.append(f"v({cn[y + '_N']})")
     L.append(".options reltol=1e-4 abstol=1e-14 chgtol=1e-17")
     L.append(".save " + " ".join(saves))
-    L.append(f".tran {rmin / 100:.4g} {tstop:.6g} 0 {rmin / 50:.4g}")
+    # Largest step: a fiftieth of the slowest ramp; the step control
+    # (reltol 1e-4) and the PWL corners set the step inside the fast blocks.
+    # Measured against a fiftieth of the fastest ramp on pfal_xor2_1 and
+    # pfal_fa_1 at tt: energies within 0.07 %, settling within 4 ps, the same
+    # violations, in half the time.
+    L.append(f".tran {rmin / 100:.4g} {tstop:.6g} 0 {max(ramps) / 50:.4g}")
     L.append(".end")
     out.write_text("\n".join(L) + "\n")
     return {"cell": m.name, "top": m.top, "corner": corner, "vdd": vdd, "temp": temp,
             "extra_load_ff": extra_load_ff,
-            "blocks": blocks, "tstop": tstop, "ammeters": ammeters, "nodes": pin_nodes(m),
-            "swap": [list(p) for p in swap] or None, "n_vectors": len(vecs), "vectors": vecs,
+            "blocks": blocks, "tstop": tstop, "ammeters": ammeters[ctxs[0]], "nodes": pin_nodes(m),
+            "contexts": {c: {"nodes": ctx_nodes(m, c), "ammeters": ammeters[c], "names": ctx_names(c)}
+                         for c in ctxs},
+            "swap": [list(p) for p in swap] or None, "n_vectors": len(vecs), "vectors": vecs, "sequence": order,
             "deck": str(out), "raw": str(raw), "leak_deck": str(leak_deck),
             "leak_raw": str(leak_raw)}

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from ..signoff.common import run_tool
 from ..signoff.spice import SPICEINIT, corner_supply
-from .bench import BUF_CELL, BUF_TOP, LOADS_FF, SENSE_LOAD_FF, write_deck
+from .bench import BUF_CELL, BUF_TOP, LOADS_FF, SENSE_LOAD_FF, fanout, write_deck
 from .cellmodel import cell_model
 from .clock import CORNERS, PHASES, RAMPS, SPECIFIED_RAMPS
 from .measure import Wave, measure
@@ -69,19 +69,21 @@ def run_dir(top: str, corner: str, tag: str | None) -> Path:
 
 def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str | None = None,
                  dut_netlist=None, vdd: float | None = None, temp: float | None = None, save: bool = True,
-                 log=print, loads=(0.0,)) -> list[Result]:
+                 log=print, loads=(0.0,), leakage: bool = True, buf_netlist=None) -> list[Result]:
     """Simulate the extracted cell at one corner for every ramp and vector
     in one ngspice session per load point (extra output capacitance in fF,
     see bench.LOADS_FF); measure and check it. Writes
     build/charz/<cell>.<corner>.json unless swap/tag/dut_netlist make it a
-    non-library run."""
+    non-library run. leakage=False skips the leakage deck (leakage_nw is
+    then None): the sizing loop's points need no leakage. buf_netlist: the
+    driver and load stage's netlist (default: the library's pfal_buf_1)."""
     m = cell_model(cell)
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r}: choose one of {CORNERS}")
     vdd, temp = corner_supply(corner, vdd, temp)
     _say(log, f"{m.name} {corner}: extracted netlist")
     dut = Path(dut_netlist) if dut_netlist else extracted_netlist(m.name)
-    buf = extracted_netlist(BUF_CELL)
+    buf = Path(buf_netlist) if buf_netlist else extracted_netlist(BUF_CELL)
     wd = run_dir(m.top, corner, tag)
     (wd / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -102,7 +104,7 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
                   f"+{cx:g} fF, {plan['tstop'] * 1e9:.0f} ns")
         run = run_tool(["ngspice", "-b", "-r", raw.name, deck.name], cwd=wd, env=env,
                        log=wd / f"{stem}.ngspice.log")
-        if run.returncode == 0 and raw.exists() and leak_wave is None:
+        if run.returncode == 0 and raw.exists() and leak_wave is None and leakage:
             # leakage does not depend on the load: one run
             lrun = run_tool(["ngspice", "-b", "-r", leak_raw.name, Path(plan["leak_deck"]).name],
                             cwd=wd, env=env, log=wd / "charz.leak.ngspice.log")
@@ -112,11 +114,13 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
             run.stderr += lrun.stderr
             if run.returncode == 0 and leak_raw.exists():
                 leak_wave = Wave(read_raw(leak_raw))
-        if run.returncode != 0 or not raw.exists() or leak_wave is None:
+        if run.returncode != 0 or not raw.exists() or (leakage and leak_wave is None):
             tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
             raise RuntimeError(f"ngspice failed on {deck} (rc={run.returncode}):\n{tail}")
         rows = measure(plan, m, Wave(read_raw(raw)), leak_wave)
-        load = (f"PFAL buf ({BUF_TOP}, extracted) on the next phase per output pair"
+        k = fanout(m.name)
+        load = (f"{k if k > 1 else ''}{' ' if k > 1 else ''}PFAL buf{'s' if k > 1 else ''} ({BUF_TOP}, "
+                f"extracted) on the next phase per output pair"
                 if m.dual_rail_out else f"{SENSE_LOAD_FF} fF")
         if cx:
             load += f" + {cx:g} fF per rail"
@@ -124,7 +128,8 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
                      sim_seconds=run.seconds, load=load, netlist=str(dut), raw=str(raw),
                      extra_load_ff=cx,
                      extra={"swap": plan["swap"], "window_ns": [blk["start"] * 1e9, blk["end"] * 1e9],
-                            "stem": stem},
+                            "stem": stem, "contexts": row.pop("contexts", None),
+                            "sequence": [_vec(v) for v in plan["sequence"]]},
                      **row) for row, blk in zip(rows, plan["blocks"])]
         for r in rs:
             _say(log, f"{m.name} {corner} ramp {r.ramp_ns:.3g} ns +{cx:g} fF: E={r.energy_fj:.3f} fJ "
@@ -134,6 +139,10 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
     if save and not (swap or tag or dut_netlist):
         write_json(results, charz_dir() / f"{m.name}.{corner}.json")
     return results
+
+
+def _vec(v: dict) -> str:
+    return "".join(str(b) for b in v.values())
 
 
 def _f(x, fmt=".3f"):

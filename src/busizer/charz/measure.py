@@ -72,16 +72,92 @@ def _vec_label(v: dict) -> str:
         " ".join(f"{k}={b}" for k, b in v.items())
 
 
+class _Renamed(Wave):
+    """The same waveforms with some names redirected (a bench context's own
+    supplies read under the names measure uses)."""
+
+    def __init__(self, wave: Wave, names: dict[str, str]):
+        self.v, self.t, self.names = wave.v, wave.t, names
+
+    def __call__(self, name: str) -> np.ndarray:
+        return self.v[self.names.get(name.lower(), name.lower())]
+
+
 def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
-    """One dict per ramp block (Result fields, see core.Result)."""
+    """One dict per ramp block (Result fields, see core.Result): the mean of
+    the bench's contexts (bench.CONTEXTS) for energies and capacitances, the
+    worst of them for every limit, every context's violations."""
+    ctxs = plan.get("contexts") or {"1": {"nodes": plan["nodes"], "ammeters": plan["ammeters"], "names": {}}}
+    per = []
+    for k, c in ctxs.items():
+        p = dict(plan, nodes=c["nodes"], ammeters=c["ammeters"])
+        rows = _measure(p, model, _Renamed(wave, c["names"]) if c["names"] else wave, leak_wave)
+        if len(ctxs) > 1:
+            for r in rows:
+                r["violations"] = [_tag(v, k) for v in r["violations"]]
+                r["contexts"] = {k: {"energy_fj": r["energy_fj"], "functional": r["functional"]}}
+        per.append(rows)
+    return [_combine(rs) for rs in zip(*per)]
+
+
+def _tag(violation: str, ctx: str) -> str:
+    head, sep, tail = violation.partition(": ")
+    return f"{head}: [{ctx} driver stage(s)] {tail}" if sep else f"[{ctx} driver stage(s)] {violation}"
+
+
+def _combine(rows: list[dict]) -> dict:
+    if len(rows) == 1:
+        return rows[0]
+    out = dict(rows[0])
+    mean = lambda k: float(np.mean([r[k] for r in rows]))
+    for k in ("energy_fj", "energy_pc_fj", "energy_vpwr_fj", "energy_drivers_fj", "energy_loads_fj"):
+        out[k] = mean(k)
+    out["energy_fj_min"] = min(r["energy_fj_min"] for r in rows)
+    out["energy_fj_max"] = max(r["energy_fj_max"] for r in rows)
+    pv = {}
+    for r in rows:
+        for e in r["energy_per_vector"]:
+            pv.setdefault(_vec_label(e["vector"]), (e["vector"], []))[1].append(e["energy_fj"])
+    out["energy_per_vector"] = [{"vector": v, "energy_fj": float(np.mean(es))} for v, es in pv.values()]
+    sm = [r["settle_ns_max"] for r in rows]
+    out["settle_ns_max"] = None if None in sm else max(sm)
+    sn = [r["settle_ns_mean"] for r in rows if r["settle_ns_mean"] is not None]
+    out["settle_ns_mean"] = float(np.mean(sn)) if sn else None
+    for k, fn in (("swing_v_min", min), ("reset_hi_v_max", max), ("reset_lo_v_max", max)):
+        xs = [r[k] for r in rows if r[k] is not None]
+        out[k] = fn(xs) if xs else None
+    out["cin_ff"] = {p: float(np.mean([r["cin_ff"][p] for r in rows if p in r["cin_ff"]]))
+                     for p in rows[0]["cin_ff"]}
+    pcs = [r["pc_cap_ff"] for r in rows if r["pc_cap_ff"] is not None]
+    out["pc_cap_ff"] = float(np.mean(pcs)) if pcs else None
+    arcs: dict = {}
+    for r in rows:
+        for y, a in r["arcs_ns"].items():
+            for k, v in a.items():
+                _worst(arcs.setdefault(y, {}), k, v)
+    out["arcs_ns"] = arcs
+    margins: dict = {}
+    for r in rows:
+        for x, c in r["margins_ns"].items():
+            for k, v in c.items():
+                d = margins.setdefault(x, {})
+                d[k] = v if d.get(k) is None else min(d[k], v)    # the smaller margin kept
+    out["margins_ns"] = margins
+    out["violations"] = [v for r in rows for v in r["violations"]]
+    out["functional"] = all(r["functional"] for r in rows)
+    out["contexts"] = {k: v for r in rows for k, v in r["contexts"].items()}
+    return out
+
+
+def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
     vdd = plan["vdd"]
     nodes = plan["nodes"]
     out = []
     # leakage: steady currents of the latched copies at the end of their run
     lw = leak_wave
-    tend = float(lw.t[-1])
     leak = []
-    for j in range(plan["n_vectors"]):
+    for j in range(plan["n_vectors"] if lw is not None else 0):
+        tend = float(lw.t[-1])
         i_pc = lw.integral(lw(f"i(vkpc{j})"), tend * 0.9, tend) / (0.1 * tend)
         i_vp = lw.integral(lw(f"i(vkvp{j})"), tend * 0.9, tend) / (0.1 * tend)
         leak.append(-vdd * (i_pc + i_vp))
@@ -230,7 +306,7 @@ def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
             "reset_hi_v_max": float(max(res_hi)) if res_hi else None,
             "reset_lo_v_max": float(max(res_lo)) if res_lo else None,
             "cin_ff": {p: float(np.mean(c)) * 1e15 for p, c in cin_q.items() if c},
-            "leakage_nw": float(np.mean(leak)) * 1e9,
+            "leakage_nw": float(np.mean(leak)) * 1e9 if leak else None,
             "pc_cap_ff": float(np.mean(q_pc)) * 1e15 if q_pc else None,
             "arcs_ns": {y: {k: v * 1e9 for k, v in a.items()} for y, a in arcs.items()},
             # setup/hold stored as negated margins (worst = largest); flip back

@@ -114,3 +114,40 @@ def extraction(cell: str) -> dict[str, Path]:
 def extracted_netlist(cell: str) -> Path:
     """Path of the R+C extracted SPICE netlist of layout cell `cell` ('pfal_buf_1')."""
     return extraction(cell)["pex"]
+
+
+def extract_drawn(gcell, top: str, outdir: Path) -> dict[str, Path]:
+    """The same extraction flow as `extraction` for a cell drawn outside the
+    library (a sizing point): GDS and netlists under outdir, Magic in a
+    private tree there. Returns {'gds', 'lvs', 'pex', 'conly'}."""
+    from ..layout.geom import new_library, write_library
+    from ..signoff.magic import extract
+
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    gds = outdir / f"{top}.gds"
+    lib = new_library(top)
+    lib.add(gcell)
+    tmp = gds.with_suffix(f".gds.{os.getpid()}.new")    # workers may draw the same cell at once
+    write_library(lib, tmp)
+    out = {"gds": gds}
+    for k in ("lvs", "pex", "conly"):
+        out[k] = outdir / f"{top}.{k}.spice"
+    h = hashlib.sha256(tmp.read_bytes())
+    for f in _FLOW:
+        h.update(f.read_bytes())
+    stamp = outdir / f"{top}.sha256"
+    if stamp.exists() and stamp.read_text().strip() == h.hexdigest() and all(p.exists() for p in out.values()):
+        tmp.unlink()
+        return out
+    stamp.unlink(missing_ok=True)
+    os.replace(tmp, gds)
+    with _private_build(outdir / "_ext"):
+        res = extract(gds, top, pex=True)
+    got = {k: res.details.get(f"{k}_spice") for k in ("lvs", "pex", "conly")}
+    if not res.passed or any(not v or not Path(v).exists() for v in got.values()):
+        raise RuntimeError(f"extraction of {top} failed: {res.summary()} (see {res.workdir}/magic.log)")
+    for k, v in got.items():
+        shutil.copyfile(v, out[k])
+    stamp.write_text(h.hexdigest() + "\n")
+    return out

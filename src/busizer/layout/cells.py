@@ -14,7 +14,7 @@ from ..cells import PFAL_CELLS
 from ..interface_cells import INTERFACE_CELLS
 from ..netlist import Circuit
 from ..pfal import pfal_circuit
-from ..sizing import DRIVES
+from ..sizing import DRIVES, for_cell, load_record
 from .generator import CellLayout, CellSpec, draw_fill, draw_tap
 from ..rules import L
 from .geom import NM, new_library, write_library
@@ -26,8 +26,10 @@ TAP = "tap_1"
 PFAL = [names.pfal(n) for n in PFAL_CELLS]
 INTERFACE = list(INTERFACE_CELLS)
 CELL_NAMES = STATIC + PFAL
-# Interface cells and larger drives, listed after the static and x1 PFAL cells.
-EXTRA_CELLS = INTERFACE + ["pfal_buf_2"]
+# Interface cells and larger drives (an x2 of every PFAL function, sized for
+# four PFAL loads: charz.bench.FANOUT), listed after the static and x1 PFAL cells.
+PFAL_X2 = [names.pfal(n, 2) for n in PFAL_CELLS]
+EXTRA_CELLS = INTERFACE + PFAL_X2
 LAYOUT_CELLS = CELL_NAMES + EXTRA_CELLS
 
 
@@ -46,9 +48,9 @@ def circuit(cell: str) -> Circuit:
     """
     if cell.startswith("pfal_"):
         base, drive = names.pfal_base(cell) or (cell, 0)
-        if base not in PFAL_CELLS or drive not in DRIVES:
+        if base not in PFAL_CELLS or (drive not in DRIVES and f"pfal_{base}_{drive}" not in load_record()):
             raise KeyError(f"unknown PFAL cell {cell!r}")
-        c = pfal_circuit(base, DRIVES[drive])
+        c = pfal_circuit(base, for_cell(base, drive))
     elif cell in INTERFACE_CELLS:
         c = INTERFACE_CELLS[cell]()
     elif cell in sc.STATIC_CELLS:
@@ -71,7 +73,7 @@ def build_cell(cell: str) -> gdstk.Cell:
     return layout(cell).draw().cell
 
 
-_LAYOUTS: dict[str, CellLayout] = {}
+_LAYOUTS: dict[tuple[str, str], CellLayout] = {}
 # Placements on disk, keyed by the generator's sources and the cell's spec, so
 # that the processes of one `make library` / `make test` run (check, block,
 # views, the tests) place each cell once. BUSIZER_LAYOUT_CACHE=0 turns it off
@@ -93,19 +95,23 @@ def _cache_path(spec: CellSpec) -> Path | None:
 def layout(cell: str) -> CellLayout:
     """Placed and routed cell (cached in the process and under build/cache:
     placement is deterministic and the slow part)."""
-    if cell not in _LAYOUTS:
-        spec = CellSpec(gds_name(cell), circuit(cell), min_sites=sc.DECAP_SITES.get(cell, 0))
+    # keyed by the spec too: the sizing record can change a cell's widths
+    # within one process (busizer size sizes pfal_buf_1 first, then the
+    # others among its new drawing)
+    spec = CellSpec(gds_name(cell), circuit(cell), min_sites=sc.DECAP_SITES.get(cell, 0))
+    key = (cell, repr(spec))
+    if key not in _LAYOUTS:
         p = _cache_path(spec)
         if p is not None and p.exists():
-            _LAYOUTS[cell] = pickle.loads(p.read_bytes())
+            _LAYOUTS[key] = pickle.loads(p.read_bytes())
         else:
-            _LAYOUTS[cell] = CellLayout(spec)
+            _LAYOUTS[key] = CellLayout(spec)
             if p is not None:
                 p.parent.mkdir(parents=True, exist_ok=True)
                 tmp = p.with_suffix(f".{os.getpid()}.tmp")
-                tmp.write_bytes(pickle.dumps(_LAYOUTS[cell]))
+                tmp.write_bytes(pickle.dumps(_LAYOUTS[key]))
                 os.replace(tmp, p)
-    return _LAYOUTS[cell]
+    return _LAYOUTS[key]
 
 
 def warm(cells=None) -> None:

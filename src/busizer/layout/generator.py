@@ -1060,6 +1060,18 @@ def plan_frame(rows: dict[str, list[Device]]) -> Frame:
     return Frame(n_top, n_pc, p_bot, p_pc)
 
 
+def _floored(rows: dict[str, list[Device]], floor: int) -> dict[str, list[Device]]:
+    """The rows as plan_frame sees them with every device at least `floor`
+    wide: the frame of wider devices, in which narrow ones are drawn with the
+    same diffusion tops (nMOS) and bottoms (pMOS). Narrow devices in the
+    tight frame leave the gate contacts and straps where fewer tracks
+    route; measured: pfal_xor2 at 0.42 um everywhere took 13 sites in its
+    own frame and 11 in the 0.84 um one."""
+    if not floor:
+        return rows
+    return {k: [dataclasses.replace(d, w_nm=max(d.w_nm, floor)) for d in v] for k, v in rows.items()}
+
+
 class CellLayout:
     """Placement + routing + drawing of one transistor-level cell.
 
@@ -1146,21 +1158,26 @@ class CellLayout:
                     rows = {"n0": [d for st in split[0] for d in st.devices], "p": pd}
                     if nrows == 2:
                         rows["n1"] = [d for st in split[1] for d in st.devices]
-                    try:
-                        fr = plan_frame(rows)
-                    except LayoutError:
-                        continue
-                    for pv in (pstrips, reverse_strips(pstrips)):
-                        strips = {"n0": split[0], "p": pv}
-                        if nrows == 2:
-                            strips["n1"] = split[1]
-                        key = tuple((r, tuple((tuple(st.nets), tuple(d.name for d in st.devices)) for st in s))
-                                    for r, s in sorted(strips.items()))
-                        if key in seen:
+                    frames = []
+                    for floor in (0,) + T.FRAME_W_FLOORS:
+                        try:
+                            fr = plan_frame(_floored(rows, floor))
+                        except LayoutError:
                             continue
-                        seen.add(key)
-                        lb = max(strips_ncols(s) for s in strips.values())
-                        out.append((lb, len(out), strips, fr))
+                        if fr not in frames:
+                            frames.append(fr)
+                    for fr in frames:
+                        for pv in (pstrips, reverse_strips(pstrips)):
+                            strips = {"n0": split[0], "p": pv}
+                            if nrows == 2:
+                                strips["n1"] = split[1]
+                            key = tuple((r, tuple((tuple(st.nets), tuple(d.name for d in st.devices)) for st in s))
+                                        for r, s in sorted(strips.items())) + (repr(fr),)
+                            if key in seen:
+                                continue
+                            seen.add(key)
+                            lb = max(strips_ncols(s) for s in strips.values())
+                            out.append((lb, len(out), strips, fr))
         out.sort(key=lambda c: c[:2])
         return [(lb, strips, fr) for lb, _, strips, fr in out]
 
@@ -1214,14 +1231,20 @@ class CellLayout:
             for tv in (ta, reverse_strips(ta)):
                 for pv in (pa + pb, pa + reverse_strips(pb), reverse_strips(pa) + pb):
                     strips = {"n0": la + tv, "n1": tb + lb, "p": pv}
-                    try:
-                        fr = plan_frame({k: [d for st in v for d in st.devices] for k, v in strips.items()})
-                    except LayoutError:
-                        continue
-                    lim = best[0][0] - 1 if best else limit
-                    res = self._place_and_route(strips, fr, lim, from_right=True)
-                    if res is not None and (best is None or res[0] < best[0]):
-                        best = res
+                    frames = []
+                    for floor in (0,) + T.FRAME_W_FLOORS:
+                        try:
+                            fr = plan_frame(_floored({k: [d for st in v for d in st.devices]
+                                                      for k, v in strips.items()}, floor))
+                        except LayoutError:
+                            continue
+                        if fr not in frames:
+                            frames.append(fr)
+                    for fr in frames:
+                        lim = best[0][0] - 1 if best else limit
+                        res = self._place_and_route(strips, fr, lim, from_right=True)
+                        if res is not None and (best is None or res[0] < best[0]):
+                            best = res
         return best
 
     @staticmethod

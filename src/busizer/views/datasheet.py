@@ -165,10 +165,19 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
     if any(short in d.pfal for d in data.values()):
         m = cell_model(short)
         if m.clocked:
-            bench = ("Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase "
-                     "trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, "
-                     "mean over the input vectors; settling = start of evaluate to 90 % of the hold swing "
-                     "(worst); delay = PC at 50 % to the rising rail at 50 % (worst).")
+            from ..charz.bench import fanout
+            k = fanout(short)
+            load = "a PFAL buf load stage" if k == 1 else f"{k} PFAL buf load stages per output pair"
+            bench = ("Extracted R+C cell between PFAL driver stages and " + load + ", four-phase "
+                     "trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, "
+                     "or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC "
+                     "and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 "
+                     "de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold "
+                     "swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).")
+            if k > 1:
+                bench += (" With several loads their evaluate pushes more charge back into this cell's rails "
+                          "and PC than it draws, so its own net energy can be below zero; its loads pay it "
+                          "(their own figures count what they push into their driver).")
             dcol = "PC to out (ns)"
         else:
             from ..charz.bench import SENSE_LOAD_FF

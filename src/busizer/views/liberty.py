@@ -153,11 +153,13 @@ def complement_views(cells: list[CellView]) -> list[CellView]:
     from ..cells import COMPLEMENTS
     by_name = {c.name: c for c in cells}
     out = []
-    for alias, base in COMPLEMENTS.items():
-        cv = by_name.get(names.full(names.pfal(base)))
-        if cv is not None:
-            name = names.full(names.pfal(alias))
-            out.append(dataclasses.replace(cv, name=name, circuit=dataclasses.replace(cv.circuit, name=name)))
+    from ..sizing import DRIVES
+    for k in DRIVES:                 # every drive: busizer__pfal_nand2_1, .._2
+        for alias, base in COMPLEMENTS.items():
+            cv = by_name.get(names.full(names.pfal(base, k)))
+            if cv is not None:
+                name = names.full(names.pfal(alias, k))
+                out.append(dataclasses.replace(cv, name=name, circuit=dataclasses.replace(cv.circuit, name=name)))
     return out
 
 

@@ -7,8 +7,9 @@ the true rail Y at 50 %, ``cell_fall`` is PC at 50 % to the false rail Y_N
 at 50 % (the moment the dual-rail output says 0); transitions 20-80 % of
 the rail that rises. Y_N pins carry the same arcs with rise and fall
 exchanged. Tables run over PC's transition (20-80 %, i.e. 0.6 x the ramp)
-and the output load: the load stage (one PFAL buf, its measured input
-capacitance) alone and with LOADS_FF[1] more per rail. Only the specified
+and the output load: the load stage (one PFAL buf's measured input
+capacitance; four for an x2 cell, charz.bench.FANOUT) alone and with
+LOADS_FF[1] more per rail. Only the specified
 ramps (>= 3.16 ns) are tabled; every point tabled was functional in
 simulation, or nothing is written. Each cell's tables are cut, per corner,
 to what was measured to work: a ramp at which it fails with the load
@@ -37,7 +38,7 @@ from pathlib import Path
 from .. import names
 from ..cdl import write_atomic
 from ..cells import COMPLEMENTS
-from ..charz.bench import BUF_CELL, LOADS_FF, SENSE_LOAD_FF
+from ..charz.bench import BUF_CELL, LOADS_FF, SENSE_LOAD_FF, fanout
 from ..charz.clock import SPECIFIED_RAMPS, pvt
 from ..charz.core import load_results
 from ..charz.measure import SLEW_HI, SLEW_LO
@@ -194,13 +195,15 @@ def _grid(d: CornerData, cell: str, get) -> list[list[float]]:
     return [[get(d.point(cell, r, c)) for c in d.loads_for(cell)] for r in d.ramps_for(cell)]
 
 
-def _axes(d: CornerData, cell: str, base_pf: float) -> dict:
-    """index_1/index_2 of `cell`'s tables where they differ from the template's."""
+def _axes(d: CornerData, cell: str, base_pf: float, own_base: bool = False) -> dict:
+    """index_1/index_2 of `cell`'s tables where they differ from the
+    template's (own_base: the load stage is not the template's, e.g. an x2
+    cell's four PFAL bufs)."""
     ramps, loads = d.ramps_for(cell), d.loads_for(cell)
     out = {}
     if len(ramps) != len(SPECIFIED_RAMPS):
         out["index_1"] = [pc_slew_ns(r) for r in ramps]
-    if len(loads) != len(LOADS_FF):
+    if len(loads) != len(LOADS_FF) or own_base:
         out["index_2"] = [base_pf + c / 1000 for c in loads]
     return out
 
@@ -230,7 +233,9 @@ def _clocked_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
     cell, swapped = _base_and_swap(cv)
     nominal = d.nominal(cell)
     ramps = d.ramps_for(cell)
-    axes = _axes(d, cell, d.stage_load_pf())
+    # the load stage the cell was characterised with: fanout(cell) PFAL bufs
+    base_pf = fanout(cell) * d.stage_load_pf()
+    axes = _axes(d, cell, base_pf, own_base=fanout(cell) != 1)
     ramp_axis = {k: v for k, v in axes.items() if k == "index_1"}
     fn = functions(cv)
     L = []
@@ -259,7 +264,7 @@ def _clocked_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
             rise, fall = ("fall", "rise") if flip else ("rise", "fall")
             loads = d.loads_for(cell)
             L += [f"{I}  direction : output ;", f'{I}  function : "{fn[p.name]}" ;',
-                  f"{I}  max_capacitance : {_num(d.stage_load_pf() + loads[-1] / 1000)} ;",
+                  f"{I}  max_capacitance : {_num(base_pf + loads[-1] / 1000)} ;",
                   f"{I}  timing () {{", f'{I}    related_pin : "PC" ;', f"{I}    timing_type : rising_edge ;"]
             for lib_kind, ours in (("cell_rise", f"{rise}_delay"), ("rise_transition", f"{rise}_tran"),
                                    ("cell_fall", f"{fall}_delay"), ("fall_transition", f"{fall}_tran")):

@@ -8,6 +8,7 @@ cells:
   datasheets/<cell>.md (+ PNGs)    one page per cell
   reports/characterisation.md      the summary table
   reports/unmet.md                 the one list of unmet figures
+  reports/capacitance.md           node capacitance, schematic against layout
 
 `busizer views` writes them into the checkout (`make views`); `busizer
 views --check` (the last step of `make library`) writes them under
@@ -32,6 +33,7 @@ LIB_DIR = "lib"
 DATASHEET_DIR = "datasheets"
 REPORT = "reports/characterisation.md"
 UNMET = "reports/unmet.md"
+CAPACITANCE = "reports/capacitance.md"
 
 
 def _views():
@@ -101,6 +103,10 @@ def render(root: Path, corners=CORNERS, views=None, charz_root=None, datasheets:
         from .datasheet import write_datasheets
         write_datasheets(v.cells, data, root / DATASHEET_DIR, gdstk.read_gds(str(v.gds)), hd, log=log)
     out["report"] = write_report(root / REPORT, data)
+    from . import capacitance
+    write_atomic(root / CAPACITANCE, capacitance.markdown(
+        capacitance.rows([c for c in LAYOUT_CELLS if c.startswith("pfal_")])))
+    out["capacitance"] = root / CAPACITANCE
     write_atomic(root / UNMET, render_unmet(rows_for(data, hd)))
     out["unmet"] = root / UNMET
     return out
@@ -194,7 +200,7 @@ def compare_with_committed(repo: Path, out: dict[str, Path], gen_root: Path) -> 
     from .unmet import check_covered, parse
     probs = check_committed(repo, {k: p for k, p in out.items() if k == "lef" or k.startswith("lib_")
                                    or k == "verilog"})
-    for rel in (REPORT, UNMET):
+    for rel in (REPORT, UNMET, CAPACITANCE):
         c = repo / rel
         probs += ([f"{rel} is not committed"] if not c.exists()
                   else compare_text(c.read_text(), (gen_root / rel).read_text(), rel))

@@ -8,6 +8,7 @@ measured number. The rows come from the library's own measurements:
   a row, and the Liberty of that corner leaves it out (the cell's PC
   transition axis or its load axis is cut, and max_capacitance with it);
 * function at the 1 ns ramp at tt, which the sizing issue promises;
+* energy per cycle falling at every slower ramp at tt (the adiabatic trend);
 * the energy targets of the sizing issue (post-layout, tt, 10 ns);
 * an adiabatic cell that does not spend less energy per operation than its
   static sky130_fd_sc_hd equivalent at the same period and load.
@@ -107,6 +108,24 @@ def energy_rows(data: dict) -> list[Row]:
     return rows
 
 
+def ramp_rows(data: dict) -> list[Row]:
+    """The adiabatic trend the sizing issue promises: at tt, with the load
+    stage, energy per cycle falls at every slower ramp (1, 3.16, 10 ns)."""
+    d = data.get("tt")
+    rows = []
+    for cell, results in (d.pfal.items() if d else []):
+        if not cell.startswith("pfal_"):
+            continue            # conv and sense take static data: no adiabatic promise
+        es = sorted((r.ramp_ns, r.energy_fj) for r in results if not r.extra_load_ff)
+        if len(es) < 2 or all(a[1] > b[1] for a, b in zip(es, es[1:])):
+            continue
+        rows.append(Row("energy per cycle falls at every slower ramp (load stage)",
+                        " > ".join(f"E({t:.3g} ns)" for t, _ in es),
+                        " / ".join(f"{e:.2f}" for _, e in es) + " fJ", cell, pvt("tt").tag,
+                        "reports/characterisation.md"))
+    return rows
+
+
 # The static reference an adiabatic cell must beat: the kit cell's extracted
 # layout (like for like with ours) at random data (half the operations toggle).
 STATIC_REFERENCE = ("extracted", 0.5)
@@ -130,8 +149,51 @@ def static_rows(data: dict, hd: dict) -> list[Row]:
     return rows
 
 
-def rows_for(data: dict, hd: dict | None = None) -> list[Row]:
-    return function_rows(data) + energy_rows(data) + static_rows(data, hd or {})
+# The sizing loop's committed results (busizer size --write-record) and its
+# benchmark (benchmarks/size_point.py --write), read from the checkout.
+SIZING_DIR = Path(__file__).resolve().parents[3] / "reports" / "sizing"
+
+
+def sizing_rows(sizing_dir: Path = SIZING_DIR) -> list[Row]:
+    """The sizing issue's promises: for every PFAL cell (x1 and x2), a loop run whose
+    chosen point beats its start on the objective (fewer failing promised
+    points, then less energy at 3.16 ns, the cell's and its bench
+    neighbours'); a post-layout point evaluated in at most the benchmark's
+    target seconds."""
+    import csv
+    from ..layout.cells import LAYOUT_CELLS
+    rows = []
+    where = "reports/sizing/"
+    for cell in (c for c in LAYOUT_CELLS if c.startswith("pfal_")):
+        f = Path(sizing_dir) / f"{cell}.csv"
+        if not f.exists():
+            rows.append(Row("sizing loop run (busizer size)", "a chosen point", "not run", cell,
+                            pvt("tt").tag, where))
+            continue
+        rs = list(csv.DictReader(open(f)))
+        start = next((r for r in rs if r["role"] in ("start", "start+chosen")), None)
+        chosen = next((r for r in rs if r["role"] in ("chosen", "start+chosen")), None)
+        key = lambda r: (int(r["fails"]), float(r["objective_fJ"] or "inf"))
+        if start is None or chosen is None or not key(chosen) < key(start):
+            rows.append(Row("sizing loop: chosen point better than the start (failing points, objective)",
+                            "better", f"start {start and start['key']} {start and key(start)}, chosen "
+                            f"{chosen and chosen['key']} {chosen and key(chosen)}", cell, pvt("tt").tag,
+                            where + f.name))
+    b = Path(sizing_dir) / "benchmark.csv"
+    if not b.exists():
+        rows.append(Row("seconds per evaluated post-layout sizing point", "<= 10 s", "not measured",
+                        "pfal_xor2_1", pvt("tt").tag, "benchmarks/size_point.py"))
+    else:
+        for r in csv.DictReader(open(b)):
+            if float(r["measured_s"]) > float(r["target_s"]):
+                rows.append(Row(r["what"], f"<= {r['target_s']} s", f"{r['measured_s']} s on {r['cpus']} CPU(s)",
+                                r["cell"], pvt("tt").tag, "reports/sizing/benchmark.csv"))
+    return rows
+
+
+def rows_for(data: dict, hd: dict | None = None, sizing_dir: Path = SIZING_DIR) -> list[Row]:
+    return (function_rows(data) + ramp_rows(data) + energy_rows(data) + static_rows(data, hd or {})
+            + sizing_rows(sizing_dir))
 
 
 def check_shippable(data: dict) -> None:

@@ -184,10 +184,12 @@ def library_verilog(circuits: list[Circuit], timing=None) -> str:
             "`timescale 1ns / 1ps", ""]
     mods = [cell_module(c, timing) for c in circuits]
     by_name = {c.name: c for c in circuits}
-    for alias, base in COMPLEMENTS.items():
-        b = by_name.get(names.full(names.pfal(base)))
-        if b is not None:
-            mods.append(complement_module(names.full(names.pfal(alias)), b))
+    from ..sizing import DRIVES
+    for k in DRIVES:                 # every drive: busizer__pfal_nand2_1, .._2
+        for alias, base in COMPLEMENTS.items():
+            b = by_name.get(names.full(names.pfal(base, k)))
+            if b is not None:
+                mods.append(complement_module(names.full(names.pfal(alias, k)), b))
     return "\n".join(head) + "\n".join(mods)
 
 

@@ -25,8 +25,10 @@ they generate goes under `build/` (git-ignored). `make library`:
    and one file per cell);
 2. `busizer check`: draws every cell and signs each off in parallel (table below),
    including the characterisation of every clocked cell at every corner, ramp and load;
-3. `busizer block tests/cases/pnr/bz_demo.v`: places and routes the demo block in
-   OpenROAD and signs off the merged GDS;
+3. `busizer block tests/cases/pnr/bz_demo.v` and `busizer block tests/cases/rtl/add8_pfal.v`:
+   place and route the demo block and the 8-bit ripple adder that `busizer synth` made
+   of `tests/cases/rtl/add8.v` in OpenROAD, and sign off each merged GDS (`make adder`
+   runs the adder from its RTL);
 4. `busizer views --check`: renders every view from what step 2 measured under
    `build/views/` (`lib/busizer.lef`, `lib/busizer__<pvt>.lib` per corner, `lib/busizer.v`,
    `datasheets/*.md` + PNGs, `reports/characterisation.md`, `reports/unmet.md`) and fails
@@ -64,6 +66,10 @@ part (`busizer__pfal_xor2_1`, `busizer__pfal_buf_2`; phase 2 adds `busizer__ecrl
 static and interface cells have none (`busizer__inv_1`, `busizer__conv_1`,
 `busizer__tap_1`), and every cell carries a drive suffix (fillers and decaps their width
 in sites, as the kit's `fill_1` and `decap_4`). `busizer/names.py` holds the rule.
+Every PFAL function comes in two drives: `_1`, characterised and sized with one PFAL
+input on each output pair, and `_2`, with four (the fan-out a synthesised block needs);
+their complements by name (`busizer__pfal_nand2_1`, `busizer__pfal_nand2_2`, …) come
+with them.
 
 The library is characterised and shipped at the corners a team signs off with
 `sky130_fd_sc_hd`, named like the kit's Liberty files: `tt_025C_1v80`, `ss_100C_1v60`,
@@ -82,6 +88,9 @@ measured number, cell, corner and where it is measured:
 - the Liberty's second load point (+10 fF per rail) failing at a tabled ramp: that load
   leaves the cell's tables and its `max_capacitance`;
 - the 1 ns ramp at tt, which the sizing issue promises;
+- the sizing loop's promises: every PFAL cell sized by the loop, its chosen point better
+  than its start (`reports/sizing/`), and a post-layout point evaluated in at most 10 s
+  (`reports/sizing/benchmark.csv`, written by `benchmarks/size_point.py --write`);
 - the sizing issue's energy targets (post-layout, tt, 10 ns: buf 0.8, xor2 2.5,
   fa 10 fJ);
 - a PFAL cell spending no less energy per operation than its static `sky130_fd_sc_hd`
@@ -108,6 +117,8 @@ busizer views           # characterise (unless `check` just did) and write lib/,
                         # reports/ (--check: under build/views, compared with the committed;
                         # --render-only: reuse build/charz as it is)
 busizer release         # tag and pack a release; refused while reports/unmet.md has a row
+busizer size [CELL..]   # the sizing loop: widths searched on post-layout energy, settling
+                        # and area (-j N, --max-points N, --write-record; see below)
 ```
 
 `busizer check` prints, and writes to `build/reports/harness.md`, one row per cell:
@@ -183,7 +194,9 @@ netlist (the demo block routes a `busizer__pfal_nand2_1` that way).
 **CDL port order**: inputs as dual-rail pairs (`A A_N B B_N …`), outputs as pairs
 (`Y Y_N`; the full adder `SUM SUM_N COUT COUT_N`), then `PC VPWR VGND VPB VNB`. Devices are
 X-instances with the kit's full model names and W/L in µm from the sizing record
-(`sizing.py`: tree 0.84 µm, latch nFETs 0.42 µm, load pFETs 0.84 µm, L 0.15 µm).
+(`sizing.py`, `sizing_record.json`: the point `busizer size` chose for each cell and
+drive; the starting point before the loop was tree 0.84 µm, latch nFETs 0.42 µm, load
+pFETs 0.84 µm, L 0.15 µm, doubled for x2).
 
 ## The cell template
 
@@ -357,10 +370,29 @@ whose driver ends on another phase needs its own offset, which synth does not ta
 tt ss ff]` (`charz/`) runs it alone. It simulates each
 extracted cell (Magic R+C) in ngspice under a trapezoidal four-phase power clock:
 evaluate, hold, recover and wait each one ramp long (period = 4 × ramp), phases a quarter
-period apart, so a stage evaluates exactly while its driver holds. Ideal sources drive a
-PFAL buf on the previous phase, which drives the cell; each output pair loads a PFAL buf
-on the next phase. One ngspice session per cell and corner walks every input vector at
-every ramp, at the corner's temperature and VDD (the power clock swings to that VDD).
+period apart, so a stage evaluates exactly while its driver holds. Each output pair loads
+a PFAL buf on the next phase (four, for an x2 cell: `bench.FANOUT`). The inputs come
+from PFAL bufs on the previous phase, in
+**two contexts side by side in one deck** (`charz/bench.py`): driven by ideal sources
+(context 1), or through one more buf (context 2). In a pipeline a stage's |Vtp| residue
+is drained through its own tree during its wait when its driver's rails still carry
+theirs, and survives when they do not, so neighbouring stages alternate between a cheap
+and a dear cycle (`benchmarks/pipeline_energy.py`: the sized pfal_buf_1 at 10 ns with
+alternating data, 1.15 and 2.47 fJ stage by stage). Ideal sources carry no residue: context 1 puts
+the cell on the cheap side, context 2 on the dear one. A cell's energy is the mean of the
+two, and every limit must hold in both. The **sequence** is eight cycles (plus a
+warm-up) in which every input carries an order-3 de Bruijn cycle of its own
+(`0001 0111` rotated, reversed or inverted), chosen so that every input vector occurs
+and each output toggles as often as random data makes it: a stage's energy depends on
+its inputs' history over more than one cycle. Measured on the default pfal_buf_1 at tt:
+this bench gave 1.850 / 2.494 fJ at 10 / 3.16 ns, the mean inner stage of an 8-stage
+pipeline of 64 random cycles 1.85 / 2.48 fJ, and the old one-context bench with one pass
+over the vectors 1.09 / 1.62 fJ (41 % low); on the sized buf, below.
+One ngspice session per cell and corner walks the sequence at
+every ramp, at the corner's temperature and VDD (the power clock swings to that VDD),
+with its largest time step a fiftieth of the slowest ramp (the step control sets it in
+the fast blocks; against a fiftieth of the fastest ramp: energies within 0.07 %, the same
+violations, in half the time).
 It measures energy per cycle (the signed ∫ v·i of the cell's PC and VPWR over
 whole cycles: drawn minus returned), settling (evaluate start to 90 % of the swing),
 swing, the residue left in reset, input capacitance and leakage, and checks every vector
@@ -377,46 +409,131 @@ it is outside every promise). **Measured** (`reports/characterisation.md`, every
 row of `reports/unmet.md`):
 
 - at 1 ns, tt_025C_1v80, the rail left near |Vtp| by the previous reset fights the next
-  evaluate in the deep trees: pfal_maj3_1 and pfal_fa_1 fail (a 0-rail at 0.25–0.27 V in
-  hold, limit 0.18 V);
-- at ss_100C_1v60 (1.60 V, 100 °C) and 3.16 ns, pfal_maj3_1 fails with the load stage
-  alone (0.35 V on a 0-rail, limit 0.16 V), so its ss Liberty tables the 10 ns ramp only;
-  and2, or2, xor2, mux2, ao21, xor3 and fa fail with 10 fF more per rail (0.18–0.43 V),
-  so their ss tables stop at the load stage;
-- energy per cycle at tt, 10 ns (corrected bench): pfal_buf_1 1.09 fJ, pfal_xor2_1
-  4.77 fJ, pfal_fa_1 20.5 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ;
+  evaluate in the deep trees: pfal_maj3_1, pfal_xor3_1, pfal_fa_1, pfal_xor3_2 and
+  pfal_fa_2 fail (a 0-rail at 0.20–0.35 V in hold, limit 0.18 V, or a 1-rail short of
+  0.9 VDD), mostly in the context where the cell keeps its own residue;
+- at ss_100C_1v60 (1.60 V, 100 °C) and 3.16 ns, pfal_fa_1 and pfal_xor3_1 fail with the
+  load stage alone, so their ss Liberty tables the 10 ns ramp only; pfal_maj3_1 and
+  pfal_fa_2 fail with 10 fF more per rail, so their ss tables stop at the load stage; at
+  tt and 3.16 ns pfal_fa_1 fails with 10 fF more per rail;
+- energy per cycle at tt, 10 ns: pfal_buf_1 1.63 fJ, pfal_xor2_1 6.28 fJ, pfal_fa_1
+  24.5 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ;
 - against the static `sky130_fd_sc_hd` cell extracted with our flow at activity 0.5, at
-  the 3.16 ns ramp's period and the load stage's 1.8 fF: xor2 0.62x, mux2 below it too,
-  and2, or2 and buf below it, but maj3 1.35x and fa 1.43x: those two are rows of the
-  unmet list. (Against the kit's bare netlist at activity 1, the comparison the
-  datasheets used to make alone, xor2 was 1.10x; the extracted hd xor2_1 costs 14.2 fJ
-  at activity 1 and 8.9 fJ at 0.5 against the bare netlist's 9.8 and 6.1.)
-- everything else works at every corner: every cell at 3.16 and 10 ns at tt_025C_1v80 and
-  ff_n40C_1v95 at both loads, and every cell at 10 ns at ss_100C_1v60 at both loads.
+  the 3.16 ns ramp's period and the load stage's 1.8 fF: buf, and2, or2, xor2 and mux2
+  below it, maj3 1.47x and fa 1.69x above it: those two are rows of the unmet list.
+- everything else works at every corner: every other cell at 3.16 and 10 ns at every
+  corner and both loads, and every cell at 10 ns everywhere.
 
 Energy per cycle falls at every slower ramp for every PFAL cell (tested).
 
-**Known bench gap (the sizing issue's second defect), measured**: the bench above puts the
-cell between one driver stage fed by ideal sources and one load stage, and that
-understates what a stage costs inside a pipeline. `benchmarks/pipeline_energy.py`
-(a chain of 8 extracted pfal_buf_1, each on a power-clock source of its own, 64 cycles,
-the 6 stages with neighbours on both sides) measures at tt:
+**The bench against a pipeline** (the sizing issue's second defect, measured and closed):
+`benchmarks/pipeline_energy.py` runs a chain of 8 extracted pfal_buf_1 (the sized buf),
+each on a power-clock source of its own, for 64 cycles, and averages the 6 stages with
+neighbours on both sides; its last column is the library bench on the same buf (tt):
 
-| ramp | data | mean fJ/cycle | cheaper / dearer stage | mean after 32 / 64 cycles |
-|---|---|---|---|---|
-| 10 ns | random | 1.85 | 1.51 / 2.19 | 1.87 / 1.85 |
-| 10 ns | alternating | 2.15 | 1.33 / 2.96 | 2.15 / 2.15 |
-| 10 ns | equal | 1.57 | 1.57 / 1.57 | 1.57 / 1.57 |
-| 3.16 ns | random | 2.48 | 2.04 / 2.92 | 2.50 / 2.48 |
-| 3.16 ns | alternating | 2.92 | 1.87 / 3.97 | 2.92 / 2.92 |
-| 3.16 ns | equal | 2.08 | 2.08 / 2.08 | 2.08 / 2.08 |
+| ramp | data | pipeline mean fJ/cycle | cheaper / dearer stage | mean after 32 / 64 cycles | library bench |
+|---|---|---|---|---|---|
+| 10 ns | random | 1.653 | 1.38 / 1.93 | 1.668 / 1.653 | 1.633 |
+| 10 ns | alternating | 1.809 | 1.15 / 2.47 | 1.809 / 1.809 | |
+| 10 ns | equal | 1.467 | 1.47 / 1.47 | 1.467 / 1.467 | |
+| 3.16 ns | random | 2.229 | 1.87 / 2.59 | 2.253 / 2.229 | 2.213 |
+| 3.16 ns | alternating | 2.489 | 1.62 / 3.36 | 2.489 / 2.489 | |
+| 3.16 ns | equal | 1.948 | 1.95 / 1.95 | 1.948 / 1.948 | |
 
-Neighbouring stages alternate between a cheap and a dear cycle (with random data too),
-a rail that toggles costs more than one that repeats, and the random mean is within 1 %
-after 32 cycles. The library bench's 1.09 fJ (10 ns) and 1.62 fJ (3.16 ns) for the
-same buf are 41 % and 35 % below the random pipeline mean: until the characterisation
-bench becomes such a pipeline, the Liberty's energies and the unmet list's energy rows
-are optimistic.
+Neighbouring stages alternate between a cheap and a dear cycle (with random data too), a
+rail that toggles costs more than one that repeats, and the random mean moves by 0.9 %
+(10 ns) and 1.1 % (3.16 ns) between 32 and 64 cycles. The library bench (two contexts,
+the de Bruijn sequence) is 1.2 % and 0.7 % below the 64-cycle random mean; the old
+one-context bench with one pass over the vectors was 41 % and 35 % below it (on the
+default buf).
+
+## The sizing loop
+
+`busizer size [CELL..] [-j N] [--max-points N] [--write-record]` (`sizeloop/`) searches each
+PFAL cell's tree width, latch nFET width and load pFET width on post-layout numbers. Every
+point is drawn by the generator (which makes its own layout choices for those widths:
+fingers, one or two nMOS rows, the row frame), extracted by the library's Magic flow
+(capacitance counted once), and simulated by the library's bench: one ngspice session per
+corner and load, each walking the bench sequence at every ramp, in both contexts: tt at 1,
+3.16 and 10 ns with the load stage and at 3.16 and 10 ns with +10 fF, ss and ff at 3.16
+and 10 ns with both loads. Those are every point the library promises.
+
+- **Objective**: fewest failing promised points, then the least energy per cycle at
+  3.16 ns (tt, load stage), among points no larger in area than the start.
+- **Strategy** (`sizeloop/search.py`): the start (the drive's default sizing, never the
+  record, so a second run starts where the first did); a coarse grid, every corner of
+  tree × latch × load = {0.42, 0.84} µm³ ({0.84, 1.68} µm³ for x2); then local
+  refinement, one rung of the ladder 0.42 … 3.36 µm up and down in each parameter from the
+  best point, repeated while the best point changes, up to `--max-points` points. A
+  point that already fails more promised points than the best one stops simulating
+  (it cannot become the best). pfal_buf_1, the bench's driver and load stage, is sized
+  first among default bufs; every other cell among the buf the loop chose.
+- **Output**: `reports/sizing/<cell>.csv` (every evaluated point: widths, area, energy at
+  each tt ramp, settling at 1 ns, failing points, Pareto flag, role), `<cell>.png` (the
+  points and the Pareto set over energy at 3.16 ns, settling at 1 ns and area),
+  `summary.md` (start against chosen), and with `--write-record` the chosen point in
+  `src/busizer/sizing_record.json`, from which the library (CDL, layout, every view) is
+  rebuilt.
+
+**Measured** (`busizer size --write-record -j 8 --max-points 18`, every PFAL cell at both
+drives on 8 cores: 318 points in 6271 s; `reports/sizing/summary.md`; objective and E in
+fJ per cycle at tt, the objective being the cell's energy plus its bench drivers' and
+loads'):
+
+| cell | start (tree/latch/load nm) | chosen | failing points start -> chosen | objective start -> chosen (fJ) | E 3.16 ns start -> chosen (fJ) | E 10 ns start -> chosen (fJ) | area start -> chosen (um2) | points | Pareto |
+|---|---|---|---|---|---|---|---|---|---|
+| pfal_buf_1 | 840/420/840 | 840/420/740 | 0 -> 0 | 10.1538 -> 9.2659 | 2.4926 -> 2.2140 | 1.8487 -> 1.6334 | 17.52 -> 17.52 | 17 | 5 |
+| pfal_and2_1 | 840/420/840 | 840/640/840 | 1 -> 0 | 15.3169 -> 15.7380 | 5.5294 -> 6.0028 | 4.7824 -> 5.1781 | 22.52 -> 22.52 | 18 | 3 |
+| pfal_or2_1 | 840/420/840 | 840/640/840 | 1 -> 0 | 14.7915 -> 15.1727 | 5.5112 -> 5.9475 | 4.6531 -> 4.9692 | 22.52 -> 22.52 | 18 | 3 |
+| pfal_xor2_1 | 840/420/840 | 840/640/840 | 2 -> 0 | 17.0328 -> 17.5655 | 6.5617 -> 7.1807 | 5.7209 -> 6.2846 | 27.53 -> 27.53 | 18 | 1 |
+| pfal_mux2_1 | 840/420/840 | 840/640/840 | 2 -> 0 | 22.8568 -> 22.7467 | 8.9318 -> 8.8652 | 8.1382 -> 7.9782 | 27.53 -> 27.53 | 18 | 2 |
+| pfal_ao21_1 | 840/420/840 | 640/840/840 | 1 -> 0 | 21.3129 -> 21.5438 | 8.1764 -> 7.4129 | 7.4304 -> 6.3484 | 27.53 -> 27.53 | 18 | 2 |
+| pfal_maj3_1 | 840/420/840 | 740/840/840 | 3 -> 2 | 26.1663 -> 26.7976 | 12.3078 -> 12.7184 | 11.1532 -> 11.1385 | 37.54 -> 32.53 | 18 | 5 |
+| pfal_xor3_1 | 840/420/840 | 840/420/840 | 3 -> 3 | 27.0023 -> 27.0023 | 11.3282 -> 11.3282 | 10.1545 -> 10.1545 | 37.54 -> 37.54 | 13 | 4 |
+| pfal_fa_1 | 840/420/840 | 740/420/740 | 5 -> 4 | 48.5392 -> 43.9995 | 29.7292 -> 28.0821 | 24.7945 -> 24.4539 | 90.09 -> 90.09 | 18 | 1 |
+| pfal_buf_2 | 1680/840/1680 | 2100/840/1680 | 0 -> 0 | 19.7572 -> 19.5254 | 1.0700 -> 2.0866 | -0.4571 -> 0.5491 | 25.02 -> 25.02 | 18 | 4 |
+| pfal_and2_2 | 1680/840/1680 | 640/840/1680 | 0 -> 0 | 25.8918 -> 25.1973 | 5.4191 -> 0.3709 | 3.6645 -> -1.4478 | 32.53 -> 25.02 | 18 | 3 |
+| pfal_or2_2 | 1680/840/1680 | 740/840/1050 | 0 -> 0 | 25.3212 -> 24.7087 | 6.0228 -> 1.1742 | 4.2145 -> -0.7329 | 32.53 -> 22.52 | 18 | 4 |
+| pfal_xor2_2 | 1680/840/1680 | 740/740/1680 | 0 -> 0 | 28.7894 -> 26.2322 | 8.0608 -> 2.0631 | 5.9749 -> 0.0683 | 37.54 -> 32.53 | 18 | 8 |
+| pfal_mux2_2 | 1680/840/1680 | 840/640/1680 | 0 -> 0 | 32.4707 -> 30.2073 | 10.2362 -> 3.6256 | 8.1580 -> 1.6139 | 40.04 -> 32.53 | 18 | 6 |
+| pfal_ao21_2 | 1680/840/1680 | 840/840/1050 | 0 -> 0 | 32.2845 -> 29.9519 | 10.4468 -> 4.1627 | 8.3857 -> 2.2131 | 40.04 -> 27.53 | 18 | 3 |
+| pfal_maj3_2 | 1680/840/1680 | 840/1260/840 | 1 -> 0 | 37.6928 -> 32.3709 | 15.9081 -> 7.7382 | 13.8113 -> 4.8456 | 47.55 -> 40.04 | 18 | 4 |
+| pfal_xor3_2 | 1680/840/1680 | 1050/1680/1680 | 2 -> 1 | 42.4299 -> 37.5209 | 16.4031 -> 11.0263 | 13.6499 -> 7.8985 | 55.05 -> 52.55 | 18 | 4 |
+| pfal_fa_2 | 1680/840/1680 | 640/840/1680 | 3 -> 2 | 79.3861 -> 57.4926 | 44.7999 -> 15.1404 | 36.3180 -> 8.6992 | 110.11 -> 92.59 | 18 | 6 |
+
+- The loop bought function first: and2, or2, xor2, mux2 and ao21 went from 1–2 failing
+  promised points to none (their latch nFETs grew to 0.64–0.84 µm), maj3 from 3 to 2, fa
+  from 5 to 4; the x2 cells all got smaller than their doubled start and cheaper on the
+  objective, and maj3_2 now works everywhere. pfal_buf_1 was already clean and got 11 %
+  cheaper (2.49 → 2.21 fJ at 3.16 ns).
+- The price: where the latch grew, the cell's own energy rose 7–9 % (xor2 6.56 →
+  7.18 fJ at 3.16 ns); mux2 and ao21 fell.
+- pfal_xor3_1 found nothing better than its start in 13 points (its best neighbours fail
+  as often and cost more): a row of the unmet list, as the rule says.
+- With four loads an x2 cell's own net energy is small or below zero (and2_2 −1.45 fJ at
+  10 ns): the loads' evaluate pushes charge back into its rails and PC, and the loads pay
+  for it in their own figures. That is why the objective adds the neighbours' energy.
+- Widths alone bring no cell near the issue's targets: at 10 ns buf 1.63 fJ (target 0.8),
+  xor2 6.28 fJ (2.5), fa 24.5 fJ (10). `reports/capacitance.md` shows why: the wiring is
+  30–59 % of an output rail's extracted capacitance (fa's SUM 4.25 of 7.17 fF), and the
+  drawing is the next lever: the generator changes the sizing issue asks for (shorter
+  output straps, no met1 where li1 reaches, less Y–Y_N and Y–PC coupling, shared
+  diffusion, the 0.46 µm contacted pitch) are not made yet.
+- Seconds per evaluated point (`taskset -c 7 python benchmarks/size_point.py --write`:
+  pfal_xor2_1 drawn, extracted and simulated at tt over the three ramps in both contexts,
+  one core): 18.6 s (draw 0.4, extract 0.5, simulate 17.8) against the 10 s target, a
+  row of the unmet list; the simulation is the whole of it.
+
+**Node capacitance** (`reports/capacitance.md`, rendered with the views): every PFAL
+cell's output rails and PC, as the CDL's devices alone, as the Magic C-only extraction and
+as Magic's wiring capacitors on the node, each measured in ngspice as the small-signal
+capacitance at 1 MHz with every node at 0 V.
+
+**Drawing for less capacitance, so far**: narrow devices are also tried in the row frame
+of 0.84 µm devices (`template.FRAME_W_FLOORS`), where their gate contacts and straps land
+on tracks that route in fewer columns: pfal_xor2 at 0.42 µm everywhere took 13 sites in
+its own frame and 11 in the 0.84 µm one. The default cells draw the same bytes as before
+(`tests/cases/gds_sha256.txt`).
 
 ## Views
 
@@ -433,7 +550,8 @@ simulated cells; nothing there is typed by hand.
     `cell_rise` = PC at 50 % to Y at 50 %; `cell_fall` = PC at 50 % to Y_N at 50 % (the
     dual-rail output says 0); Y_N pins the same with rise/fall exchanged; transitions
     20–80 %. Tables over PC's transition (0.6 × ramp: 1.9 and 6 ns, the specified ramps)
-    × output load (one PFAL buf's measured input, and that + 10 fF per rail). Each cell's
+    × output load (one PFAL buf's measured input, four for an x2 cell, and that + 10 fF
+    per rail). Each cell's
     tables are cut, per corner, to what worked: a ramp that fails with the load stage
     leaves the PC-transition axis, a heavier load that fails leaves the load axis and
     `max_capacitance`; the cut axes are the table's own `index_1` / `index_2`, and every
@@ -522,12 +640,14 @@ src/busizer/     algebra, expr, slx, trees, pfal, evaluate, cdl, cells: the alge
                  rules.py, template.py, layout/: design-rule table, template, generator
                  signoff/: Magic, KLayout, netgen, ngspice drivers; harness.py: busizer check
                  charz/: four-phase characterisation, PVT corners; views/: LEF, Liberty,
-                 Verilog, datasheets, consistency, unmet list, release; pnr/: OpenROAD
+                 Verilog, datasheets, consistency, unmet list, release, node
+                 capacitance; sizeloop/: busizer size; pnr/: OpenROAD
                  flow; synth/: RTL to balanced PFAL netlists and the balance checker;
                  hd_compare.py
 lib/             committed LEF, Liberty per corner, Verilog (rendered, never hand-edited)
 datasheets/      one page per cell, with layout and waveform PNGs
-reports/         short committed reports (area.md, characterisation.md, unmet.md)
+reports/         short committed reports (area.md, characterisation.md, unmet.md,
+                 capacitance.md; sizing/: the loop's CSV, PNG and summary per cell)
 benchmarks/      speed figures that print their numbers (not tests)
 tests/           pytest; tests/cases/ inputs we wrote (the papers' V4 tables as CSV,
                  block and STA netlists, RTL for synth with its benches), tests/fixtures/ files taken from elsewhere

@@ -19,21 +19,21 @@
 | D | input | signal | 3.91 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 9.57 |
+| PC | input | clock | 9.53 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | -0.21 | – | 0.97 | 1.80 | 0.031 | 0.501 | pass |
-| tt_025C_1v80 | 3.16 | -1.42 | 0.73 | 2.93 | 1.80 | 0.039 | 0.501 | pass |
-| tt_025C_1v80 | 10 | -1.51 | -0.85 | 9.15 | 1.80 | 0.034 | 0.501 | pass |
-| ss_100C_1v60 | 3.16 | -0.66 | 2.08 | 2.95 | 1.60 | 0.098 | 2.990 | pass |
-| ss_100C_1v60 | 10 | -1.13 | -0.26 | 9.17 | 1.60 | 0.124 | 2.990 | pass |
-| ff_n40C_1v95 | 3.16 | -1.98 | -0.26 | 2.92 | 1.95 | 0.017 | 0.119 | pass |
-| ff_n40C_1v95 | 10 | -1.09 | -0.54 | 9.14 | 1.95 | 0.017 | 0.119 | pass |
+| tt_025C_1v80 | 1 (not specified) | 0.73 | – | 0.97 | 1.80 | 0.034 | 0.501 | pass |
+| tt_025C_1v80 | 3.16 | -0.38 | 1.92 | 2.95 | 1.80 | 0.038 | 0.501 | pass |
+| tt_025C_1v80 | 10 | -0.44 | 0.33 | 9.22 | 1.80 | 0.035 | 0.501 | pass |
+| ss_100C_1v60 | 3.16 | 0.08 | 2.96 | 2.98 | 1.60 | 0.098 | 2.990 | pass |
+| ss_100C_1v60 | 10 | -0.32 | 0.67 | 9.24 | 1.60 | 0.121 | 2.990 | pass |
+| ff_n40C_1v95 | 3.16 | -0.69 | 1.19 | 2.94 | 1.95 | 0.017 | 0.119 | pass |
+| ff_n40C_1v95 | 10 | 0.03 | 0.67 | 9.20 | 1.95 | 0.017 | 0.119 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -22,34 +22,34 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A1 | input | signal | 1.53 |
-| A1_N | input | signal | 1.63 |
-| A2 | input | signal | 1.73 |
-| A2_N | input | signal | 1.46 |
-| B1 | input | signal | 1.64 |
-| B1_N | input | signal | 2.02 |
+| A1 | input | signal | 1.05 |
+| A1_N | input | signal | 1.35 |
+| A2 | input | signal | 1.07 |
+| A2_N | input | signal | 1.21 |
+| B1 | input | signal | 1.86 |
+| B1_N | input | signal | 1.28 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 14.05 |
+| PC | input | clock | 13.62 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 10.09 | – | 0.97 | 1.80 | 0.162 | 0.421 | pass |
-| tt_025C_1v80 | 3.16 | 7.89 | 16.15 | 2.91 | 1.80 | 0.180 | 0.421 | pass |
-| tt_025C_1v80 | 10 | 7.21 | 12.28 | 9.09 | 1.80 | 0.189 | 0.421 | pass |
-| ss_100C_1v60 | 3.16 | 7.62 | 16.95 (FAIL) | 2.94 | 1.60 | 0.525 | 2.325 | pass |
-| ss_100C_1v60 | 10 | 6.22 | 11.09 | 9.13 | 1.60 | 0.604 | 2.325 | pass |
-| ff_n40C_1v95 | 3.16 | 8.23 | 16.07 | 2.90 | 1.95 | 0.093 | 0.120 | pass |
-| ff_n40C_1v95 | 10 | 7.66 | 13.10 | 9.10 | 1.95 | 0.062 | 0.120 | pass |
+| tt_025C_1v80 | 1 (not specified) | 10.62 | – | 0.99 | 1.80 | 0.327 | 0.420 | pass |
+| tt_025C_1v80 | 3.16 | 7.41 | 16.26 | 2.94 | 1.80 | 0.306 | 0.420 | pass |
+| tt_025C_1v80 | 10 | 6.35 | 11.76 | 9.17 | 1.80 | 0.189 | 0.420 | pass |
+| ss_100C_1v60 | 3.16 | 6.57 | 16.30 | 2.96 | 1.60 | 0.771 | 2.310 | pass |
+| ss_100C_1v60 | 10 | 4.99 | 9.89 | 9.18 | 1.60 | 0.784 | 2.310 | pass |
+| ff_n40C_1v95 | 3.16 | 8.58 | 17.24 | 2.93 | 1.95 | 0.130 | 0.120 | pass |
+| ff_n40C_1v95 | 10 | 7.97 | 13.88 | 9.17 | 1.95 | 0.077 | 0.120 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
+- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Layout

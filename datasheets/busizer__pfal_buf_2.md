@@ -16,25 +16,25 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.79 |
-| A_N | input | signal | 3.06 |
+| A | input | signal | 3.37 |
+| A_N | input | signal | 3.69 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 15.67 |
+| PC | input | clock | 21.60 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 6.86 | – | 0.93 | 1.80 | 0.024 | 0.800 | pass |
-| tt_025C_1v80 | 3.16 | 5.31 | 11.59 | 2.85 | 1.80 | 0.037 | 0.800 | pass |
-| tt_025C_1v80 | 10 | 4.68 | 9.20 | 8.89 | 1.80 | 0.025 | 0.800 | pass |
-| ss_100C_1v60 | 3.16 | 5.47 | 11.71 | 2.83 | 1.60 | 0.073 | 4.596 | pass |
-| ss_100C_1v60 | 10 | 4.43 | 8.19 | 8.83 | 1.60 | 0.117 | 4.596 | pass |
-| ff_n40C_1v95 | 3.16 | 5.13 | 11.60 | 2.87 | 1.95 | 0.014 | 0.186 | pass |
-| ff_n40C_1v95 | 10 | 4.63 | 9.58 | 8.99 | 1.95 | 0.013 | 0.186 | pass |
+| tt_025C_1v80 | 1 (not specified) | 5.43 | – | 0.98 | 1.81 | 0.032 | 0.812 | pass |
+| tt_025C_1v80 | 3.16 | 2.09 | 8.51 | 2.95 | 1.80 | 0.038 | 0.812 | pass |
+| tt_025C_1v80 | 10 | 0.55 | 5.05 | 9.19 | 1.80 | 0.045 | 0.812 | pass |
+| ss_100C_1v60 | 3.16 | 2.45 | 8.68 | 2.97 | 1.60 | 0.086 | 4.648 | pass |
+| ss_100C_1v60 | 10 | 0.68 | 4.55 | 9.21 | 1.60 | 0.112 | 4.648 | pass |
+| ff_n40C_1v95 | 3.16 | 1.64 | 8.39 | 2.94 | 1.95 | 0.027 | 0.193 | pass |
+| ff_n40C_1v95 | 10 | 0.31 | 5.32 | 9.18 | 1.95 | 0.017 | 0.193 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -2,7 +2,7 @@
 
 **Function:** Y = (!A&B&C) | (A&!B&C) | (A&B&!C) | (A&B&C); Y_N = (!A&!B&!C) | (!A&!B&C) | (!A&B&!C) | (A&!B&!C)  
 **Kind:** PFAL (adiabatic, dual rail, power clock PC)  
-**Area:** 6.90 x 5.44 um = 37.54 um2 (15 sites of 0.46 um)  
+**Area:** 5.98 x 5.44 um = 32.53 um2 (13 sites of 0.46 um)  
 **Transistors:** 12
 
 ## Truth table (rails in hold; both rails 0 in reset)
@@ -22,34 +22,34 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.99 |
-| A_N | input | signal | 1.96 |
-| B | input | signal | 3.06 |
-| B_N | input | signal | 3.15 |
-| C | input | signal | 1.41 |
-| C_N | input | signal | 1.35 |
+| A | input | signal | 1.52 |
+| A_N | input | signal | 1.70 |
+| B | input | signal | 2.81 |
+| B_N | input | signal | 2.71 |
+| C | input | signal | 1.23 |
+| C_N | input | signal | 1.21 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 16.44 |
+| PC | input | clock | 17.63 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 15.73 | – | 1.23 | 1.80 | 0.456 | 0.429 | FAIL |
-| tt_025C_1v80 | 3.16 | 11.63 | 19.97 | 2.92 | 1.80 | 0.406 | 0.429 | pass |
-| tt_025C_1v80 | 10 | 10.35 | 15.02 | 9.09 | 1.80 | 0.321 | 0.429 | pass |
-| ss_100C_1v60 | 3.16 | 10.49 | 19.71 (FAIL) | 3.27 | 1.60 | 1.046 | 2.352 | FAIL |
-| ss_100C_1v60 | 10 | 8.17 | 13.11 | 9.13 | 1.60 | 0.855 | 2.352 | pass |
-| ff_n40C_1v95 | 3.16 | 12.76 | 20.22 | 2.90 | 1.95 | 0.171 | 0.126 | pass |
-| ff_n40C_1v95 | 10 | 12.50 | 16.75 | 9.09 | 1.95 | 0.124 | 0.126 | pass |
+| tt_025C_1v80 | 1 (not specified) | 24.43 | – | 1.22 | -1.79 | 0.509 | 0.428 | FAIL |
+| tt_025C_1v80 | 3.16 | 12.72 | 20.77 | 2.94 | 1.80 | 0.523 | 0.428 | pass |
+| tt_025C_1v80 | 10 | 11.14 | 15.65 | 9.16 | 1.80 | 0.273 | 0.428 | pass |
+| ss_100C_1v60 | 3.16 | 10.34 | 19.97 (FAIL) | 3.15 | 1.60 | 1.190 | 2.342 | pass |
+| ss_100C_1v60 | 10 | 7.81 | 12.54 | 9.18 | 1.60 | 0.890 | 2.342 | pass |
+| ff_n40C_1v95 | 3.16 | 15.76 | 22.93 | 2.93 | 1.95 | 0.270 | 0.126 | pass |
+| ff_n40C_1v95 | 10 | 15.72 | 19.85 | 9.15 | 1.95 | 0.093 | 0.126 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
+- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Beside the static sky130_fd_sc_hd__maj3_1 (comparison only)
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__maj3_1, kit, activity 0.5 | 10.01 | 139 avg, 225 max | 5.86 |
 | sky130_fd_sc_hd__maj3_1, extracted, activity 1 | 10.01 | 214 avg, 402 max | 16.49 |
 | sky130_fd_sc_hd__maj3_1, extracted, activity 0.5 | 10.01 | 221 avg, 410 max | 8.64 |
-| busizer__pfal_maj3_1 | 37.54 | valid 2917 after evaluate starts (settling) | 11.63 (6.88-20.87) |
-| ratio | 3.75x | | 1.35x |
+| busizer__pfal_maj3_1 | 32.53 | valid 2942 after evaluate starts (settling) | 12.72 (6.22-37.15) |
+| ratio | 3.25x | | 1.47x |
 
 ## Layout
 

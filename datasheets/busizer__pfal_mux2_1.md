@@ -22,34 +22,34 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.81 |
-| A0_N | input | signal | 1.42 |
-| A1 | input | signal | 1.56 |
-| A1_N | input | signal | 1.60 |
-| S | input | signal | 1.91 |
-| S_N | input | signal | 1.97 |
+| A0 | input | signal | 1.66 |
+| A0_N | input | signal | 1.71 |
+| A1 | input | signal | 1.38 |
+| A1_N | input | signal | 1.25 |
+| S | input | signal | 1.35 |
+| S_N | input | signal | 1.82 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 13.15 |
+| PC | input | clock | 14.68 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.06 | – | 0.98 | 1.80 | 0.104 | 0.421 | pass |
-| tt_025C_1v80 | 3.16 | 6.97 | 14.89 | 2.94 | 1.80 | 0.131 | 0.421 | pass |
-| tt_025C_1v80 | 10 | 6.24 | 11.26 | 9.18 | 1.80 | 0.145 | 0.421 | pass |
-| ss_100C_1v60 | 3.16 | 6.90 | 15.42 (FAIL) | 2.97 | 1.60 | 0.403 | 2.342 | pass |
-| ss_100C_1v60 | 10 | 5.62 | 10.35 | 9.21 | 1.60 | 0.474 | 2.342 | pass |
-| ff_n40C_1v95 | 3.16 | 7.33 | 15.00 | 2.93 | 1.95 | 0.058 | 0.117 | pass |
-| ff_n40C_1v95 | 10 | 6.73 | 12.06 | 9.17 | 1.95 | 0.050 | 0.117 | pass |
+| tt_025C_1v80 | 1 (not specified) | 11.73 | – | 1.03 | 1.80 | 0.290 | 0.421 | pass |
+| tt_025C_1v80 | 3.16 | 8.87 | 16.58 | 2.94 | 1.80 | 0.205 | 0.421 | pass |
+| tt_025C_1v80 | 10 | 7.98 | 12.60 | 9.16 | 1.80 | 0.181 | 0.421 | pass |
+| ss_100C_1v60 | 3.16 | 7.50 | 16.11 | 2.96 | 1.60 | 0.651 | 2.347 | pass |
+| ss_100C_1v60 | 10 | 5.88 | 10.41 | 9.17 | 1.60 | 0.559 | 2.347 | pass |
+| ff_n40C_1v95 | 3.16 | 10.67 | 17.94 | 2.93 | 1.95 | 0.089 | 0.117 | pass |
+| ff_n40C_1v95 | 10 | 10.64 | 15.19 | 9.15 | 1.95 | 0.053 | 0.117 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
+- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Beside the static sky130_fd_sc_hd__mux2_1 (comparison only)
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__mux2_1, kit, activity 0.5 | 11.26 | 141 avg, 204 max | 5.94 |
 | sky130_fd_sc_hd__mux2_1, extracted, activity 1 | 11.26 | 209 avg, 351 max | 16.26 |
 | sky130_fd_sc_hd__mux2_1, extracted, activity 0.5 | 11.26 | 210 avg, 330 max | 9.03 |
-| busizer__pfal_mux2_1 | 27.53 | valid 2943 after evaluate starts (settling) | 6.97 (5.12-9.60) |
-| ratio | 2.44x | | 0.77x |
+| busizer__pfal_mux2_1 | 27.53 | valid 2936 after evaluate starts (settling) | 8.87 (5.57-16.76) |
+| ratio | 2.44x | | 0.98x |
 
 ## Layout
 

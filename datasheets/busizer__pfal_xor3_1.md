@@ -22,34 +22,34 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.22 |
-| A_N | input | signal | 1.55 |
-| B | input | signal | 2.97 |
-| B_N | input | signal | 3.05 |
-| C | input | signal | 3.14 |
-| C_N | input | signal | 3.17 |
+| A | input | signal | 2.16 |
+| A_N | input | signal | 1.51 |
+| B | input | signal | 2.88 |
+| B_N | input | signal | 2.85 |
+| C | input | signal | 3.06 |
+| C_N | input | signal | 2.84 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 15.05 |
+| PC | input | clock | 16.13 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between a PFAL driver stage and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp. Energy = drawn from PC and VPWR minus returned, per cycle, mean over the input vectors; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 12.56 | – | 1.01 | 1.81 | 0.156 | 0.436 | pass |
-| tt_025C_1v80 | 3.16 | 9.61 | 18.41 | 2.87 | 1.80 | 0.171 | 0.436 | pass |
-| tt_025C_1v80 | 10 | 8.51 | 13.67 | 8.93 | 1.80 | 0.232 | 0.436 | pass |
-| ss_100C_1v60 | 3.16 | 9.09 | 18.82 (FAIL) | 2.98 | 1.60 | 0.496 | 2.416 | pass |
-| ss_100C_1v60 | 10 | 7.46 | 12.81 | 8.94 | 1.60 | 0.580 | 2.416 | pass |
-| ff_n40C_1v95 | 3.16 | 10.11 | 18.23 | 2.88 | 1.95 | 0.098 | 0.125 | pass |
-| ff_n40C_1v95 | 10 | 9.34 | 14.73 | 8.98 | 1.95 | 0.079 | 0.125 | pass |
+| tt_025C_1v80 | 1 (not specified) | 16.47 | – | 1.06 | -1.78 | 0.192 | 0.436 | FAIL |
+| tt_025C_1v80 | 3.16 | 11.33 | 19.59 | 2.89 | 1.80 | 0.573 | 0.436 | pass |
+| tt_025C_1v80 | 10 | 10.15 | 14.72 | 8.99 | 1.80 | 0.327 | 0.436 | pass |
+| ss_100C_1v60 | 3.16 | 10.04 | 18.97 (FAIL) | 3.49 | 1.60 | 1.282 | 2.416 | FAIL |
+| ss_100C_1v60 | 10 | 8.02 | 12.87 | 8.98 | 1.60 | 1.087 | 2.416 | pass |
+| ff_n40C_1v95 | 3.16 | 13.29 | 20.89 | 2.87 | 1.95 | 0.259 | 0.125 | pass |
+| ff_n40C_1v95 | 10 | 13.32 | 17.86 | 8.96 | 1.95 | 0.162 | 0.125 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
+- ss_100C_1v60: PC transition 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Layout

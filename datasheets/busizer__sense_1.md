@@ -16,8 +16,8 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 3.45 |
-| A_N | input | signal | 3.37 |
+| A | input | signal | 3.36 |
+| A_N | input | signal | 3.45 |
 | Q | output | signal | – |
 
 ## Power-clock characterisation
@@ -26,13 +26,13 @@ Extracted R+C cell driven by PFAL buf stages under the four-phase clock, Q loade
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | A/A_N to Q (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 44.80 | – | 1.05 | 1.80 | 0.473 | 0.228 | pass |
-| tt_025C_1v80 | 3.16 | 49.16 | 65.26 | 2.23 | 1.80 | 0.588 | 0.228 | pass |
-| tt_025C_1v80 | 10 | 63.65 | 79.31 | 5.82 | 1.80 | 0.734 | 0.228 | pass |
-| ss_100C_1v60 | 3.16 | 38.58 | 51.59 | 2.95 | 1.60 | 1.199 | 1.800 | pass |
-| ss_100C_1v60 | 10 | 44.61 | 57.32 | 6.95 | 1.60 | 1.762 | 1.800 | pass |
-| ff_n40C_1v95 | 3.16 | 61.86 | 80.38 | 1.92 | 1.95 | 0.300 | 0.070 | pass |
-| ff_n40C_1v95 | 10 | 92.90 | 110.52 | 5.28 | 1.95 | 0.251 | 0.070 | pass |
+| tt_025C_1v80 | 1 (not specified) | 22.38 | – | 1.05 | 1.80 | 0.473 | 0.228 | pass |
+| tt_025C_1v80 | 3.16 | 24.59 | 32.63 | 2.23 | 1.80 | 0.586 | 0.228 | pass |
+| tt_025C_1v80 | 10 | 31.90 | 39.72 | 5.81 | 1.80 | 0.734 | 0.228 | pass |
+| ss_100C_1v60 | 3.16 | 19.28 | 25.79 | 2.95 | 1.60 | 1.201 | 1.800 | pass |
+| ss_100C_1v60 | 10 | 22.39 | 28.73 | 6.94 | 1.60 | 1.762 | 1.800 | pass |
+| ff_n40C_1v95 | 3.16 | 31.04 | 40.29 | 1.92 | 1.95 | 0.299 | 0.070 | pass |
+| ff_n40C_1v95 | 10 | 46.64 | 55.45 | 5.28 | 1.95 | 0.251 | 0.070 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
