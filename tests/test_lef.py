@@ -81,7 +81,8 @@ def test_liberty_parses(views):
     lib = parse_liberty(views.lib.read_text())
     cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
     from busizer.cells import COMPLEMENTS
-    assert set(cells) == set(views.cells) | {f"busizer__pfal_{a}_1" for a in COMPLEMENTS}
+    from busizer.sizing import DRIVES
+    assert set(cells) == set(views.cells) | {f"busizer__pfal_{a}_{k}" for a in COMPLEMENTS for k in DRIVES}
     nand = {str(p.args[0]).strip('"'): p for p in cells["busizer__pfal_nand2_1"].get_groups("pin")}
     assert str(nand["Y"]["function"]).strip('"') == "(!A&!B) | (!A&B) | (A&!B)"
     assert str(nand["Y_N"]["function"]).strip('"') == "(A&B)"
@@ -106,7 +107,8 @@ def test_opensta_reads_the_liberty_without_warnings(views, tmp_path):
     r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
     out = r.stdout + r.stderr
     from busizer.cells import COMPLEMENTS
-    assert f"cells: {len(views.cells) + len(COMPLEMENTS)}" in out
+    from busizer.sizing import DRIVES
+    assert f"cells: {len(views.cells) + len(COMPLEMENTS) * len(DRIVES)}" in out
     assert "Warning" not in out and "Error" not in out, out[-2000:]
 
 

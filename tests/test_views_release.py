@@ -103,13 +103,21 @@ def test_every_liberty_parses_with_clock_pc_and_tables():
         assert all(0 < x < 0.2 for x in e[0])          # pJ per cycle
         kinds = {str(t["timing_type"]) for t in pins["A"].get_groups("timing")}
         assert kinds == {"setup_rising", "hold_rising"}
-        arc = pins["SUM"].get_groups("timing")[0]
-        assert str(arc["timing_type"]) == "rising_edge"
-        rise = arc.get_group("cell_rise").get_array("values")
-        assert (rise > 0).all()
-        assert rise.shape == tuple(len(x) for x in tabled_axes(committed(k), "busizer__pfal_fa_1"))
-        if rise.shape[1] == 2:
-            assert (rise[:, 1] > rise[:, 0]).all()      # more load, later
+        for y in ("SUM", "COUT"):
+            arc = pins[y].get_groups("timing")[0]
+            assert str(arc["timing_type"]) == "rising_edge"
+            rise = arc.get_group("cell_rise").get_array("values")
+            tran = arc.get_group("rise_transition").get_array("values")
+            assert (rise > 0).all()
+            assert rise.shape == tran.shape == tuple(len(x) for x in tabled_axes(committed(k), "busizer__pfal_fa_1"))
+            if rise.shape[1] == 2:
+                assert (tran[:, 1] > tran[:, 0]).all()      # more load, slower edge
+                if y == "COUT":
+                    assert (rise[:, 1] > rise[:, 0]).all()  # more load, later
+                # SUM's worst rise delay is its slowest vector, one whose rail fights
+                # the residue left from the cycle before; 10 fF more damps that
+                # fight (ss and ff: 2.40 -> 2.26 ns and 0.48 -> 0.44 ns), so SUM's
+                # delay need not grow with load while its edge still slows
 
 
 def tabled_axes(lib_text: str, cell: str) -> tuple[list[float], list[float]]:
