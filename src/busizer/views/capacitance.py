@@ -69,26 +69,32 @@ def measure(netlist: Path, top: str, nodes: list[str], wd: Path) -> dict[str, fl
     return out
 
 
-def rows(cells: list[str]) -> list[dict]:
+def _cell_rows(cell: str) -> list[dict]:
     from ..charz.netlists import extraction
     from ..layout.cells import circuit
     from ..signoff.pex import node_totals
     wd = build_dir() / "capacitance"
-    out = []
-    for cell in cells:
-        top = names.full(cell)
-        nodes = _nodes(cell)
-        cdl = wd / f"{top}.cdl"
-        wd.mkdir(parents=True, exist_ok=True)
-        cdl.write_text(library([circuit(cell)], top))
-        sch = measure(cdl, top, nodes, wd / "schematic")
-        conly = extraction(cell)["conly"]
-        ext = measure(conly, top, nodes, wd / "extracted")
-        wires = node_totals(conly.read_text())
-        for n in nodes:
-            out.append({"cell": cell, "node": n, "schematic": sch[n], "extracted": ext[n],
-                        "wiring": wires.get(n, 0.0)})
-    return out
+    top = names.full(cell)
+    nodes = _nodes(cell)
+    cdl = wd / f"{top}.cdl"
+    wd.mkdir(parents=True, exist_ok=True)
+    cdl.write_text(library([circuit(cell)], top))
+    # a folder per cell and netlist: the processes of rows() run side by side
+    sch = measure(cdl, top, nodes, wd / "schematic" / top)
+    conly = extraction(cell)["conly"]
+    ext = measure(conly, top, nodes, wd / "extracted" / top)
+    wires = node_totals(conly.read_text())
+    return [{"cell": cell, "node": n, "schematic": sch[n], "extracted": ext[n], "wiring": wires.get(n, 0.0)}
+            for n in nodes]
+
+
+def rows(cells: list[str], jobs: int | None = None) -> list[dict]:
+    """Every node of every cell, in the cells' order (one process per CPU)."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+    jobs = jobs or len(os.sched_getaffinity(0))
+    with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as ex:
+        return [r for rs in ex.map(_cell_rows, cells) for r in rs]
 
 
 def markdown(rs: list[dict]) -> str:
