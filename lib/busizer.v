@@ -263,10 +263,10 @@ module busizer__pfal_and2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.145, 0.145);
-    (negedge PC => (Y +: 1'b0)) = (0.145, 0.145);
-    (posedge PC => (Y_N +: 1'b1)) = (0.145, 0.145);
-    (negedge PC => (Y_N +: 1'b0)) = (0.145, 0.145);
+    (posedge PC => (Y +: 1'b1)) = (0.146, 0.146);
+    (negedge PC => (Y +: 1'b0)) = (0.146, 0.146);
+    (posedge PC => (Y_N +: 1'b1)) = (0.146, 0.146);
+    (negedge PC => (Y_N +: 1'b0)) = (0.146, 0.146);
     $setup(A, posedge PC, 3.112);
     $hold(posedge PC, A, 3.385);
     $setup(A_N, posedge PC, 3.112);
@@ -648,10 +648,10 @@ module busizer__pfal_buf_2 (A, A_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.038, 0.038);
-    (negedge PC => (Y +: 1'b0)) = (0.038, 0.038);
-    (posedge PC => (Y_N +: 1'b1)) = (0.038, 0.038);
-    (negedge PC => (Y_N +: 1'b0)) = (0.038, 0.038);
+    (posedge PC => (Y +: 1'b1)) = (0.039, 0.039);
+    (negedge PC => (Y +: 1'b0)) = (0.039, 0.039);
+    (posedge PC => (Y_N +: 1'b1)) = (0.039, 0.039);
+    (negedge PC => (Y_N +: 1'b0)) = (0.039, 0.039);
     $setup(A, posedge PC, 3.11);
     $hold(posedge PC, A, 3.445);
     $setup(A_N, posedge PC, 3.11);

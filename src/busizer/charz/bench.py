@@ -393,7 +393,11 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
             saves.append(f"v({cn[y]})")
             if m.dual_rail_out:
                 saves.append(f"v({cn[y + '_N']})")
-    L.append(".options reltol=1e-4 abstol=1e-14 chgtol=1e-17")
+    # KLU, ngspice's sparse direct solver: the same steps as the default
+    # solver (9655 against 9665 on pfal_fa_2 at tt) in a third less time
+    # (fa_2 92 -> 60 s, fa_1 54 -> 36 s, xor2_2 60 -> 50 s); energies agree
+    # within 0.015 %, the same violations
+    L.append(".options klu reltol=1e-4 abstol=1e-14 chgtol=1e-17")
     L.append(".save " + " ".join(saves))
     # Largest step: a fiftieth of the slowest ramp; the step control
     # (reltol 1e-4) and the PWL corners set the step inside the fast blocks.

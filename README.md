@@ -392,7 +392,8 @@ One ngspice session per cell and corner walks the sequence at
 every ramp, at the corner's temperature and VDD (the power clock swings to that VDD),
 with its largest time step a fiftieth of the slowest ramp (the step control sets it in
 the fast blocks; against a fiftieth of the fastest ramp: energies within 0.07 %, the same
-violations, in half the time).
+violations, in half the time) and ngspice's KLU solver (the same steps, energies within
+0.015 %, a third less time).
 It measures energy per cycle (the signed ∫ v·i of the cell's PC and VPWR over
 whole cycles: drawn minus returned), settling (evaluate start to 90 % of the swing),
 swing, the residue left in reset, input capacitance and leakage, and checks every vector

@@ -33,11 +33,11 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 8.17 | – | 0.98 | 1.80 | 0.131 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 6.00 | 13.67 | 2.95 | 1.80 | 0.145 | 0.411 | pass |
+| tt_025C_1v80 | 3.16 | 6.00 | 13.67 | 2.95 | 1.80 | 0.146 | 0.411 | pass |
 | tt_025C_1v80 | 10 | 5.18 | 10.13 | 9.20 | 1.80 | 0.112 | 0.411 | pass |
 | ss_100C_1v60 | 3.16 | 5.28 | 13.40 | 2.97 | 1.60 | 0.411 | 2.311 | pass |
-| ss_100C_1v60 | 10 | 4.08 | 8.56 | 9.21 | 1.60 | 0.497 | 2.311 | pass |
-| ff_n40C_1v95 | 3.16 | 7.10 | 14.75 | 2.94 | 1.95 | 0.071 | 0.108 | pass |
+| ss_100C_1v60 | 10 | 4.08 | 8.56 | 9.21 | 1.60 | 0.490 | 2.311 | pass |
+| ff_n40C_1v95 | 3.16 | 7.10 | 14.74 | 2.94 | 1.95 | 0.071 | 0.108 | pass |
 | ff_n40C_1v95 | 10 | 6.76 | 12.05 | 9.19 | 1.95 | 0.042 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):

@@ -38,7 +38,7 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 10.62 | – | 0.99 | 1.80 | 0.327 | 0.420 | pass |
+| tt_025C_1v80 | 1 (not specified) | 10.62 | – | 0.99 | 1.80 | 0.328 | 0.420 | pass |
 | tt_025C_1v80 | 3.16 | 7.41 | 16.26 | 2.94 | 1.80 | 0.306 | 0.420 | pass |
 | tt_025C_1v80 | 10 | 6.35 | 11.76 | 9.17 | 1.80 | 0.189 | 0.420 | pass |
 | ss_100C_1v60 | 3.16 | 6.57 | 16.30 | 2.96 | 1.60 | 0.771 | 2.310 | pass |

@@ -29,11 +29,11 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 5.43 | – | 0.98 | 1.81 | 0.032 | 0.812 | pass |
-| tt_025C_1v80 | 3.16 | 2.09 | 8.51 | 2.95 | 1.80 | 0.038 | 0.812 | pass |
+| tt_025C_1v80 | 3.16 | 2.09 | 8.51 | 2.95 | 1.80 | 0.039 | 0.812 | pass |
 | tt_025C_1v80 | 10 | 0.55 | 5.05 | 9.19 | 1.80 | 0.045 | 0.812 | pass |
 | ss_100C_1v60 | 3.16 | 2.45 | 8.68 | 2.97 | 1.60 | 0.086 | 4.648 | pass |
-| ss_100C_1v60 | 10 | 0.68 | 4.55 | 9.21 | 1.60 | 0.112 | 4.648 | pass |
-| ff_n40C_1v95 | 3.16 | 1.64 | 8.39 | 2.94 | 1.95 | 0.027 | 0.193 | pass |
+| ss_100C_1v60 | 10 | 0.68 | 4.55 | 9.21 | 1.60 | 0.111 | 4.648 | pass |
+| ff_n40C_1v95 | 3.16 | 1.64 | 8.38 | 2.94 | 1.95 | 0.027 | 0.193 | pass |
 | ff_n40C_1v95 | 10 | 0.31 | 5.32 | 9.18 | 1.95 | 0.017 | 0.193 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):

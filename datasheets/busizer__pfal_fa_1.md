@@ -40,11 +40,11 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 38.12 | – | 1.41 | -1.78 | 0.524 | 0.684 | FAIL |
+| tt_025C_1v80 | 1 (not specified) | 38.11 | – | 1.41 | -1.78 | 0.524 | 0.684 | FAIL |
 | tt_025C_1v80 | 3.16 | 28.08 | 45.06 (FAIL) | 3.19 | 1.80 | 1.202 | 0.684 | pass |
 | tt_025C_1v80 | 10 | 24.45 | 33.38 | 9.16 | 1.80 | 0.687 | 0.684 | pass |
 | ss_100C_1v60 | 3.16 | 29.69 | 43.56 (FAIL) | 3.23 | -1.60 | 0.780 | 3.990 | FAIL |
-| ss_100C_1v60 | 10 | 18.66 | 28.77 | 9.18 | 1.60 | 2.397 | 3.990 | pass |
+| ss_100C_1v60 | 10 | 18.66 | 28.77 | 9.18 | 1.60 | 2.396 | 3.990 | pass |
 | ff_n40C_1v95 | 3.16 | 32.46 | 47.96 | 2.93 | 1.95 | 0.481 | 0.207 | pass |
 | ff_n40C_1v95 | 10 | 32.37 | 40.53 | 9.14 | 1.95 | 0.251 | 0.207 | pass |
 
@@ -64,7 +64,7 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__fa_1, kit, activity 0.5 | 20.02 | 174 avg, 342 max | 10.64 |
 | sky130_fd_sc_hd__fa_1, extracted, activity 1 | 20.02 | 336 avg, 621 max | 27.51 |
 | sky130_fd_sc_hd__fa_1, extracted, activity 0.5 | 20.02 | 284 avg, 618 max | 16.64 |
-| busizer__pfal_fa_1 | 90.09 | valid 3194 after evaluate starts (settling) | 28.08 (17.17-65.73) |
+| busizer__pfal_fa_1 | 90.09 | valid 3194 after evaluate starts (settling) | 28.08 (17.17-65.74) |
 | ratio | 4.50x | | 1.69x |
 
 ## Layout

@@ -38,11 +38,11 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 24.43 | – | 1.22 | -1.79 | 0.509 | 0.428 | FAIL |
+| tt_025C_1v80 | 1 (not specified) | 24.39 | – | 1.22 | -1.79 | 0.509 | 0.428 | FAIL |
 | tt_025C_1v80 | 3.16 | 12.72 | 20.77 | 2.94 | 1.80 | 0.523 | 0.428 | pass |
 | tt_025C_1v80 | 10 | 11.14 | 15.65 | 9.16 | 1.80 | 0.273 | 0.428 | pass |
 | ss_100C_1v60 | 3.16 | 10.34 | 19.97 (FAIL) | 3.15 | 1.60 | 1.190 | 2.342 | pass |
-| ss_100C_1v60 | 10 | 7.81 | 12.54 | 9.18 | 1.60 | 0.890 | 2.342 | pass |
+| ss_100C_1v60 | 10 | 7.81 | 12.54 | 9.18 | 1.60 | 0.891 | 2.342 | pass |
 | ff_n40C_1v95 | 3.16 | 15.76 | 22.93 | 2.93 | 1.95 | 0.270 | 0.126 | pass |
 | ff_n40C_1v95 | 10 | 15.72 | 19.85 | 9.15 | 1.95 | 0.093 | 0.126 | pass |
 
