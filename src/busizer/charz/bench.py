@@ -394,9 +394,10 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
             if m.dual_rail_out:
                 saves.append(f"v({cn[y + '_N']})")
     # KLU, ngspice's sparse direct solver: the same steps as the default
-    # solver (9655 against 9665 on pfal_fa_2 at tt) in a third less time
-    # (fa_2 92 -> 60 s, fa_1 54 -> 36 s, xor2_2 60 -> 50 s); energies agree
-    # within 0.015 %, the same violations
+    # solver (9655 against 9665 on pfal_fa_2 at tt), energies within
+    # 0.015 %, the same violations; pfal_fa_2's tt deck alone on an idle
+    # core 102 -> 62 s, but the whole library run beside other jobs took as
+    # long as without it
     L.append(".options klu reltol=1e-4 abstol=1e-14 chgtol=1e-17")
     L.append(".save " + " ".join(saves))
     # Largest step: a fiftieth of the slowest ramp; the step control

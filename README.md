@@ -393,7 +393,8 @@ every ramp, at the corner's temperature and VDD (the power clock swings to that 
 with its largest time step a fiftieth of the slowest ramp (the step control sets it in
 the fast blocks; against a fiftieth of the fastest ramp: energies within 0.07 %, the same
 violations, in half the time) and ngspice's KLU solver (the same steps, energies within
-0.015 %, a third less time).
+0.015 %; a single deck on an idle core in 40 % less time, the whole library run beside
+other jobs in about the same).
 It measures energy per cycle (the signed ∫ v·i of the cell's PC and VPWR over
 whole cycles: drawn minus returned), settling (evaluate start to 90 % of the swing),
 swing, the residue left in reset, input capacitance and leakage, and checks every vector
