@@ -47,8 +47,8 @@ one arc per cell re-simulated in a bench of its own, OpenSTA, Yosys and Icarus r
 Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
 it), with another job on the machine's other six cores for its first 25 minutes: 45 min 24 s
 in all, of which `busizer check` 1862 s (32 rows: every cell's DRC, LVS and the whole
-characterisation, the nine x2 cells with four loads each a third of it) and the tests
-497 s (466 passed). The budget is 45 minutes: this is 24 s over it, and the x2 cells
+characterisation; the nine x2 cells, benched with four loads, take over half of it) and the tests
+497 s (466 passed). The budget is 45 minutes: this is 24 s over it, and the x2 cells'
 benches are what to make cheaper next.
 
 `make release` (after `make library`) tags `v<version>` and packs LEF, the Liberty files,
