@@ -70,11 +70,6 @@ class Point:
         """Promised points (corner, ramp, load) at which the cell fails."""
         return sum(1 for v in self.fails.values() if v)
 
-    def row(self) -> dict:
-        d = asdict(self)
-        d["key"] = self.key
-        return d
-
 
 def _label(corner: str, ramp: float, load: float) -> str:
     return f"{corner} {ramp * 1e9:.3g} +{load:g}"
