@@ -19,7 +19,6 @@ random pipeline's mean.
 from __future__ import annotations
 
 import argparse
-import os
 import random
 import sys
 import time
@@ -31,8 +30,7 @@ from busizer.charz.clock import FourPhaseClock, pwl
 from busizer.charz.measure import Wave
 from busizer.charz.netlists import charz_dir, extracted_netlist
 from busizer.charz.raw import read_raw
-from busizer.signoff.common import run_tool
-from busizer.signoff.spice import SPICEINIT, corner_supply, lib_line, subckt_ports
+from busizer.signoff.spice import corner_supply, lib_line, ngspice_batch, subckt_ports
 
 STAGES = 8
 WARMUP = 2          # cycles before the measured ones
@@ -56,9 +54,8 @@ def run(pattern: str, ramp: float, cycles: int, corner: str = "tt") -> np.ndarra
     T = ck.period
     n = cycles + WARMUP + STAGES // 4 + 2
     bits = bits_for(pattern, n)
-    wd = charz_dir() / "runs" / f"pipeline.{pattern}.{ramp * 1e9:.3g}ns"
+    wd = charz_dir() / "runs" / f"pipeline.{pattern}.{ramp * 1e9:.3g}ns.{cycles}cyc.{corner}"
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
     L = [f"* busizer pipeline study: {STAGES} x {BUF_TOP}, {pattern} data", lib_line(corner),
          f'.include "{net.resolve()}"', f".temp {temp}", f"Vdd vdd 0 {vdd}"]
     # the chain input evaluates one phase before stage 0 (phase 3 of the previous cycle)
@@ -85,8 +82,7 @@ def run(pattern: str, ramp: float, cycles: int, corner: str = "tt") -> np.ndarra
     L.append(".end")
     deck, raw = wd / "pipeline.spice", wd / "pipeline.raw"
     deck.write_text("\n".join(L) + "\n")
-    r = run_tool(["ngspice", "-b", "-r", raw.name, deck.name], cwd=wd, log=wd / "ngspice.log",
-                 env=dict(os.environ, OMP_NUM_THREADS="1"))
+    r = ngspice_batch(["-r", raw.name, deck.name], wd, log=wd / "ngspice.log")
     if r.returncode != 0 or not raw.exists():
         raise RuntimeError(f"ngspice failed, see {wd / 'ngspice.log'}")
     w = Wave(read_raw(raw))

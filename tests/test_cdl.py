@@ -6,6 +6,7 @@ import pytest
 
 from busizer import cdl, names, pfal
 from busizer.cells import PFAL_CELLS
+from busizer.signoff.spice import ngspice_batch
 from conftest import need_tool
 
 
@@ -43,7 +44,7 @@ def test_every_cell_runs_a_dc_operating_point(library, kit, tmp_path):
     lines += [".control", "op", "print " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
     deck = tmp_path / "op.spice"
     deck.write_text("\n".join(lines) + "\n")
-    r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    r = ngspice_batch([deck], tmp_path, timeout=300)
     out = r.stdout + r.stderr
     assert "error" not in out.lower(), out[-2000:]
     vals = dict(re.findall(r"v\((\S+)\) = (\S+)", out))

@@ -49,14 +49,26 @@ def _verdict(res, what: str, row: Row) -> str:
     return str(res.count) if what in ("magic", "klayout") else "FAIL"
 
 
+TIE_TOL = 0.01    # a tie cell's Y within 1 % of VDD of its rail
+
+
+def tie_level_ok(cell: str, vy: float | None, vdd: float) -> bool:
+    """Y of a tie cell at DC: tiehi within TIE_TOL * VDD of VDD, tielo of 0
+    (either side of the rail)."""
+    want = vdd if cell.startswith("tiehi") else 0.0
+    return vy is not None and abs(vy - want) <= TIE_TOL * vdd
+
+
 def _tie_verdict(cell: str, netlist: str, top: str, row: Row) -> str:
-    """Tie cells: the DC level of Y at tt and ss (within 1 % of its rail)."""
+    """Tie cells: the DC level of Y at tt and ss (tie_level_ok). The decks
+    run in a folder of their own (keyed by the netlist), not beside the
+    shared extraction that parallel workers read."""
+    from .signoff.common import work_dir
     from .signoff.spice import corner_supply, lib_line, run_ngspice, subckt_ports
-    wd = Path(netlist).parent
+    wd = work_dir("tie", top, Path(netlist), SIM_CORNERS)
     bad = []
     for corner in SIM_CORNERS:
         VDD, temp = corner_supply(corner)
-        want = VDD if cell.startswith("tiehi") else 0.0
         conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "Y": "y"}
         deck = wd / f"{top}.{corner}.tie.spice"
         deck.write_text("\n".join([f"* {top} DC level", lib_line(corner), f'.include "{netlist}"',
@@ -65,8 +77,8 @@ def _tie_verdict(cell: str, netlist: str, top: str, row: Row) -> str:
                                    ".tran 1n 200n", ".meas tran vy find v(y) at=200n", ".end"]) + "\n")
         r = run_ngspice(deck)
         vy = r.details["meas"].get("vy")
-        if not r.passed or vy is None or abs(vy - want) > 0.01 * VDD:
-            bad.append(f"{corner}: Y = {vy} V, want {want} V")
+        if not r.passed or not tie_level_ok(cell, vy, VDD):
+            bad.append(f"{corner}: Y = {vy} V, want {VDD if cell.startswith('tiehi') else 0.0} V")
     if bad:
         row.failures.append("sim: " + "; ".join(bad))
         return "FAIL"

@@ -23,7 +23,6 @@ the operations (the activity: 1 toggles every time, 0.5 half the time):
 from __future__ import annotations
 
 import itertools
-import os
 import random
 import re
 from dataclasses import dataclass
@@ -31,8 +30,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .signoff.common import build_dir, run_tool, tech_dir
-from .signoff.spice import SPICEINIT, corner_supply, lib_line, subckt_ports
+from .signoff.common import build_dir, tech_dir
+from .signoff.spice import corner_supply, lib_line, ngspice_batch, subckt_ports
 
 # PFAL cell -> (hd cell, hd input pins in our input order, hd output pins per our outputs)
 EQUIVALENTS = {
@@ -122,6 +121,15 @@ def sequence(pfal_cell: str, activity: float, n: int = OPERATIONS, seed: int = 1
     return seq
 
 
+def run_dir(hd: str, corner: str, source: str, activity: float, load_ff: float, period_ns: float,
+            slew_ps: float) -> Path:
+    """One folder per run: everything that changes the deck names it."""
+    d = build_dir() / "hd_compare" / (f"{hd}.{corner}.{source}.a{activity:g}.c{load_ff:g}f"
+                                      f".p{period_ns:g}n.s{slew_ps:g}p")
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
 def simulate(pfal_cell: str, corner: str = "tt", load_ff: float = 2.0, period_ns: float = 10.0,
              slew_ps: float = 50.0, source: str = "kit", activity: float = 1.0) -> HdResult:
     hd, ins, outs = EQUIVALENTS[pfal_cell]
@@ -129,9 +137,7 @@ def simulate(pfal_cell: str, corner: str = "tt", load_ff: float = 2.0, period_ns
     vectors = sequence(pfal_cell, activity)
     netlist = hd_spice() if source == "kit" else extracted_netlist(hd)
     ports = _subckt_ports(hd) if source == "kit" else subckt_ports(netlist, hd)
-    wd = build_dir() / "hd_compare" / f"{hd}.{corner}.{source}.a{activity:g}"
-    wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
+    wd = run_dir(hd, corner, source, activity, load_ff, period_ns, slew_ps)
     P, S = period_ns * 1e-9, slew_ps * 1e-12
     lines = [f"* {hd} for comparison ({source}, activity {activity:g})", lib_line(corner),
              f".include \"{netlist}\"",
@@ -155,9 +161,7 @@ def simulate(pfal_cell: str, corner: str = "tt", load_ff: float = 2.0, period_ns
     lines += [".control", f"tran {S / 5:.3e} {tstop:.4e} 0 {P / 20:.3e}", f"wrdata {wd / 'wave.txt'} {probes}", ".endc", ".end"]
     deck = wd / "bench.spice"
     deck.write_text("\n".join(lines) + "\n")
-    # one thread: ngspice's OpenMP threads spin against each other in a pool of runs
-    run = run_tool(["ngspice", "-b", str(deck)], cwd=wd, timeout=600, log=wd / "ngspice.log",
-                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+    run = ngspice_batch([deck], wd, timeout=600, log=wd / "ngspice.log")
     if run.returncode != 0:
         raise RuntimeError(f"ngspice failed on {hd}: see {wd / 'ngspice.log'}")
     raw = np.loadtxt(wd / "wave.txt")

@@ -11,8 +11,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from ..signoff.common import run_tool
-from ..signoff.spice import SPICEINIT, corner_supply
+from ..signoff.common import run_key
+from ..signoff.spice import corner_supply, ngspice_batch
 from .bench import BUF_CELL, BUF_TOP, LOADS_FF, SENSE_LOAD_FF, fanout, write_deck
 from .cellmodel import cell_model
 from .clock import CORNERS, PHASES, RAMPS, SPECIFIED_RAMPS
@@ -61,8 +61,12 @@ class Result:
     extra: dict = field(default_factory=dict)
 
 
-def run_dir(top: str, corner: str, tag: str | None) -> Path:
-    d = charz_dir() / "runs" / f"{top}.{corner}{'.' + tag if tag else ''}"
+def run_dir(top: str, corner: str, tag: str | None, key: str | None = None) -> Path:
+    """build/charz/runs/<top>.<corner>: the library's run of one cell at one
+    corner (one job of the pool). Any other run (a tag, a swap, another
+    netlist or supply) adds the tag and a key of what it runs, so it never
+    shares the library's folder or another such run's."""
+    d = charz_dir() / "runs" / f"{top}.{corner}{'.' + tag if tag else ''}{'.' + key if key else ''}"
     d.mkdir(parents=True, exist_ok=True)
     return d
 
@@ -80,13 +84,13 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
     m = cell_model(cell)
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r}: choose one of {CORNERS}")
+    library_run = not (swap or tag or dut_netlist or buf_netlist) and vdd is None and temp is None
     vdd, temp = corner_supply(corner, vdd, temp)
     _say(log, f"{m.name} {corner}: extracted netlist")
     dut = Path(dut_netlist) if dut_netlist else extracted_netlist(m.name)
     buf = Path(buf_netlist) if buf_netlist else extracted_netlist(BUF_CELL)
-    wd = run_dir(m.top, corner, tag)
-    (wd / ".spiceinit").write_text(SPICEINIT)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    key = None if library_run else run_key(tuple(ramps), tuple(loads), swap, dut, buf, vdd, temp, leakage)
+    wd = run_dir(m.top, corner, tag, key)
     results = []
     leak_wave = None
     for li, cx in enumerate(loads):
@@ -102,12 +106,11 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
                 f.unlink()
         _say(log, f"{m.name} {corner}: ngspice, {plan['n_vectors']} vectors x {len(ramps)} ramps, "
                   f"+{cx:g} fF, {plan['tstop'] * 1e9:.0f} ns")
-        run = run_tool(["ngspice", "-b", "-r", raw.name, deck.name], cwd=wd, env=env,
-                       log=wd / f"{stem}.ngspice.log")
+        run = ngspice_batch(["-r", raw.name, deck.name], wd, log=wd / f"{stem}.ngspice.log")
         if run.returncode == 0 and raw.exists() and leak_wave is None and leakage:
             # leakage does not depend on the load: one run
-            lrun = run_tool(["ngspice", "-b", "-r", leak_raw.name, Path(plan["leak_deck"]).name],
-                            cwd=wd, env=env, log=wd / "charz.leak.ngspice.log")
+            lrun = ngspice_batch(["-r", leak_raw.name, Path(plan["leak_deck"]).name], wd,
+                                 log=wd / "charz.leak.ngspice.log")
             run.seconds += lrun.seconds
             run.returncode = lrun.returncode
             run.stdout += lrun.stdout

@@ -17,8 +17,8 @@ from pathlib import Path
 import numpy as np
 
 from ..errors import BusizerError
-from ..signoff.common import run_tool
-from ..signoff.spice import SPICEINIT, corner_supply, lib_line, subckt_ports
+from ..signoff.common import run_key
+from ..signoff.spice import corner_supply, lib_line, ngspice_batch, subckt_ports
 from .measure import DELAY_FRAC, SLEW_HI, SLEW_LO, Wave
 from .netlists import charz_dir, extracted_netlist
 from .raw import read_raw
@@ -69,14 +69,17 @@ def characterise_static(cell: str, corner: str = "tt", vdd: float | None = None,
     if cell not in STATIC_CHARZ_CELLS:
         raise BusizerError(f"no static characterisation for {cell!r}: choose one of {STATIC_CHARZ_CELLS}")
     from ..layout.cells import gds_name
+    library_run = (not tag and vdd is None and temp is None and tuple(slews) == SLEWS_NS
+                   and tuple(loads) == LOADS_FF)
     vdd, temp = corner_supply(corner, vdd, temp)
     top = gds_name(cell)
     net = extracted_netlist(cell)
     ports = subckt_ports(net, top)
     SLEWS, LOADS = tuple(slews), tuple(loads)
-    wd = charz_dir() / "runs" / f"{top}.{corner}{'.' + tag if tag else ''}"
+    # the library's run, or a folder keyed by what this one runs
+    key = None if library_run else run_key(SLEWS, LOADS, net, vdd, temp)
+    wd = charz_dir() / "runs" / f"{top}.{corner}{'.' + tag if tag else ''}{'.' + key if key else ''}"
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
     L = [f"* busizer static charz: {top} corner={corner}", lib_line(corner), f'.include "{net.resolve()}"',
          f".temp {temp}", f"Vdd vdd 0 {vdd}"]
     saves = ["i(vdd)"]
@@ -101,8 +104,7 @@ def characterise_static(cell: str, corner: str = "tt", vdd: float | None = None,
     deck.write_text("\n".join(L) + "\n")
     if raw.exists():
         raw.unlink()
-    run = run_tool(["ngspice", "-b", "-r", raw.name, deck.name], cwd=wd,
-                   env=dict(os.environ, OMP_NUM_THREADS="1"), log=wd / "static.ngspice.log")
+    run = ngspice_batch(["-r", raw.name, deck.name], wd, log=wd / "static.ngspice.log")
     if run.returncode != 0 or not raw.exists():
         raise RuntimeError(f"ngspice failed on {deck} (rc={run.returncode}); see {wd}/static.ngspice.log")
     w = Wave(read_raw(raw))

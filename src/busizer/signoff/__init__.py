@@ -2,7 +2,7 @@
 ngspice transients and the not-a-kit-cell check.
 
 Every check takes absolute paths and a top cell, runs its tool in batch in
-build/signoff/<check>/<top>/, writes build/reports/<top>.<check>.txt and
+build/signoff/<check>/<top>/<key of its inputs>/, writes build/reports/<top>.<check>.txt and
 returns a CheckResult (passed, count, seconds, details, report). Pass/fail
 always comes from parsed reports, never from exit codes.
 """

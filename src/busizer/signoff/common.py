@@ -1,6 +1,7 @@
 """Shared plumbing for the sign-off checks: paths, tool runs, results."""
 from __future__ import annotations
 
+import hashlib
 import os
 import re
 import subprocess
@@ -37,8 +38,43 @@ def build_dir() -> Path:
     return Path.cwd() / "build"
 
 
-def work_dir(check: str, top: str) -> Path:
-    d = build_dir() / "signoff" / check / top
+_FILE_DIGESTS: dict[tuple, str] = {}
+
+
+def file_digest(path) -> str:
+    """sha256 of a file's bytes, remembered per (path, size, mtime, inode) so
+    that the kit's 4 MB GDS is read once per process, not once per cell."""
+    p = Path(path).resolve()
+    st = p.stat()
+    key = (str(p), st.st_size, st.st_mtime_ns, st.st_ino)
+    if key not in _FILE_DIGESTS:
+        _FILE_DIGESTS[key] = hashlib.sha256(p.read_bytes()).hexdigest()
+    return _FILE_DIGESTS[key]
+
+
+def run_key(*inputs) -> str:
+    """12 hex digits naming what a run reads: each input file by its resolved
+    path and its bytes (a damaged copy and the real cell never meet), any
+    other input (top cell, option, corner) by its text."""
+    h = hashlib.sha256()
+    for x in inputs:
+        if isinstance(x, Path):
+            p = x.resolve()
+            h.update(b"file\0" + str(p).encode() + b"\0"
+                     + (file_digest(p).encode() if p.is_file() else b"absent") + b"\0")
+        else:
+            h.update(b"text\0" + repr(x).encode() + b"\0")
+    return h.hexdigest()[:12]
+
+
+def work_dir(check: str, top: str, *inputs) -> Path:
+    """build/signoff/<check>/<top>/<run_key(inputs)>: one folder per check,
+    top and inputs, so runs of the same top on other inputs (a damaged copy,
+    tests side by side) never share files. Pass every file the tool reads
+    (as Path) and every option that changes what it runs."""
+    if not inputs:
+        raise TypeError(f"work_dir({check!r}, {top!r}): name the run's inputs")
+    d = build_dir() / "signoff" / check / top / run_key(top, *inputs)
     d.mkdir(parents=True, exist_ok=True)
     return d
 

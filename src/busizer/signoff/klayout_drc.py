@@ -22,7 +22,9 @@ def pin_deck() -> Path:
 
 
 def default_threads() -> int:
-    return max(1, min(8, os.cpu_count() or 1))
+    """The CPUs this process may run on (a worker pinned to one CPU gets one
+    thread), at most 8."""
+    return max(1, min(8, len(os.sched_getaffinity(0))))
 
 
 def parse_lyrdb(path) -> dict:
@@ -80,7 +82,7 @@ def _run_deck(deck: Path, gds: Path, top: str, report: Path, wd: Path, extra: di
 def klayout_drc(gds, top: str, threads: int | None = None) -> CheckResult:
     gds = Path(gds).resolve()
     thr = threads or default_threads()
-    wd = work_dir("klayout_drc", top)
+    wd = work_dir("klayout_drc", top, gds, RULE_GROUPS)
     mr_rep = wd / f"{top}.mr.lyrdb"
     pin_rep = wd / f"{top}.pin.lyrdb"
     # NB: the deck reads $top_cell (not $topcell: an unknown -rd is silently ignored

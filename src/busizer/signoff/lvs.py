@@ -52,7 +52,7 @@ def lvs(layout_spice, layout_top: str, ref_cdl, ref_top: str) -> CheckResult:
     bad nets, bad elements, property errors or pin-list differences."""
     layout_spice = Path(layout_spice).resolve()
     ref_cdl = Path(ref_cdl).resolve()
-    wd = work_dir("lvs", layout_top)
+    wd = work_dir("lvs", layout_top, layout_spice, ref_cdl, ref_top)
     out = wd / f"{layout_top}.lvs.out"
     jsf = out.with_suffix(".json")
     for f in (out, jsf):

@@ -25,7 +25,7 @@ def _tcl_quote(s: str) -> str:
 
 def _run_magic(gds, top, do_drc: bool, do_ext: bool, do_pex: bool, check: str):
     gds = Path(gds).resolve()
-    wd = work_dir(check, top)
+    wd = work_dir(check, top, gds, do_drc, do_ext, do_pex)
     for old in list(wd.glob("*.ext")) + list(wd.glob("*.spice")):
         old.unlink()
     driver = wd / "run.tcl"

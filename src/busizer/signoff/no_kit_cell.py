@@ -19,7 +19,7 @@ def no_kit_cell(gds, top: str, kit=None) -> CheckResult:
     (in any of the 4 orientations) AND at least the run completed."""
     gds = Path(gds).resolve()
     kit = Path(kit) if kit else kit_gds()
-    wd = work_dir("no_kit_cell", top)
+    wd = work_dir("no_kit_cell", top, gds, kit)
     run = run_tool(["klayout", "-b", "-r", SCRIPT, "-rd", f"gds={gds}", "-rd", f"top={top}",
                     "-rd", f"kit={kit}"], cwd=wd, log=wd / "klayout.log")
     equal, same_feol, errors = [], [], []

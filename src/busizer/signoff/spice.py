@@ -3,13 +3,19 @@ for extracted cells (static inverter/buffer, PFAL cell under a trapezoidal
 power clock)."""
 from __future__ import annotations
 
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .common import CheckResult, run_tool, tech_dir, work_dir, write_report
+from .common import CheckResult, ToolRun, run_tool, tech_dir, work_dir, write_report
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+# The kit's spinit settings, and one thread: this ngspice is linked with
+# OpenMP and runs its BSIM4 loads on two threads unless told otherwise
+# (OMP_NUM_THREADS alone does not stop it); two threads per run in a pool
+# of one run per CPU spin against each other and make timings and the
+# order of floating-point sums depend on the machine.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS_RE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})(?:\s|$)", re.M)
 _MEAS_FAIL = re.compile(r"meas\w*\s+\w*\s*(\S+).*?fail|Error: measure\s+(\S+)", re.I)
@@ -42,6 +48,16 @@ def subckt_ports(netlist, name: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
+def ngspice_batch(args, wd, log: Path | None = None, timeout: float = 1800) -> ToolRun:
+    """`ngspice -b *args` in folder wd with SPICEINIT as its .spiceinit: the
+    one way this project starts ngspice (tests/test_determinism.py checks
+    that nothing else does, and reads the thread count back from a run)."""
+    wd = Path(wd)
+    (wd / ".spiceinit").write_text(SPICEINIT)
+    return run_tool(["ngspice", "-b", *args], cwd=wd, timeout=timeout, log=log,
+                    env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+
 def run_ngspice(deck, workdir=None, timeout: float = 1800) -> CheckResult:
     """Run `ngspice -b deck` in its own directory with the kit's spinit settings.
 
@@ -51,9 +67,7 @@ def run_ngspice(deck, workdir=None, timeout: float = 1800) -> CheckResult:
     .meas in the deck produced a value."""
     deck = Path(deck).resolve()
     wd = Path(workdir) if workdir else deck.parent
-    (wd / ".spiceinit").write_text(SPICEINIT)
-    run = run_tool(["ngspice", "-b", deck], cwd=wd, timeout=timeout,
-                   log=wd / (deck.stem + ".ngspice.log"))
+    run = ngspice_batch([deck], wd, timeout=timeout, log=wd / (deck.stem + ".ngspice.log"))
     out = run.stdout + "\n" + run.stderr
     meas = {}
     for m in _MEAS_RE.finditer(run.stdout):
@@ -246,7 +260,7 @@ def check_levels(res: CheckResult, deck, vdd: float = VDD, hi_min: float = 0.9,
 
 def sim_static(netlist, subckt: str, kind: str = "inv", corners=("tt", "ss"), **kw) -> CheckResult:
     """Extracted static cell transient at each corner: Y must switch rail to rail."""
-    wd = work_dir("sim", subckt)
+    wd = work_dir("sim", subckt, Path(netlist), kind, tuple(corners), sorted(kw.items()))
     det, secs, ok, lines = {}, 0.0, True, []
     for c in corners:
         deck = write_static_bench(netlist, subckt, wd / f"{subckt}.{c}.static.spice", kind, c, **kw)
@@ -273,7 +287,7 @@ def sim_static(netlist, subckt: str, kind: str = "inv", corners=("tt", "ss"), **
 def sim_pfal(netlist, subckt: str, corners=("tt", "ss"), reset_lo_max: float = 0.5,
              **kw) -> CheckResult:
     """Extracted PFAL cell under the trapezoidal PC at each corner."""
-    wd = work_dir("sim", subckt)
+    wd = work_dir("sim", subckt, Path(netlist), tuple(corners), reset_lo_max, sorted(kw.items()))
     det, secs, ok, lines = {}, 0.0, True, []
     for c in corners:
         deck = write_pfal_bench(netlist, subckt, wd / f"{subckt}.{c}.pfal.spice", corner=c, **kw)

@@ -19,8 +19,8 @@ from pathlib import Path
 
 from .. import names
 from ..cdl import library
-from ..signoff.common import build_dir, run_tool
-from ..signoff.spice import SPICEINIT, corner_supply, lib_line, subckt_ports
+from ..signoff.common import build_dir
+from ..signoff.spice import corner_supply, lib_line, ngspice_batch, subckt_ports
 
 FREQ = 1e6      # Hz: far below every RC corner of a cell
 
@@ -53,11 +53,9 @@ def measure(netlist: Path, top: str, nodes: list[str], wd: Path) -> dict[str, fl
     L += [f"print q{k}" for k in range(len(nodes))]
     L += ["quit", ".endc", ".end"]
     wd.mkdir(parents=True, exist_ok=True)
-    (wd / ".spiceinit").write_text(SPICEINIT)
     deck = wd / f"{top}.cap.spice"
     deck.write_text("\n".join(L) + "\n")
-    r = run_tool(["ngspice", "-b", deck.name], cwd=wd, log=wd / f"{top}.cap.log",
-                 env=dict(os.environ, OMP_NUM_THREADS="1"))
+    r = ngspice_batch([deck.name], wd, log=wd / f"{top}.cap.log")
     out = {}
     for k, n in enumerate(nodes):
         for ln in r.stdout.splitlines():

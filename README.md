@@ -36,10 +36,13 @@ they generate goes under `build/` (git-ignored). `make library`:
    `views/consistency.py`), or if a failing measurement is not in the committed unmet
    list. `make views` rewrites the committed views (commit them after reading the diff).
 
-Each step leaves a record under `build/records/` stamped with the digest of the package
-sources. `make test` runs `make library` first and the tests then check those records
+Each step leaves a record under `build/records/` stamped with what made it: the package
+sources, the tool versions (as each tool prints them), the kit files the flow reads and the
+test inputs the library builds from (`tests/cases/pnr`, `tests/cases/rtl`). `make test` runs
+`make library` first and the tests then check those records
 (every harness row, the routed block, the characterisation, the views comparison) instead
-of computing them again; a record from other sources fails the test that reads it. So the
+of computing them again; a record made from any other of these fails the test that reads
+it, with one line naming the part that differs (`busizer.records`). So the
 tests fail whenever the main command fails, and nothing is simulated twice. The tests add
 what the main command does not do: the damaged copies that prove each check can fail,
 one arc per cell re-simulated in a bench of its own, OpenSTA, Yosys and Icarus runs.
