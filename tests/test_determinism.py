@@ -215,25 +215,27 @@ def _tie_netlist(path: Path, top: str, up: float, down: float) -> Path:
     return path
 
 
-def test_tie_bench_runs_in_its_own_folder(tmp_path, monkeypatch):
-    """_tie_verdict on resistive tie cells (no kit models) through real ngspice
-    runs: 0.9 % under VDD passes, 1.1 % under fails; the decks go to a folder
-    of their own, never beside the netlist (the shared extraction)."""
+@pytest.mark.parametrize("up,down,verdict", [(9.0, 991.0, "pass"), (11.0, 989.0, "FAIL")],
+                         ids=["0.9pct-under-in", "1.1pct-under-out"])
+def test_tie_bench(tmp_path, monkeypatch, up, down, verdict):
+    """_tie_verdict on a resistive tiehi (no kit models) through real ngspice
+    runs at tt and ss: 0.9 % under VDD passes, 1.1 % under fails at both
+    corners. Its decks go to a folder of their own, never beside the netlist
+    (the shared extraction that parallel workers read)."""
     need_tool("ngspice")
     monkeypatch.setenv("BUSIZER_BUILD", str(tmp_path / "build"))
     monkeypatch.setattr(spice, "lib_line", lambda corner="tt": "* no kit models")
     ext = tmp_path / "netlists"
     ext.mkdir()
     top = "busizer__tiehi_1"
-    good = _tie_netlist(ext / "good.spice", top, 9.0, 991.0)
-    bad = _tie_netlist(ext / "bad.spice", top, 11.0, 989.0)
+    net = _tie_netlist(ext / f"{top}.pex.spice", top, up, down)
     row = harness.Row("tiehi_1")
-    assert harness._tie_verdict("tiehi_1", str(good), top, row) == "pass", row.failures
-    assert harness._tie_verdict("tiehi_1", str(bad), top, row) == "FAIL"
-    assert len(row.failures) == 1 and "tt" in row.failures[0] and "ss" in row.failures[0]
-    assert sorted(p.name for p in ext.iterdir()) == ["bad.spice", "good.spice"]
-    decks = sorted((tmp_path / "build" / "signoff" / "tie").rglob("*.tie.spice"))
-    assert len({d.parent for d in decks}) == 2 and len(decks) == 4
+    assert harness._tie_verdict("tiehi_1", str(net), top, row) == verdict, row.failures
+    if verdict == "FAIL":
+        assert len(row.failures) == 1 and "tt:" in row.failures[0] and "ss:" in row.failures[0]
+    assert [p.name for p in ext.iterdir()] == [net.name]
+    decks = sorted((tmp_path / "build" / "signoff" / "tie" / top).rglob("*.tie.spice"))
+    assert [d.name for d in decks] == [f"{top}.ss.tie.spice", f"{top}.tt.tie.spice"]
 
 
 # ---------------------------------------------------------------- git
