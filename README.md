@@ -46,6 +46,12 @@ it, with one line naming the part that differs (`busizer.records`). So the
 tests fail whenever the main command fails, and nothing is simulated twice. The tests add
 what the main command does not do: the damaged copies that prove each check can fail,
 one arc per cell re-simulated in a bench of its own, OpenSTA, Yosys and Icarus runs.
+Every ngspice run is started by one helper (`signoff.spice.ngspice_batch`) that gives it
+one thread (`set num_threads=1` in its `.spiceinit`: this ngspice otherwise runs two OpenMP
+threads, whatever `OMP_NUM_THREADS` says); every sign-off run works in
+`build/signoff/<check>/<top>/<key>`, the key a digest of its input files and options, so a
+damaged copy and the real cell never share a folder; KLayout's thread count follows the CPUs the
+process may run on (`os.sched_getaffinity`).
 `.ci/run` runs `make test` and then prints the unmet list as this run rendered it.
 Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
 it), with another job on the machine's other six cores for its first 25 minutes: 45 min 24 s
