@@ -1,5 +1,7 @@
-"""The demo block as `make library` routed it in OpenROAD and signed it off
-on the merged GDS (record `block.bz_demo`), and a wrong phase caught."""
+"""The blocks as `make library` routed them in OpenROAD and signed them off
+on the merged GDS (records `block.bz_demo`, `block.add8`), each from its own
+run folder, and a wrong phase caught."""
+import re
 from pathlib import Path
 
 import pytest
@@ -30,6 +32,32 @@ def test_routes_clean(block):
     assert block["tap_problems"] == []         # every device within the LU distance of a tap
 
 
+def test_block_outputs_are_its_own(block):
+    """Each block routes in build/pnr/<top>/ and its record names that
+    folder's files: its own views, DEF, netlist, GDS and logs."""
+    import gdstk
+    top = block["top"]
+    run = Path(block["paths"]["run_dir"])
+    assert run.name == top and run.parent.name == "pnr"
+    for key in ("lef", "lib", "cdl", "gds_cells", "def_", "odb", "pnr_v", "block_gds", "ref_spice",
+                "openroad_log", "merge_log"):
+        p = Path(block["paths"][key])
+        assert p.is_relative_to(run) and p.exists(), f"{top}: {key} {p} is not its own"
+    assert Path(block["paths"]["report"]).name == f"pnr.{top}.txt"
+    assert Path(block["lvs_report"]).parent.name == top and Path(block["lvs_spice"]).parent.name == top
+    assert re.search(rf"^DESIGN {top} ;", Path(block["paths"]["def_"]).read_text(), re.M)
+    assert re.search(rf"^module {top}\b", Path(block["paths"]["pnr_v"]).read_text(), re.M)
+    assert [c.name for c in gdstk.read_gds(block["paths"]["block_gds"]).top_level()] == [top]
+    assert re.search(rf"^\.subckt {top} ", Path(block["paths"]["ref_spice"]).read_text(), re.M)
+
+
+def test_antenna_report_read(block):
+    """check_antennas' report was read: a count for the unmet list (a row
+    there when above 0), the violating nets named."""
+    n = block["antenna_violations"]
+    assert isinstance(n, int) and n >= len(block["antenna_nets"])
+
+
 def test_merged_block_drc_clean(block):
     assert Path(block["paths"]["block_gds"]).exists()
     assert block["magic_drc"] == 0
@@ -47,6 +75,7 @@ def test_lvs_catches_wrong_phase(demo, tmp_path):
     """Put one PFAL stage on the wrong power-clock phase in the reference."""
     from busizer.signoff.lvs import lvs
     block = demo
+    assert Path(block["paths"]["ref_spice"]).parent.name == "bz_demo"
     ref = Path(block["paths"]["ref_spice"]).read_text().splitlines()
     i = next(k for k, l in enumerate(ref) if l.startswith("Xpa1 "))
     assert " PC1 " in ref[i]

@@ -111,17 +111,8 @@ detailed_route -output_drc $out/drt_drc.rpt -output_maze $out/maze.log \
     -droute_end_iter 64 -verbose 1
 bz_stage detail_route
 
-# violations left by the detailed router (the .rpt lists one per
-# "violation type" line; an empty/missing file means none)
-set nviol 0
-if {[file exists $out/drt_drc.rpt]} {
-    set f [open $out/drt_drc.rpt]
-    foreach line [split [read $f] "\n"] {
-        if {[string match "*violation type*" $line]} { incr nviol }
-    }
-    close $f
-}
-puts "BZ_COUNT drt_violations $nviol"
+# the driver counts the router's violations from drt_drc.rpt and its log,
+# and the antenna violations from antenna.rpt (busizer.pnr.reports)
 check_antennas -report_file $out/antenna.rpt
 
 set unrouted 0
