@@ -165,3 +165,8 @@ def test_fanout_of_a_dual_rail_input_port_over_the_limit_fails():
     with pytest.raises(BusizerError, match=rf"damaged: netlist: output c drives {FANOUT_MAX + 1} input pairs, "
                                            rf"more than the fan-out limit {FANOUT_MAX} \(dual-rail input port c\)"):
         check.check_text(_port_readers(FANOUT_MAX), "damaged")
+
+
+def test_missing_netlist_file_is_named(tmp_path):
+    with pytest.raises(BusizerError, match=r"netlist .*none\.v not found"):
+        check.check_file(tmp_path / "none.v")
