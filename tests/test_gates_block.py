@@ -323,6 +323,28 @@ ANT_NET_BAD = """Net: a2
 """
 
 
+# tests/cases/pnr/antenna_one_net.rpt is what OpenROAD wrote for the routed
+# bz_demo read with the kit's tech LEF given ANTENNAAREARATIO 23 on every
+# routing layer (din_n's met2 reaches 24.33); at 25 it wrote an empty report
+# and "Found 0 net violations.".
+REAL_ONE = (CASES / "pnr" / "antenna_one_net.rpt").read_text()
+
+
+def test_antenna_real_report_one_net():
+    log = "[INFO ANT-0002] Found 1 net violations.\n[INFO ANT-0001] Found 1 pin violations.\n"
+    assert reports.antenna_nets(REAL_ONE) == ["din_n"]
+    assert reports.antenna_violations(REAL_ONE, log) == 1
+
+
+def test_antenna_real_report_none():
+    """The same block at ratio 25: OpenROAD writes an empty report."""
+    assert reports.antenna_violations("", "[INFO ANT-0002] Found 0 net violations.\n"
+                                          "[INFO ANT-0001] Found 0 pin violations.\n") == 0
+    # the lines within their ratios in the real report are no violation
+    clean = REAL_ONE.replace("(Gate area) (VIOLATED)", "(Gate area) ")
+    assert reports.antenna_nets(clean) == []
+
+
 @pytest.mark.parametrize("text,log", [
     ("", "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"),
     (ANT_NET_OK, ""),                         # a -verbose report: a net within its ratios
@@ -352,7 +374,17 @@ def test_every_block_has_its_own_run_folder(monkeypatch, tmp_path):
 
 
 def test_openroad_threads_follow_the_affinity():
+    """A process allowed one CPU gives OpenROAD (and the block's KLayout) one
+    thread, whatever the machine has."""
     import os
+    import subprocess
+    import sys
+    cpu = min(os.sched_getaffinity(0))
+    code = (f"import os; os.sched_setaffinity(0, {{{cpu}}}); "
+            "from busizer.pnr.flow import tool_threads; print(tool_threads(), os.cpu_count())")
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60, check=True)
+    threads, cpus = map(int, out.stdout.split())
+    assert threads == 1
     assert flow.tool_threads() == len(os.sched_getaffinity(0))
 
 

@@ -354,7 +354,7 @@ def run_block(verilog, top: str | None = None, outdir=None, utilization: float =
     res.magic_drc = checked_count(md)
     res.stages.append(Stage("magic_drc", md.seconds, md.count, str(md.report)))
     _say("KLayout sky130A_mr.drc on the merged block")
-    kd = klayout_drc(block_gds, top)
+    kd = klayout_drc(block_gds, top, threads=threads)
     res.klayout_drc = checked_count(kd)
     res.stages.append(Stage("klayout_drc", kd.seconds, kd.count, str(kd.report)))
     _say("Magic extraction + netgen LVS")
