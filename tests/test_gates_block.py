@@ -285,6 +285,26 @@ def test_tap_gap_over_the_pitch_fails():
         == T.TAP_MAX_PITCH // 2 + 1
 
 
+def _row_end_def(reach_nm: int, widths) -> str:
+    """One tap and, past it, a PFAL buffer whose far end is reach_nm from the
+    tap's centre (the end of a row beyond its last tap)."""
+    tw, bw = widths[TAP], widths[BUF]
+    x0 = 1000
+    comps = [("TAP_0_0", TAP, x0), ("u1", BUF, x0 + tw // 2 + reach_nm - bw)]
+    lines = ["VERSION 5.8 ;", "DESIGN bzt_row ;", "UNITS DISTANCE MICRONS 1000 ;", f"COMPONENTS {len(comps)} ;"]
+    lines += [f"    - {n} {c} + {'FIXED' if c == TAP else 'PLACED'} ( {x} 0 ) N ;" for n, c, x in comps]
+    return "\n".join(lines + ["END COMPONENTS", "END DESIGN", ""])
+
+
+@pytest.mark.parametrize("delta", [0, 1], ids=["at", "over"])
+def test_tap_row_end(delta):
+    """The far end of a row: a cell ending exactly TAP_MAX_PITCH / 2 from the
+    last tap passes, 1 nm farther fails."""
+    w = _widths()
+    bad = flow.check_tap_distance(_row_end_def(T.TAP_MAX_PITCH // 2 + delta, w), w, TAP, T.TAP_MAX_PITCH // 2)
+    assert bad == ([] if delta == 0 else [f"u1 ({BUF}) in row y=0.00: 14.54 um from a tap"])
+
+
 # ---------------------------------------------------------------- antenna report
 
 # check_antennas' report file as OpenROAD writes it (ant::AntennaChecker:
