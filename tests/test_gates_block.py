@@ -212,8 +212,8 @@ XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.75 l=0.15
 """
 
 
-def _block_spice(second_input: str) -> str:
-    return INV + (".subckt bzt_blk a y VPWR VGND\n"
+def _block_spice(top: str, second_input: str) -> str:
+    return INV + (f".subckt {top} a y VPWR VGND\n"
                   "Xu1 a m VPWR VGND bzt_inv\n"
                   f"Xu2 {second_input} y VPWR VGND bzt_inv\n.ends\n")
 
@@ -222,14 +222,15 @@ def _block_spice(second_input: str) -> str:
 def test_block_lvs_netlist_mismatch(tmp_path, second_input, match):
     """netgen on a two-cell block, as the flow compares the extracted block
     with the routed netlist: the same netlist matches, one input rewired does
-    not."""
+    not. Each case has a top of its own (its own sign-off folder)."""
     need_tool("netgen")
     from busizer.signoff.lvs import lvs
-    lay = tmp_path / "bzt_blk.spice"
-    lay.write_text(_block_spice("m"))
-    ref = tmp_path / "bzt_blk.ref.spice"
-    ref.write_text(_block_spice(second_input))
-    r = lvs(lay, "bzt_blk", ref, "bzt_blk")
+    top = f"bzt_blk_{'same' if match else 'rewired'}"
+    lay = tmp_path / f"{top}.spice"
+    lay.write_text(_block_spice(top, "m"))
+    ref = tmp_path / f"{top}.ref.spice"
+    ref.write_text(_block_spice(top, second_input))
+    r = lvs(lay, top, ref, top)
     assert r.passed is match
     assert (r.details["badelements"] == 0 and not r.details["bad_text"]) is match
     assert ("Circuits match uniquely." in Path(r.details["report_file"]).read_text()) is match
