@@ -47,6 +47,35 @@ def parse_netgen(report_text: str, js) -> dict:
             "pins_ok": pins_ok, "cells": cells, "json_ok": js is not None and bool(cells)}
 
 
+def subckt_ports(netlist, top: str) -> list[str] | None:
+    """Port names of `.subckt top` (continuation lines joined); None if absent."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text(errors="replace"))
+    m = re.search(rf"^\.subckt[ \t]+{re.escape(top)}(?=\s)([^\n]*)$", text, re.M | re.I)
+    return None if m is None else [t for t in m.group(1).split() if "=" not in t]
+
+
+def port_differences(layout_ports, ref_ports) -> list[str]:
+    """Ports on one side only. netgen drops a port that no device uses (a
+    PFAL cell's VPWR) before it compares pin lists, so a reference without
+    that port still matches: the names are compared here as well."""
+    if layout_ports is None or ref_ports is None:
+        return ["no .subckt of the top cell in " + ("layout" if layout_ports is None else "reference")]
+    lay, ref = set(layout_ports), set(ref_ports)
+    return ([f"layout only: {n}" for n in sorted(lay - ref)]
+            + [f"reference only: {n}" for n in sorted(ref - lay)])
+
+
+def verdict(p: dict) -> tuple[bool, int]:
+    """(passed, count) of a parsed netgen report: every sign of a mismatch
+    fails, whatever line claims a match."""
+    passed = (p["matched_line"] and p["json_ok"] and not p["bad_text"] and p["badnets"] == 0
+              and p["badelements"] == 0 and p["property_errors"] == 0 and p["pins_ok"])
+    count = p["badnets"] + p["badelements"] + p["property_errors"] + (0 if p["pins_ok"] else 1)
+    if not passed and count == 0:
+        count = 1
+    return passed, count
+
+
 def lvs(layout_spice, layout_top: str, ref_cdl, ref_top: str) -> CheckResult:
     """Pass only if netgen prints 'Circuits match uniquely.' AND the JSON has no
     bad nets, bad elements, property errors or pin-list differences."""
@@ -69,11 +98,11 @@ def lvs(layout_spice, layout_top: str, ref_cdl, ref_top: str) -> CheckResult:
         except json.JSONDecodeError:
             js = None
     p = parse_netgen(text, js)
-    passed = (p["matched_line"] and p["json_ok"] and not p["bad_text"] and p["badnets"] == 0
-              and p["badelements"] == 0 and p["property_errors"] == 0 and p["pins_ok"])
-    count = p["badnets"] + p["badelements"] + p["property_errors"] + (0 if p["pins_ok"] else 1)
-    if not passed and count == 0:
-        count = 1
+    p["port_differences"] = port_differences(subckt_ports(layout_spice, layout_top),
+                                             subckt_ports(ref_cdl, ref_top))
+    if p["port_differences"]:
+        p["pins_ok"] = False
+    passed, count = verdict(p)
     res = CheckResult("lvs", layout_top, passed=passed, count=count, seconds=run.seconds,
                       workdir=wd, details={**p, "report_file": out, "json_file": jsf,
                                            "ref": str(ref_cdl), "ref_top": ref_top})
@@ -83,6 +112,7 @@ def lvs(layout_spice, layout_top: str, ref_cdl, ref_top: str) -> CheckResult:
              f"badnets={p['badnets']} badelements={p['badelements']} "
              f"property_errors={p['property_errors']} pins_ok={p['pins_ok']} json_ok={p['json_ok']}"]
     lines += [f"report says: {b}" for b in p["bad_text"]]
+    lines += [f"port {d}" for d in p["port_differences"]]
     for c in p["cells"]:
         for k in ("badnets", "badelements", "properties"):
             if c[k]:
