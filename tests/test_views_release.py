@@ -12,8 +12,8 @@ from conftest import CASES, need_tool, record
 
 from busizer.charz.clock import CORNERS
 from busizer.charz.static import STATIC_CHARZ_CELLS
-from busizer.views.consistency import (RESIM_TOL, check_committed, compare_text, damage_liberty,
-                                       resim, table_value)
+from busizer.views.consistency import (check_committed, compare_text, damage_liberty, resim,
+                                       resim_agrees, table_value)
 from busizer.views.liberty_charz import liberty_name
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,12 +82,12 @@ def test_one_arc_resimulates_within_10_percent(cell, kit):
     need_tool("magic")
     need_tool("ngspice")
     table, fresh, arc = resim(cell, committed("tt"))
-    assert abs(table - fresh) <= RESIM_TOL * abs(table), f"{cell} {arc}: table {table}, fresh {fresh}"
+    assert resim_agrees(table, fresh), f"{cell} {arc}: table {table}, fresh {fresh}"
     if cell == "pfal_xor2_1":
         # the halved copy would not pass this check either
         bad = table_value(damage_liberty(committed("tt"), "busizer__pfal_xor2_1", "Y"),
                           "busizer__pfal_xor2_1", "Y", "PC", "cell_rise")
-        assert abs(bad - fresh) > RESIM_TOL * abs(bad)
+        assert not resim_agrees(bad, fresh)
 
 
 def test_every_liberty_parses_with_clock_pc_and_tables():

@@ -10,6 +10,11 @@ HOLD_LO_MAX = 0.1     # ... and the 0-rail a clean 0
 SWING_MIN = 0.9       # swing reached in hold (second half of hold) >= 90 % VDD
 RESET_MAX = 0.5       # both rails at the end of the wait (the sign-off bench's limit)
 SETTLE_FRAC = 0.9     # settling: differential output reaches 90 % of its hold swing
+# A static output (sense) at the end of hold and at the end of its wait: a
+# clean 1 or 0 (the swing limit from each rail), settled once past half VDD.
+STATIC_HI_MIN = SWING_MIN
+STATIC_LO_MAX = 1 - SWING_MIN
+STATIC_SETTLE_FRAC = 0.5
 # Liberty thresholds: delays 50 % to 50 %, transitions 20 % to 80 % of VDD
 # (the same numbers the Liberty header states).
 DELAY_FRAC = 0.5
@@ -247,11 +252,11 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
                     q = wave(f"v({nodes[y]})")
                     for when, tq in (("hold", te + 2 * r), ("reset", te + 4 * r - r / 20)):
                         vq = wave.at(f"v({nodes[y]})", tq)
-                        ok = vq >= SWING_MIN * vdd if f[y] else vq <= (1 - SWING_MIN) * vdd
+                        ok = vq >= STATIC_HI_MIN * vdd if f[y] else vq <= STATIC_LO_MAX * vdd
                         if not ok:
                             viol.append(f"{lab}: {y}={vq:.3f} V at end of {when}, want {f[y]}")
                     swing.append(abs(wave.at(f"v({nodes[y]})", te + 2 * r) - (0 if f[y] else vdd)))
-                    lvl = (0.5 * vdd)
+                    lvl = STATIC_SETTLE_FRAC * vdd
                     sig = q if f[y] else vdd - q
                     tc = wave.first_cross_up(sig, te, te + 2 * r, lvl)
                     settle.append(None if tc is None else tc - te)
@@ -289,7 +294,9 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
                         cin_q.setdefault(x, []).append(q / dv)
         st = [s for s in settle if s is not None]
         if len(st) < len(settle):
-            viol.append(f"{len(settle) - len(st)} output(s) never settled to {SETTLE_FRAC:.0%} of swing")
+            to = (f"{SETTLE_FRAC:.0%} of swing" if model.dual_rail_out
+                  else f"{STATIC_SETTLE_FRAC:.0%} of VDD")
+            viol.append(f"{len(settle) - len(st)} output(s) never settled to {to}")
         e = [a + b for a, b in zip(e_pc, e_vp)]
         out.append({
             "ramp_ns": r * 1e9, "period_ns": T * 1e9,

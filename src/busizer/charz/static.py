@@ -28,6 +28,13 @@ SLEWS_NS = (0.05, 0.2, 1.0)          # input 20-80 % transition
 LOADS_FF = (2.0, 10.0, 50.0)
 T_RISE, T_FALL, T_STOP = 1e-9, 6e-9, 11e-9
 SLEW_SPAN = SLEW_HI - SLEW_LO
+# Switching test: after each input edge the output must cross 20/50/80 % VDD
+# and end, SWITCH_WINDOW later, within SWITCH_TOL x VDD of its new rail; with
+# the input high, an inverting cell's output is below POLARITY_FRAC x VDD.
+SWITCH_WINDOW = 4.5e-9
+SWITCH_TOL = 0.1
+POLARITY_FRAC = 0.5
+INVERTING_CELLS = ("inv_1",)
 
 
 @dataclass
@@ -59,6 +66,31 @@ def _cross(t, y, t0, t1, level, rising):
         return None
     i = idx[0]
     return float(tt[i - 1] + (lv - yy[i - 1]) * (tt[i] - tt[i - 1]) / (yy[i] - yy[i - 1]))
+
+
+def switch_edges(t, y, t_in: float, vdd: float, out_rising: bool):
+    """(t50, t_first, t_second) of an output that switched after the input
+    edge at t_in (its 50 % crossing and its 20/80 % crossings in time order),
+    or None when it did not reach its new rail."""
+    t_end = t_in + SWITCH_WINDOW
+    t50 = _cross(t, y, t_in, t_end, DELAY_FRAC * vdd, out_rising)
+    lo = _cross(t, y, t_in, t_end, (SLEW_LO if out_rising else SLEW_HI) * vdd, out_rising)
+    hi = _cross(t, y, t_in, t_end, (SLEW_HI if out_rising else SLEW_LO) * vdd, out_rising)
+    settled = float(np.interp(t_end, t, y))
+    want = vdd if out_rising else 0.0
+    if t50 is None or lo is None or hi is None or abs(settled - want) > SWITCH_TOL * vdd:
+        return None
+    return t50, lo, hi
+
+
+def polarity_violation(cell: str, y_input_high: float, vdd: float) -> tuple[bool, list[str]]:
+    """(inverting, violations) from the output level with the input high:
+    a buffer that inverts, or an inverter that does not, is the wrong logic."""
+    inverting = y_input_high < POLARITY_FRAC * vdd
+    if inverting != (cell in INVERTING_CELLS):
+        return inverting, [f"{cell}: output {y_input_high:.3f} V with the input high: "
+                           f"{'inverts' if inverting else 'does not invert'}"]
+    return inverting, []
 
 
 def characterise_static(cell: str, corner: str = "tt", vdd: float | None = None, temp: float | None = None,
@@ -107,8 +139,7 @@ def characterise_static(cell: str, corner: str = "tt", vdd: float | None = None,
         raise RuntimeError(f"ngspice failed on {deck} (rc={run.returncode}); see {wd}/static.ngspice.log")
     w = Wave(read_raw(raw))
     t = w.t
-    inverting = w.at("v(y0_0)", T_FALL - 0.5e-9) < 0.5 * vdd
-    viol = []
+    inverting, viol = polarity_violation(cell, w.at("v(y0_0)", T_FALL - 0.5e-9), vdd)
     tabs = {k: [[None] * len(LOADS) for _ in SLEWS] for k in ("cr", "cf", "tr", "tf")}
     cin = []
     for i, s in enumerate(SLEWS):
@@ -117,17 +148,14 @@ def characterise_static(cell: str, corner: str = "tt", vdd: float | None = None,
             k = f"{i}_{j}"
             y = w(f"v(y{k})")
             for t_in, in_rising in ((T_RISE, True), (T_FALL, False)):
-                t_end = t_in + 4.5e-9
                 tin50 = t_in + DELAY_FRAC * full
                 out_rising = in_rising != inverting
-                t50 = _cross(t, y, t_in, t_end, DELAY_FRAC * vdd, out_rising)
-                lo = _cross(t, y, t_in, t_end, (SLEW_LO if out_rising else SLEW_HI) * vdd, out_rising)
-                hi = _cross(t, y, t_in, t_end, (SLEW_HI if out_rising else SLEW_LO) * vdd, out_rising)
-                settled = w.at(f"v(y{k})", t_end)
-                want = vdd if out_rising else 0.0
-                if t50 is None or lo is None or hi is None or abs(settled - want) > 0.1 * vdd:
+                edges = switch_edges(t, y, t_in, vdd, out_rising)
+                if edges is None:
+                    want = vdd if out_rising else 0.0
                     viol.append(f"slew {s} ns load {LOADS[j]} fF: output did not switch to {want} V")
                     continue
+                t50, lo, hi = edges
                 key = ("cr", "tr") if out_rising else ("cf", "tf")
                 tabs[key[0]][i][j] = (t50 - tin50) * 1e9
                 tabs[key[1]][i][j] = (hi - lo) * 1e9

@@ -76,6 +76,12 @@ def run_ngspice(deck, workdir=None, timeout: float = 1800) -> CheckResult:
 # benches
 
 VDD = 1.8
+# The levels the sign-off benches judge, as fractions of the corner's VDD.
+STATIC_Y_HIGH_MIN = 0.95    # a static cell's Y with A settled: rail to rail
+STATIC_Y_LOW_MAX = 0.05
+LEVEL_HI_MIN = 0.9          # a PFAL rail mid-hold: a clean 1 ...
+LEVEL_LO_MAX = 0.1          # ... or a clean 0
+PFAL_RESET_MAX = 0.5        # both rails at the end of the wait (sim_pfal)
 
 
 @dataclass
@@ -224,8 +230,8 @@ def write_pfal_bench(netlist, subckt: str, out, bits=(1, 0, 1, 1, 0), corner: st
     return out
 
 
-def check_levels(res: CheckResult, deck, vdd: float = VDD, hi_min: float = 0.9,
-                 lo_max: float = 0.1, reset_lo_max: float = 0.1) -> list[str]:
+def check_levels(res: CheckResult, deck, vdd: float = VDD, hi_min: float = LEVEL_HI_MIN,
+                 lo_max: float = LEVEL_LO_MAX, reset_lo_max: float = LEVEL_LO_MAX) -> list[str]:
     """Compare measured levels with '* expect NAME hi|lo' comments of the deck.
 
     hi: >= hi_min*vdd; lo: <= lo_max*vdd (hold) or reset_lo_max*vdd (names with
@@ -244,6 +250,16 @@ def check_levels(res: CheckResult, deck, vdd: float = VDD, hi_min: float = 0.9,
     return bad
 
 
+def static_violations(meas: dict, vdd: float) -> list[str]:
+    """A static bench's y_high / y_low against the rails (a missing value fails)."""
+    bad = []
+    if meas.get("y_high", 0) < STATIC_Y_HIGH_MIN * vdd:
+        bad.append(f"y_high={meas.get('y_high')}")
+    if meas.get("y_low", vdd) > STATIC_Y_LOW_MAX * vdd:
+        bad.append(f"y_low={meas.get('y_low')}")
+    return bad
+
+
 def sim_static(netlist, subckt: str, kind: str = "inv", corners=("tt", "ss"), **kw) -> CheckResult:
     """Extracted static cell transient at each corner: Y must switch rail to rail."""
     wd = work_dir("sim", subckt)
@@ -254,11 +270,7 @@ def sim_static(netlist, subckt: str, kind: str = "inv", corners=("tt", "ss"), **
         secs += r.seconds
         vdd = corner_supply(c, kw.get("vdd"))[0]
         meas = r.details["meas"]
-        bad = list(r.details["failed_meas"])
-        if meas.get("y_high", 0) < 0.95 * vdd:
-            bad.append(f"y_high={meas.get('y_high')}")
-        if meas.get("y_low", vdd) > 0.05 * vdd:
-            bad.append(f"y_low={meas.get('y_low')}")
+        bad = list(r.details["failed_meas"]) + static_violations(meas, vdd)
         ok &= r.passed and not bad
         det[c] = {"meas": meas, "violations": bad, "seconds": r.seconds, "errors": r.details["errors"]}
         lines.append(f"[{c}] {'ok' if r.passed and not bad else 'FAIL'} {r.seconds:.1f}s "
@@ -270,7 +282,7 @@ def sim_static(netlist, subckt: str, kind: str = "inv", corners=("tt", "ss"), **
     return res
 
 
-def sim_pfal(netlist, subckt: str, corners=("tt", "ss"), reset_lo_max: float = 0.5,
+def sim_pfal(netlist, subckt: str, corners=("tt", "ss"), reset_lo_max: float = PFAL_RESET_MAX,
              **kw) -> CheckResult:
     """Extracted PFAL cell under the trapezoidal PC at each corner."""
     wd = work_dir("sim", subckt)

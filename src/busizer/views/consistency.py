@@ -2,12 +2,18 @@
 
 * compare_text: a committed Liberty (or LEF) against the one regenerated
   now. Normalisation stated: the text with every number taken out must be
-  identical byte for byte, and every number must agree within REL_TOL
-  relative or ABS_TOL absolute (in the file's units: ns, pF, pJ, nW, um),
-  or within one unit of the last digit the number is printed with (a
-  delay of 0.051 ns printed from 0.0505 may read 0.050 next time). That
-  absorbs ngspice's last-digit noise between machines and nothing a
-  re-characterisation would notice.
+  identical byte for byte, and every number must agree within REL_TOL of
+  the larger of the two, or within one unit of the last digit the number
+  is printed with (a delay of 0.051 ns printed from 0.0505 may read 0.050
+  next time). A nonzero number that changes sign is a change. No absolute
+  tolerance: in the files' units (pF, pJ) one would hide several per cent
+  on a small capacitance or energy. That absorbs ngspice's last-digit
+  noise between machines and nothing a re-characterisation would notice.
+  The last-digit unit is the finer of the two numbers' (%g drops trailing
+  zeros: 0.0024 beside 0.002448 was printed to at least 1e-6), and none
+  in a Liberty file, whose numbers carry 5 significant digits (a last-digit
+  difference is 0.01 % there; a stated 0.05 pF printed short would
+  otherwise let 0.06 through).
 * resim: one arc per cell simulated afresh in a bench of its own (only the
   first specified ramp, the load stage alone, so a different time line
   from the library run) and compared with the committed table entry
@@ -23,7 +29,6 @@ from liberty.parser import parse_liberty
 from .. import names
 
 REL_TOL = 0.01
-ABS_TOL = 1e-4
 RESIM_TOL = 0.10
 
 _NUM = re.compile(r"(?<![\w.])-?\d+\.?\d*(?:[eE][-+]?\d+)?(?![\w.])")
@@ -41,8 +46,25 @@ def _last_digit(tok: str) -> float:
     return 10.0 ** -len(tok.split(".")[1])
 
 
-def compare_text(committed: str, regenerated: str, what: str = "file") -> list[str]:
-    """Differences beyond the stated normalisation; [] when equal."""
+def numbers_agree(tx: str, ty: str, last_digit: bool = True) -> bool:
+    """Two printed numbers are the same figure (compare_text's rule)."""
+    x, y = float(tx), float(ty)
+    if x * y < 0:
+        return False
+    # a number printed with few digits may round either way on a last-digit difference
+    unit = min(_last_digit(tx), _last_digit(ty)) if last_digit else 0.0
+    return abs(x - y) <= max(REL_TOL * max(abs(x), abs(y)), unit * (1 + 1e-9))
+
+
+def resim_agrees(table: float, fresh: float) -> bool:
+    """A re-simulated value agrees with the committed table within RESIM_TOL of the table's."""
+    return abs(fresh - table) <= RESIM_TOL * abs(table)
+
+
+def compare_text(committed: str, regenerated: str, what: str = "file",
+                 last_digit: bool = True) -> list[str]:
+    """Differences beyond the stated normalisation; [] when equal.
+    last_digit=False: no last-digit allowance (a Liberty file)."""
     a, na = _split(committed)
     b, nb = _split(regenerated)
     if a != b:
@@ -55,10 +77,8 @@ def compare_text(committed: str, regenerated: str, what: str = "file") -> list[s
     lines = committed.splitlines()
     pos = [m for ln, text in enumerate(lines) for m in [(ln, x) for x in _NUM.findall(text)]]
     for k, (tx, ty) in enumerate(zip(na, nb)):
-        x, y = float(tx), float(ty)
-        # a number printed with few digits may round either way on a last-digit difference
-        unit = max(_last_digit(tx), _last_digit(ty))
-        if abs(x - y) > max(ABS_TOL, REL_TOL * max(abs(x), abs(y)), unit * (1 + 1e-9)):
+        if not numbers_agree(tx, ty, last_digit):
+            x, y = float(tx), float(ty)
             ln = pos[k][0] if k < len(pos) else -1
             out.append(f"{what} line {ln + 1}: committed {x:g}, regenerated {y:g}: "
                        f"{lines[ln].strip()[:80]!r}")
@@ -127,5 +147,6 @@ def check_committed(root: Path, regenerated: dict[str, Path]) -> list[str]:
             if c.read_bytes() != Path(p).read_bytes():
                 out.append(f"{c.name}: differs from the regenerated LEF")
         else:
-            out += compare_text(c.read_text(), Path(p).read_text(), c.name)
+            out += compare_text(c.read_text(), Path(p).read_text(), c.name,
+                                last_digit=Path(p).suffix != ".lib")
     return out
