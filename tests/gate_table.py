@@ -63,6 +63,11 @@ GATES += [
     Gate("sim: PFAL logic value", "busizer.charz.measure:measure", "the rail the function names is the 1-rail",
          _sim(_GS + "test_pfal_limit_inside", "hold_lo_max"),
          _sim(_GS + "test_pfal_wrong_logic_value_fails", "")),
+    Gate("sim: PFAL output settled", "busizer.charz.measure:SETTLE_FRAC",
+         "the differential rises past 90 % of its hold swing within evaluate + hold",
+         _sim(_GS + "test_pfal_settles_when_the_differential_rises", "")
+         + _sim(_GS + "test_pfal_limit_inside", "hold_hi_min"),
+         _sim(_GS + "test_pfal_never_settled", "") + _sim(_GS + "test_pfal_wrong_logic_value_fails", "")),
     Gate("sim: static output 1", "busizer.charz.measure:STATIC_HI_MIN",
          ">= 0.9 VDD at the end of hold and of the wait",
          _sim(_GS + "test_static_output_limit_inside", "hold_1", "wait_1"),

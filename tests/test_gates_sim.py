@@ -144,8 +144,26 @@ def test_pfal_wrong_logic_value_fails(vdd):
     assert _run("pfal_buf_1", {"A": 0}, good, vdd)["violations"] == []
     r = _run("pfal_buf_1", {"A": 0}, {"Y": _up(vdd), "Y_N": LOW}, vdd)
     v = r["violations"]
-    assert not r["functional"] and len(v) == 3, v
+    assert not r["functional"] and len(v) == 4, v
     assert "v(y_n) min" in v[0] and "v(y) max" in v[1] and "swing" in v[2]
+    assert v[3] == "1 output(s) never settled to 90% of swing"
+
+
+@pytest.mark.parametrize("vdd", VDDS, ids=lambda v: f"{v:.2f}")
+def test_pfal_settles_when_the_differential_rises(vdd):
+    """A dead output whose differential still ends MARGIN above where it
+    started: settled (it fails the swing, which is the swing limit's business)."""
+    r = _run("pfal_buf_1", {"A": 1}, {"Y": [(0, 0.0), (1, MARGIN), (5, MARGIN)], "Y_N": LOW}, vdd)
+    assert not any("never settled" in v for v in r["violations"]), r["violations"]
+    assert r["settle_ns_max"] is not None
+
+
+@pytest.mark.parametrize("vdd", VDDS, ids=lambda v: f"{v:.2f}")
+def test_pfal_never_settled(vdd):
+    """The differential ends MARGIN below where it started."""
+    r = _run("pfal_buf_1", {"A": 1}, {"Y": LOW, "Y_N": [(0, 0.0), (1, MARGIN), (5, MARGIN)]}, vdd)
+    assert "1 output(s) never settled to 90% of swing" in r["violations"], r["violations"]
+    assert r["settle_ns_max"] is None
 
 
 # ---------------------------------------------------------------- static output (sense_1, Q = A)

@@ -55,13 +55,13 @@ def test_compare_past_one_percent(b):
     ("0.0013187", "0.0013451"),      # a pin capacitance in pF, +2 %
     ("0.0013187", "0.0012923"),      # -2 %
     ("0.0024", "0.002448"),          # a short %g print beside a long one, +2 %
-    ("0.017512", "0.017862"),        # buf_1's energy in pJ, +2 %
+    ("0.0016834", "0.0017171"),      # an energy in pJ (buf_1: ~1.7 fJ), +2 %
 ], ids=["cap_up", "cap_down", "cap_short", "energy_pj"])
 def test_compare_small_value_changed_2_percent_fails(a, b):
     assert len(_cmp(a, b)) == 1
 
 
-@pytest.mark.parametrize("a,b", [("0.0013187", "0.0013300"), ("0.017512", "0.017600")],
+@pytest.mark.parametrize("a,b", [("0.0013187", "0.0013300"), ("0.0016834", "0.0016950")],
                          ids=["cap", "energy_pj"])
 def test_compare_small_value_within_1_percent_passes(a, b):
     assert _cmp(a, b) == []

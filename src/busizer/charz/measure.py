@@ -231,7 +231,9 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
                     d = vh - vl
                     d0 = float(np.interp(te, wave.t, d))
                     target = d0 + SETTLE_FRAC * (sw - d0)
-                    tc = wave.first_cross_up(d, te, h1, target)
+                    # a differential that never rose above its start has not
+                    # settled (first_cross_up would call it settled at te)
+                    tc = wave.first_cross_up(d, te, h1, target) if sw > d0 else None
                     settle.append(None if tc is None else tc - te)
                     # Liberty arc PC -> y: "rise" is Y reaching 1, "fall" is
                     # Y_N reaching 1 (the dual-rail output says 0)
