@@ -592,9 +592,12 @@ simulated cells; nothing there is typed by hand.
   the committed LEF equals the regenerated one byte for byte; the committed Liberty,
   Verilog, datasheets and report equal the regenerated ones after one stated
   normalisation — the text with the numbers taken out is identical, and every number
-  agrees within 1 % (or 1e-4 in the file's units, or one unit of its last printed
-  digit: a 0.051 ns delay printed from 0.0505 may read 0.050), which absorbs ngspice's
-  last digits between machines. Magic writes an extraction's capacitors in an order
+  agrees within 1 % of the larger of the two (or, outside the Liberty files, which print
+  5 significant digits, one unit of its last printed digit: a 0.051 ns delay printed
+  from 0.0505 may read 0.050), and no nonzero number changes sign; no absolute
+  tolerance, which in pF or pJ hid several per cent. That absorbs ngspice's last digits
+  between runs (the views rendered by a build of 02c827a against the committed ones:
+  102 of 12 717 numbers printed differently, by at most 0.2 %). Magic writes an extraction's capacitors in an order
   that changes from run to run and ngspice's last digits follow it, so the extracted
   netlists are put in one order (`signoff/pex.py`, `canonical`): the same layout
   simulates to the same bits on one machine. One arc per cell (15 cells) is simulated afresh in a bench of its
