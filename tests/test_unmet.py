@@ -1,4 +1,6 @@
 """The one list of unmet figures (reports/unmet.md) and `busizer release`."""
+import json
+import math
 import shutil
 import subprocess
 import sys
@@ -9,9 +11,9 @@ from types import SimpleNamespace
 import pytest
 
 from busizer import records
-from busizer.charz.clock import RAMPS, pvt
+from busizer.charz.clock import RAMPS, SPECIFIED_RAMPS, pvt
 from busizer.errors import BusizerError
-from busizer.views import unmet
+from busizer.views import product, unmet
 from conftest import record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,6 +60,74 @@ def test_a_cell_with_nothing_to_promise_is_not_shippable():
     unmet.check_shippable(_data([_res("pfal_maj3_1", "ss", RAMPS[2])]))
 
 
+def _at_targets(**energy):
+    return _data([_res(c, "tt", unmet.TARGET_RAMP, energy=energy.get(c, t))
+                  for c, t in unmet.ENERGY_TARGETS_FJ.items()])
+
+
+def test_energy_target_met_exactly_is_no_row():
+    assert unmet.energy_rows(_at_targets()) == []
+
+
+@pytest.mark.parametrize("cell", sorted(unmet.ENERGY_TARGETS_FJ))
+def test_energy_target_just_above_is_a_row(cell):
+    t = unmet.ENERGY_TARGETS_FJ[cell]
+    rows = unmet.energy_rows(_at_targets(**{cell: math.nextafter(t, math.inf)}))
+    assert [(r.cell, r.target) for r in rows] == [(cell, f"<= {t:g} fJ")]
+
+
+def _hd(cell, energy):
+    h = SimpleNamespace(cell=f"sky130_fd_sc_hd__{cell.split('_')[1]}_1", activity=0.5, period_ns=12.6,
+                        load_ff=1.8, energy_fj=energy)
+    return {cell: {unmet.STATIC_REFERENCE: h}}
+
+
+def test_static_row_just_below_the_hd_cell_is_no_row():
+    r = _res("pfal_maj3_1", "tt", SPECIFIED_RAMPS[0], energy=math.nextafter(8.64, 0.0))
+    assert unmet.static_rows(_data([r]), _hd("pfal_maj3_1", 8.64)) == []
+
+
+@pytest.mark.parametrize("energy", [8.64, math.nextafter(8.64, math.inf)], ids=["equal", "just_above"])
+def test_static_row_at_or_above_the_hd_cell_is_a_row(energy):
+    r = _res("pfal_maj3_1", "tt", SPECIFIED_RAMPS[0], energy=energy)
+    rows = unmet.static_rows(_data([r]), _hd("pfal_maj3_1", 8.64))
+    assert len(rows) == 1 and rows[0].cell == "pfal_maj3_1" and rows[0].target == "< 8.64 fJ"
+    assert "sky130_fd_sc_hd__maj3_1" in rows[0].what
+
+
+_COVERED = unmet.Row("function at 3.16 ns ramp, load stage", "every vector", "1 violation(s)", "pfal_fa_1",
+                     pvt("ss").tag, "reports/characterisation.md")
+
+
+def test_check_covered_passes_a_committed_figure():
+    """The same figure with a new number is covered: the list keys on what, cell and corner."""
+    moved = unmet.Row(_COVERED.what, _COVERED.target, "2 violation(s)", _COVERED.cell, _COVERED.corner,
+                      _COVERED.where)
+    unmet.check_covered([moved], [_COVERED])
+    unmet.check_covered([], [_COVERED])
+
+
+@pytest.mark.parametrize("other", [
+    unmet.Row(_COVERED.what, _COVERED.target, _COVERED.measured, "pfal_fa_2", _COVERED.corner, _COVERED.where),
+    unmet.Row(_COVERED.what, _COVERED.target, _COVERED.measured, _COVERED.cell, pvt("tt").tag, _COVERED.where),
+    unmet.Row("function at 10 ns ramp, load stage", _COVERED.target, _COVERED.measured, _COVERED.cell,
+              _COVERED.corner, _COVERED.where)], ids=["cell", "corner", "what"])
+def test_check_covered_fails_a_new_figure(other):
+    with pytest.raises(BusizerError, match="1 unmet figure.s. measured but not in reports/unmet.md"):
+        unmet.check_covered([other], [_COVERED])
+
+
+def test_the_speed_row_quotes_the_benchmark(tmp_path):
+    """The committed benchmark figure is quoted, never measured here."""
+    b = tmp_path / "benchmark.csv"
+    b.write_text("what,cell,measured_s,target_s,cpus\n"
+                 "seconds per evaluated post-layout point,pfal_xor2_1,18.6,10,1\n")
+    rows = unmet.speed_rows(b)
+    assert len(rows) == 1 and rows[0].measured.startswith("18.6 s on 1 CPU(s), quoted from benchmarks/")
+    assert "not re-measured in CI" in rows[0].measured
+    assert unmet.speed_rows(tmp_path / "none.csv")[0].measured.startswith("not measured")
+
+
 def test_energy_targets_are_rows_until_met():
     res = [_res("pfal_buf_1", "tt", RAMPS[2], energy=0.9), _res("pfal_xor2_1", "tt", RAMPS[2], energy=2.4),
            _res("pfal_fa_1", "tt", RAMPS[2], energy=11.0)]
@@ -89,30 +159,249 @@ def test_release_refuses_while_the_list_has_rows():
         assert r.returncode == 0, r.stderr
 
 
-def test_release_packs_the_views_once_the_list_is_empty(tmp_path, monkeypatch):
-    """The same release path on a copy whose list is empty: a tarball with
-    LEF, every Liberty, Verilog, CDL and GDS."""
-    from busizer.views.release import release
+# ------------------------------------------------------------------ the product statement
+
+# Items a build shows today (lead's build, main 02c827a): the rest are rows.
+BUILT_TODAY = {"cells.pfal_1", "cells.pfal_2", "cells.static", "cells.interface", "cells.abutment",
+               "view.gds", "view.cdl", "view.lef", "view.verilog", "corner.tt", "corner.ss", "corner.ff",
+               "block.bz_demo", "block.add8"}
+FIGURES = {"figure.function", "figure.ramp_trend", "figure.energy_targets", "figure.below_static",
+           "figure.sizing"}
+
+
+def test_the_statement_is_well_formed():
+    st = product.load()
+    assert any("never by editing this statement" in line for line in st["about"])
+    ids = [it["id"] for it in st["items"]]
+    assert len(ids) == len(set(ids))
+    keys = [(it["what"], it.get("cell", "-"), it.get("corner", "-")) for it in st["items"]]
+    assert len(keys) == len(set(keys)), "two items would make rows with one key"
+    assert st["corners"] == [pvt(k).tag for k in ("tt", "ss", "ff")]
+    for it in st["items"]:
+        assert it["what"] and it["evidence"] and "|" not in it["what"], it["id"]
+        for c in it["evidence"]:
+            assert sum(k in c for k in ("cells", "record", "file", "measured")) == 1, it["id"]
+            if "measured" in c:
+                assert callable(getattr(unmet, c["measured"])), it["id"]
+            for v in c.get("views", []):
+                assert v in st["views"], (it["id"], v)
+            for cond in c.get("want", {}).values():
+                product.judge(None, cond)             # every condition is one the code knows
+    assert set(product.measured_functions(st)) == {"function_rows", "ramp_rows", "energy_rows",
+                                                   "static_rows", "sizing_rows"}
+    promised = {"cells.2n2n2p_1", "cells.ecrl_1", "make.sweep", "cells.diode", "flow.antenna_repair",
+                "pc.ir_drop", "pc.em", "orfs.platform", "block.add8.timing", "block.bz_demo.timing",
+                "adder.extracted.tt", "adder.extracted.ss", "adder.energy", "block.add8.antenna",
+                "block.bz_demo.antenna"}
+    assert promised | BUILT_TODAY | FIGURES <= set(ids)
+
+
+def _drawn():
+    from busizer.layout.cells import LAYOUT_CELLS
+    return list(LAYOUT_CELLS)
+
+
+def _block(top, **more):
+    return {"top": top, "passed": True, "drt_violations": 0, "unrouted_nets": 0, "magic_drc": 0,
+            "klayout_drc": 0, "lvs_match": True} | more
+
+
+def _build_as_today(tmp_path, monkeypatch):
+    """A copy of what a clean build leaves: the committed views (lib/, the
+    datasheet pages), the records of busizer check and the two blocks, a CDL
+    and a GDS naming every drawn cell. Nothing is simulated."""
+    import gdstk
     repo, build = tmp_path / "repo", tmp_path / "build"
-    for d in ("lib", "datasheets", "reports"):
-        shutil.copytree(ROOT / d, repo / d)
-    (repo / "reports" / "unmet.md").write_text(unmet.render([]))
+    shutil.copytree(ROOT / "lib", repo / "lib")
+    (repo / "datasheets").mkdir(parents=True)
+    for f in (ROOT / "datasheets").glob("*.md"):
+        shutil.copy(f, repo / "datasheets" / f.name)
+    (repo / "reports").mkdir()
+    for f in ("characterisation.md", "unmet.md"):
+        shutil.copy(ROOT / "reports" / f, repo / "reports" / f)
     monkeypatch.setenv("BUSIZER_BUILD", str(build))
+    cells = _drawn()
+    records.save("harness", [{"cell": c, "passed": True, "failures": []} for c in cells + ["(abutment array)"]])
+    records.save("charz", {"cells": [], "static": [], "corners": ["tt", "ss", "ff"]})
+    for top in ("bz_demo", "add8"):
+        records.save(f"block.{top}", _block(top))
+    (build / "cdl").mkdir(parents=True)
+    (build / "cdl" / "busizer.cdl").write_text("".join(f".subckt busizer__{c} A Y\n.ends\n" for c in cells))
+    lib = gdstk.Library("busizer_cells")
+    for c in cells:
+        lib.new_cell(f"busizer__{c}")
+    (build / "gds").mkdir()
+    lib.write_gds(str(build / "gds" / "busizer_cells.gds"))
+    return repo, build
+
+
+def _ids(rows):
+    return {r.where.rpartition(": ")[2] for r in rows}
+
+
+def test_what_is_built_makes_no_row_and_the_rest_does(tmp_path, monkeypatch):
+    repo, build = _build_as_today(tmp_path, monkeypatch)
+    st = product.load()
+    rows = product.rows(repo, st, repo=repo)
+    ids = {it["id"] for it in st["items"]}
+    assert _ids(rows) == ids - BUILT_TODAY - FIGURES
+    by = {r.where.rpartition(": ")[2]: r for r in rows}
+    assert by["cells.ecrl_1"].measured == ("not built: no busizer__ecrl_*_1 cell drawn; busizer__ecrl_*_1 "
+                                           "(6 names) not in lib/busizer__tt_025C_1v80.lib")
+    assert by["cells.diode"].measured.startswith("not built: no busizer__diode_* cell drawn")
+    assert by["block.add8.timing"].measured == ("not built: block.add8 has no paths/sdc, sta/tt_025C_1v80/"
+                                                "violations, sta/ss_100C_1v60/violations, sta/ff_n40C_1v95/violations")
+    assert by["block.bz_demo.antenna"].measured == "not built: block.bz_demo has no antenna_violations"
+    assert by["adder.energy"].measured == "not measured: no record adder; no reports/adder.md"
+    # the rows are part of the list the views write
+    got = unmet.rows_for({}, sizing_dir=tmp_path / "no-sizing", views_root=repo)
+    assert {r.key for r in rows} <= {r.key for r in got}
+
+
+def _without_macro(lef: Path, cell: str) -> None:
+    t = lef.read_text()
+    i = t.index(f"MACRO {cell}\n")
+    j = t.index(f"END {cell}\n", i) + len(f"END {cell}\n")
+    lef.write_text(t[:i] + t[j:])
+
+
+def test_a_removed_item_reappears_as_a_row(tmp_path, monkeypatch):
+    """From a copy of a clean build, one item taken away at a time: a LEF
+    without one cell, a harness record without a row and one with a failing
+    row, a missing datasheet, a Liberty without its corner. Each comes back as
+    its item's row, saying what is missing."""
+    repo, build = _build_as_today(tmp_path, monkeypatch)
+    st = product.load()
+    assert not _ids(product.rows(repo, st, repo=repo)) & BUILT_TODAY
+    _without_macro(repo / "lib" / "busizer.lef", "busizer__pfal_xor2_1")
+    harness = [{"cell": c, "passed": c != "pfal_fa_2", "failures": [] if c != "pfal_fa_2" else
+                ["lvs: netgen: 2 nets differ"]} for c in _drawn() if c != "sense_1"]
+    records.save("harness", harness + [{"cell": "(abutment array)", "passed": True, "failures": []}])
+    (repo / "datasheets" / "busizer__tap_1.md").unlink()
+    ss = repo / "lib" / "busizer__ss_100C_1v60.lib"
+    ss.write_text(ss.read_text().replace("operating_conditions (ss_100C_1v60)", "operating_conditions (x)"))
+    by = {r.where.rpartition(": ")[2]: r for r in product.rows(repo, st, repo=repo)}
+    assert by["cells.pfal_1"].measured == "not built: busizer__pfal_xor2_1 not in lib/busizer.lef"
+    assert by["cells.pfal_2"].measured == ("not met: busizer__pfal_fa_2 fails busizer check "
+                                           "(lvs: netgen: 2 nets differ)")
+    assert by["cells.interface"].measured == "not built: busizer__sense_1 not drawn"
+    assert by["cells.static"].measured == "not built: busizer__tap_1 not in datasheets/busizer__tap_1.md"
+    assert by["corner.ss"].measured == ("not built: lib/busizer__ss_100C_1v60.lib has no "
+                                        "operating_conditions (ss_100C_1v60)")
+    assert by["cells.pfal_1"].cell == "pfal_*_1" and by["corner.ss"].corner == pvt("ss").tag
+
+
+def test_block_antenna_count_zero_is_no_row(tmp_path, monkeypatch):
+    repo, build = _build_as_today(tmp_path, monkeypatch)
+    records.save("block.add8", _block("add8", antenna_violations=0))
+    ids = _ids(product.rows(repo, product.load(), repo=repo))
+    assert "block.add8.antenna" not in ids and "block.bz_demo.antenna" in ids     # no count yet: a row
+
+
+@pytest.mark.parametrize("value,says", [
+    (1, "not met: block.add8 antenna_violations = 1 (want == 0)"),
+    (None, "not met: block.add8 antenna_violations = null (want == 0)"),
+    ("missing", "not built: block.add8 has no antenna_violations"),
+    ("stale", "not built: record block.add8 is from other sources")], ids=["one", "null", "missing", "stale"])
+def test_block_antenna_violation_or_no_count_is_a_row(value, says, tmp_path, monkeypatch):
+    repo, build = _build_as_today(tmp_path, monkeypatch)
+    records.save("block.bz_demo", _block("bz_demo", antenna_violations=0))
+    rec = _block("add8", antenna_violations=value)
+    if value == "missing":
+        del rec["antenna_violations"]
+    records.save("block.add8", rec)
+    if value == "stale":
+        p = records.path("block.add8")
+        p.write_text(json.dumps({"source": "0" * 64, "data": _block("add8")}))
+    by = {r.where.rpartition(": ")[2]: r for r in product.rows(repo, product.load(), repo=repo)}
+    assert by["block.add8.antenna"].measured == says
+    assert "block.bz_demo.antenna" not in by
+
+
+_INSIDE = [("== 0", 0), ("<= 90", 90), ("<= 0.5", 0.5), (">= 65", 65), ("== true", True), ("number", -1.5),
+           ("has tt", ["tt", "ss"]), ("file", __file__)]
+_OUTSIDE = [("== 0", 1), ("== 0", True), ("== 0", None), ("<= 90", math.nextafter(90, math.inf)),
+            ("<= 0.5", math.nextafter(0.5, 1)), (">= 65", 64), (">= 65", math.nextafter(65, 0)), ("== true", 1),
+            ("== true", False), ("number", "1.0"), ("number", True), ("has tt", ["ss"]),
+            ("file", "/nonexistent/block.sdc")]
+_INSIDE_IDS = ["eq0", "le90", "le0.5", "ge65", "true", "number", "has", "file"]
+_OUTSIDE_IDS = ["eq0-one", "eq0-bool", "eq0-null", "le90-above", "le0.5-above", "ge65-64", "ge65-below",
+                "true-one", "true-false", "number-text", "number-bool", "has-not", "file-missing"]
+
+
+@pytest.mark.parametrize("cond,value", _INSIDE, ids=_INSIDE_IDS)
+def test_record_condition_just_inside_holds(cond, value):
+    assert product.judge(value, cond)
+
+
+@pytest.mark.parametrize("cond,value", _OUTSIDE, ids=_OUTSIDE_IDS)
+def test_record_condition_just_outside_fails(cond, value):
+    assert not product.judge(value, cond)
+
+
+def _release_build(tmp_path, monkeypatch):
+    """A synthetic build on which a release goes out: every item built today
+    shown, the views record clean, the rendered list empty."""
+    repo, build = _build_as_today(tmp_path, monkeypatch)
+    (repo / "reports" / "unmet.md").write_text(unmet.render([]))
     (build / "views" / "reports").mkdir(parents=True)
     (build / "views" / "reports" / "unmet.md").write_text(unmet.render([]))
-    for rel in ("cdl/busizer.cdl", "gds/busizer_cells.gds"):
-        (build / rel).parent.mkdir(parents=True, exist_ok=True)
-        (build / rel).write_text("stand-in\n")
     records.save("views", {"paths": {}, "problems": [], "unmet_rows": 0})
-    out = release(repo, "9.9.9", tag=False)
+    st = product.load()
+    st["items"] = [it for it in st["items"] if it["id"] in BUILT_TODAY | FIGURES]
+    return repo, build, st
+
+
+def test_release_packs_the_views_once_the_list_is_empty(tmp_path, monkeypatch):
+    """The release path on a copy whose list is empty and whose product (the
+    items built today) is all there: a tarball with LEF, every Liberty,
+    Verilog, CDL and GDS."""
+    from busizer.views.release import release
+    repo, build, st = _release_build(tmp_path, monkeypatch)
+    out = release(repo, "9.9.9", tag=False, statement=st)
     with tarfile.open(out) as t:
         got = set(t.getnames())
     assert {"busizer-9.9.9/lib/busizer.lef", "busizer-9.9.9/lib/busizer.v", "busizer-9.9.9/cdl/busizer.cdl",
             "busizer-9.9.9/gds/busizer.gds", "busizer-9.9.9/reports/unmet.md"} <= got
     assert {f"busizer-9.9.9/lib/busizer__{pvt(k).tag}.lib" for k in ("tt", "ss", "ff")} <= got
-    # one row back in the list and the same call refuses
+
+
+def test_release_refuses_on_one_row(tmp_path, monkeypatch):
+    from busizer.views.release import release
+    repo, build, st = _release_build(tmp_path, monkeypatch)
     (build / "views" / "reports" / "unmet.md").write_text(
         unmet.render([unmet.Row("energy per cycle at 10 ns ramp", "<= 0.8 fJ", "1.92 fJ", "pfal_buf_1",
                                 pvt("tt").tag, "reports/characterisation.md")]))
     with pytest.raises(BusizerError, match="release refused: reports/unmet.md lists 1 unmet"):
-        release(repo, "9.9.10", tag=False)
+        release(repo, "9.9.9", tag=False, statement=st)
+    assert not list((build / "release").glob("*.tar.gz*"))
+
+
+def test_release_refuses_an_item_not_built(tmp_path, monkeypatch):
+    """The list rendered earlier is empty, but the LEF to be packed lacks one
+    cell: the release checks the product again and refuses."""
+    from busizer.views.release import release
+    repo, build, st = _release_build(tmp_path, monkeypatch)
+    _without_macro(repo / "lib" / "busizer.lef", "busizer__pfal_mux2_2")
+    with pytest.raises(BusizerError, match=r"release refused: 1 item\(s\) of the product not built, first "
+                                           r"cells.pfal_2: not built: busizer__pfal_mux2_2 not in lib/busizer.lef"):
+        release(repo, "9.9.9", tag=False, statement=st)
+    assert not list((build / "release").glob("*.tar.gz*"))
+
+
+def test_release_refuses_on_a_view_difference(tmp_path, monkeypatch):
+    from busizer.views.release import release
+    repo, build, st = _release_build(tmp_path, monkeypatch)
+    records.save("views", {"paths": {}, "problems": ["lib/busizer.v: 1 number differs"], "unmet_rows": 0})
+    with pytest.raises(BusizerError, match="release refused: the committed views differ"):
+        release(repo, "9.9.9", tag=False, statement=st)
+
+
+@pytest.mark.parametrize("gone", ["cdl/busizer.cdl", "gds/busizer_cells.gds", "views/reports/unmet.md"])
+def test_release_refuses_on_a_missing_file(gone, tmp_path, monkeypatch):
+    from busizer.views.release import release
+    repo, build, st = _release_build(tmp_path, monkeypatch)
+    (build / gone).unlink()
+    with pytest.raises(BusizerError, match="release refused: .*(is missing|not built)"):
+        release(repo, "9.9.9", tag=False, statement=st)
+    assert not list((build / "release").glob("*.tar.gz*"))

@@ -107,7 +107,7 @@ def render(root: Path, corners=CORNERS, views=None, charz_root=None, datasheets:
     write_atomic(root / CAPACITANCE, capacitance.markdown(
         capacitance.rows([c for c in LAYOUT_CELLS if c.startswith("pfal_")])))
     out["capacitance"] = root / CAPACITANCE
-    write_atomic(root / UNMET, render_unmet(rows_for(data, hd)))
+    write_atomic(root / UNMET, render_unmet(rows_for(data, hd, views_root=root)))
     out["unmet"] = root / UNMET
     return out
 
@@ -243,21 +243,33 @@ def check(repo: Path, corners=CORNERS, jobs: int | None = None) -> dict[str, Pat
     return out
 
 
-def release(repo: Path, version: str, tag: bool = True) -> Path:
+def release(repo: Path, version: str, tag: bool = True, statement: dict | None = None) -> Path:
     """A tarball of LEF, Liberty, Verilog, CDL, GDS and datasheets under
-    build/release/, and a git tag. Refused while reports/unmet.md has a row."""
+    build/release/, and a git tag. Refused while reports/unmet.md has a row,
+    while the product statement (or `statement`) has an item the build and
+    the views to be packed do not show built, or while a file is missing."""
     import tarfile
     from .. import records
+    from . import product
     from .unmet import parse
     rec = records.load("views")
     if rec["problems"]:
         raise BusizerError("release refused: the committed views differ from this build's: run `make library`")
-    rows = parse((build_dir() / "views" / UNMET).read_text())
+    rendered = build_dir() / "views" / UNMET
+    if not rendered.exists():
+        raise BusizerError(f"release refused: {rendered} is missing: run `make library`")
+    rows = parse(rendered.read_text())
     if rows:
         raise BusizerError(f"release refused: reports/unmet.md lists {len(rows)} unmet figure(s), first "
                            f"{rows[0].cell} {rows[0].corner}: {rows[0].what} ({rows[0].measured}): "
                            "meet them first")
     repo = Path(repo)
+    # the list was rendered earlier; what is packed must show the product now
+    missing = product.rows(repo, statement, repo=repo)
+    if missing:
+        m = missing[0]
+        raise BusizerError(f"release refused: {len(missing)} item(s) of the product not built, first "
+                           f"{m.where.rpartition(': ')[2]}: {m.measured}")
     files = {f"{LIB_DIR}/{f.name}": f for f in sorted((repo / LIB_DIR).iterdir())}
     files |= {f"{DATASHEET_DIR}/{f.name}": f for f in sorted((repo / DATASHEET_DIR).iterdir())}
     files |= {f"cdl/{names.LIBRARY}.cdl": build_dir() / "cdl" / f"{names.LIBRARY}.cdl",
