@@ -50,7 +50,11 @@ def test_the_committed_list_covers_this_build():
     rows = unmet.parse(gen.read_text())
     unmet.check_covered(rows, unmet.parse((ROOT / "reports" / "unmet.md").read_text()))
     assert unmet.render(rows) == gen.read_text()
-    assert all(any(ch.isdigit() for ch in r.measured) for r in rows)
+    measured = [r for r in rows if not r.where.startswith(product.WHERE)]
+    assert all(any(ch.isdigit() for ch in r.measured) for r in measured)
+    # the product's rows say what is missing
+    assert all(r.measured.startswith(("not built: ", "not measured: ", "not met: "))
+               for r in rows if r.where.startswith(product.WHERE))
 
 
 def test_a_cell_with_nothing_to_promise_is_not_shippable():

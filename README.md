@@ -91,13 +91,24 @@ measured number, cell, corner and where it is measured:
   leaves the cell's tables and its `max_capacitance`;
 - the 1 ns ramp at tt, which the sizing issue promises;
 - the sizing loop's promises: every PFAL cell sized by the loop, its chosen point better
-  than its start (`reports/sizing/`), and a post-layout point evaluated in at most 10 s
-  (`reports/sizing/benchmark.csv`, written by `benchmarks/size_point.py --write`);
+  than its start (`reports/sizing/`), and a post-layout point evaluated in at most 10 s:
+  that row quotes the figure `benchmarks/size_point.py --write` committed in
+  `reports/sizing/benchmark.csv` while it reads above 10 s; it is a benchmark, not
+  re-measured in CI, and nothing passes or fails on seconds;
 - the sizing issue's energy targets (post-layout, tt, 10 ns: buf 0.8, xor2 2.5,
   fa 10 fJ);
 - a PFAL cell spending no less energy per operation than its static `sky130_fd_sc_hd`
   equivalent, extracted with our flow, at random data (half the operations toggle), the
-  same period and the same load.
+  same period and the same load;
+- every item of the product that this build does not show built, with what is missing.
+  `src/busizer/product.json` states the product once: every family (PFAL, and phase 2's
+  2N-2N2P and ECRL), cell and drive, view, corner, block and figure, each with the
+  evidence that decides it (a harness row that passed and the cell named in every view;
+  a record's keys, such as a block's `antenna_violations` or its STA at three corners; a
+  committed file). `views/product.py` reads that evidence from the build and the views
+  just rendered; a missing or stale record is no evidence. Building an item removes its
+  row; the statement is never edited to do it. `busizer release` checks the statement
+  again against what it packs.
 
 A failing measurement the Liberty cannot leave out fails the build instead: a clocked
 cell with no specified ramp that works with the load stage alone at some corner, or a
