@@ -303,14 +303,14 @@ def test_block_antenna_count_zero_is_no_row(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("value,says", [
-    (1, "not met: block.add8 antenna_violations = 1 (want == 0)"),
-    (None, "not met: block.add8 antenna_violations = null (want == 0)"),
+    (1, "not met: block.add8 antenna_violations = 1 (want == 0; antenna_nets: [\"din_n\"])"),
+    (None, "not built: block.add8 has no antenna_violations"),
     ("missing", "not built: block.add8 has no antenna_violations"),
-    ("stale", "not built: record block.add8 is from other sources")], ids=["one", "null", "missing", "stale"])
+    ("stale", "not built: record block.add8 was made from other inputs")], ids=["one", "null", "missing", "stale"])
 def test_block_antenna_violation_or_no_count_is_a_row(value, says, tmp_path, monkeypatch):
     repo, build = _build_as_today(tmp_path, monkeypatch)
     records.save("block.bz_demo", _block("bz_demo", antenna_violations=0))
-    rec = _block("add8", antenna_violations=value)
+    rec = _block("add8", antenna_violations=value, antenna_nets=["din_n"] if value == 1 else [])
     if value == "missing":
         del rec["antenna_violations"]
     records.save("block.add8", rec)

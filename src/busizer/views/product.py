@@ -76,7 +76,7 @@ class Evidence:
             if not records.path(name).exists():
                 self._records[name] = (None, f"no record {name}")
             elif not records.fresh(name):
-                self._records[name] = (None, f"record {name} is from other sources")
+                self._records[name] = (None, f"record {name} was made from other inputs")
             else:
                 self._records[name] = (records.load(name), None)
         return self._records[name]
@@ -204,10 +204,11 @@ def _record(check: dict, ev: Evidence) -> list[tuple[bool, str]]:
     probs, absent = [], []
     for key, cond in check["want"].items():
         there, value = _walk(data, key)
-        if not there:
+        if not there or value is None:          # null: the step ran but did not measure it
             absent.append(key)
         elif not judge(value, cond):
-            probs.append((False, f"{check['record']} {key} = {json.dumps(value)} (want {cond})"))
+            shown = "".join(f"; {k}: {json.dumps(_walk(data, k)[1])[:80]}" for k in check.get("show", []))
+            probs.append((False, f"{check['record']} {key} = {json.dumps(value)} (want {cond}{shown})"))
     return ([(True, f"{check['record']} has no {', '.join(absent)}")] if absent else []) + probs
 
 

@@ -13,7 +13,9 @@ cells:
 `busizer views` writes them into the checkout (`make views`); `busizer
 views --check` (the last step of `make library`) writes them under
 build/views/ and compares them with the committed ones. `busizer release`
-packs a release and refuses while reports/unmet.md has a row.
+packs a release and refuses while reports/unmet.md has a row, while an item
+of the product statement (src/busizer/product.json) is not shown built by
+the build and the views it packs, or while a file is missing.
 GDS, extraction and waveforms stay under build/."""
 from __future__ import annotations
 
