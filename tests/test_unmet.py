@@ -279,7 +279,7 @@ def test_a_removed_item_reappears_as_a_row(tmp_path, monkeypatch):
     assert not _ids(product.rows(repo, st, repo=repo)) & BUILT_TODAY
     _without_macro(repo / "lib" / "busizer.lef", "busizer__pfal_xor2_1")
     harness = [{"cell": c, "passed": c != "pfal_fa_2", "failures": [] if c != "pfal_fa_2" else
-                ["lvs: netgen: 2 nets differ"]} for c in _drawn() if c != "sense_1"]
+                ["lvs: netgen: 2 nets differ (see /x/build/signoff/lvs/busizer__pfal_fa_2.lvs.out)"]} for c in _drawn() if c != "sense_1"]
     records.save("harness", harness + [{"cell": "(abutment array)", "passed": True, "failures": []}])
     (repo / "datasheets" / "busizer__tap_1.md").unlink()
     ss = repo / "lib" / "busizer__ss_100C_1v60.lib"

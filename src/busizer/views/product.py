@@ -147,7 +147,8 @@ def _cells(check: dict, st: dict, ev: Evidence) -> list[tuple[bool, str]]:
             continue
         if signoff and not rows[c].get("passed"):
             fails = rows[c].get("failures") or ["failed"]
-            probs.append((False, f"{_shown(c)} fails busizer check ({str(fails[0])[:80]})"))
+            why = str(fails[0]).split(" (see ")[0][:80]        # the list is committed: no build paths
+            probs.append((False, f"{_shown(c)} fails busizer check ({why})"))
             continue
         for v in check.get("views", []):
             miss = _in_view(ev, v, st["views"][v], c, st["corners"])
@@ -223,7 +224,8 @@ def _file(check: dict, ev: Evidence) -> list[tuple[bool, str]]:
 
 
 def problems(item: dict, st: dict, ev: Evidence) -> tuple[bool, list[str]]:
-    """(only missing things, no failing value), what is missing) over the item's checks."""
+    """(True when all that is wrong is missing rather than failing, what is
+    wrong) over the item's checks."""
     probs: list[tuple[bool, str]] = []
     for check in item["evidence"]:
         if "measured" in check:
