@@ -50,9 +50,8 @@ def read_csv(path: Path) -> list[dict]:
 
 
 def write_png(res: dict, path: Path) -> Path:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import pyplot
+    plt = pyplot()
     pts = [p for p in res["points"] if not p.error and p.objective_fj < float("inf")]
     fig, axs = plt.subplots(1, 2, figsize=(8, 3.2), dpi=80)
     for ax, (xf, xl) in zip(axs, ((lambda p: p.area_um2, "area (um2)"),

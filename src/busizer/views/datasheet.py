@@ -7,20 +7,19 @@ from __future__ import annotations
 import itertools
 from pathlib import Path
 
-import matplotlib
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+from .. import names, template as T
+from ..plots import pyplot
+from ..cdl import write_atomic
+from ..errors import BusizerError
+from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS, pvt
+from ..charz.measure import Wave
+from ..charz.raw import read_raw
+from .cellview import CellView
+from .functions import cell_function
 
-from .. import names, template as T  # noqa: E402
-from ..cdl import write_atomic  # noqa: E402
-from ..errors import BusizerError  # noqa: E402
-from ..charz.clock import CORNERS, RAMPS, SPECIFIED_RAMPS, pvt  # noqa: E402
-from ..charz.measure import Wave  # noqa: E402
-from ..charz.raw import read_raw  # noqa: E402
-from .cellview import CellView  # noqa: E402
-from .functions import cell_function  # noqa: E402
+plt = pyplot()
 
 # drawing order and colours of the layout picture: (gds layer, datatype)
 PICTURE_LAYERS = [((64, 20), "nwell", "#d8d8f0"), ((65, 20), "diff", "#7fc97f"),

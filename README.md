@@ -43,7 +43,9 @@ of computing them again; a record from other sources fails the test that reads i
 tests fail whenever the main command fails, and nothing is simulated twice. The tests add
 what the main command does not do: the damaged copies that prove each check can fail,
 one arc per cell re-simulated in a bench of its own, OpenSTA, Yosys and Icarus runs.
-`.ci/run` runs `make test` and then prints the unmet list as this run rendered it.
+`.ci/run` runs `make test` and then prints the unmet list as this run rendered it
+(`build/views/reports/unmet.md`), or says that it prints the committed one when the run
+rendered none.
 Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
 it), with another job on the machine's other six cores for its first 25 minutes: 45 min 24 s
 in all, of which `busizer check` 1862 s (32 rows: every cell's DRC, LVS and the whole
@@ -55,9 +57,19 @@ benches are what to make cheaper next.
 Verilog, CDL, GDS and the datasheets into `build/release/busizer-<version>.tar.gz`; it
 refuses, naming the first row, while `reports/unmet.md` has a row.
 
-Tools driven in batch (found on `PATH`, kit under `$PDK_ROOT/$PDK`, default `sky130A`):
-ngspice 45, netgen, Magic 8.3, KLayout 0.30, Yosys, OpenSTA, OpenROAD. A missing tool is
-a test failure with a one-line message, never a skip.
+What the two commands need on a fresh machine: Python 3.11 with its `venv` module
+(`python3.11-venv` on Debian), GNU make, git, and on `PATH` the tools driven in batch:
+ngspice 45, netgen 1.5.3, Magic 8.3, KLayout 0.30, Yosys (with `read_slang` built in),
+OpenSTA (`sta`), OpenROAD, and Icarus Verilog (`iverilog`, `vvp`); the kit under
+`$PDK_ROOT/$PDK` (default `sky130A`, with `sky130_fd_sc_hd`), and `FLOW_HOME` pointing at
+OpenROAD-flow-scripts' `flow/` folder (the block flow reads the sky130hd platform's
+technology LEF, tracks and RC settings there). The Python packages come from PyPI into
+`.venv/` (`pyproject.toml`). `.ci/run` installs what Debian ships of this when it is missing
+(make, git, Icarus, `python3.11-venv`), prints one line for each tool or variable still
+missing and stops before running anything, and then runs `make test` with a `HOME` of its
+own that starts empty (`build/ci-home`): nothing the build needs may live in a user's
+home, and matplotlib keeps its cache under `build/cache/`. A missing tool is a test
+failure with a one-line message, never a skip.
 
 ## Names and corners
 
