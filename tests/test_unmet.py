@@ -99,6 +99,24 @@ def test_static_row_at_or_above_the_hd_cell_is_a_row(energy):
     assert "sky130_fd_sc_hd__maj3_1" in rows[0].what
 
 
+def test_floor_row_exactly_twice_below_the_hd_cell_is_no_row():
+    r = _res("pfal_xor2_1", "tt", SPECIFIED_RAMPS[0], energy=4.2)
+    assert unmet.floor_rows(_data([r]), _hd("pfal_xor2_1", 8.4)) == []
+
+
+@pytest.mark.parametrize("energy", [math.nextafter(4.2, math.inf), 8.4 / 1.9], ids=["just_above", "1.9x"])
+def test_floor_row_less_than_twice_below_is_a_row(energy):
+    r = _res("pfal_xor2_1", "tt", SPECIFIED_RAMPS[0], energy=energy)
+    rows = unmet.floor_rows(_data([r]), _hd("pfal_xor2_1", 8.4))
+    assert [(x.cell, x.target) for x in rows] == [("pfal_xor2_1", "<= 4.20 fJ")]
+    assert "2x below the static sky130_fd_sc_hd__xor2_1" in rows[0].what
+
+
+def test_floor_row_without_a_measurement_is_a_row():
+    rows = unmet.floor_rows(_data([]), _hd("pfal_and2_1", 8.4))
+    assert [(x.cell, x.measured) for x in rows] == [("pfal_and2_1", "not measured")]
+
+
 _COVERED = unmet.Row("function at 3.16 ns ramp, load stage", "every vector", "1 violation(s)", "pfal_fa_1",
                      pvt("ss").tag, "reports/characterisation.md")
 
@@ -170,7 +188,7 @@ BUILT_TODAY = {"cells.pfal_1", "cells.pfal_2", "cells.static", "cells.interface"
                "view.gds", "view.cdl", "view.lef", "view.verilog", "corner.tt", "corner.ss", "corner.ff",
                "block.bz_demo", "block.add8"}
 FIGURES = {"figure.function", "figure.ramp_trend", "figure.energy_targets", "figure.below_static",
-           "figure.sizing"}
+           "figure.energy_floor", "figure.sizing"}
 
 
 def test_the_statement_is_well_formed():
@@ -192,7 +210,7 @@ def test_the_statement_is_well_formed():
             for cond in c.get("want", {}).values():
                 product.judge(None, cond)             # every condition is one the code knows
     assert set(product.measured_functions(st)) == {"function_rows", "ramp_rows", "energy_rows",
-                                                   "static_rows", "sizing_rows"}
+                                                   "static_rows", "floor_rows", "sizing_rows"}
     promised = {"cells.2n2n2p_1", "cells.ecrl_1", "make.sweep", "cells.diode", "flow.antenna_repair",
                 "pc.ir_drop", "pc.em", "orfs.platform", "block.add8.timing", "block.bz_demo.timing",
                 "adder.extracted.tt", "adder.extracted.ss", "adder.energy", "block.add8.antenna",

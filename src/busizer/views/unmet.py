@@ -156,6 +156,36 @@ def static_rows(data: dict, hd: dict) -> list[Row]:
     return rows
 
 
+# The energy floor the library exists for: every two-input PFAL cell at
+# least FLOOR_FACTOR times below its static hd cell (same reference, period
+# and load as static_rows).
+FLOOR_CELLS = ("pfal_and2_1", "pfal_or2_1", "pfal_xor2_1", "pfal_mux2_1", "pfal_ao21_1")
+FLOOR_FACTOR = 2.0
+
+
+def floor_rows(data: dict, hd: dict) -> list[Row]:
+    """A two-input cell whose energy is above 1 / FLOOR_FACTOR of the static
+    hd cell's (exactly at it meets the target)."""
+    d = data.get("tt")
+    rows = []
+    for cell in FLOOR_CELLS:
+        if cell not in hd:
+            continue
+        h = hd[cell][STATIC_REFERENCE]
+        r = next((x for x in (d.pfal.get(cell, []) if d else []) if not x.extra_load_ff
+                  and abs(x.ramp_ns - SPECIFIED_RAMPS[0] * 1e9) < 1e-6), None)
+        limit = h.energy_fj / FLOOR_FACTOR
+        if r is not None and r.energy_fj <= limit:
+            continue
+        rows.append(Row(f"energy at least {FLOOR_FACTOR:g}x below the static {h.cell} (extracted, "
+                        f"activity {h.activity:g}, period {h.period_ns:.3g} ns, {h.load_ff:g} fF)",
+                        f"<= {limit:.2f} fJ",
+                        "not measured" if r is None else
+                        f"{r.energy_fj:.2f} fJ ({h.energy_fj / r.energy_fj:.2f}x below)",
+                        cell, pvt("tt").tag, f"datasheets/busizer__{cell}.md"))
+    return rows
+
+
 # The sizing loop's committed results (busizer size --write-record) and its
 # benchmark (benchmarks/size_point.py --write), read from the checkout.
 SIZING_DIR = Path(__file__).resolve().parents[3] / "reports" / "sizing"
@@ -212,7 +242,7 @@ def rows_for(data: dict, hd: dict | None = None, sizing_dir: Path = SIZING_DIR,
     """The measured rows, then (given the root the views were just rendered
     under) a row for every item of the product statement not built."""
     rows = (function_rows(data) + ramp_rows(data) + energy_rows(data) + static_rows(data, hd or {})
-            + sizing_rows(sizing_dir))
+            + floor_rows(data, hd or {}) + sizing_rows(sizing_dir))
     if views_root is not None:
         from . import product
         rows += product.rows(views_root)
