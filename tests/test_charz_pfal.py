@@ -108,7 +108,10 @@ def test_swapped_mux2_fails(kit):
         return m.function(w)
 
     want = {_label(v) for v in m.vectors() if damaged(v) != m.function(v)}
-    got = {x.split(":")[0] for x in res[0].violations}
+    # per-vector violations name their vector; the rest may only be the
+    # settling summary of the same damaged outputs
+    got = {x.split(":")[0] for x in res[0].violations if not x.startswith("[")}
+    assert all("never settled" in x for x in res[0].violations if x.startswith("[")), res[0].violations
     assert want and got == want, (got, want)
     # the undamaged cell passes on the same bench
     good = characterise(cell, "tt", (RAMPS[1],), tag="unswapped", log=None)

@@ -44,8 +44,10 @@ def test_every_gate_has_both_sides():
 @pytest.mark.parametrize("gate", GATES, ids=lambda g: g.name)
 def test_gate_names_real_code_and_cases(gate, request):
     _resolve(gate.where)
-    collected = {it.nodeid.split("/")[-1] for it in request.session.items}
-    whole_suite = any(it.nodeid.split("/")[-1].startswith("test_cli.py") for it in request.session.items)
+    # "tests/test_x.py::test_y[id]" -> "test_x.py::test_y[id]" (an id may hold a '/')
+    collected = {Path(f).name + "::" + rest for f, _, rest in
+                 (it.nodeid.partition("::") for it in request.session.items)}
+    whole_suite = any(c.startswith("test_cli.py::") for c in collected)
     for case in gate.inside + gate.outside:
         assert _defined(case), f"{gate.name}: case {case} is not defined"
         if whole_suite and "[" in case:

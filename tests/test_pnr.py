@@ -44,7 +44,8 @@ def test_block_outputs_are_its_own(block):
         p = Path(block["paths"][key])
         assert p.is_relative_to(run) and p.exists(), f"{top}: {key} {p} is not its own"
     assert Path(block["paths"]["report"]).name == f"pnr.{top}.txt"
-    assert Path(block["lvs_report"]).parent.name == top and Path(block["lvs_spice"]).parent.name == top
+    # sign-off runs in build/signoff/<check>/<top>/<key of its inputs>
+    assert Path(block["lvs_report"]).parent.parent.name == top and Path(block["lvs_spice"]).parent.parent.name == top
     assert re.search(rf"^DESIGN {top} ;", Path(block["paths"]["def_"]).read_text(), re.M)
     assert re.search(rf"^module {top}\b", Path(block["paths"]["pnr_v"]).read_text(), re.M)
     assert [c.name for c in gdstk.read_gds(block["paths"]["block_gds"]).top_level()] == [top]

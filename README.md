@@ -136,6 +136,21 @@ cell with no specified ramp that works with the load stage alone at some corner,
 static cell that fails. A failure that the committed list does not have fails `make
 library` too, so a new unmet figure is never absorbed silently.
 
+## Every gate, just past its limit
+
+A gate is any check that decides pass or fail on a threshold, tolerance, count or pitch.
+`tests/gate_table.py` lists every one (about sixty: the records' inputs, ngspice's thread
+count, the tie level, the unmet rows and the release, Magic's and KLayout's width and spacing
+one grid step under the rule on a generated cell, the abutment array and a routed block,
+netgen's W and L tolerance and each `BAD_TEXT`, every level of the extracted-simulation
+limits at two supplies, the re-simulation and view tolerances, every branch of the balance
+checker, the block's route, merge, DRC, LVS, tap-pitch and antenna counts), each with the
+place in the code that holds the limit and the tests just inside (must pass) and just
+outside it, on each side and for each kind of fault (must be rejected). The cases are built
+from synthetic or damaged inputs, never from the library's current numbers.
+`tests/test_gate_table.py` checks that every named place exists and every named case is
+defined and collected, so a gate renamed or a case removed breaks the table.
+
 ## Command line
 
 ```
