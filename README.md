@@ -56,11 +56,12 @@ process may run on (`os.sched_getaffinity`).
 (`build/views/reports/unmet.md`), or says that it prints the committed one when the run
 rendered none.
 Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
-it), with another job on the machine's other six cores for its first 25 minutes: 45 min 24 s
-in all, of which `busizer check` 1862 s (32 rows: every cell's DRC, LVS and the whole
-characterisation; the nine x2 cells, benched with four loads, take over half of it) and the tests
-497 s (466 passed). The budget is 45 minutes: this is 24 s over it, and the x2 cells'
-benches are what to make cheaper next.
+it, an empty `HOME`, no pip cache, the machine otherwise idle): 36 min 4 s in all, of which
+`busizer check` 1330 s (32 rows: every cell's DRC, LVS and the whole characterisation; the
+nine x2 cells, benched with four loads, take over half of it), the two blocks about 2 min,
+the views 164 s and the tests 516 s (864 passed). The budget is 45 minutes. The check took
+1862 s before ngspice was held to one thread: two OpenMP threads per run in a pool of one
+run per core spun against each other.
 
 `make release` (after `make library`) tags `v<version>` and packs LEF, the Liberty files,
 Verilog, CDL, GDS and the datasheets into `build/release/busizer-<version>.tar.gz`; it
