@@ -114,7 +114,8 @@ GATES += [
          inside=("test_unmet.py::test_floor_row_exactly_twice_below_the_hd_cell_is_no_row",),
          outside=("test_unmet.py::test_floor_row_less_than_twice_below_is_a_row[just_above]",
                   "test_unmet.py::test_floor_row_less_than_twice_below_is_a_row[1.9x]",
-                  "test_unmet.py::test_floor_row_without_a_measurement_is_a_row")),
+                  "test_unmet.py::test_floor_row_without_a_measurement_is_a_row",
+                  "test_unmet.py::test_floor_row_without_a_static_reference_is_a_row")),
     Gate("unmet: committed list covers every measured row", "busizer.views.unmet:check_covered",
          "every measured (what, cell, corner) is a row of the committed reports/unmet.md",
          inside=("test_unmet.py::test_check_covered_passes_a_committed_figure",),
@@ -126,7 +127,8 @@ GATES += [
          inside=("test_unmet.py::test_release_packs_the_views_once_the_list_is_empty",),
          outside=("test_unmet.py::test_release_refuses_on_one_row",
                   "test_unmet.py::test_release_refuses_on_a_view_difference",
-                  "test_unmet.py::test_release_refuses_an_item_not_built")
+                  "test_unmet.py::test_release_refuses_an_item_not_built",
+                  "test_unmet.py::test_release_refuses_a_missing_packed_file")
          + tuple(f"test_unmet.py::test_release_refuses_on_a_missing_file[{f}]"
                  for f in ("cdl/busizer.cdl", "gds/busizer_cells.gds", "views/reports/unmet.md"))),
     Gate("unmet: product item built or a row", "busizer.views.product:rows",
@@ -235,8 +237,9 @@ GATES += [
     Gate("sim: PFAL logic value", "busizer.charz.measure:measure", "the rail the function names is the 1-rail",
          _sim(_GS + "test_pfal_limit_inside", "hold_lo_max"),
          _sim(_GS + "test_pfal_wrong_logic_value_fails", "")),
-    Gate("sim: PFAL output settled", "busizer.charz.measure:SETTLE_FRAC",
-         "the differential rises past 90 % of its hold swing within evaluate + hold",
+    Gate("sim: PFAL output settled", "busizer.charz.measure:measure",
+         "the differential output rises above its value at the start of evaluate (its settling "
+         "time, taken at SETTLE_FRAC of the hold swing, is a figure, not a limit)",
          _sim(_GS + "test_pfal_settles_when_the_differential_rises", "")
          + _sim(_GS + "test_pfal_limit_inside", "hold_hi_min"),
          _sim(_GS + "test_pfal_never_settled", "") + _sim(_GS + "test_pfal_wrong_logic_value_fails", "")),
@@ -287,14 +290,13 @@ GATES += [
          + tuple(_GT + f"test_compare_small_value_within_1_percent_passes[{i}]" for i in ("cap", "energy_pj")),
          tuple(_GT + f"test_compare_past_one_percent[{i}]" for i in ("up", "down"))
          + tuple(_GT + f"test_compare_small_value_changed_2_percent_fails[{i}]"
-                 for i in ("cap_up", "cap_down", "cap_short", "energy_pj"))),
-    Gate("views: compare_text sign", "busizer.views.consistency:numbers_agree",
-         "a nonzero number keeps its sign",
-         tuple(_GT + f"test_compare_last_digit_rounding_passes[{i}]" for i in ("zero_sign", "near_zero")),
-         tuple(_GT + f"test_compare_sign_flip_fails[{i}]" for i in ("tiny", "exponent", "last_digit", "large"))),
+                 for i in ("cap_up", "cap_down", "cap_short", "energy_pj"))
+         # a sign flip is always past 1 % of the larger number (numbers_agree's
+         # own sign test never decides alone): the same gate, another kind of fault
+         + tuple(_GT + f"test_compare_sign_flip_fails[{i}]" for i in ("tiny", "exponent", "last_digit", "large"))),
     Gate("views: compare_text last printed digit", "busizer.views.consistency:compare_text",
          "one unit of the finer last printed digit; none in a Liberty",
-         tuple(_GT + f"test_compare_last_digit_rounding_passes[{i}]" for i in ("down", "up")),
+         tuple(_GT + f"test_compare_last_digit_rounding_passes[{i}]" for i in ("down", "up", "zero_sign", "near_zero")),
          tuple(_GT + f"test_compare_past_last_digit_fails[{i}]" for i in ("two_units", "liberty_short", "near_zero"))
          + (_GT + "test_liberty_gets_no_last_digit_allowance",)),
 ]

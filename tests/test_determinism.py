@@ -244,4 +244,8 @@ def test_gitignore_hides_tool_outputs_anywhere():
     paths = ["x.spef", "src/busizer/a.def", "deep/er/run.log", "tests/cases/pnr/tap.def"]
     r = subprocess.run(["git", "check-ignore", "--no-index", *paths], cwd=ROOT,
                        capture_output=True, text=True)
-    assert set(r.stdout.split()) == set(paths[:3]), r.stdout + r.stderr
+    assert set(r.stdout.split()) == set(paths), r.stdout + r.stderr
+    kept = ["tests/cases/pnr/bz_demo.v", "src/busizer/pnr/flow.tcl"]
+    r = subprocess.run(["git", "check-ignore", "--no-index", *kept], cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.stdout.split() == [], r.stdout

@@ -101,20 +101,28 @@ def test_static_row_at_or_above_the_hd_cell_is_a_row(energy):
 
 def test_floor_row_exactly_twice_below_the_hd_cell_is_no_row():
     r = _res("pfal_xor2_1", "tt", SPECIFIED_RAMPS[0], energy=4.2)
-    assert unmet.floor_rows(_data([r]), _hd("pfal_xor2_1", 8.4)) == []
+    assert [x for x in unmet.floor_rows(_data([r]), _hd("pfal_xor2_1", 8.4)) if x.cell == "pfal_xor2_1"] == []
 
 
 @pytest.mark.parametrize("energy", [math.nextafter(4.2, math.inf), 8.4 / 1.9], ids=["just_above", "1.9x"])
 def test_floor_row_less_than_twice_below_is_a_row(energy):
     r = _res("pfal_xor2_1", "tt", SPECIFIED_RAMPS[0], energy=energy)
-    rows = unmet.floor_rows(_data([r]), _hd("pfal_xor2_1", 8.4))
+    rows = [x for x in unmet.floor_rows(_data([r]), _hd("pfal_xor2_1", 8.4)) if x.cell == "pfal_xor2_1"]
     assert [(x.cell, x.target) for x in rows] == [("pfal_xor2_1", "<= 4.20 fJ")]
     assert "2x below the static sky130_fd_sc_hd__xor2_1" in rows[0].what
 
 
 def test_floor_row_without_a_measurement_is_a_row():
     rows = unmet.floor_rows(_data([]), _hd("pfal_and2_1", 8.4))
-    assert [(x.cell, x.measured) for x in rows] == [("pfal_and2_1", "not measured")]
+    assert [(x.cell, x.measured) for x in rows if x.cell == "pfal_and2_1"] == [("pfal_and2_1", "not measured")]
+
+
+def test_floor_row_without_a_static_reference_is_a_row():
+    """A promised cell the hd comparison left out is a row, never skipped."""
+    r = _res("pfal_ao21_1", "tt", SPECIFIED_RAMPS[0], energy=0.1)
+    rows = unmet.floor_rows(_data([r]), {})
+    assert {x.cell for x in rows} == set(unmet.FLOOR_CELLS)
+    assert all(x.measured == "not measured: no static reference" for x in rows)
 
 
 _COVERED = unmet.Row("function at 3.16 ns ramp, load stage", "every vector", "1 violation(s)", "pfal_fa_1",
@@ -417,6 +425,18 @@ def test_release_refuses_on_a_view_difference(tmp_path, monkeypatch):
     records.save("views", {"paths": {}, "problems": ["lib/busizer.v: 1 number differs"], "unmet_rows": 0})
     with pytest.raises(BusizerError, match="release refused: the committed views differ"):
         release(repo, "9.9.9", tag=False, statement=st)
+
+
+def test_release_refuses_a_missing_packed_file(tmp_path, monkeypatch):
+    """A file the release packs that no product item covers (the
+    characterisation report): the file check itself refuses."""
+    from busizer.views.release import REPORT, release
+    repo, build, st = _release_build(tmp_path, monkeypatch)
+    assert product.rows(repo, st, repo=repo) == []
+    (repo / REPORT).unlink()
+    with pytest.raises(BusizerError, match=rf"release refused: .*{REPORT} is missing"):
+        release(repo, "9.9.9", tag=False, statement=st)
+    assert not list((build / "release").glob("*.tar.gz*"))
 
 
 @pytest.mark.parametrize("gone", ["cdl/busizer.cdl", "gds/busizer_cells.gds", "views/reports/unmet.md"])

@@ -41,6 +41,8 @@ EQUIVALENTS = {
     "fa": ("sky130_fd_sc_hd__fa_1", ["A", "B", "CIN"], {"SUM": "SUM", "COUT": "COUT"}),
     "and2": ("sky130_fd_sc_hd__and2_1", ["A", "B"], {"Y": "X"}),
     "or2": ("sky130_fd_sc_hd__or2_1", ["A", "B"], {"Y": "X"}),
+    "ao21": ("sky130_fd_sc_hd__a21o_1", ["A1", "A2", "B1"], {"Y": "X"}),
+    "xor3": ("sky130_fd_sc_hd__xor3_1", ["A", "B", "C"], {"Y": "X"}),
     "buf": ("sky130_fd_sc_hd__buf_1", ["A"], {"Y": "X"}),
 }
 

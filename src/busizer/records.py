@@ -86,11 +86,24 @@ def _tree_digest(root: Path, rel: str) -> str:
     return h.hexdigest()
 
 
+# the flow's platform files the block flow reads, relative to $FLOW_HOME
+PLATFORM_FILES = (
+    "platforms/sky130hd/make_tracks.tcl",
+    "platforms/sky130hd/sky130hd.lyt",
+    "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef",
+)
+
+
 def kit_digest() -> dict[str, str]:
-    """{kit file or folder: digest} of the files in KIT_FILES."""
+    """{kit file or folder: digest} of the files in KIT_FILES, and of the
+    flow platform's files in PLATFORM_FILES (as FLOW_HOME/...)."""
     pdk = os.environ.get("PDK", "sky130A")
     root = Path(os.environ.get("PDK_ROOT", "")) / pdk
-    return {rel.format(pdk=pdk): _tree_digest(root, rel.format(pdk=pdk)) for rel in KIT_FILES}
+    out = {rel.format(pdk=pdk): _tree_digest(root, rel.format(pdk=pdk)) for rel in KIT_FILES}
+    flow = os.environ.get("FLOW_HOME")
+    out.update({f"FLOW_HOME/{rel}": _tree_digest(Path(flow), rel) if flow else "absent"
+                for rel in PLATFORM_FILES})
+    return out
 
 
 def test_inputs_digest() -> dict[str, str]:

@@ -170,6 +170,9 @@ def floor_rows(data: dict, hd: dict) -> list[Row]:
     rows = []
     for cell in FLOOR_CELLS:
         if cell not in hd:
+            rows.append(Row(f"energy at least {FLOOR_FACTOR:g}x below its static sky130_fd_sc_hd cell",
+                            f"<= 1/{FLOOR_FACTOR:g} of the static cell's", "not measured: no static reference",
+                            cell, pvt("tt").tag, "busizer.hd_compare"))
             continue
         h = hd[cell][STATIC_REFERENCE]
         r = next((x for x in (d.pfal.get(cell, []) if d else []) if not x.extra_load_ff
