@@ -147,6 +147,27 @@ GATES += [
                        for k in ("eq0-one", "eq0-bool", "eq0-null", "le90-above", "le0.5-above", "ge65-64",
                                  "ge65-below", "true-one", "true-false", "number-text", "number-bool",
                                  "has-not", "file-missing"))),
+    Gate("unmet: energy falls at every slower ramp (tt, load stage)", "busizer.views.unmet:ramp_rows",
+         "E(1 ns) > E(3.16 ns) > E(10 ns), strictly; equal at two neighbouring ramps or rising is a row",
+         inside=("test_unmet.py::test_energy_falling_by_the_least_step_is_no_row",),
+         outside=tuple(f"test_unmet.py::test_energy_equal_or_rising_at_a_slower_ramp_is_a_row[{k}]"
+                       for k in ("equal-1-3.16", "equal-3.16-10", "rising-1-3.16", "rising-3.16-10"))
+         + ("test_unmet.py::test_energy_not_falling_with_slower_ramps_is_a_row",)),
+    Gate("unmet: shippable (something to promise at every corner)", "busizer.views.unmet:check_shippable",
+         ">= 1 specified ramp working with the load stage alone at every corner, and every static cell "
+         "working; else the build fails",
+         inside=("test_unmet.py::test_one_specified_ramp_at_every_corner_is_shippable",),
+         outside=("test_unmet.py::test_a_cell_with_nothing_to_promise_is_not_shippable",)
+         + tuple(f"test_unmet.py::test_no_specified_ramp_at_one_corner_is_not_shippable[{c}-{w}]"
+                 for c in ("tt", "ss", "ff") for w in ("nothing", "only-1ns", "only-loaded", "1ns-and-loaded"))
+         + tuple(f"test_unmet.py::test_a_failing_static_cell_is_not_shippable[{c}]" for c in ("tt", "ss", "ff"))),
+    Gate("unmet: sizing chosen point better than the start", "busizer.views.unmet:sizing_rows",
+         "(fails, objective_fJ) of the chosen point < the start's, strictly; equal or above is a row",
+         inside=tuple(f"test_unmet.py::test_sizing_chosen_point_better_than_the_start_is_no_row[{k}]"
+                      for k in ("fewer-fails", "fewer-fails-unmeasured-start", "same-fails-objective-just-below")),
+         outside=tuple(f"test_unmet.py::test_sizing_chosen_point_not_better_is_a_row[{k}]"
+                       for k in ("start+chosen", "same-key", "same-fails-objective-just-above",
+                                 "more-fails-less-energy"))),
 ]
 
 
@@ -172,8 +193,11 @@ GATES += [
          outside=("test_gates_drc.py::test_abutment_array_cell_shifted_one_step_fails[magic]",
                   "test_gates_drc.py::test_abutment_array_cell_shifted_one_step_fails[klayout]")),
     Gate("drc-block-merged", where="busizer.pnr.flow:run_block",
-         limit="merged block: no error in either deck; one route moved to 135 nm from its neighbour fails",
-         inside=("test_pnr.py::test_merged_block_drc_clean[bz_demo]",),
+         limit="merged block: no error in either deck; one route moved to 140 nm (m1.2) from its neighbour "
+               "passes, to 135 nm fails",
+         inside=("test_gates_drc.py::test_block_with_a_route_moved_to_the_rule_passes[magic]",
+                 "test_gates_drc.py::test_block_with_a_route_moved_to_the_rule_passes[klayout]",
+                 "test_pnr.py::test_merged_block_drc_clean[bz_demo]"),
          outside=("test_gates_drc.py::test_block_with_a_route_moved_fails[magic]",
                   "test_gates_drc.py::test_block_with_a_route_moved_fails[klayout]")),
     Gate("lvs-mos-w-tolerance", where="busizer.signoff.lvs:netgen_setup",
@@ -206,6 +230,12 @@ GATES += [
             "test_gates_lvs.py::test_real_fault_fails[extra-device]",
             "test_gates_lvs.py::test_real_fault_fails[parallel-device]",
             "test_gates_lvs.py::test_real_fault_fails[extra-port]")),
+    Gate("no-kit-cell: equal kit cells", where="busizer.signoff.no_kit_cell:no_kit_cell",
+         limit="0 kit cells of equal width with identical diff, poly, li1, met1 (4 orientations); 1 fails",
+         inside=("test_signoff_nokit.py::test_our_cells_are_not_kit_cells[bzt_inv]",
+                 "test_signoff_nokit.py::test_our_cells_are_not_kit_cells[bzt_nand2]"),
+         outside=tuple(f"test_signoff_nokit.py::test_kit_cell_is_detected[{m}-sky130_fd_sc_hd__{c}_1]"
+                       for m in ("False", "True") for c in ("inv", "nand2"))),
 ]
 
 

@@ -326,9 +326,14 @@ def test_abutment_array_cell_shifted_one_step_fails(array, own_build, deck, kit)
 
 # ---------------------------------------------------------------- a routed block, one route moved
 
-def move_route_toward_neighbour(gds: Path, top: str, out: Path) -> tuple[Box, Box]:
-    """Move the straight horizontal met1 route whose metal neighbour above is
-    nearest (at or over m1.2) up until it is one grid step under m1.2.
+def move_route_toward_neighbour(gds: Path, top: str, out: Path, gap_to: float = M1_SPACE - STEP
+                               ) -> tuple[Box, Box]:
+    """Move a straight horizontal met1 route up until it is `gap_to` from its
+    neighbour above (by default one grid step under m1.2; at m1.2 for the case
+    just inside). The route is the one whose nearest metal above is nearest
+    while still farther than m1.2 (so that the move to m1.2 is a real move)
+    and faces it over at least a rule's length; nothing else above comes
+    closer, corners included.
 
     Returns the moved route's box (after the move) and the gap's box."""
     lib = gdstk.read_gds(str(gds))
@@ -341,15 +346,18 @@ def move_route_toward_neighbour(gds: Path, top: str, out: Path) -> tuple[Box, Bo
                 or abs(p.widths()[0][0] - M1_WIDTH) > 1e-9):
             continue
         r = _bbox(p.to_polygons()[0])
-        for b in metal:
-            # a neighbour above that faces the route over at least a rule's length
-            if min(b[2], r[2]) - max(b[0], r[0]) >= M1_SPACE and b[1] >= r[3]:
-                g = round(b[1] - r[3], 3)
-                if g >= M1_SPACE and (best is None or g < best[0]):
-                    best = (g, r, b)
-    assert best, f"no horizontal met1 route with a neighbour above in {top}"
+        # all metal above within a rule's reach sideways: the move comes closer to each
+        above = [b for b in metal if b[1] > r[3] + 1e-9 and b[0] < r[2] + M1_SPACE and b[2] > r[0] - M1_SPACE]
+        if not above:
+            continue
+        g = min(round(b[1] - r[3], 3) for b in above)
+        facing = [b for b in above if round(b[1] - r[3], 3) == g
+                  and min(b[2], r[2]) - max(b[0], r[0]) >= M1_SPACE]
+        if g > M1_SPACE + 1e-9 and facing and (best is None or g < best[0]):
+            best = (g, r, facing[0])
+    assert best, f"no horizontal met1 route farther than m1.2 from its neighbour above in {top}"
     g, r, b = best
-    dy = round(g - (M1_SPACE - STEP), 3)
+    dy = round(g - gap_to, 3)
     mutate.move_shape(gds, top, *MET1, ((r[0] + r[2]) / 2, (r[1] + r[3]) / 2), 0, dy, out)
     moved = (r[0], r[1] + dy, r[2], r[3] + dy)
     gap = (max(b[0], r[0]), moved[3], min(b[2], r[2]), b[1])
@@ -357,18 +365,44 @@ def move_route_toward_neighbour(gds: Path, top: str, out: Path) -> tuple[Box, Bo
 
 
 @pytest.fixture(scope="module")
-def moved_block(own_build):
-    """A copy of the merged GDS of the demo block `make library` routed, with
-    one route moved (the unmoved block is clean: test_pnr.py)."""
+def demo_block(own_build):
+    """The record of the demo block `make library` routed (the unmoved block
+    is clean: test_pnr.py)."""
     with pytest.MonkeyPatch.context() as mp:
         if OUTER_BUILD is None:
             mp.delenv("BUSIZER_BUILD", raising=False)
         else:
             mp.setenv("BUSIZER_BUILD", OUTER_BUILD)
-        block = record("block.bz_demo")
+        return record("block.bz_demo")
+
+
+@pytest.fixture(scope="module")
+def moved_block(own_build, demo_block):
+    """A copy of the merged block GDS with one route moved one grid step under m1.2."""
     out = own_build / "block_moved.gds"
-    moved, gap = move_route_toward_neighbour(Path(block["paths"]["block_gds"]), block["top"], out)
-    return out, block["top"], moved, gap
+    moved, gap = move_route_toward_neighbour(Path(demo_block["paths"]["block_gds"]), demo_block["top"], out)
+    return out, demo_block["top"], moved, gap
+
+
+@pytest.fixture(scope="module")
+def block_at_rule(own_build, demo_block):
+    """The same route moved to exactly m1.2 from the same neighbour."""
+    out = own_build / "block_at_rule.gds"
+    moved, gap = move_route_toward_neighbour(Path(demo_block["paths"]["block_gds"]), demo_block["top"], out,
+                                             gap_to=M1_SPACE)
+    return out, demo_block["top"], moved, gap
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_block_with_a_route_moved_to_the_rule_passes(block_at_rule, deck, kit):
+    """Exactly m1.2 from its neighbour, the moved route is not reported, and
+    neither deck reports anything else on the block."""
+    gds, top, moved, gap = block_at_rule
+    assert round(gap[3] - gap[1], 3) == M1_SPACE
+    passed, marks = run_deck(deck, gds, top)
+    near = [m for m in marks if _overlaps(m[1], moved, grow=M1_SPACE)]
+    assert not near, f"{deck}: the route at m1.2 from its neighbour {gap} reported: {near}"
+    assert passed and not marks, f"{deck}: {marks}"
 
 
 @pytest.mark.parametrize("deck", DECKS)

@@ -63,6 +63,51 @@ def test_a_cell_with_nothing_to_promise_is_not_shippable():
         unmet.check_shippable(_data(res))
     unmet.check_shippable(_data([_res("pfal_maj3_1", "ss", RAMPS[2])]))
 
+CORNERS = ("tt", "ss", "ff")
+
+
+def _shippable_data(broken_corner=None, works=("spec",)):
+    """pfal_xor2_1 at every corner where only the first specified ramp works
+    with the load stage alone (the other specified ramp, the 1 ns ramp and
+    every extra-load point fail), plus a working static cell. At
+    `broken_corner` only the points named in `works` work: "spec" (the first
+    specified ramp, load stage), "fast" (1 ns, load stage), "loaded" (the
+    first specified ramp with extra load)."""
+    res = []
+    for c in CORNERS:
+        ok = works if c == broken_corner else ("spec",)
+        res += [_res("pfal_xor2_1", c, RAMPS[0], ok="fast" in ok),
+                _res("pfal_xor2_1", c, SPECIFIED_RAMPS[0], ok="spec" in ok),
+                _res("pfal_xor2_1", c, SPECIFIED_RAMPS[1], ok=False),
+                _res("pfal_xor2_1", c, SPECIFIED_RAMPS[0], load=10.0, ok="loaded" in ok),
+                _res("pfal_xor2_1", c, SPECIFIED_RAMPS[1], load=10.0, ok=False)]
+    data = _data(res)
+    for d in data.values():
+        d.static["tiehi_1"] = SimpleNamespace(functional=True, violations=[])
+    return data
+
+
+def test_one_specified_ramp_at_every_corner_is_shippable():
+    unmet.check_shippable(_shippable_data())
+
+
+@pytest.mark.parametrize("works", [(), ("fast",), ("loaded",), ("fast", "loaded")],
+                         ids=["nothing", "only-1ns", "only-loaded", "1ns-and-loaded"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_specified_ramp_at_one_corner_is_not_shippable(corner, works):
+    """Working points the Liberty cannot promise (1 ns, or only with extra
+    load) do not make a corner shippable."""
+    with pytest.raises(BusizerError, match=f"pfal_xor2_1 at {pvt(corner).tag} fails at every specified ramp"):
+        unmet.check_shippable(_shippable_data(corner, works))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_failing_static_cell_is_not_shippable(corner):
+    data = _shippable_data()
+    data[corner].static["tiehi_1"] = SimpleNamespace(functional=False, violations=["Y 1.62 V < 0.99 VDD"])
+    with pytest.raises(BusizerError, match=f"not shippable.*tiehi_1 at {pvt(corner).tag}: .*Y 1.62 V"):
+        unmet.check_shippable(data)
+
 
 def _at_targets(**energy):
     return _data([_res(c, "tt", unmet.TARGET_RAMP, energy=energy.get(c, t))
@@ -149,6 +194,65 @@ def test_the_speed_row_quotes_the_benchmark(tmp_path):
     assert "not re-measured in CI" in rows[0].measured
     assert unmet.speed_rows(tmp_path / "none.csv")[0].measured.startswith("not measured")
 
+# ------------------------------------------------------------------ the sizing loop's chosen point
+
+_SIZING_HEADER = ("key,tree_w_nm,latch_n_w_nm,load_p_w_nm,width_um,area_um2,E_tt_1ns_fJ,E_tt_3.16ns_fJ,"
+                  "E_tt_10ns_fJ,objective_fJ,settle_tt_1ns_ns,fails,checked,failing_points,pareto,role,error")
+_BETTER = "sizing loop: chosen point better than the start (failing points, objective)"
+
+
+def _point(key, fails, objective, role):
+    """One row of a sizing CSV as `busizer size --write-record` writes it
+    (objective empty where the point was not measured at tt)."""
+    t, n, p = (int(v[1:]) for v in key.split("_"))
+    obj = "" if objective is None else repr(objective)
+    return (f"{key},{t},{n},{p},3.22,17.52,,,,{obj},,{fails},ss tt tt+load ff,"
+            f"{'ss 3.16 +10' if fails else ''},0,{role},")
+
+
+def _sizing_dir(tmp_path, cell, points):
+    """A sizing folder where every PFAL cell but `cell` has a chosen point
+    with fewer failing points than its start, `cell` has `points`, and the
+    benchmark meets its target: only `cell`'s verdict can make a row."""
+    from busizer.layout.cells import LAYOUT_CELLS
+    good = [_point("t420_n420_p420", 1, None, "start"), _point("t1050_n420_p740", 0, 9.9399, "chosen")]
+    for c in LAYOUT_CELLS:
+        if c.startswith("pfal_"):
+            (tmp_path / f"{c}.csv").write_text("\n".join([_SIZING_HEADER] + (points if c == cell else good)) + "\n")
+    (tmp_path / "benchmark.csv").write_text("what,cell,measured_s,target_s,cpus\n"
+                                            "seconds per evaluated post-layout point,pfal_xor2_1,10,10,1\n")
+    return tmp_path
+
+
+_OBJ = 9.9952
+_SIZING_INSIDE = {
+    "fewer-fails": [_point("t420_n420_p420", 1, 5.0, "start"), _point("t1050_n420_p740", 0, 9.9399, "chosen")],
+    "fewer-fails-unmeasured-start": [_point("t420_n420_p420", 1, None, "start"),
+                                     _point("t1050_n420_p740", 0, 9.9399, "chosen")],
+    "same-fails-objective-just-below": [_point("t1050_n420_p840", 0, _OBJ, "start"),
+                                        _point("t1050_n420_p740", 0, math.nextafter(_OBJ, 0.0), "chosen")],
+}
+_SIZING_OUTSIDE = {
+    "start+chosen": [_point("t1050_n420_p740", 0, _OBJ, "start+chosen")],
+    "same-key": [_point("t1050_n420_p740", 0, _OBJ, "start"), _point("t1050_n420_p740", 0, _OBJ, "chosen")],
+    "same-fails-objective-just-above": [_point("t1050_n420_p840", 0, _OBJ, "start"),
+                                        _point("t1050_n420_p740", 0, math.nextafter(_OBJ, math.inf), "chosen")],
+    "more-fails-less-energy": [_point("t1050_n420_p840", 0, _OBJ, "start"),
+                               _point("t1050_n420_p740", 1, 5.0, "chosen")],
+}
+
+
+@pytest.mark.parametrize("name", list(_SIZING_INSIDE))
+def test_sizing_chosen_point_better_than_the_start_is_no_row(name, tmp_path):
+    """Fewer failing points wins whatever the energy; with as many, less energy."""
+    assert unmet.sizing_rows(_sizing_dir(tmp_path, "pfal_xor2_1", _SIZING_INSIDE[name])) == []
+
+
+@pytest.mark.parametrize("name", list(_SIZING_OUTSIDE))
+def test_sizing_chosen_point_not_better_is_a_row(name, tmp_path):
+    rows = unmet.sizing_rows(_sizing_dir(tmp_path, "pfal_xor2_1", _SIZING_OUTSIDE[name]))
+    assert [(r.what, r.cell, r.where) for r in rows] == [(_BETTER, "pfal_xor2_1", "reports/sizing/pfal_xor2_1.csv")]
+
 
 def test_energy_targets_are_rows_until_met():
     res = [_res("pfal_buf_1", "tt", RAMPS[2], energy=0.9), _res("pfal_xor2_1", "tt", RAMPS[2], energy=2.4),
@@ -166,6 +270,28 @@ def test_energy_not_falling_with_slower_ramps_is_a_row():
     rows = unmet.ramp_rows(_data(falls + flat + heavier + sense))
     assert [r.cell for r in rows] == ["pfal_fa_1"]
     assert rows[0].measured == "39.90 / 40.60 / 25.60 fJ" and rows[0].corner == pvt("tt").tag
+
+# the adiabatic trend: strictly falling energy per cycle at every slower ramp
+_TOP = 2.0
+_DOWN1 = math.nextafter(_TOP, 0.0)
+_DOWN2 = math.nextafter(_DOWN1, 0.0)
+
+
+def test_energy_falling_by_the_least_step_is_no_row():
+    """Each slower ramp one float step below the faster one: strictly falling."""
+    res = [_res("pfal_xor2_1", "tt", r, energy=e) for r, e in zip(RAMPS, (_TOP, _DOWN1, _DOWN2))]
+    assert unmet.ramp_rows(_data(res)) == []
+
+
+@pytest.mark.parametrize("energies", [(_TOP, _TOP, _DOWN1), (_TOP, _DOWN1, _DOWN1),
+                                      (_DOWN1, _TOP, _DOWN2), (_TOP, _DOWN2, _DOWN1)],
+                         ids=["equal-1-3.16", "equal-3.16-10", "rising-1-3.16", "rising-3.16-10"])
+def test_energy_equal_or_rising_at_a_slower_ramp_is_a_row(energies):
+    """Equal at two neighbouring ramps is not falling; nor is a step up."""
+    res = [_res("pfal_xor2_1", "tt", r, energy=e) for r, e in zip(RAMPS, energies)]
+    rows = unmet.ramp_rows(_data(res))
+    assert [(r.cell, r.corner, r.target) for r in rows] == [
+        ("pfal_xor2_1", pvt("tt").tag, "E(1 ns) > E(3.16 ns) > E(10 ns)")]
 
 
 def test_release_refuses_while_the_list_has_rows():
