@@ -52,6 +52,19 @@ Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of report
 - ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
+## Beside the static sky130_fd_sc_hd__a21o_1 (comparison only)
+
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
+
+| | area (um2) | delay (ps) | energy per operation (fJ) |
+|---|---|---|---|
+| sky130_fd_sc_hd__a21o_1, kit, activity 1 | 7.51 | 79 avg, 126 max | 10.83 |
+| sky130_fd_sc_hd__a21o_1, kit, activity 0.5 | 7.51 | 80 avg, 126 max | 5.53 |
+| sky130_fd_sc_hd__a21o_1, extracted, activity 1 | 7.51 | 114 avg, 201 max | 15.04 |
+| sky130_fd_sc_hd__a21o_1, extracted, activity 0.5 | 7.51 | 117 avg, 204 max | 7.82 |
+| busizer__pfal_ao21_1 | 27.53 | valid 2939 after evaluate starts (settling) | 7.41 (4.67-11.81) |
+| ratio | 3.67x | | 0.95x |
+
 ## Layout
 
 ![layout of busizer__pfal_ao21_1](busizer__pfal_ao21_1.layout.png)

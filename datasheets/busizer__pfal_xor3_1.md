@@ -52,6 +52,19 @@ Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of report
 - ss_100C_1v60: PC transition 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
+## Beside the static sky130_fd_sc_hd__xor3_1 (comparison only)
+
+Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation per 12.6 ns (the PFAL period at a 3.16 ns ramp), of the kit's netlist and of the kit cell's layout extracted with our own flow, with the first output toggling in every operation (activity 1) or in half of them (0.5), over a seeded sequence of operations. The PFAL cell's energy is the mean over its input vectors, each evaluated in a cycle of its own (min and max over the vectors beside it); the ratio is against the extracted cell at activity 0.5.
+
+| | area (um2) | delay (ps) | energy per operation (fJ) |
+|---|---|---|---|
+| sky130_fd_sc_hd__xor3_1, kit, activity 1 | 23.77 | 147 avg, 207 max | 23.61 |
+| sky130_fd_sc_hd__xor3_1, kit, activity 0.5 | 23.77 | 145 avg, 204 max | 18.43 |
+| sky130_fd_sc_hd__xor3_1, extracted, activity 1 | 23.77 | 264 avg, 391 max | 41.89 |
+| sky130_fd_sc_hd__xor3_1, extracted, activity 0.5 | 23.77 | 267 avg, 409 max | 34.25 |
+| busizer__pfal_xor3_1 | 37.54 | valid 2889 after evaluate starts (settling) | 11.33 (8.07-27.75) |
+| ratio | 1.58x | | 0.33x |
+
 ## Layout
 
 ![layout of busizer__pfal_xor3_1](busizer__pfal_xor3_1.layout.png)
