@@ -122,6 +122,9 @@ measured number, cell, corner and where it is measured:
 - a PFAL cell spending no less energy per operation than its static `sky130_fd_sc_hd`
   equivalent, extracted with our flow, at random data (half the operations toggle), the
   same period and the same load;
+- a two-input PFAL cell (and2, or2, xor2, mux2, ao21) less than 2x below that static cell
+  (the energy floor the library exists for; a promised cell with no static reference is a
+  row too);
 - every item of the product that this build does not show built, with what is missing.
   `src/busizer/product.json` states the product once: every family (PFAL, and phase 2's
   2N-2N2P and ECRL), cell and drive, view, corner, block and figure, each with the
@@ -629,7 +632,8 @@ simulated cells; nothing there is typed by hand.
 - **Datasheets** (`datasheets/<cell>.md`): function, truth table, pins with measured
   capacitance, area, transistor count, energy / settling / swing / PC-to-output delay /
   leakage at every ramp and corner, a layout PNG drawn from the GDS, a waveform PNG from
-  the tt run, and beside PFAL xor2, mux2, maj3, fa, and2, or2, buf the kit's static
+  the tt run, and beside PFAL xor2, mux2, maj3, fa, and2, or2, ao21 (`a21o_1`), xor3,
+  buf the kit's static
   `sky130_fd_sc_hd` equivalent with its area, delay and energy from our own ngspice runs
   of the kit's netlist and of the kit cell's layout extracted with our Magic flow, at
   activity 1 and 0.5 (a seeded sequence in which the first output toggles in exactly
