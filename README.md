@@ -56,10 +56,10 @@ process may run on (`os.sched_getaffinity`).
 (`build/views/reports/unmet.md`), or says that it prints the committed one when the run
 rendered none.
 Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
-it, an empty `HOME`, no pip cache, the machine otherwise idle): 36 min 4 s in all, of which
-`busizer check` 1330 s (32 rows: every cell's DRC, LVS and the whole characterisation; the
+it, an empty `HOME`, no pip cache, the machine otherwise idle): 35 min 1 s in all, of which
+`busizer check` 1249 s (32 rows: every cell's DRC, LVS and the whole characterisation; the
 nine x2 cells, benched with four loads, take over half of it), the two blocks about 2 min,
-the views 164 s and the tests 516 s (864 passed). The budget is 45 minutes. The check took
+the views 164 s and the tests 531 s (899 passed). The budget is 45 minutes. The check took
 1862 s before ngspice was held to one thread: two OpenMP threads per run in a pool of one
 run per core spun against each other.
 
