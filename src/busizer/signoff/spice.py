@@ -26,9 +26,52 @@ def model_lib() -> Path:
     return tech_dir() / "combined" / "sky130.lib.spice"
 
 
+# The combined file's corner sections end with the legacy discrete models
+# (RF devices, vpp capacitors, SONOS, SRAM cells; corners/*.spice) and the
+# rescap tables, none of which a busizer or sky130_fd_sc_hd netlist
+# instantiates. Parsing them is 3.5 of the 3.6 s that every ngspice run
+# spends before its first time step; without them a deck simulates to the
+# same bits (tests/test_spice_models.py compares the raw files).
+_LEGACY = ("corners/", "rescap/")
+
+
+def lean_model_lib() -> Path:
+    """The kit's combined model file with each corner section's legacy and
+    rescap includes left out, every other line as the kit has it (includes
+    made absolute). Written under build/models/, named by the digest of the
+    kit file, so a changed kit writes a new one."""
+    import hashlib
+    kit = model_lib()
+    text = kit.read_text()
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    out = build_dir_models() / f"sky130.lean.{digest}.lib.spice"
+    if out.exists():
+        return out
+    base = kit.parent
+    lines = [f"* {kit.name} of the kit without its legacy discrete models and rescap tables;",
+             "* written by busizer.signoff.spice.lean_model_lib, never edited"]
+    for ln in text.splitlines():
+        m = re.match(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", ln, re.I)
+        if m:
+            if m.group(1).startswith(_LEGACY):
+                continue
+            ln = f'.include "{(base / m.group(1)).resolve()}"'
+        lines.append(ln)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    os.replace(tmp, out)
+    return out
+
+
+def build_dir_models() -> Path:
+    from .common import build_dir
+    return build_dir() / "models"
+
+
 def lib_line(corner: str = "tt") -> str:
     from ..charz.clock import pvt
-    return f".lib \"{model_lib()}\" {pvt(corner).model}"
+    return f".lib \"{lean_model_lib()}\" {pvt(corner).model}"
 
 
 def corner_supply(corner: str, vdd: float | None = None, temp: float | None = None):
