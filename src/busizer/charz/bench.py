@@ -56,8 +56,6 @@ records every time window the measurement step needs.
 """
 from __future__ import annotations
 
-import functools
-import itertools
 from pathlib import Path
 
 from ..signoff.spice import corner_supply, lib_line, subckt_ports
@@ -117,61 +115,46 @@ def random_share(m: CellModel, y: str) -> float:
     return 2 * p * (1 - p)
 
 
-# A binary de Bruijn cycle of order 3: every run of three bits once in eight
-# cycles. A stage's energy depends on its inputs' history over more than one
-# cycle (whether the driver's |Vtp| residue survives, whether the cell's own
-# rail repeats): pfal_buf_1 on this sequence in both bench contexts costs
-# 1.850 / 2.494 fJ at 10 / 3.16 ns, against 1.85 / 2.48 fJ as the mean stage
-# of an 8-stage pipeline over 64 random cycles (benchmarks/pipeline_energy.py)
-# and 1.60 / 2.23 fJ on the earlier one-pass sequence.
-DE_BRUIJN_3 = (0, 0, 0, 1, 0, 1, 1, 1)
+def de_bruijn(k: int, n: int = 2) -> list[int]:
+    """The lexicographically least de Bruijn cycle B(k, n): every word of n
+    symbols from range(k) once, read cyclically (k**n symbols; the FKM
+    algorithm, concatenating the Lyndon words whose length divides n)."""
+    a = [0] * (k * n + 1)
+    out: list[int] = []
 
+    def db(t: int, p: int) -> None:
+        if t > n:
+            if n % p == 0:
+                out.extend(a[1:p + 1])
+            return
+        a[t] = a[t - p]
+        db(t + 1, p)
+        for j in range(a[t - p] + 1, k):
+            a[t] = j
+            db(t + 1, t)
 
-@functools.lru_cache(maxsize=None)
-def _sequence(name: str) -> tuple[tuple[int, ...], ...]:
-    m = cell_model_of(name)
-    n = len(DE_BRUIJN_3)
-    variants = []
-    for seq in (DE_BRUIJN_3, DE_BRUIJN_3[::-1]):
-        for inv in (0, 1):
-            for r in range(n):
-                variants.append(tuple(seq[(k + r) % n] ^ inv for k in range(n)))
-    variants = list(dict.fromkeys(variants))
-    k = len(m.inputs)
-    want = {y: random_share(m, y) for y in m.outputs}
-    p1 = {y: sum(m.function(v)[y] for v in m.vectors()) / len(m.vectors()) for y in m.outputs}
-    best, best_key = None, None
-    # the first input's stream is fixed: rotating every stream together is the same cycle
-    for rest in itertools.product(variants, repeat=k - 1):
-        streams = (DE_BRUIJN_3,) + rest
-        vecs = [dict(zip(m.inputs, (s[c] for s in streams))) for c in range(n)]
-        missing = len(m.vectors()) - len({tuple(v.values()) for v in vecs})
-        key_t = key_w = 0.0
-        for y in m.outputs:
-            o = [m.function(v)[y] for v in vecs]
-            key_t += abs(sum(o[c - 1] != o[c] for c in range(n)) / n - want[y])
-            # three-cycle windows of the output against iid bits with its p
-            for w in itertools.product((0, 1), repeat=3):
-                got = sum(tuple(o[(c + d) % n] for d in range(3)) == w for c in range(n)) / n
-                exp = 1.0
-                for b in w:
-                    exp *= p1[y] if b else 1 - p1[y]
-                key_w += abs(got - exp)
-        key = (missing, round(key_t, 9), round(key_w, 9))
-        if best_key is None or key < best_key:
-            best, best_key = streams, key
-    return tuple(tuple(s[c] for s in best) for c in range(n))
+    db(1, 1)
+    return out
 
 
 def sequence(m: CellModel) -> list[dict]:
     """The vectors in the order the bench applies them, read as a cycle (the
-    last one is also the warm-up before the first): eight cycles in which
-    every input carries the order-3 de Bruijn cycle (a rotation, reversal or
-    complement of DE_BRUIJN_3 of its own), chosen so that every input vector
-    occurs where eight cycles allow, then so that each output toggles in the
-    share of cycles uniform random data gives it (random_share), then so that
-    its runs of three cycles come as often as random data makes them."""
-    return [dict(zip(m.inputs, bits)) for bits in _sequence(m.name)]
+    last one is also the warm-up before the first): a de Bruijn cycle of
+    order 2 over the cell's input vectors, so that every ordered pair of
+    vectors (a vector after itself included) follows once -- 4 cycles for
+    buf, 16 for a two-input cell, 64 for fa. A stage's function, delay and
+    energy depend on the cycle before through the residues its own rails
+    and its drivers' rails keep (README, "Power clock"); with every pair
+    once, each output toggles in exactly the share of cycles uniform random
+    data gives it, and the mean over the cycle is the random-data mean."""
+    vecs = m.vectors()
+    return [dict(vecs[i]) for i in de_bruijn(len(vecs), 2)]
+
+
+def ordered_pairs(seq: list[dict]) -> set[tuple[tuple, tuple]]:
+    """The (previous, current) vector pairs a cyclic sequence applies."""
+    t = [tuple(v.values()) for v in seq]
+    return {(t[c - 1], t[c]) for c in range(len(t))}
 
 
 # Context of the cell under test: its inputs come either from a driver buf
@@ -304,6 +287,7 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
 
     # ---- drivers (phase 1) and input ammeters
     ammeters = {c: {} for c in ctxs}
+    out_ammeters = {c: {} for c in ctxs}
     for c in ctxs:
         b = "" if c == ctxs[0] else "_b"
         if m.dual_rail_in:
@@ -328,21 +312,32 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
         # ---- the cell under test (phase 2)
         L.append(_inst(f"Xdut{b}", dut_ports, cnodes[c], m.top))
 
-        # ---- loads (phase 3) or a stated capacitance
+        # ---- output ammeters, then the loads (phase 3) or a stated
+        # capacitance on the far side: the energy that leaves the cell
+        # through each output pin is measured like the energy that enters
+        # through its inputs
+        out_pins = [q for y in m.outputs for q in ((y, y + "_N") if m.dual_rail_out else (y,))]
+        far = {}
+        for pin in out_pins:
+            node = ctx_nodes(m, c)[pin]
+            src = f"vom_{_n(pin)}{b}"
+            far[pin] = "ld" + node[1:]          # o_y_b -> ld_y_b
+            L.append(f"{src} {node} {far[pin]} 0")
+            out_ammeters[c][pin] = src
         if m.dual_rail_out:
             for y in m.outputs:
                 ny = _n(y) + b
                 for j in range(fanout(m.name)):
-                    bn = {"A": f"o_{ny}", "A_N": f"o_{_n(y)}_n{b}", "Y": f"l_{ny}_{j}",
+                    bn = {"A": far[y], "A_N": far[y + "_N"], "Y": f"l_{ny}_{j}",
                           "Y_N": f"l_{_n(y)}_n{b}_{j}",
                           "PC": "pc3", "VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
                     L.append(_inst(f"Xload_{ny}" + (f"_{j}" if j else ""), buf_ports, bn, BUF_TOP))
                 if extra_load_ff:
-                    L += [f"Cx_{ny} o_{ny} 0 {extra_load_ff:g}f",
-                          f"Cx_{_n(y)}_n{b} o_{_n(y)}_n{b} 0 {extra_load_ff:g}f"]
+                    L += [f"Cx_{ny} {far[y]} 0 {extra_load_ff:g}f",
+                          f"Cx_{_n(y)}_n{b} {far[y + '_N']} 0 {extra_load_ff:g}f"]
         else:
             for y in m.outputs:
-                L.append(f"Cload_{_n(y)} o_{_n(y)} 0 {SENSE_LOAD_FF + extra_load_ff:g}f")
+                L.append(f"Cload_{_n(y)} {far[y]} 0 {SENSE_LOAD_FF + extra_load_ff:g}f")
 
     # ---- leakage copies (a second deck, run after the transient)
     K = [f"* busizer charz leakage: {m.top} corner={corner}", lib_line(corner),
@@ -389,6 +384,7 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
             saves += [f"i({ammeters[c][p]})" for p in pins if p in ammeters[c]]
             if not m.dual_rail_in:
                 saves.append(f"i(vp_{_n(x)})")
+        saves += [f"i({src})" for src in out_ammeters[c].values()]
         for y in m.outputs:
             saves.append(f"v({cn[y]})")
             if m.dual_rail_out:
@@ -411,7 +407,9 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     return {"cell": m.name, "top": m.top, "corner": corner, "vdd": vdd, "temp": temp,
             "extra_load_ff": extra_load_ff,
             "blocks": blocks, "tstop": tstop, "ammeters": ammeters[ctxs[0]], "nodes": pin_nodes(m),
-            "contexts": {c: {"nodes": ctx_nodes(m, c), "ammeters": ammeters[c], "names": ctx_names(c)}
+            "out_ammeters": out_ammeters[ctxs[0]],
+            "contexts": {c: {"nodes": ctx_nodes(m, c), "ammeters": ammeters[c],
+                             "out_ammeters": out_ammeters[c], "names": ctx_names(c)}
                          for c in ctxs},
             "swap": [list(p) for p in swap] or None, "n_vectors": len(vecs), "vectors": vecs, "sequence": order,
             "deck": str(out), "raw": str(raw), "leak_deck": str(leak_deck),

@@ -20,7 +20,7 @@ from .measure import Wave, measure
 from .netlists import available_cells, charz_dir, extracted_netlist
 from .raw import read_raw
 
-SCHEMA = 2
+SCHEMA = 3
 
 
 @dataclass
@@ -31,7 +31,7 @@ class Result:
     period_ns: float
     vdd: float
     temp_c: float
-    energy_fj: float               # mean over vectors of energy per cycle (PC + VPWR), drawn - returned
+    energy_fj: float               # dissipation per cycle, mean over the sequence: own + in - out
     energy_pc_fj: float
     energy_vpwr_fj: float
     energy_drivers_fj: float       # all phase-1 driver bufs' PC, per cycle (context, not the cell's)
@@ -59,6 +59,17 @@ class Result:
     arcs_ns: dict = field(default_factory=dict)     # output -> worst rise/fall delay and transition
     margins_ns: dict = field(default_factory=dict)  # input -> setup/hold margins verified in the run
     extra: dict = field(default_factory=dict)
+    # energy_fj's parts: own (PC + VPWR, drawn - returned: what the cell's
+    # own supplies deliver; it includes charge that the neighbours' trees
+    # exchange with the cell and is not a property of the cell), in through
+    # the input pins, out through the output pins
+    energy_own_fj: float | None = None
+    energy_in_fj: float | None = None
+    energy_out_fj: float | None = None
+    # a static output (sense): dissipation over the sequence per change of
+    # Q, and the mean of the cycles in which Q keeps its value
+    energy_toggle_fj: float | None = None
+    energy_quiet_fj: float | None = None
 
 
 def run_dir(top: str, corner: str, tag: str | None, key: str | None = None) -> Path:
@@ -73,23 +84,26 @@ def run_dir(top: str, corner: str, tag: str | None, key: str | None = None) -> P
 
 def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str | None = None,
                  dut_netlist=None, vdd: float | None = None, temp: float | None = None, save: bool = True,
-                 log=print, loads=(0.0,), leakage: bool = True, buf_netlist=None) -> list[Result]:
+                 log=print, loads=(0.0,), leakage: bool = True, buf_netlist=None, seq=None) -> list[Result]:
     """Simulate the extracted cell at one corner for every ramp and vector
     in one ngspice session per load point (extra output capacitance in fF,
     see bench.LOADS_FF); measure and check it. Writes
     build/charz/<cell>.<corner>.json unless swap/tag/dut_netlist make it a
     non-library run. leakage=False skips the leakage deck (leakage_nw is
     then None): the sizing loop's points need no leakage. buf_netlist: the
-    driver and load stage's netlist (default: the library's pfal_buf_1)."""
+    driver and load stage's netlist (default: the library's pfal_buf_1).
+    seq: the vectors in order (default: bench.sequence, every ordered pair
+    once); any other makes it a non-library run."""
     m = cell_model(cell)
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r}: choose one of {CORNERS}")
-    library_run = not (swap or tag or dut_netlist or buf_netlist) and vdd is None and temp is None
+    library_run = not (swap or tag or dut_netlist or buf_netlist or seq) and vdd is None and temp is None
     vdd, temp = corner_supply(corner, vdd, temp)
     _say(log, f"{m.name} {corner}: extracted netlist")
     dut = Path(dut_netlist) if dut_netlist else extracted_netlist(m.name)
     buf = Path(buf_netlist) if buf_netlist else extracted_netlist(BUF_CELL)
-    key = None if library_run else run_key(tuple(ramps), tuple(loads), swap, dut, buf, vdd, temp, leakage)
+    key = None if library_run else run_key(tuple(ramps), tuple(loads), swap, dut, buf, vdd, temp, leakage,
+                                           [sorted(v.items()) for v in seq or ()])
     wd = run_dir(m.top, corner, tag, key)
     results = []
     leak_wave = None
@@ -99,7 +113,7 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
         # the extra load is tabled only over the specified ramps
         rr = [r for r in ramps if not cx or r >= SPECIFIED_RAMPS[0] * 0.999] or list(ramps)
         plan = write_deck(m, dut, buf, corner, rr, deck, raw, vdd=vdd, temp=temp, swap=swap,
-                          extra_load_ff=cx)
+                          extra_load_ff=cx, seq=seq)
         leak_raw = Path(plan["leak_raw"])
         for f in (raw, leak_raw):
             if f.exists():
@@ -139,7 +153,7 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
                       f"settle={_f(r.settle_ns_max)} ns swing={_f(r.swing_v_min)} V "
                       f"{'PASS' if r.functional else 'FAIL'}")
         results += rs
-    if save and not (swap or tag or dut_netlist):
+    if save and library_run:
         write_json(results, charz_dir() / f"{m.name}.{corner}.json")
     return results
 

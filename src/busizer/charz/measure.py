@@ -95,7 +95,7 @@ def measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
     ctxs = plan.get("contexts") or {"1": {"nodes": plan["nodes"], "ammeters": plan["ammeters"], "names": {}}}
     per = []
     for k, c in ctxs.items():
-        p = dict(plan, nodes=c["nodes"], ammeters=c["ammeters"])
+        p = dict(plan, nodes=c["nodes"], ammeters=c["ammeters"], out_ammeters=c.get("out_ammeters", {}))
         rows = _measure(p, model, _Renamed(wave, c["names"]) if c["names"] else wave, leak_wave)
         if len(ctxs) > 1:
             for r in rows:
@@ -115,15 +115,18 @@ def _combine(rows: list[dict]) -> dict:
         return rows[0]
     out = dict(rows[0])
     mean = lambda k: float(np.mean([r[k] for r in rows]))
-    for k in ("energy_fj", "energy_pc_fj", "energy_vpwr_fj", "energy_drivers_fj", "energy_loads_fj"):
+    for k in ("energy_fj", "energy_own_fj", "energy_in_fj", "energy_out_fj", "energy_pc_fj",
+              "energy_vpwr_fj", "energy_drivers_fj", "energy_loads_fj"):
         out[k] = mean(k)
-    out["energy_fj_min"] = min(r["energy_fj_min"] for r in rows)
-    out["energy_fj_max"] = max(r["energy_fj_max"] for r in rows)
     pv = {}
     for r in rows:
         for e in r["energy_per_vector"]:
-            pv.setdefault(_vec_label(e["vector"]), (e["vector"], []))[1].append(e["energy_fj"])
-    out["energy_per_vector"] = [{"vector": v, "energy_fj": float(np.mean(es))} for v, es in pv.values()]
+            pv.setdefault(_vec_label(e["vector"]), (e["vector"], []))[1].append(e)
+    out["energy_per_vector"] = [{"vector": v, "energy_fj": float(np.mean([e["energy_fj"] for e in es])),
+                                 "energy_own_fj": float(np.mean([e["energy_own_fj"] for e in es]))}
+                                for v, es in pv.values()]
+    out["energy_fj_min"] = min(e["energy_fj"] for e in out["energy_per_vector"])
+    out["energy_fj_max"] = max(e["energy_fj"] for e in out["energy_per_vector"])
     sm = [r["settle_ns_max"] for r in rows]
     out["settle_ns_max"] = None if None in sm else max(sm)
     sn = [r["settle_ns_mean"] for r in rows if r["settle_ns_mean"] is not None]
@@ -171,10 +174,21 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
     p_vp = -vdd * idut
     p_drv = -wave("v(pc1)") * wave("i(vpc1)")
     p_ld = -wave("v(pc3)") * wave("i(vpc3)")
+    # power into the cell through each input pin and out through each
+    # output pin (0 V ammeters between the cell and its neighbours; a
+    # static input's own source for conv)
+    p_in = [wave(f"v({nodes[pin]})") * wave(f"i({src})") for pin, src in plan["ammeters"].items()]
+    if not model.dual_rail_in:
+        p_in += [-wave(f"v({nodes[x]})") * wave(f"i(vp_{x.lower()})") for x in model.inputs]
+    p_out = [wave(f"v({nodes[pin]})") * wave(f"i({src})")
+             for pin, src in plan.get("out_ammeters", {}).items()]
+    p_in = np.sum(p_in, axis=0) if p_in else np.zeros_like(wave.t)
+    p_out = np.sum(p_out, axis=0) if p_out else np.zeros_like(wave.t)
     for blk in plan["blocks"]:
         r, T = blk["ramp"], blk["period"]
         e_pc, e_vp, settle, swing, res_hi, res_lo, viol = [], [], [], [], [], [], []
-        per_vec, e_drv, e_ld = [], [], []
+        per_vec, e_drv, e_ld, e_in, e_out, e_diss = [], [], [], [], [], []
+        toggles = []                    # static output: (changed, dissipation) per cycle
         cin_q = {p: [] for p in plan["ammeters"]}
         arcs: dict[str, dict] = {}      # output -> worst delay/transition (s)
         cons: dict[str, dict] = {}      # input -> smallest verified setup/hold margin (s)
@@ -189,14 +203,26 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
                 te = cyc["t_eval"]
             else:
                 te = cyc["t_drv"]          # sense: windows of the driving phase
-            ea = wave.integral(p_pc, te, te + T) if model.clocked else 0.0
-            eb = wave.integral(p_vp, te, te + T)
+            # Every energy of the cycle over one window of one period, the
+            # same for every term, so that own + in - out is the heat the
+            # cell makes and adds up over any partition of a pipeline. conv's
+            # window starts at the start of its wait, where its static D
+            # changes: every D change falls inside a measured window.
+            ws = te - r if not model.dual_rail_in else te
+            ea = wave.integral(p_pc, ws, ws + T) if model.clocked else 0.0
+            eb = wave.integral(p_vp, ws, ws + T)
+            ei = wave.integral(p_in, ws, ws + T)
+            eo = wave.integral(p_out, ws, ws + T)
             td = cyc["t_drv"]
             e_drv.append(wave.integral(p_drv, td, td + T))
             e_ld.append(wave.integral(p_ld, cyc["t_eval"] + r, cyc["t_eval"] + r + T))
             e_pc.append(ea)
             e_vp.append(eb)
-            per_vec.append({"vector": v, "energy_fj": (ea + eb) * 1e15})
+            e_in.append(ei)
+            e_out.append(eo)
+            e_diss.append(ea + eb + ei - eo)
+            per_vec.append({"vector": v, "energy_fj": (ea + eb + ei - eo) * 1e15,
+                            "energy_own_fj": (ea + eb) * 1e15})
             if model.clocked:
                 # PC's charge while it evaluates: its effective capacitance
                 q_pc.append(-wave.integral(ipc, te, te + r) / vdd)
@@ -265,6 +291,7 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
                     # arcs A -> Q (Q rises) and A_N -> Q (Q falls), only when Q changes
                     q_before = wave.at(f"v({nodes[y]})", te)
                     changes = (q_before < DELAY_FRAC * vdd) if f[y] else (q_before > DELAY_FRAC * vdd)
+                    toggles.append(("rise" if f[y] else "fall") if changes else None)
                     if changes:
                         x = model.inputs[0]
                         rail = x if f[y] else x + "_N"
@@ -299,15 +326,37 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
             to = (f"{SETTLE_FRAC:.0%} of swing" if model.dual_rail_out
                   else f"{STATIC_SETTLE_FRAC:.0%} of VDD")
             viol.append(f"{len(settle) - len(st)} output(s) never settled to {to}")
-        e = [a + b for a, b in zip(e_pc, e_vp)]
+        e = e_diss
+        own = [a + b for a, b in zip(e_pc, e_vp)]
+        # per vector: the mean over the cycles that apply it (each vector
+        # follows every vector once in the bench's sequence)
+        byv: dict[str, tuple[dict, list, list]] = {}
+        for pv in per_vec:
+            d = byv.setdefault(_vec_label(pv["vector"]), (pv["vector"], [], []))
+            d[1].append(pv["energy_fj"])
+            d[2].append(pv["energy_own_fj"])
+        per_vec = [{"vector": vv, "energy_fj": float(np.mean(a)), "energy_own_fj": float(np.mean(b))}
+                   for vv, a, b in byv.values()]
+        tog = {k: [d for t, d in zip(toggles, e_diss) if t == k] for k in ("rise", "fall")}
+        quiet = [d for t, d in zip(toggles, e_diss) if t is None] if toggles else []
         out.append({
             "ramp_ns": r * 1e9, "period_ns": T * 1e9,
             "energy_fj": float(np.mean(e)) * 1e15,
+            "energy_own_fj": float(np.mean(own)) * 1e15,
+            "energy_in_fj": float(np.mean(e_in)) * 1e15,
+            "energy_out_fj": float(np.mean(e_out)) * 1e15,
+            # a static output: everything spent over the sequence per change
+            # of Q (per-cycle windows split the latch's settling between a
+            # toggling cycle and the quiet one after it)
+            "energy_toggle_fj": (float(np.sum(e_diss)) * 1e15 / (len(tog["rise"]) + len(tog["fall"]))
+                                 if tog["rise"] or tog["fall"] else None),
+            "energy_quiet_fj": float(np.mean(quiet)) * 1e15 if quiet else None,
             "energy_pc_fj": float(np.mean(e_pc)) * 1e15,
             "energy_vpwr_fj": float(np.mean(e_vp)) * 1e15,
             "energy_drivers_fj": float(np.mean(e_drv)) * 1e15,
             "energy_loads_fj": float(np.mean(e_ld)) * 1e15,
-            "energy_fj_min": float(np.min(e)) * 1e15, "energy_fj_max": float(np.max(e)) * 1e15,
+            "energy_fj_min": min(x["energy_fj"] for x in per_vec),
+            "energy_fj_max": max(x["energy_fj"] for x in per_vec),
             "energy_per_vector": per_vec,
             "settle_ns_max": max(st) * 1e9 if st else None,
             "settle_ns_mean": float(np.mean(st)) * 1e9 if st else None,

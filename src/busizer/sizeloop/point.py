@@ -46,24 +46,22 @@ class Point:
 
     @property
     def own_fj(self) -> float:
-        """The cell's energy per cycle at the middle ramp, tt, load stage: what
-        its own PC and VPWR draw minus what they take back (the Liberty's
-        figure)."""
+        """The cell's dissipation per cycle at the middle ramp, tt, load
+        stage (own PC and VPWR, plus what flows in through its inputs, minus
+        what flows out through its outputs: the Liberty's figure)."""
         return self.energy_fj.get(f"tt {MID * 1e9:.3g}", float("inf"))
 
     @property
     def objective_fj(self) -> float:
-        """The objective: the cell's energy per cycle plus its bench drivers'
-        and loads' (tt, 3.16 ns, load stage). A cell's widths change what its
-        neighbours spend too: its tree gates are its drivers' load, and its
-        loads' evaluate pushes charge back into its rails and PC (with four
-        loads, an x2's own net can fall below zero while its loads pay). The
-        neighbours' own share is the same at every point, so the sum ranks by
-        what the block spends because of the cell."""
+        """The objective: the cell's dissipation per cycle (tt, 3.16 ns, load
+        stage). It is the heat the cell makes, whatever its neighbours push
+        into its rails (the energy its own power clock draws is not: with
+        four loads an x2's own net falls below zero while its loads pay), and
+        it adds up over a block, so it ranks by what a block spends because
+        of the cell. The drivers' and loads' own energies (energy_nb_fj)
+        are kept for information."""
         k = f"tt {MID * 1e9:.3g}"
-        if k not in self.energy_fj or k not in self.energy_nb_fj:
-            return float("inf")
-        return self.energy_fj[k] + self.energy_nb_fj[k]
+        return self.energy_fj.get(k, float("inf"))
 
     @property
     def n_fails(self) -> int:

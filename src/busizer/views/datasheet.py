@@ -155,7 +155,7 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
             c = None
             if ttd is not None:
                 if short in ttd.pfal and p.direction == "INPUT":
-                    r = ttd.point(short, SPECIFIED_RAMPS[0], 0.0)
+                    r = ttd.nominal(short)
                     c = r.pc_cap_ff if p.name == "PC" else r.cin_ff.get(p.name)
                 elif short in ttd.static and p.direction == "INPUT":
                     c = ttd.static[short].cin_ff
@@ -169,19 +169,19 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
             load = "a PFAL buf load stage" if k == 1 else f"{k} PFAL buf load stages per output pair"
             bench = ("Extracted R+C cell between PFAL driver stages and " + load + ", four-phase "
                      "trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, "
-                     "or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC "
-                     "and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 "
-                     "de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold "
-                     "swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).")
-            if k > 1:
-                bench += (" With several loads their evaluate pushes more charge back into this cell's rails "
-                          "and PC than it draws, so its own net energy can be below zero; its loads pay it "
-                          "(their own figures count what they push into their driver).")
+                     "or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's "
+                     "dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in "
+                     "through its input pins, minus what flows out through its output pins, mean over the bench "
+                     "sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's "
+                     "internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold "
+                     "swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered "
+                     "pair of vectors in both contexts).")
             dcol = "PC to out (ns)"
         else:
             from ..charz.bench import SENSE_LOAD_FF
             bench = ("Extracted R+C cell driven by PFAL buf stages under the four-phase clock, Q loaded "
-                     f"with {SENSE_LOAD_FF:g} fF. Energy = drawn from VPWR per cycle; settling = start of the "
+                     f"with {SENSE_LOAD_FF:g} fF. Energy = dissipation per cycle (VPWR, plus in, minus out) "
+                     "over a sequence in which Q changes in half the cycles; settling = start of the "
                      "driver's evaluate to Q at 50 %; delay = input rail at 50 % to Q at 50 % (worst).")
             dcol = "A/A_N to Q (ns)"
         L += ["## Power-clock characterisation", "", bench, "",
@@ -227,7 +227,10 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
     if hd is not None:
         from .unmet import STATIC_REFERENCE
         ttd = data["tt"]
-        r0 = ttd.point(short, SPECIFIED_RAMPS[0], 0.0)
+        # as measured, also where the cell fails at this ramp (then a row of
+        # reports/unmet.md): the comparison is at the static cell's period
+        r0 = next(x for x in ttd.pfal[short]
+                  if abs(x.ramp_ns - SPECIFIED_RAMPS[0] * 1e9) < 1e-6 and not x.extra_load_ff)
         ref = hd[STATIC_REFERENCE]
         L += [f"## Beside the static {ref.cell} (comparison only)", "",
               f"Our ngspice runs at tt, {ref.load_ff:g} fF per output (the PFAL load stage), one "

@@ -178,9 +178,17 @@ def _head(name: str, corner: str, d: CornerData) -> str:
     variable_1 : related_pin_transition ;
     index_1 ("{slews}") ;
   }}
-  power_lut_template (busizer_pc_energy) {{
+  power_lut_template (busizer_pc_power) {{
     variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
     index_1 ("{slews}") ;
+    index_2 ("{loads}") ;
+  }}
+  power_lut_template (busizer_sense_power) {{
+    variable_1 : input_transition_time ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("{slews}") ;
+    index_2 ("{sense}") ;
   }}
   lu_table_template (busizer_static_load) {{
     variable_1 : input_net_transition ;
@@ -225,6 +233,32 @@ def _base_and_swap(cv: CellView) -> tuple[str, bool]:
     return short, False
 
 
+def _energy(res) -> float:
+    """The dissipation the Liberty tables (fJ): never below zero, or the
+    measurement is wrong and nothing is written."""
+    if res.energy_fj < 0:
+        raise BusizerError(f"{res.cell} {res.corner} ramp {res.ramp_ns:.3g} ns +{res.extra_load_ff:g} fF: "
+                           f"dissipation {res.energy_fj:.3f} fJ below zero: the bench's windows or "
+                           "ammeters are wrong; fix the measurement before writing the Liberty")
+    return res.energy_fj
+
+
+def sense_toggle_fj(res) -> float:
+    """The sense latch's dissipation per change of Q (charz.measure: what it
+    spends over the bench's sequence over the number of changes)."""
+    if res.energy_toggle_fj is None:
+        raise BusizerError(f"{res.cell} {res.corner}: no change of Q in the bench's sequence")
+    if res.energy_toggle_fj < 0:
+        raise BusizerError(f"{res.cell} {res.corner}: dissipation per toggle {res.energy_toggle_fj:.3f} fJ "
+                           "below zero: fix the measurement before writing the Liberty")
+    return res.energy_toggle_fj
+
+
+def cv_outputs(cv: CellView) -> list[str]:
+    """The logical outputs (one per dual-rail pair) of a clocked cell view."""
+    return [p.name for p in cv.signal_pins() if p.direction == "OUTPUT" and not p.name.endswith("_N")]
+
+
 def _pin_cap_pf(res, pin: str) -> float:
     return res.cin_ff.get(pin, 0.0) / 1000
 
@@ -243,12 +277,7 @@ def _clocked_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
         L.append(f"{I}pin (\"{p.name}\") {{")
         if p.name in CLOCK_NETS:
             L += [f"{I}  direction : input ;", f"{I}  clock : true ;",
-                  f"{I}  capacitance : {_num(nominal.pc_cap_ff / 1000)} ;",
-                  f"{I}  internal_power () {{"]
-            L += _table("rise_power", "busizer_pc_energy",
-                        [[d.point(cell, r, 0.0).energy_fj / 1000 for r in ramps]], I + "    ", **ramp_axis)
-            L += _table("fall_power", "busizer_pc_energy", [[0.0 for _ in ramps]], I + "    ", **ramp_axis)
-            L.append(f"{I}  }}")
+                  f"{I}  capacitance : {_num(nominal.pc_cap_ff / 1000)} ;"]
         elif p.direction == "INPUT":
             x = p.name[:-2] if p.name.endswith("_N") else p.name
             L += [f"{I}  direction : input ;", f"{I}  capacitance : {_num(_pin_cap_pf(nominal, p.name))} ;"]
@@ -270,6 +299,17 @@ def _clocked_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
                                    ("cell_fall", f"{fall}_delay"), ("fall_transition", f"{fall}_tran")):
                 L += _table(lib_kind, "busizer_pc_load", _grid(d, cell, lambda res: _arc_value(res, y, ours)),
                             I + "    ", **axes)
+            L.append(f"{I}  }}")
+            # The cell's dissipation per cycle (own + in - out), over PC's
+            # transition and the load like the delays. In every cycle
+            # exactly one rail of each output pair rises, so each rail's
+            # rise_power is the cell's dissipation over its output pairs and
+            # a cycle counts it once per pair.
+            n_pairs = len(cv_outputs(cv))
+            L += [f"{I}  internal_power () {{", f'{I}    related_pin : "PC" ;']
+            L += _table("rise_power", "busizer_pc_power",
+                        _grid(d, cell, lambda res: _energy(res) / n_pairs / 1000), I + "    ", **axes)
+            L += _table("fall_power", "busizer_pc_power", _grid(d, cell, lambda res: 0.0), I + "    ", **axes)
             L.append(f"{I}  }}")
         L.append(f"{I}}}")
     return L
@@ -297,6 +337,14 @@ def _sense_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
                 L += _table(f"{edge}_transition", "busizer_sense_load",
                             _grid(d, SENSE, lambda res: _arc_value(res, p.name, f"{edge}_tran")), I + "    ",
                             **axes)
+                L.append(f"{I}  }}")
+            # its dissipation per change of Q, on the arc that makes it
+            for rel, edge in (("A", "rise"), ("A_N", "fall")):
+                L += [f"{I}  internal_power () {{", f'{I}    related_pin : "{rel}" ;']
+                for e in ("rise", "fall"):
+                    L += _table(f"{e}_power", "busizer_sense_power",
+                                _grid(d, SENSE, lambda res: sense_toggle_fj(res) / 1000 if e == edge else 0.0),
+                                I + "    ", **axes)
                 L.append(f"{I}  }}")
         L.append(f"{I}}}")
     return L

@@ -26,22 +26,23 @@ PLACEHOLDER_SETUP_NS = 0.0
 
 def measured_timing(name: str, timing) -> dict:
     """Specify numbers of cell `name` (GDS name) from tt CornerData: the
-    worst delay at the first specified ramp and the load stage alone, the
-    smallest setup / hold margin. {} when the cell has no data."""
+    worst delay at the first ramp the tt Liberty tables for the cell and
+    the load stage alone, and the largest setup / hold over the data pins
+    (one $setup / $hold covers every pin, so it must hold for the most
+    demanding one). {} when the cell has no data."""
     if timing is None:
         return {}
-    from ..charz.clock import SPECIFIED_RAMPS
     short = names.short(name)
     if short in timing.static:
         s = timing.static[short]
         return {"delay_ns": round(max(s.cell_rise_ns[1][1], s.cell_fall_ns[1][1]), 3)}
     if short in timing.pfal:
-        r = timing.point(short, SPECIFIED_RAMPS[0], 0.0)
+        r = timing.point(short, timing.ramps_for(short)[0], 0.0)
         d = max(v for a in r.arcs_ns.values() for k, v in a.items() if k.endswith("delay"))
         out = {"delay_ns": round(d, 3)}
         if r.margins_ns:
-            out["setup_ns"] = round(min(m["setup"] for m in r.margins_ns.values() if "setup" in m), 3)
-            out["hold_ns"] = round(min(m["hold"] for m in r.margins_ns.values() if "hold" in m), 3)
+            out["setup_ns"] = round(max(m["setup"] for m in r.margins_ns.values() if "setup" in m), 3)
+            out["hold_ns"] = round(max(m["hold"] for m in r.margins_ns.values() if "hold" in m), 3)
         return out
     return {}
 
