@@ -235,9 +235,9 @@ module busizer__pfal_buf_1 (A, A_N, Y, Y_N, PC
     (posedge PC => (Y_N +: 1'b1)) = (0.046, 0.046);
     (negedge PC => (Y_N +: 1'b0)) = (0.046, 0.046);
     $setup(A, posedge PC, 3.116);
-    $hold(posedge PC, A, 3.406);
+    $hold(posedge PC, A, 3.407);
     $setup(A_N, posedge PC, 3.116);
-    $hold(posedge PC, A_N, 3.406);
+    $hold(posedge PC, A_N, 3.407);
   endspecify
 endmodule
 `endcelldefine
@@ -263,18 +263,18 @@ module busizer__pfal_and2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.146, 0.146);
-    (negedge PC => (Y +: 1'b0)) = (0.146, 0.146);
-    (posedge PC => (Y_N +: 1'b1)) = (0.146, 0.146);
-    (negedge PC => (Y_N +: 1'b0)) = (0.146, 0.146);
-    $setup(A, posedge PC, 3.112);
-    $hold(posedge PC, A, 3.385);
-    $setup(A_N, posedge PC, 3.112);
-    $hold(posedge PC, A_N, 3.385);
-    $setup(B, posedge PC, 3.112);
-    $hold(posedge PC, B, 3.385);
-    $setup(B_N, posedge PC, 3.112);
-    $hold(posedge PC, B_N, 3.385);
+    (posedge PC => (Y +: 1'b1)) = (0.145, 0.145);
+    (negedge PC => (Y +: 1'b0)) = (0.145, 0.145);
+    (posedge PC => (Y_N +: 1'b1)) = (0.145, 0.145);
+    (negedge PC => (Y_N +: 1'b0)) = (0.145, 0.145);
+    $setup(A, posedge PC, 3.118);
+    $hold(posedge PC, A, 3.399);
+    $setup(A_N, posedge PC, 3.118);
+    $hold(posedge PC, A_N, 3.399);
+    $setup(B, posedge PC, 3.118);
+    $hold(posedge PC, B, 3.399);
+    $setup(B_N, posedge PC, 3.118);
+    $hold(posedge PC, B_N, 3.399);
   endspecify
 endmodule
 `endcelldefine
@@ -300,18 +300,18 @@ module busizer__pfal_or2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.15, 0.15);
-    (negedge PC => (Y +: 1'b0)) = (0.15, 0.15);
-    (posedge PC => (Y_N +: 1'b1)) = (0.15, 0.15);
-    (negedge PC => (Y_N +: 1'b0)) = (0.15, 0.15);
+    (posedge PC => (Y +: 1'b1)) = (0.149, 0.149);
+    (negedge PC => (Y +: 1'b0)) = (0.149, 0.149);
+    (posedge PC => (Y_N +: 1'b1)) = (0.149, 0.149);
+    (negedge PC => (Y_N +: 1'b0)) = (0.149, 0.149);
     $setup(A, posedge PC, 3.117);
-    $hold(posedge PC, A, 3.394);
+    $hold(posedge PC, A, 3.398);
     $setup(A_N, posedge PC, 3.117);
-    $hold(posedge PC, A_N, 3.394);
+    $hold(posedge PC, A_N, 3.398);
     $setup(B, posedge PC, 3.117);
-    $hold(posedge PC, B, 3.394);
+    $hold(posedge PC, B, 3.398);
     $setup(B_N, posedge PC, 3.117);
-    $hold(posedge PC, B_N, 3.394);
+    $hold(posedge PC, B_N, 3.398);
   endspecify
 endmodule
 `endcelldefine
@@ -337,18 +337,18 @@ module busizer__pfal_xor2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.201, 0.201);
-    (negedge PC => (Y +: 1'b0)) = (0.201, 0.201);
-    (posedge PC => (Y_N +: 1'b1)) = (0.201, 0.201);
-    (negedge PC => (Y_N +: 1'b0)) = (0.201, 0.201);
-    $setup(A, posedge PC, 3.104);
-    $hold(posedge PC, A, 3.386);
-    $setup(A_N, posedge PC, 3.104);
-    $hold(posedge PC, A_N, 3.386);
-    $setup(B, posedge PC, 3.104);
-    $hold(posedge PC, B, 3.386);
-    $setup(B_N, posedge PC, 3.104);
-    $hold(posedge PC, B_N, 3.386);
+    (posedge PC => (Y +: 1'b1)) = (0.217, 0.217);
+    (negedge PC => (Y +: 1'b0)) = (0.217, 0.217);
+    (posedge PC => (Y_N +: 1'b1)) = (0.217, 0.217);
+    (negedge PC => (Y_N +: 1'b0)) = (0.217, 0.217);
+    $setup(A, posedge PC, 3.115);
+    $hold(posedge PC, A, 3.457);
+    $setup(A_N, posedge PC, 3.115);
+    $hold(posedge PC, A_N, 3.457);
+    $setup(B, posedge PC, 3.115);
+    $hold(posedge PC, B, 3.457);
+    $setup(B_N, posedge PC, 3.115);
+    $hold(posedge PC, B_N, 3.457);
   endspecify
 endmodule
 `endcelldefine
@@ -374,22 +374,22 @@ module busizer__pfal_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.205, 0.205);
-    (negedge PC => (Y +: 1'b0)) = (0.205, 0.205);
-    (posedge PC => (Y_N +: 1'b1)) = (0.205, 0.205);
-    (negedge PC => (Y_N +: 1'b0)) = (0.205, 0.205);
-    $setup(A0, posedge PC, 3.105);
-    $hold(posedge PC, A0, 3.385);
-    $setup(A0_N, posedge PC, 3.105);
-    $hold(posedge PC, A0_N, 3.385);
-    $setup(A1, posedge PC, 3.105);
-    $hold(posedge PC, A1, 3.385);
-    $setup(A1_N, posedge PC, 3.105);
-    $hold(posedge PC, A1_N, 3.385);
-    $setup(S, posedge PC, 3.105);
-    $hold(posedge PC, S, 3.385);
-    $setup(S_N, posedge PC, 3.105);
-    $hold(posedge PC, S_N, 3.385);
+    (posedge PC => (Y +: 1'b1)) = (0.213, 0.213);
+    (negedge PC => (Y +: 1'b0)) = (0.213, 0.213);
+    (posedge PC => (Y_N +: 1'b1)) = (0.213, 0.213);
+    (negedge PC => (Y_N +: 1'b0)) = (0.213, 0.213);
+    $setup(A0, posedge PC, 3.11);
+    $hold(posedge PC, A0, 3.393);
+    $setup(A0_N, posedge PC, 3.11);
+    $hold(posedge PC, A0_N, 3.393);
+    $setup(A1, posedge PC, 3.11);
+    $hold(posedge PC, A1, 3.393);
+    $setup(A1_N, posedge PC, 3.11);
+    $hold(posedge PC, A1_N, 3.393);
+    $setup(S, posedge PC, 3.11);
+    $hold(posedge PC, S, 3.393);
+    $setup(S_N, posedge PC, 3.11);
+    $hold(posedge PC, S_N, 3.393);
   endspecify
 endmodule
 `endcelldefine
@@ -415,22 +415,22 @@ module busizer__pfal_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.306, 0.306);
-    (negedge PC => (Y +: 1'b0)) = (0.306, 0.306);
-    (posedge PC => (Y_N +: 1'b1)) = (0.306, 0.306);
-    (negedge PC => (Y_N +: 1'b0)) = (0.306, 0.306);
-    $setup(A1, posedge PC, 3.112);
-    $hold(posedge PC, A1, 3.376);
-    $setup(A1_N, posedge PC, 3.112);
-    $hold(posedge PC, A1_N, 3.376);
-    $setup(A2, posedge PC, 3.112);
-    $hold(posedge PC, A2, 3.376);
-    $setup(A2_N, posedge PC, 3.112);
-    $hold(posedge PC, A2_N, 3.376);
-    $setup(B1, posedge PC, 3.112);
-    $hold(posedge PC, B1, 3.376);
-    $setup(B1_N, posedge PC, 3.112);
-    $hold(posedge PC, B1_N, 3.376);
+    (posedge PC => (Y +: 1'b1)) = (0.35, 0.35);
+    (negedge PC => (Y +: 1'b0)) = (0.35, 0.35);
+    (posedge PC => (Y_N +: 1'b1)) = (0.35, 0.35);
+    (negedge PC => (Y_N +: 1'b0)) = (0.35, 0.35);
+    $setup(A1, posedge PC, 3.115);
+    $hold(posedge PC, A1, 3.4);
+    $setup(A1_N, posedge PC, 3.115);
+    $hold(posedge PC, A1_N, 3.4);
+    $setup(A2, posedge PC, 3.115);
+    $hold(posedge PC, A2, 3.4);
+    $setup(A2_N, posedge PC, 3.115);
+    $hold(posedge PC, A2_N, 3.4);
+    $setup(B1, posedge PC, 3.115);
+    $hold(posedge PC, B1, 3.4);
+    $setup(B1_N, posedge PC, 3.115);
+    $hold(posedge PC, B1_N, 3.4);
   endspecify
 endmodule
 `endcelldefine
@@ -456,22 +456,22 @@ module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.523, 0.523);
-    (negedge PC => (Y +: 1'b0)) = (0.523, 0.523);
-    (posedge PC => (Y_N +: 1'b1)) = (0.523, 0.523);
-    (negedge PC => (Y_N +: 1'b0)) = (0.523, 0.523);
-    $setup(A, posedge PC, 3.103);
-    $hold(posedge PC, A, 3.385);
-    $setup(A_N, posedge PC, 3.103);
-    $hold(posedge PC, A_N, 3.385);
-    $setup(B, posedge PC, 3.103);
-    $hold(posedge PC, B, 3.385);
-    $setup(B_N, posedge PC, 3.103);
-    $hold(posedge PC, B_N, 3.385);
-    $setup(C, posedge PC, 3.103);
-    $hold(posedge PC, C, 3.385);
-    $setup(C_N, posedge PC, 3.103);
-    $hold(posedge PC, C_N, 3.385);
+    (posedge PC => (Y +: 1'b1)) = (0.739, 0.739);
+    (negedge PC => (Y +: 1'b0)) = (0.739, 0.739);
+    (posedge PC => (Y_N +: 1'b1)) = (0.739, 0.739);
+    (negedge PC => (Y_N +: 1'b0)) = (0.739, 0.739);
+    $setup(A, posedge PC, 3.113);
+    $hold(posedge PC, A, 3.427);
+    $setup(A_N, posedge PC, 3.113);
+    $hold(posedge PC, A_N, 3.427);
+    $setup(B, posedge PC, 3.113);
+    $hold(posedge PC, B, 3.427);
+    $setup(B_N, posedge PC, 3.113);
+    $hold(posedge PC, B_N, 3.427);
+    $setup(C, posedge PC, 3.113);
+    $hold(posedge PC, C, 3.427);
+    $setup(C_N, posedge PC, 3.113);
+    $hold(posedge PC, C_N, 3.427);
   endspecify
 endmodule
 `endcelldefine
@@ -497,22 +497,22 @@ module busizer__pfal_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.573, 0.573);
-    (negedge PC => (Y +: 1'b0)) = (0.573, 0.573);
-    (posedge PC => (Y_N +: 1'b1)) = (0.573, 0.573);
-    (negedge PC => (Y_N +: 1'b0)) = (0.573, 0.573);
-    $setup(A, posedge PC, 3.094);
-    $hold(posedge PC, A, 3.406);
-    $setup(A_N, posedge PC, 3.094);
-    $hold(posedge PC, A_N, 3.406);
-    $setup(B, posedge PC, 3.094);
-    $hold(posedge PC, B, 3.406);
-    $setup(B_N, posedge PC, 3.094);
-    $hold(posedge PC, B_N, 3.406);
-    $setup(C, posedge PC, 3.094);
-    $hold(posedge PC, C, 3.406);
-    $setup(C_N, posedge PC, 3.094);
-    $hold(posedge PC, C_N, 3.406);
+    (posedge PC => (Y +: 1'b1)) = (0.617, 0.617);
+    (negedge PC => (Y +: 1'b0)) = (0.617, 0.617);
+    (posedge PC => (Y_N +: 1'b1)) = (0.617, 0.617);
+    (negedge PC => (Y_N +: 1'b0)) = (0.617, 0.617);
+    $setup(A, posedge PC, 3.115);
+    $hold(posedge PC, A, 3.475);
+    $setup(A_N, posedge PC, 3.115);
+    $hold(posedge PC, A_N, 3.475);
+    $setup(B, posedge PC, 3.115);
+    $hold(posedge PC, B, 3.475);
+    $setup(B_N, posedge PC, 3.115);
+    $hold(posedge PC, B_N, 3.475);
+    $setup(C, posedge PC, 3.115);
+    $hold(posedge PC, C, 3.475);
+    $setup(C_N, posedge PC, 3.115);
+    $hold(posedge PC, C_N, 3.475);
   endspecify
 endmodule
 `endcelldefine
@@ -542,26 +542,26 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (1.202, 1.202);
-    (negedge PC => (SUM +: 1'b0)) = (1.202, 1.202);
-    (posedge PC => (SUM_N +: 1'b1)) = (1.202, 1.202);
-    (negedge PC => (SUM_N +: 1'b0)) = (1.202, 1.202);
-    (posedge PC => (COUT +: 1'b1)) = (1.202, 1.202);
-    (negedge PC => (COUT +: 1'b0)) = (1.202, 1.202);
-    (posedge PC => (COUT_N +: 1'b1)) = (1.202, 1.202);
-    (negedge PC => (COUT_N +: 1'b0)) = (1.202, 1.202);
-    $setup(A, posedge PC, 3.062);
-    $hold(posedge PC, A, 3.472);
-    $setup(A_N, posedge PC, 3.062);
-    $hold(posedge PC, A_N, 3.472);
-    $setup(B, posedge PC, 3.062);
-    $hold(posedge PC, B, 3.472);
-    $setup(B_N, posedge PC, 3.062);
-    $hold(posedge PC, B_N, 3.472);
-    $setup(CIN, posedge PC, 3.062);
-    $hold(posedge PC, CIN, 3.472);
-    $setup(CIN_N, posedge PC, 3.062);
-    $hold(posedge PC, CIN_N, 3.472);
+    (posedge PC => (SUM +: 1'b1)) = (0.96, 0.96);
+    (negedge PC => (SUM +: 1'b0)) = (0.96, 0.96);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.96, 0.96);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.96, 0.96);
+    (posedge PC => (COUT +: 1'b1)) = (0.96, 0.96);
+    (negedge PC => (COUT +: 1'b0)) = (0.96, 0.96);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.96, 0.96);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.96, 0.96);
+    $setup(A, posedge PC, 9.91);
+    $hold(posedge PC, A, 10.462);
+    $setup(A_N, posedge PC, 9.91);
+    $hold(posedge PC, A_N, 10.462);
+    $setup(B, posedge PC, 9.91);
+    $hold(posedge PC, B, 10.462);
+    $setup(B_N, posedge PC, 9.91);
+    $hold(posedge PC, B_N, 10.462);
+    $setup(CIN, posedge PC, 9.91);
+    $hold(posedge PC, CIN, 10.462);
+    $setup(CIN_N, posedge PC, 9.91);
+    $hold(posedge PC, CIN_N, 10.462);
   endspecify
 endmodule
 `endcelldefine
@@ -685,13 +685,13 @@ module busizer__pfal_and2_2 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.265, 0.265);
     (posedge PC => (Y_N +: 1'b1)) = (0.265, 0.265);
     (negedge PC => (Y_N +: 1'b0)) = (0.265, 0.265);
-    $setup(A, posedge PC, 3.112);
+    $setup(A, posedge PC, 3.113);
     $hold(posedge PC, A, 3.378);
-    $setup(A_N, posedge PC, 3.112);
+    $setup(A_N, posedge PC, 3.113);
     $hold(posedge PC, A_N, 3.378);
-    $setup(B, posedge PC, 3.112);
+    $setup(B, posedge PC, 3.113);
     $hold(posedge PC, B, 3.378);
-    $setup(B_N, posedge PC, 3.112);
+    $setup(B_N, posedge PC, 3.113);
     $hold(posedge PC, B_N, 3.378);
   endspecify
 endmodule
@@ -722,14 +722,14 @@ module busizer__pfal_or2_2 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.233, 0.233);
     (posedge PC => (Y_N +: 1'b1)) = (0.233, 0.233);
     (negedge PC => (Y_N +: 1'b0)) = (0.233, 0.233);
-    $setup(A, posedge PC, 3.113);
-    $hold(posedge PC, A, 3.387);
-    $setup(A_N, posedge PC, 3.113);
-    $hold(posedge PC, A_N, 3.387);
-    $setup(B, posedge PC, 3.113);
-    $hold(posedge PC, B, 3.387);
-    $setup(B_N, posedge PC, 3.113);
-    $hold(posedge PC, B_N, 3.387);
+    $setup(A, posedge PC, 3.118);
+    $hold(posedge PC, A, 3.395);
+    $setup(A_N, posedge PC, 3.118);
+    $hold(posedge PC, A_N, 3.395);
+    $setup(B, posedge PC, 3.118);
+    $hold(posedge PC, B, 3.395);
+    $setup(B_N, posedge PC, 3.118);
+    $hold(posedge PC, B_N, 3.395);
   endspecify
 endmodule
 `endcelldefine
@@ -759,14 +759,14 @@ module busizer__pfal_xor2_2 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.216, 0.216);
     (posedge PC => (Y_N +: 1'b1)) = (0.216, 0.216);
     (negedge PC => (Y_N +: 1'b0)) = (0.216, 0.216);
-    $setup(A, posedge PC, 3.098);
-    $hold(posedge PC, A, 3.402);
-    $setup(A_N, posedge PC, 3.098);
-    $hold(posedge PC, A_N, 3.402);
-    $setup(B, posedge PC, 3.098);
-    $hold(posedge PC, B, 3.402);
-    $setup(B_N, posedge PC, 3.098);
-    $hold(posedge PC, B_N, 3.402);
+    $setup(A, posedge PC, 3.116);
+    $hold(posedge PC, A, 3.462);
+    $setup(A_N, posedge PC, 3.116);
+    $hold(posedge PC, A_N, 3.462);
+    $setup(B, posedge PC, 3.116);
+    $hold(posedge PC, B, 3.462);
+    $setup(B_N, posedge PC, 3.116);
+    $hold(posedge PC, B_N, 3.462);
   endspecify
 endmodule
 `endcelldefine
@@ -792,22 +792,22 @@ module busizer__pfal_mux2_2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.204, 0.204);
-    (negedge PC => (Y +: 1'b0)) = (0.204, 0.204);
-    (posedge PC => (Y_N +: 1'b1)) = (0.204, 0.204);
-    (negedge PC => (Y_N +: 1'b0)) = (0.204, 0.204);
-    $setup(A0, posedge PC, 3.107);
-    $hold(posedge PC, A0, 3.385);
-    $setup(A0_N, posedge PC, 3.107);
-    $hold(posedge PC, A0_N, 3.385);
-    $setup(A1, posedge PC, 3.107);
-    $hold(posedge PC, A1, 3.385);
-    $setup(A1_N, posedge PC, 3.107);
-    $hold(posedge PC, A1_N, 3.385);
-    $setup(S, posedge PC, 3.107);
-    $hold(posedge PC, S, 3.385);
-    $setup(S_N, posedge PC, 3.107);
-    $hold(posedge PC, S_N, 3.385);
+    (posedge PC => (Y +: 1'b1)) = (0.206, 0.206);
+    (negedge PC => (Y +: 1'b0)) = (0.206, 0.206);
+    (posedge PC => (Y_N +: 1'b1)) = (0.206, 0.206);
+    (negedge PC => (Y_N +: 1'b0)) = (0.206, 0.206);
+    $setup(A0, posedge PC, 3.111);
+    $hold(posedge PC, A0, 3.398);
+    $setup(A0_N, posedge PC, 3.111);
+    $hold(posedge PC, A0_N, 3.398);
+    $setup(A1, posedge PC, 3.111);
+    $hold(posedge PC, A1, 3.398);
+    $setup(A1_N, posedge PC, 3.111);
+    $hold(posedge PC, A1_N, 3.398);
+    $setup(S, posedge PC, 3.111);
+    $hold(posedge PC, S, 3.398);
+    $setup(S_N, posedge PC, 3.111);
+    $hold(posedge PC, S_N, 3.398);
   endspecify
 endmodule
 `endcelldefine
@@ -833,22 +833,22 @@ module busizer__pfal_ao21_2 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.302, 0.302);
-    (negedge PC => (Y +: 1'b0)) = (0.302, 0.302);
-    (posedge PC => (Y_N +: 1'b1)) = (0.302, 0.302);
-    (negedge PC => (Y_N +: 1'b0)) = (0.302, 0.302);
-    $setup(A1, posedge PC, 3.105);
-    $hold(posedge PC, A1, 3.389);
-    $setup(A1_N, posedge PC, 3.105);
-    $hold(posedge PC, A1_N, 3.389);
-    $setup(A2, posedge PC, 3.105);
-    $hold(posedge PC, A2, 3.389);
-    $setup(A2_N, posedge PC, 3.105);
-    $hold(posedge PC, A2_N, 3.389);
-    $setup(B1, posedge PC, 3.105);
-    $hold(posedge PC, B1, 3.389);
-    $setup(B1_N, posedge PC, 3.105);
-    $hold(posedge PC, B1_N, 3.389);
+    (posedge PC => (Y +: 1'b1)) = (0.303, 0.303);
+    (negedge PC => (Y +: 1'b0)) = (0.303, 0.303);
+    (posedge PC => (Y_N +: 1'b1)) = (0.303, 0.303);
+    (negedge PC => (Y_N +: 1'b0)) = (0.303, 0.303);
+    $setup(A1, posedge PC, 3.117);
+    $hold(posedge PC, A1, 3.393);
+    $setup(A1_N, posedge PC, 3.117);
+    $hold(posedge PC, A1_N, 3.393);
+    $setup(A2, posedge PC, 3.117);
+    $hold(posedge PC, A2, 3.393);
+    $setup(A2_N, posedge PC, 3.117);
+    $hold(posedge PC, A2_N, 3.393);
+    $setup(B1, posedge PC, 3.117);
+    $hold(posedge PC, B1, 3.393);
+    $setup(B1_N, posedge PC, 3.117);
+    $hold(posedge PC, B1_N, 3.393);
   endspecify
 endmodule
 `endcelldefine
@@ -874,22 +874,22 @@ module busizer__pfal_maj3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.391, 0.391);
-    (negedge PC => (Y +: 1'b0)) = (0.391, 0.391);
-    (posedge PC => (Y_N +: 1'b1)) = (0.391, 0.391);
-    (negedge PC => (Y_N +: 1'b0)) = (0.391, 0.391);
-    $setup(A, posedge PC, 3.104);
-    $hold(posedge PC, A, 3.383);
-    $setup(A_N, posedge PC, 3.104);
-    $hold(posedge PC, A_N, 3.383);
-    $setup(B, posedge PC, 3.104);
-    $hold(posedge PC, B, 3.383);
-    $setup(B_N, posedge PC, 3.104);
-    $hold(posedge PC, B_N, 3.383);
-    $setup(C, posedge PC, 3.104);
-    $hold(posedge PC, C, 3.383);
-    $setup(C_N, posedge PC, 3.104);
-    $hold(posedge PC, C_N, 3.383);
+    (posedge PC => (Y +: 1'b1)) = (0.424, 0.424);
+    (negedge PC => (Y +: 1'b0)) = (0.424, 0.424);
+    (posedge PC => (Y_N +: 1'b1)) = (0.424, 0.424);
+    (negedge PC => (Y_N +: 1'b0)) = (0.424, 0.424);
+    $setup(A, posedge PC, 3.116);
+    $hold(posedge PC, A, 3.426);
+    $setup(A_N, posedge PC, 3.116);
+    $hold(posedge PC, A_N, 3.426);
+    $setup(B, posedge PC, 3.116);
+    $hold(posedge PC, B, 3.426);
+    $setup(B_N, posedge PC, 3.116);
+    $hold(posedge PC, B_N, 3.426);
+    $setup(C, posedge PC, 3.116);
+    $hold(posedge PC, C, 3.426);
+    $setup(C_N, posedge PC, 3.116);
+    $hold(posedge PC, C_N, 3.426);
   endspecify
 endmodule
 `endcelldefine
@@ -915,22 +915,22 @@ module busizer__pfal_xor3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.535, 0.535);
-    (negedge PC => (Y +: 1'b0)) = (0.535, 0.535);
-    (posedge PC => (Y_N +: 1'b1)) = (0.535, 0.535);
-    (negedge PC => (Y_N +: 1'b0)) = (0.535, 0.535);
-    $setup(A, posedge PC, 3.094);
-    $hold(posedge PC, A, 3.392);
-    $setup(A_N, posedge PC, 3.094);
-    $hold(posedge PC, A_N, 3.392);
-    $setup(B, posedge PC, 3.094);
-    $hold(posedge PC, B, 3.392);
-    $setup(B_N, posedge PC, 3.094);
-    $hold(posedge PC, B_N, 3.392);
-    $setup(C, posedge PC, 3.094);
-    $hold(posedge PC, C, 3.392);
-    $setup(C_N, posedge PC, 3.094);
-    $hold(posedge PC, C_N, 3.392);
+    (posedge PC => (Y +: 1'b1)) = (0.774, 0.774);
+    (negedge PC => (Y +: 1'b0)) = (0.774, 0.774);
+    (posedge PC => (Y_N +: 1'b1)) = (0.774, 0.774);
+    (negedge PC => (Y_N +: 1'b0)) = (0.774, 0.774);
+    $setup(A, posedge PC, 3.118);
+    $hold(posedge PC, A, 3.487);
+    $setup(A_N, posedge PC, 3.118);
+    $hold(posedge PC, A_N, 3.487);
+    $setup(B, posedge PC, 3.118);
+    $hold(posedge PC, B, 3.487);
+    $setup(B_N, posedge PC, 3.118);
+    $hold(posedge PC, B_N, 3.487);
+    $setup(C, posedge PC, 3.118);
+    $hold(posedge PC, C, 3.487);
+    $setup(C_N, posedge PC, 3.118);
+    $hold(posedge PC, C_N, 3.487);
   endspecify
 endmodule
 `endcelldefine
@@ -960,26 +960,26 @@ module busizer__pfal_fa_2 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.528, 0.528);
-    (negedge PC => (SUM +: 1'b0)) = (0.528, 0.528);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.528, 0.528);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.528, 0.528);
-    (posedge PC => (COUT +: 1'b1)) = (0.528, 0.528);
-    (negedge PC => (COUT +: 1'b0)) = (0.528, 0.528);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.528, 0.528);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.528, 0.528);
-    $setup(A, posedge PC, 3.072);
-    $hold(posedge PC, A, 3.455);
-    $setup(A_N, posedge PC, 3.072);
-    $hold(posedge PC, A_N, 3.455);
-    $setup(B, posedge PC, 3.072);
-    $hold(posedge PC, B, 3.455);
-    $setup(B_N, posedge PC, 3.072);
-    $hold(posedge PC, B_N, 3.455);
-    $setup(CIN, posedge PC, 3.072);
-    $hold(posedge PC, CIN, 3.455);
-    $setup(CIN_N, posedge PC, 3.072);
-    $hold(posedge PC, CIN_N, 3.455);
+    (posedge PC => (SUM +: 1'b1)) = (0.59, 0.59);
+    (negedge PC => (SUM +: 1'b0)) = (0.59, 0.59);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.59, 0.59);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.59, 0.59);
+    (posedge PC => (COUT +: 1'b1)) = (0.59, 0.59);
+    (negedge PC => (COUT +: 1'b0)) = (0.59, 0.59);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.59, 0.59);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.59, 0.59);
+    $setup(A, posedge PC, 3.1);
+    $hold(posedge PC, A, 3.563);
+    $setup(A_N, posedge PC, 3.1);
+    $hold(posedge PC, A_N, 3.563);
+    $setup(B, posedge PC, 3.1);
+    $hold(posedge PC, B, 3.563);
+    $setup(B_N, posedge PC, 3.1);
+    $hold(posedge PC, B_N, 3.563);
+    $setup(CIN, posedge PC, 3.1);
+    $hold(posedge PC, CIN, 3.563);
+    $setup(CIN_N, posedge PC, 3.1);
+    $hold(posedge PC, CIN_N, 3.563);
   endspecify
 endmodule
 `endcelldefine

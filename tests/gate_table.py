@@ -416,3 +416,46 @@ GATES += [
 
 
 # ----------------------------------------------------------------
+
+
+# ---------------------------------------------------------------- bench coverage and energy (issue 18)
+
+GATES += [
+    Gate("charz: the bench sequence holds every ordered pair of input vectors", "busizer.charz.bench:sequence",
+         "n*n cycles, every (previous, current) vector pair once, read cyclically",
+         inside=("test_charz_coverage.py::test_sequence_holds_every_ordered_pair[pfal_fa_1]",
+                 "test_charz_coverage.py::test_sequence_holds_every_ordered_pair[pfal_xor2_1]",
+                 "test_charz_coverage.py::test_sequence_holds_every_ordered_pair[pfal_buf_1]"),
+         outside=("test_charz_coverage.py::test_a_sequence_short_of_one_pair_is_caught[pfal_fa_1]",
+                  "test_charz_coverage.py::test_a_sequence_short_of_one_pair_is_caught[pfal_xor2_1]",
+                  "test_charz_coverage.py::test_a_sequence_short_of_one_pair_is_caught[pfal_buf_1]")),
+    Gate("charz: the transition an audit found failing (fa 100 -> 000, tt, 3.16 ns)",
+         "busizer.charz.measure:HOLD_HI_MIN",
+         "the 1-rail >= HOLD_HI_MIN * VDD through hold, in both contexts",
+         inside=("test_charz_coverage.py::test_the_same_vectors_without_the_pair_pass[0]",
+                 "test_charz_coverage.py::test_the_same_vectors_without_the_pair_pass[1]"),
+         outside=("test_charz_coverage.py::test_planted_fa_transition_is_caught",)),
+    Gate("Liberty: a dissipation below zero is never tabled", "busizer.views.liberty_charz:_energy",
+         "energy_fj >= 0",
+         inside=("test_liberty_energy.py::test_a_dissipation_at_or_above_zero_is_tabled[0.0]",
+                 "test_liberty_energy.py::test_a_dissipation_at_or_above_zero_is_tabled[1e-09]"),
+         outside=("test_liberty_energy.py::test_a_dissipation_below_zero_is_refused[-1e-09]",
+                  "test_liberty_energy.py::test_a_dissipation_below_zero_is_refused[-0.4]")),
+    Gate("Liberty: the sense latch's energy per change of Q", "busizer.views.liberty_charz:sense_toggle_fj",
+         "a change of Q in the sequence, energy per change >= 0",
+         inside=("test_liberty_energy.py::test_sense_energy_per_toggle",),
+         outside=("test_liberty_energy.py::test_sense_energy_per_toggle",)),
+    Gate("views: no negative energy in lib/, datasheets/, reports/", "busizer.views.liberty_charz:_energy",
+         "every energy printed >= 0",
+         inside=("test_liberty_energy.py::test_no_negative_energy_in_lib_datasheets_or_reports",),
+         outside=("test_liberty_energy.py::test_the_scan_finds_a_negative_energy",)),
+    Gate("additivity: the cells' Liberty dissipation against a mixed block's total", "busizer.charz.additivity:ADDITIVITY_TOL",
+         "within 5 % of the block total, either side",
+         inside=("test_additivity.py::test_within_gate[above-inside]", "test_additivity.py::test_within_gate[below-inside]"),
+         outside=("test_additivity.py::test_within_gate[above-outside]",
+                  "test_additivity.py::test_within_gate[below-outside]")),
+    Gate("additivity: energy conservation of the block's bookkeeping", "busizer.charz.additivity:CONSERVATION_TOL",
+         "cells' dissipation + terminal capacitors = block total within 1e-9 (the same saved currents)",
+         inside=("test_additivity.py::test_energy_conservation[3.16ns]", "test_additivity.py::test_energy_conservation[10ns]"),
+         outside=("test_additivity.py::test_conservation_catches_a_forgotten_pin",)),
+]

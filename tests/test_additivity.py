@@ -1,7 +1,7 @@
 """Issue 18: a clocked cell's Liberty energy is its dissipation per cycle
 (own PC and VPWR energy + energy in through its input pins - energy out
 through its output pins), which adds over any partition of a block. A mixed
-pipeline of extracted cells (tests/pipeline_block.py) is simulated once per
+pipeline of extracted cells (busizer.charz.additivity) is simulated once per
 ramp with every pin on an ammeter; its total energy must equal the sum of
 its cells' measured dissipation (conservation), and the sum of its cells'
 Liberty dissipation at their actual loads must be within 5 % of it
@@ -12,9 +12,9 @@ from pathlib import Path
 
 import pytest
 
-from conftest import need_tool
+from conftest import need_tool, record
 
-import pipeline_block as pb
+import busizer.charz.additivity as pb
 from busizer.charz.cellmodel import cell_model
 from busizer.charz.clock import SPECIFIED_RAMPS, pvt
 from busizer.names import full, pfal_base
@@ -39,9 +39,10 @@ def block(ramp: float, kit, **kw):
 # ---------------------------------------------------------------- the block itself
 
 def test_block_holds_the_named_cells_and_is_balanced():
-    cells = {i.cell for i in pb.BLOCK}
+    core = pb.block_cells()
+    cells = {i.cell for i in core}
     assert {"pfal_fa_1", "pfal_xor2_1", "pfal_buf_1"} <= cells
-    x2 = [i for i in pb.BLOCK if pfal_base(i.cell) and pfal_base(i.cell)[1] == 2]
+    x2 = [i for i in core if pfal_base(i.cell) and pfal_base(i.cell)[1] == 2]
     assert x2, "no x2 cell in the block"
     rd = pb.readers()
     for i in x2:
@@ -50,16 +51,29 @@ def test_block_holds_the_named_cells_and_is_balanced():
     stage_of = {s: i.stage for i in pb.BLOCK for s in i.outputs.values()}
     for x in pb.INPUTS:
         stage_of[x] = -1
-        assert all(j.cell == "pfal_buf_1" for j, _ in rd[x]), f"input {x} must enter through a pfal_buf_1"
+        assert all(j.cell == "pfal_buf_1" and j.harness for j, _ in rd[x]), \
+            f"input {x} must enter through a harness pfal_buf_1"
     for i in pb.BLOCK:
         assert set(i.inputs) == set(cell_model(i.cell).inputs), i.name
         assert set(i.outputs) == set(cell_model(i.cell).outputs), i.name
         for s in i.inputs.values():
             # every stage reads the stage before it: on the phase before its own
             assert stage_of[s] == i.stage - 1, f"{i.name} reads {s} from stage {stage_of[s]}"
-    for s in pb.terminals():
-        drv = next(i for i in pb.BLOCK if s in i.outputs.values())
-        assert drv.cell == "pfal_buf_1", f"terminal output {s} is not a buf's"
+    # the harness is the library bench's: block inputs from driver bufs,
+    # every block output the block does not read into one buf load
+    for i in core:
+        for s in i.inputs.values():
+            drv = next(j for j in pb.BLOCK if s in j.outputs.values())
+            assert not drv.harness or drv.cell == "pfal_buf_1"
+        for s in i.outputs.values():
+            r = rd.get(s, [])
+            assert r and (any(not j.harness for j, _ in r) or
+                          [(j.cell, j.harness) for j, _ in r] == [("pfal_buf_1", True)]), (i.name, s)
+    # the two copies put every cell once on each side of the cheap/dear
+    # alternation: the same cells, one stage apart
+    a = sorted((i.name[:-1], i.cell, i.stage) for i in core if i.name.endswith("A"))
+    b = sorted((i.name[:-1], i.cell, i.stage - 1) for i in core if i.name.endswith("B"))
+    assert a == b and len(a) == len(pb.CORE)
 
 
 def test_data_is_seeded_and_long_enough():
@@ -75,16 +89,21 @@ def test_expected_values_are_the_cells_functions():
     bits = {"a": [1, 0], "b": [1, 1], "c": [1, 0], "d": [1, 1]}
     v = pb.expected(bits)
     # cycle 0: x1 = 1^1 = 0, g1 = 1&1 = 1, k1 = 1 -> fa(0, 1, 1): sum 0, carry 1
-    assert (v["x1"][0], v["g1"][0], v["k1"][0], v["s3"][0], v["co3"][0], v["z3"][0]) == (0, 1, 1, 0, 1, 0)
+    for t in pb.COPIES:
+        assert tuple(v[s + t][0] for s in ("x1", "g1", "k1", "s3", "co3", "z3")) == (0, 1, 1, 0, 1, 0)
     # cycle 1: x1 = 0^1 = 1, g1 = 0&1 = 0, k1 = 0 -> fa(1, 0, 0): sum 1, carry 0
-    assert (v["x1"][1], v["g1"][1], v["k1"][1], v["s3"][1], v["co3"][1], v["z3"][1]) == (1, 0, 0, 1, 0, 0)
+    for t in pb.COPIES:
+        assert tuple(v[s + t][1] for s in ("x1", "g1", "k1", "s3", "co3", "z3")) == (1, 0, 0, 1, 0, 0)
 
 
 def test_every_load_within_max_capacitance():
-    """Each output pair's load (the Liberty capacitances of the pins that
-    read it, plus the terminal capacitors) within its max_capacitance."""
+    """Each output pair's load in the block (the Liberty capacitances of the
+    pins that read it) within its max_capacitance."""
     lib = pb.read_liberty(LIB_TT)
+    core = {i.name for i in pb.block_cells()}
     for name, loads in pb.pair_loads(lib).items():
+        if name not in core:
+            continue
         i = next(i for i in pb.BLOCK if i.name == name)
         for y, c in loads.items():
             for rail in (y, y + "_N"):
@@ -237,7 +256,7 @@ def test_pair_load_is_the_readers_capacitance(tmp_path):
 def test_energy_conservation(ramp, kit):
     """Block total (every PC and VPWR source and the ideal input sources) =
     the cells' measured dissipation + the terminal capacitors' energy: the
-    same saved branch currents on both sides (pipeline_block's docstring)."""
+    same saved branch currents on both sides (busizer.charz.additivity's docstring)."""
     plan, _, e, _ = block(ramp, kit)
     got = sum(e["cells"].values()) + e["caps"]
     assert abs(got - e["total"]) <= pb.CONSERVATION_TOL * abs(e["total"]), \
@@ -248,7 +267,10 @@ def test_conservation_catches_a_forgotten_pin(kit):
     """Damaged bookkeeping: the pin with the least energy left out of its
     cell's sum breaks the balance."""
     plan, _, e, _ = block(SPECIFIED_RAMPS[-1], kit)
-    pin = min(e["pins"], key=lambda k: abs(e["pins"][k]))
+    # the least of the pins that carry energy (a harness load's open output
+    # carries none)
+    carrying = {k: v for k, v in e["pins"].items() if abs(v) > 1e3 * pb.CONSERVATION_TOL * abs(e["total"])}
+    pin = min(carrying, key=lambda k: abs(carrying[k]))
     got = sum(e["cells"].values()) - e["pins"][pin] + e["caps"]
     assert abs(got - e["total"]) > pb.CONSERVATION_TOL * abs(e["total"]), pin
 
@@ -260,41 +282,51 @@ def test_no_cell_dissipation_is_negative(ramp, kit):
     assert not neg, f"negative dissipation (fJ/cycle): {neg}"
 
 
+def _committed(what: str) -> list:
+    from busizer.views.unmet import parse
+    text = (ROOT / "reports" / "unmet.md").read_text()
+    return [r for r in parse(text) if r.what == what and r.cell == "mixed block"]
+
+
 @pytest.mark.parametrize("ramp", list(RAMPS.values()), ids=list(RAMPS))
 def test_every_stage_right_in_every_cycle(ramp, kit):
-    """First runs: at 3.16 ns pfal_fa_1 keeps SUM at 1 after the vector
-    pairs (1,0,0)->(0,0,0) and (0,0,1)->(1,0,1) (its SUM rail's |Vtp|
-    residue wins the latch); the library bench fails the same way when its
-    sequence holds those pairs, which its eight-cycle sequence does not."""
+    """Every stage of the random-data pipeline right in every cycle, or the
+    failure is a row of the committed unmet list (pfal_fa_1 at 3.16 ns kept
+    SUM at 1 after (1,0,0)->(0,0,0) and (0,0,1)->(1,0,1) before its tree
+    was widened)."""
     plan, _, _, bad = block(ramp, kit)
-    assert not bad, f"{len(bad)} violation(s) in {plan['n']} cycles; first: " + "; ".join(bad[:6])
+    got = record("additivity")[f"{ramp * 1e9:.3g}"]
+    assert got["function"] == len(bad)
+    if bad:
+        what = (f"function in a random-data pipeline ({plan['cycles']} cycles, seed {pb.SEED}), "
+                f"{ramp * 1e9:.3g} ns ramp")
+        assert _committed(what), f"{len(bad)} violation(s) in {plan['n']} cycles, no committed row; " \
+                                 f"first: " + "; ".join(bad[:6])
 
 
 def test_a_swapped_pair_is_caught(kit):
-    """Damaged copy: x1's output rails exchanged at the cell; its output is
+    """Damaged copy: x1A's output rails exchanged at the cell; its output is
     wrong in every cycle (and so is everything it feeds)."""
     ramp = SPECIFIED_RAMPS[-1]
-    plan, _, _, bad = block(ramp, kit, cycles=4, swap=("x1", "Y", "Y_N"))
-    cycles = {int(v.split(" cycle ")[1].split(":")[0]) for v in bad if v.startswith("x1 ")}
+    plan, _, _, bad = block(ramp, kit, cycles=4, swap=("x1A", "Y", "Y_N"))
+    cycles = {int(v.split(" cycle ")[1].split(":")[0]) for v in bad if v.startswith("x1A ")}
     assert cycles == set(range(plan["n"])), bad[:6]
 
 
 @pytest.mark.parametrize("ramp", list(RAMPS.values()), ids=list(RAMPS))
 def test_additivity(ramp, kit):
-    """The cells' Liberty dissipation at their actual loads, summed, within
-    5 % of the block's measured total."""
+    """The block's cells' Liberty dissipation at their actual loads, summed,
+    within 5 % of the block's measured total (its cells' own energy plus what
+    enters through its inputs minus what leaves through its outputs), or the
+    miss is a row of the committed unmet list with its number. The record
+    `busizer views` made holds the same numbers as this run."""
     plan, _, e, _ = block(ramp, kit)
     lib = pb.read_liberty(LIB_TT)
+    core = [i.name for i in pb.block_cells()]
     summary = {"ramp_ns": ramp * 1e9, "cycles": plan["cycles"], "seed": pb.SEED,
-               "block_total_fj": e["total"], "cells_measured_fj": e["cells"],
-               "sum_cells_measured_fj": sum(e["cells"].values()), "terminal_caps_fj": e["caps"],
-               "ideal_sources_fj": e["sources"], "own_fj": e["own"],
+               "block_fj": e["block"], "copies_fj": e["copies"], "deck_total_fj": e["total"],
+               "cells_measured_fj": e["cells"], "ideal_sources_fj": e["sources"], "own_fj": e["own"],
                "loads_pf": pb.pair_loads(lib)}
-    try:
-        summary["old_pc_energy_fj"] = {i.name: pb.old_pc_energy_fj(lib, i.cell, ramp) for i in pb.BLOCK}
-        summary["sum_old_pc_energy_fj"] = sum(summary["old_pc_energy_fj"].values())
-    except pb.LibertyLookupError as err:
-        summary["old_pc_energy_fj"] = str(err)
     try:
         pred = pb.liberty_sum_fj(lib, ramp)
     except pb.LibertyLookupError as err:
@@ -303,12 +335,21 @@ def test_additivity(ramp, kit):
     else:
         summary["liberty_fj"] = pred
         summary["sum_liberty_fj"] = sum(pred.values())
+        summary["copies_liberty_fj"] = {t: sum(v for n, v in pred.items() if n.endswith(t)) for t in pb.COPIES}
     # the numbers beside the run (build/), for the report
     (Path(plan["deck"]).parent / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    got = record("additivity")[f"{ramp * 1e9:.3g}"]
+    assert got["block_fj"] == pytest.approx(e["block"], rel=1e-12)
+    what = (f"energy additivity: the block's cells' Liberty dissipation against the block "
+            f"measured whole, {ramp * 1e9:.3g} ns ramp")
     if pred is None:
-        pytest.fail(f"{LIB_TT.name}: {summary['liberty_fj']} (block total measured "
-                    f"{e['total']:.3f} fJ/cycle at {ramp * 1e9:.3g} ns)")
-    total, got = e["total"], sum(pred.values())
-    rows = ", ".join(f"{n} {pred[n]:.3f}/{e['cells'][n]:.3f}" for n in pred)
-    assert pb.within(got, total), (f"Liberty sum {got:.3f} fJ/cycle against block {total:.3f} "
-                                   f"({(got - total) / total:+.1%}); per cell Liberty/measured: {rows}")
+        assert got["liberty_fj"] is None and _committed(what), summary["liberty_fj"]
+        return
+    assert set(pred) == set(core)
+    total, sum_lib = e["block"], sum(pred.values())
+    assert got["liberty_fj"] == pytest.approx(sum_lib, rel=1e-12)
+    if not pb.within(sum_lib, total):
+        rows = ", ".join(f"{n} {pred[n]:.3f}/{e['cells'][n]:.3f}" for n in pred)
+        assert _committed(what), (f"Liberty sum {sum_lib:.3f} fJ/cycle against block {total:.3f} "
+                                  f"({(sum_lib - total) / total:+.1%}), no committed row; per cell "
+                                  f"Liberty/measured: {rows}")

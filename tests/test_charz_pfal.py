@@ -78,13 +78,11 @@ def test_energy_falls_as_ramp_slows(cell, kit):
     """Adiabatic behaviour: energy per cycle drops at every slower ramp; a
     cell where it does not is a row of the one list of unmet figures (and
     no release is cut)."""
-    from busizer.charz.bench import fanout
     res = sorted(run(cell, "tt", kit), key=lambda r: r.ramp_ns)
     e = [r.energy_fj for r in res]
-    if fanout(cell) == 1:
-        # with four loads (x2) the loads' evaluate pushes more charge back into
-        # the cell's rails and PC than the cell draws: its own net can be < 0
-        assert all(x > 0 for x in e), e
+    # the dissipation (own + in - out) is heat: above zero for every cell,
+    # x2 cells with four loads included
+    assert all(x > 0 for x in e), e
     if not all(a > b for a, b in zip(e, e[1:])):
         assert _committed_rows("energy per cycle falls at every slower ramp (load stage)", cell), e
 

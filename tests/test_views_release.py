@@ -99,8 +99,16 @@ def test_every_liberty_parses_with_clock_pc_and_tables():
         fa = cells["busizer__pfal_fa_1"]
         pins = {str(p.args[0]).strip('"'): p for p in fa.get_groups("pin")}
         assert str(pins["PC"]["clock"]) == "true"
-        e = pins["PC"].get_groups("internal_power")[0].get_group("rise_power").get_array("values")
-        assert all(0 < x < 0.2 for x in e[0])          # pJ per cycle
+        # the energy is the cell's dissipation, on the output pins over PC's
+        # transition x the load (none on PC itself: it would count twice)
+        assert not pins["PC"].get_groups("internal_power")
+        axes = tuple(len(x) for x in tabled_axes(committed(k), "busizer__pfal_fa_1"))
+        for rail in ("SUM", "SUM_N", "COUT", "COUT_N"):
+            ip = pins[rail].get_groups("internal_power")
+            assert len(ip) == 1 and str(ip[0]["related_pin"]).strip('"') == "PC"
+            e = ip[0].get_group("rise_power").get_array("values")
+            assert e.shape == axes and (e > 0).all() and (e < 0.2).all(), e      # pJ per cycle
+            assert (ip[0].get_group("fall_power").get_array("values") == 0).all()
         kinds = {str(t["timing_type"]) for t in pins["A"].get_groups("timing")}
         assert kinds == {"setup_rising", "hold_rising"}
         for y in ("SUM", "COUT"):

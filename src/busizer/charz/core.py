@@ -64,6 +64,8 @@ class Result:
     # exchange with the cell and is not a property of the cell), in through
     # the input pins, out through the output pins
     energy_own_fj: float | None = None
+    energy_drawn_fj: float | None = None      # own supplies: delivered (>= 0) ...
+    energy_returned_fj: float | None = None   # ... and taken back (>= 0); own = drawn - returned
     energy_in_fj: float | None = None
     energy_out_fj: float | None = None
     # a static output (sense): dissipation over the sequence per change of
@@ -110,8 +112,15 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
     for li, cx in enumerate(loads):
         stem = "charz" if not cx else f"charz.c{cx:g}"
         deck, raw = wd / f"{stem}.spice", wd / f"{stem}.raw"
-        # the extra load is tabled only over the specified ramps
+        # the extra load is tabled only over the specified ramps, and only
+        # where the load stage alone works: a ramp at which the cell fails
+        # with the load stage leaves the Liberty whatever a heavier load does
         rr = [r for r in ramps if not cx or r >= SPECIFIED_RAMPS[0] * 0.999] or list(ramps)
+        if cx:
+            rr = [r for r in rr if not any(abs(x.ramp_ns - r * 1e9) < 1e-6 and not x.functional
+                                           for x in results if not x.extra_load_ff)]
+            if not rr:
+                continue
         plan = write_deck(m, dut, buf, corner, rr, deck, raw, vdd=vdd, temp=temp, swap=swap,
                           extra_load_ff=cx, seq=seq)
         leak_raw = Path(plan["leak_raw"])

@@ -115,7 +115,8 @@ def _combine(rows: list[dict]) -> dict:
         return rows[0]
     out = dict(rows[0])
     mean = lambda k: float(np.mean([r[k] for r in rows]))
-    for k in ("energy_fj", "energy_own_fj", "energy_in_fj", "energy_out_fj", "energy_pc_fj",
+    for k in ("energy_fj", "energy_own_fj", "energy_drawn_fj", "energy_returned_fj", "energy_in_fj",
+              "energy_out_fj", "energy_pc_fj",
               "energy_vpwr_fj", "energy_drivers_fj", "energy_loads_fj"):
         out[k] = mean(k)
     pv = {}
@@ -183,11 +184,13 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
     p_out = [wave(f"v({nodes[pin]})") * wave(f"i({src})")
              for pin, src in plan.get("out_ammeters", {}).items()]
     p_in = np.sum(p_in, axis=0) if p_in else np.zeros_like(wave.t)
+    p_own = (p_pc if model.clocked else 0.0) + p_vp
+    p_own_pos, p_own_neg = np.maximum(p_own, 0.0), np.maximum(-p_own, 0.0)
     p_out = np.sum(p_out, axis=0) if p_out else np.zeros_like(wave.t)
     for blk in plan["blocks"]:
         r, T = blk["ramp"], blk["period"]
         e_pc, e_vp, settle, swing, res_hi, res_lo, viol = [], [], [], [], [], [], []
-        per_vec, e_drv, e_ld, e_in, e_out, e_diss = [], [], [], [], [], []
+        per_vec, e_drv, e_ld, e_in, e_out, e_diss, e_drawn, e_back = [], [], [], [], [], [], [], []
         toggles = []                    # static output: (changed, dissipation) per cycle
         cin_q = {p: [] for p in plan["ammeters"]}
         arcs: dict[str, dict] = {}      # output -> worst delay/transition (s)
@@ -211,6 +214,11 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
             ws = te - r if not model.dual_rail_in else te
             ea = wave.integral(p_pc, ws, ws + T) if model.clocked else 0.0
             eb = wave.integral(p_vp, ws, ws + T)
+            # own supplies gross: what they deliver and what they take back
+            # (each >= 0; their difference is the own net, which with several
+            # loads can fall below zero)
+            e_drawn.append(wave.integral(p_own_pos, ws, ws + T))
+            e_back.append(wave.integral(p_own_neg, ws, ws + T))
             ei = wave.integral(p_in, ws, ws + T)
             eo = wave.integral(p_out, ws, ws + T)
             td = cyc["t_drv"]
@@ -343,6 +351,8 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
             "ramp_ns": r * 1e9, "period_ns": T * 1e9,
             "energy_fj": float(np.mean(e)) * 1e15,
             "energy_own_fj": float(np.mean(own)) * 1e15,
+            "energy_drawn_fj": float(np.mean(e_drawn)) * 1e15,
+            "energy_returned_fj": float(np.mean(e_back)) * 1e15,
             "energy_in_fj": float(np.mean(e_in)) * 1e15,
             "energy_out_fj": float(np.mean(e_out)) * 1e15,
             # a static output: everything spent over the sequence per change

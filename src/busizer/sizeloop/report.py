@@ -9,8 +9,10 @@ from pathlib import Path
 from .point import Point
 from .search import pareto
 
-# E_*: the cell's own energy per cycle (the Liberty's figure); objective_fJ:
-# that plus its bench neighbours' at tt 3.16 ns (point.Point.objective_fj).
+# E_*: the cell's dissipation per cycle (own + in - out: the Liberty's
+# figure); objective_fJ: the same at tt 3.16 ns (point.Point.objective_fj).
+# Runs before issue 18 optimised the cell's own PC and VPWR energy plus its
+# bench neighbours', so their objective differs from E_tt_3.16ns_fJ.
 COLUMNS = ["key", "tree_w_nm", "latch_n_w_nm", "load_p_w_nm", "width_um", "area_um2",
            "E_tt_1ns_fJ", "E_tt_3.16ns_fJ", "E_tt_10ns_fJ", "objective_fJ", "settle_tt_1ns_ns", "fails",
            "checked", "failing_points", "pareto", "role", "error"]

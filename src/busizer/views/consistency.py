@@ -117,7 +117,10 @@ def resim(cell: str, lib_text: str, corner: str = "tt") -> tuple[float, float, s
         return table_value(lib_text, gds, y, "A", "cell_rise"), s.cell_rise_ns[0][0], f"A->{y} cell_rise"
     m = cell_model(cell)
     y = m.outputs[0]
-    res = characterise(cell, corner, (SPECIFIED_RAMPS[0],), tag="resim", loads=(0.0,), log=None)
+    # the table's first point: the first ramp this corner tables for the cell
+    from .liberty_charz import CornerData
+    ramp = CornerData(corner).ramps_for(cell)[0] if m.kind == "pfal" else SPECIFIED_RAMPS[0]
+    res = characterise(cell, corner, (ramp,), tag="resim", loads=(0.0,), log=None)
     fresh = res[0].arcs_ns[y]["rise_delay"]
     related = "A" if m.kind == "sense" else "PC"
     return table_value(lib_text, gds, y, related, "cell_rise"), fresh, f"{related}->{y} cell_rise"

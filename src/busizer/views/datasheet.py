@@ -58,6 +58,9 @@ def layout_png(gds_cell, path: Path) -> Path:
     return path
 
 
+PLOT_CYCLES = 16
+
+
 def waveform_png(result, model, path: Path) -> Path | None:
     """PC, the input rails and the output rails over the tt run's 3.16 ns block."""
     raw = Path(result.raw)
@@ -65,6 +68,8 @@ def waveform_png(result, model, path: Path) -> Path | None:
         return None
     w = Wave(read_raw(raw))
     t0, t1 = (x * 1e-9 for x in result.extra["window_ns"])
+    # at most the warm-up and 16 cycles: a three-input cell's 64 would be a blur
+    t1 = min(t1, t0 + (1 + PLOT_CYCLES) * 4 * result.ramp_ns * 1e-9)
     m = (w.t >= t0) & (w.t <= t1)
     t = (w.t[m] - t0) * 1e9
     from ..charz.bench import pin_nodes

@@ -21,11 +21,15 @@ reports/unmet.md.
 Setup and hold of every data rail against PC's rise are the margins the
 pipeline bench kept and verified (input rail at 50 % before / after PC at
 50 %, smallest over the vectors), not a searched minimum: a conservative
-constraint. Energy per cycle (drawn from PC and VPWR minus returned, mean
-over the input vectors, load stage only) is the PC pin's rise_power; its
-fall_power is 0 because the recovery is already netted out. Pin
-capacitances are the charge each rail drew while its driver evaluated,
-over its swing. Leakage is the latched hold state's, mean over vectors.
+constraint. Energy: the cell's dissipation per cycle (own PC and VPWR,
+drawn minus returned, plus what flows in through its input pins, minus what
+flows out through its outputs; charz.measure), over PC's transition and the
+load like the delays, as internal_power on the output pins related to PC:
+in every cycle exactly one rail of each output pair rises, so each rail's
+rise_power is the dissipation over the output pairs and fall_power is 0.
+PC carries none. Pin capacitances are the charge each rail drew while its
+driver evaluated, over its swing. Leakage is the latched hold state's, mean
+over vectors.
 
 The sense latch: A sets Q (preset arc), A_N clears it (clear arc), tables
 over the input rail's transition and Q's load. inv_1, buf_1, buf_4:

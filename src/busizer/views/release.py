@@ -123,9 +123,11 @@ def write_report(path: Path, data: dict) -> Path:
          "take back, plus what flows in through its input pins, minus what flows out through its output "
          "pins (0 V ammeters on every pin, every term over the same whole cycle), mean over the bench's "
          "sequence (every ordered pair of input vectors once) and both contexts: the Liberty's internal "
-         "power, never negative, and it adds up over a block. own = the PC and VPWR part alone, for "
-         "information: it includes charge that the neighbours' trees exchange with the cell through "
-         "their gate-channel capacitance, so it depends on what drives the cell and what it drives. "
+         "power, never negative, and it adds up over a block. own = what the cell's PC and VPWR "
+         "deliver and what they take back per cycle (drawn, returned), for information: their "
+         "difference includes charge that the neighbours' trees exchange with the cell through their "
+         "gate-channel capacitance, so it depends on what drives the cell and what it drives (with "
+         "four loads an x2 cell's PC takes back more than it delivers). "
          "settle = start of evaluate to 90 % of the hold swing (worst vector); swing = "
          "smallest hold swing; func = every vector's rails equal the model in hold and both rails are "
          "below VDD/2 at the end of the wait. The library is specified for ramps of "
@@ -139,7 +141,7 @@ def write_report(path: Path, data: dict) -> Path:
          "sequence in which Q changes in half the cycles; its Liberty tables the energy per change of Q.",
          ""]
     hdr = "| cell | corner | " + " | ".join(f"E {r * 1e9:.3g} ns (fJ)" for r in RAMPS) + \
-        " | own " + " / ".join(f"{r * 1e9:.3g}" for r in RAMPS) + " ns (fJ)" + \
+        " | own drawn, returned " + " / ".join(f"{r * 1e9:.3g}" for r in RAMPS) + " ns (fJ)" + \
         " | settle (ns) at " + " / ".join(f"{r * 1e9:.3g}" for r in RAMPS) + \
         " | swing min (V) | func " + " / ".join(f"{r * 1e9:.3g}" for r in RAMPS) + " | func +10 fF |"
     L += [hdr, "|" + "---|" * (hdr.count("|") - 1)]
@@ -158,8 +160,8 @@ def write_report(path: Path, data: dict) -> Path:
             heavy = [r for r in rs if r.extra_load_ff]
             row = [base.get(round(r * 1e9, 3)) for r in RAMPS]
             e = " | ".join("–" if x is None else f"{x.energy_fj:.2f}" for x in row)
-            e += " | " + " / ".join("–" if x is None or x.energy_own_fj is None else f"{x.energy_own_fj:.2f}"
-                                    for x in row)
+            e += " | " + " / ".join("–" if x is None or x.energy_drawn_fj is None
+                                    else f"{x.energy_drawn_fj:.2f}, {x.energy_returned_fj:.2f}" for x in row)
             st = " / ".join("–" if x is None or x.settle_ns_max is None else f"{x.settle_ns_max:.2f}" for x in row)
             sw = min((x.swing_v_min for x in row if x and x.swing_v_min is not None), default=None)
             fu = " / ".join("–" if x is None else ("pass" if x.functional else "FAIL") for x in row)

@@ -214,6 +214,11 @@ def sizing_rows(sizing_dir: Path = SIZING_DIR) -> list[Row]:
         start = next((r for r in rs if r["role"] in ("start", "start+chosen")), None)
         chosen = next((r for r in rs if r["role"] in ("chosen", "start+chosen")), None)
         key = lambda r: (int(r["fails"]), float(r["objective_fJ"] or "inf"))
+        if not on_dissipation(rs):
+            rows.append(Row("sizing loop run on the cell's dissipation (own + in - out at tt 3.16 ns)",
+                            "every point's objective its dissipation",
+                            "last run optimised the cell's own PC and VPWR energy plus its bench "
+                            "neighbours' (before issue 18)", cell, pvt("tt").tag, where + f.name))
         if start is None or chosen is None or not key(chosen) < key(start):
             rows.append(Row("sizing loop: chosen point better than the start (failing points, objective)",
                             "better", f"start {start and start['key']} {start and key(start)}, chosen "
@@ -221,6 +226,15 @@ def sizing_rows(sizing_dir: Path = SIZING_DIR) -> list[Row]:
                             where + f.name))
     rows += speed_rows(Path(sizing_dir) / "benchmark.csv")
     return rows
+
+
+def on_dissipation(rows: list[dict]) -> bool:
+    """A sizing run optimised the cell's dissipation: every evaluated point's
+    objective is its dissipation at tt 3.16 ns (the CSV's E_tt_3.16ns_fJ);
+    the earlier objective added the bench neighbours' energy to the cell's
+    own and differs from it."""
+    pts = [r for r in rows if r["objective_fJ"] and r["E_tt_3.16ns_fJ"]]
+    return bool(pts) and all(r["objective_fJ"] == r["E_tt_3.16ns_fJ"] for r in pts)
 
 
 QUOTE = "quoted from benchmarks/size_point.py --write, a benchmark not re-measured in CI"
@@ -247,8 +261,48 @@ def rows_for(data: dict, hd: dict | None = None, sizing_dir: Path = SIZING_DIR,
     rows = (function_rows(data) + ramp_rows(data) + energy_rows(data) + static_rows(data, hd or {})
             + floor_rows(data, hd or {}) + sizing_rows(sizing_dir))
     if views_root is not None:
+        rows += additivity_rows(additivity(Path(views_root)))
         from . import product
         rows += product.rows(views_root)
+    return rows
+
+
+def additivity(views_root: Path) -> dict:
+    """The mixed block of busizer.charz.additivity against the tt Liberty
+    just rendered under views_root, at every specified ramp; kept as the
+    record `additivity` for the tests."""
+    from .. import records
+    from ..charz.additivity import measure_block
+    from .liberty_charz import liberty_name
+    got = measure_block(Path(views_root) / "lib" / f"{liberty_name('tt')}.lib")
+    records.save("additivity", got)
+    return got
+
+
+def additivity_rows(got: dict) -> list[Row]:
+    """Issue 18's figures on the mixed block (two copies, every cell on
+    both sides of the cheap/dear alternation): the sum of its cells'
+    Liberty dissipation at their loads within ADDITIVITY_TOL of the block
+    measured whole; every stage right in every cycle of its seeded random
+    data."""
+    from ..charz.additivity import ADDITIVITY_TOL, within
+    rows = []
+    where = "busizer.charz.additivity (tests/test_additivity.py)"
+    for ramp, g in got.items():
+        if g["function"]:
+            rows.append(Row(f"function in a random-data pipeline ({g['cycles']} cycles, seed {g['seed']}), "
+                            f"{ramp} ns ramp", "every stage, every cycle",
+                            f"{g['function']} violation(s); first: {g['first'].replace('|', '/')}",
+                            "mixed block", g["corner"], where))
+        what = (f"energy additivity: the block's cells' Liberty dissipation against the block "
+                f"measured whole, {ramp} ns ramp")
+        target = f"within {ADDITIVITY_TOL:.0%}"
+        if g["liberty_fj"] is None:
+            rows.append(Row(what, target, f"not tabled: {g['missing'].replace('|', '/')} (block "
+                            f"{g['block_fj']:.2f} fJ per cycle)", "mixed block", g["corner"], where))
+        elif not within(g["liberty_fj"], g["block_fj"], ADDITIVITY_TOL):
+            rows.append(Row(what, target, f"{g['deviation']:+.1%} ({g['liberty_fj']:.2f} against "
+                            f"{g['block_fj']:.2f} fJ per cycle)", "mixed block", g["corner"], where))
     return rows
 
 

@@ -1,37 +1,49 @@
 """A mixed PFAL pipeline of extracted cells, simulated in one ngspice run,
 with every pin of every cell on a 0 V ammeter; and a small Liberty reader for
-the dissipation convention (issue 18). tests/test_additivity.py uses both.
+the dissipation convention (issue 18). `busizer views` runs it on the Liberty it
+just rendered (measure_block; a miss is a row of reports/unmet.md) and
+tests/test_additivity.py checks it.
 
-The block (BLOCK, four stages, stage s on power-clock phase s mod 4; phase
-n+1 lags phase n by a quarter period):
+The block under test (CORE; stage s on power-clock phase s mod 4, phase n+1
+a quarter period behind phase n):
 
-  ideal dual-rail sources a b c d (phase 3 of the cycle before)
-  S0  buf_1 on each input                   a0 b0 c0 d0
-  S1  x1 = xor2_1(a0, b0)   g1 = and2_2(c0, d0)   k1 = buf_1(c0)
+  S1  x1 = xor2_1(a, b)   g1 = and2_2(c, d)   k1 = buf_1(c)
   S2  fa_1(a=x1, b=g1, cin=k1) -> s2, co2   z2 = xor2_1(g1, k1)
       h2a = buf_1(g1)   h2b = buf_1(g1)     (g1: four PFAL loads)
-  S3  buf_1 on s2, co2, z2                  (terminal bufs)
+  S3  buf_1 on s2, co2, z2
 
-Terminal outputs (the outputs of h2a, h2b and the S3 bufs) end in
-capacitors of TERMINAL_CAP_FF on every rail. Every output stays within its
-Liberty max_capacitance at tt: pfal_fa_1's is its load stage alone (one
-pfal_buf_1 input pair), so each fa output drives exactly one buf.
+The harness around it is the library bench's, cell for cell: the inputs a b
+c d come from pfal_buf_1 drivers fed by ideal dual-rail sources shaped like
+a PFAL output, and every output the block does not read itself drives one
+pfal_buf_1 load on the next phase (the Liberty's load stage), whose outputs
+are left open as the bench's are. Harness cells are simulated and measured
+like the rest but are not part of the block's sum.
+
+The block appears twice (BLOCK): copy A behind one driver stage, copy B
+behind two. In a pipeline a stage's |Vtp| residue survives when its
+driver's rails were drained and is drained when they were not, so
+neighbouring stages alternate between a cheap and a dear cycle (README,
+"Power clock"); the Liberty's figure is the mean of the two (the bench's two
+contexts). Copy A's stage-1 cells sit on the cheap side and its fa on the
+dear side, copy B the other way round, so every cell of the block is
+measured once on each side, as cells are in a block of any size.
 
 Energy bookkeeping. Every cell has its own power-clock source and its own
 VPWR source (VPB on it too; VGND and VNB are at 0 V and carry no energy),
 and a 0 V ammeter between every signal pin and its net. A cell's
 dissipation over a window is its own energy (PC and VPWR, drawn minus
 returned) plus the energy flowing in through its pins (outputs count as
-negative inflow). The block's total is every PC and VPWR source plus the
-ideal input sources. Everything is integrated over the same whole periods
-(one window for every cell): then, at every time point, the cells' sum and
-the block total are the same linear combination of saved branch currents,
-apart from the energy into the terminal capacitors, which have ammeters of
-their own. KCL at a net that holds only voltage-source branches is a linear
-row of the MNA system, so the identity holds to rounding. A cell's figure
-over the common window differs from one over windows starting at its own
-evaluate by the energy stored in it at the two ends, which does not grow
-with the number of cycles.
+negative inflow). The whole deck's total is every PC and VPWR source plus
+the ideal input sources; the block's total is its cells' own energy plus
+what enters through its inputs minus what leaves through its outputs, which
+is the sum of its cells' dissipation. Everything is integrated over the
+same whole periods (one window for every cell): then, at every time point,
+the cells' sum and the deck total are the same linear combination of saved
+branch currents. KCL at a net that holds only voltage-source branches is a
+linear row of the MNA system, so the identity holds to rounding. A cell's
+figure over the common window differs from one over windows starting at its
+own evaluate by the energy stored in it at the two ends, which does not
+grow with the number of cycles.
 
 The Liberty reader reads the dissipation tabled on each output pin
 (internal_power related to PC, rise_power over PC transition x load, in pJ)
@@ -43,19 +55,19 @@ from pathlib import Path
 
 import numpy as np
 
-from busizer.charz.cellmodel import cell_model
-from busizer.charz.clock import FourPhaseClock, pwl
-from busizer.charz.measure import HOLD_HI_MIN, HOLD_LO_MAX, SWING_MIN, Wave
-from busizer.charz.netlists import extracted_netlist
-from busizer.charz.raw import read_raw
-from busizer.names import full
-from busizer.signoff.common import build_dir, run_key
-from busizer.signoff.spice import corner_supply, lib_line, ngspice_batch, subckt_ports
+from ..names import full
+from ..signoff.common import build_dir, run_key
+from ..signoff.spice import corner_supply, lib_line, ngspice_batch, subckt_ports
+from .cellmodel import cell_model
+from .clock import SPECIFIED_RAMPS, FourPhaseClock, pwl, pvt
+from .measure import HOLD_HI_MIN, HOLD_LO_MAX, SWING_MIN, Wave
+from .netlists import extracted_netlist
+from .raw import read_raw
 
 SEED = 18                 # numpy default_rng seed of the input data (issue 18)
 WARMUP = 2                # whole periods before the measured window
 CYCLES = 32               # measured periods (every stage evaluates once in each)
-TERMINAL_CAP_FF = 5.0     # on every rail of a terminal output
+TERMINAL_CAP_FF = 0.0     # on every rail of a terminal output (the load stage's: open)
 # The additivity gate: the sum of the cells' Liberty dissipation against the
 # block's measured total (issue 18).
 ADDITIVITY_TOL = 0.05
@@ -76,25 +88,58 @@ class Inst:
     stage: int                # pipeline stage: power-clock phase stage % 4
     inputs: dict = field(default_factory=dict)    # logical input -> signal
     outputs: dict = field(default_factory=dict)   # logical output -> signal
+    harness: bool = False     # a driver or load around the block, not summed
 
 
 INPUTS = ("a", "b", "c", "d")
-BLOCK = (
-    Inst("a0", "pfal_buf_1", 0, {"A": "a"}, {"Y": "a0"}),
-    Inst("b0", "pfal_buf_1", 0, {"A": "b"}, {"Y": "b0"}),
-    Inst("c0", "pfal_buf_1", 0, {"A": "c"}, {"Y": "c0"}),
-    Inst("d0", "pfal_buf_1", 0, {"A": "d"}, {"Y": "d0"}),
-    Inst("x1", "pfal_xor2_1", 1, {"A": "a0", "B": "b0"}, {"Y": "x1"}),
-    Inst("g1", "pfal_and2_2", 1, {"A": "c0", "B": "d0"}, {"Y": "g1"}),
-    Inst("k1", "pfal_buf_1", 1, {"A": "c0"}, {"Y": "k1"}),
-    Inst("f2", "pfal_fa_1", 2, {"A": "x1", "B": "g1", "CIN": "k1"}, {"SUM": "s2", "COUT": "co2"}),
-    Inst("z2", "pfal_xor2_1", 2, {"A": "g1", "B": "k1"}, {"Y": "z2"}),
-    Inst("h2a", "pfal_buf_1", 2, {"A": "g1"}, {"Y": "h2a"}),
-    Inst("h2b", "pfal_buf_1", 2, {"A": "g1"}, {"Y": "h2b"}),
-    Inst("s3", "pfal_buf_1", 3, {"A": "s2"}, {"Y": "s3"}),
-    Inst("co3", "pfal_buf_1", 3, {"A": "co2"}, {"Y": "co3"}),
-    Inst("z3", "pfal_buf_1", 3, {"A": "z2"}, {"Y": "z3"}),
+# (name, cell, stage, inputs, outputs) of the block under test; inputs a..d
+CORE = (
+    ("x1", "pfal_xor2_1", 1, {"A": "a", "B": "b"}, {"Y": "x1"}),
+    ("g1", "pfal_and2_2", 1, {"A": "c", "B": "d"}, {"Y": "g1"}),
+    ("k1", "pfal_buf_1", 1, {"A": "c"}, {"Y": "k1"}),
+    ("f2", "pfal_fa_1", 2, {"A": "x1", "B": "g1", "CIN": "k1"}, {"SUM": "s2", "COUT": "co2"}),
+    ("z2", "pfal_xor2_1", 2, {"A": "g1", "B": "k1"}, {"Y": "z2"}),
+    ("h2a", "pfal_buf_1", 2, {"A": "g1"}, {"Y": "h2a"}),
+    ("h2b", "pfal_buf_1", 2, {"A": "g1"}, {"Y": "h2b"}),
+    ("s3", "pfal_buf_1", 3, {"A": "s2"}, {"Y": "s3"}),
+    ("co3", "pfal_buf_1", 3, {"A": "co2"}, {"Y": "co3"}),
+    ("z3", "pfal_buf_1", 3, {"A": "z2"}, {"Y": "z3"}),
 )
+COPIES = {"A": 1, "B": 2}      # copy -> driver stages between the ideal sources and the block
+
+
+def _copy(tag: str, drivers: int) -> tuple[Inst, ...]:
+    """One copy of the block behind `drivers` stages of pfal_buf_1, with a
+    pfal_buf_1 load on every output the block does not read."""
+    out = []
+    for x in INPUTS:
+        src = x                 # the ideal sources: shared by the copies
+        for d in range(drivers):
+            sig = f"{x}{tag}" if d == drivers - 1 else f"{x}{tag}p{d}"
+            out.append(Inst(f"drv{tag}{d}_{x}", "pfal_buf_1", d, {"A": src}, {"Y": sig},
+                            harness=True))
+            src = sig
+    shift = drivers - 1
+    core = []
+    for name, cell, stage, ins, outs in CORE:
+        core.append(Inst(f"{name}{tag}", cell, stage + shift,
+                         {p: f"{s}{tag}" for p, s in ins.items()},
+                         {p: f"{s}{tag}" for p, s in outs.items()}))
+    read = {s for i in core for s in i.inputs.values()}
+    for i in core:
+        for s in i.outputs.values():
+            if s not in read:
+                out.append(Inst(f"load_{s}", "pfal_buf_1", i.stage + 1, {"A": s}, {"Y": f"{s}_l"},
+                                harness=True))
+    return tuple(out) + tuple(core)
+
+
+BLOCK = tuple(i for tag, d in COPIES.items() for i in _copy(tag, d))
+
+
+def block_cells(block=BLOCK) -> list[Inst]:
+    """The cells summed: the block under test, both copies, not its harness."""
+    return [i for i in block if not i.harness]
 
 
 def readers(block=BLOCK) -> dict[str, list[tuple[Inst, str]]]:
@@ -107,7 +152,8 @@ def readers(block=BLOCK) -> dict[str, list[tuple[Inst, str]]]:
 
 
 def terminals(block=BLOCK) -> list[str]:
-    """Output signals no cell reads: they end in capacitors."""
+    """Output signals no cell reads: the harness loads' outputs, left open
+    as the library bench leaves its load stage's."""
     rd = readers(block)
     return [s for i in block for s in i.outputs.values() if s not in rd]
 
@@ -207,8 +253,9 @@ def write_deck(out: Path, ramp: float, corner: str = "tt", cycles: int = CYCLES,
         L.append(f"X{i.name} {' '.join(node[p] for p in ports[i.cell])} {full(i.cell)}")
     for s in terminals(block):
         for net in rails(s):
-            L += [f"Vam_cap_{net} {net} c_{net} 0", f"Cterm_{net} c_{net} 0 {TERMINAL_CAP_FF:g}f"]
-            am_caps.append((f"vam_cap_{net}", net))
+            if TERMINAL_CAP_FF:
+                L += [f"Vam_cap_{net} {net} c_{net} 0", f"Cterm_{net} c_{net} 0 {TERMINAL_CAP_FF:g}f"]
+                am_caps.append((f"vam_cap_{net}", net))
     all_nets = sorted({net for _, net in am_pins.values()})
     saves = [f"v({x})" for x in all_nets] + [f"i({a})" for a, _ in am_pins.values()]
     saves += [f"i({a})" for a, _ in am_caps] + [f"i({s})" for s in sources]
@@ -242,14 +289,25 @@ def run_dir(tag: str, ramp: float, corner: str, cycles: int, swap, block=BLOCK) 
 
 
 def simulate(ramp: float, corner: str = "tt", cycles: int = CYCLES, swap=None, tag="block") -> tuple[dict, Wave]:
-    """Write and run the deck (one ngspice thread, ngspice_batch); (plan, waves)."""
+    """Write and run the deck (one ngspice thread, ngspice_batch); (plan, waves).
+    The run folder is keyed by everything the run reads, and the deck is
+    written afresh: a run whose deck and raw file are already there with a
+    completed-stamp of that deck's digest is read, not run again (the views
+    and the tests read one run)."""
+    import hashlib
     wd = run_dir(tag, ramp, corner, cycles, swap)
     plan = write_deck(wd / "block.spice", ramp, corner, cycles, swap=swap)
-    raw = wd / "block.raw"
+    raw, stamp = wd / "block.raw", wd / "block.done"
+    digest = hashlib.sha256((wd / "block.spice").read_bytes()).hexdigest()
+    if raw.exists() and stamp.exists() and stamp.read_text().strip() == digest:
+        plan["seconds"] = 0.0
+        return plan, Wave(read_raw(raw))
     raw.unlink(missing_ok=True)
+    stamp.unlink(missing_ok=True)
     res = ngspice_batch(["-r", raw.name, "block.spice"], wd, log=wd / "ngspice.log")
     if res.returncode != 0 or not raw.exists():
         raise RuntimeError(f"ngspice failed on {wd / 'block.spice'} (see {wd / 'ngspice.log'})")
+    stamp.write_text(digest + "\n")
     plan["seconds"] = res.seconds
     return plan, Wave(read_raw(raw))
 
@@ -274,8 +332,10 @@ def energies(plan: dict, w: Wave) -> dict:
     cells = {n: own[n] + sum(v for (m, _), v in pins.items() if m == n) for n in own}
     src = sum(e(-w(f"v({s[4:]})") * w(f"i({s})")) for s in plan["sources"])
     caps = sum(e(w(f"v({net})") * w(f"i({am})")) for am, net in plan["caps"])
+    core = [i.name for i in block_cells(plan["block"])]
     return {"total": sum(own.values()) + src, "cells": cells, "own": own, "pins": pins,
-            "caps": caps, "sources": src}
+            "caps": caps, "sources": src, "block": sum(cells[n] for n in core),
+            "copies": {t: sum(cells[n] for n in core if n.endswith(t)) for t in COPIES}}
 
 
 # ---------------------------------------------------------------- function
@@ -301,12 +361,14 @@ def function_violations(plan: dict, w: Wave) -> list[str]:
                 sw = w.extreme(vh - vl, te + 1.5 * r, te + 2 * r, np.min)
                 tag = f"{i.name} ({i.cell}) {y}={want[s][k]} cycle {k}"
                 if hmin < HOLD_HI_MIN * vdd:
-                    out.append(f"{tag}: {hi} min {hmin:.3f} V in hold < {HOLD_HI_MIN * vdd:.2f} V")
+                    out.append((k, i.stage, f"{tag}: {hi} min {hmin:.3f} V in hold < {HOLD_HI_MIN * vdd:.2f} V"))
                 if lmax > HOLD_LO_MAX * vdd:
-                    out.append(f"{tag}: {lo} max {lmax:.3f} V in hold > {HOLD_LO_MAX * vdd:.2f} V")
+                    out.append((k, i.stage, f"{tag}: {lo} max {lmax:.3f} V in hold > {HOLD_LO_MAX * vdd:.2f} V"))
                 if sw < SWING_MIN * vdd:
-                    out.append(f"{tag}: swing {sw:.3f} V in hold < {SWING_MIN * vdd:.2f} V")
-    return out
+                    out.append((k, i.stage, f"{tag}: swing {sw:.3f} V in hold < {SWING_MIN * vdd:.2f} V"))
+    # in the order they happen: the first is the cause, what follows it
+    # downstream its consequences
+    return [v for _, _, v in sorted(out, key=lambda x: 4 * x[0] + x[1])]
 
 
 # ---------------------------------------------------------------- the gate
@@ -508,6 +570,35 @@ def pair_loads(lib: dict, block=BLOCK) -> dict[str, dict[str, float]]:
 
 
 def liberty_sum_fj(lib: dict, ramp: float, block=BLOCK) -> dict[str, float]:
-    """instance -> its Liberty dissipation per cycle (fJ) at its load."""
+    """instance -> its Liberty dissipation per cycle (fJ) at its load, for
+    the block's cells (not the harness)."""
     loads = pair_loads(lib, block)
-    return {i.name: dissipation_fj(lib, i.cell, ramp, loads[i.name]) for i in block}
+    return {i.name: dissipation_fj(lib, i.cell, ramp, loads[i.name]) for i in block_cells(block)}
+
+
+# ---------------------------------------------------------------- the figure
+
+def measure_block(lib_path, ramps=SPECIFIED_RAMPS, corner: str = "tt") -> dict:
+    """The block at each ramp against the Liberty at lib_path: {ramp_ns:
+    {'block_fj', 'liberty_fj' (None when the Liberty lacks a figure),
+    'missing' (why), 'deviation' (liberty / block - 1), 'function' (count of
+    violations of the random-data check), 'first' (the first of them),
+    'cycles', 'seed'}}."""
+    lib = read_liberty(lib_path)
+    out = {}
+    for r in ramps:
+        plan, w = simulate(r, corner)
+        e = energies(plan, w)
+        bad = function_violations(plan, w)
+        row = {"block_fj": e["block"], "copies_fj": e["copies"], "liberty_fj": None, "missing": None,
+               "deviation": None, "function": len(bad), "first": bad[0] if bad else None,
+               "cycles": plan["cycles"], "seed": SEED, "corner": pvt(corner).tag}
+        try:
+            pred = liberty_sum_fj(lib, r)
+        except LibertyLookupError as err:
+            row["missing"] = str(err)
+        else:
+            row["liberty_fj"] = sum(pred.values())
+            row["deviation"] = row["liberty_fj"] / e["block"] - 1
+        out[f"{r * 1e9:.3g}"] = row
+    return out

@@ -51,7 +51,14 @@ one thread (`set num_threads=1` in its `.spiceinit`: this ngspice otherwise runs
 threads, whatever `OMP_NUM_THREADS` says); every sign-off run works in
 `build/signoff/<check>/<top>/<key>`, the key a digest of its input files and options, so a
 damaged copy and the real cell never share a folder; KLayout's thread count follows the CPUs the
-process may run on (`os.sched_getaffinity`).
+process may run on (`os.sched_getaffinity`). Every ngspice run loads the kit's combined
+model file (`libs.tech/combined/sky130.lib.spice`) without the legacy discrete models
+(RF devices, vpp capacitors, SONOS, SRAM; `corners/*`) and rescap tables that each corner
+section ends with, which no busizer or hd netlist instantiates (`signoff.spice.lean_model_lib`,
+written under `build/models/` named by the kit file's digest): parsing them was 3.5 of the
+3.6 s each run spent before its first time step, and the same decks simulate to the same
+bits at every corner (`tests/test_spice_models.py`; a legacy device such as
+`special_nfet_01v8` stops the run instead of passing unnoticed).
 `.ci/run` runs `make test` and then prints the unmet list as this run rendered it
 (`build/views/reports/unmet.md`), or says that it prints the committed one when the run
 rendered none.
@@ -433,14 +440,19 @@ theirs, and survives when they do not, so neighbouring stages alternate between 
 and a dear cycle (`benchmarks/pipeline_energy.py`: the sized pfal_buf_1 at 10 ns with
 alternating data, 1.15 and 2.47 fJ stage by stage). Ideal sources carry no residue: context 1 puts
 the cell on the cheap side, context 2 on the dear one. A cell's energy is the mean of the
-two, and every limit must hold in both. The **sequence** is eight cycles (plus a
-warm-up) in which every input carries an order-3 de Bruijn cycle of its own
-(`0001 0111` rotated, reversed or inverted), chosen so that every input vector occurs
-and each output toggles as often as random data makes it: a stage's energy depends on
-its inputs' history over more than one cycle. Measured on the default pfal_buf_1 at tt:
-this bench gave 1.850 / 2.494 fJ at 10 / 3.16 ns, the mean inner stage of an 8-stage
-pipeline of 64 random cycles 1.85 / 2.48 fJ, and the old one-context bench with one pass
-over the vectors 1.09 / 1.62 fJ (41 % low); on the sized buf, below.
+two, and every limit must hold in both. The **sequence** (`bench.sequence`) is a de
+Bruijn cycle of order 2 over the cell's input vectors: every ordered pair of vectors (a
+vector after itself included) follows once, 4 cycles for buf, 16 for a two-input cell, 64
+for mux2, ao21, maj3, xor3 and fa, plus a warm-up with the last vector, in both contexts,
+at every ramp, load and corner. A stage's function, delay and energy depend on the cycle
+before through the residues its own rails and its drivers' rails keep: the eight-cycle
+order-3 sequence this replaced applied every vector but not every transition, and missed
+a transition at which pfal_fa_1 fails at tt and 3.16 ns (100 -> 000 in context 2: SUM
+still holds 0.75 V from the 1 before and wins the latch race against the depth-3 SUM_N
+tree); `tests/test_charz_coverage.py` plants that transition and the bench catches it.
+With every pair once, each output toggles in exactly the share of cycles uniform random
+data gives it, and the mean over the cycle is the random-data mean; the worst delay and
+transition are the worst over every pair in both contexts.
 One ngspice session per cell and corner walks the sequence at
 every ramp, at the corner's temperature and VDD (the power clock swings to that VDD),
 with its largest time step a fiftieth of the slowest ramp (the step control sets it in
@@ -448,14 +460,24 @@ the fast blocks; against a fiftieth of the fastest ramp: energies within 0.07 %,
 violations, in half the time) and ngspice's KLU solver (the same steps, energies within
 0.015 %; a single deck on an idle core in 40 % less time, the whole library run beside
 other jobs in about the same).
-It measures energy per cycle (the signed ∫ v·i of the cell's PC and VPWR over
-whole cycles: drawn minus returned), settling (evaluate start to 90 % of the swing),
-swing, the residue left in reset, input capacitance and leakage, and checks every vector
-against the model (1-rail ≥ VDD/2 through the hold and ≥ 0.9 VDD in its second half,
-0-rail ≤ 0.1 VDD, both rails ≤ VDD/2 at the end of wait). A second session per cell and
-corner repeats the specified ramps with 10 fF more on every output rail (the Liberty's
-second load point). It also records PC-to-output delays and transitions, PC's
-capacitance and the setup/hold margins kept. Results go to `build/charz/*.json` for the
+It measures the cell's **dissipation per cycle**: the signed ∫ v·i of its own PC and
+VPWR (drawn minus returned), plus the energy that flows in through its input pins, minus
+what flows out through its output pins, every term over the same whole cycle, with 0 V
+ammeters between the cell and its drivers and loads (conv's window starts at the start
+of its wait, where its static D changes, so every D change is measured). That is the heat
+the cell makes: it is never negative and adds up exactly over any partition of a block.
+What the cell's own PC draws is not a property of the cell: about 2 fJ per buf input pair
+and 9–10 fJ per fa input flows back to the driver every cycle through the trees'
+gate-channel capacitance, so an x2 cell's own net read −1.4 fJ (pfal_and2_2 at 10 ns)
+while it dissipates +3.8 fJ; the own figure is kept beside it for information. It also
+measures settling (evaluate start to 90 % of the swing), swing, the residue left in
+reset, input capacitance and leakage, and checks every vector against the model (1-rail
+≥ VDD/2 through the hold and ≥ 0.9 VDD in its second half, 0-rail ≤ 0.1 VDD, both rails
+≤ VDD/2 at the end of wait). A second session per cell and corner repeats the specified
+ramps with 10 fF more on every output rail (the Liberty's second load point), at the
+ramps where the load stage alone works (a ramp the load stage fails is cut from the
+Liberty whatever a heavier load does). It also records PC-to-output delays and
+transitions, PC's capacitance and the setup/hold margins kept. Results go to `build/charz/*.json` for the
 Liberty writer; `reports/characterisation.md` is the committed summary.
 
 Ramps are fixed at 1, 3.16 and 10 ns; the library is specified for 3.16 ns and slower.
@@ -615,8 +637,15 @@ simulated cells; nothing there is typed by hand.
   - Data rails have `setup_rising` / `hold_rising` against PC: the margins the pipeline
     bench kept and verified (input rail at 50 % before/after PC at 50 %), not a searched
     minimum — conservative.
-  - Energy per cycle (PC + VPWR, drawn minus returned, mean over vectors) is the PC pin's
-    `rise_power` (pJ); `fall_power` is 0 because the recovery is already netted out. Pin
+  - The energy is the cell's dissipation per cycle (own PC and VPWR + in − out, see
+    "Power clock"), tabled like the delays over PC's transition × the load, as
+    `internal_power` on the output pins related to PC: in every cycle exactly one rail of
+    each output pair rises, so each rail's `rise_power` is the cell's dissipation over its
+    output pairs and a cycle counts it once per pair; `fall_power` is 0 (pJ). PC itself
+    carries none (it would count twice). The sense latch's is per change of Q, on its
+    preset (A, `rise_power`) and clear (A_N, `fall_power`) arcs: what it spends over the
+    bench's sequence over the number of changes of Q. Nothing is printed below zero: the
+    writer refuses a negative dissipation. Pin
     capacitances are measured charge over swing; `cell_leakage_power` is the latched hold
     state's. The sense latch has preset (A→Q) and clear (A_N→Q) arcs; inv_1, buf_1, buf_4
     have combinational tables over input slew (0.05/0.2/1 ns) × load (2/10/50 fF)

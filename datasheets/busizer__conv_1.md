@@ -23,17 +23,17 @@
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 0.73 | – | 0.97 | 1.80 | 0.034 | 0.501 | pass |
-| tt_025C_1v80 | 3.16 | -0.38 | 1.92 | 2.95 | 1.80 | 0.038 | 0.501 | pass |
-| tt_025C_1v80 | 10 | -0.44 | 0.33 | 9.22 | 1.80 | 0.035 | 0.501 | pass |
-| ss_100C_1v60 | 3.16 | 0.08 | 2.96 | 2.98 | 1.60 | 0.098 | 2.990 | pass |
-| ss_100C_1v60 | 10 | -0.32 | 0.67 | 9.24 | 1.60 | 0.121 | 2.990 | pass |
-| ff_n40C_1v95 | 3.16 | -0.69 | 1.19 | 2.94 | 1.95 | 0.017 | 0.119 | pass |
-| ff_n40C_1v95 | 10 | 0.03 | 0.67 | 9.20 | 1.95 | 0.017 | 0.119 | pass |
+| tt_025C_1v80 | 1 (not specified) | 4.65 | – | 0.97 | 1.80 | 0.034 | 0.501 | pass |
+| tt_025C_1v80 | 3.16 | 3.44 | 5.73 | 2.95 | 1.80 | 0.038 | 0.501 | pass |
+| tt_025C_1v80 | 10 | 3.47 | 4.22 | 9.22 | 1.80 | 0.034 | 0.501 | pass |
+| ss_100C_1v60 | 3.16 | 3.08 | 5.94 | 2.98 | 1.60 | 0.098 | 2.990 | pass |
+| ss_100C_1v60 | 10 | 2.65 | 3.62 | 9.24 | 1.60 | 0.121 | 2.990 | pass |
+| ff_n40C_1v95 | 3.16 | 3.91 | 5.77 | 2.94 | 1.95 | 0.017 | 0.119 | pass |
+| ff_n40C_1v95 | 10 | 4.99 | 5.57 | 9.20 | 1.95 | 0.017 | 0.119 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -20,25 +20,25 @@
 |---|---|---|---|
 | A | input | signal | 1.69 |
 | A_N | input | signal | 1.35 |
-| B | input | signal | 1.24 |
+| B | input | signal | 1.30 |
 | B_N | input | signal | 1.83 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 12.41 |
+| PC | input | clock | 12.17 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 8.17 | – | 0.98 | 1.80 | 0.131 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 6.00 | 13.67 | 2.95 | 1.80 | 0.146 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 5.18 | 10.13 | 9.20 | 1.80 | 0.112 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 5.28 | 13.40 | 2.97 | 1.60 | 0.411 | 2.311 | pass |
-| ss_100C_1v60 | 10 | 4.08 | 8.56 | 9.21 | 1.60 | 0.490 | 2.311 | pass |
-| ff_n40C_1v95 | 3.16 | 7.10 | 14.74 | 2.94 | 1.95 | 0.071 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 6.76 | 12.05 | 9.19 | 1.95 | 0.042 | 0.108 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.48 | – | 0.98 | 1.80 | 0.131 | 0.411 | pass |
+| tt_025C_1v80 | 3.16 | 4.32 | 11.80 | 2.95 | 1.80 | 0.145 | 0.411 | pass |
+| tt_025C_1v80 | 10 | 3.42 | 8.30 | 9.20 | 1.80 | 0.112 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 4.07 | 11.78 | 2.97 | 1.60 | 0.411 | 2.311 | pass |
+| ss_100C_1v60 | 10 | 2.88 | 7.23 | 9.21 | 1.60 | 0.490 | 2.311 | pass |
+| ff_n40C_1v95 | 3.16 | 4.74 | 12.29 | 2.94 | 1.95 | 0.071 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.17 | 9.48 | 9.19 | 1.95 | 0.042 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -56,8 +56,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__and2_1, kit, activity 0.5 | 6.26 | 87 avg, 114 max | 4.59 |
 | sky130_fd_sc_hd__and2_1, extracted, activity 1 | 6.26 | 124 avg, 157 max | 13.03 |
 | sky130_fd_sc_hd__and2_1, extracted, activity 0.5 | 6.26 | 125 avg, 153 max | 6.57 |
-| busizer__pfal_and2_1 | 22.52 | valid 2948 after evaluate starts (settling) | 6.00 (3.91-9.73) |
-| ratio | 3.60x | | 0.91x |
+| busizer__pfal_and2_1 | 22.52 | valid 2950 after evaluate starts (settling) | 4.32 (3.35-5.47) |
+| ratio | 3.60x | | 0.66x |
 
 ## Layout
 

@@ -19,26 +19,26 @@
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
 | A | input | signal | 1.07 |
-| A_N | input | signal | 1.51 |
-| B | input | signal | 1.03 |
-| B_N | input | signal | 1.46 |
+| A_N | input | signal | 1.52 |
+| B | input | signal | 1.07 |
+| B_N | input | signal | 1.47 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 19.25 |
+| PC | input | clock | 19.17 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 5.00 | – | 0.98 | 1.81 | 0.214 | 0.792 | pass |
-| tt_025C_1v80 | 3.16 | 0.37 | 8.01 | 2.96 | 1.80 | 0.265 | 0.792 | pass |
-| tt_025C_1v80 | 10 | -1.45 | 3.39 | 9.23 | 1.80 | 0.245 | 0.792 | pass |
-| ss_100C_1v60 | 3.16 | 1.94 | 10.31 | 2.98 | 1.60 | 0.671 | 4.519 | pass |
-| ss_100C_1v60 | 10 | -0.59 | 3.91 | 9.25 | 1.60 | 0.804 | 4.519 | pass |
-| ff_n40C_1v95 | 3.16 | -0.79 | 6.71 | 2.95 | 1.95 | 0.136 | 0.191 | pass |
-| ff_n40C_1v95 | 10 | -2.29 | 2.97 | 9.21 | 1.95 | 0.082 | 0.191 | pass |
+| tt_025C_1v80 | 1 (not specified) | 9.70 | – | 0.98 | 1.81 | 0.214 | 0.792 | pass |
+| tt_025C_1v80 | 3.16 | 5.44 | 12.51 | 2.97 | 1.80 | 0.265 | 0.792 | pass |
+| tt_025C_1v80 | 10 | 3.79 | 8.22 | 9.24 | 1.80 | 0.245 | 0.792 | pass |
+| ss_100C_1v60 | 3.16 | 5.64 | 13.22 | 2.98 | 1.60 | 0.670 | 4.519 | pass |
+| ss_100C_1v60 | 10 | 3.43 | 7.54 | 9.26 | 1.60 | 0.803 | 4.519 | pass |
+| ff_n40C_1v95 | 3.16 | 5.50 | 12.47 | 2.96 | 1.95 | 0.136 | 0.191 | pass |
+| ff_n40C_1v95 | 10 | 4.14 | 8.94 | 9.24 | 1.95 | 0.082 | 0.191 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

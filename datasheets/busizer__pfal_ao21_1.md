@@ -22,34 +22,34 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A1 | input | signal | 1.05 |
-| A1_N | input | signal | 1.35 |
-| A2 | input | signal | 1.07 |
-| A2_N | input | signal | 1.21 |
-| B1 | input | signal | 1.86 |
-| B1_N | input | signal | 1.28 |
+| A1 | input | signal | 1.06 |
+| A1_N | input | signal | 1.34 |
+| A2 | input | signal | 1.06 |
+| A2_N | input | signal | 1.22 |
+| B1 | input | signal | 1.85 |
+| B1_N | input | signal | 1.29 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 13.62 |
+| PC | input | clock | 13.64 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 10.62 | – | 0.99 | 1.80 | 0.328 | 0.420 | pass |
-| tt_025C_1v80 | 3.16 | 7.41 | 16.26 | 2.94 | 1.80 | 0.306 | 0.420 | pass |
-| tt_025C_1v80 | 10 | 6.35 | 11.76 | 9.17 | 1.80 | 0.189 | 0.420 | pass |
-| ss_100C_1v60 | 3.16 | 6.57 | 16.30 | 2.96 | 1.60 | 0.771 | 2.310 | pass |
-| ss_100C_1v60 | 10 | 4.99 | 9.89 | 9.18 | 1.60 | 0.784 | 2.310 | pass |
-| ff_n40C_1v95 | 3.16 | 8.58 | 17.24 | 2.93 | 1.95 | 0.130 | 0.120 | pass |
-| ff_n40C_1v95 | 10 | 7.97 | 13.88 | 9.17 | 1.95 | 0.077 | 0.120 | pass |
+| tt_025C_1v80 | 1 (not specified) | 9.51 | – | 1.17 | 1.80 | 0.491 | 0.420 | FAIL |
+| tt_025C_1v80 | 3.16 | 6.24 | 14.76 | 2.94 | 1.80 | 0.350 | 0.420 | pass |
+| tt_025C_1v80 | 10 | 5.11 | 10.28 | 9.17 | 1.80 | 0.246 | 0.420 | pass |
+| ss_100C_1v60 | 3.16 | 5.77 | 15.13 (FAIL) | 2.96 | 1.60 | 0.922 | 2.310 | pass |
+| ss_100C_1v60 | 10 | 4.14 | 8.93 | 9.18 | 1.60 | 0.840 | 2.310 | pass |
+| ff_n40C_1v95 | 3.16 | 7.11 | 15.39 | 2.93 | 1.95 | 0.190 | 0.120 | pass |
+| ff_n40C_1v95 | 10 | 6.53 | 12.03 | 9.17 | 1.95 | 0.076 | 0.120 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
+- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Beside the static sky130_fd_sc_hd__a21o_1 (comparison only)
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__a21o_1, kit, activity 0.5 | 7.51 | 80 avg, 126 max | 5.53 |
 | sky130_fd_sc_hd__a21o_1, extracted, activity 1 | 7.51 | 114 avg, 201 max | 15.04 |
 | sky130_fd_sc_hd__a21o_1, extracted, activity 0.5 | 7.51 | 117 avg, 204 max | 7.82 |
-| busizer__pfal_ao21_1 | 27.53 | valid 2939 after evaluate starts (settling) | 7.41 (4.67-11.81) |
-| ratio | 3.67x | | 0.95x |
+| busizer__pfal_ao21_1 | 27.53 | valid 2941 after evaluate starts (settling) | 6.24 (4.85-9.08) |
+| ratio | 3.67x | | 0.80x |
 
 ## Layout
 

@@ -22,29 +22,29 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A1 | input | signal | 1.51 |
-| A1_N | input | signal | 1.62 |
-| A2 | input | signal | 1.82 |
-| A2_N | input | signal | 1.37 |
+| A1 | input | signal | 1.52 |
+| A1_N | input | signal | 1.61 |
+| A2 | input | signal | 1.80 |
+| A2_N | input | signal | 1.40 |
 | B1 | input | signal | 1.67 |
-| B1_N | input | signal | 1.97 |
+| B1_N | input | signal | 1.98 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 20.39 |
+| PC | input | clock | 20.34 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.33 | – | 1.01 | 1.81 | 0.259 | 0.554 | pass |
-| tt_025C_1v80 | 3.16 | 4.16 | 12.97 | 2.97 | 1.80 | 0.302 | 0.554 | pass |
-| tt_025C_1v80 | 10 | 2.22 | 7.61 | 9.22 | 1.80 | 0.271 | 0.554 | pass |
-| ss_100C_1v60 | 3.16 | 4.98 | 14.62 | 3.00 | 1.60 | 0.730 | 2.928 | pass |
-| ss_100C_1v60 | 10 | 2.32 | 7.41 | 9.25 | 1.60 | 0.848 | 2.928 | pass |
-| ff_n40C_1v95 | 3.16 | 3.54 | 12.15 | 2.96 | 1.95 | 0.153 | 0.160 | pass |
-| ff_n40C_1v95 | 10 | 1.97 | 7.83 | 9.21 | 1.95 | 0.105 | 0.160 | pass |
+| tt_025C_1v80 | 1 (not specified) | 12.48 | – | 1.01 | 1.81 | 0.260 | 0.554 | pass |
+| tt_025C_1v80 | 3.16 | 7.46 | 15.82 | 2.97 | 1.80 | 0.303 | 0.554 | pass |
+| tt_025C_1v80 | 10 | 5.54 | 10.61 | 9.23 | 1.80 | 0.272 | 0.554 | pass |
+| ss_100C_1v60 | 3.16 | 7.63 | 16.75 | 3.00 | 1.60 | 0.731 | 2.928 | pass |
+| ss_100C_1v60 | 10 | 5.06 | 9.86 | 9.25 | 1.60 | 0.848 | 2.928 | pass |
+| ff_n40C_1v95 | 3.16 | 7.47 | 15.67 | 2.96 | 1.95 | 0.153 | 0.160 | pass |
+| ff_n40C_1v95 | 10 | 5.93 | 11.42 | 9.22 | 1.95 | 0.104 | 0.160 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -24,17 +24,17 @@
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 3.50 | – | 0.97 | 1.80 | 0.037 | 0.312 | pass |
-| tt_025C_1v80 | 3.16 | 2.21 | 9.34 | 2.94 | 1.80 | 0.046 | 0.312 | pass |
-| tt_025C_1v80 | 10 | 1.63 | 6.46 | 9.17 | 1.80 | 0.054 | 0.312 | pass |
-| ss_100C_1v60 | 3.16 | 2.21 | 9.60 | 2.96 | 1.60 | 0.109 | 1.913 | pass |
-| ss_100C_1v60 | 10 | 1.47 | 5.74 | 9.20 | 1.60 | 0.146 | 1.913 | pass |
-| ff_n40C_1v95 | 3.16 | 2.42 | 9.68 | 2.93 | 1.95 | 0.029 | 0.076 | pass |
-| ff_n40C_1v95 | 10 | 1.90 | 7.26 | 9.16 | 1.95 | 0.015 | 0.076 | pass |
+| tt_025C_1v80 | 1 (not specified) | 2.79 | – | 0.97 | 1.80 | 0.037 | 0.312 | pass |
+| tt_025C_1v80 | 3.16 | 1.47 | 8.24 | 2.94 | 1.80 | 0.046 | 0.312 | pass |
+| tt_025C_1v80 | 10 | 0.88 | 5.42 | 9.17 | 1.80 | 0.053 | 0.312 | pass |
+| ss_100C_1v60 | 3.16 | 1.68 | 8.88 | 2.96 | 1.60 | 0.109 | 1.913 | pass |
+| ss_100C_1v60 | 10 | 0.95 | 5.06 | 9.20 | 1.60 | 0.145 | 1.913 | pass |
+| ff_n40C_1v95 | 3.16 | 1.55 | 8.40 | 2.93 | 1.95 | 0.029 | 0.076 | pass |
+| ff_n40C_1v95 | 10 | 1.02 | 6.00 | 9.16 | 1.95 | 0.016 | 0.076 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -52,8 +52,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__buf_1, kit, activity 0.5 | 3.75 | 59 avg, 66 max | 4.09 |
 | sky130_fd_sc_hd__buf_1, extracted, activity 1 | 3.75 | 87 avg, 100 max | 11.65 |
 | sky130_fd_sc_hd__buf_1, extracted, activity 0.5 | 3.75 | 87 avg, 97 max | 5.82 |
-| busizer__pfal_buf_1 | 17.52 | valid 2938 after evaluate starts (settling) | 2.21 (0.76-4.47) |
-| ratio | 4.67x | | 0.38x |
+| busizer__pfal_buf_1 | 17.52 | valid 2938 after evaluate starts (settling) | 1.47 (0.61-2.32) |
+| ratio | 4.67x | | 0.25x |
 
 ## Layout
 

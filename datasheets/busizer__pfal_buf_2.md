@@ -20,21 +20,21 @@
 | A_N | input | signal | 3.69 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 21.60 |
+| PC | input | clock | 21.59 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 5.43 | – | 0.98 | 1.81 | 0.032 | 0.812 | pass |
-| tt_025C_1v80 | 3.16 | 2.09 | 8.51 | 2.95 | 1.80 | 0.039 | 0.812 | pass |
-| tt_025C_1v80 | 10 | 0.55 | 5.05 | 9.19 | 1.80 | 0.045 | 0.812 | pass |
-| ss_100C_1v60 | 3.16 | 2.45 | 8.68 | 2.97 | 1.60 | 0.086 | 4.648 | pass |
-| ss_100C_1v60 | 10 | 0.68 | 4.55 | 9.21 | 1.60 | 0.111 | 4.648 | pass |
-| ff_n40C_1v95 | 3.16 | 1.64 | 8.38 | 2.94 | 1.95 | 0.027 | 0.193 | pass |
-| ff_n40C_1v95 | 10 | 0.31 | 5.32 | 9.18 | 1.95 | 0.017 | 0.193 | pass |
+| tt_025C_1v80 | 1 (not specified) | 7.04 | – | 0.98 | 1.81 | 0.032 | 0.812 | pass |
+| tt_025C_1v80 | 3.16 | 3.70 | 9.67 | 2.95 | 1.80 | 0.039 | 0.812 | pass |
+| tt_025C_1v80 | 10 | 2.26 | 6.33 | 9.19 | 1.80 | 0.044 | 0.812 | pass |
+| ss_100C_1v60 | 3.16 | 3.78 | 9.66 | 2.97 | 1.60 | 0.086 | 4.648 | pass |
+| ss_100C_1v60 | 10 | 2.10 | 5.66 | 9.21 | 1.60 | 0.112 | 4.648 | pass |
+| ff_n40C_1v95 | 3.16 | 3.56 | 9.79 | 2.94 | 1.95 | 0.027 | 0.193 | pass |
+| ff_n40C_1v95 | 10 | 2.31 | 6.85 | 9.18 | 1.95 | 0.017 | 0.193 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

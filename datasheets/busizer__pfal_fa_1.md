@@ -22,35 +22,35 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 4.17 |
+| A | input | signal | 4.19 |
 | A_N | input | signal | 3.67 |
-| B | input | signal | 6.03 |
-| B_N | input | signal | 6.23 |
-| CIN | input | signal | 5.06 |
+| B | input | signal | 6.04 |
+| B_N | input | signal | 6.38 |
+| CIN | input | signal | 5.14 |
 | CIN_N | input | signal | 4.76 |
 | COUT | output | signal | – |
 | COUT_N | output | signal | – |
 | SUM | output | signal | – |
 | SUM_N | output | signal | – |
-| PC | input | clock | 34.27 |
+| PC | input | clock | 36.20 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 38.11 | – | 1.41 | -1.78 | 0.524 | 0.684 | FAIL |
-| tt_025C_1v80 | 3.16 | 28.08 | 45.06 (FAIL) | 3.19 | 1.80 | 1.202 | 0.684 | pass |
-| tt_025C_1v80 | 10 | 24.45 | 33.38 | 9.16 | 1.80 | 0.687 | 0.684 | pass |
-| ss_100C_1v60 | 3.16 | 29.69 | 43.56 (FAIL) | 3.23 | -1.60 | 0.780 | 3.990 | FAIL |
-| ss_100C_1v60 | 10 | 18.66 | 28.77 | 9.18 | 1.60 | 2.396 | 3.990 | pass |
-| ff_n40C_1v95 | 3.16 | 32.46 | 47.96 | 2.93 | 1.95 | 0.481 | 0.207 | pass |
-| ff_n40C_1v95 | 10 | 32.37 | 40.53 | 9.14 | 1.95 | 0.251 | 0.207 | pass |
+| tt_025C_1v80 | 1 (not specified) | 32.82 | – | 1.41 | -1.78 | 0.519 | 0.684 | FAIL |
+| tt_025C_1v80 | 3.16 | 25.03 | – | 3.32 | -1.79 | 1.380 | 0.684 | FAIL |
+| tt_025C_1v80 | 10 | 18.51 | 27.24 | 9.17 | 1.80 | 0.960 | 0.684 | pass |
+| ss_100C_1v60 | 3.16 | 23.12 | – | 3.54 | -1.60 | 1.249 | 3.990 | FAIL |
+| ss_100C_1v60 | 10 | 14.13 | 24.25 | 9.36 | 1.60 | 3.209 | 3.990 | pass |
+| ff_n40C_1v95 | 3.16 | 25.71 | 40.67 | 2.93 | 1.95 | 0.738 | 0.207 | pass |
+| ff_n40C_1v95 | 10 | 25.22 | 32.87 | 9.16 | 1.95 | 0.347 | 0.207 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
-- tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
+- tt_025C_1v80: PC transition 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 - ss_100C_1v60: PC transition 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
@@ -64,8 +64,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__fa_1, kit, activity 0.5 | 20.02 | 174 avg, 342 max | 10.64 |
 | sky130_fd_sc_hd__fa_1, extracted, activity 1 | 20.02 | 336 avg, 621 max | 27.51 |
 | sky130_fd_sc_hd__fa_1, extracted, activity 0.5 | 20.02 | 284 avg, 618 max | 16.64 |
-| busizer__pfal_fa_1 | 90.09 | valid 3194 after evaluate starts (settling) | 28.08 (17.17-65.74) |
-| ratio | 4.50x | | 1.69x |
+| busizer__pfal_fa_1 | 90.09 | valid 3323 after evaluate starts (settling) | 25.03 (15.34-36.60) |
+| ratio | 4.50x | | 1.50x |
 
 ## Layout
 

@@ -22,31 +22,31 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 3.40 |
+| A | input | signal | 3.35 |
 | A_N | input | signal | 3.36 |
-| B | input | signal | 6.08 |
-| B_N | input | signal | 5.52 |
-| CIN | input | signal | 4.46 |
-| CIN_N | input | signal | 4.49 |
+| B | input | signal | 6.00 |
+| B_N | input | signal | 5.62 |
+| CIN | input | signal | 4.51 |
+| CIN_N | input | signal | 4.46 |
 | COUT | output | signal | – |
 | COUT_N | output | signal | – |
 | SUM | output | signal | – |
 | SUM_N | output | signal | – |
-| PC | input | clock | 47.22 |
+| PC | input | clock | 47.18 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 31.99 | – | 1.14 | 1.81 | 0.425 | 1.624 | FAIL |
-| tt_025C_1v80 | 3.16 | 15.14 | 33.57 | 2.95 | 1.80 | 0.528 | 1.624 | pass |
-| tt_025C_1v80 | 10 | 8.71 | 19.03 | 9.19 | 1.80 | 0.557 | 1.624 | pass |
-| ss_100C_1v60 | 3.16 | 17.29 | 37.49 (FAIL) | 3.07 | 1.60 | 1.058 | 9.151 | pass |
-| ss_100C_1v60 | 10 | 8.56 | 18.77 | 9.20 | 1.60 | 1.479 | 9.151 | pass |
-| ff_n40C_1v95 | 3.16 | 14.37 | 31.79 | 2.94 | 1.95 | 0.274 | 0.416 | pass |
-| ff_n40C_1v95 | 10 | 9.72 | 20.91 | 9.18 | 1.95 | 0.197 | 0.416 | pass |
+| tt_025C_1v80 | 1 (not specified) | 38.55 | – | 1.15 | 1.81 | 0.444 | 1.624 | FAIL |
+| tt_025C_1v80 | 3.16 | 22.00 | 40.21 | 2.96 | 1.80 | 0.590 | 1.624 | pass |
+| tt_025C_1v80 | 10 | 15.54 | 25.69 | 9.22 | 1.80 | 0.586 | 1.624 | pass |
+| ss_100C_1v60 | 3.16 | 22.87 | 42.74 (FAIL) | 3.09 | 1.60 | 1.081 | 9.151 | pass |
+| ss_100C_1v60 | 10 | 14.14 | 24.23 | 9.24 | 1.60 | 1.540 | 9.151 | pass |
+| ff_n40C_1v95 | 3.16 | 22.28 | 39.54 | 2.95 | 1.95 | 0.302 | 0.416 | pass |
+| ff_n40C_1v95 | 10 | 17.60 | 28.67 | 9.20 | 1.95 | 0.208 | 0.416 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

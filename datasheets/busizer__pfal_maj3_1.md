@@ -24,27 +24,27 @@
 |---|---|---|---|
 | A | input | signal | 1.52 |
 | A_N | input | signal | 1.70 |
-| B | input | signal | 2.81 |
-| B_N | input | signal | 2.71 |
-| C | input | signal | 1.23 |
-| C_N | input | signal | 1.21 |
+| B | input | signal | 2.84 |
+| B_N | input | signal | 2.75 |
+| C | input | signal | 1.25 |
+| C_N | input | signal | 1.22 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 17.63 |
+| PC | input | clock | 17.30 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 24.39 | – | 1.22 | -1.79 | 0.509 | 0.428 | FAIL |
-| tt_025C_1v80 | 3.16 | 12.72 | 20.77 | 2.94 | 1.80 | 0.523 | 0.428 | pass |
-| tt_025C_1v80 | 10 | 11.14 | 15.65 | 9.16 | 1.80 | 0.273 | 0.428 | pass |
-| ss_100C_1v60 | 3.16 | 10.34 | 19.97 (FAIL) | 3.15 | 1.60 | 1.190 | 2.342 | pass |
-| ss_100C_1v60 | 10 | 7.81 | 12.54 | 9.18 | 1.60 | 0.891 | 2.342 | pass |
-| ff_n40C_1v95 | 3.16 | 15.76 | 22.93 | 2.93 | 1.95 | 0.270 | 0.126 | pass |
-| ff_n40C_1v95 | 10 | 15.72 | 19.85 | 9.15 | 1.95 | 0.093 | 0.126 | pass |
+| tt_025C_1v80 | 1 (not specified) | 20.89 | – | 1.23 | -1.80 | 0.514 | 0.428 | FAIL |
+| tt_025C_1v80 | 3.16 | 10.32 | 18.37 | 2.95 | 1.80 | 0.739 | 0.428 | pass |
+| tt_025C_1v80 | 10 | 8.49 | 12.98 | 9.18 | 1.80 | 0.433 | 0.428 | pass |
+| ss_100C_1v60 | 3.16 | 8.68 | 18.40 (FAIL) | 3.19 | 1.60 | 1.291 | 2.342 | pass |
+| ss_100C_1v60 | 10 | 6.04 | 10.86 | 9.19 | 1.60 | 1.208 | 2.342 | pass |
+| ff_n40C_1v95 | 3.16 | 12.89 | 19.66 | 2.94 | 1.95 | 0.449 | 0.126 | pass |
+| ff_n40C_1v95 | 10 | 12.66 | 16.17 | 9.17 | 1.95 | 0.164 | 0.126 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__maj3_1, kit, activity 0.5 | 10.01 | 139 avg, 225 max | 5.86 |
 | sky130_fd_sc_hd__maj3_1, extracted, activity 1 | 10.01 | 214 avg, 402 max | 16.49 |
 | sky130_fd_sc_hd__maj3_1, extracted, activity 0.5 | 10.01 | 221 avg, 410 max | 8.64 |
-| busizer__pfal_maj3_1 | 32.53 | valid 2942 after evaluate starts (settling) | 12.72 (6.22-37.15) |
-| ratio | 3.25x | | 1.47x |
+| busizer__pfal_maj3_1 | 32.53 | valid 2945 after evaluate starts (settling) | 10.32 (6.67-13.99) |
+| ratio | 3.25x | | 1.19x |
 
 ## Layout
 

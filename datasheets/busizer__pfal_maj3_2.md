@@ -22,34 +22,34 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.84 |
+| A | input | signal | 1.83 |
 | A_N | input | signal | 1.29 |
-| B | input | signal | 2.87 |
-| B_N | input | signal | 3.04 |
-| C | input | signal | 1.28 |
-| C_N | input | signal | 1.29 |
+| B | input | signal | 2.90 |
+| B_N | input | signal | 3.08 |
+| C | input | signal | 1.30 |
+| C_N | input | signal | 1.30 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 22.66 |
+| PC | input | clock | 22.42 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 15.47 | – | 1.09 | 1.82 | 0.329 | 0.432 | pass |
-| tt_025C_1v80 | 3.16 | 7.74 | 18.28 | 3.01 | 1.81 | 0.391 | 0.432 | pass |
-| tt_025C_1v80 | 10 | 4.85 | 10.98 | 9.26 | 1.80 | 0.314 | 0.432 | pass |
-| ss_100C_1v60 | 3.16 | 8.60 | 19.95 | 3.04 | 1.61 | 0.884 | 2.365 | pass |
-| ss_100C_1v60 | 10 | 4.51 | 10.31 | 9.28 | 1.60 | 1.059 | 2.365 | pass |
-| ff_n40C_1v95 | 3.16 | 7.61 | 18.00 | 2.99 | 1.96 | 0.174 | 0.130 | pass |
-| ff_n40C_1v95 | 10 | 5.65 | 12.35 | 9.24 | 1.95 | 0.127 | 0.130 | pass |
+| tt_025C_1v80 | 1 (not specified) | 17.83 | – | 1.11 | 1.82 | 0.373 | 0.432 | FAIL |
+| tt_025C_1v80 | 3.16 | 10.36 | 20.57 | 3.01 | 1.81 | 0.424 | 0.432 | pass |
+| tt_025C_1v80 | 10 | 7.44 | 13.31 | 9.27 | 1.80 | 0.368 | 0.432 | pass |
+| ss_100C_1v60 | 3.16 | 10.84 | 21.78 (FAIL) | 3.06 | 1.61 | 0.961 | 2.365 | pass |
+| ss_100C_1v60 | 10 | 6.81 | 12.39 | 9.30 | 1.60 | 1.192 | 2.365 | pass |
+| ff_n40C_1v95 | 3.16 | 10.40 | 20.47 | 2.99 | 1.95 | 0.208 | 0.130 | pass |
+| ff_n40C_1v95 | 10 | 8.20 | 14.65 | 9.25 | 1.95 | 0.126 | 0.130 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
+- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Layout

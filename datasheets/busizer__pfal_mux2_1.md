@@ -22,29 +22,29 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.66 |
-| A0_N | input | signal | 1.71 |
-| A1 | input | signal | 1.38 |
-| A1_N | input | signal | 1.25 |
+| A0 | input | signal | 1.77 |
+| A0_N | input | signal | 1.64 |
+| A1 | input | signal | 1.33 |
+| A1_N | input | signal | 1.32 |
 | S | input | signal | 1.35 |
-| S_N | input | signal | 1.82 |
+| S_N | input | signal | 1.83 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 14.68 |
+| PC | input | clock | 14.36 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 11.73 | – | 1.03 | 1.80 | 0.290 | 0.421 | pass |
-| tt_025C_1v80 | 3.16 | 8.87 | 16.58 | 2.94 | 1.80 | 0.205 | 0.421 | pass |
-| tt_025C_1v80 | 10 | 7.98 | 12.60 | 9.16 | 1.80 | 0.181 | 0.421 | pass |
-| ss_100C_1v60 | 3.16 | 7.50 | 16.10 | 2.96 | 1.60 | 0.651 | 2.347 | pass |
-| ss_100C_1v60 | 10 | 5.88 | 10.41 | 9.17 | 1.60 | 0.557 | 2.347 | pass |
-| ff_n40C_1v95 | 3.16 | 10.67 | 17.94 | 2.93 | 1.95 | 0.089 | 0.117 | pass |
-| ff_n40C_1v95 | 10 | 10.64 | 15.19 | 9.15 | 1.95 | 0.053 | 0.117 | pass |
+| tt_025C_1v80 | 1 (not specified) | 9.62 | – | 1.04 | 1.80 | 0.310 | 0.421 | FAIL |
+| tt_025C_1v80 | 3.16 | 6.67 | 14.46 | 2.94 | 1.80 | 0.213 | 0.421 | pass |
+| tt_025C_1v80 | 10 | 5.64 | 10.38 | 9.16 | 1.80 | 0.188 | 0.421 | pass |
+| ss_100C_1v60 | 3.16 | 6.06 | 14.65 | 2.96 | 1.60 | 0.655 | 2.347 | pass |
+| ss_100C_1v60 | 10 | 4.41 | 8.96 | 9.17 | 1.60 | 0.557 | 2.347 | pass |
+| ff_n40C_1v95 | 3.16 | 7.68 | 15.17 | 2.93 | 1.95 | 0.095 | 0.117 | pass |
+| ff_n40C_1v95 | 10 | 7.36 | 12.23 | 9.15 | 1.95 | 0.053 | 0.117 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__mux2_1, kit, activity 0.5 | 11.26 | 141 avg, 204 max | 5.94 |
 | sky130_fd_sc_hd__mux2_1, extracted, activity 1 | 11.26 | 209 avg, 351 max | 16.26 |
 | sky130_fd_sc_hd__mux2_1, extracted, activity 0.5 | 11.26 | 210 avg, 330 max | 9.03 |
-| busizer__pfal_mux2_1 | 27.53 | valid 2936 after evaluate starts (settling) | 8.87 (5.57-16.76) |
-| ratio | 2.44x | | 0.98x |
+| busizer__pfal_mux2_1 | 27.53 | valid 2937 after evaluate starts (settling) | 6.67 (4.98-7.90) |
+| ratio | 2.44x | | 0.74x |
 
 ## Layout
 

@@ -22,29 +22,29 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A0 | input | signal | 1.87 |
-| A0_N | input | signal | 1.73 |
-| A1 | input | signal | 1.41 |
-| A1_N | input | signal | 1.26 |
+| A0 | input | signal | 1.96 |
+| A0_N | input | signal | 1.66 |
+| A1 | input | signal | 1.35 |
+| A1_N | input | signal | 1.34 |
 | S | input | signal | 1.35 |
 | S_N | input | signal | 1.70 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 21.55 |
+| PC | input | clock | 21.49 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 8.95 | – | 1.01 | 1.81 | 0.178 | 0.805 | pass |
-| tt_025C_1v80 | 3.16 | 3.63 | 11.38 | 2.96 | 1.80 | 0.204 | 0.805 | pass |
-| tt_025C_1v80 | 10 | 1.62 | 6.42 | 9.21 | 1.80 | 0.244 | 0.805 | pass |
-| ss_100C_1v60 | 3.16 | 4.73 | 13.13 | 2.98 | 1.60 | 0.569 | 4.574 | pass |
-| ss_100C_1v60 | 10 | 1.91 | 6.42 | 9.22 | 1.60 | 0.677 | 4.574 | pass |
-| ff_n40C_1v95 | 3.16 | 2.86 | 10.47 | 2.94 | 1.95 | 0.118 | 0.199 | pass |
-| ff_n40C_1v95 | 10 | 1.27 | 6.58 | 9.20 | 1.95 | 0.081 | 0.199 | pass |
+| tt_025C_1v80 | 1 (not specified) | 12.39 | – | 1.02 | 1.81 | 0.178 | 0.805 | pass |
+| tt_025C_1v80 | 3.16 | 7.20 | 14.66 | 2.96 | 1.80 | 0.206 | 0.805 | pass |
+| tt_025C_1v80 | 10 | 5.25 | 9.80 | 9.21 | 1.80 | 0.247 | 0.805 | pass |
+| ss_100C_1v60 | 3.16 | 7.55 | 15.71 | 2.98 | 1.60 | 0.574 | 4.574 | pass |
+| ss_100C_1v60 | 10 | 4.85 | 9.16 | 9.24 | 1.60 | 0.682 | 4.574 | pass |
+| ff_n40C_1v95 | 3.16 | 7.18 | 14.46 | 2.95 | 1.95 | 0.119 | 0.199 | pass |
+| ff_n40C_1v95 | 10 | 5.66 | 10.65 | 9.20 | 1.95 | 0.081 | 0.199 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -21,24 +21,24 @@
 | A | input | signal | 1.51 |
 | A_N | input | signal | 1.59 |
 | B | input | signal | 1.79 |
-| B_N | input | signal | 1.37 |
+| B_N | input | signal | 1.39 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 12.41 |
+| PC | input | clock | 12.42 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 8.32 | – | 0.98 | 1.80 | 0.136 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 5.95 | 13.81 | 2.95 | 1.80 | 0.150 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 4.97 | 10.14 | 9.19 | 1.80 | 0.114 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 5.40 | 13.57 | 2.97 | 1.60 | 0.432 | 2.311 | pass |
-| ss_100C_1v60 | 10 | 4.10 | 8.62 | 9.20 | 1.60 | 0.508 | 2.311 | pass |
-| ff_n40C_1v95 | 3.16 | 6.65 | 14.63 | 2.94 | 1.95 | 0.070 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 5.86 | 11.70 | 9.18 | 1.95 | 0.041 | 0.108 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.58 | – | 0.98 | 1.80 | 0.135 | 0.411 | pass |
+| tt_025C_1v80 | 3.16 | 4.35 | 11.77 | 2.95 | 1.80 | 0.149 | 0.411 | pass |
+| tt_025C_1v80 | 10 | 3.45 | 8.26 | 9.19 | 1.80 | 0.114 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 4.12 | 11.80 | 2.97 | 1.60 | 0.432 | 2.311 | pass |
+| ss_100C_1v60 | 10 | 2.89 | 7.21 | 9.20 | 1.60 | 0.506 | 2.311 | pass |
+| ff_n40C_1v95 | 3.16 | 4.84 | 12.25 | 2.94 | 1.95 | 0.070 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.30 | 9.46 | 9.18 | 1.95 | 0.041 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -56,8 +56,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__or2_1, kit, activity 0.5 | 6.26 | 114 avg, 190 max | 4.65 |
 | sky130_fd_sc_hd__or2_1, extracted, activity 1 | 6.26 | 152 avg, 231 max | 12.96 |
 | sky130_fd_sc_hd__or2_1, extracted, activity 0.5 | 6.26 | 154 avg, 233 max | 6.55 |
-| busizer__pfal_or2_1 | 22.52 | valid 2947 after evaluate starts (settling) | 5.95 (2.41-9.23) |
-| ratio | 3.60x | | 0.91x |
+| busizer__pfal_or2_1 | 22.52 | valid 2948 after evaluate starts (settling) | 4.35 (2.93-5.74) |
+| ratio | 3.60x | | 0.66x |
 
 ## Layout
 

@@ -21,24 +21,24 @@
 | A | input | signal | 1.27 |
 | A_N | input | signal | 1.48 |
 | B | input | signal | 1.63 |
-| B_N | input | signal | 1.24 |
+| B_N | input | signal | 1.25 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 17.63 |
+| PC | input | clock | 17.57 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 5.87 | – | 1.01 | 1.81 | 0.189 | 0.543 | pass |
-| tt_025C_1v80 | 3.16 | 1.17 | 9.63 | 2.98 | 1.80 | 0.233 | 0.543 | pass |
-| tt_025C_1v80 | 10 | -0.73 | 4.60 | 9.25 | 1.80 | 0.203 | 0.543 | pass |
-| ss_100C_1v60 | 3.16 | 2.54 | 11.72 | 3.01 | 1.60 | 0.627 | 2.900 | pass |
-| ss_100C_1v60 | 10 | -0.02 | 4.97 | 9.27 | 1.60 | 0.727 | 2.900 | pass |
-| ff_n40C_1v95 | 3.16 | 0.08 | 8.40 | 2.97 | 1.95 | 0.115 | 0.148 | pass |
-| ff_n40C_1v95 | 10 | -1.52 | 4.18 | 9.24 | 1.95 | 0.075 | 0.148 | pass |
+| tt_025C_1v80 | 1 (not specified) | 10.00 | – | 1.01 | 1.81 | 0.189 | 0.543 | pass |
+| tt_025C_1v80 | 3.16 | 5.66 | 13.51 | 2.98 | 1.80 | 0.233 | 0.543 | pass |
+| tt_025C_1v80 | 10 | 3.91 | 8.81 | 9.25 | 1.80 | 0.203 | 0.543 | pass |
+| ss_100C_1v60 | 3.16 | 5.84 | 14.19 | 3.01 | 1.60 | 0.627 | 2.900 | pass |
+| ss_100C_1v60 | 10 | 3.56 | 8.14 | 9.27 | 1.60 | 0.727 | 2.900 | pass |
+| ff_n40C_1v95 | 3.16 | 5.74 | 13.52 | 2.97 | 1.95 | 0.115 | 0.148 | pass |
+| ff_n40C_1v95 | 10 | 4.28 | 9.56 | 9.24 | 1.95 | 0.075 | 0.148 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -21,29 +21,29 @@
 | A | input | signal | 1.32 |
 | A_N | input | signal | 1.67 |
 | B | input | signal | 2.70 |
-| B_N | input | signal | 3.14 |
+| B_N | input | signal | 3.15 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 13.42 |
+| PC | input | clock | 13.52 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.77 | – | 1.02 | 1.80 | 0.273 | 0.420 | pass |
-| tt_025C_1v80 | 3.16 | 7.18 | 14.87 | 2.90 | 1.80 | 0.201 | 0.420 | pass |
-| tt_025C_1v80 | 10 | 6.28 | 11.02 | 9.05 | 1.80 | 0.189 | 0.420 | pass |
-| ss_100C_1v60 | 3.16 | 6.22 | 14.63 | 2.92 | 1.60 | 0.604 | 2.358 | pass |
-| ss_100C_1v60 | 10 | 4.79 | 9.29 | 9.07 | 1.60 | 0.500 | 2.358 | pass |
-| ff_n40C_1v95 | 3.16 | 8.79 | 16.15 | 2.89 | 1.95 | 0.097 | 0.112 | pass |
-| ff_n40C_1v95 | 10 | 8.71 | 13.44 | 9.03 | 1.95 | 0.044 | 0.112 | pass |
+| tt_025C_1v80 | 1 (not specified) | 8.53 | – | 1.05 | 1.80 | 0.314 | 0.420 | FAIL |
+| tt_025C_1v80 | 3.16 | 5.75 | 13.16 | 2.90 | 1.80 | 0.217 | 0.420 | pass |
+| tt_025C_1v80 | 10 | 4.79 | 9.25 | 9.05 | 1.80 | 0.194 | 0.420 | pass |
+| ss_100C_1v60 | 3.16 | 5.21 | 13.43 (FAIL) | 2.92 | 1.60 | 0.672 | 2.358 | pass |
+| ss_100C_1v60 | 10 | 3.66 | 8.01 | 9.07 | 1.60 | 0.514 | 2.358 | pass |
+| ff_n40C_1v95 | 3.16 | 6.98 | 13.98 | 2.89 | 1.95 | 0.104 | 0.112 | pass |
+| ff_n40C_1v95 | 10 | 6.93 | 11.25 | 9.03 | 1.95 | 0.045 | 0.112 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
+- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Beside the static sky130_fd_sc_hd__xor2_1 (comparison only)
@@ -56,8 +56,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__xor2_1, kit, activity 0.5 | 8.76 | 84 avg, 113 max | 6.07 |
 | sky130_fd_sc_hd__xor2_1, extracted, activity 1 | 8.76 | 116 avg, 169 max | 14.15 |
 | sky130_fd_sc_hd__xor2_1, extracted, activity 0.5 | 8.76 | 129 avg, 172 max | 8.94 |
-| busizer__pfal_xor2_1 | 27.53 | valid 2903 after evaluate starts (settling) | 7.18 (4.09-17.47) |
-| ratio | 3.14x | | 0.80x |
+| busizer__pfal_xor2_1 | 27.53 | valid 2903 after evaluate starts (settling) | 5.75 (3.82-7.09) |
+| ratio | 3.14x | | 0.64x |
 
 ## Layout
 

@@ -18,27 +18,27 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.60 |
-| A_N | input | signal | 1.38 |
-| B | input | signal | 2.97 |
+| A | input | signal | 1.61 |
+| A_N | input | signal | 1.37 |
+| B | input | signal | 2.96 |
 | B_N | input | signal | 3.10 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 20.88 |
+| PC | input | clock | 20.89 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 7.20 | – | 1.00 | 1.81 | 0.186 | 0.801 | pass |
-| tt_025C_1v80 | 3.16 | 2.06 | 9.82 | 2.93 | 1.80 | 0.216 | 0.801 | pass |
-| tt_025C_1v80 | 10 | 0.07 | 4.85 | 9.14 | 1.80 | 0.280 | 0.801 | pass |
-| ss_100C_1v60 | 3.16 | 3.37 | 11.84 | 2.96 | 1.60 | 0.633 | 4.570 | pass |
-| ss_100C_1v60 | 10 | 0.66 | 5.17 | 9.17 | 1.60 | 0.786 | 4.570 | pass |
-| ff_n40C_1v95 | 3.16 | 1.13 | 8.73 | 2.92 | 1.95 | 0.127 | 0.195 | pass |
-| ff_n40C_1v95 | 10 | -0.48 | 4.80 | 9.12 | 1.95 | 0.081 | 0.195 | pass |
+| tt_025C_1v80 | 1 (not specified) | 11.11 | – | 1.00 | 1.81 | 0.186 | 0.801 | pass |
+| tt_025C_1v80 | 3.16 | 6.00 | 13.33 | 2.93 | 1.80 | 0.216 | 0.801 | pass |
+| tt_025C_1v80 | 10 | 4.07 | 8.49 | 9.14 | 1.80 | 0.281 | 0.801 | pass |
+| ss_100C_1v60 | 3.16 | 6.49 | 14.59 | 2.96 | 1.60 | 0.634 | 4.570 | pass |
+| ss_100C_1v60 | 10 | 3.85 | 8.06 | 9.17 | 1.60 | 0.781 | 4.570 | pass |
+| ff_n40C_1v95 | 3.16 | 5.90 | 13.05 | 2.92 | 1.95 | 0.127 | 0.195 | pass |
+| ff_n40C_1v95 | 10 | 4.37 | 9.25 | 9.12 | 1.95 | 0.081 | 0.195 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -22,29 +22,29 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 2.16 |
+| A | input | signal | 2.17 |
 | A_N | input | signal | 1.51 |
-| B | input | signal | 2.88 |
-| B_N | input | signal | 2.85 |
-| C | input | signal | 3.06 |
-| C_N | input | signal | 2.84 |
+| B | input | signal | 2.85 |
+| B_N | input | signal | 2.96 |
+| C | input | signal | 3.04 |
+| C_N | input | signal | 2.92 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 16.13 |
+| PC | input | clock | 15.99 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst).
+Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 16.47 | – | 1.06 | -1.78 | 0.192 | 0.436 | FAIL |
-| tt_025C_1v80 | 3.16 | 11.33 | 19.59 | 2.89 | 1.80 | 0.573 | 0.436 | pass |
-| tt_025C_1v80 | 10 | 10.16 | 14.72 | 8.99 | 1.80 | 0.327 | 0.436 | pass |
-| ss_100C_1v60 | 3.16 | 10.04 | 18.97 (FAIL) | 3.49 | 1.60 | 1.282 | 2.416 | FAIL |
-| ss_100C_1v60 | 10 | 8.02 | 12.87 | 8.98 | 1.60 | 1.087 | 2.416 | pass |
-| ff_n40C_1v95 | 3.16 | 13.29 | 20.89 | 2.87 | 1.95 | 0.259 | 0.125 | pass |
-| ff_n40C_1v95 | 10 | 13.32 | 17.86 | 8.96 | 1.95 | 0.162 | 0.125 | pass |
+| tt_025C_1v80 | 1 (not specified) | 13.37 | – | 1.31 | -1.78 | 0.488 | 0.436 | FAIL |
+| tt_025C_1v80 | 3.16 | 9.15 | 17.44 | 2.90 | 1.80 | 0.617 | 0.436 | pass |
+| tt_025C_1v80 | 10 | 7.83 | 12.45 | 9.02 | 1.80 | 0.338 | 0.436 | pass |
+| ss_100C_1v60 | 3.16 | 8.73 | – | 3.54 | -1.60 | 1.525 | 2.416 | FAIL |
+| ss_100C_1v60 | 10 | 6.39 | 11.29 | 9.05 | 1.60 | 1.167 | 2.416 | pass |
+| ff_n40C_1v95 | 3.16 | 10.33 | 18.00 | 2.88 | 1.95 | 0.259 | 0.125 | pass |
+| ff_n40C_1v95 | 10 | 10.18 | 14.79 | 8.99 | 1.95 | 0.161 | 0.125 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__xor3_1, kit, activity 0.5 | 23.77 | 145 avg, 204 max | 18.43 |
 | sky130_fd_sc_hd__xor3_1, extracted, activity 1 | 23.77 | 264 avg, 391 max | 41.89 |
 | sky130_fd_sc_hd__xor3_1, extracted, activity 0.5 | 23.77 | 267 avg, 409 max | 34.25 |
-| busizer__pfal_xor3_1 | 37.54 | valid 2889 after evaluate starts (settling) | 11.33 (8.07-27.75) |
-| ratio | 1.58x | | 0.33x |
+| busizer__pfal_xor3_1 | 37.54 | valid 2898 after evaluate starts (settling) | 9.15 (8.21-10.05) |
+| ratio | 1.58x | | 0.27x |
 
 ## Layout
 

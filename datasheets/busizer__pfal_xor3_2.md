@@ -22,34 +22,34 @@
 
 | pin | direction | use | C tt (fF) |
 |---|---|---|---|
-| A | input | signal | 1.57 |
+| A | input | signal | 1.58 |
 | A_N | input | signal | 1.56 |
-| B | input | signal | 3.79 |
-| B_N | input | signal | 3.12 |
-| C | input | signal | 3.52 |
-| C_N | input | signal | 3.44 |
+| B | input | signal | 3.76 |
+| B_N | input | signal | 3.23 |
+| C | input | signal | 3.50 |
+| C_N | input | signal | 3.53 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 28.59 |
+| PC | input | clock | 28.69 |
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = drawn from PC and VPWR minus returned, per cycle, mean over the bench sequence (every input an order-3 de Bruijn cycle) and both contexts; settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst). With several loads their evaluate pushes more charge back into this cell's rails and PC than it draws, so its own net energy can be below zero; its loads pay it (their own figures count what they push into their driver).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 20.51 | – | 1.19 | 1.81 | 0.511 | 0.829 | FAIL |
-| tt_025C_1v80 | 3.16 | 11.03 | 19.76 | 2.91 | 1.80 | 0.535 | 0.829 | pass |
-| tt_025C_1v80 | 10 | 7.90 | 13.01 | 9.05 | 1.80 | 0.369 | 0.829 | pass |
-| ss_100C_1v60 | 3.16 | 11.22 | 20.68 | 2.95 | 1.60 | 0.978 | 4.716 | pass |
-| ss_100C_1v60 | 10 | 6.79 | 11.51 | 9.05 | 1.60 | 1.104 | 4.716 | pass |
-| ff_n40C_1v95 | 3.16 | 12.31 | 20.85 | 2.89 | 1.95 | 0.327 | 0.210 | pass |
-| ff_n40C_1v95 | 10 | 10.43 | 15.94 | 9.02 | 1.95 | 0.122 | 0.210 | pass |
+| tt_025C_1v80 | 1 (not specified) | 25.29 | – | 1.35 | -1.80 | 0.680 | 0.829 | FAIL |
+| tt_025C_1v80 | 3.16 | 14.12 | 22.66 | 2.92 | 1.80 | 0.774 | 0.829 | pass |
+| tt_025C_1v80 | 10 | 10.87 | 15.86 | 9.08 | 1.80 | 0.481 | 0.829 | pass |
+| ss_100C_1v60 | 3.16 | 13.53 | 22.88 (FAIL) | 3.07 | 1.60 | 1.161 | 4.716 | pass |
+| ss_100C_1v60 | 10 | 9.09 | 13.78 | 9.11 | 1.60 | 1.229 | 4.716 | pass |
+| ff_n40C_1v95 | 3.16 | 16.14 | 24.29 | 2.91 | 1.95 | 0.580 | 0.210 | pass |
+| ff_n40C_1v95 | 10 | 14.13 | 19.32 | 9.06 | 1.95 | 0.235 | 0.210 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
+- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Layout

@@ -22,17 +22,17 @@
 
 ## Power-clock characterisation
 
-Extracted R+C cell driven by PFAL buf stages under the four-phase clock, Q loaded with 2 fF. Energy = drawn from VPWR per cycle; settling = start of the driver's evaluate to Q at 50 %; delay = input rail at 50 % to Q at 50 % (worst).
+Extracted R+C cell driven by PFAL buf stages under the four-phase clock, Q loaded with 2 fF. Energy = dissipation per cycle (VPWR, plus in, minus out) over a sequence in which Q changes in half the cycles; settling = start of the driver's evaluate to Q at 50 %; delay = input rail at 50 % to Q at 50 % (worst).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | A/A_N to Q (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 22.38 | – | 1.05 | 1.80 | 0.473 | 0.228 | pass |
-| tt_025C_1v80 | 3.16 | 24.59 | 32.63 | 2.23 | 1.80 | 0.586 | 0.228 | pass |
-| tt_025C_1v80 | 10 | 31.90 | 39.72 | 5.81 | 1.80 | 0.734 | 0.228 | pass |
-| ss_100C_1v60 | 3.16 | 19.28 | 25.78 | 2.95 | 1.60 | 1.200 | 1.800 | pass |
-| ss_100C_1v60 | 10 | 22.39 | 28.73 | 6.94 | 1.60 | 1.763 | 1.800 | pass |
-| ff_n40C_1v95 | 3.16 | 31.04 | 40.29 | 1.92 | 1.95 | 0.299 | 0.070 | pass |
-| ff_n40C_1v95 | 10 | 46.64 | 55.45 | 5.28 | 1.95 | 0.251 | 0.070 | pass |
+| tt_025C_1v80 | 1 (not specified) | 22.31 | – | 1.05 | 1.80 | 0.473 | 0.228 | pass |
+| tt_025C_1v80 | 3.16 | 24.57 | 32.61 | 2.23 | 1.80 | 0.586 | 0.228 | pass |
+| tt_025C_1v80 | 10 | 31.86 | 39.68 | 5.81 | 1.80 | 0.734 | 0.228 | pass |
+| ss_100C_1v60 | 3.16 | 19.22 | 25.73 | 2.95 | 1.60 | 1.201 | 1.800 | pass |
+| ss_100C_1v60 | 10 | 22.34 | 28.69 | 6.94 | 1.60 | 1.762 | 1.800 | pass |
+| ff_n40C_1v95 | 3.16 | 31.03 | 40.28 | 1.92 | 1.95 | 0.299 | 0.070 | pass |
+| ff_n40C_1v95 | 10 | 46.60 | 55.42 | 5.28 | 1.95 | 0.251 | 0.070 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
