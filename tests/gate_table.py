@@ -459,3 +459,12 @@ GATES += [
          inside=("test_additivity.py::test_energy_conservation[3.16ns]", "test_additivity.py::test_energy_conservation[10ns]"),
          outside=("test_additivity.py::test_conservation_catches_a_forgotten_pin",)),
 ]
+
+GATES += [
+    Gate("sizing: the committed run optimised the cell's dissipation", "busizer.views.unmet:on_dissipation",
+         "every point's objective equal to its dissipation at tt 3.16 ns, at least one point measured",
+         inside=("test_unmet.py::test_a_sizing_run_on_the_dissipation_is_no_row",),
+         outside=("test_unmet.py::test_a_sizing_run_on_another_objective_is_a_row[below]",
+                  "test_unmet.py::test_a_sizing_run_on_another_objective_is_a_row[above]",
+                  "test_unmet.py::test_a_sizing_run_on_another_objective_is_a_row[unmeasured]")),
+]

@@ -75,17 +75,25 @@ def within(measured: float, recorded: float, tol: float = 0.10) -> bool:
     return abs(measured - recorded) <= tol * recorded
 
 
-def test_xor2_committed_sizing_remeasured_within_10_percent():
-    row = _chosen("pfal_xor2_1")
-    rec = load_record()["pfal_xor2_1"]
-    assert (int(row["tree_w_nm"]), int(row["latch_n_w_nm"]), int(row["load_p_w_nm"])) == \
-        (rec["tree_w_nm"], rec["latch_n_w_nm"], rec["load_p_w_nm"])
-    lib = [r for r in library_results("pfal_xor2_1", "tt") if abs(r.ramp_ns - 3.162) < 0.01]
-    assert len(lib) == 1
-    recorded = float(row["E_tt_3.16ns_fJ"])
-    assert within(lib[0].energy_fj, recorded), (lib[0].energy_fj, recorded)
-    # a recorded figure 20 % off is caught by the same comparison
-    assert not within(lib[0].energy_fj, recorded * 1.2)
+def test_committed_sizing_remeasured_within_10_percent():
+    """Every cell whose committed sizing run optimised its dissipation (issue
+    18; the others are rows of the unmet list): the library, drawn from the
+    record, measures the chosen point's dissipation at tt 3.16 ns within
+    10 % of what the loop recorded."""
+    from busizer.views.unmet import on_dissipation
+    cells = [f.stem for f in sorted(SIZING.glob("pfal_*.csv")) if on_dissipation(_rows(f.stem))]
+    assert cells, "no committed sizing run on the dissipation"
+    for cell in cells:
+        row = _chosen(cell)
+        rec = load_record()[cell]
+        assert (int(row["tree_w_nm"]), int(row["latch_n_w_nm"]), int(row["load_p_w_nm"])) == \
+            (rec["tree_w_nm"], rec["latch_n_w_nm"], rec["load_p_w_nm"]), cell
+        lib = [r for r in library_results(cell, "tt") if abs(r.ramp_ns - 3.162) < 0.01]
+        assert len(lib) == 1
+        recorded = float(row["E_tt_3.16ns_fJ"])
+        assert within(lib[0].energy_fj, recorded), (cell, lib[0].energy_fj, recorded)
+        # a recorded figure 20 % off is caught by the same comparison
+        assert not within(lib[0].energy_fj, recorded * 1.2)
 
 
 def test_record_feeds_the_library():

@@ -209,13 +209,34 @@ _SIZING_HEADER = ("key,tree_w_nm,latch_n_w_nm,load_p_w_nm,width_um,area_um2,E_tt
 _BETTER = "sizing loop: chosen point better than the start (failing points, objective)"
 
 
-def _point(key, fails, objective, role):
+def _point(key, fails, objective, role, e316=None):
     """One row of a sizing CSV as `busizer size --write-record` writes it
-    (objective empty where the point was not measured at tt)."""
+    (objective empty where the point was not measured at tt; the objective
+    is the dissipation at tt 3.16 ns, e316 unless given otherwise)."""
     t, n, p = (int(v[1:]) for v in key.split("_"))
     obj = "" if objective is None else repr(objective)
-    return (f"{key},{t},{n},{p},3.22,17.52,,,,{obj},,{fails},ss tt tt+load ff,"
+    e = obj if e316 is None else "" if e316 == "" else repr(e316)
+    return (f"{key},{t},{n},{p},3.22,17.52,,{e},,{obj},,{fails},ss tt tt+load ff,"
             f"{'ss 3.16 +10' if fails else ''},0,{role},")
+
+
+_ON_DISSIPATION = "sizing loop run on the cell's dissipation (own + in - out at tt 3.16 ns)"
+
+
+def test_a_sizing_run_on_the_dissipation_is_no_row(tmp_path):
+    pts = [_point("t420_n420_p420", 1, 5.0, "start"), _point("t1050_n420_p740", 0, 9.9399, "chosen")]
+    assert unmet.sizing_rows(_sizing_dir(tmp_path, "pfal_xor2_1", pts)) == []
+
+
+@pytest.mark.parametrize("e316", [9.9398, 9.94, ""], ids=["below", "above", "unmeasured"])
+def test_a_sizing_run_on_another_objective_is_a_row(tmp_path, e316):
+    """Just outside: the chosen point's objective is not its dissipation
+    (the old objective added the bench neighbours'), either side; or no
+    point has both figures."""
+    start = _point("t420_n420_p420", 1, 5.0, "start", e316="" if e316 == "" else None)
+    pts = [start, _point("t1050_n420_p740", 0, 9.9399, "chosen", e316=e316)]
+    rows = unmet.sizing_rows(_sizing_dir(tmp_path, "pfal_xor2_1", pts))
+    assert [(r.what, r.cell) for r in rows] == [(_ON_DISSIPATION, "pfal_xor2_1")]
 
 
 def _sizing_dir(tmp_path, cell, points):

@@ -64,6 +64,15 @@ from .cellmodel import CellModel, cell_model as cell_model_of
 from .clock import FourPhaseClock, pwl
 
 SENSE_LOAD_FF = 2.0
+# ngspice's relative tolerance in the transient. 2e-4 takes 14-18 % fewer
+# time points than 1e-4 (the sequence of every ordered pair of vectors made
+# the bench up to 8x longer); against 1e-4 on pfal_fa_1, pfal_xor2_1,
+# pfal_buf_1, pfal_and2_2 and pfal_maj3_1 at tt, 3.16 and 10 ns, every
+# delay and transition within 0.72 %, every dissipation within 0.14 % and
+# the same violations (benchmarks/charz_options.py prints the comparison).
+# 3e-4 moved a delay 2.0 % (pfal_and2_2), chgtol 1e-16 with 2e-4 3.2 %
+# (pfal_buf_1): the limit is 1 %.
+RELTOL = 2e-4
 # The Liberty tables' load axis: the load stage alone, and with this much
 # more on every output rail (about four more PFAL inputs plus wire).
 LOADS_FF = (0.0, 10.0)
@@ -393,11 +402,11 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     # solver (9655 against 9665 on pfal_fa_2 at tt), energies within
     # 0.015 %, the same violations; pfal_fa_2's tt deck alone on an idle
     # core 102 -> 62 s, but the whole library run beside other jobs took as
-    # long as without it
-    L.append(".options klu reltol=1e-4 abstol=1e-14 chgtol=1e-17")
+    # long as without it. RELTOL: see its comment.
+    L.append(f".options klu reltol={RELTOL:g} abstol=1e-14 chgtol=1e-17")
     L.append(".save " + " ".join(saves))
     # Largest step: a fiftieth of the slowest ramp; the step control
-    # (reltol 1e-4) and the PWL corners set the step inside the fast blocks.
+    # (RELTOL) and the PWL corners set the step inside the fast blocks.
     # Measured against a fiftieth of the fastest ramp on pfal_xor2_1 and
     # pfal_fa_1 at tt: energies within 0.07 %, settling within 4 ps, the same
     # violations, in half the time.

@@ -535,8 +535,14 @@ corner and load, each walking the bench sequence at every ramp, in both contexts
 3.16 and 10 ns with the load stage and at 3.16 and 10 ns with +10 fF, ss and ff at 3.16
 and 10 ns with both loads. Those are every point the library promises.
 
-- **Objective**: fewest failing promised points, then the least energy per cycle at
-  3.16 ns (tt, load stage), among points no larger in area than the start.
+- **Objective**: fewest failing promised points, then the least dissipation per cycle at
+  3.16 ns (tt, load stage: own PC and VPWR + in − out, the Liberty's figure), among points
+  no larger in area than the start. Before issue 18 it was the cell's own PC and VPWR
+  energy plus its bench drivers' and loads': the own figure moves with what the
+  neighbours push into the cell, so the loop optimised an artefact (with four loads an x2
+  cell's own net reads below zero). A cell whose committed run used that objective is a row
+  of the unmet list (`views.unmet.on_dissipation`: a run on the dissipation has every
+  point's objective equal to its E at tt, 3.16 ns).
 - **Strategy** (`sizeloop/search.py`): the start (the drive's default sizing, never the
   record, so a second run starts where the first did); a coarse grid, every corner of
   tree × latch × load = {0.42, 0.84} µm³ ({0.84, 1.68} µm³ for x2); then local
