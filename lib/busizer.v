@@ -268,13 +268,13 @@ module busizer__pfal_and2_1 (A, A_N, B, B_N, Y, Y_N, PC
     (posedge PC => (Y_N +: 1'b1)) = (0.145, 0.145);
     (negedge PC => (Y_N +: 1'b0)) = (0.145, 0.145);
     $setup(A, posedge PC, 3.118);
-    $hold(posedge PC, A, 3.399);
+    $hold(posedge PC, A, 3.4);
     $setup(A_N, posedge PC, 3.118);
-    $hold(posedge PC, A_N, 3.399);
+    $hold(posedge PC, A_N, 3.4);
     $setup(B, posedge PC, 3.118);
-    $hold(posedge PC, B, 3.399);
+    $hold(posedge PC, B, 3.4);
     $setup(B_N, posedge PC, 3.118);
-    $hold(posedge PC, B_N, 3.399);
+    $hold(posedge PC, B_N, 3.4);
   endspecify
 endmodule
 `endcelldefine
@@ -300,10 +300,10 @@ module busizer__pfal_or2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.149, 0.149);
-    (negedge PC => (Y +: 1'b0)) = (0.149, 0.149);
-    (posedge PC => (Y_N +: 1'b1)) = (0.149, 0.149);
-    (negedge PC => (Y_N +: 1'b0)) = (0.149, 0.149);
+    (posedge PC => (Y +: 1'b1)) = (0.15, 0.15);
+    (negedge PC => (Y +: 1'b0)) = (0.15, 0.15);
+    (posedge PC => (Y_N +: 1'b1)) = (0.15, 0.15);
+    (negedge PC => (Y_N +: 1'b0)) = (0.15, 0.15);
     $setup(A, posedge PC, 3.117);
     $hold(posedge PC, A, 3.398);
     $setup(A_N, posedge PC, 3.117);
@@ -374,10 +374,10 @@ module busizer__pfal_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.213, 0.213);
-    (negedge PC => (Y +: 1'b0)) = (0.213, 0.213);
-    (posedge PC => (Y_N +: 1'b1)) = (0.213, 0.213);
-    (negedge PC => (Y_N +: 1'b0)) = (0.213, 0.213);
+    (posedge PC => (Y +: 1'b1)) = (0.212, 0.212);
+    (negedge PC => (Y +: 1'b0)) = (0.212, 0.212);
+    (posedge PC => (Y_N +: 1'b1)) = (0.212, 0.212);
+    (negedge PC => (Y_N +: 1'b0)) = (0.212, 0.212);
     $setup(A0, posedge PC, 3.11);
     $hold(posedge PC, A0, 3.393);
     $setup(A0_N, posedge PC, 3.11);
@@ -415,10 +415,10 @@ module busizer__pfal_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.35, 0.35);
-    (negedge PC => (Y +: 1'b0)) = (0.35, 0.35);
-    (posedge PC => (Y_N +: 1'b1)) = (0.35, 0.35);
-    (negedge PC => (Y_N +: 1'b0)) = (0.35, 0.35);
+    (posedge PC => (Y +: 1'b1)) = (0.348, 0.348);
+    (negedge PC => (Y +: 1'b0)) = (0.348, 0.348);
+    (posedge PC => (Y_N +: 1'b1)) = (0.348, 0.348);
+    (negedge PC => (Y_N +: 1'b0)) = (0.348, 0.348);
     $setup(A1, posedge PC, 3.115);
     $hold(posedge PC, A1, 3.4);
     $setup(A1_N, posedge PC, 3.115);
@@ -456,10 +456,10 @@ module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.739, 0.739);
-    (negedge PC => (Y +: 1'b0)) = (0.739, 0.739);
-    (posedge PC => (Y_N +: 1'b1)) = (0.739, 0.739);
-    (negedge PC => (Y_N +: 1'b0)) = (0.739, 0.739);
+    (posedge PC => (Y +: 1'b1)) = (0.734, 0.734);
+    (negedge PC => (Y +: 1'b0)) = (0.734, 0.734);
+    (posedge PC => (Y_N +: 1'b1)) = (0.734, 0.734);
+    (negedge PC => (Y_N +: 1'b0)) = (0.734, 0.734);
     $setup(A, posedge PC, 3.113);
     $hold(posedge PC, A, 3.427);
     $setup(A_N, posedge PC, 3.113);
@@ -497,10 +497,10 @@ module busizer__pfal_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.617, 0.617);
-    (negedge PC => (Y +: 1'b0)) = (0.617, 0.617);
-    (posedge PC => (Y_N +: 1'b1)) = (0.617, 0.617);
-    (negedge PC => (Y_N +: 1'b0)) = (0.617, 0.617);
+    (posedge PC => (Y +: 1'b1)) = (0.615, 0.615);
+    (negedge PC => (Y +: 1'b0)) = (0.615, 0.615);
+    (posedge PC => (Y_N +: 1'b1)) = (0.615, 0.615);
+    (negedge PC => (Y_N +: 1'b0)) = (0.615, 0.615);
     $setup(A, posedge PC, 3.115);
     $hold(posedge PC, A, 3.475);
     $setup(A_N, posedge PC, 3.115);
@@ -542,26 +542,26 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.96, 0.96);
-    (negedge PC => (SUM +: 1'b0)) = (0.96, 0.96);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.96, 0.96);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.96, 0.96);
-    (posedge PC => (COUT +: 1'b1)) = (0.96, 0.96);
-    (negedge PC => (COUT +: 1'b0)) = (0.96, 0.96);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.96, 0.96);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.96, 0.96);
+    (posedge PC => (SUM +: 1'b1)) = (0.958, 0.958);
+    (negedge PC => (SUM +: 1'b0)) = (0.958, 0.958);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.958, 0.958);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.958, 0.958);
+    (posedge PC => (COUT +: 1'b1)) = (0.958, 0.958);
+    (negedge PC => (COUT +: 1'b0)) = (0.958, 0.958);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.958, 0.958);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.958, 0.958);
     $setup(A, posedge PC, 9.91);
-    $hold(posedge PC, A, 10.462);
+    $hold(posedge PC, A, 10.463);
     $setup(A_N, posedge PC, 9.91);
-    $hold(posedge PC, A_N, 10.462);
+    $hold(posedge PC, A_N, 10.463);
     $setup(B, posedge PC, 9.91);
-    $hold(posedge PC, B, 10.462);
+    $hold(posedge PC, B, 10.463);
     $setup(B_N, posedge PC, 9.91);
-    $hold(posedge PC, B_N, 10.462);
+    $hold(posedge PC, B_N, 10.463);
     $setup(CIN, posedge PC, 9.91);
-    $hold(posedge PC, CIN, 10.462);
+    $hold(posedge PC, CIN, 10.463);
     $setup(CIN_N, posedge PC, 9.91);
-    $hold(posedge PC, CIN_N, 10.462);
+    $hold(posedge PC, CIN_N, 10.463);
   endspecify
 endmodule
 `endcelldefine
@@ -621,8 +621,8 @@ module busizer__sense_1 (A, A_N, Q
     else if (A & A_N) q = 1'bx;
   assign Q = q;
   specify
-    (A => Q) = (0.586, 0.586);
-    (A_N => Q) = (0.586, 0.586);
+    (A => Q) = (0.585, 0.585);
+    (A_N => Q) = (0.585, 0.585);
   endspecify
 endmodule
 `endcelldefine
@@ -681,17 +681,17 @@ module busizer__pfal_and2_2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.265, 0.265);
-    (negedge PC => (Y +: 1'b0)) = (0.265, 0.265);
-    (posedge PC => (Y_N +: 1'b1)) = (0.265, 0.265);
-    (negedge PC => (Y_N +: 1'b0)) = (0.265, 0.265);
-    $setup(A, posedge PC, 3.113);
+    (posedge PC => (Y +: 1'b1)) = (0.262, 0.262);
+    (negedge PC => (Y +: 1'b0)) = (0.262, 0.262);
+    (posedge PC => (Y_N +: 1'b1)) = (0.262, 0.262);
+    (negedge PC => (Y_N +: 1'b0)) = (0.262, 0.262);
+    $setup(A, posedge PC, 3.112);
     $hold(posedge PC, A, 3.378);
-    $setup(A_N, posedge PC, 3.113);
+    $setup(A_N, posedge PC, 3.112);
     $hold(posedge PC, A_N, 3.378);
-    $setup(B, posedge PC, 3.113);
+    $setup(B, posedge PC, 3.112);
     $hold(posedge PC, B, 3.378);
-    $setup(B_N, posedge PC, 3.113);
+    $setup(B_N, posedge PC, 3.112);
     $hold(posedge PC, B_N, 3.378);
   endspecify
 endmodule
@@ -718,10 +718,10 @@ module busizer__pfal_or2_2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.233, 0.233);
-    (negedge PC => (Y +: 1'b0)) = (0.233, 0.233);
-    (posedge PC => (Y_N +: 1'b1)) = (0.233, 0.233);
-    (negedge PC => (Y_N +: 1'b0)) = (0.233, 0.233);
+    (posedge PC => (Y +: 1'b1)) = (0.232, 0.232);
+    (negedge PC => (Y +: 1'b0)) = (0.232, 0.232);
+    (posedge PC => (Y_N +: 1'b1)) = (0.232, 0.232);
+    (negedge PC => (Y_N +: 1'b0)) = (0.232, 0.232);
     $setup(A, posedge PC, 3.118);
     $hold(posedge PC, A, 3.395);
     $setup(A_N, posedge PC, 3.118);
@@ -760,13 +760,13 @@ module busizer__pfal_xor2_2 (A, A_N, B, B_N, Y, Y_N, PC
     (posedge PC => (Y_N +: 1'b1)) = (0.216, 0.216);
     (negedge PC => (Y_N +: 1'b0)) = (0.216, 0.216);
     $setup(A, posedge PC, 3.116);
-    $hold(posedge PC, A, 3.462);
+    $hold(posedge PC, A, 3.463);
     $setup(A_N, posedge PC, 3.116);
-    $hold(posedge PC, A_N, 3.462);
+    $hold(posedge PC, A_N, 3.463);
     $setup(B, posedge PC, 3.116);
-    $hold(posedge PC, B, 3.462);
+    $hold(posedge PC, B, 3.463);
     $setup(B_N, posedge PC, 3.116);
-    $hold(posedge PC, B_N, 3.462);
+    $hold(posedge PC, B_N, 3.463);
   endspecify
 endmodule
 `endcelldefine
@@ -792,22 +792,22 @@ module busizer__pfal_mux2_2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.206, 0.206);
-    (negedge PC => (Y +: 1'b0)) = (0.206, 0.206);
-    (posedge PC => (Y_N +: 1'b1)) = (0.206, 0.206);
-    (negedge PC => (Y_N +: 1'b0)) = (0.206, 0.206);
+    (posedge PC => (Y +: 1'b1)) = (0.208, 0.208);
+    (negedge PC => (Y +: 1'b0)) = (0.208, 0.208);
+    (posedge PC => (Y_N +: 1'b1)) = (0.208, 0.208);
+    (negedge PC => (Y_N +: 1'b0)) = (0.208, 0.208);
     $setup(A0, posedge PC, 3.111);
-    $hold(posedge PC, A0, 3.398);
+    $hold(posedge PC, A0, 3.397);
     $setup(A0_N, posedge PC, 3.111);
-    $hold(posedge PC, A0_N, 3.398);
+    $hold(posedge PC, A0_N, 3.397);
     $setup(A1, posedge PC, 3.111);
-    $hold(posedge PC, A1, 3.398);
+    $hold(posedge PC, A1, 3.397);
     $setup(A1_N, posedge PC, 3.111);
-    $hold(posedge PC, A1_N, 3.398);
+    $hold(posedge PC, A1_N, 3.397);
     $setup(S, posedge PC, 3.111);
-    $hold(posedge PC, S, 3.398);
+    $hold(posedge PC, S, 3.397);
     $setup(S_N, posedge PC, 3.111);
-    $hold(posedge PC, S_N, 3.398);
+    $hold(posedge PC, S_N, 3.397);
   endspecify
 endmodule
 `endcelldefine
@@ -833,10 +833,10 @@ module busizer__pfal_ao21_2 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.303, 0.303);
-    (negedge PC => (Y +: 1'b0)) = (0.303, 0.303);
-    (posedge PC => (Y_N +: 1'b1)) = (0.303, 0.303);
-    (negedge PC => (Y_N +: 1'b0)) = (0.303, 0.303);
+    (posedge PC => (Y +: 1'b1)) = (0.3, 0.3);
+    (negedge PC => (Y +: 1'b0)) = (0.3, 0.3);
+    (posedge PC => (Y_N +: 1'b1)) = (0.3, 0.3);
+    (negedge PC => (Y_N +: 1'b0)) = (0.3, 0.3);
     $setup(A1, posedge PC, 3.117);
     $hold(posedge PC, A1, 3.393);
     $setup(A1_N, posedge PC, 3.117);
@@ -874,10 +874,10 @@ module busizer__pfal_maj3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.424, 0.424);
-    (negedge PC => (Y +: 1'b0)) = (0.424, 0.424);
-    (posedge PC => (Y_N +: 1'b1)) = (0.424, 0.424);
-    (negedge PC => (Y_N +: 1'b0)) = (0.424, 0.424);
+    (posedge PC => (Y +: 1'b1)) = (0.422, 0.422);
+    (negedge PC => (Y +: 1'b0)) = (0.422, 0.422);
+    (posedge PC => (Y_N +: 1'b1)) = (0.422, 0.422);
+    (negedge PC => (Y_N +: 1'b0)) = (0.422, 0.422);
     $setup(A, posedge PC, 3.116);
     $hold(posedge PC, A, 3.426);
     $setup(A_N, posedge PC, 3.116);
@@ -915,10 +915,10 @@ module busizer__pfal_xor3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.774, 0.774);
-    (negedge PC => (Y +: 1'b0)) = (0.774, 0.774);
-    (posedge PC => (Y_N +: 1'b1)) = (0.774, 0.774);
-    (negedge PC => (Y_N +: 1'b0)) = (0.774, 0.774);
+    (posedge PC => (Y +: 1'b1)) = (0.769, 0.769);
+    (negedge PC => (Y +: 1'b0)) = (0.769, 0.769);
+    (posedge PC => (Y_N +: 1'b1)) = (0.769, 0.769);
+    (negedge PC => (Y_N +: 1'b0)) = (0.769, 0.769);
     $setup(A, posedge PC, 3.118);
     $hold(posedge PC, A, 3.487);
     $setup(A_N, posedge PC, 3.118);
@@ -960,14 +960,14 @@ module busizer__pfal_fa_2 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.59, 0.59);
-    (negedge PC => (SUM +: 1'b0)) = (0.59, 0.59);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.59, 0.59);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.59, 0.59);
-    (posedge PC => (COUT +: 1'b1)) = (0.59, 0.59);
-    (negedge PC => (COUT +: 1'b0)) = (0.59, 0.59);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.59, 0.59);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.59, 0.59);
+    (posedge PC => (SUM +: 1'b1)) = (0.586, 0.586);
+    (negedge PC => (SUM +: 1'b0)) = (0.586, 0.586);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.586, 0.586);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.586, 0.586);
+    (posedge PC => (COUT +: 1'b1)) = (0.586, 0.586);
+    (negedge PC => (COUT +: 1'b0)) = (0.586, 0.586);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.586, 0.586);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.586, 0.586);
     $setup(A, posedge PC, 3.1);
     $hold(posedge PC, A, 3.563);
     $setup(A_N, posedge PC, 3.1);

@@ -28,13 +28,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 2.79 | – | 0.97 | 1.80 | 0.037 | 0.312 | pass |
-| tt_025C_1v80 | 3.16 | 1.47 | 8.24 | 2.94 | 1.80 | 0.046 | 0.312 | pass |
-| tt_025C_1v80 | 10 | 0.88 | 5.42 | 9.17 | 1.80 | 0.053 | 0.312 | pass |
-| ss_100C_1v60 | 3.16 | 1.68 | 8.88 | 2.96 | 1.60 | 0.109 | 1.913 | pass |
-| ss_100C_1v60 | 10 | 0.95 | 5.06 | 9.20 | 1.60 | 0.145 | 1.913 | pass |
-| ff_n40C_1v95 | 3.16 | 1.55 | 8.40 | 2.93 | 1.95 | 0.029 | 0.076 | pass |
-| ff_n40C_1v95 | 10 | 1.02 | 6.00 | 9.16 | 1.95 | 0.016 | 0.076 | pass |
+| tt_025C_1v80 | 1 (not specified) | 2.79 | – | 0.97 | 1.80 | 0.036 | 0.312 | pass |
+| tt_025C_1v80 | 3.16 | 1.47 | 8.23 | 2.94 | 1.80 | 0.046 | 0.312 | pass |
+| tt_025C_1v80 | 10 | 0.89 | 5.41 | 9.17 | 1.80 | 0.054 | 0.312 | pass |
+| ss_100C_1v60 | 3.16 | 1.68 | 8.85 | 2.96 | 1.60 | 0.110 | 1.913 | pass |
+| ss_100C_1v60 | 10 | 0.95 | 5.06 | 9.20 | 1.60 | 0.144 | 1.913 | pass |
+| ff_n40C_1v95 | 3.16 | 1.55 | 8.39 | 2.93 | 1.95 | 0.029 | 0.076 | pass |
+| ff_n40C_1v95 | 10 | 1.02 | 5.99 | 9.16 | 1.95 | 0.016 | 0.076 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

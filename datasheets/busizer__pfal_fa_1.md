@@ -32,7 +32,7 @@
 | COUT_N | output | signal | – |
 | SUM | output | signal | – |
 | SUM_N | output | signal | – |
-| PC | input | clock | 36.20 |
+| PC | input | clock | 36.19 |
 
 ## Power-clock characterisation
 
@@ -40,13 +40,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 32.82 | – | 1.41 | -1.78 | 0.519 | 0.684 | FAIL |
-| tt_025C_1v80 | 3.16 | 25.03 | – | 3.32 | -1.79 | 1.380 | 0.684 | FAIL |
-| tt_025C_1v80 | 10 | 18.51 | 27.24 | 9.17 | 1.80 | 0.960 | 0.684 | pass |
-| ss_100C_1v60 | 3.16 | 23.12 | – | 3.54 | -1.60 | 1.249 | 3.990 | FAIL |
-| ss_100C_1v60 | 10 | 14.13 | 24.25 | 9.36 | 1.60 | 3.209 | 3.990 | pass |
-| ff_n40C_1v95 | 3.16 | 25.71 | 40.67 | 2.93 | 1.95 | 0.738 | 0.207 | pass |
-| ff_n40C_1v95 | 10 | 25.22 | 32.87 | 9.16 | 1.95 | 0.347 | 0.207 | pass |
+| tt_025C_1v80 | 1 (not specified) | 32.83 | – | 1.41 | -1.78 | 0.520 | 0.684 | FAIL |
+| tt_025C_1v80 | 3.16 | 25.03 | – | 3.32 | -1.79 | 1.378 | 0.684 | FAIL |
+| tt_025C_1v80 | 10 | 18.51 | 27.24 | 9.17 | 1.80 | 0.958 | 0.684 | pass |
+| ss_100C_1v60 | 3.16 | 23.12 | – | 3.54 | -1.60 | 1.244 | 3.990 | FAIL |
+| ss_100C_1v60 | 10 | 14.13 | 24.25 | 9.36 | 1.60 | 3.201 | 3.990 | pass |
+| ff_n40C_1v95 | 3.16 | 25.70 | 40.66 | 2.93 | 1.95 | 0.735 | 0.207 | pass |
+| ff_n40C_1v95 | 10 | 25.20 | 32.85 | 9.16 | 1.95 | 0.347 | 0.207 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -64,7 +64,7 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__fa_1, kit, activity 0.5 | 20.02 | 174 avg, 342 max | 10.64 |
 | sky130_fd_sc_hd__fa_1, extracted, activity 1 | 20.02 | 336 avg, 621 max | 27.51 |
 | sky130_fd_sc_hd__fa_1, extracted, activity 0.5 | 20.02 | 284 avg, 618 max | 16.64 |
-| busizer__pfal_fa_1 | 90.09 | valid 3323 after evaluate starts (settling) | 25.03 (15.34-36.60) |
+| busizer__pfal_fa_1 | 90.09 | valid 3322 after evaluate starts (settling) | 25.03 (15.34-36.60) |
 | ratio | 4.50x | | 1.50x |
 
 ## Layout

@@ -24,7 +24,7 @@
 | B_N | input | signal | 3.15 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 13.52 |
+| PC | input | clock | 13.51 |
 
 ## Power-clock characterisation
 
@@ -32,13 +32,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 8.53 | – | 1.05 | 1.80 | 0.314 | 0.420 | FAIL |
-| tt_025C_1v80 | 3.16 | 5.75 | 13.16 | 2.90 | 1.80 | 0.217 | 0.420 | pass |
-| tt_025C_1v80 | 10 | 4.79 | 9.25 | 9.05 | 1.80 | 0.194 | 0.420 | pass |
-| ss_100C_1v60 | 3.16 | 5.21 | 13.43 (FAIL) | 2.92 | 1.60 | 0.672 | 2.358 | pass |
-| ss_100C_1v60 | 10 | 3.66 | 8.01 | 9.07 | 1.60 | 0.514 | 2.358 | pass |
-| ff_n40C_1v95 | 3.16 | 6.98 | 13.98 | 2.89 | 1.95 | 0.104 | 0.112 | pass |
-| ff_n40C_1v95 | 10 | 6.93 | 11.25 | 9.03 | 1.95 | 0.045 | 0.112 | pass |
+| tt_025C_1v80 | 1 (not specified) | 8.53 | – | 1.05 | 1.80 | 0.313 | 0.420 | FAIL |
+| tt_025C_1v80 | 3.16 | 5.75 | 13.15 | 2.90 | 1.80 | 0.217 | 0.420 | pass |
+| tt_025C_1v80 | 10 | 4.79 | 9.25 | 9.05 | 1.80 | 0.193 | 0.420 | pass |
+| ss_100C_1v60 | 3.16 | 5.21 | 13.42 (FAIL) | 2.92 | 1.60 | 0.671 | 2.358 | pass |
+| ss_100C_1v60 | 10 | 3.66 | 8.01 | 9.07 | 1.60 | 0.509 | 2.358 | pass |
+| ff_n40C_1v95 | 3.16 | 6.98 | 13.97 | 2.89 | 1.95 | 0.104 | 0.112 | pass |
+| ff_n40C_1v95 | 10 | 6.92 | 11.24 | 9.03 | 1.95 | 0.045 | 0.112 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
