@@ -9,7 +9,7 @@ BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 JOBS   ?= $(shell nproc)
 
-.PHONY: library views test release venv clean adder
+.PHONY: library views test release venv clean adder constraints
 
 $(STAMP): pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "busizer: $(PYTHON) not found: install Python 3.11 or pass PYTHON=/path/to/python3.11" >&2; exit 2; }
@@ -34,6 +34,13 @@ library: $(STAMP)
 adder: $(STAMP)
 	$(BIN)/busizer synth tests/cases/rtl/add8.v --top add8 -o build/synth/add8_pfal.v
 	$(BIN)/busizer block build/synth/add8_pfal.v
+
+# search setup/hold of every clocked cell at every corner and tabled ramp and
+# rewrite src/busizer/constraints_record.json (hours of ngspice: not in CI,
+# which checks the record is fresh; CONSTRAINT_JOBS ngspice runs at a time)
+CONSTRAINT_JOBS ?= 3
+constraints: $(STAMP)
+	$(BIN)/busizer constraints -j $(CONSTRAINT_JOBS) --write-record
 
 # rewrite the committed lib/, datasheets/, reports/characterisation.md and
 # reports/unmet.md (characterising first unless `busizer check` just did)

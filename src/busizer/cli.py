@@ -192,6 +192,11 @@ def cmd_size(args) -> int:
     return 0
 
 
+def cmd_constraints(args) -> int:
+    from .charz import constraints_record
+    return constraints_record.main(args.cells, jobs=args.jobs, write=args.write_record)
+
+
 def cmd_block(args) -> int:
     from . import tools
     from .pnr.flow import run_block
@@ -256,6 +261,13 @@ def main(argv=None) -> int:
     z.add_argument("--write-record", action="store_true",
                    help="write the chosen points into the sizing record (busizer/sizing_record.json)")
     z.set_defaults(fn=cmd_size)
+    q = sub.add_parser("constraints", help="search setup/hold of the clocked cells against PC "
+                                            "(every corner, tabled ramp; busizer.charz.constraints)")
+    q.add_argument("cells", nargs="*", help="PFAL cells or conv_1 (default: every clocked cell)")
+    q.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at a time (default 1)")
+    q.add_argument("--write-record", action="store_true",
+                   help="merge the results into busizer/constraints_record.json")
+    q.set_defaults(fn=cmd_constraints)
     b = sub.add_parser("block", help="place and route a block in OpenROAD and sign off the merged GDS")
     b.add_argument("verilog")
     b.add_argument("--top", default=None)
