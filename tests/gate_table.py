@@ -468,3 +468,37 @@ GATES += [
                   "test_unmet.py::test_a_sizing_run_on_another_objective_is_a_row[above]",
                   "test_unmet.py::test_a_sizing_run_on_another_objective_is_a_row[unmeasured]")),
 ]
+
+_C = "test_constraints.py::"
+GATES += [
+    Gate("setup/hold: the tabled edges pass every vector, the first failing shift fails one",
+         "busizer.charz.constraints:violations",
+         "every vector of the bench's sequence within measure's limits at the tabled edge; one fails at the "
+         "search's first failing shift",
+         inside=tuple(_C + f"test_tabled_setup_and_hold_pass_and_first_failing_shift_fails[{c}-{r}]"
+                      for c, r in (("pfal_buf_1", "3.16ns"), ("pfal_xor2_1", "3.16ns"), ("conv_1", "3.16ns"),
+                                   ("pfal_fa_1", "10ns"))),
+         outside=tuple(_C + f"test_tabled_setup_and_hold_pass_and_first_failing_shift_fails[{c}-{r}]"
+                       for c, r in (("pfal_buf_1", "3.16ns"), ("pfal_xor2_1", "3.16ns"), ("conv_1", "3.16ns"),
+                                    ("pfal_fa_1", "10ns"))) + (_C + "test_fa_at_316_fails_with_the_library_edges_as_recorded",)),
+    Gate("setup/hold: the record is fresh", "busizer.charz.constraints_record:constraint",
+         "the extraction stamps of the cell and pfal_buf_1, the search's source and the limits as recorded",
+         inside=(_C + "test_record_from_the_same_netlists_loads", _C + "test_record_covers_every_clocked_cell_and_is_fresh"),
+         outside=tuple(_C + f"test_record_from_another_netlist_or_search_is_refused[{k}]"
+                       for k in ("cell_extraction", "buf_extraction", "constraints_py", "limits"))
+                 + (_C + "test_missing_entry_is_refused",)),
+    Gate("setup/hold: the margin and the search's resolution", "busizer.charz.constraints_record:check_entry",
+         "margin = one fine step + 2 % of the ramp; passing and failing shifts one fine step apart; "
+         "value = the edge at the passing shift + the margin",
+         inside=(_C + "test_entry_at_the_margin_rule_and_one_fine_step_is_accepted",),
+         outside=(_C + "test_entry_with_another_margin_is_refused[below]",
+                  _C + "test_entry_with_another_margin_is_refused[above]",
+                  _C + "test_entry_wider_than_one_fine_step_is_refused",
+                  _C + "test_entry_whose_value_is_not_its_shift_plus_margin_is_refused[setup]",
+                  _C + "test_entry_whose_value_is_not_its_shift_plus_margin_is_refused[hold]")),
+    Gate("setup/hold: the functional limits of a search step", "busizer.charz.measure:HOLD_LO_MAX",
+         "the library's limits at +-1 mV",
+         inside=(_C + "test_limits_just_inside_pass",),
+         outside=tuple(_C + f"test_limits_just_outside_fail[{c}]"
+                       for c in ("hold_hi", "hold_lo", "swing", "reset_hi", "reset_lo"))),
+]

@@ -77,13 +77,18 @@ def within(measured: float, recorded: float, tol: float = 0.10) -> bool:
 
 def test_committed_sizing_remeasured_within_10_percent():
     """Every cell whose committed sizing run optimised its dissipation (issue
-    18; the others are rows of the unmet list): the library, drawn from the
-    record, measures the chosen point's dissipation at tt 3.16 ns within
-    10 % of what the loop recorded."""
-    from busizer.views.unmet import on_dissipation
-    cells = [f.stem for f in sorted(SIZING.glob("pfal_*.csv")) if on_dissipation(_rows(f.stem))]
-    assert cells, "no committed sizing run on the dissipation"
-    for cell in cells:
+    18): the library, drawn from the record, measures the chosen point's
+    dissipation at tt 3.16 ns within 10 % of what the loop recorded. A cell
+    whose run optimised the earlier objective is a row of the committed
+    unmet list instead (its CSV's E is another quantity)."""
+    from busizer.views.unmet import on_dissipation, parse
+    committed = parse((SIZING.parents[1] / "reports" / "unmet.md").read_text())
+    for f in sorted(SIZING.glob("pfal_*.csv")):
+        cell = f.stem
+        if not on_dissipation(_rows(cell)):
+            assert any(r.cell == cell and r.what.startswith("sizing loop run on the cell's dissipation")
+                       for r in committed), cell
+            continue
         row = _chosen(cell)
         rec = load_record()[cell]
         assert (int(row["tree_w_nm"]), int(row["latch_n_w_nm"]), int(row["load_p_w_nm"])) == \
@@ -92,8 +97,13 @@ def test_committed_sizing_remeasured_within_10_percent():
         assert len(lib) == 1
         recorded = float(row["E_tt_3.16ns_fJ"])
         assert within(lib[0].energy_fj, recorded), (cell, lib[0].energy_fj, recorded)
-        # a recorded figure 20 % off is caught by the same comparison
-        assert not within(lib[0].energy_fj, recorded * 1.2)
+
+
+def test_within_10_percent_catches_20():
+    """The comparison above, on synthetic figures: 9 % either side passes,
+    11 % and 20 % do not."""
+    assert within(10.9, 10.0) and within(9.1, 10.0)
+    assert not within(11.1, 10.0) and not within(8.9, 10.0) and not within(12.0, 10.0)
 
 
 def test_record_feeds_the_library():

@@ -578,6 +578,10 @@ def liberty_sum_fj(lib: dict, ramp: float, block=BLOCK) -> dict[str, float]:
 
 # ---------------------------------------------------------------- the figure
 
+def _simulated(args) -> None:
+    simulate(*args)
+
+
 def measure_block(lib_path, ramps=SPECIFIED_RAMPS, corner: str = "tt") -> dict:
     """The block at each ramp against the Liberty at lib_path: {ramp_ns:
     {'block_fj', 'liberty_fj' (None when the Liberty lacks a figure),
@@ -586,6 +590,18 @@ def measure_block(lib_path, ramps=SPECIFIED_RAMPS, corner: str = "tt") -> dict:
     'cycles', 'seed'}}."""
     lib = read_liberty(lib_path)
     out = {}
+    # the ramps' runs side by side, one ngspice each (simulate keeps them)
+    import multiprocessing
+    import os
+    from concurrent.futures import ProcessPoolExecutor
+    jobs = min(len(ramps), len(os.sched_getaffinity(0)))
+    if jobs > 1:
+        # pinned one per CPU: ngspice runs sharing CPUs crawl (core._pin_worker)
+        from .core import _cpu_queue, _pin_worker
+        mp = multiprocessing.get_context("fork")
+        with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
+                                 initargs=(_cpu_queue(mp, jobs),)) as ex:
+            list(ex.map(_simulated, [(r, corner) for r in ramps]))
     for r in ramps:
         plan, w = simulate(r, corner)
         e = energies(plan, w)

@@ -27,20 +27,20 @@ that changes at the start of the cell's wait, so it is stable from before
 evaluate to after hold. sense (static output Q, no power clock): inputs from
 phase-1 drivers, Q loaded with SENSE_LOAD_FF. Both have context 1 only.
 
-Energy attribution: the cell's energy is what its own power clock (and
-VPWR) delivers minus what they take back over whole cycles. In a PFAL
-pipeline that includes charge exchanged with the neighbours through the
-tree transistors' gate-channel capacitance: the cell's PC pays for the
+Energy attribution: the cell's energy is its dissipation over whole
+cycles: what its own power clock and VPWR deliver minus what they take back,
+plus what flows in through its input pins, minus what flows out through its
+output pins. Zero-volt sources between the drivers and the cell's inputs
+and between the cell's outputs and its loads measure those flows. The own
+part alone is not a property of the cell: the cell's PC pays for the
 bootstrap it causes on its drivers' rails, and the load stage's PC, ramping
-during the cell's hold, pushes charge back into the cell's rails and PC.
-Summed over a pipeline every stage is counted once, so per-cell numbers
-add up; for conv (static input, nothing to bootstrap) the net can be
-negative. The drivers' and loads' power-clock energies per cycle are
-reported alongside (energy_drivers_fj, energy_loads_fj; both contexts).
-
-Zero-volt sources between the drivers and the cell's input pins measure the
-charge each input rail draws. The cell's power clock and its VPWR have their
-own sources in each context, so their energies are the cell's alone.
+during the cell's hold, pushes charge back into the cell's rails and PC
+through the trees' gate-channel capacitance (with four loads an x2 cell's
+own net falls below zero). The dissipation is the heat the cell makes: never
+below zero, and over any partition of a pipeline it adds up (measure.py).
+The drivers' and loads' power-clock energies per cycle are reported
+alongside (energy_drivers_fj, energy_loads_fj; both contexts). The cell's
+power clock and its VPWR have their own sources in each context.
 
 Leakage (a second, small deck run after the transient: inside the
 transient the copies tripled its run time): one copy of the cell per input vector, power clock held at
@@ -51,7 +51,8 @@ are the leakage per vector.
 Time line: the ramps are run one after the other as blocks; block b starts
 when every phase of block b-1 has finished its last trapezoid (plus one
 ramp). In each block cycle 0 is a warm-up with the sequence's last vector;
-cycles 1..8 walk the sequence (sequence()). The plan returned with the deck
+the next cycles walk the sequence (sequence(): every ordered pair of vectors
+once). The plan returned with the deck
 records every time window the measurement step needs.
 """
 from __future__ import annotations

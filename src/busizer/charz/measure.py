@@ -191,7 +191,7 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
         r, T = blk["ramp"], blk["period"]
         e_pc, e_vp, settle, swing, res_hi, res_lo, viol = [], [], [], [], [], [], []
         per_vec, e_drv, e_ld, e_in, e_out, e_diss, e_drawn, e_back = [], [], [], [], [], [], [], []
-        toggles = []                    # static output: (changed, dissipation) per cycle
+        toggles = []                    # static output: "rise", "fall" or None (kept) per cycle
         cin_q = {p: [] for p in plan["ammeters"]}
         arcs: dict[str, dict] = {}      # output -> worst delay/transition (s)
         cons: dict[str, dict] = {}      # input -> smallest verified setup/hold margin (s)

@@ -18,10 +18,11 @@ any tabled ramp leaves its load axis and max_capacitance (the cut axes are
 written as the table's own index_1 / index_2). Every cut point is a row of
 reports/unmet.md.
 
-Setup and hold of every data rail against PC's rise are the margins the
-pipeline bench kept and verified (input rail at 50 % before / after PC at
-50 %, smallest over the vectors), not a searched minimum: a conservative
-constraint. Energy: the cell's dissipation per cycle (own PC and VPWR,
+Setup and hold of every data rail against PC's rise come from a search
+(charz.constraints: the data edges moved until a vector of the bench's
+sequence fails, plus a stated margin; committed as
+src/busizer/constraints_record.json by `make constraints`, refused when
+stale). Energy: the cell's dissipation per cycle (own PC and VPWR,
 drawn minus returned, plus what flows in through its input pins, minus what
 flows out through its outputs; charz.measure), over PC's transition and the
 load like the delays, as internal_power on the output pins related to PC:
@@ -263,6 +264,19 @@ def cv_outputs(cv: CellView) -> list[str]:
     return [p.name for p in cv.signal_pins() if p.direction == "OUTPUT" and not p.name.endswith("_N")]
 
 
+def constraint_ns(cell: str, corner: str, ramp: float, kind: str) -> float:
+    """Setup or hold of `cell`'s data pins against PC (ns), from the search's
+    committed record (charz.constraints_record; the same on every data pin,
+    see charz.constraints). A tabled ramp the search found failing with the
+    library's own edges has no constraint: nothing is written."""
+    from ..charz.constraints_record import constraint
+    ent = constraint(cell, corner, ramp)
+    if ent["status"] != "ok":
+        raise BusizerError(f"{cell} at {corner_tag(corner)}, ramp {ramp * 1e9:.3g} ns: no searched {kind} "
+                           f"({ent['status'][:120]}): fix the cell, or cut the ramp")
+    return ent[kind]["ns"]
+
+
 def _pin_cap_pf(res, pin: str) -> float:
     return res.cin_ff.get(pin, 0.0) / 1000
 
@@ -286,7 +300,7 @@ def _clocked_cell(cv: CellView, d: CornerData, I: str) -> list[str]:
             x = p.name[:-2] if p.name.endswith("_N") else p.name
             L += [f"{I}  direction : input ;", f"{I}  capacitance : {_num(_pin_cap_pf(nominal, p.name))} ;"]
             for kind, key in (("setup_rising", "setup"), ("hold_rising", "hold")):
-                row = [[d.point(cell, r, 0.0).margins_ns[x][key] for r in ramps]]
+                row = [[constraint_ns(cell, d.corner, r, key) for r in ramps]]
                 L += [f"{I}  timing () {{", f'{I}    related_pin : "PC" ;', f"{I}    timing_type : {kind} ;"]
                 L += _table("rise_constraint", "busizer_pc_constraint", row, I + "    ", **ramp_axis)
                 L += _table("fall_constraint", "busizer_pc_constraint", row, I + "    ", **ramp_axis)

@@ -109,7 +109,9 @@ def render(root: Path, corners=CORNERS, views=None, charz_root=None, datasheets:
     write_atomic(root / CAPACITANCE, capacitance.markdown(
         capacitance.rows([c for c in LAYOUT_CELLS if c.startswith("pfal_")])))
     out["capacitance"] = root / CAPACITANCE
-    write_atomic(root / UNMET, render_unmet(rows_for(data, hd, views_root=root)))
+    from .unmet import measure_additivity
+    add = measure_additivity(root)
+    write_atomic(root / UNMET, render_unmet(rows_for(data, hd, views_root=root, additivity=add)))
     out["unmet"] = root / UNMET
     return out
 

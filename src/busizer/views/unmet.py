@@ -255,19 +255,20 @@ def speed_rows(bench: Path) -> list[Row]:
 
 
 def rows_for(data: dict, hd: dict | None = None, sizing_dir: Path = SIZING_DIR,
-             views_root: Path | None = None) -> list[Row]:
+             views_root: Path | None = None, additivity: dict | None = None) -> list[Row]:
     """The measured rows, then (given the root the views were just rendered
     under) a row for every item of the product statement not built."""
     rows = (function_rows(data) + ramp_rows(data) + energy_rows(data) + static_rows(data, hd or {})
             + floor_rows(data, hd or {}) + sizing_rows(sizing_dir))
+    if additivity is not None:
+        rows += additivity_rows(additivity)
     if views_root is not None:
-        rows += additivity_rows(additivity(Path(views_root)))
         from . import product
         rows += product.rows(views_root)
     return rows
 
 
-def additivity(views_root: Path) -> dict:
+def measure_additivity(views_root: Path) -> dict:
     """The mixed block of busizer.charz.additivity against the tt Liberty
     just rendered under views_root, at every specified ramp; kept as the
     record `additivity` for the tests."""

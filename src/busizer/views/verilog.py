@@ -37,12 +37,18 @@ def measured_timing(name: str, timing) -> dict:
         s = timing.static[short]
         return {"delay_ns": round(max(s.cell_rise_ns[1][1], s.cell_fall_ns[1][1]), 3)}
     if short in timing.pfal:
-        r = timing.point(short, timing.ramps_for(short)[0], 0.0)
+        ramp = timing.ramps_for(short)[0]
+        r = timing.point(short, ramp, 0.0)
         d = max(v for a in r.arcs_ns.values() for k, v in a.items() if k.endswith("delay"))
         out = {"delay_ns": round(d, 3)}
         if r.margins_ns:
-            out["setup_ns"] = round(max(m["setup"] for m in r.margins_ns.values() if "setup" in m), 3)
-            out["hold_ns"] = round(max(m["hold"] for m in r.margins_ns.values() if "hold" in m), 3)
+            # the searched constraint (the same on every data pin: the
+            # largest over them); $setup and $hold take no negative limit
+            # (IEEE 1364: that is $setuphold's), and a negative one is met
+            # by any edge order, so it is written as 0
+            from .liberty_charz import constraint_ns
+            out["setup_ns"] = max(0.0, round(constraint_ns(short, timing.corner, ramp, "setup"), 3))
+            out["hold_ns"] = max(0.0, round(constraint_ns(short, timing.corner, ramp, "hold"), 3))
         return out
     return {}
 

@@ -480,24 +480,69 @@ Liberty whatever a heavier load does). It also records PC-to-output delays and
 transitions, PC's capacitance and the setup/hold margins kept. Results go to `build/charz/*.json` for the
 Liberty writer; `reports/characterisation.md` is the committed summary.
 
+**Does the Liberty's energy add up over a block?** (`charz/additivity.py`, run by `busizer
+views` on the Liberty it renders; `tests/test_additivity.py`). A mixed block — xor2_1,
+and2_2 driving four PFAL loads, buf_1, fa_1, xor2_1 and bufs, ten cells over three stages —
+is simulated whole at tt for 32 cycles of seeded random data, with the library bench's
+harness around it (inputs from pfal_buf_1 drivers fed by ideal sources, every output into
+one pfal_buf_1 load), twice: behind one driver stage and behind two, so that every cell
+sits once on each side of the cheap/dear alternation the Liberty's figure averages. Every
+pin of every cell is on a 0 V ammeter: the cells' measured dissipation adds up to the
+whole deck's supplies to 1e-16 of the total (energy conservation, tested with a forgotten
+pin that breaks it). Against the sum of the cells' Liberty dissipation at their actual
+loads, at 10 ns: **ADD10**. A cell's dissipation depends on its neighbours: a buf
+driven by and2_2 or fa dissipates 1.58 fJ against 0.88 in the bench, whose drivers are
+bufs (it pushes 1.9 instead of 2.7 fJ back into its driver); fa_1 reads 22.5 fJ on the dear
+side and 16.5 on the cheap one against 18.5 in the Liberty. At 3.16 ns the Liberty has no
+fa_1 figure (the ramp is cut: see above) and fa_1 fails in the random data too. A miss is
+a row of the unmet list with its number (the issue's target is 5 %), and so is every
+stage that fails in a cycle of the random data.
+
+**Speed of the bench.** The sequence of every ordered pair made the three-input cells'
+decks eight times longer. Three things pay for part of it: the lean model file (3.5 s of
+every run's 3.6 s start, the same bits), no heavier-load session at a ramp the load stage
+already fails (the Liberty cuts that ramp whatever a heavier load does), and ngspice's
+relative tolerance at 2e-4 instead of 1e-4 (`charz.bench.RELTOL`), checked against the slow
+way on five cells at tt over both specified ramps (`benchmarks/charz_options.py`, one core):
+
+| cell | time points 1e-4 / 2e-4 | seconds | worst delay or transition change | worst dissipation change | violations (3.16 / 10 ns) |
+|---|---|---|---|---|---|
+| pfal_fa_1 | 47769 / 39340 (−18 %) | 103.4 / 78.4 | 0.39 % (COUT fall delay, 10 ns) | 0.01 % | 9, 9 / 0, 0 |
+| pfal_xor2_1 | 10977 / 9236 (−16 %) | 11.2 / 9.3 | 0.72 % (Y rise delay, 10 ns) | 0.05 % | 0, 0 / 0, 0 |
+| pfal_buf_1 | 3194 / 2742 (−14 %) | 2.6 / 2.4 | 0.41 % (Y fall delay, 3.16 ns) | 0.10 % | 0, 0 / 0, 0 |
+| pfal_and2_2 | 10629 / 9010 (−15 %) | 17.0 / 14.6 | 0.25 % (Y fall delay, 3.16 ns) | 0.03 % | 0, 0 / 0, 0 |
+| pfal_maj3_1 | 43545 / 36263 (−17 %) | 59.2 / 49.3 | 0.72 % (Y fall delay, 10 ns) | 0.14 % | 0, 0 / 0, 0 |
+
+3e-4 moved a delay by 2.0 % (pfal_and2_2) and chgtol 1e-16 with 2e-4 one by 3.2 %
+(pfal_buf_1): past the 1 % the issue allows. Neither the largest step (a fiftieth, a
+twentieth or a tenth of the slowest ramp: the same points within 5 %), ngspice's device
+bypass nor `trtol` changed the count; the step control inside each ramp sets it (about 360
+accepted points and 3.2 Newton iterations per point per cycle for pfal_fa_1, 57 % of the
+time in the device loads, 23 % in the factorisations).
+
 Ramps are fixed at 1, 3.16 and 10 ns; the library is specified for 3.16 ns and slower.
 The 1 ns ramp is simulated at tt only (the sizing issue promises it there; at ss and ff
 it is outside every promise). **Measured** (`reports/characterisation.md`, every failure a
-row of `reports/unmet.md`):
+row of `reports/unmet.md`), over every ordered pair of vectors in both contexts:
 
 - at 1 ns, tt_025C_1v80, the rail left near |Vtp| by the previous reset fights the next
-  evaluate in the deep trees: pfal_maj3_1, pfal_xor3_1, pfal_fa_1, pfal_xor3_2 and
-  pfal_fa_2 fail (a 0-rail at 0.20–0.35 V in hold, limit 0.18 V, or a 1-rail short of
-  0.9 VDD), mostly in the context where the cell keeps its own residue;
-- at ss_100C_1v60 (1.60 V, 100 °C) and 3.16 ns, pfal_fa_1 and pfal_xor3_1 fail with the
-  load stage alone, so their ss Liberty tables the 10 ns ramp only; pfal_maj3_1 and
-  pfal_fa_2 fail with 10 fF more per rail, so their ss tables stop at the load stage; at
-  tt and 3.16 ns pfal_fa_1 fails with 10 fF more per rail;
-- energy per cycle at tt, 10 ns: pfal_buf_1 1.63 fJ, pfal_xor2_1 6.28 fJ, pfal_fa_1
-  24.5 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ;
+  evaluate: every three-input cell at drive 1 (mux2, ao21, maj3, xor3, fa), xor2_1, and
+  maj3_2, xor3_2 and fa_2 fail (the eight-cycle sequence had found five of these nine);
+- at tt and 3.16 ns pfal_fa_1 fails with the load stage alone (100 -> 000 and seven more
+  transitions, in the context where it keeps its residue), so its tt Liberty tables the
+  10 ns ramp only: the eight-cycle sequence tabled it. At ss_100C_1v60 and 3.16 ns
+  pfal_fa_1 and pfal_xor3_1 fail with the load stage alone (their ss Liberty tables
+  10 ns only), and xor2_1, maj3_1, maj3_2, xor3_2 and fa_2 with 10 fF more per rail (their
+  ss tables stop at the load stage at 3.16 ns). ao21_1 at ss, 3.16 ns and +10 fF reads
+  0.161 V on a 0-rail against the 0.16 V limit at reltol 1e-4 and passes at 2e-4: the one
+  verdict the tolerance moved;
+- dissipation per cycle at tt, 10 ns: pfal_buf_1 0.89 fJ, pfal_xor2_1 4.79 fJ, pfal_fa_1
+  18.5 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ (their own PC and VPWR energy was
+  1.6, 6.4 and 24.9 fJ);
 - against the static `sky130_fd_sc_hd` cell extracted with our flow at activity 0.5, at
   the 3.16 ns ramp's period and the load stage's 1.8 fF: buf, and2, or2, xor2 and mux2
-  below it, maj3 1.47x and fa 1.69x above it: those two are rows of the unmet list.
+  below it (and2, or2, xor2, mux2 and ao21 1.25-1.55x below, short of the 2x floor), maj3
+  1.19x and fa 1.50x above it: rows of the unmet list.
 - everything else works at every corner: every other cell at 3.16 and 10 ns at every
   corner and both loads, and every cell at 10 ns everywhere.
 
@@ -640,9 +685,30 @@ simulated cells; nothing there is typed by hand.
     `max_capacitance`; the cut axes are the table's own `index_1` / `index_2`, and every
     cut point is a row of `reports/unmet.md` (a test checks the Liberty against the list,
     and that a copy with the full axes restored is caught).
-  - Data rails have `setup_rising` / `hold_rising` against PC: the margins the pipeline
-    bench kept and verified (input rail at 50 % before/after PC at 50 %), not a searched
-    minimum — conservative.
+  - Data rails have `setup_rising` / `hold_rising` against PC from a search
+    (`charz/constraints.py`, `make constraints`): the cell's data rails come from ideal
+    sources shaped like the bench's drivers (which keeps the cell's own residue: the dearer
+    context), every rail's rising edge is moved later (setup) or its falling edge earlier
+    (hold) until a vector of the bench's sequence (every ordered pair) breaks the
+    functional limits, at every corner and tabled ramp with the load stage; the Liberty
+    value is PC at 50 % to the data edge at 50 % at the last passing shift, plus one fine
+    step and 2 % of the ramp. All data pins move together (a path of a series/parallel
+    pass tree closes with the last of its inputs and opens with the first, so that is the
+    worst case of any one pin), and every pin carries the same value. The search is too
+    long for CI (about NN CPU-minutes), so its result is committed
+    (`src/busizer/constraints_record.json`, with the digests of the netlists, the search's
+    source and the limits it ran on; a stale or missing entry stops the Liberty writer
+    with one line naming the command), and `tests/test_constraints.py` re-simulates the
+    tabled edge (every vector passes) and the first failing one (a vector fails) on
+    pfal_buf_1, pfal_xor2_1, pfal_fa_1 and conv_1. The Verilog `$setup`/`$hold` take the
+    largest over the pins (the same value), written as 0 where the search found a
+    negative limit. No min (early) delay tables: in the four-phase pipeline a reader's
+    hold check is against its PC edge a quarter period after its driver's PC rose, and
+    the data it holds fall only with the driver's recovery, one ramp after the reader's
+    PC at 50 % (the clock's own margin: the searched hold stays below it), whatever the
+    driver's delay; STA's hold check against the reader's previous edge, three quarters of
+    a period before the launch, is met by any delay ≥ 0, so a min delay adds nothing that
+    hold analysis needs and the worst (max) delay is tabled.
   - The energy is the cell's dissipation per cycle (own PC and VPWR + in − out, see
     "Power clock"), tabled like the delays over PC's transition × the load, as
     `internal_power` on the output pins related to PC: in every cycle exactly one rail of
