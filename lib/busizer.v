@@ -234,10 +234,10 @@ module busizer__pfal_buf_1 (A, A_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.046, 0.046);
     (posedge PC => (Y_N +: 1'b1)) = (0.046, 0.046);
     (negedge PC => (Y_N +: 1'b0)) = (0.046, 0.046);
-    $setup(A, posedge PC, 3.116);
-    $hold(posedge PC, A, 3.407);
-    $setup(A_N, posedge PC, 3.116);
-    $hold(posedge PC, A_N, 3.407);
+    $setup(A, posedge PC, 0.063);
+    $hold(posedge PC, A, 0.804);
+    $setup(A_N, posedge PC, 0.063);
+    $hold(posedge PC, A_N, 0.804);
   endspecify
 endmodule
 `endcelldefine
@@ -267,14 +267,14 @@ module busizer__pfal_and2_1 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.145, 0.145);
     (posedge PC => (Y_N +: 1'b1)) = (0.145, 0.145);
     (negedge PC => (Y_N +: 1'b0)) = (0.145, 0.145);
-    $setup(A, posedge PC, 3.118);
-    $hold(posedge PC, A, 3.4);
-    $setup(A_N, posedge PC, 3.118);
-    $hold(posedge PC, A_N, 3.4);
-    $setup(B, posedge PC, 3.118);
-    $hold(posedge PC, B, 3.4);
-    $setup(B_N, posedge PC, 3.118);
-    $hold(posedge PC, B_N, 3.4);
+    $setup(A, posedge PC, 0.261);
+    $hold(posedge PC, A, 1.101);
+    $setup(A_N, posedge PC, 0.261);
+    $hold(posedge PC, A_N, 1.101);
+    $setup(B, posedge PC, 0.261);
+    $hold(posedge PC, B, 1.101);
+    $setup(B_N, posedge PC, 0.261);
+    $hold(posedge PC, B_N, 1.101);
   endspecify
 endmodule
 `endcelldefine
@@ -304,14 +304,14 @@ module busizer__pfal_or2_1 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.15, 0.15);
     (posedge PC => (Y_N +: 1'b1)) = (0.15, 0.15);
     (negedge PC => (Y_N +: 1'b0)) = (0.15, 0.15);
-    $setup(A, posedge PC, 3.117);
-    $hold(posedge PC, A, 3.398);
-    $setup(A_N, posedge PC, 3.117);
-    $hold(posedge PC, A_N, 3.398);
-    $setup(B, posedge PC, 3.117);
-    $hold(posedge PC, B, 3.398);
-    $setup(B_N, posedge PC, 3.117);
-    $hold(posedge PC, B_N, 3.398);
+    $setup(A, posedge PC, 0.261);
+    $hold(posedge PC, A, 1.101);
+    $setup(A_N, posedge PC, 0.261);
+    $hold(posedge PC, A_N, 1.101);
+    $setup(B, posedge PC, 0.261);
+    $hold(posedge PC, B, 1.101);
+    $setup(B_N, posedge PC, 0.261);
+    $hold(posedge PC, B_N, 1.101);
   endspecify
 endmodule
 `endcelldefine
@@ -341,14 +341,14 @@ module busizer__pfal_xor2_1 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.217, 0.217);
     (posedge PC => (Y_N +: 1'b1)) = (0.217, 0.217);
     (negedge PC => (Y_N +: 1'b0)) = (0.217, 0.217);
-    $setup(A, posedge PC, 3.115);
-    $hold(posedge PC, A, 3.457);
-    $setup(A_N, posedge PC, 3.115);
-    $hold(posedge PC, A_N, 3.457);
-    $setup(B, posedge PC, 3.115);
-    $hold(posedge PC, B, 3.457);
-    $setup(B_N, posedge PC, 3.115);
-    $hold(posedge PC, B_N, 3.457);
+    $setup(A, posedge PC, 0.508);
+    $hold(posedge PC, A, 1.299);
+    $setup(A_N, posedge PC, 0.508);
+    $hold(posedge PC, A_N, 1.299);
+    $setup(B, posedge PC, 0.508);
+    $hold(posedge PC, B, 1.299);
+    $setup(B_N, posedge PC, 0.508);
+    $hold(posedge PC, B_N, 1.299);
   endspecify
 endmodule
 `endcelldefine
@@ -378,18 +378,18 @@ module busizer__pfal_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.212, 0.212);
     (posedge PC => (Y_N +: 1'b1)) = (0.212, 0.212);
     (negedge PC => (Y_N +: 1'b0)) = (0.212, 0.212);
-    $setup(A0, posedge PC, 3.11);
-    $hold(posedge PC, A0, 3.393);
-    $setup(A0_N, posedge PC, 3.11);
-    $hold(posedge PC, A0_N, 3.393);
-    $setup(A1, posedge PC, 3.11);
-    $hold(posedge PC, A1, 3.393);
-    $setup(A1_N, posedge PC, 3.11);
-    $hold(posedge PC, A1_N, 3.393);
-    $setup(S, posedge PC, 3.11);
-    $hold(posedge PC, S, 3.393);
-    $setup(S_N, posedge PC, 3.11);
-    $hold(posedge PC, S_N, 3.393);
+    $setup(A0, posedge PC, 0.459);
+    $hold(posedge PC, A0, 1.299);
+    $setup(A0_N, posedge PC, 0.459);
+    $hold(posedge PC, A0_N, 1.299);
+    $setup(A1, posedge PC, 0.459);
+    $hold(posedge PC, A1, 1.299);
+    $setup(A1_N, posedge PC, 0.459);
+    $hold(posedge PC, A1_N, 1.299);
+    $setup(S, posedge PC, 0.459);
+    $hold(posedge PC, S, 1.299);
+    $setup(S_N, posedge PC, 0.459);
+    $hold(posedge PC, S_N, 1.299);
   endspecify
 endmodule
 `endcelldefine
@@ -419,18 +419,18 @@ module busizer__pfal_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.348, 0.348);
     (posedge PC => (Y_N +: 1'b1)) = (0.348, 0.348);
     (negedge PC => (Y_N +: 1'b0)) = (0.348, 0.348);
-    $setup(A1, posedge PC, 3.115);
-    $hold(posedge PC, A1, 3.4);
-    $setup(A1_N, posedge PC, 3.115);
-    $hold(posedge PC, A1_N, 3.4);
-    $setup(A2, posedge PC, 3.115);
-    $hold(posedge PC, A2, 3.4);
-    $setup(A2_N, posedge PC, 3.115);
-    $hold(posedge PC, A2_N, 3.4);
-    $setup(B1, posedge PC, 3.115);
-    $hold(posedge PC, B1, 3.4);
-    $setup(B1_N, posedge PC, 3.115);
-    $hold(posedge PC, B1_N, 3.4);
+    $setup(A1, posedge PC, 0.656);
+    $hold(posedge PC, A1, 1.249);
+    $setup(A1_N, posedge PC, 0.656);
+    $hold(posedge PC, A1_N, 1.249);
+    $setup(A2, posedge PC, 0.656);
+    $hold(posedge PC, A2, 1.249);
+    $setup(A2_N, posedge PC, 0.656);
+    $hold(posedge PC, A2_N, 1.249);
+    $setup(B1, posedge PC, 0.656);
+    $hold(posedge PC, B1, 1.249);
+    $setup(B1_N, posedge PC, 0.656);
+    $hold(posedge PC, B1_N, 1.249);
   endspecify
 endmodule
 `endcelldefine
@@ -460,18 +460,18 @@ module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.734, 0.734);
     (posedge PC => (Y_N +: 1'b1)) = (0.734, 0.734);
     (negedge PC => (Y_N +: 1'b0)) = (0.734, 0.734);
-    $setup(A, posedge PC, 3.113);
-    $hold(posedge PC, A, 3.427);
-    $setup(A_N, posedge PC, 3.113);
-    $hold(posedge PC, A_N, 3.427);
-    $setup(B, posedge PC, 3.113);
-    $hold(posedge PC, B, 3.427);
-    $setup(B_N, posedge PC, 3.113);
-    $hold(posedge PC, B_N, 3.427);
-    $setup(C, posedge PC, 3.113);
-    $hold(posedge PC, C, 3.427);
-    $setup(C_N, posedge PC, 3.113);
-    $hold(posedge PC, C_N, 3.427);
+    $setup(A, posedge PC, 1.15);
+    $hold(posedge PC, A, 1.743);
+    $setup(A_N, posedge PC, 1.15);
+    $hold(posedge PC, A_N, 1.743);
+    $setup(B, posedge PC, 1.15);
+    $hold(posedge PC, B, 1.743);
+    $setup(B_N, posedge PC, 1.15);
+    $hold(posedge PC, B_N, 1.743);
+    $setup(C, posedge PC, 1.15);
+    $hold(posedge PC, C, 1.743);
+    $setup(C_N, posedge PC, 1.15);
+    $hold(posedge PC, C_N, 1.743);
   endspecify
 endmodule
 `endcelldefine
@@ -501,18 +501,18 @@ module busizer__pfal_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.615, 0.615);
     (posedge PC => (Y_N +: 1'b1)) = (0.615, 0.615);
     (negedge PC => (Y_N +: 1'b0)) = (0.615, 0.615);
-    $setup(A, posedge PC, 3.115);
-    $hold(posedge PC, A, 3.475);
-    $setup(A_N, posedge PC, 3.115);
-    $hold(posedge PC, A_N, 3.475);
-    $setup(B, posedge PC, 3.115);
-    $hold(posedge PC, B, 3.475);
-    $setup(B_N, posedge PC, 3.115);
-    $hold(posedge PC, B_N, 3.475);
-    $setup(C, posedge PC, 3.115);
-    $hold(posedge PC, C, 3.475);
-    $setup(C_N, posedge PC, 3.115);
-    $hold(posedge PC, C_N, 3.475);
+    $setup(A, posedge PC, 1.051);
+    $hold(posedge PC, A, 1.644);
+    $setup(A_N, posedge PC, 1.051);
+    $hold(posedge PC, A_N, 1.644);
+    $setup(B, posedge PC, 1.051);
+    $hold(posedge PC, B, 1.644);
+    $setup(B_N, posedge PC, 1.051);
+    $hold(posedge PC, B_N, 1.644);
+    $setup(C, posedge PC, 1.051);
+    $hold(posedge PC, C, 1.644);
+    $setup(C_N, posedge PC, 1.051);
+    $hold(posedge PC, C_N, 1.644);
   endspecify
 endmodule
 `endcelldefine
@@ -550,18 +550,18 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
     (negedge PC => (COUT +: 1'b0)) = (0.958, 0.958);
     (posedge PC => (COUT_N +: 1'b1)) = (0.958, 0.958);
     (negedge PC => (COUT_N +: 1'b0)) = (0.958, 0.958);
-    $setup(A, posedge PC, 9.91);
-    $hold(posedge PC, A, 10.463);
-    $setup(A_N, posedge PC, 9.91);
-    $hold(posedge PC, A_N, 10.463);
-    $setup(B, posedge PC, 9.91);
-    $hold(posedge PC, B, 10.463);
-    $setup(B_N, posedge PC, 9.91);
-    $hold(posedge PC, B_N, 10.463);
-    $setup(CIN, posedge PC, 9.91);
-    $hold(posedge PC, CIN, 10.463);
-    $setup(CIN_N, posedge PC, 9.91);
-    $hold(posedge PC, CIN_N, 10.463);
+    $setup(A, posedge PC, 7.075);
+    $hold(posedge PC, A, 4.731);
+    $setup(A_N, posedge PC, 7.075);
+    $hold(posedge PC, A_N, 4.731);
+    $setup(B, posedge PC, 7.075);
+    $hold(posedge PC, B, 4.731);
+    $setup(B_N, posedge PC, 7.075);
+    $hold(posedge PC, B_N, 4.731);
+    $setup(CIN, posedge PC, 7.075);
+    $hold(posedge PC, CIN, 4.731);
+    $setup(CIN_N, posedge PC, 7.075);
+    $hold(posedge PC, CIN_N, 4.731);
   endspecify
 endmodule
 `endcelldefine
@@ -591,8 +591,8 @@ module busizer__conv_1 (D, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.038, 0.038);
     (posedge PC => (Y_N +: 1'b1)) = (0.038, 0.038);
     (negedge PC => (Y_N +: 1'b0)) = (0.038, 0.038);
-    $setup(D, posedge PC, 4.585);
-    $hold(posedge PC, D, 8.064);
+    $setup(D, posedge PC, 0.0);
+    $hold(posedge PC, D, 4.866);
   endspecify
 endmodule
 `endcelldefine
@@ -652,10 +652,10 @@ module busizer__pfal_buf_2 (A, A_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.039, 0.039);
     (posedge PC => (Y_N +: 1'b1)) = (0.039, 0.039);
     (negedge PC => (Y_N +: 1'b0)) = (0.039, 0.039);
-    $setup(A, posedge PC, 3.11);
-    $hold(posedge PC, A, 3.445);
-    $setup(A_N, posedge PC, 3.11);
-    $hold(posedge PC, A_N, 3.445);
+    $setup(A, posedge PC, 0.0);
+    $hold(posedge PC, A, 0.459);
+    $setup(A_N, posedge PC, 0.0);
+    $hold(posedge PC, A_N, 0.459);
   endspecify
 endmodule
 `endcelldefine
@@ -685,14 +685,14 @@ module busizer__pfal_and2_2 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.262, 0.262);
     (posedge PC => (Y_N +: 1'b1)) = (0.262, 0.262);
     (negedge PC => (Y_N +: 1'b0)) = (0.262, 0.262);
-    $setup(A, posedge PC, 3.112);
-    $hold(posedge PC, A, 3.378);
-    $setup(A_N, posedge PC, 3.112);
-    $hold(posedge PC, A_N, 3.378);
-    $setup(B, posedge PC, 3.112);
-    $hold(posedge PC, B, 3.378);
-    $setup(B_N, posedge PC, 3.112);
-    $hold(posedge PC, B_N, 3.378);
+    $setup(A, posedge PC, 0.211);
+    $hold(posedge PC, A, 0.607);
+    $setup(A_N, posedge PC, 0.211);
+    $hold(posedge PC, A_N, 0.607);
+    $setup(B, posedge PC, 0.211);
+    $hold(posedge PC, B, 0.607);
+    $setup(B_N, posedge PC, 0.211);
+    $hold(posedge PC, B_N, 0.607);
   endspecify
 endmodule
 `endcelldefine
@@ -722,14 +722,14 @@ module busizer__pfal_or2_2 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.232, 0.232);
     (posedge PC => (Y_N +: 1'b1)) = (0.232, 0.232);
     (negedge PC => (Y_N +: 1'b0)) = (0.232, 0.232);
-    $setup(A, posedge PC, 3.118);
-    $hold(posedge PC, A, 3.395);
-    $setup(A_N, posedge PC, 3.118);
-    $hold(posedge PC, A_N, 3.395);
-    $setup(B, posedge PC, 3.118);
-    $hold(posedge PC, B, 3.395);
-    $setup(B_N, posedge PC, 3.118);
-    $hold(posedge PC, B_N, 3.395);
+    $setup(A, posedge PC, 0.113);
+    $hold(posedge PC, A, 0.656);
+    $setup(A_N, posedge PC, 0.113);
+    $hold(posedge PC, A_N, 0.656);
+    $setup(B, posedge PC, 0.113);
+    $hold(posedge PC, B, 0.656);
+    $setup(B_N, posedge PC, 0.113);
+    $hold(posedge PC, B_N, 0.656);
   endspecify
 endmodule
 `endcelldefine
@@ -759,14 +759,14 @@ module busizer__pfal_xor2_2 (A, A_N, B, B_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.216, 0.216);
     (posedge PC => (Y_N +: 1'b1)) = (0.216, 0.216);
     (negedge PC => (Y_N +: 1'b0)) = (0.216, 0.216);
-    $setup(A, posedge PC, 3.116);
-    $hold(posedge PC, A, 3.463);
-    $setup(A_N, posedge PC, 3.116);
-    $hold(posedge PC, A_N, 3.463);
-    $setup(B, posedge PC, 3.116);
-    $hold(posedge PC, B, 3.463);
-    $setup(B_N, posedge PC, 3.116);
-    $hold(posedge PC, B_N, 3.463);
+    $setup(A, posedge PC, 0.211);
+    $hold(posedge PC, A, 0.607);
+    $setup(A_N, posedge PC, 0.211);
+    $hold(posedge PC, A_N, 0.607);
+    $setup(B, posedge PC, 0.211);
+    $hold(posedge PC, B, 0.607);
+    $setup(B_N, posedge PC, 0.211);
+    $hold(posedge PC, B_N, 0.607);
   endspecify
 endmodule
 `endcelldefine
@@ -796,18 +796,18 @@ module busizer__pfal_mux2_2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.208, 0.208);
     (posedge PC => (Y_N +: 1'b1)) = (0.208, 0.208);
     (negedge PC => (Y_N +: 1'b0)) = (0.208, 0.208);
-    $setup(A0, posedge PC, 3.111);
-    $hold(posedge PC, A0, 3.397);
-    $setup(A0_N, posedge PC, 3.111);
-    $hold(posedge PC, A0_N, 3.397);
-    $setup(A1, posedge PC, 3.111);
-    $hold(posedge PC, A1, 3.397);
-    $setup(A1_N, posedge PC, 3.111);
-    $hold(posedge PC, A1_N, 3.397);
-    $setup(S, posedge PC, 3.111);
-    $hold(posedge PC, S, 3.397);
-    $setup(S_N, posedge PC, 3.111);
-    $hold(posedge PC, S_N, 3.397);
+    $setup(A0, posedge PC, 0.261);
+    $hold(posedge PC, A0, 0.755);
+    $setup(A0_N, posedge PC, 0.261);
+    $hold(posedge PC, A0_N, 0.755);
+    $setup(A1, posedge PC, 0.261);
+    $hold(posedge PC, A1, 0.755);
+    $setup(A1_N, posedge PC, 0.261);
+    $hold(posedge PC, A1_N, 0.755);
+    $setup(S, posedge PC, 0.261);
+    $hold(posedge PC, S, 0.755);
+    $setup(S_N, posedge PC, 0.261);
+    $hold(posedge PC, S_N, 0.755);
   endspecify
 endmodule
 `endcelldefine
@@ -837,18 +837,18 @@ module busizer__pfal_ao21_2 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.3, 0.3);
     (posedge PC => (Y_N +: 1'b1)) = (0.3, 0.3);
     (negedge PC => (Y_N +: 1'b0)) = (0.3, 0.3);
-    $setup(A1, posedge PC, 3.117);
-    $hold(posedge PC, A1, 3.393);
-    $setup(A1_N, posedge PC, 3.117);
-    $hold(posedge PC, A1_N, 3.393);
-    $setup(A2, posedge PC, 3.117);
-    $hold(posedge PC, A2, 3.393);
-    $setup(A2_N, posedge PC, 3.117);
-    $hold(posedge PC, A2_N, 3.393);
-    $setup(B1, posedge PC, 3.117);
-    $hold(posedge PC, B1, 3.393);
-    $setup(B1_N, posedge PC, 3.117);
-    $hold(posedge PC, B1_N, 3.393);
+    $setup(A1, posedge PC, 0.162);
+    $hold(posedge PC, A1, 0.755);
+    $setup(A1_N, posedge PC, 0.162);
+    $hold(posedge PC, A1_N, 0.755);
+    $setup(A2, posedge PC, 0.162);
+    $hold(posedge PC, A2, 0.755);
+    $setup(A2_N, posedge PC, 0.162);
+    $hold(posedge PC, A2_N, 0.755);
+    $setup(B1, posedge PC, 0.162);
+    $hold(posedge PC, B1, 0.755);
+    $setup(B1_N, posedge PC, 0.162);
+    $hold(posedge PC, B1_N, 0.755);
   endspecify
 endmodule
 `endcelldefine
@@ -878,18 +878,18 @@ module busizer__pfal_maj3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.422, 0.422);
     (posedge PC => (Y_N +: 1'b1)) = (0.422, 0.422);
     (negedge PC => (Y_N +: 1'b0)) = (0.422, 0.422);
-    $setup(A, posedge PC, 3.116);
-    $hold(posedge PC, A, 3.426);
-    $setup(A_N, posedge PC, 3.116);
-    $hold(posedge PC, A_N, 3.426);
-    $setup(B, posedge PC, 3.116);
-    $hold(posedge PC, B, 3.426);
-    $setup(B_N, posedge PC, 3.116);
-    $hold(posedge PC, B_N, 3.426);
-    $setup(C, posedge PC, 3.116);
-    $hold(posedge PC, C, 3.426);
-    $setup(C_N, posedge PC, 3.116);
-    $hold(posedge PC, C_N, 3.426);
+    $setup(A, posedge PC, 0.36);
+    $hold(posedge PC, A, 1.051);
+    $setup(A_N, posedge PC, 0.36);
+    $hold(posedge PC, A_N, 1.051);
+    $setup(B, posedge PC, 0.36);
+    $hold(posedge PC, B, 1.051);
+    $setup(B_N, posedge PC, 0.36);
+    $hold(posedge PC, B_N, 1.051);
+    $setup(C, posedge PC, 0.36);
+    $hold(posedge PC, C, 1.051);
+    $setup(C_N, posedge PC, 0.36);
+    $hold(posedge PC, C_N, 1.051);
   endspecify
 endmodule
 `endcelldefine
@@ -919,18 +919,18 @@ module busizer__pfal_xor3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
     (negedge PC => (Y +: 1'b0)) = (0.769, 0.769);
     (posedge PC => (Y_N +: 1'b1)) = (0.769, 0.769);
     (negedge PC => (Y_N +: 1'b0)) = (0.769, 0.769);
-    $setup(A, posedge PC, 3.118);
-    $hold(posedge PC, A, 3.487);
-    $setup(A_N, posedge PC, 3.118);
-    $hold(posedge PC, A_N, 3.487);
-    $setup(B, posedge PC, 3.118);
-    $hold(posedge PC, B, 3.487);
-    $setup(B_N, posedge PC, 3.118);
-    $hold(posedge PC, B_N, 3.487);
-    $setup(C, posedge PC, 3.118);
-    $hold(posedge PC, C, 3.487);
-    $setup(C_N, posedge PC, 3.118);
-    $hold(posedge PC, C_N, 3.487);
+    $setup(A, posedge PC, 0.903);
+    $hold(posedge PC, A, 1.2);
+    $setup(A_N, posedge PC, 0.903);
+    $hold(posedge PC, A_N, 1.2);
+    $setup(B, posedge PC, 0.903);
+    $hold(posedge PC, B, 1.2);
+    $setup(B_N, posedge PC, 0.903);
+    $hold(posedge PC, B_N, 1.2);
+    $setup(C, posedge PC, 0.903);
+    $hold(posedge PC, C, 1.2);
+    $setup(C_N, posedge PC, 0.903);
+    $hold(posedge PC, C_N, 1.2);
   endspecify
 endmodule
 `endcelldefine
@@ -968,18 +968,18 @@ module busizer__pfal_fa_2 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
     (negedge PC => (COUT +: 1'b0)) = (0.586, 0.586);
     (posedge PC => (COUT_N +: 1'b1)) = (0.586, 0.586);
     (negedge PC => (COUT_N +: 1'b0)) = (0.586, 0.586);
-    $setup(A, posedge PC, 3.1);
-    $hold(posedge PC, A, 3.563);
-    $setup(A_N, posedge PC, 3.1);
-    $hold(posedge PC, A_N, 3.563);
-    $setup(B, posedge PC, 3.1);
-    $hold(posedge PC, B, 3.563);
-    $setup(B_N, posedge PC, 3.1);
-    $hold(posedge PC, B_N, 3.563);
-    $setup(CIN, posedge PC, 3.1);
-    $hold(posedge PC, CIN, 3.563);
-    $setup(CIN_N, posedge PC, 3.1);
-    $hold(posedge PC, CIN_N, 3.563);
+    $setup(A, posedge PC, 0.508);
+    $hold(posedge PC, A, 1.2);
+    $setup(A_N, posedge PC, 0.508);
+    $hold(posedge PC, A_N, 1.2);
+    $setup(B, posedge PC, 0.508);
+    $hold(posedge PC, B, 1.2);
+    $setup(B_N, posedge PC, 0.508);
+    $hold(posedge PC, B_N, 1.2);
+    $setup(CIN, posedge PC, 0.508);
+    $hold(posedge PC, CIN, 1.2);
+    $setup(CIN_N, posedge PC, 0.508);
+    $hold(posedge PC, CIN_N, 1.2);
   endspecify
 endmodule
 `endcelldefine
