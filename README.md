@@ -179,6 +179,8 @@ busizer views           # characterise (unless `check` just did) and write lib/,
 busizer release         # tag and pack a release; refused while reports/unmet.md has a row
 busizer size [CELL..]   # the sizing loop: widths searched on post-layout energy, settling
                         # and area (-j N, --max-points N, --write-record; see below)
+busizer constraints [CELL..]  # search setup/hold of the clocked cells against PC at every
+                        # corner and tabled ramp (-j N, --write-record; `make constraints`)
 ```
 
 `busizer check` prints, and writes to `build/reports/harness.md`, one row per cell:
@@ -477,7 +479,8 @@ reset, input capacitance and leakage, and checks every vector against the model 
 ramps with 10 fF more on every output rail (the Liberty's second load point), at the
 ramps where the load stage alone works (a ramp the load stage fails is cut from the
 Liberty whatever a heavier load does). It also records PC-to-output delays and
-transitions, PC's capacitance and the setup/hold margins kept. Results go to `build/charz/*.json` for the
+transitions, PC's capacitance and the setup/hold margins its own stimulus kept (the Liberty
+takes the searched ones instead, see Views). Results go to `build/charz/*.json` for the
 Liberty writer; `reports/characterisation.md` is the committed summary.
 
 **Does the Liberty's energy add up over a block?** (`charz/additivity.py`, run by `busizer
@@ -488,9 +491,9 @@ harness around it (inputs from pfal_buf_1 drivers fed by ideal sources, every ou
 one pfal_buf_1 load), twice: behind one driver stage and behind two, so that every cell
 sits once on each side of the cheap/dear alternation the Liberty's figure averages. Every
 pin of every cell is on a 0 V ammeter: the cells' measured dissipation adds up to the
-whole deck's supplies to 1e-16 of the total (energy conservation, tested with a forgotten
+whole deck's supplies to about 1e-16 of the total (energy conservation, tested with a forgotten
 pin that breaks it). Against the sum of the cells' Liberty dissipation at their actual
-loads, at 10 ns: **ADD10**. A cell's dissipation depends on its neighbours: a buf
+loads, at 10 ns: **85.57 against 91.59 fJ per cycle, −6.6 %** (the earlier convention, the PC pin's own energy at the load stage, read −21 % on a first block of one copy ending in capacitors). A cell's dissipation depends on its neighbours: a buf
 driven by and2_2 or fa dissipates 1.58 fJ against 0.88 in the bench, whose drivers are
 bufs (it pushes 1.9 instead of 2.7 fJ back into its driver); fa_1 reads 22.5 fJ on the dear
 side and 16.5 on the cheap one against 18.5 in the Liberty. At 3.16 ns the Liberty has no
@@ -695,7 +698,7 @@ simulated cells; nothing there is typed by hand.
     step and 2 % of the ramp. All data pins move together (a path of a series/parallel
     pass tree closes with the last of its inputs and opens with the first, so that is the
     worst case of any one pin), and every pin carries the same value. The search is too
-    long for CI (about NN CPU-minutes), so its result is committed
+    long for CI (16,300 s of ngspice: 1 h 31 min on three cores), so its result is committed
     (`src/busizer/constraints_record.json`, with the digests of the netlists, the search's
     source and the limits it ran on; a stale or missing entry stops the Liberty writer
     with one line naming the command), and `tests/test_constraints.py` re-simulates the
