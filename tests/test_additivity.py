@@ -321,7 +321,10 @@ def test_additivity(ramp, kit):
     miss is a row of the committed unmet list with its number. The record
     `busizer views` made holds the same numbers as this run."""
     plan, _, e, _ = block(ramp, kit)
-    lib = pb.read_liberty(LIB_TT)
+    # the Liberty `busizer views --check` rendered in this build, which the
+    # record was made from (the committed one equals it within
+    # views.consistency's tolerance, not to the bit)
+    lib = pb.read_liberty(Path(record("views")["paths"]["lib_tt"]))
     core = [i.name for i in pb.block_cells()]
     summary = {"ramp_ns": ramp * 1e9, "cycles": plan["cycles"], "seed": pb.SEED,
                "block_fj": e["block"], "copies_fj": e["copies"], "deck_total_fj": e["total"],
