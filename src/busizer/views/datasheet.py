@@ -178,7 +178,8 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
                      "dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in "
                      "through its input pins, minus what flows out through its output pins, mean over the bench "
                      "sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's "
-                     "internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold "
+                     "internal power (measured per cell it adds up over a block exactly; how closely the Liberty's "
+                     "figures add up is a figure of reports/unmet.md). Settling = start of evaluate to 90 % of the hold "
                      "swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered "
                      "pair of vectors in both contexts).")
             dcol = "PC to out (ns)"

@@ -34,7 +34,7 @@
 
 ## Power-clock characterisation
 
-Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power and adds up over a block. Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
+Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per output pair, four-phase trapezoid, period 4 x ramp, in the bench's two contexts (drivers fed by ideal sources, or by one more buf: the cheap and the dear stage of a pipeline). Energy = the cell's dissipation per cycle: drawn from its PC and VPWR minus returned, plus what flows in through its input pins, minus what flows out through its output pins, mean over the bench sequence (every ordered pair of input vectors once) and both contexts; it is the Liberty's internal power (measured per cell it adds up over a block exactly; how closely the Liberty's figures add up is a figure of reports/unmet.md). Settling = start of evaluate to 90 % of the hold swing (worst); delay = PC at 50 % to the rising rail at 50 % (worst over every ordered pair of vectors in both contexts).
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
