@@ -62,13 +62,18 @@ bits at every corner (`tests/test_spice_models.py`; a legacy device such as
 `.ci/run` runs `make test` and then prints the unmet list as this run rendered it
 (`build/views/reports/unmet.md`), or says that it prints the committed one when the run
 rendered none.
-Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
-it, an empty `HOME`, no pip cache, the machine otherwise idle): 35 min 1 s in all, of which
-`busizer check` 1249 s (32 rows: every cell's DRC, LVS and the whole characterisation; the
-nine x2 cells, benched with four loads, take over half of it), the two blocks about 2 min,
-the views 164 s and the tests 531 s (899 passed). The budget is 45 minutes. The check took
-1862 s before ngspice was held to one thread: two OpenMP threads per run in a pool of one
-run per core spun against each other.
+Measured on a fresh clone on 2 cores (`taskset -c 3,4 bash .ci/run`, `../shared` beside
+it, an empty `HOME`, no pip cache, other work on the machine's other cores): **62 min 20 s**
+in all, of which `busizer check` 2739 s (32 rows: every cell's DRC, LVS and the whole
+characterisation, now every ordered pair of input vectors in both contexts at every ramp,
+load and corner: about 6,000 CPU-seconds of ngspice, against 1,826 with the eight-cycle
+sequence), the venv, the two blocks and the views about 330 s together, and the tests 668 s
+(1021 passed). **That is over the 45-minute budget and the 60-minute hard limit** (35 min
+1 s before the coverage of issue 18); the lean model file, a relative tolerance of 2e-4
+and no heavier-load session at a failed ramp took back what they could (see "Speed of
+the bench"), and the rest is open in issue 18. On 8 cores `make library` takes 18 min. The
+check took 1862 s before ngspice was held to one thread: two OpenMP threads per run in a
+pool of one run per core spun against each other.
 
 `make release` (after `make library`) tags `v<version>` and packs LEF, the Liberty files,
 Verilog, CDL, GDS and the datasheets into `build/release/busizer-<version>.tar.gz`; it
