@@ -71,7 +71,7 @@ sequence), the venv, the two blocks and the views about 330 s together, and the 
 (1021 passed). **That is over the 45-minute budget and the 60-minute hard limit** (35 min
 1 s before the coverage of issue 18); the lean model file, a relative tolerance of 2e-4
 and no heavier-load session at a failed ramp took back what they could (see "Speed of
-the bench"), and the rest is open in issue 18. On 8 cores `make library` takes 18 min. The
+the bench"), and the rest is open in issue 18. On six cores `make library` took 18 min 19 s. The
 check took 1862 s before ngspice was held to one thread: two OpenMP threads per run in a
 pool of one run per core spun against each other.
 
