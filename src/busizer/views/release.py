@@ -136,7 +136,8 @@ def write_report(path: Path, data: dict) -> Path:
          "below VDD/2 at the end of the wait. The library is specified for ramps of "
          f"{SPECIFIED_RAMPS[0] * 1e9:.3g} ns and slower; the 1 ns column is run at tt only and shown as "
          "measured. "
-         "func +10 fF: the same check with 10 fF more on every output rail at the specified ramps. "
+         "func +10 fF: the same check with 10 fF more on every output rail at each specified ramp "
+         "(– where the load stage alone fails at that ramp: the ramp is cut, the heavier load not run). "
          "A FAIL at a specified ramp cuts that ramp (or that load) from the cell's tables in the "
          "corner's Liberty, and every FAIL is a row of reports/unmet.md. Corners: "
          + ", ".join(f"{k} = {pvt(k).tag} ({pvt(k).vdd:g} V, {pvt(k).temp_c:g} C)" for k in CORNERS)
@@ -146,7 +147,8 @@ def write_report(path: Path, data: dict) -> Path:
     hdr = "| cell | corner | " + " | ".join(f"E {r * 1e9:.3g} ns (fJ)" for r in RAMPS) + \
         " | own drawn, returned " + " / ".join(f"{r * 1e9:.3g}" for r in RAMPS) + " ns (fJ)" + \
         " | settle (ns) at " + " / ".join(f"{r * 1e9:.3g}" for r in RAMPS) + \
-        " | swing min (V) | func " + " / ".join(f"{r * 1e9:.3g}" for r in RAMPS) + " | func +10 fF |"
+        " | swing min (V) | func " + " / ".join(f"{r * 1e9:.3g}" for r in RAMPS) + \
+        " | func +10 fF " + " / ".join(f"{r * 1e9:.3g}" for r in SPECIFIED_RAMPS) + " |"
     L += [hdr, "|" + "---|" * (hdr.count("|") - 1)]
     from ..charz.netlists import available_cells
     order = available_cells()
@@ -168,7 +170,9 @@ def write_report(path: Path, data: dict) -> Path:
             st = " / ".join("–" if x is None or x.settle_ns_max is None else f"{x.settle_ns_max:.2f}" for x in row)
             sw = min((x.swing_v_min for x in row if x and x.swing_v_min is not None), default=None)
             fu = " / ".join("–" if x is None else ("pass" if x.functional else "FAIL") for x in row)
-            fh = "pass" if heavy and all(x.functional for x in heavy) else ("FAIL" if heavy else "–")
+            hx = {round(x.ramp_ns, 3): x for x in heavy}
+            fh = " / ".join("–" if x is None else ("pass" if x.functional else "FAIL")
+                            for x in (hx.get(round(r * 1e9, 3)) for r in SPECIFIED_RAMPS))
             L.append(f"| {c} | {pvt(k).tag} | {e} | {st} | {'–' if sw is None else f'{sw:.3f}'} | {fu} | {fh} |")
     st_cells = []
     for d in data.values():

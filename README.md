@@ -760,8 +760,10 @@ simulated cells; nothing there is typed by hand.
   between runs (the views rendered by a build of 02c827a against the committed ones:
   102 of 12 717 numbers printed differently, by at most 0.2 %). Magic writes an extraction's capacitors in an order
   that changes from run to run and ngspice's last digits follow it, so the extracted
-  netlists are put in one order (`signoff/pex.py`, `canonical`): the same layout
-  simulates to the same bits on one machine. One arc per cell (15 cells) is simulated afresh in a bench of its
+  netlists are put in one order (`signoff/pex.py`, `canonical`); the per-node totals are
+  still summed in Magic's card order, so two extractions of one layout can differ in the
+  last digits (seen on pfal_xor2_1) and so can the simulations: the tolerance above absorbs
+  it, a sorted sum would remove it (open). One arc per cell (15 cells) is simulated afresh in a bench of its
   own and must be within 10 % of its table entry. A copy of the tt Liberty with one
   delay halved fails both. OpenSTA reads every Liberty with the demo netlist, four PC
   clocks, and reports paths with no warning; and at each corner it reads our Liberty
