@@ -3,7 +3,7 @@ equal the C-only extraction's (Magic issue #550 made them up to 1.8x larger)."""
 import pytest
 
 from busizer.layout.cells import LAYOUT_CELLS, circuit
-from busizer.signoff.pex import count_once, node_totals
+from busizer.signoff.pex import R_SHORT_OHM, count_once, node_totals, short_small_resistors
 from conftest import need_tool
 
 DEVICE_CELLS = [c for c in LAYOUT_CELLS if circuit(c).devices]
@@ -27,9 +27,17 @@ def test_rc_node_totals_equal_c_only(cell):
     assert err < TOL_FF, f"{node}: {err:.4f} fF off"
     raw_err, raw_node = _worst(conly, node_totals(e["pex_raw"].read_text(), set(conly)))
     assert raw_err > 0.1, (raw_node, raw_err)
-    # the resistor network is Magic's, untouched
-    rs = [ln for ln in e["pex"].read_text().splitlines() if ln[:1] == "R"]
-    assert rs == [ln for ln in e["pex_raw"].read_text().splitlines() if ln[:1] == "R"] and rs
+    # the resistor network is Magic's with its resistors under R_SHORT_OHM
+    # shorted: every other one keeps its card name and value (one in
+    # parallel with a shorted path may go), none under the limit is left
+    rs = _resistors(e["pex"].read_text())
+    raw_rs = _resistors(e["pex_raw"].read_text())
+    assert rs and all(v >= R_SHORT_OHM and raw_rs.get(n) == v for n, v in rs.items())
+    assert any(v < R_SHORT_OHM for v in raw_rs.values())
+
+
+def _resistors(text: str) -> dict[str, float]:
+    return {f[0]: float(f[3]) for f in (ln.split() for ln in text.splitlines()) if f and f[0][:1] == "R"}
 
 
 CONLY = """.subckt c A B
@@ -61,6 +69,35 @@ def test_count_once_on_a_made_up_pair():
         assert got[n] == pytest.approx(want[n], abs=1e-9), (n, fixed)
     # the extra ground capacitance stays where extresist put it, scaled
     assert "C2 A.t0 VNB 0.5f" in fixed
+
+
+NET = """.subckt c A Y VNB
+X0 Y.t0 A.t0 VNB VNB nfet w=1
+R0 A.t0 A.n0 2
+R1 A.n0 A 380
+R2 Y.t0 Y 9.99
+R3 Y.t0 Y 10
+C0 A.n0 VNB 1f
+C1 A.t0 VNB 2f
+C2 Y.t0 VNB 3f
+C3 Y.t0 Y 0.5f
+.ends
+"""
+
+
+def test_resistors_under_the_limit_are_shorted_and_nothing_else_moves():
+    got = short_small_resistors(NET)
+    assert "R0" not in got and "R2" not in got and "R3" not in got     # R3 parallel to the shorted R2
+    assert "R1 A.n0 A 380" in got                                      # 380 ohm stays
+    assert "X0 Y A.n0 VNB VNB nfet w=1" in got                        # the port name is kept
+    assert "C1 A.n0 VNB 2f" in got and "C3" not in got                 # inside one net: dropped
+    assert node_totals(got) == pytest.approx(node_totals(NET))
+    # just past the limit on each side: 9.99 ohm is shorted, 10 ohm is not
+    assert "R3 Y.t0 Y 10" in short_small_resistors(NET.replace("R2 Y.t0 Y 9.99", "R2 Y.t0 Y 10.01"))
+    # the card order does not change which names are kept
+    lines = NET.splitlines()
+    shuffled = "\n".join(lines[:2] + lines[2:-1][::-1] + lines[-1:]) + "\n"
+    assert sorted(short_small_resistors(shuffled).splitlines()) == sorted(got.splitlines())
 
 
 def test_canonical_order_does_not_depend_on_magics_order():

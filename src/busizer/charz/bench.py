@@ -406,12 +406,15 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     # long as without it. RELTOL: see its comment.
     L.append(f".options klu reltol={RELTOL:g} abstol=1e-14 chgtol=1e-17")
     L.append(".save " + " ".join(saves))
-    # Largest step: a fiftieth of the slowest ramp; the step control
+    # Largest step: a twentieth of the slowest ramp; the step control
     # (RELTOL) and the PWL corners set the step inside the fast blocks.
     # Measured against a fiftieth of the fastest ramp on pfal_xor2_1 and
     # pfal_fa_1 at tt: energies within 0.07 %, settling within 4 ps, the same
-    # violations, in half the time.
-    L.append(f".tran {rmin / 100:.4g} {tstop:.6g} 0 {max(ramps) / 50:.4g}")
+    # violations, in half the time; against a fiftieth of the slowest on
+    # pfal_fa_1 at tt, 3.16 and 10 ns: 10 % fewer time points (the flat
+    # parts of the slowest block), delays within 0.24 %, energies within
+    # 0.01 %, the same violations (benchmarks/charz_options.py: the slow way).
+    L.append(f".tran {rmin / 100:.4g} {tstop:.6g} 0 {max(ramps) / 20:.4g}")
     L.append(".end")
     out.write_text("\n".join(L) + "\n")
     return {"cell": m.name, "top": m.top, "corner": corner, "vdd": vdd, "temp": temp,

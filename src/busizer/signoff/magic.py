@@ -10,7 +10,7 @@ import re
 from pathlib import Path
 
 from .common import (HERE, CheckResult, run_tool, tech_dir, work_dir, write_report)
-from .pex import canonical, count_once
+from .pex import canonical, count_once, short_small_resistors
 
 TCL = HERE / "magic_signoff.tcl"
 
@@ -109,7 +109,7 @@ def _ext_result(top, wd, run, p, pex: bool) -> CheckResult:
         else:
             raw = pexf.with_name(pexf.name.replace(".pex.spice", ".pex.raw.spice"))
             pexf.replace(raw)
-            pexf.write_text(count_once(raw.read_text(), conly.read_text()))
+            pexf.write_text(short_small_resistors(count_once(raw.read_text(), conly.read_text())))
     ok = bool(p["done"] and not p["errors"] and lvs and lvs.exists()
               and (not pex_needed or (pexf and pexf.exists())))
     det = {"lvs_spice": lvs, "pex_spice": pexf, "pex_raw_spice": raw, "conly_spice": conly,

@@ -171,3 +171,60 @@ def count_once(rc_text: str, conly_text: str) -> str:
         end = max(i for i, ln in enumerate(lines) if ln.strip().lower().startswith(".ends"))
         lines[end:end] = extra
     return "\n".join(lines) + "\n"
+
+
+# Resistors below this are shorted before any simulation: the two nodes become
+# one, and every card on them moves to the kept node. Half of extresist's
+# resistors are under 10 ohm (contacts split into parallel cuts, stubs of
+# local interconnect), each in series with channels of kilo-ohms, and each
+# adds a node to every Newton step of every bench. Against extresist's whole
+# network, delays, transitions and dissipation stay within the 1 % that
+# issue 18 allows (benchmarks/charz_options.py prints the comparison on five
+# cells; the README gives its figures).
+R_SHORT_OHM = 10.0
+
+
+def short_small_resistors(text: str, r_min: float = R_SHORT_OHM) -> str:
+    """The netlist with every resistor below r_min ohm shorted. Kept names:
+    the subcircuit's ports, then a named node over a subnode ('Y' over
+    'Y.t3'), then the shorter and first in name order, so that the result
+    does not depend on the order of the cards. A capacitor whose two nodes
+    become one is dropped (it lay inside one net); node_totals is unchanged."""
+    lines = text.splitlines()
+    ports: set[str] = set()
+    for ln in lines:
+        if ln.lower().startswith(".subckt"):
+            ports |= set(ln.split()[2:])
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        while parent.get(a, a) != a:
+            a = parent[a]
+        return a
+
+    def rank(n: str):
+        return (n not in ports, bool(_SUB.match(n)), len(n), n)
+
+    for ln in lines:
+        f = ln.split()
+        if f and f[0][:1] in "Rr" and len(f) >= 4 and float(f[3]) < r_min:
+            a, b = find(f[1]), find(f[2])
+            if a != b:
+                keep, drop = sorted((a, b), key=rank)
+                parent[drop] = keep
+    out = []
+    for ln in lines:
+        f = ln.split()
+        if f and f[0][:1] in "RrCc" and len(f) >= 4:
+            if f[0][:1] in "Rr" and float(f[3]) < r_min:
+                continue
+            a, b = find(f[1]), find(f[2])
+            if a == b:
+                continue
+            out.append(" ".join([f[0], a, b] + f[3:]))
+        elif f and f[0][:1] in "Xx":
+            k = len([t for t in f[1:] if "=" not in t])      # nodes, then the subcircuit's name
+            out.append(" ".join([f[0]] + [find(t) for t in f[1:k]] + f[k:]))
+        else:
+            out.append(ln)
+    return "\n".join(out) + "\n"
