@@ -507,26 +507,59 @@ a row of the unmet list with its number (the issue's target is 5 %), and so is e
 stage that fails in a cycle of the random data.
 
 **Speed of the bench.** The sequence of every ordered pair made the three-input cells'
-decks eight times longer. Three things pay for part of it: the lean model file (3.5 s of
+decks eight times longer. Five things pay for part of it: the lean model file (3.5 s of
 every run's 3.6 s start, the same bits), no heavier-load session at a ramp the load stage
-already fails (the Liberty cuts that ramp whatever a heavier load does), and ngspice's
-relative tolerance at 2e-4 instead of 1e-4 (`charz.bench.RELTOL`), checked against the slow
-way on five cells at tt over both specified ramps (`benchmarks/charz_options.py`, one core):
+already fails (the Liberty cuts that ramp whatever a heavier load does), ngspice's
+relative tolerance at 2e-4 instead of 1e-4 (`charz.bench.RELTOL`), every extracted
+resistor under 10 ohm shorted (`signoff.pex.R_SHORT_OHM`: half of extresist's cards,
+each a node of every Newton step) and a largest time step of a twentieth of the slowest
+ramp instead of a fiftieth (the flat parts of the 10 ns block). Against the slow way
+(reltol 1e-4, extresist's whole network, a fiftieth) on five cells at tt over both
+specified ramps, each change alone and the three together (`benchmarks/charz_options.py`,
+one core each, beside other work on the machine: the CPU seconds repeat only to about
+20 % there, the time points exactly):
 
-| cell | time points 1e-4 / 2e-4 | seconds | worst delay or transition change | worst dissipation change | violations (3.16 / 10 ns) |
-|---|---|---|---|---|---|
-| pfal_fa_1 | 47769 / 39340 (−18 %) | 103.4 / 78.4 | 0.39 % (COUT fall delay, 10 ns) | 0.01 % | 9, 9 / 0, 0 |
-| pfal_xor2_1 | 10977 / 9236 (−16 %) | 11.2 / 9.3 | 0.72 % (Y rise delay, 10 ns) | 0.05 % | 0, 0 / 0, 0 |
-| pfal_buf_1 | 3194 / 2742 (−14 %) | 2.6 / 2.4 | 0.41 % (Y fall delay, 3.16 ns) | 0.10 % | 0, 0 / 0, 0 |
-| pfal_and2_2 | 10629 / 9010 (−15 %) | 17.0 / 14.6 | 0.25 % (Y fall delay, 3.16 ns) | 0.03 % | 0, 0 / 0, 0 |
-| pfal_maj3_1 | 43545 / 36263 (−17 %) | 59.2 / 49.3 | 0.72 % (Y fall delay, 10 ns) | 0.14 % | 0, 0 / 0, 0 |
+slow way: reltol 1e-4, extresist's whole network, largest step the slowest ramp / 50
 
-3e-4 moved a delay by 2.0 % (pfal_and2_2) and chgtol 1e-16 with 2e-4 one by 3.2 %
-(pfal_buf_1): past the 1 % the issue allows. Neither the largest step (a fiftieth, a
-twentieth or a tenth of the slowest ramp: the same points within 5 %), ngspice's device
-bypass nor `trtol` changed the count; the step control inside each ramp sets it (about 360
-accepted points and 3.2 Newton iterations per point per cycle for pfal_fa_1, 57 % of the
-time in the device loads, 23 % in the factorisations).
+| cell | way | points | ngspice CPU s | worst delay or transition change | worst dissipation change | violations (3.16 / 10 ns, slow, way) |
+|---|---|---|---|---|---|---|
+| pfal_fa_1 | slow | 47769 | 136.1 | - | - | - |
+| pfal_fa_1 | reltol | 39340 (-18%) | 95.2 (-30%) | 0.39% (COUT fall_delay, 10 ns) | 0.01% | 9, 9 / 0, 0 |
+| pfal_fa_1 | R < 10 ohm shorted | 47737 (-0%) | 106.2 (-22%) | 0.16% (COUT fall_delay, 10 ns) | 0.01% | 9, 9 / 0, 0 |
+| pfal_fa_1 | largest step | 44651 (-7%) | 132.5 (-3%) | 0.37% (COUT rise_delay, 3.16 ns) | 0.01% | 9, 9 / 0, 0 |
+| pfal_fa_1 | all three (the library) | 35494 (-26%) | 83.3 (-39%) | 0.38% (COUT fall_delay, 10 ns) | 0.02% | 9, 9 / 0, 0 |
+| pfal_xor2_1 | slow | 10977 | 19.6 | - | - | - |
+| pfal_xor2_1 | reltol | 9236 (-16%) | 12.8 (-35%) | 0.72% (Y rise_delay, 10 ns) | 0.05% | 0, 0 / 0, 0 |
+| pfal_xor2_1 | R < 10 ohm shorted | 10976 (-0%) | 14.6 (-25%) | 0.38% (Y fall_delay, 10 ns) | 0.01% | 0, 0 / 0, 0 |
+| pfal_xor2_1 | largest step | 9966 (-9%) | 17.0 (-13%) | 0.11% (Y fall_delay, 10 ns) | 0.02% | 0, 0 / 0, 0 |
+| pfal_xor2_1 | all three (the library) | 8015 (-27%) | 10.3 (-48%) | 0.47% (Y fall_delay, 10 ns) | 0.12% | 0, 0 / 0, 0 |
+| pfal_buf_1 | slow | 3194 | 4.1 | - | - | - |
+| pfal_buf_1 | reltol | 2742 (-14%) | 3.0 (-26%) | 0.41% (Y fall_delay, 3.16 ns) | 0.10% | 0, 0 / 0, 0 |
+| pfal_buf_1 | R < 10 ohm shorted | 3196 (+0%) | 3.3 (-19%) | 0.96% (Y rise_delay, 3.16 ns) | 0.07% | 0, 0 / 0, 0 |
+| pfal_buf_1 | largest step | 2794 (-13%) | 3.8 (-6%) | 0.23% (Y fall_delay, 10 ns) | 0.18% | 0, 0 / 0, 0 |
+| pfal_buf_1 | all three (the library) | 2279 (-29%) | 2.8 (-32%) | 0.32% (Y rise_delay, 3.16 ns) | 0.26% | 0, 0 / 0, 0 |
+| pfal_and2_2 | slow | 10629 | 21.6 | - | - | - |
+| pfal_and2_2 | reltol | 9010 (-15%) | 19.1 (-12%) | 0.25% (Y fall_delay, 3.16 ns) | 0.03% | 0, 0 / 0, 0 |
+| pfal_and2_2 | R < 10 ohm shorted | 10627 (-0%) | 17.2 (-21%) | 0.20% (Y fall_delay, 10 ns) | 0.07% | 0, 0 / 0, 0 |
+| pfal_and2_2 | largest step | 9579 (-10%) | 20.7 (-4%) | 0.19% (Y fall_delay, 3.16 ns) | 0.06% | 0, 0 / 0, 0 |
+| pfal_and2_2 | all three (the library) | 7652 (-28%) | 16.1 (-25%) | 0.29% (Y rise_delay, 3.16 ns) | 0.15% | 0, 0 / 0, 0 |
+| pfal_maj3_1 | slow | 43545 | 71.3 | - | - | - |
+| pfal_maj3_1 | reltol | 36263 (-17%) | 69.3 (-3%) | 0.72% (Y fall_delay, 10 ns) | 0.14% | 0, 0 / 0, 0 |
+| pfal_maj3_1 | R < 10 ohm shorted | 43542 (-0%) | 73.8 (+4%) | 0.04% (Y rise_delay, 10 ns) | 0.04% | 0, 0 / 0, 0 |
+| pfal_maj3_1 | largest step | 40130 (-8%) | 79.3 (+11%) | 0.16% (Y fall_delay, 10 ns) | 0.00% | 0, 0 / 0, 0 |
+| pfal_maj3_1 | all three (the library) | 31845 (-27%) | 43.9 (-38%) | 0.81% (Y fall_delay, 10 ns) | 0.18% | 0, 0 / 0, 0 |
+
+Each way keeps every delay and transition within 0.96 % of the slow way and every
+dissipation within 0.26 %, with the same violations; the three together, what the library
+runs, within 0.81 % and 0.26 %, with 26-29 % fewer time points. Earlier trials: 3e-4 moved a delay by 2.0 %
+(pfal_and2_2) and chgtol 1e-16 with 2e-4 one by 3.2 % (pfal_buf_1), past the 1 % the
+issue allows; shorting up to 100 ohm moved pfal_xor2_1's rise delay by 1.2 %; Gear
+integration took 26 % more points (pfal_xor2_1); device bypass, `vntol` 1e-5 and `abstol`
+1e-12 changed neither the points nor the time beyond that noise. ngspice's `m` on a subcircuit instance does not reach the kit's transistors (their
+subcircuits drop `mult`), so an x2 cell's four load bufs cannot be one instance. The step
+control inside each ramp sets the count (about 360 accepted points and 3.2 Newton
+iterations per point per cycle for pfal_fa_1, 57 % of the time in the device loads, 23 %
+in the factorisations).
 
 Ramps are fixed at 1, 3.16 and 10 ns; the library is specified for 3.16 ns and slower.
 The 1 ns ramp is simulated at tt only (the sizing issue promises it there; at ss and ff
@@ -794,7 +827,12 @@ simulated cells; nothing there is typed by hand.
   extresist replaced entirely gets its coupling capacitors back on its most loaded
   subnode). `tests/test_pex.py` compares the per-node totals of every cell's simulated
   netlist with the C-only ones (and shows Magic's own R+C netlist failing that check).
-  Everything characterised since is on the corrected netlists.
+  Everything characterised since is on the corrected netlists. Then every resistor under
+  10 ohm is shorted (`pex.short_small_resistors`, `R_SHORT_OHM`): half of extresist's
+  cards (contacts split into parallel cuts, stubs of local interconnect), each in series
+  with channels of kilo-ohms and each a node of every Newton step; the per-node
+  capacitance is unchanged and the delays, transitions and dissipation stay within 1 % of
+  the whole network's (see "Speed of the bench").
 - Magic 8.3.629 crashes in `extresist` on cells without devices; the parasitic netlist is
   extracted from a flattened copy, skipped for device-less cells (tap, fill), and a crash
   counts as a failure.
