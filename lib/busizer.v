@@ -64,7 +64,7 @@ module busizer__buf_4 (A, Y
 `endif
   assign Y = A;
   specify
-    (A => Y) = (0.224, 0.224);
+    (A => Y) = (0.223, 0.223);
   endspecify
 endmodule
 `endcelldefine
@@ -415,10 +415,10 @@ module busizer__pfal_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.348, 0.348);
-    (negedge PC => (Y +: 1'b0)) = (0.348, 0.348);
-    (posedge PC => (Y_N +: 1'b1)) = (0.348, 0.348);
-    (negedge PC => (Y_N +: 1'b0)) = (0.348, 0.348);
+    (posedge PC => (Y +: 1'b1)) = (0.347, 0.347);
+    (negedge PC => (Y +: 1'b0)) = (0.347, 0.347);
+    (posedge PC => (Y_N +: 1'b1)) = (0.347, 0.347);
+    (negedge PC => (Y_N +: 1'b0)) = (0.347, 0.347);
     $setup(A1, posedge PC, 0.656);
     $hold(posedge PC, A1, 1.249);
     $setup(A1_N, posedge PC, 0.656);
@@ -456,10 +456,10 @@ module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.734, 0.734);
-    (negedge PC => (Y +: 1'b0)) = (0.734, 0.734);
-    (posedge PC => (Y_N +: 1'b1)) = (0.734, 0.734);
-    (negedge PC => (Y_N +: 1'b0)) = (0.734, 0.734);
+    (posedge PC => (Y +: 1'b1)) = (0.733, 0.733);
+    (negedge PC => (Y +: 1'b0)) = (0.733, 0.733);
+    (posedge PC => (Y_N +: 1'b1)) = (0.733, 0.733);
+    (negedge PC => (Y_N +: 1'b0)) = (0.733, 0.733);
     $setup(A, posedge PC, 1.15);
     $hold(posedge PC, A, 1.743);
     $setup(A_N, posedge PC, 1.15);
@@ -542,14 +542,14 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.958, 0.958);
-    (negedge PC => (SUM +: 1'b0)) = (0.958, 0.958);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.958, 0.958);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.958, 0.958);
-    (posedge PC => (COUT +: 1'b1)) = (0.958, 0.958);
-    (negedge PC => (COUT +: 1'b0)) = (0.958, 0.958);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.958, 0.958);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.958, 0.958);
+    (posedge PC => (SUM +: 1'b1)) = (0.957, 0.957);
+    (negedge PC => (SUM +: 1'b0)) = (0.957, 0.957);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.957, 0.957);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.957, 0.957);
+    (posedge PC => (COUT +: 1'b1)) = (0.957, 0.957);
+    (negedge PC => (COUT +: 1'b0)) = (0.957, 0.957);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.957, 0.957);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.957, 0.957);
     $setup(A, posedge PC, 7.075);
     $hold(posedge PC, A, 4.731);
     $setup(A_N, posedge PC, 7.075);
@@ -648,10 +648,10 @@ module busizer__pfal_buf_2 (A, A_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.039, 0.039);
-    (negedge PC => (Y +: 1'b0)) = (0.039, 0.039);
-    (posedge PC => (Y_N +: 1'b1)) = (0.039, 0.039);
-    (negedge PC => (Y_N +: 1'b0)) = (0.039, 0.039);
+    (posedge PC => (Y +: 1'b1)) = (0.038, 0.038);
+    (negedge PC => (Y +: 1'b0)) = (0.038, 0.038);
+    (posedge PC => (Y_N +: 1'b1)) = (0.038, 0.038);
+    (negedge PC => (Y_N +: 1'b0)) = (0.038, 0.038);
     $setup(A, posedge PC, 0.0);
     $hold(posedge PC, A, 0.459);
     $setup(A_N, posedge PC, 0.0);
@@ -681,10 +681,10 @@ module busizer__pfal_and2_2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.262, 0.262);
-    (negedge PC => (Y +: 1'b0)) = (0.262, 0.262);
-    (posedge PC => (Y_N +: 1'b1)) = (0.262, 0.262);
-    (negedge PC => (Y_N +: 1'b0)) = (0.262, 0.262);
+    (posedge PC => (Y +: 1'b1)) = (0.265, 0.265);
+    (negedge PC => (Y +: 1'b0)) = (0.265, 0.265);
+    (posedge PC => (Y_N +: 1'b1)) = (0.265, 0.265);
+    (negedge PC => (Y_N +: 1'b0)) = (0.265, 0.265);
     $setup(A, posedge PC, 0.211);
     $hold(posedge PC, A, 0.607);
     $setup(A_N, posedge PC, 0.211);
@@ -755,10 +755,10 @@ module busizer__pfal_xor2_2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.216, 0.216);
-    (negedge PC => (Y +: 1'b0)) = (0.216, 0.216);
-    (posedge PC => (Y_N +: 1'b1)) = (0.216, 0.216);
-    (negedge PC => (Y_N +: 1'b0)) = (0.216, 0.216);
+    (posedge PC => (Y +: 1'b1)) = (0.215, 0.215);
+    (negedge PC => (Y +: 1'b0)) = (0.215, 0.215);
+    (posedge PC => (Y_N +: 1'b1)) = (0.215, 0.215);
+    (negedge PC => (Y_N +: 1'b0)) = (0.215, 0.215);
     $setup(A, posedge PC, 0.211);
     $hold(posedge PC, A, 0.607);
     $setup(A_N, posedge PC, 0.211);
@@ -792,10 +792,10 @@ module busizer__pfal_mux2_2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.208, 0.208);
-    (negedge PC => (Y +: 1'b0)) = (0.208, 0.208);
-    (posedge PC => (Y_N +: 1'b1)) = (0.208, 0.208);
-    (negedge PC => (Y_N +: 1'b0)) = (0.208, 0.208);
+    (posedge PC => (Y +: 1'b1)) = (0.207, 0.207);
+    (negedge PC => (Y +: 1'b0)) = (0.207, 0.207);
+    (posedge PC => (Y_N +: 1'b1)) = (0.207, 0.207);
+    (negedge PC => (Y_N +: 1'b0)) = (0.207, 0.207);
     $setup(A0, posedge PC, 0.261);
     $hold(posedge PC, A0, 0.755);
     $setup(A0_N, posedge PC, 0.261);
@@ -874,10 +874,10 @@ module busizer__pfal_maj3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.422, 0.422);
-    (negedge PC => (Y +: 1'b0)) = (0.422, 0.422);
-    (posedge PC => (Y_N +: 1'b1)) = (0.422, 0.422);
-    (negedge PC => (Y_N +: 1'b0)) = (0.422, 0.422);
+    (posedge PC => (Y +: 1'b1)) = (0.423, 0.423);
+    (negedge PC => (Y +: 1'b0)) = (0.423, 0.423);
+    (posedge PC => (Y_N +: 1'b1)) = (0.423, 0.423);
+    (negedge PC => (Y_N +: 1'b0)) = (0.423, 0.423);
     $setup(A, posedge PC, 0.36);
     $hold(posedge PC, A, 1.051);
     $setup(A_N, posedge PC, 0.36);
@@ -915,10 +915,10 @@ module busizer__pfal_xor3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.769, 0.769);
-    (negedge PC => (Y +: 1'b0)) = (0.769, 0.769);
-    (posedge PC => (Y_N +: 1'b1)) = (0.769, 0.769);
-    (negedge PC => (Y_N +: 1'b0)) = (0.769, 0.769);
+    (posedge PC => (Y +: 1'b1)) = (0.768, 0.768);
+    (negedge PC => (Y +: 1'b0)) = (0.768, 0.768);
+    (posedge PC => (Y_N +: 1'b1)) = (0.768, 0.768);
+    (negedge PC => (Y_N +: 1'b0)) = (0.768, 0.768);
     $setup(A, posedge PC, 0.903);
     $hold(posedge PC, A, 1.2);
     $setup(A_N, posedge PC, 0.903);

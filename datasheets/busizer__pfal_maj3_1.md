@@ -38,13 +38,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 20.91 | – | 1.22 | -1.80 | 0.513 | 0.428 | FAIL |
-| tt_025C_1v80 | 3.16 | 10.30 | 18.36 | 2.95 | 1.80 | 0.734 | 0.428 | pass |
-| tt_025C_1v80 | 10 | 8.48 | 12.98 | 9.18 | 1.80 | 0.430 | 0.428 | pass |
+| tt_025C_1v80 | 1 (not specified) | 20.89 | – | 1.22 | -1.80 | 0.513 | 0.428 | FAIL |
+| tt_025C_1v80 | 3.16 | 10.30 | 18.36 | 2.95 | 1.80 | 0.733 | 0.428 | pass |
+| tt_025C_1v80 | 10 | 8.48 | 12.97 | 9.18 | 1.80 | 0.431 | 0.428 | pass |
 | ss_100C_1v60 | 3.16 | 8.68 | 18.38 (FAIL) | 3.19 | 1.60 | 1.287 | 2.342 | pass |
-| ss_100C_1v60 | 10 | 6.04 | 10.86 | 9.19 | 1.60 | 1.185 | 2.342 | pass |
+| ss_100C_1v60 | 10 | 6.03 | 10.85 | 9.19 | 1.60 | 1.182 | 2.342 | pass |
 | ff_n40C_1v95 | 3.16 | 12.87 | 19.65 | 2.94 | 1.95 | 0.447 | 0.126 | pass |
-| ff_n40C_1v95 | 10 | 12.63 | 16.15 | 9.17 | 1.95 | 0.162 | 0.126 | pass |
+| ff_n40C_1v95 | 10 | 12.64 | 16.16 | 9.17 | 1.95 | 0.162 | 0.126 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -24,7 +24,7 @@
 | B_N | input | signal | 1.39 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 12.41 |
+| PC | input | clock | 12.42 |
 
 ## Power-clock characterisation
 
@@ -32,13 +32,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 6.58 | – | 0.98 | 1.80 | 0.136 | 0.411 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.57 | – | 0.98 | 1.80 | 0.136 | 0.411 | pass |
 | tt_025C_1v80 | 3.16 | 4.35 | 11.76 | 2.95 | 1.80 | 0.150 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 3.45 | 8.25 | 9.19 | 1.80 | 0.114 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 4.12 | 11.78 | 2.97 | 1.60 | 0.431 | 2.311 | pass |
-| ss_100C_1v60 | 10 | 2.89 | 7.21 | 9.20 | 1.60 | 0.496 | 2.311 | pass |
+| tt_025C_1v80 | 10 | 3.44 | 8.25 | 9.19 | 1.80 | 0.114 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 4.12 | 11.79 | 2.97 | 1.60 | 0.431 | 2.311 | pass |
+| ss_100C_1v60 | 10 | 2.89 | 7.20 | 9.20 | 1.60 | 0.502 | 2.311 | pass |
 | ff_n40C_1v95 | 3.16 | 4.84 | 12.24 | 2.94 | 1.95 | 0.070 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 4.30 | 9.45 | 9.18 | 1.95 | 0.041 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.29 | 9.45 | 9.18 | 1.95 | 0.041 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

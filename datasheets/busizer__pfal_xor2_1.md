@@ -34,11 +34,11 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 8.53 | – | 1.05 | 1.80 | 0.313 | 0.420 | FAIL |
 | tt_025C_1v80 | 3.16 | 5.75 | 13.15 | 2.90 | 1.80 | 0.217 | 0.420 | pass |
-| tt_025C_1v80 | 10 | 4.79 | 9.25 | 9.05 | 1.80 | 0.193 | 0.420 | pass |
-| ss_100C_1v60 | 3.16 | 5.21 | 13.42 (FAIL) | 2.92 | 1.60 | 0.671 | 2.358 | pass |
-| ss_100C_1v60 | 10 | 3.66 | 8.01 | 9.07 | 1.60 | 0.509 | 2.358 | pass |
+| tt_025C_1v80 | 10 | 4.78 | 9.24 | 9.05 | 1.80 | 0.193 | 0.420 | pass |
+| ss_100C_1v60 | 3.16 | 5.21 | 13.41 (FAIL) | 2.92 | 1.60 | 0.671 | 2.358 | pass |
+| ss_100C_1v60 | 10 | 3.66 | 8.00 | 9.07 | 1.60 | 0.511 | 2.358 | pass |
 | ff_n40C_1v95 | 3.16 | 6.98 | 13.97 | 2.89 | 1.95 | 0.104 | 0.112 | pass |
-| ff_n40C_1v95 | 10 | 6.92 | 11.24 | 9.03 | 1.95 | 0.045 | 0.112 | pass |
+| ff_n40C_1v95 | 10 | 6.92 | 11.23 | 9.03 | 1.95 | 0.045 | 0.112 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -54,7 +54,7 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 |---|---|---|---|
 | sky130_fd_sc_hd__xor2_1, kit, activity 1 | 8.76 | 78 avg, 111 max | 9.82 |
 | sky130_fd_sc_hd__xor2_1, kit, activity 0.5 | 8.76 | 84 avg, 113 max | 6.07 |
-| sky130_fd_sc_hd__xor2_1, extracted, activity 1 | 8.76 | 116 avg, 169 max | 14.15 |
+| sky130_fd_sc_hd__xor2_1, extracted, activity 1 | 8.76 | 116 avg, 169 max | 14.14 |
 | sky130_fd_sc_hd__xor2_1, extracted, activity 0.5 | 8.76 | 129 avg, 172 max | 8.94 |
 | busizer__pfal_xor2_1 | 27.53 | valid 2903 after evaluate starts (settling) | 5.75 (3.82-7.09) |
 | ratio | 3.14x | | 0.64x |
