@@ -28,16 +28,33 @@ def test_rc_node_totals_equal_c_only(cell):
     raw_err, raw_node = _worst(conly, node_totals(e["pex_raw"].read_text(), set(conly)))
     assert raw_err > 0.1, (raw_node, raw_err)
     # the resistor network is Magic's with its resistors under R_SHORT_OHM
-    # shorted: every other one keeps its card name and value (one in
-    # parallel with a shorted path may go), none under the limit is left
-    rs = _resistors(e["pex"].read_text())
-    raw_rs = _resistors(e["pex_raw"].read_text())
-    assert rs and all(v >= R_SHORT_OHM and raw_rs.get(n) == v for n, v in rs.items())
-    assert any(v < R_SHORT_OHM for v in raw_rs.values())
+    # shorted: every other one keeps its card name and value, unless a chain
+    # of shorted ones joins its two nodes; none under the limit is left
+    raw = _resistors(e["pex_raw"].read_text())
+    rs = {n: v for n, (_, _, v) in _resistors(e["pex"].read_text()).items()}
+    assert rs and all(v >= R_SHORT_OHM and raw[n][2] == v for n, v in rs.items())
+    joined = _shorted_groups(raw)
+    for n, (a, b, v) in raw.items():
+        if v >= R_SHORT_OHM and n not in rs:
+            assert joined(a) == joined(b), f"{n} ({v} ohm) dropped, its nodes not shorted together"
 
 
-def _resistors(text: str) -> dict[str, float]:
-    return {f[0]: float(f[3]) for f in (ln.split() for ln in text.splitlines()) if f and f[0][:1] == "R"}
+def _resistors(text: str) -> dict[str, tuple[str, str, float]]:
+    return {f[0]: (f[1], f[2], float(f[3])) for f in (ln.split() for ln in text.splitlines())
+            if f and f[0][:1] == "R"}
+
+
+def _shorted_groups(raw: dict):
+    parent: dict[str, str] = {}
+
+    def find(x: str) -> str:
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    for a, b, v in raw.values():
+        if v < R_SHORT_OHM and find(a) != find(b):
+            parent[find(a)] = find(b)
+    return find
 
 
 CONLY = """.subckt c A B
