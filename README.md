@@ -46,6 +46,7 @@ it, with one line naming the part that differs (`busizer.records`). So the
 tests fail whenever the main command fails, and nothing is simulated twice. The tests add
 what the main command does not do: the damaged copies that prove each check can fail,
 one arc per cell re-simulated in a bench of its own, OpenSTA, Yosys and Icarus runs.
+pytest runs one worker per CPU the process may use (`pytest-xdist`, `-n $(JOBS)`).
 Every ngspice run is started by one helper (`signoff.spice.ngspice_batch`) that gives it
 one thread (`set num_threads=1` in its `.spiceinit`: this ngspice otherwise runs two OpenMP
 threads, whatever `OMP_NUM_THREADS` says); every sign-off run works in
@@ -62,16 +63,22 @@ bits at every corner (`tests/test_spice_models.py`; a legacy device such as
 `.ci/run` runs `make test` and then prints the unmet list as this run rendered it
 (`build/views/reports/unmet.md`), or says that it prints the committed one when the run
 rendered none.
-Measured on a fresh clone on 2 cores (`taskset -c 3,4 bash .ci/run`, `../shared` beside
-it, an empty `HOME`, no pip cache, other work on the machine's other cores): **62 min 20 s**
-in all, of which `busizer check` 2739 s (32 rows: every cell's DRC, LVS and the whole
-characterisation, now every ordered pair of input vectors in both contexts at every ramp,
-load and corner: about 6,000 CPU-seconds of ngspice, against 1,826 with the eight-cycle
-sequence), the venv, the two blocks and the views about 330 s together, and the tests 668 s
-(1021 passed). **That is over the 45-minute budget and the 60-minute hard limit** (35 min
-1 s before the coverage of issue 18); the lean model file, a relative tolerance of 2e-4
-and no heavier-load session at a failed ramp took back what they could (see "Speed of
-the bench"), and the rest is open in issue 18. On six cores `make library` took 18 min 19 s. The
+Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
+it, an empty `HOME`, no pip cache), with the bench's speed-ups below: **87 min 40 s** in
+all (1022 passed), of which the venv and `busizer check` 69 min 36 s (32 rows: every
+cell's DRC, LVS and the whole characterisation, every ordered pair of input vectors in
+both contexts at every ramp, load and corner), the two blocks 3 min, the views 402 s (the
+additivity block's two runs take most of it) and the tests 505 s on two pytest workers.
+**That is over the 45-minute budget and the 60-minute hard limit**, and open in issue 18.
+The commit before these speed-ups, measured at 62 min 20 s on 2 cores by an earlier
+session, was cloned fresh and run the same way on cores 4 and 5, starting 20 minutes after
+this run: each characterisation job both runs finished took it 11-35 % longer (2134 s
+against 1789 s over the twelve three-input x1 jobs, 19 %), so these two cores were about
+a third slower than the earlier session's. What is left is the
+characterisation itself (about 13 ramp and load blocks per clocked cell at three
+corners, the x2 cells' four load bufs per output pair taking more than half of it); no
+simulator option left moves it by more than the run-to-run noise (see "Speed of the
+bench"). On six cores `make library` took 18 min 19 s before these speed-ups. The
 check took 1862 s before ngspice was held to one thread: two OpenMP threads per run in a
 pool of one run per core spun against each other.
 
@@ -736,7 +743,9 @@ simulated cells; nothing there is typed by hand.
     step and 2 % of the ramp. All data pins move together (a path of a series/parallel
     pass tree closes with the last of its inputs and opens with the first, so that is the
     worst case of any one pin), and every pin carries the same value. The search is too
-    long for CI (16,300 s of ngspice: 1 h 31 min on three cores), so its result is committed
+    long for CI (18,005 s of ngspice on the netlists with resistors under 10 ohm shorted:
+    53 min on six cores beside other work; 16,300 s on the whole network, which gave every
+    one of the 222 values the same), so its result is committed
     (`src/busizer/constraints_record.json`, with the digests of the netlists, the search's
     source and the limits it ran on; a stale or missing entry stops the Liberty writer
     with one line naming the command), and `tests/test_constraints.py` re-simulates the
