@@ -73,8 +73,8 @@ additivity block's two runs take most of it) and the tests 505 s on two pytest w
 The commit before these speed-ups, measured at 62 min 20 s on 2 cores by an earlier
 session, was cloned fresh and run the same way on cores 4 and 5, starting 20 minutes after
 this run: each characterisation job both runs finished took it 11-35 % longer (2134 s
-against 1789 s over the twelve three-input x1 jobs, 19 %), so these two cores were about
-a third slower than the earlier session's. What is left is the
+against 1789 s over the twelve three-input x1 jobs, 19 %): these cores ran the same work
+much slower than the earlier session's did. What is left is the
 characterisation itself (about 13 ramp and load blocks per clocked cell at three
 corners, the x2 cells' four load bufs per output pair taking more than half of it); no
 simulator option left moves it by more than the run-to-run noise (see "Speed of the
