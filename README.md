@@ -70,11 +70,12 @@ cell's DRC, LVS and the whole characterisation, every ordered pair of input vect
 both contexts at every ramp, load and corner), the two blocks 3 min, the views 402 s (the
 additivity block's two runs take most of it) and the tests 505 s on two pytest workers.
 **That is over the 45-minute budget and the 60-minute hard limit**, and open in issue 18.
-The commit before these speed-ups, measured at 62 min 20 s on 2 cores by an earlier
-session, was cloned fresh and run the same way on cores 4 and 5, starting 20 minutes after
-this run: each characterisation job both runs finished took it 11-35 % longer (2134 s
-against 1789 s over the twelve three-input x1 jobs, 19 %): these cores ran the same work
-much slower than the earlier session's did. What is left is the
+The commit before these speed-ups (measured at 62 min 20 s on 2 cores by an earlier
+session), cloned fresh and run the same way on cores 4 and 5 starting 20 minutes after
+this run, took **108 min 22 s** (1021 passed): venv and check 81 min 32 s, the tests
+1016 s on one worker; each characterisation job both runs had took it 11-35 % longer. So
+these speed-ups take 19 % off CI, and these cores ran the same work much slower than the
+earlier session's. What is left is the
 characterisation itself (about 13 ramp and load blocks per clocked cell at three
 corners, the x2 cells' four load bufs per output pair taking more than half of it); no
 simulator option left moves it by more than the run-to-run noise (see "Speed of the
