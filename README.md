@@ -565,9 +565,10 @@ issue allows; shorting up to 100 ohm moved pfal_xor2_1's rise delay by 1.2 %; Ge
 integration took 26 % more points (pfal_xor2_1); device bypass, `vntol` 1e-5 and `abstol`
 1e-12 changed neither the points nor the time beyond that noise. ngspice's `m` on a subcircuit instance does not reach the kit's transistors (their
 subcircuits drop `mult`), so an x2 cell's four load bufs cannot be one instance. The step
-control inside each ramp sets the count (about 360 accepted points and 3.2 Newton
-iterations per point per cycle for pfal_fa_1, 57 % of the time in the device loads, 23 %
-in the factorisations).
+control inside each ramp sets the count (for pfal_fa_1, before the shorted resistors and
+the larger step: about 360 accepted points and 3.2 Newton iterations per point per cycle,
+57 % of the time in the device loads, 23 % in the factorisations; now 273 points per
+cycle at tt over the two specified ramps, 35494 over their 130 cycles).
 
 Ramps are fixed at 1, 3.16 and 10 ns; the library is specified for 3.16 ns and slower.
 The 1 ns ramp is simulated at tt only (the sizing issue promises it there; at ss and ff
