@@ -1,13 +1,15 @@
-"""The bench's three speed-ups against the slow way: ngspice's relative
+"""The bench's three savings against the slow way: ngspice's relative
 tolerance (charz.bench.RELTOL against 1e-4), the extracted netlist with
 its resistors under signoff.pex.R_SHORT_OHM shorted (against extresist's
-whole network) and the largest time step (a twentieth of the slowest ramp
-against a fiftieth). Five cells at tt over the specified ramps, every ordered
-pair of vectors in both contexts, each deck on one core: the slow way, each
-change alone, and both (what the library runs). Prints time points, ngspice
-seconds, the largest change of any delay or transition, of the dissipation,
-and the violation counts. A benchmark that prints its numbers, not a test
-(the 1 % limit of issue 18 is read off the table).
+whole network) and the largest time step (the ramp / charz.bench.STEP_DIV
+against the ramp / SLOW_STEP_DIV, where the delays have converged). Five
+cells at tt over the specified ramps, one deck per ramp as the library runs
+them, every ordered pair of vectors in both contexts, each deck on one core:
+the slow way, each change alone, and all three (what the library runs).
+Prints time points, ngspice seconds, the largest change of any delay or
+transition, of the dissipation, and the violation counts. A benchmark that
+prints its numbers, not a test (the 1 % limit of issue 18 is read off the
+table).
 
     taskset -c 0 python benchmarks/charz_options.py [--cells pfal_fa_1 ...]
 """
@@ -19,7 +21,7 @@ import resource
 import sys
 from pathlib import Path
 
-from busizer.charz.bench import BUF_CELL, RELTOL, write_deck
+from busizer.charz.bench import BUF_CELL, RELTOL, STEP_DIV, write_deck
 from busizer.charz.cellmodel import cell_model
 from busizer.charz.clock import SPECIFIED_RAMPS
 from busizer.charz.measure import Wave, measure
@@ -31,7 +33,7 @@ from busizer.signoff.spice import ngspice_batch
 
 CELLS = ("pfal_fa_1", "pfal_xor2_1", "pfal_buf_1", "pfal_and2_2", "pfal_maj3_1")
 SLOW = 1e-4
-SLOW_STEP = 50          # the largest step: the slowest ramp / this
+SLOW_STEP_DIV = 400     # the slow way's largest step: the ramp / this
 
 
 def netlist(cell: str, whole: bool, wd: Path) -> Path:
@@ -46,23 +48,28 @@ def netlist(cell: str, whole: bool, wd: Path) -> Path:
 
 
 def run(cell: str, reltol: float, whole: bool, wd: Path, slow_step: bool = False):
+    """(time points, ngspice CPU s, measure rows) over one deck per specified ramp."""
     m = cell_model(cell)
     wd.mkdir(parents=True, exist_ok=True)
-    plan = write_deck(m, netlist(cell, whole, wd), netlist(BUF_CELL, whole, wd), "tt", SPECIFIED_RAMPS,
-                      wd / "d.spice", wd / "d.raw")
-    deck = (wd / "d.spice").read_text().replace(f"reltol={RELTOL:g} ", f"reltol={reltol:g} ")
-    if slow_step:
-        deck = re.sub(r"^(\.tran \S+ \S+ 0) \S+$", lambda m: f"{m.group(1)} {max(SPECIFIED_RAMPS) / SLOW_STEP:.4g}",
-                      deck, flags=re.M)
-    (wd / "d.spice").write_text(deck)
-    u0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    r = ngspice_batch(["-r", "d.raw", "d.spice"], wd, log=wd / "ngspice.log")
-    u1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    dt = u1.ru_utime + u1.ru_stime - u0.ru_utime - u0.ru_stime       # ngspice's CPU seconds
-    if r.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {wd}")
-    w = Wave(read_raw(wd / "d.raw"))
-    return len(w.t), dt, measure(plan, m, w, None)
+    n, dt, rows = 0, 0.0, []
+    for k, ramp in enumerate(SPECIFIED_RAMPS):
+        deck, raw = wd / f"d{k}.spice", wd / f"d{k}.raw"
+        plan = write_deck(m, netlist(cell, whole, wd), netlist(BUF_CELL, whole, wd), "tt", [ramp], deck, raw)
+        text = deck.read_text().replace(f"reltol={RELTOL:g} ", f"reltol={reltol:g} ")
+        if slow_step:
+            text = re.sub(r"^(\.tran \S+ \S+ 0) \S+$", lambda g: f"{g.group(1)} {ramp / SLOW_STEP_DIV:.4g}",
+                          text, flags=re.M)
+        deck.write_text(text)
+        u0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        r = ngspice_batch(["-r", raw.name, deck.name], wd, log=wd / f"d{k}.ngspice.log")
+        u1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        dt += u1.ru_utime + u1.ru_stime - u0.ru_utime - u0.ru_stime       # ngspice's CPU seconds
+        if r.returncode != 0:
+            raise RuntimeError(f"ngspice failed in {wd}")
+        w = Wave(read_raw(raw))
+        n += len(w.t)
+        rows += measure(plan, m, w, None)
+    return n, dt, rows
 
 
 def compare(slow, fast) -> tuple:
@@ -80,8 +87,9 @@ def main(argv=None) -> int:
     root = build_dir() / "bench" / "charz_options"
     ways = {"reltol": (RELTOL, True, True), f"R < {R_SHORT_OHM:g} ohm shorted": (SLOW, False, True),
             "largest step": (SLOW, True, False), "all three (the library)": (RELTOL, False, False)}
-    print(f"slow way: reltol {SLOW:g}, extresist's whole network, largest step the slowest ramp / "
-          f"{SLOW_STEP}; each way against it")
+    print(f"slow way: reltol {SLOW:g}, extresist's whole network, largest step the ramp / "
+          f"{SLOW_STEP_DIV}; the library: reltol {RELTOL:g}, resistors under {R_SHORT_OHM:g} ohm shorted, "
+          f"the ramp / {STEP_DIV}; each way against the slow way")
     print("| cell | way | points | ngspice CPU s | worst delay or transition change | "
           "worst dissipation change | violations (3.16 / 10 ns, slow, way) |")
     print("|---|---|---|---|---|---|---|")

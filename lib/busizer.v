@@ -230,10 +230,10 @@ module busizer__pfal_buf_1 (A, A_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.046, 0.046);
-    (negedge PC => (Y +: 1'b0)) = (0.046, 0.046);
-    (posedge PC => (Y_N +: 1'b1)) = (0.046, 0.046);
-    (negedge PC => (Y_N +: 1'b0)) = (0.046, 0.046);
+    (posedge PC => (Y +: 1'b1)) = (0.045, 0.045);
+    (negedge PC => (Y +: 1'b0)) = (0.045, 0.045);
+    (posedge PC => (Y_N +: 1'b1)) = (0.045, 0.045);
+    (negedge PC => (Y_N +: 1'b0)) = (0.045, 0.045);
     $setup(A, posedge PC, 0.063);
     $hold(posedge PC, A, 0.804);
     $setup(A_N, posedge PC, 0.063);
@@ -300,10 +300,10 @@ module busizer__pfal_or2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.15, 0.15);
-    (negedge PC => (Y +: 1'b0)) = (0.15, 0.15);
-    (posedge PC => (Y_N +: 1'b1)) = (0.15, 0.15);
-    (negedge PC => (Y_N +: 1'b0)) = (0.15, 0.15);
+    (posedge PC => (Y +: 1'b1)) = (0.149, 0.149);
+    (negedge PC => (Y +: 1'b0)) = (0.149, 0.149);
+    (posedge PC => (Y_N +: 1'b1)) = (0.149, 0.149);
+    (negedge PC => (Y_N +: 1'b0)) = (0.149, 0.149);
     $setup(A, posedge PC, 0.261);
     $hold(posedge PC, A, 1.101);
     $setup(A_N, posedge PC, 0.261);
@@ -337,10 +337,10 @@ module busizer__pfal_xor2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.217, 0.217);
-    (negedge PC => (Y +: 1'b0)) = (0.217, 0.217);
-    (posedge PC => (Y_N +: 1'b1)) = (0.217, 0.217);
-    (negedge PC => (Y_N +: 1'b0)) = (0.217, 0.217);
+    (posedge PC => (Y +: 1'b1)) = (0.218, 0.218);
+    (negedge PC => (Y +: 1'b0)) = (0.218, 0.218);
+    (posedge PC => (Y_N +: 1'b1)) = (0.218, 0.218);
+    (negedge PC => (Y_N +: 1'b0)) = (0.218, 0.218);
     $setup(A, posedge PC, 0.508);
     $hold(posedge PC, A, 1.299);
     $setup(A_N, posedge PC, 0.508);
@@ -374,10 +374,10 @@ module busizer__pfal_mux2_1 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.212, 0.212);
-    (negedge PC => (Y +: 1'b0)) = (0.212, 0.212);
-    (posedge PC => (Y_N +: 1'b1)) = (0.212, 0.212);
-    (negedge PC => (Y_N +: 1'b0)) = (0.212, 0.212);
+    (posedge PC => (Y +: 1'b1)) = (0.213, 0.213);
+    (negedge PC => (Y +: 1'b0)) = (0.213, 0.213);
+    (posedge PC => (Y_N +: 1'b1)) = (0.213, 0.213);
+    (negedge PC => (Y_N +: 1'b0)) = (0.213, 0.213);
     $setup(A0, posedge PC, 0.459);
     $hold(posedge PC, A0, 1.299);
     $setup(A0_N, posedge PC, 0.459);
@@ -415,10 +415,10 @@ module busizer__pfal_ao21_1 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.347, 0.347);
-    (negedge PC => (Y +: 1'b0)) = (0.347, 0.347);
-    (posedge PC => (Y_N +: 1'b1)) = (0.347, 0.347);
-    (negedge PC => (Y_N +: 1'b0)) = (0.347, 0.347);
+    (posedge PC => (Y +: 1'b1)) = (0.352, 0.352);
+    (negedge PC => (Y +: 1'b0)) = (0.352, 0.352);
+    (posedge PC => (Y_N +: 1'b1)) = (0.352, 0.352);
+    (negedge PC => (Y_N +: 1'b0)) = (0.352, 0.352);
     $setup(A1, posedge PC, 0.656);
     $hold(posedge PC, A1, 1.249);
     $setup(A1_N, posedge PC, 0.656);
@@ -456,10 +456,10 @@ module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.733, 0.733);
-    (negedge PC => (Y +: 1'b0)) = (0.733, 0.733);
-    (posedge PC => (Y_N +: 1'b1)) = (0.733, 0.733);
-    (negedge PC => (Y_N +: 1'b0)) = (0.733, 0.733);
+    (posedge PC => (Y +: 1'b1)) = (0.744, 0.744);
+    (negedge PC => (Y +: 1'b0)) = (0.744, 0.744);
+    (posedge PC => (Y_N +: 1'b1)) = (0.744, 0.744);
+    (negedge PC => (Y_N +: 1'b0)) = (0.744, 0.744);
     $setup(A, posedge PC, 1.15);
     $hold(posedge PC, A, 1.743);
     $setup(A_N, posedge PC, 1.15);
@@ -497,10 +497,10 @@ module busizer__pfal_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.615, 0.615);
-    (negedge PC => (Y +: 1'b0)) = (0.615, 0.615);
-    (posedge PC => (Y_N +: 1'b1)) = (0.615, 0.615);
-    (negedge PC => (Y_N +: 1'b0)) = (0.615, 0.615);
+    (posedge PC => (Y +: 1'b1)) = (0.618, 0.618);
+    (negedge PC => (Y +: 1'b0)) = (0.618, 0.618);
+    (posedge PC => (Y_N +: 1'b1)) = (0.618, 0.618);
+    (negedge PC => (Y_N +: 1'b0)) = (0.618, 0.618);
     $setup(A, posedge PC, 1.051);
     $hold(posedge PC, A, 1.644);
     $setup(A_N, posedge PC, 1.051);
@@ -542,14 +542,14 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.957, 0.957);
-    (negedge PC => (SUM +: 1'b0)) = (0.957, 0.957);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.957, 0.957);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.957, 0.957);
-    (posedge PC => (COUT +: 1'b1)) = (0.957, 0.957);
-    (negedge PC => (COUT +: 1'b0)) = (0.957, 0.957);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.957, 0.957);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.957, 0.957);
+    (posedge PC => (SUM +: 1'b1)) = (0.96, 0.96);
+    (negedge PC => (SUM +: 1'b0)) = (0.96, 0.96);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.96, 0.96);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.96, 0.96);
+    (posedge PC => (COUT +: 1'b1)) = (0.96, 0.96);
+    (negedge PC => (COUT +: 1'b0)) = (0.96, 0.96);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.96, 0.96);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.96, 0.96);
     $setup(A, posedge PC, 7.075);
     $hold(posedge PC, A, 4.731);
     $setup(A_N, posedge PC, 7.075);
@@ -621,8 +621,8 @@ module busizer__sense_1 (A, A_N, Q
     else if (A & A_N) q = 1'bx;
   assign Q = q;
   specify
-    (A => Q) = (0.585, 0.585);
-    (A_N => Q) = (0.585, 0.585);
+    (A => Q) = (0.586, 0.586);
+    (A_N => Q) = (0.586, 0.586);
   endspecify
 endmodule
 `endcelldefine
@@ -681,10 +681,10 @@ module busizer__pfal_and2_2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.265, 0.265);
-    (negedge PC => (Y +: 1'b0)) = (0.265, 0.265);
-    (posedge PC => (Y_N +: 1'b1)) = (0.265, 0.265);
-    (negedge PC => (Y_N +: 1'b0)) = (0.265, 0.265);
+    (posedge PC => (Y +: 1'b1)) = (0.267, 0.267);
+    (negedge PC => (Y +: 1'b0)) = (0.267, 0.267);
+    (posedge PC => (Y_N +: 1'b1)) = (0.267, 0.267);
+    (negedge PC => (Y_N +: 1'b0)) = (0.267, 0.267);
     $setup(A, posedge PC, 0.211);
     $hold(posedge PC, A, 0.607);
     $setup(A_N, posedge PC, 0.211);
@@ -718,10 +718,10 @@ module busizer__pfal_or2_2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.232, 0.232);
-    (negedge PC => (Y +: 1'b0)) = (0.232, 0.232);
-    (posedge PC => (Y_N +: 1'b1)) = (0.232, 0.232);
-    (negedge PC => (Y_N +: 1'b0)) = (0.232, 0.232);
+    (posedge PC => (Y +: 1'b1)) = (0.234, 0.234);
+    (negedge PC => (Y +: 1'b0)) = (0.234, 0.234);
+    (posedge PC => (Y_N +: 1'b1)) = (0.234, 0.234);
+    (negedge PC => (Y_N +: 1'b0)) = (0.234, 0.234);
     $setup(A, posedge PC, 0.113);
     $hold(posedge PC, A, 0.656);
     $setup(A_N, posedge PC, 0.113);
@@ -755,10 +755,10 @@ module busizer__pfal_xor2_2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.215, 0.215);
-    (negedge PC => (Y +: 1'b0)) = (0.215, 0.215);
-    (posedge PC => (Y_N +: 1'b1)) = (0.215, 0.215);
-    (negedge PC => (Y_N +: 1'b0)) = (0.215, 0.215);
+    (posedge PC => (Y +: 1'b1)) = (0.214, 0.214);
+    (negedge PC => (Y +: 1'b0)) = (0.214, 0.214);
+    (posedge PC => (Y_N +: 1'b1)) = (0.214, 0.214);
+    (negedge PC => (Y_N +: 1'b0)) = (0.214, 0.214);
     $setup(A, posedge PC, 0.211);
     $hold(posedge PC, A, 0.607);
     $setup(A_N, posedge PC, 0.211);
@@ -792,10 +792,10 @@ module busizer__pfal_mux2_2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.207, 0.207);
-    (negedge PC => (Y +: 1'b0)) = (0.207, 0.207);
-    (posedge PC => (Y_N +: 1'b1)) = (0.207, 0.207);
-    (negedge PC => (Y_N +: 1'b0)) = (0.207, 0.207);
+    (posedge PC => (Y +: 1'b1)) = (0.204, 0.204);
+    (negedge PC => (Y +: 1'b0)) = (0.204, 0.204);
+    (posedge PC => (Y_N +: 1'b1)) = (0.204, 0.204);
+    (negedge PC => (Y_N +: 1'b0)) = (0.204, 0.204);
     $setup(A0, posedge PC, 0.261);
     $hold(posedge PC, A0, 0.755);
     $setup(A0_N, posedge PC, 0.261);
@@ -833,10 +833,10 @@ module busizer__pfal_ao21_2 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.3, 0.3);
-    (negedge PC => (Y +: 1'b0)) = (0.3, 0.3);
-    (posedge PC => (Y_N +: 1'b1)) = (0.3, 0.3);
-    (negedge PC => (Y_N +: 1'b0)) = (0.3, 0.3);
+    (posedge PC => (Y +: 1'b1)) = (0.304, 0.304);
+    (negedge PC => (Y +: 1'b0)) = (0.304, 0.304);
+    (posedge PC => (Y_N +: 1'b1)) = (0.304, 0.304);
+    (negedge PC => (Y_N +: 1'b0)) = (0.304, 0.304);
     $setup(A1, posedge PC, 0.162);
     $hold(posedge PC, A1, 0.755);
     $setup(A1_N, posedge PC, 0.162);
@@ -874,10 +874,10 @@ module busizer__pfal_maj3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.423, 0.423);
-    (negedge PC => (Y +: 1'b0)) = (0.423, 0.423);
-    (posedge PC => (Y_N +: 1'b1)) = (0.423, 0.423);
-    (negedge PC => (Y_N +: 1'b0)) = (0.423, 0.423);
+    (posedge PC => (Y +: 1'b1)) = (0.425, 0.425);
+    (negedge PC => (Y +: 1'b0)) = (0.425, 0.425);
+    (posedge PC => (Y_N +: 1'b1)) = (0.425, 0.425);
+    (negedge PC => (Y_N +: 1'b0)) = (0.425, 0.425);
     $setup(A, posedge PC, 0.36);
     $hold(posedge PC, A, 1.051);
     $setup(A_N, posedge PC, 0.36);
@@ -915,10 +915,10 @@ module busizer__pfal_xor3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.768, 0.768);
-    (negedge PC => (Y +: 1'b0)) = (0.768, 0.768);
-    (posedge PC => (Y_N +: 1'b1)) = (0.768, 0.768);
-    (negedge PC => (Y_N +: 1'b0)) = (0.768, 0.768);
+    (posedge PC => (Y +: 1'b1)) = (0.773, 0.773);
+    (negedge PC => (Y +: 1'b0)) = (0.773, 0.773);
+    (posedge PC => (Y_N +: 1'b1)) = (0.773, 0.773);
+    (negedge PC => (Y_N +: 1'b0)) = (0.773, 0.773);
     $setup(A, posedge PC, 0.903);
     $hold(posedge PC, A, 1.2);
     $setup(A_N, posedge PC, 0.903);
@@ -960,14 +960,14 @@ module busizer__pfal_fa_2 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.586, 0.586);
-    (negedge PC => (SUM +: 1'b0)) = (0.586, 0.586);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.586, 0.586);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.586, 0.586);
-    (posedge PC => (COUT +: 1'b1)) = (0.586, 0.586);
-    (negedge PC => (COUT +: 1'b0)) = (0.586, 0.586);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.586, 0.586);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.586, 0.586);
+    (posedge PC => (SUM +: 1'b1)) = (0.591, 0.591);
+    (negedge PC => (SUM +: 1'b0)) = (0.591, 0.591);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.591, 0.591);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.591, 0.591);
+    (posedge PC => (COUT +: 1'b1)) = (0.591, 0.591);
+    (negedge PC => (COUT +: 1'b0)) = (0.591, 0.591);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.591, 0.591);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.591, 0.591);
     $setup(A, posedge PC, 0.508);
     $hold(posedge PC, A, 1.2);
     $setup(A_N, posedge PC, 0.508);

@@ -122,3 +122,24 @@ def test_swapped_buf_fails(kit):
     res = characterise("pfal_buf_1", "tt", (RAMPS[0],), swap=("A", "A_N"), tag="swapped", log=None)
     assert not res[0].functional
     assert len(res[0].violations) >= 2       # both vectors wrong
+
+
+@pytest.mark.parametrize("cell,corner", [("pfal_fa_2", "ss"), ("pfal_xor2_1", "tt")])
+def test_one_deck_per_ramp_with_its_own_step(cell, corner, kit):
+    """The library's run simulated each ramp and load point in a deck of its
+    own whose largest step is that ramp / bench.STEP_DIV (README,
+    'Characterisation': at one step for every ramp the 10 ns block set the
+    step of the fast ones, and pfal_fa_2's worst delays moved 1 % between
+    two builds)."""
+    import re
+    from pathlib import Path
+
+    from busizer.charz.bench import STEP_DIV
+    res = run(cell, corner, kit)
+    stems = [r.extra["stem"] for r in res]
+    assert len(set(stems)) == len(res)
+    for r in res:
+        deck = Path(r.raw).with_suffix(".spice").read_text()
+        assert f"ramps={r.ramp_ns * 1e-9:.4g}\n" in deck.splitlines()[0] + "\n"
+        tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+        assert float(tran.group(3)) == pytest.approx(r.ramp_ns * 1e-9 / STEP_DIV, rel=1e-3)

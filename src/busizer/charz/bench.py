@@ -74,6 +74,16 @@ SENSE_LOAD_FF = 2.0
 # 3e-4 moved a delay 2.0 % (pfal_and2_2), chgtol 1e-16 with 2e-4 3.2 %
 # (pfal_buf_1): the limit is 1 %.
 RELTOL = 2e-4
+# The transient's largest step is the ramp over STEP_DIV. A rail of a PFAL
+# output rises with PC until the latch parts the two rails; at ss and 10 ns
+# that stall sits within 20 mV of VDD/2 (pfal_fa_2), so the 50 % crossing
+# moves with any small error in the rail and the worst delay follows the
+# step: pfal_fa_2's SUM fall at ss, 10 ns, was 1.518 ns at ramp/20, 1.516 at
+# ramp/50, 1.546 at ramp/100, 1.549 at ramp/200 and 1.550 at ramp/400. At
+# ramp/20 a change of 1e-9 in every capacitor moved single delays up to
+# 2 %, and two builds of the same sources disagreed by 1.1 %; at ramp/100,
+# 0.7 % at most and the worst delays 0.1 %.
+STEP_DIV = 100
 # The Liberty tables' load axis: the load stage alone, and with this much
 # more on every output rail (about four more PFAL inputs plus wire).
 LOADS_FF = (0.0, 10.0)
@@ -406,15 +416,9 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     # long as without it. RELTOL: see its comment.
     L.append(f".options klu reltol={RELTOL:g} abstol=1e-14 chgtol=1e-17")
     L.append(".save " + " ".join(saves))
-    # Largest step: a twentieth of the slowest ramp; the step control
-    # (RELTOL) and the PWL corners set the step inside the fast blocks.
-    # Measured against a fiftieth of the fastest ramp on pfal_xor2_1 and
-    # pfal_fa_1 at tt: energies within 0.07 %, settling within 4 ps, the same
-    # violations, in half the time; against a fiftieth of the slowest on
-    # pfal_fa_1 at tt, 3.16 and 10 ns: 10 % fewer time points (the flat
-    # parts of the slowest block), delays within 0.24 %, energies within
-    # 0.01 %, the same violations (benchmarks/charz_options.py: the slow way).
-    L.append(f".tran {rmin / 100:.4g} {tstop:.6g} 0 {max(ramps) / 20:.4g}")
+    # Largest step: a hundredth of the fastest ramp in the deck (the library
+    # runs one deck per ramp, core.characterise). See STEP_DIV.
+    L.append(f".tran {rmin / 100:.4g} {tstop:.6g} 0 {rmin / STEP_DIV:.4g}")
     L.append(".end")
     out.write_text("\n".join(L) + "\n")
     return {"cell": m.name, "top": m.top, "corner": corner, "vdd": vdd, "temp": temp,

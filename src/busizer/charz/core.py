@@ -88,8 +88,8 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
                  dut_netlist=None, vdd: float | None = None, temp: float | None = None, save: bool = True,
                  log=print, loads=(0.0,), leakage: bool = True, buf_netlist=None, seq=None) -> list[Result]:
     """Simulate the extracted cell at one corner for every ramp and vector
-    in one ngspice session per load point (extra output capacitance in fF,
-    see bench.LOADS_FF); measure and check it. Writes
+    in one ngspice session per ramp and load point (extra output capacitance
+    in fF, see bench.LOADS_FF); measure and check it. Writes
     build/charz/<cell>.<corner>.json unless swap/tag/dut_netlist make it a
     non-library run. leakage=False skips the leakage deck (leakage_nw is
     then None): the sizing loop's points need no leakage. buf_netlist: the
@@ -109,9 +109,7 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
     wd = run_dir(m.top, corner, tag, key)
     results = []
     leak_wave = None
-    for li, cx in enumerate(loads):
-        stem = "charz" if not cx else f"charz.c{cx:g}"
-        deck, raw = wd / f"{stem}.spice", wd / f"{stem}.raw"
+    for cx in loads:
         # the extra load is tabled only over the specified ramps, and only
         # where the load stage alone works: a ramp at which the cell fails
         # with the load stage leaves the Liberty whatever a heavier load does
@@ -119,49 +117,52 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
         if cx:
             rr = [r for r in rr if not any(abs(x.ramp_ns - r * 1e9) < 1e-6 and not x.functional
                                            for x in results if not x.extra_load_ff)]
-            if not rr:
-                continue
-        plan = write_deck(m, dut, buf, corner, rr, deck, raw, vdd=vdd, temp=temp, swap=swap,
-                          extra_load_ff=cx, seq=seq)
-        leak_raw = Path(plan["leak_raw"])
-        for f in (raw, leak_raw):
-            if f.exists():
-                f.unlink()
-        _say(log, f"{m.name} {corner}: ngspice, {plan['n_vectors']} vectors x {len(ramps)} ramps, "
-                  f"+{cx:g} fF, {plan['tstop'] * 1e9:.0f} ns")
-        run = ngspice_batch(["-r", raw.name, deck.name], wd, log=wd / f"{stem}.ngspice.log")
-        if run.returncode == 0 and raw.exists() and leak_wave is None and leakage:
-            # leakage does not depend on the load: one run
-            lrun = ngspice_batch(["-r", leak_raw.name, Path(plan["leak_deck"]).name], wd,
-                                 log=wd / "charz.leak.ngspice.log")
-            run.seconds += lrun.seconds
-            run.returncode = lrun.returncode
-            run.stdout += lrun.stdout
-            run.stderr += lrun.stderr
-            if run.returncode == 0 and leak_raw.exists():
-                leak_wave = Wave(read_raw(leak_raw))
-        if run.returncode != 0 or not raw.exists() or (leakage and leak_wave is None):
-            tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
-            raise RuntimeError(f"ngspice failed on {deck} (rc={run.returncode}):\n{tail}")
-        rows = measure(plan, m, Wave(read_raw(raw)), leak_wave)
-        k = fanout(m.name)
-        load = (f"{k if k > 1 else ''}{' ' if k > 1 else ''}PFAL buf{'s' if k > 1 else ''} ({BUF_TOP}, "
-                f"extracted) on the next phase per output pair"
-                if m.dual_rail_out else f"{SENSE_LOAD_FF} fF")
-        if cx:
-            load += f" + {cx:g} fF per rail"
-        rs = [Result(cell=m.name, corner=corner, vdd=vdd, temp_c=temp, n_vectors=plan["n_vectors"],
-                     sim_seconds=run.seconds, load=load, netlist=str(dut), raw=str(raw),
-                     extra_load_ff=cx,
-                     extra={"swap": plan["swap"], "window_ns": [blk["start"] * 1e9, blk["end"] * 1e9],
-                            "stem": stem, "contexts": row.pop("contexts", None),
-                            "sequence": [_vec(v) for v in plan["sequence"]]},
-                     **row) for row, blk in zip(rows, plan["blocks"])]
-        for r in rs:
-            _say(log, f"{m.name} {corner} ramp {r.ramp_ns:.3g} ns +{cx:g} fF: E={r.energy_fj:.3f} fJ "
-                      f"settle={_f(r.settle_ns_max)} ns swing={_f(r.swing_v_min)} V "
-                      f"{'PASS' if r.functional else 'FAIL'}")
-        results += rs
+        # one deck per ramp: its largest step is that ramp's (bench.STEP_DIV),
+        # so the slow blocks do not set the step of the fast ones
+        for r in rr:
+            stem = f"charz.r{r * 1e9:.3g}" + (f".c{cx:g}" if cx else "")
+            deck, raw = wd / f"{stem}.spice", wd / f"{stem}.raw"
+            plan = write_deck(m, dut, buf, corner, [r], deck, raw, vdd=vdd, temp=temp, swap=swap,
+                              extra_load_ff=cx, seq=seq)
+            leak_raw = Path(plan["leak_raw"])
+            for f in (raw, leak_raw):
+                if f.exists():
+                    f.unlink()
+            _say(log, f"{m.name} {corner}: ngspice, {plan['n_vectors']} vectors, ramp {r * 1e9:.3g} ns, "
+                      f"+{cx:g} fF, {plan['tstop'] * 1e9:.0f} ns")
+            run = ngspice_batch(["-r", raw.name, deck.name], wd, log=wd / f"{stem}.ngspice.log")
+            if run.returncode == 0 and raw.exists() and leak_wave is None and leakage:
+                # leakage does not depend on the load or the ramp: one run
+                lrun = ngspice_batch(["-r", leak_raw.name, Path(plan["leak_deck"]).name], wd,
+                                     log=wd / "charz.leak.ngspice.log")
+                run.seconds += lrun.seconds
+                run.returncode = lrun.returncode
+                run.stdout += lrun.stdout
+                run.stderr += lrun.stderr
+                if run.returncode == 0 and leak_raw.exists():
+                    leak_wave = Wave(read_raw(leak_raw))
+            if run.returncode != 0 or not raw.exists() or (leakage and leak_wave is None):
+                tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
+                raise RuntimeError(f"ngspice failed on {deck} (rc={run.returncode}):\n{tail}")
+            rows = measure(plan, m, Wave(read_raw(raw)), leak_wave)
+            k = fanout(m.name)
+            load = (f"{k if k > 1 else ''}{' ' if k > 1 else ''}PFAL buf{'s' if k > 1 else ''} ({BUF_TOP}, "
+                    f"extracted) on the next phase per output pair"
+                    if m.dual_rail_out else f"{SENSE_LOAD_FF} fF")
+            if cx:
+                load += f" + {cx:g} fF per rail"
+            rs = [Result(cell=m.name, corner=corner, vdd=vdd, temp_c=temp, n_vectors=plan["n_vectors"],
+                         sim_seconds=run.seconds, load=load, netlist=str(dut), raw=str(raw),
+                         extra_load_ff=cx,
+                         extra={"swap": plan["swap"], "window_ns": [blk["start"] * 1e9, blk["end"] * 1e9],
+                                "stem": stem, "contexts": row.pop("contexts", None),
+                                "sequence": [_vec(v) for v in plan["sequence"]]},
+                         **row) for row, blk in zip(rows, plan["blocks"])]
+            for x in rs:
+                _say(log, f"{m.name} {corner} ramp {x.ramp_ns:.3g} ns +{cx:g} fF: E={x.energy_fj:.3f} fJ "
+                          f"settle={_f(x.settle_ns_max)} ns swing={_f(x.swing_v_min)} V "
+                          f"{'PASS' if x.functional else 'FAIL'}")
+            results += rs
     if save and library_run:
         write_json(results, charz_dir() / f"{m.name}.{corner}.json")
     return results

@@ -468,13 +468,19 @@ tree); `tests/test_charz_coverage.py` plants that transition and the bench catch
 With every pair once, each output toggles in exactly the share of cycles uniform random
 data gives it, and the mean over the cycle is the random-data mean; the worst delay and
 transition are the worst over every pair in both contexts.
-One ngspice session per cell and corner walks the sequence at
-every ramp, at the corner's temperature and VDD (the power clock swings to that VDD),
-with its largest time step a fiftieth of the slowest ramp (the step control sets it in
-the fast blocks; against a fiftieth of the fastest ramp: energies within 0.07 %, the same
-violations, in half the time) and ngspice's KLU solver (the same steps, energies within
-0.015 %; a single deck on an idle core in 40 % less time, the whole library run beside
-other jobs in about the same).
+One ngspice session per cell, corner and ramp walks the sequence, at the corner's
+temperature and VDD (the power clock swings to that VDD), with its largest time step a
+hundredth of that ramp (`charz.bench.STEP_DIV`) and ngspice's KLU solver (the same steps,
+energies within 0.015 %; a single deck on an idle core in 40 % less time, the whole
+library run beside other jobs in about the same). The step matters for the delays: a
+PFAL output rail rises with PC until the latch parts the two rails, and where that stall
+sits near VDD/2 (pfal_fa_2 at ss and 10 ns: within 20 mV) the 50 % crossing moves with
+any small error in the rail. pfal_fa_2's worst SUM fall delay there read 1.518 ns at a
+largest step of the ramp / 20, 1.516 at / 50, 1.546 at / 100, 1.549 at / 200 and 1.550 at
+/ 400. At / 20, one deck for all ramps, two builds of the same sources (Magic writes a few
+capacitances one unit apart in the last digit from run to run) disagreed by 1.1 % on
+that delay and CI's check of the committed views failed; at / 100 per ramp, two such
+extractions agree within 0.2 % on every worst delay and transition.
 It measures the cell's **dissipation per cycle**: the signed ∫ v·i of its own PC and
 VPWR (drawn minus returned), plus the energy that flows in through its input pins, minus
 what flows out through its output pins, every term over the same whole cycle, with 0 V

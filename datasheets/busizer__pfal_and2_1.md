@@ -33,12 +33,12 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 6.48 | – | 0.98 | 1.80 | 0.131 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 4.32 | 11.79 | 2.95 | 1.80 | 0.145 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 3.42 | 8.29 | 9.20 | 1.80 | 0.112 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 4.07 | 11.77 | 2.97 | 1.60 | 0.409 | 2.311 | pass |
-| ss_100C_1v60 | 10 | 2.88 | 7.22 | 9.21 | 1.60 | 0.488 | 2.311 | pass |
-| ff_n40C_1v95 | 3.16 | 4.74 | 12.28 | 2.94 | 1.95 | 0.071 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 4.16 | 9.46 | 9.19 | 1.95 | 0.042 | 0.108 | pass |
+| tt_025C_1v80 | 3.16 | 4.32 | 11.80 | 2.95 | 1.80 | 0.145 | 0.411 | pass |
+| tt_025C_1v80 | 10 | 3.42 | 8.31 | 9.20 | 1.80 | 0.112 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 4.08 | 11.79 | 2.97 | 1.60 | 0.413 | 2.311 | pass |
+| ss_100C_1v60 | 10 | 2.88 | 7.23 | 9.21 | 1.60 | 0.500 | 2.311 | pass |
+| ff_n40C_1v95 | 3.16 | 4.75 | 12.29 | 2.94 | 1.95 | 0.071 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.17 | 9.48 | 9.19 | 1.95 | 0.042 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

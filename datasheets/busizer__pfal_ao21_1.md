@@ -38,18 +38,18 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.51 | – | 1.17 | 1.80 | 0.490 | 0.420 | FAIL |
-| tt_025C_1v80 | 3.16 | 6.23 | 14.75 | 2.94 | 1.80 | 0.347 | 0.420 | pass |
-| tt_025C_1v80 | 10 | 5.10 | 10.27 | 9.17 | 1.80 | 0.245 | 0.420 | pass |
-| ss_100C_1v60 | 3.16 | 5.76 | 15.12 | 2.96 | 1.60 | 0.921 | 2.310 | pass |
-| ss_100C_1v60 | 10 | 4.13 | 8.92 | 9.18 | 1.60 | 0.837 | 2.310 | pass |
-| ff_n40C_1v95 | 3.16 | 7.11 | 15.39 | 2.93 | 1.95 | 0.189 | 0.120 | pass |
-| ff_n40C_1v95 | 10 | 6.52 | 12.03 | 9.17 | 1.95 | 0.076 | 0.120 | pass |
+| tt_025C_1v80 | 1 (not specified) | 9.51 | – | 1.17 | 1.80 | 0.492 | 0.420 | FAIL |
+| tt_025C_1v80 | 3.16 | 6.24 | 14.77 | 2.94 | 1.80 | 0.352 | 0.420 | pass |
+| tt_025C_1v80 | 10 | 5.11 | 10.28 | 9.17 | 1.80 | 0.246 | 0.420 | pass |
+| ss_100C_1v60 | 3.16 | 5.78 | 15.15 (FAIL) | 2.96 | 1.60 | 0.923 | 2.310 | pass |
+| ss_100C_1v60 | 10 | 4.14 | 8.93 | 9.19 | 1.60 | 0.849 | 2.310 | pass |
+| ff_n40C_1v95 | 3.16 | 7.12 | 15.40 | 2.93 | 1.95 | 0.191 | 0.120 | pass |
+| ff_n40C_1v95 | 10 | 6.53 | 12.04 | 9.17 | 1.95 | 0.077 | 0.120 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
 - tt_025C_1v80: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
-- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
+- ss_100C_1v60: PC transition 1.9, 6 ns (20-80 %); loads: the load stage.
 - ff_n40C_1v95: PC transition 1.9, 6 ns (20-80 %); loads: the load stage, +10 fF per rail.
 
 ## Beside the static sky130_fd_sc_hd__a21o_1 (comparison only)
@@ -62,7 +62,7 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__a21o_1, kit, activity 0.5 | 7.51 | 80 avg, 126 max | 5.53 |
 | sky130_fd_sc_hd__a21o_1, extracted, activity 1 | 7.51 | 114 avg, 201 max | 15.04 |
 | sky130_fd_sc_hd__a21o_1, extracted, activity 0.5 | 7.51 | 117 avg, 204 max | 7.82 |
-| busizer__pfal_ao21_1 | 27.53 | valid 2941 after evaluate starts (settling) | 6.23 (4.84-9.07) |
+| busizer__pfal_ao21_1 | 27.53 | valid 2941 after evaluate starts (settling) | 6.24 (4.85-9.10) |
 | ratio | 3.67x | | 0.80x |
 
 ## Layout

@@ -28,13 +28,13 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 7.02 | – | 0.98 | 1.81 | 0.031 | 0.812 | pass |
-| tt_025C_1v80 | 3.16 | 3.69 | 9.64 | 2.95 | 1.80 | 0.038 | 0.812 | pass |
-| tt_025C_1v80 | 10 | 2.25 | 6.30 | 9.19 | 1.80 | 0.044 | 0.812 | pass |
-| ss_100C_1v60 | 3.16 | 3.77 | 9.64 | 2.97 | 1.60 | 0.085 | 4.648 | pass |
-| ss_100C_1v60 | 10 | 2.08 | 5.61 | 9.21 | 1.60 | 0.115 | 4.648 | pass |
-| ff_n40C_1v95 | 3.16 | 3.55 | 9.75 | 2.94 | 1.95 | 0.026 | 0.193 | pass |
-| ff_n40C_1v95 | 10 | 2.29 | 6.81 | 9.18 | 1.95 | 0.017 | 0.193 | pass |
+| tt_025C_1v80 | 1 (not specified) | 7.03 | – | 0.98 | 1.81 | 0.031 | 0.812 | pass |
+| tt_025C_1v80 | 3.16 | 3.71 | 9.69 | 2.95 | 1.80 | 0.038 | 0.812 | pass |
+| tt_025C_1v80 | 10 | 2.26 | 6.35 | 9.19 | 1.80 | 0.044 | 0.812 | pass |
+| ss_100C_1v60 | 3.16 | 3.79 | 9.68 | 2.97 | 1.60 | 0.086 | 4.648 | pass |
+| ss_100C_1v60 | 10 | 2.10 | 5.67 | 9.21 | 1.60 | 0.111 | 4.648 | pass |
+| ff_n40C_1v95 | 3.16 | 3.56 | 9.81 | 2.94 | 1.95 | 0.026 | 0.193 | pass |
+| ff_n40C_1v95 | 10 | 2.31 | 6.87 | 9.18 | 1.95 | 0.016 | 0.193 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -40,13 +40,13 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 38.54 | – | 1.15 | 1.81 | 0.444 | 1.624 | FAIL |
-| tt_025C_1v80 | 3.16 | 21.99 | 40.19 | 2.96 | 1.80 | 0.586 | 1.624 | pass |
-| tt_025C_1v80 | 10 | 15.53 | 25.67 | 9.22 | 1.80 | 0.579 | 1.624 | pass |
-| ss_100C_1v60 | 3.16 | 22.85 | 42.71 (FAIL) | 3.09 | 1.60 | 1.078 | 9.152 | pass |
-| ss_100C_1v60 | 10 | 14.13 | 24.20 | 9.24 | 1.60 | 1.532 | 9.152 | pass |
-| ff_n40C_1v95 | 3.16 | 22.28 | 39.53 | 2.95 | 1.95 | 0.302 | 0.416 | pass |
-| ff_n40C_1v95 | 10 | 17.58 | 28.65 | 9.20 | 1.95 | 0.208 | 0.416 | pass |
+| tt_025C_1v80 | 1 (not specified) | 38.54 | – | 1.15 | 1.81 | 0.445 | 1.624 | FAIL |
+| tt_025C_1v80 | 3.16 | 22.00 | 40.21 | 2.96 | 1.80 | 0.591 | 1.624 | pass |
+| tt_025C_1v80 | 10 | 15.54 | 25.69 | 9.22 | 1.80 | 0.582 | 1.624 | pass |
+| ss_100C_1v60 | 3.16 | 22.89 | 42.77 (FAIL) | 3.09 | 1.60 | 1.086 | 9.152 | pass |
+| ss_100C_1v60 | 10 | 14.15 | 24.24 | 9.24 | 1.60 | 1.556 | 9.152 | pass |
+| ff_n40C_1v95 | 3.16 | 22.29 | 39.55 | 2.95 | 1.95 | 0.303 | 0.416 | pass |
+| ff_n40C_1v95 | 10 | 17.61 | 28.69 | 9.20 | 1.95 | 0.210 | 0.416 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

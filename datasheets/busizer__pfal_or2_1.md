@@ -32,13 +32,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 6.57 | – | 0.98 | 1.80 | 0.136 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 4.35 | 11.76 | 2.95 | 1.80 | 0.150 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 3.44 | 8.25 | 9.19 | 1.80 | 0.114 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 4.12 | 11.79 | 2.97 | 1.60 | 0.431 | 2.311 | pass |
-| ss_100C_1v60 | 10 | 2.89 | 7.20 | 9.20 | 1.60 | 0.502 | 2.311 | pass |
-| ff_n40C_1v95 | 3.16 | 4.84 | 12.24 | 2.94 | 1.95 | 0.070 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 4.29 | 9.45 | 9.18 | 1.95 | 0.041 | 0.108 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.58 | – | 0.98 | 1.80 | 0.135 | 0.411 | pass |
+| tt_025C_1v80 | 3.16 | 4.36 | 11.77 | 2.95 | 1.80 | 0.149 | 0.411 | pass |
+| tt_025C_1v80 | 10 | 3.45 | 8.26 | 9.19 | 1.80 | 0.114 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 4.13 | 11.81 | 2.97 | 1.60 | 0.432 | 2.311 | pass |
+| ss_100C_1v60 | 10 | 2.89 | 7.22 | 9.20 | 1.60 | 0.510 | 2.311 | pass |
+| ff_n40C_1v95 | 3.16 | 4.85 | 12.26 | 2.94 | 1.95 | 0.070 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.30 | 9.47 | 9.18 | 1.95 | 0.041 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -56,7 +56,7 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__or2_1, kit, activity 0.5 | 6.26 | 114 avg, 190 max | 4.65 |
 | sky130_fd_sc_hd__or2_1, extracted, activity 1 | 6.26 | 152 avg, 231 max | 12.96 |
 | sky130_fd_sc_hd__or2_1, extracted, activity 0.5 | 6.26 | 154 avg, 233 max | 6.55 |
-| busizer__pfal_or2_1 | 22.52 | valid 2948 after evaluate starts (settling) | 4.35 (2.93-5.74) |
+| busizer__pfal_or2_1 | 22.52 | valid 2948 after evaluate starts (settling) | 4.36 (2.94-5.75) |
 | ratio | 3.60x | | 0.66x |
 
 ## Layout

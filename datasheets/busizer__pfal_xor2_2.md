@@ -33,12 +33,12 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 11.11 | – | 1.00 | 1.81 | 0.186 | 0.801 | pass |
-| tt_025C_1v80 | 3.16 | 5.99 | 13.32 | 2.93 | 1.80 | 0.215 | 0.801 | pass |
-| tt_025C_1v80 | 10 | 4.07 | 8.48 | 9.14 | 1.80 | 0.280 | 0.801 | pass |
-| ss_100C_1v60 | 3.16 | 6.48 | 14.56 | 2.96 | 1.60 | 0.630 | 4.570 | pass |
-| ss_100C_1v60 | 10 | 3.84 | 8.04 | 9.17 | 1.60 | 0.782 | 4.570 | pass |
-| ff_n40C_1v95 | 3.16 | 5.89 | 13.04 | 2.92 | 1.95 | 0.127 | 0.195 | pass |
-| ff_n40C_1v95 | 10 | 4.36 | 9.24 | 9.12 | 1.95 | 0.082 | 0.195 | pass |
+| tt_025C_1v80 | 3.16 | 6.00 | 13.34 | 2.93 | 1.80 | 0.214 | 0.801 | pass |
+| tt_025C_1v80 | 10 | 4.08 | 8.50 | 9.14 | 1.80 | 0.278 | 0.801 | pass |
+| ss_100C_1v60 | 3.16 | 6.50 | 14.62 | 2.96 | 1.60 | 0.639 | 4.570 | pass |
+| ss_100C_1v60 | 10 | 3.85 | 8.07 | 9.17 | 1.60 | 0.789 | 4.570 | pass |
+| ff_n40C_1v95 | 3.16 | 5.90 | 13.05 | 2.92 | 1.95 | 0.127 | 0.195 | pass |
+| ff_n40C_1v95 | 10 | 4.38 | 9.26 | 9.12 | 1.95 | 0.082 | 0.195 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
