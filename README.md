@@ -494,8 +494,8 @@ while it dissipates +3.8 fJ; the own figure is kept beside it for information. I
 measures settling (evaluate start to 90 % of the swing), swing, the residue left in
 reset, input capacitance and leakage, and checks every vector against the model (1-rail
 ≥ VDD/2 through the hold and ≥ 0.9 VDD in its second half, 0-rail ≤ 0.1 VDD, both rails
-≤ VDD/2 at the end of wait). A second session per cell and corner repeats the specified
-ramps with 10 fF more on every output rail (the Liberty's second load point), at the
+≤ VDD/2 at the end of wait). A second session per cell, corner and specified ramp repeats
+it with 10 fF more on every output rail (the Liberty's second load point), at the
 ramps where the load stage alone works (a ramp the load stage fails is cut from the
 Liberty whatever a heavier load does). It also records PC-to-output delays and
 transitions, PC's capacitance and the setup/hold margins its own stimulus kept (the Liberty
@@ -521,60 +521,72 @@ a row of the unmet list with its number (the issue's target is 5 %), and so is e
 stage that fails in a cycle of the random data.
 
 **Speed of the bench.** The sequence of every ordered pair made the three-input cells'
-decks eight times longer. Five things pay for part of it: the lean model file (3.5 s of
+decks eight times longer. Four things pay for part of it: the lean model file (3.5 s of
 every run's 3.6 s start, the same bits), no heavier-load session at a ramp the load stage
 already fails (the Liberty cuts that ramp whatever a heavier load does), ngspice's
-relative tolerance at 2e-4 instead of 1e-4 (`charz.bench.RELTOL`), every extracted
+relative tolerance at 2e-4 instead of 1e-4 (`charz.bench.RELTOL`) and every extracted
 resistor under 10 ohm shorted (`signoff.pex.R_SHORT_OHM`: half of extresist's cards,
-each a node of every Newton step) and a largest time step of a twentieth of the slowest
-ramp instead of a fiftieth (the flat parts of the 10 ns block). Against the slow way
-(reltol 1e-4, extresist's whole network, a fiftieth) on five cells at tt over both
-specified ramps, each change alone and the three together (`benchmarks/charz_options.py`,
-one core each, beside other work on the machine: the CPU seconds repeat only to about
-20 % there, the time points exactly):
+each a node of every Newton step). The largest step costs the most: a three-input cell's deck
+walks 65 periods (four ramps each) with a step of at most a hundredth of the ramp, about
+26,000 points whatever the ramp, and the step control adds few. Against the slow way (reltol
+1e-4, extresist's whole network, the ramp / 400, where the delays have converged: see
+below) on five cells at tt over both specified ramps, each change alone and the three
+together (`benchmarks/charz_options.py`, one deck per ramp as the library runs them, one
+core each, beside other work on the machine: the CPU seconds repeat only to about 20 %
+there, the time points exactly):
 
-slow way: reltol 1e-4, extresist's whole network, largest step the slowest ramp / 50
+slow way: reltol 1e-4, extresist's whole network, largest step the ramp / 400; the library:
+reltol 2e-4, resistors under 10 ohm shorted, the ramp / 100
 
 | cell | way | points | ngspice CPU s | worst delay or transition change | worst dissipation change | violations (3.16 / 10 ns, slow, way) |
 |---|---|---|---|---|---|---|
-| pfal_fa_1 | slow | 47769 | 136.1 | - | - | - |
-| pfal_fa_1 | reltol | 39340 (-18%) | 95.2 (-30%) | 0.39% (COUT fall_delay, 10 ns) | 0.01% | 9, 9 / 0, 0 |
-| pfal_fa_1 | R < 10 ohm shorted | 47737 (-0%) | 106.2 (-22%) | 0.16% (COUT fall_delay, 10 ns) | 0.01% | 9, 9 / 0, 0 |
-| pfal_fa_1 | largest step | 44651 (-7%) | 132.5 (-3%) | 0.37% (COUT rise_delay, 3.16 ns) | 0.01% | 9, 9 / 0, 0 |
-| pfal_fa_1 | all three (the library) | 35494 (-26%) | 83.3 (-39%) | 0.38% (COUT fall_delay, 10 ns) | 0.02% | 9, 9 / 0, 0 |
-| pfal_xor2_1 | slow | 10977 | 19.6 | - | - | - |
-| pfal_xor2_1 | reltol | 9236 (-16%) | 12.8 (-35%) | 0.72% (Y rise_delay, 10 ns) | 0.05% | 0, 0 / 0, 0 |
-| pfal_xor2_1 | R < 10 ohm shorted | 10976 (-0%) | 14.6 (-25%) | 0.38% (Y fall_delay, 10 ns) | 0.01% | 0, 0 / 0, 0 |
-| pfal_xor2_1 | largest step | 9966 (-9%) | 17.0 (-13%) | 0.11% (Y fall_delay, 10 ns) | 0.02% | 0, 0 / 0, 0 |
-| pfal_xor2_1 | all three (the library) | 8015 (-27%) | 10.3 (-48%) | 0.47% (Y fall_delay, 10 ns) | 0.12% | 0, 0 / 0, 0 |
-| pfal_buf_1 | slow | 3194 | 4.1 | - | - | - |
-| pfal_buf_1 | reltol | 2742 (-14%) | 3.0 (-26%) | 0.41% (Y fall_delay, 3.16 ns) | 0.10% | 0, 0 / 0, 0 |
-| pfal_buf_1 | R < 10 ohm shorted | 3196 (+0%) | 3.3 (-19%) | 0.96% (Y rise_delay, 3.16 ns) | 0.07% | 0, 0 / 0, 0 |
-| pfal_buf_1 | largest step | 2794 (-13%) | 3.8 (-6%) | 0.23% (Y fall_delay, 10 ns) | 0.18% | 0, 0 / 0, 0 |
-| pfal_buf_1 | all three (the library) | 2279 (-29%) | 2.8 (-32%) | 0.32% (Y rise_delay, 3.16 ns) | 0.26% | 0, 0 / 0, 0 |
-| pfal_and2_2 | slow | 10629 | 21.6 | - | - | - |
-| pfal_and2_2 | reltol | 9010 (-15%) | 19.1 (-12%) | 0.25% (Y fall_delay, 3.16 ns) | 0.03% | 0, 0 / 0, 0 |
-| pfal_and2_2 | R < 10 ohm shorted | 10627 (-0%) | 17.2 (-21%) | 0.20% (Y fall_delay, 10 ns) | 0.07% | 0, 0 / 0, 0 |
-| pfal_and2_2 | largest step | 9579 (-10%) | 20.7 (-4%) | 0.19% (Y fall_delay, 3.16 ns) | 0.06% | 0, 0 / 0, 0 |
-| pfal_and2_2 | all three (the library) | 7652 (-28%) | 16.1 (-25%) | 0.29% (Y rise_delay, 3.16 ns) | 0.15% | 0, 0 / 0, 0 |
-| pfal_maj3_1 | slow | 43545 | 71.3 | - | - | - |
-| pfal_maj3_1 | reltol | 36263 (-17%) | 69.3 (-3%) | 0.72% (Y fall_delay, 10 ns) | 0.14% | 0, 0 / 0, 0 |
-| pfal_maj3_1 | R < 10 ohm shorted | 43542 (-0%) | 73.8 (+4%) | 0.04% (Y rise_delay, 10 ns) | 0.04% | 0, 0 / 0, 0 |
-| pfal_maj3_1 | largest step | 40130 (-8%) | 79.3 (+11%) | 0.16% (Y fall_delay, 10 ns) | 0.00% | 0, 0 / 0, 0 |
-| pfal_maj3_1 | all three (the library) | 31845 (-27%) | 43.9 (-38%) | 0.81% (Y fall_delay, 10 ns) | 0.18% | 0, 0 / 0, 0 |
+| pfal_fa_1 | slow | 215191 | 571.6 | - | - | - |
+| pfal_fa_1 | reltol | 214242 (-0%) | 459.0 (-20%) | 0.02% (SUM rise_delay, 10 ns) | 0.01% | 9, 9 / 0, 0 |
+| pfal_fa_1 | R < 10 ohm shorted | 215193 (+0%) | 401.8 (-30%) | 0.04% (SUM rise_delay, 10 ns) | 0.01% | 9, 9 / 0, 0 |
+| pfal_fa_1 | largest step | 67204 (-69%) | 168.1 (-71%) | 0.25% (SUM fall_delay, 10 ns) | 0.02% | 9, 9 / 0, 0 |
+| pfal_fa_1 | all three (the library) | 62346 (-71%) | 116.0 (-80%) | 0.33% (COUT fall_delay, 10 ns) | 0.02% | 9, 9 / 0, 0 |
+| pfal_xor2_1 | slow | 58384 | 57.9 | - | - | - |
+| pfal_xor2_1 | reltol | 58247 (-0%) | 68.4 (+18%) | 0.11% (Y fall_delay, 10 ns) | 0.01% | 0, 0 / 0, 0 |
+| pfal_xor2_1 | R < 10 ohm shorted | 58408 (+0%) | 51.4 (-11%) | 0.05% (Y fall_delay, 10 ns) | 0.01% | 0, 0 / 0, 0 |
+| pfal_xor2_1 | largest step | 17228 (-70%) | 20.4 (-65%) | 0.59% (Y rise_delay, 10 ns) | 0.03% | 0, 0 / 0, 0 |
+| pfal_xor2_1 | all three (the library) | 16282 (-72%) | 17.4 (-70%) | 0.84% (Y rise_delay, 10 ns) | 0.02% | 0, 0 / 0, 0 |
+| pfal_buf_1 | slow | 19459 | 11.3 | - | - | - |
+| pfal_buf_1 | reltol | 19404 (-0%) | 12.2 (+8%) | 0.02% (Y fall_delay, 3.16 ns) | 0.06% | 0, 0 / 0, 0 |
+| pfal_buf_1 | R < 10 ohm shorted | 19457 (-0%) | 12.9 (+14%) | 0.39% (Y rise_delay, 10 ns) | 0.08% | 0, 0 / 0, 0 |
+| pfal_buf_1 | largest step | 5567 (-71%) | 5.5 (-52%) | 0.41% (Y rise_delay, 10 ns) | 0.06% | 0, 0 / 0, 0 |
+| pfal_buf_1 | all three (the library) | 5332 (-73%) | 5.5 (-52%) | 1.10% (Y fall_delay, 10 ns) | 0.05% | 0, 0 / 0, 0 |
+| pfal_and2_2 | slow | 58427 | 84.6 | - | - | - |
+| pfal_and2_2 | reltol | 58221 (-0%) | 102.1 (+21%) | 0.00% (Y fall_delay, 10 ns) | 0.02% | 0, 0 / 0, 0 |
+| pfal_and2_2 | R < 10 ohm shorted | 58413 (-0%) | 104.5 (+24%) | 0.17% (Y fall_delay, 10 ns) | 0.07% | 0, 0 / 0, 0 |
+| pfal_and2_2 | largest step | 17170 (-71%) | 46.5 (-45%) | 0.24% (Y fall_delay, 3.16 ns) | 0.02% | 0, 0 / 0, 0 |
+| pfal_and2_2 | all three (the library) | 16288 (-72%) | 35.2 (-58%) | 0.36% (Y fall_delay, 3.16 ns) | 0.05% | 0, 0 / 0, 0 |
+| pfal_maj3_1 | slow | 214213 | 343.6 | - | - | - |
+| pfal_maj3_1 | reltol | 213562 (-0%) | 338.2 (-2%) | 0.08% (Y fall_delay, 10 ns) | 0.03% | 0, 0 / 0, 0 |
+| pfal_maj3_1 | R < 10 ohm shorted | 214205 (-0%) | 264.5 (-23%) | 0.10% (Y rise_delay, 10 ns) | 0.04% | 0, 0 / 0, 0 |
+| pfal_maj3_1 | largest step | 64996 (-70%) | 102.1 (-70%) | 0.67% (Y fall_delay, 10 ns) | 0.08% | 0, 0 / 0, 0 |
+| pfal_maj3_1 | all three (the library) | 60769 (-72%) | 86.7 (-75%) | 1.16% (Y fall_delay, 10 ns) | 0.11% | 0, 0 / 0, 0 |
 
-Each way keeps every delay and transition within 0.96 % of the slow way and every
-dissipation within 0.26 %, with the same violations; the three together, what the library
-runs, within 0.81 % and 0.26 %, with 26-29 % fewer time points. Earlier trials: 3e-4 moved a delay by 2.0 %
-(pfal_and2_2) and chgtol 1e-16 with 2e-4 one by 3.2 % (pfal_buf_1), past the 1 % the
-issue allows; shorting up to 100 ohm moved pfal_xor2_1's rise delay by 1.2 %; Gear
-integration took 26 % more points (pfal_xor2_1); device bypass, `vntol` 1e-5 and `abstol`
-1e-12 changed neither the points nor the time beyond that noise. ngspice's `m` on a subcircuit instance does not reach the kit's transistors (their
-subcircuits drop `mult`), so an x2 cell's four load bufs cannot be one instance. The step
-control inside each ramp sets the count (for pfal_fa_1, before the shorted resistors and
-the larger step: about 360 accepted points and 3.2 Newton iterations per point per cycle,
-57 % of the time in the device loads, 23 % in the factorisations; now 273 points per
-cycle at tt over the two specified ramps, 35494 over their 130 cycles).
+Every dissipation is within 0.11 % of the slow way, with the same violations; the delays
+of three cells within 0.36 %, but **pfal_buf_1's fall delay at 10 ns is 1.10 % off
+(0.0543 against 0.0537 ns: 0.6 ps) and pfal_maj3_1's 1.16 % (0.3723 against 0.3767 ns)**,
+past the 1 % that issue 18 allows: open. The step sets it. A latch that resolves from two
+rails rising together grows its difference with a time constant of tens of picoseconds,
+and a coarser step makes it resolve early: pfal_maj3_1's fall delay at 10 ns, every other
+setting the library's, reads 0.3723 ns with the largest step at 100 ps (the ramp / 100),
+0.3745 at 50 ps, 0.3761 at 32 ps and 0.3767 at 25 ps, the slow way's figure. A cap of
+50 ps on the 10 ns decks would bring both cells within 0.6 % (pfal_buf_1: 0.0536 ns) and
+double those decks' points (pfal_maj3_1's 10 ns deck: 31,062 points at 100 ps, 55,026 at
+50 ps, 83,815 at 32 ps), about 40 % more characterisation in all; forcing small steps
+only inside the cell's evaluate (a sine on an isolated node, gated there: 45,732 points,
+-0.29 %) saves a little of that. Neither is in, for the CI budget below. The earlier
+trials, one deck for all ramps: 3e-4 moved a delay by 2.0 % (pfal_and2_2) and chgtol
+1e-16 with 2e-4 one by 3.2 % (pfal_buf_1); shorting up to 100 ohm moved pfal_xor2_1's
+rise delay by 1.2 %; Gear integration took 26 % more points (pfal_xor2_1); device bypass,
+`vntol` 1e-5 and `abstol` 1e-12 changed neither the points nor the time beyond that noise;
+a largest step of the slowest ramp / 20 in one deck for every ramp (the previous bench)
+read pfal_fa_2's SUM fall delay at ss and 10 ns 2 % short and let it move 1.1 % between
+two builds. ngspice's `m` on a subcircuit instance does not reach the kit's transistors
+(their subcircuits drop `mult`), so an x2 cell's four load bufs cannot be one instance.
 
 Ramps are fixed at 1, 3.16 and 10 ns; the library is specified for 3.16 ns and slower.
 The 1 ns ramp is simulated at tt only (the sizing issue promises it there; at ss and ff
