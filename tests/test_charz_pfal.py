@@ -143,3 +143,46 @@ def test_one_deck_per_ramp_with_its_own_step(cell, corner, kit):
         assert f"ramps={r.ramp_ns * 1e-9:.4g}\n" in deck.splitlines()[0] + "\n"
         tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
         assert float(tran.group(3)) == pytest.approx(r.ramp_ns * 1e-9 / STEP_DIV, rel=1e-3)
+
+
+def _charge_ups(plan, wave):
+    """Energy (fJ) into the cell's inputs over the last quarter of every
+    measured window, where its driver charges it with the next vector; per
+    context."""
+    blk = plan["blocks"][0]
+    r = blk["ramp"]
+    out = {}
+    for c, ctx in plan["contexts"].items():
+        p = sum(wave(f"v({ctx['nodes'][pin]})") * wave(f"i({am})") for pin, am in ctx["ammeters"].items())
+        out[c] = [wave.integral(p, cyc["t_eval"] + 3 * r, cyc["t_eval"] + 4 * r) * 1e15
+                  for cyc in blk["cycles"] if not cyc["warmup"] and not cyc.get("tail")]
+    return out
+
+
+def test_every_measured_window_holds_the_next_vector(kit, tmp_path):
+    """Every measured window of the library's pfal_buf_1 run at tt and 10 ns
+    holds its driver charging the next vector (about 3 fJ into the inputs),
+    the last one too: the bench applies the first vector once more after the
+    sequence. A bench without that tail gives its last window none (the
+    library read 0.89 fJ for the buf's dissipation where it dissipates 1.6
+    inside a pipeline)."""
+    from pathlib import Path
+
+    from busizer.charz.bench import BUF_CELL, write_deck
+    from busizer.charz.measure import Wave
+    from busizer.charz.netlists import extracted_netlist
+    from busizer.charz.raw import read_raw
+    from busizer.signoff.spice import corner_supply, ngspice_batch
+    m = cell_model("pfal_buf_1")
+    res = [r for r in run("pfal_buf_1", "tt", kit) if abs(r.ramp_ns - 10) < 1e-6 and not r.extra_load_ff]
+    assert len(res) == 1
+    dut, buf = extracted_netlist("pfal_buf_1"), extracted_netlist(BUF_CELL)
+    vdd, temp = corner_supply("tt", None, None)
+    plan = write_deck(m, dut, buf, "tt", [1e-8], tmp_path / "lib.spice", Path(res[0].raw), vdd=vdd, temp=temp)
+    for c, e in _charge_ups(plan, Wave(read_raw(Path(res[0].raw)))).items():
+        assert len(e) == 4 and min(e) > 0.8 * max(e) > 2.0, (c, e)
+    cut = write_deck(m, dut, buf, "tt", [1e-8], tmp_path / "cut.spice", tmp_path / "cut.raw", vdd=vdd,
+                     temp=temp, tail=False)
+    ngspice_batch(["-r", "cut.raw", "cut.spice"], tmp_path, log=tmp_path / "cut.log")
+    for c, e in _charge_ups(cut, Wave(read_raw(tmp_path / "cut.raw"))).items():
+        assert len(e) == 4 and min(e[:3]) > 2.0 and abs(e[3]) < 0.5, (c, e)

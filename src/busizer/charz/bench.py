@@ -219,7 +219,7 @@ def ctx_names(ctx: str) -> dict[str, str]:
 
 def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, out: Path,
                raw: Path, vdd: float | None = None, temp: float | None = None, swap=None,
-               extra_load_ff: float = 0.0, seq=None) -> dict:
+               extra_load_ff: float = 0.0, seq=None, tail: bool = True) -> dict:
     """Write the deck; return the plan (windows, vectors, node names).
 
     swap: optional list of (port, port) pairs of the cell under test whose
@@ -227,13 +227,22 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     extra_load_ff: a capacitor to ground on every output rail, beside the
     load stage (the Liberty tables' second load point).
     seq: the vectors in order (default sequence(m)); the last is also the
-    warm-up."""
+    warm-up, and the first is applied once more after the sequence (the
+    tail), neither of them measured. tail=False leaves the tail out: a
+    damaged bench, for the tests."""
     vdd, temp = corner_supply(corner, vdd, temp)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     vecs = m.vectors()
     order = list(seq or sequence(m))
-    seq = [order[-1]] + order        # warm-up, then the sequence
+    # warm-up, the sequence, then the tail: a cycle's window runs from its
+    # evaluate to the next, and its last quarter holds the driver charging
+    # the cell's inputs with the next vector. Without the tail the last
+    # window had none: pfal_buf_1 at 10 ns drew -4.67 fJ through its inputs
+    # in that window against about -1.9 in the others, and its dissipation
+    # read 0.89 fJ where the same cell dissipates 1.58 inside a pipeline.
+    # With it the measured windows are one period of the cyclic sequence.
+    seq = [order[-1]] + order + ([order[0]] if tail else [])
     ctxs = contexts_of(m)
     dut_ports = subckt_ports(dut_net, m.top)
     buf_ports = subckt_ports(buf_net, BUF_TOP)
@@ -291,7 +300,8 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
                        "cycles": [{"vector": v, "t_in": S + k * T,
                                    "t_drv": S + ck.shift(1) + k * T,
                                    "t_eval": S + ck.shift(2) + k * T,
-                                   "warmup": k == 0} for k, v in enumerate(seq)]})
+                                   "warmup": k == 0, "tail": tail and k == len(seq) - 1}
+                                  for k, v in enumerate(seq)]})
         t = end + r
     tstop = t
     for p in range(4):

@@ -197,7 +197,7 @@ def _measure(plan: dict, model, wave: Wave, leak_wave: Wave) -> list[dict]:
         cons: dict[str, dict] = {}      # input -> smallest verified setup/hold margin (s)
         q_pc = []
         for cyc in blk["cycles"]:
-            if cyc["warmup"]:
+            if cyc["warmup"] or cyc.get("tail"):
                 continue
             v = cyc["vector"]
             f = model.function(v)

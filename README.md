@@ -512,10 +512,23 @@ sits once on each side of the cheap/dear alternation the Liberty's figure averag
 pin of every cell is on a 0 V ammeter: the cells' measured dissipation adds up to the
 whole deck's supplies to about 1e-16 of the total (energy conservation, tested with a forgotten
 pin that breaks it). Against the sum of the cells' Liberty dissipation at their actual
-loads, at 10 ns: **85.57 against 91.59 fJ per cycle, −6.6 %** (the earlier convention, the PC pin's own energy at the load stage, read −21 % on a first block of one copy ending in capacitors). A cell's dissipation depends on its neighbours: a buf
-driven by and2_2 or fa dissipates 1.58 fJ against 0.88 in the bench, whose drivers are
-bufs (it pushes 1.9 instead of 2.7 fJ back into its driver); fa_1 reads 22.5 fJ on the dear
-side and 16.5 on the cheap one against 18.5 in the Liberty. At 3.16 ns the Liberty has no
+loads, at 10 ns: **98.63 against 91.58 fJ per cycle, +7.7 %** (the earlier convention, the
+PC pin's own energy at the load stage, read −21 % on a first block of one copy ending in
+capacitors). Until this release the bench read −6.6 % (85.57): its last measured cycle
+had no next vector, so its window missed the driver charging the cell's inputs (about
+3 fJ per input pair), and the sequence's mean lost that over 4 cycles for a buf, 16 for a
+two-input cell and 64 for a three-input one. pfal_buf_1's last window drew −4.67 fJ
+through its inputs against about −1.9 in the others, and its dissipation read 0.89 fJ
+where every buf of the block that drives one buf dissipates 1.56–1.64 fJ. The bench now
+applies the sequence's first vector once more after it, unmeasured (`charz/bench.py`;
+`tests/test_charz_pfal.py` checks that every window holds the next charge and that a
+bench without that cycle fails): pfal_buf_1 reads 1.66 fJ, pfal_xor2_1 5.32 (4.79),
+pfal_fa_1 18.90 (18.51). What is left over is the load, not the cell: the Liberty's load
+axis is the load stage and 10 fF more of plain capacitance, and a PFAL input is not a
+capacitor (it pushes charge back into its driver each cycle): the two bufs that drive an
+fa and an xor2 input (7.9 fF a rail) read 4.54 fJ in the Liberty and dissipate 3.43 and
+3.51; the xor2s read 5.32 and 6.33 and dissipate 3.90–5.53; fa_1 reads 22.5 fJ on the
+dear side and 16.5 on the cheap one against 18.9 in the Liberty. At 3.16 ns the Liberty has no
 fa_1 figure (the ramp is cut: see above) and fa_1 fails in the random data too. A miss is
 a row of the unmet list with its number (the issue's target is 5 %), and so is every
 stage that fails in a cycle of the random data.
@@ -604,13 +617,13 @@ row of `reports/unmet.md`), over every ordered pair of vectors in both contexts:
   ss tables stop at the load stage at 3.16 ns). ao21_1 at ss, 3.16 ns and +10 fF reads
   0.161 V on a 0-rail against the 0.16 V limit at reltol 1e-4 and passes at 2e-4: the one
   verdict the tolerance moved;
-- dissipation per cycle at tt, 10 ns: pfal_buf_1 0.89 fJ, pfal_xor2_1 4.79 fJ, pfal_fa_1
-  18.5 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ (their own PC and VPWR energy was
-  1.6, 6.4 and 24.9 fJ);
+- dissipation per cycle at tt, 10 ns: pfal_buf_1 1.66 fJ, pfal_xor2_1 5.32 fJ, pfal_fa_1
+  18.9 fJ, against the sizing issue's 0.8, 2.5 and 10 fJ (0.89, 4.79 and 18.5 before the
+  bench's last window held the next vector's charge; see the additivity paragraph);
 - against the static `sky130_fd_sc_hd` cell extracted with our flow at activity 0.5, at
   the 3.16 ns ramp's period and the load stage's 1.8 fF: buf, and2, or2, xor2 and mux2
-  below it (and2, or2, xor2, mux2 and ao21 1.25-1.55x below, short of the 2x floor), maj3
-  1.19x and fa 1.50x above it: rows of the unmet list.
+  below it (and2, or2, xor2, mux2 and ao21 1.23-1.42x below, short of the 2x floor), maj3
+  1.21x and fa 1.53x above it: rows of the unmet list.
 - everything else works at every corner: every other cell at 3.16 and 10 ns at every
   corner and both loads, and every cell at 10 ns everywhere.
 

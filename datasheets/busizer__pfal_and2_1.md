@@ -32,13 +32,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 6.48 | – | 0.98 | 1.80 | 0.131 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 4.32 | 11.80 | 2.95 | 1.80 | 0.145 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 3.42 | 8.31 | 9.20 | 1.80 | 0.112 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 4.08 | 11.79 | 2.97 | 1.60 | 0.413 | 2.311 | pass |
-| ss_100C_1v60 | 10 | 2.88 | 7.23 | 9.21 | 1.60 | 0.500 | 2.311 | pass |
-| ff_n40C_1v95 | 3.16 | 4.75 | 12.29 | 2.94 | 1.95 | 0.071 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 4.17 | 9.48 | 9.19 | 1.95 | 0.042 | 0.108 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.80 | – | 0.98 | 1.80 | 0.131 | 0.411 | pass |
+| tt_025C_1v80 | 3.16 | 4.65 | 12.15 | 2.95 | 1.80 | 0.145 | 0.411 | pass |
+| tt_025C_1v80 | 10 | 3.75 | 8.65 | 9.20 | 1.80 | 0.112 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 4.32 | 12.03 | 2.97 | 1.60 | 0.413 | 2.311 | pass |
+| ss_100C_1v60 | 10 | 3.13 | 7.49 | 9.21 | 1.60 | 0.500 | 2.311 | pass |
+| ff_n40C_1v95 | 3.16 | 5.18 | 12.76 | 2.94 | 1.95 | 0.071 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.60 | 9.95 | 9.19 | 1.95 | 0.042 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -56,8 +56,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__and2_1, kit, activity 0.5 | 6.26 | 87 avg, 114 max | 4.59 |
 | sky130_fd_sc_hd__and2_1, extracted, activity 1 | 6.26 | 124 avg, 157 max | 13.03 |
 | sky130_fd_sc_hd__and2_1, extracted, activity 0.5 | 6.26 | 125 avg, 153 max | 6.57 |
-| busizer__pfal_and2_1 | 22.52 | valid 2950 after evaluate starts (settling) | 4.32 (3.35-5.47) |
-| ratio | 3.60x | | 0.66x |
+| busizer__pfal_and2_1 | 22.52 | valid 2950 after evaluate starts (settling) | 4.65 (4.06-5.47) |
+| ratio | 3.60x | | 0.71x |
 
 ## Layout
 

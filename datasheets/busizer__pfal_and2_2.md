@@ -32,13 +32,13 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.70 | – | 0.98 | 1.81 | 0.215 | 0.792 | pass |
-| tt_025C_1v80 | 3.16 | 5.45 | 12.51 | 2.97 | 1.80 | 0.267 | 0.792 | pass |
-| tt_025C_1v80 | 10 | 3.79 | 8.22 | 9.24 | 1.80 | 0.245 | 0.792 | pass |
-| ss_100C_1v60 | 3.16 | 5.65 | 13.24 | 2.98 | 1.60 | 0.674 | 4.519 | pass |
-| ss_100C_1v60 | 10 | 3.43 | 7.54 | 9.25 | 1.60 | 0.813 | 4.519 | pass |
-| ff_n40C_1v95 | 3.16 | 5.50 | 12.47 | 2.96 | 1.95 | 0.135 | 0.191 | pass |
-| ff_n40C_1v95 | 10 | 4.15 | 8.95 | 9.24 | 1.95 | 0.081 | 0.191 | pass |
+| tt_025C_1v80 | 1 (not specified) | 9.95 | – | 0.98 | 1.81 | 0.215 | 0.792 | pass |
+| tt_025C_1v80 | 3.16 | 5.71 | 12.81 | 2.97 | 1.80 | 0.267 | 0.792 | pass |
+| tt_025C_1v80 | 10 | 4.05 | 8.52 | 9.24 | 1.80 | 0.245 | 0.792 | pass |
+| ss_100C_1v60 | 3.16 | 5.82 | 13.43 | 2.98 | 1.60 | 0.674 | 4.519 | pass |
+| ss_100C_1v60 | 10 | 3.61 | 7.74 | 9.25 | 1.60 | 0.813 | 4.519 | pass |
+| ff_n40C_1v95 | 3.16 | 5.87 | 12.91 | 2.96 | 1.95 | 0.135 | 0.191 | pass |
+| ff_n40C_1v95 | 10 | 4.52 | 9.41 | 9.24 | 1.95 | 0.081 | 0.191 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -38,13 +38,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.51 | – | 1.17 | 1.80 | 0.492 | 0.420 | FAIL |
-| tt_025C_1v80 | 3.16 | 6.24 | 14.77 | 2.94 | 1.80 | 0.352 | 0.420 | pass |
-| tt_025C_1v80 | 10 | 5.11 | 10.28 | 9.17 | 1.80 | 0.246 | 0.420 | pass |
-| ss_100C_1v60 | 3.16 | 5.78 | 15.15 (FAIL) | 2.96 | 1.60 | 0.923 | 2.310 | pass |
-| ss_100C_1v60 | 10 | 4.14 | 8.93 | 9.19 | 1.60 | 0.849 | 2.310 | pass |
-| ff_n40C_1v95 | 3.16 | 7.12 | 15.40 | 2.93 | 1.95 | 0.191 | 0.120 | pass |
-| ff_n40C_1v95 | 10 | 6.53 | 12.04 | 9.17 | 1.95 | 0.077 | 0.120 | pass |
+| tt_025C_1v80 | 1 (not specified) | 9.61 | – | 1.17 | 1.80 | 0.492 | 0.420 | FAIL |
+| tt_025C_1v80 | 3.16 | 6.35 | 14.88 | 2.94 | 1.80 | 0.352 | 0.420 | pass |
+| tt_025C_1v80 | 10 | 5.21 | 10.39 | 9.17 | 1.80 | 0.246 | 0.420 | pass |
+| ss_100C_1v60 | 3.16 | 5.85 | 15.23 (FAIL) | 2.96 | 1.60 | 0.923 | 2.310 | pass |
+| ss_100C_1v60 | 10 | 4.22 | 9.01 | 9.19 | 1.60 | 0.849 | 2.310 | pass |
+| ff_n40C_1v95 | 3.16 | 7.24 | 15.54 | 2.93 | 1.95 | 0.191 | 0.120 | pass |
+| ff_n40C_1v95 | 10 | 6.65 | 12.18 | 9.17 | 1.95 | 0.077 | 0.120 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__a21o_1, kit, activity 0.5 | 7.51 | 80 avg, 126 max | 5.53 |
 | sky130_fd_sc_hd__a21o_1, extracted, activity 1 | 7.51 | 114 avg, 201 max | 15.04 |
 | sky130_fd_sc_hd__a21o_1, extracted, activity 0.5 | 7.51 | 117 avg, 204 max | 7.82 |
-| busizer__pfal_ao21_1 | 27.53 | valid 2941 after evaluate starts (settling) | 6.24 (4.85-9.10) |
-| ratio | 3.67x | | 0.80x |
+| busizer__pfal_ao21_1 | 27.53 | valid 2941 after evaluate starts (settling) | 6.35 (5.04-9.10) |
+| ratio | 3.67x | | 0.81x |
 
 ## Layout
 

@@ -38,13 +38,13 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 12.49 | – | 1.01 | 1.81 | 0.261 | 0.554 | pass |
-| tt_025C_1v80 | 3.16 | 7.46 | 15.82 | 2.97 | 1.80 | 0.304 | 0.554 | pass |
-| tt_025C_1v80 | 10 | 5.54 | 10.61 | 9.23 | 1.80 | 0.272 | 0.554 | pass |
-| ss_100C_1v60 | 3.16 | 7.65 | 16.77 | 3.00 | 1.60 | 0.736 | 2.928 | pass |
-| ss_100C_1v60 | 10 | 5.06 | 9.87 | 9.25 | 1.60 | 0.860 | 2.928 | pass |
-| ff_n40C_1v95 | 3.16 | 7.48 | 15.68 | 2.96 | 1.95 | 0.153 | 0.160 | pass |
-| ff_n40C_1v95 | 10 | 5.93 | 11.43 | 9.22 | 1.95 | 0.105 | 0.160 | pass |
+| tt_025C_1v80 | 1 (not specified) | 12.60 | – | 1.01 | 1.81 | 0.261 | 0.554 | pass |
+| tt_025C_1v80 | 3.16 | 7.58 | 15.95 | 2.97 | 1.80 | 0.304 | 0.554 | pass |
+| tt_025C_1v80 | 10 | 5.67 | 10.74 | 9.23 | 1.80 | 0.272 | 0.554 | pass |
+| ss_100C_1v60 | 3.16 | 7.74 | 16.87 | 3.00 | 1.60 | 0.736 | 2.928 | pass |
+| ss_100C_1v60 | 10 | 5.16 | 9.97 | 9.25 | 1.60 | 0.860 | 2.928 | pass |
+| ff_n40C_1v95 | 3.16 | 7.64 | 15.86 | 2.96 | 1.95 | 0.153 | 0.160 | pass |
+| ff_n40C_1v95 | 10 | 6.10 | 11.61 | 9.22 | 1.95 | 0.105 | 0.160 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

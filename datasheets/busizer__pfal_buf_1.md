@@ -28,13 +28,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 2.79 | – | 0.97 | 1.80 | 0.036 | 0.312 | pass |
-| tt_025C_1v80 | 3.16 | 1.47 | 8.25 | 2.94 | 1.80 | 0.045 | 0.312 | pass |
-| tt_025C_1v80 | 10 | 0.89 | 5.43 | 9.17 | 1.80 | 0.054 | 0.312 | pass |
-| ss_100C_1v60 | 3.16 | 1.69 | 8.89 | 2.96 | 1.60 | 0.106 | 1.913 | pass |
-| ss_100C_1v60 | 10 | 0.95 | 5.07 | 9.20 | 1.60 | 0.143 | 1.913 | pass |
-| ff_n40C_1v95 | 3.16 | 1.55 | 8.41 | 2.93 | 1.95 | 0.029 | 0.076 | pass |
-| ff_n40C_1v95 | 10 | 1.02 | 6.01 | 9.16 | 1.95 | 0.015 | 0.076 | pass |
+| tt_025C_1v80 | 1 (not specified) | 3.53 | – | 0.97 | 1.80 | 0.036 | 0.312 | pass |
+| tt_025C_1v80 | 3.16 | 2.25 | 9.24 | 2.94 | 1.80 | 0.045 | 0.312 | pass |
+| tt_025C_1v80 | 10 | 1.66 | 6.37 | 9.17 | 1.80 | 0.054 | 0.312 | pass |
+| ss_100C_1v60 | 3.16 | 2.19 | 9.47 | 2.96 | 1.60 | 0.106 | 1.913 | pass |
+| ss_100C_1v60 | 10 | 1.45 | 5.62 | 9.20 | 1.60 | 0.143 | 1.913 | pass |
+| ff_n40C_1v95 | 3.16 | 2.44 | 9.65 | 2.93 | 1.95 | 0.029 | 0.076 | pass |
+| ff_n40C_1v95 | 10 | 1.93 | 7.24 | 9.16 | 1.95 | 0.015 | 0.076 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -52,8 +52,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__buf_1, kit, activity 0.5 | 3.75 | 59 avg, 66 max | 4.09 |
 | sky130_fd_sc_hd__buf_1, extracted, activity 1 | 3.75 | 87 avg, 100 max | 11.65 |
 | sky130_fd_sc_hd__buf_1, extracted, activity 0.5 | 3.75 | 87 avg, 97 max | 5.83 |
-| busizer__pfal_buf_1 | 17.52 | valid 2937 after evaluate starts (settling) | 1.47 (0.62-2.32) |
-| ratio | 4.67x | | 0.25x |
+| busizer__pfal_buf_1 | 17.52 | valid 2937 after evaluate starts (settling) | 2.25 (2.18-2.32) |
+| ratio | 4.67x | | 0.39x |
 
 ## Layout
 

@@ -38,13 +38,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 20.84 | – | 1.23 | -1.80 | 0.515 | 0.428 | FAIL |
-| tt_025C_1v80 | 3.16 | 10.33 | 18.38 | 2.95 | 1.80 | 0.744 | 0.428 | pass |
-| tt_025C_1v80 | 10 | 8.50 | 12.99 | 9.18 | 1.80 | 0.433 | 0.428 | pass |
-| ss_100C_1v60 | 3.16 | 8.69 | 18.42 (FAIL) | 3.19 | 1.60 | 1.294 | 2.342 | pass |
-| ss_100C_1v60 | 10 | 6.04 | 10.87 | 9.19 | 1.60 | 1.221 | 2.342 | pass |
-| ff_n40C_1v95 | 3.16 | 12.89 | 19.67 | 2.93 | 1.95 | 0.450 | 0.126 | pass |
-| ff_n40C_1v95 | 10 | 12.66 | 16.17 | 9.17 | 1.95 | 0.165 | 0.126 | pass |
+| tt_025C_1v80 | 1 (not specified) | 20.99 | – | 1.23 | -1.80 | 0.515 | 0.428 | FAIL |
+| tt_025C_1v80 | 3.16 | 10.49 | 18.54 | 2.95 | 1.80 | 0.744 | 0.428 | pass |
+| tt_025C_1v80 | 10 | 8.66 | 13.15 | 9.18 | 1.80 | 0.433 | 0.428 | pass |
+| ss_100C_1v60 | 3.16 | 8.81 | 18.54 (FAIL) | 3.19 | 1.60 | 1.294 | 2.342 | pass |
+| ss_100C_1v60 | 10 | 6.16 | 10.99 | 9.19 | 1.60 | 1.221 | 2.342 | pass |
+| ff_n40C_1v95 | 3.16 | 13.09 | 19.88 | 2.93 | 1.95 | 0.450 | 0.126 | pass |
+| ff_n40C_1v95 | 10 | 12.86 | 16.39 | 9.17 | 1.95 | 0.165 | 0.126 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__maj3_1, kit, activity 0.5 | 10.01 | 139 avg, 225 max | 5.86 |
 | sky130_fd_sc_hd__maj3_1, extracted, activity 1 | 10.01 | 214 avg, 402 max | 16.49 |
 | sky130_fd_sc_hd__maj3_1, extracted, activity 0.5 | 10.01 | 221 avg, 410 max | 8.64 |
-| busizer__pfal_maj3_1 | 32.53 | valid 2946 after evaluate starts (settling) | 10.33 (6.67-14.03) |
-| ratio | 3.25x | | 1.20x |
+| busizer__pfal_maj3_1 | 32.53 | valid 2946 after evaluate starts (settling) | 10.49 (7.77-14.03) |
+| ratio | 3.25x | | 1.21x |
 
 ## Layout
 

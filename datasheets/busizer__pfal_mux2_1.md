@@ -38,13 +38,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 9.62 | – | 1.04 | 1.80 | 0.311 | 0.421 | FAIL |
-| tt_025C_1v80 | 3.16 | 6.67 | 14.46 | 2.94 | 1.80 | 0.213 | 0.421 | pass |
-| tt_025C_1v80 | 10 | 5.64 | 10.39 | 9.16 | 1.80 | 0.187 | 0.421 | pass |
-| ss_100C_1v60 | 3.16 | 6.07 | 14.67 (FAIL) | 2.96 | 1.60 | 0.656 | 2.347 | pass |
-| ss_100C_1v60 | 10 | 4.41 | 8.97 | 9.17 | 1.60 | 0.564 | 2.347 | pass |
-| ff_n40C_1v95 | 3.16 | 7.68 | 15.18 | 2.93 | 1.95 | 0.096 | 0.117 | pass |
-| ff_n40C_1v95 | 10 | 7.37 | 12.24 | 9.15 | 1.95 | 0.053 | 0.117 | pass |
+| tt_025C_1v80 | 1 (not specified) | 9.75 | – | 1.04 | 1.80 | 0.311 | 0.421 | FAIL |
+| tt_025C_1v80 | 3.16 | 6.80 | 14.59 | 2.94 | 1.80 | 0.213 | 0.421 | pass |
+| tt_025C_1v80 | 10 | 5.77 | 10.52 | 9.16 | 1.80 | 0.187 | 0.421 | pass |
+| ss_100C_1v60 | 3.16 | 6.16 | 14.76 (FAIL) | 2.96 | 1.60 | 0.656 | 2.347 | pass |
+| ss_100C_1v60 | 10 | 4.51 | 9.06 | 9.17 | 1.60 | 0.564 | 2.347 | pass |
+| ff_n40C_1v95 | 3.16 | 7.84 | 15.36 | 2.93 | 1.95 | 0.096 | 0.117 | pass |
+| ff_n40C_1v95 | 10 | 7.53 | 12.42 | 9.15 | 1.95 | 0.053 | 0.117 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -62,8 +62,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__mux2_1, kit, activity 0.5 | 11.26 | 141 avg, 204 max | 5.94 |
 | sky130_fd_sc_hd__mux2_1, extracted, activity 1 | 11.26 | 209 avg, 351 max | 16.26 |
 | sky130_fd_sc_hd__mux2_1, extracted, activity 0.5 | 11.26 | 210 avg, 330 max | 9.03 |
-| busizer__pfal_mux2_1 | 27.53 | valid 2937 after evaluate starts (settling) | 6.67 (4.98-7.90) |
-| ratio | 2.44x | | 0.74x |
+| busizer__pfal_mux2_1 | 27.53 | valid 2937 after evaluate starts (settling) | 6.80 (5.61-7.90) |
+| ratio | 2.44x | | 0.75x |
 
 ## Layout
 

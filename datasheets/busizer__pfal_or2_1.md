@@ -32,13 +32,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 6.58 | – | 0.98 | 1.80 | 0.135 | 0.411 | pass |
-| tt_025C_1v80 | 3.16 | 4.36 | 11.77 | 2.95 | 1.80 | 0.149 | 0.411 | pass |
-| tt_025C_1v80 | 10 | 3.45 | 8.26 | 9.19 | 1.80 | 0.114 | 0.411 | pass |
-| ss_100C_1v60 | 3.16 | 4.13 | 11.81 | 2.97 | 1.60 | 0.432 | 2.311 | pass |
-| ss_100C_1v60 | 10 | 2.89 | 7.22 | 9.20 | 1.60 | 0.510 | 2.311 | pass |
-| ff_n40C_1v95 | 3.16 | 4.85 | 12.26 | 2.94 | 1.95 | 0.070 | 0.108 | pass |
-| ff_n40C_1v95 | 10 | 4.30 | 9.47 | 9.18 | 1.95 | 0.041 | 0.108 | pass |
+| tt_025C_1v80 | 1 (not specified) | 6.90 | – | 0.98 | 1.80 | 0.135 | 0.411 | pass |
+| tt_025C_1v80 | 3.16 | 4.69 | 12.14 | 2.95 | 1.80 | 0.149 | 0.411 | pass |
+| tt_025C_1v80 | 10 | 3.78 | 8.62 | 9.19 | 1.80 | 0.114 | 0.411 | pass |
+| ss_100C_1v60 | 3.16 | 4.36 | 12.05 | 2.97 | 1.60 | 0.432 | 2.311 | pass |
+| ss_100C_1v60 | 10 | 3.13 | 7.46 | 9.20 | 1.60 | 0.510 | 2.311 | pass |
+| ff_n40C_1v95 | 3.16 | 5.23 | 12.73 | 2.94 | 1.95 | 0.070 | 0.108 | pass |
+| ff_n40C_1v95 | 10 | 4.69 | 9.93 | 9.18 | 1.95 | 0.041 | 0.108 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -56,8 +56,8 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__or2_1, kit, activity 0.5 | 6.26 | 114 avg, 190 max | 4.65 |
 | sky130_fd_sc_hd__or2_1, extracted, activity 1 | 6.26 | 152 avg, 231 max | 12.96 |
 | sky130_fd_sc_hd__or2_1, extracted, activity 0.5 | 6.26 | 154 avg, 233 max | 6.55 |
-| busizer__pfal_or2_1 | 22.52 | valid 2948 after evaluate starts (settling) | 4.36 (2.94-5.75) |
-| ratio | 3.60x | | 0.66x |
+| busizer__pfal_or2_1 | 22.52 | valid 2948 after evaluate starts (settling) | 4.69 (4.19-5.75) |
+| ratio | 3.60x | | 0.72x |
 
 ## Layout
 

@@ -38,13 +38,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 13.37 | – | 1.31 | -1.78 | 0.488 | 0.436 | FAIL |
-| tt_025C_1v80 | 3.16 | 9.15 | 17.44 | 2.90 | 1.80 | 0.618 | 0.436 | pass |
-| tt_025C_1v80 | 10 | 7.83 | 12.45 | 9.02 | 1.80 | 0.340 | 0.436 | pass |
-| ss_100C_1v60 | 3.16 | 8.73 | – | 3.54 | -1.60 | 1.524 | 2.416 | FAIL |
-| ss_100C_1v60 | 10 | 6.39 | 11.30 | 9.06 | 1.60 | 1.168 | 2.416 | pass |
-| ff_n40C_1v95 | 3.16 | 10.34 | 18.01 | 2.88 | 1.95 | 0.260 | 0.125 | pass |
-| ff_n40C_1v95 | 10 | 10.18 | 14.80 | 8.99 | 1.95 | 0.162 | 0.125 | pass |
+| tt_025C_1v80 | 1 (not specified) | 13.53 | – | 1.31 | -1.78 | 0.488 | 0.436 | FAIL |
+| tt_025C_1v80 | 3.16 | 9.32 | 17.62 | 2.90 | 1.80 | 0.618 | 0.436 | pass |
+| tt_025C_1v80 | 10 | 8.01 | 12.63 | 9.02 | 1.80 | 0.340 | 0.436 | pass |
+| ss_100C_1v60 | 3.16 | 8.86 | – | 3.54 | -1.60 | 1.524 | 2.416 | FAIL |
+| ss_100C_1v60 | 10 | 6.52 | 11.44 | 9.06 | 1.60 | 1.168 | 2.416 | pass |
+| ff_n40C_1v95 | 3.16 | 10.56 | 18.24 | 2.88 | 1.95 | 0.260 | 0.125 | pass |
+| ff_n40C_1v95 | 10 | 10.40 | 15.04 | 8.99 | 1.95 | 0.162 | 0.125 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -62,7 +62,7 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__xor3_1, kit, activity 0.5 | 23.77 | 145 avg, 204 max | 18.43 |
 | sky130_fd_sc_hd__xor3_1, extracted, activity 1 | 23.77 | 264 avg, 391 max | 41.90 |
 | sky130_fd_sc_hd__xor3_1, extracted, activity 0.5 | 23.77 | 267 avg, 409 max | 34.25 |
-| busizer__pfal_xor3_1 | 37.54 | valid 2898 after evaluate starts (settling) | 9.15 (8.21-10.05) |
+| busizer__pfal_xor3_1 | 37.54 | valid 2898 after evaluate starts (settling) | 9.32 (8.74-10.05) |
 | ratio | 1.58x | | 0.27x |
 
 ## Layout
