@@ -64,22 +64,24 @@ bits at every corner (`tests/test_spice_models.py`; a legacy device such as
 (`build/views/reports/unmet.md`), or says that it prints the committed one when the run
 rendered none.
 Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
-it, an empty `HOME`, no pip cache), with the bench's speed-ups below: **87 min 40 s** in
-all (1022 passed), of which the venv and `busizer check` 69 min 36 s (32 rows: every
-cell's DRC, LVS and the whole characterisation, every ordered pair of input vectors in
-both contexts at every ramp, load and corner), the two blocks 3 min, the views 402 s (the
-additivity block's two runs take most of it) and the tests 505 s on two pytest workers.
-**That is over the 45-minute budget and the 60-minute hard limit**, and open in issue 18.
-The commit before these speed-ups (measured at 62 min 20 s on 2 cores by an earlier
-session), cloned fresh and run the same way on cores 4 and 5 starting 20 minutes after
-this run, took **108 min 22 s** (1021 passed): venv and check 81 min 32 s, the tests
-1016 s on one worker; each characterisation job both runs had took it 11-35 % longer. So
-these speed-ups take 19 % off CI, and these cores ran the same work much slower than the
-earlier session's. What is left is the
-characterisation itself (about 13 ramp and load blocks per clocked cell at three
-corners, the x2 cells' four load bufs per output pair taking more than half of it); no
-simulator option left moves it by more than the run-to-run noise (see "Speed of the
-bench"). On six cores `make library` took 18 min 19 s before these speed-ups. The
+it, an empty `HOME`, no pip cache), with one deck per ramp at the ramp / 100 (f55ef89,
+the commit before the bench's tail cycle): **91 min 50 s** in all (1024 passed), of which
+the venv and `busizer check` 78 min (4461 s for the check's 32 rows: every cell's DRC,
+LVS and the whole characterisation, every ordered pair of input vectors in both contexts
+at every ramp, load and corner), the views 297 s and the tests 535 s on two pytest
+workers; a second fresh clone beside it on five cores took 42 min 49 s (check 1946 s).
+The tail cycle adds one period to every deck (65 to 66 for a three-input cell, 17 to 18
+for a two-input one, 5 to 6 for a buf): a few per cent. The commit before, with one deck
+for every ramp at the slowest ramp / 20, took 87 min 40 s on 2 cores of this machine in an
+earlier session. **That is over the 45-minute budget and the 60-minute hard limit on these
+cores**, and open in issue 18; the project's CI, on its own machine, reached the end of
+the views in 1296 s with that commit. What is left is the
+characterisation itself (13 decks of one ramp and load per clocked cell: 5 at tt, 4 at
+ss and at ff; the x2 cells' four load bufs per output pair taking more than half of it), and
+its largest step sets most of that: a deck takes about a hundred points per ramp
+length whatever the ramp (see "Speed of the bench"). On six cores `make library` took
+18 min 19 s before the bench's speed-ups; its check took 1592 s on six workers with
+this bench. The
 check took 1862 s before ngspice was held to one thread: two OpenMP threads per run in a
 pool of one run per core spun against each other.
 
