@@ -82,7 +82,11 @@ RELTOL = 2e-4
 # ramp/50, 1.546 at ramp/100, 1.549 at ramp/200 and 1.550 at ramp/400. At
 # ramp/20 a change of 1e-9 in every capacitor moved single delays up to
 # 2 %, and two builds of the same sources disagreed by 1.1 %; at ramp/100,
-# 0.7 % at most and the worst delays 0.1 %.
+# one deck per ramp, two extractions one digit apart agree within 0.2 % on
+# every worst delay. It has not converged everywhere at 10 ns: pfal_maj3_1's
+# fall delay is 1.16 % short of the ramp/400 figure (0.3745 ns at a 50 ps
+# step, 0.3761 at 32 ps, README "Speed of the bench"), open against the CI
+# budget.
 STEP_DIV = 100
 # The Liberty tables' load axis: the load stage alone, and with this much
 # more on every output rail (about four more PFAL inputs plus wire).

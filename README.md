@@ -71,7 +71,8 @@ LVS and the whole characterisation, every ordered pair of input vectors in both 
 at every ramp, load and corner), the views 297 s and the tests 535 s on two pytest
 workers; a second fresh clone beside it on five cores took 42 min 49 s (check 1946 s).
 The tail cycle adds one period to every deck (65 to 66 for a three-input cell, 17 to 18
-for a two-input one, 5 to 6 for a buf): a few per cent. The commit before, with one deck
+for a two-input one, 5 to 6 for a buf): a few per cent; with it (feee709) a fresh clone
+on six cores took 42 min 34 s (1025 passed, check 1774 s). The commit before, with one deck
 for every ramp at the slowest ramp / 20, took 87 min 40 s on 2 cores of this machine in an
 earlier session. **That is over the 45-minute budget and the 60-minute hard limit on these
 cores**, and open in issue 18; the project's CI, on its own machine, reached the end of
@@ -525,11 +526,14 @@ where every buf of the block that drives one buf dissipates 1.56–1.64 fJ. The 
 applies the sequence's first vector once more after it, unmeasured (`charz/bench.py`;
 `tests/test_charz_pfal.py` checks that every window holds the next charge and that a
 bench without that cycle fails): pfal_buf_1 reads 1.66 fJ, pfal_xor2_1 5.32 (4.79),
-pfal_fa_1 18.90 (18.51). What is left over is the load, not the cell: the Liberty's load
+pfal_fa_1 18.90 (18.51). Most of what is left is the load: the Liberty's load
 axis is the load stage and 10 fF more of plain capacitance, and a PFAL input is not a
 capacitor (it pushes charge back into its driver each cycle): the two bufs that drive an
 fa and an xor2 input (7.9 fF a rail) read 4.54 fJ in the Liberty and dissipate 3.43 and
-3.51; the xor2s read 5.32 and 6.33 and dissipate 3.90–5.53; fa_1 reads 22.5 fJ on the
+3.51; the xor2s read 5.32 and 6.33 and dissipate 3.90–5.53. On the bench, pfal_buf_1 at
+10 ns dissipates 1.66, 1.88 and 2.52 fJ driving one, two and four buf inputs, about 0.25 fJ
+per extra input, where the Liberty's slope (0.47 fJ/fF, from 10 fF of capacitors) charges
+0.82 fJ for an input's 1.75 fF; fa_1 reads 22.5 fJ on the
 dear side and 16.5 on the cheap one against 18.9 in the Liberty. At 3.16 ns the Liberty has no
 fa_1 figure (the ramp is cut: see above) and fa_1 fails in the random data too. A miss is
 a row of the unmet list with its number (the issue's target is 5 %), and so is every
@@ -548,7 +552,8 @@ walks 65 periods (four ramps each) with a step of at most a hundredth of the ram
 below) on five cells at tt over both specified ramps, each change alone and the three
 together (`benchmarks/charz_options.py`, one deck per ramp as the library runs them, one
 core each, beside other work on the machine: the CPU seconds repeat only to about 20 %
-there, the time points exactly):
+there, the time points exactly; run before the bench's tail cycle, see the additivity
+paragraph, which adds one period to every deck of every way):
 
 slow way: reltol 1e-4, extresist's whole network, largest step the ramp / 400; the library:
 reltol 2e-4, resistors under 10 ohm shorted, the ramp / 100
@@ -650,7 +655,9 @@ rail that toggles costs more than one that repeats, and the random mean moves by
 (10 ns) and 1.1 % (3.16 ns) between 32 and 64 cycles. The library bench (two contexts,
 the de Bruijn sequence) is 1.2 % and 0.7 % below the 64-cycle random mean; the old
 one-context bench with one pass over the vectors was 41 % and 35 % below it (on the
-default buf).
+default buf). The column is the own energy the bench measured when this was
+run; its dissipation then read 0.89 fJ at 10 ns, and with the tail cycle (see the
+additivity paragraph) 1.66 fJ (own 1.67), 0.5 % above the pipeline's random mean.
 
 ## The sizing loop
 
