@@ -9,7 +9,7 @@ BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 JOBS   ?= $(shell nproc)
 
-.PHONY: library views test release venv clean adder constraints
+.PHONY: library views test release venv clean adder constraints characterise
 
 $(STAMP): pyproject.toml
 	@command -v $(PYTHON) >/dev/null || { echo "busizer: $(PYTHON) not found: install Python 3.11 or pass PYTHON=/path/to/python3.11" >&2; exit 2; }
@@ -41,6 +41,14 @@ adder: $(STAMP)
 CONSTRAINT_JOBS ?= 3
 constraints: $(STAMP)
 	$(BIN)/busizer constraints -j $(CONSTRAINT_JOBS) --write-record
+
+# the library's whole characterisation (every clocked cell at every corner,
+# ramp, load and context, the static cells, the additivity block) at the
+# record's converged settings; rewrites src/busizer/charz_record/ (hours of
+# ngspice: a release step, not in CI, which checks the record is fresh and
+# renders every view from it)
+characterise: $(STAMP)
+	$(BIN)/busizer characterise -j $(JOBS)
 
 # rewrite the committed lib/, datasheets/, reports/characterisation.md and
 # reports/unmet.md (characterising first unless `busizer check` just did)

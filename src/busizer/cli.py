@@ -197,6 +197,13 @@ def cmd_constraints(args) -> int:
     return constraints_record.main(args.cells, jobs=args.jobs, write=args.write_record)
 
 
+def cmd_characterise(args) -> int:
+    from . import tools
+    from .charz import library_run
+    tools.require("magic", "ngspice")
+    return library_run.run(args.cells or None, jobs=args.jobs)
+
+
 def cmd_block(args) -> int:
     from . import tools
     from .pnr.flow import run_block
@@ -268,6 +275,12 @@ def main(argv=None) -> int:
     q.add_argument("--write-record", action="store_true",
                    help="merge the results into busizer/constraints_record.json")
     q.set_defaults(fn=cmd_constraints)
+    ch = sub.add_parser("characterise", help="characterise every clocked cell at every corner, ramp, load and "
+                                              "context, the static cells and the additivity block, and write "
+                                              "the committed record (src/busizer/charz_record/)")
+    ch.add_argument("cells", nargs="*", help="cells to characterise again (default: all; 'additivity' is the block)")
+    ch.add_argument("-j", "--jobs", type=int, default=None, help="parallel workers (default: cores)")
+    ch.set_defaults(fn=cmd_characterise)
     b = sub.add_parser("block", help="place and route a block in OpenROAD and sign off the merged GDS")
     b.add_argument("verilog")
     b.add_argument("--top", default=None)

@@ -1,8 +1,9 @@
 """A mixed PFAL pipeline of extracted cells, simulated in one ngspice run,
 with every pin of every cell on a 0 V ammeter; and a small Liberty reader for
-the dissipation convention (issue 18). `busizer views` runs it on the Liberty it
-just rendered (measure_block; a miss is a row of reports/unmet.md) and
-tests/test_additivity.py checks it.
+the dissipation convention. `busizer characterise` measures the block whole
+(block_figures, kept in the characterisation record), `busizer views` sets
+those figures beside the Liberty it just rendered (measure_block; a miss is
+a row of reports/unmet.md) and tests/test_additivity.py checks both.
 
 The block under test (CORE; stage s on power-clock phase s mod 4, phase n+1
 a quarter period behind phase n):
@@ -582,39 +583,35 @@ def _simulated(args) -> None:
     simulate(*args)
 
 
-def measure_block(lib_path, ramps=SPECIFIED_RAMPS, corner: str = "tt") -> dict:
-    """The block at each ramp against the Liberty at lib_path: {ramp_ns:
-    {'block_fj', 'liberty_fj' (None when the Liberty lacks a figure),
-    'missing' (why), 'deviation' (liberty / block - 1), 'function' (count of
-    violations of the random-data check), 'first' (the first of them),
-    'cycles', 'seed'}}."""
+def block_figures(ramp: float, corner: str = "tt") -> dict:
+    """The block measured whole at one ramp: {'block_fj', 'copies_fj',
+    'function' (count of violations of the random-data check), 'first' (the
+    first of them), 'cycles', 'seed', 'corner'} (what the characterisation
+    record keeps; measure_block sets the Liberty beside it)."""
+    plan, w = simulate(ramp, corner)
+    e = energies(plan, w)
+    bad = function_violations(plan, w)
+    return {"block_fj": e["block"], "copies_fj": e["copies"], "function": len(bad),
+            "first": bad[0] if bad else None, "cycles": plan["cycles"], "seed": SEED,
+            "corner": pvt(corner).tag}
+
+
+def measure_block(lib_path, figures: dict) -> dict:
+    """The block's figures at each ramp (block_figures, as the record keeps
+    them: {ramp ns: figures}) against the Liberty at lib_path: {ramp_ns:
+    the figures and 'liberty_fj' (None when the Liberty lacks a figure),
+    'missing' (why), 'deviation' (liberty / block - 1)}."""
     lib = read_liberty(lib_path)
+    ramps = {f"{r * 1e9:.3g}": r for r in SPECIFIED_RAMPS}
     out = {}
-    # the ramps' runs side by side, one ngspice each (simulate keeps them)
-    import multiprocessing
-    import os
-    from concurrent.futures import ProcessPoolExecutor
-    jobs = min(len(ramps), len(os.sched_getaffinity(0)))
-    if jobs > 1:
-        # pinned one per CPU: ngspice runs sharing CPUs crawl (core._pin_worker)
-        from .core import _cpu_queue, _pin_worker
-        mp = multiprocessing.get_context("fork")
-        with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
-                                 initargs=(_cpu_queue(mp, jobs),)) as ex:
-            list(ex.map(_simulated, [(r, corner) for r in ramps]))
-    for r in ramps:
-        plan, w = simulate(r, corner)
-        e = energies(plan, w)
-        bad = function_violations(plan, w)
-        row = {"block_fj": e["block"], "copies_fj": e["copies"], "liberty_fj": None, "missing": None,
-               "deviation": None, "function": len(bad), "first": bad[0] if bad else None,
-               "cycles": plan["cycles"], "seed": SEED, "corner": pvt(corner).tag}
+    for rk, g in figures.items():
+        row = dict(g) | {"liberty_fj": None, "missing": None, "deviation": None}
         try:
-            pred = liberty_sum_fj(lib, r)
+            pred = liberty_sum_fj(lib, ramps[rk])
         except LibertyLookupError as err:
             row["missing"] = str(err)
         else:
             row["liberty_fj"] = sum(pred.values())
-            row["deviation"] = row["liberty_fj"] / e["block"] - 1
-        out[f"{r * 1e9:.3g}"] = row
+            row["deviation"] = row["liberty_fj"] / g["block_fj"] - 1
+        out[rk] = row
     return out

@@ -57,6 +57,7 @@ records every time window the measurement step needs.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..signoff.spice import corner_supply, lib_line, subckt_ports
@@ -85,9 +86,32 @@ RELTOL = 2e-4
 # one deck per ramp, two extractions one digit apart agree within 0.2 % on
 # every worst delay. It has not converged everywhere at 10 ns: pfal_maj3_1's
 # fall delay is 1.16 % short of the ramp/400 figure (0.3745 ns at a 50 ps
-# step, 0.3761 at 32 ps, README "Speed of the bench"), open against the CI
-# budget.
+# step, 0.3761 at 32 ps, README "Speed of the bench").
 STEP_DIV = 100
+
+
+@dataclass(frozen=True)
+class Accuracy:
+    """ngspice's accuracy in a bench: its relative tolerance and its largest
+    time step, the ramp / step_div."""
+
+    reltol: float
+    step_div: int
+
+    def options(self) -> dict:
+        return {"reltol": self.reltol, "abstol": 1e-14, "chgtol": 1e-17, "step": f"ramp/{self.step_div}",
+                "solver": "klu"}
+
+
+# `make characterise`, whose numbers the committed record keeps and every
+# view is rendered from: the slow way of benchmarks/charz_options.py, where
+# the delays have converged (reltol 1e-4, the ramp / 400).
+RECORD_ACCURACY = Accuracy(1e-4, 400)
+# Every other run of the bench (`busizer check`'s function and arc runs,
+# the tests' damaged copies, the sizing loop): RELTOL and STEP_DIV above,
+# about four times faster; within 10 % of the record on the arc `busizer
+# check` re-simulates.
+FAST_ACCURACY = Accuracy(RELTOL, STEP_DIV)
 # The Liberty tables' load axis: the load stage alone, and with this much
 # more on every output rail (about four more PFAL inputs plus wire).
 LOADS_FF = (0.0, 10.0)
@@ -223,7 +247,8 @@ def ctx_names(ctx: str) -> dict[str, str]:
 
 def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, out: Path,
                raw: Path, vdd: float | None = None, temp: float | None = None, swap=None,
-               extra_load_ff: float = 0.0, seq=None, tail: bool = True) -> dict:
+               extra_load_ff: float = 0.0, seq=None, tail: bool = True,
+               accuracy: Accuracy = FAST_ACCURACY) -> dict:
     """Write the deck; return the plan (windows, vectors, node names).
 
     swap: optional list of (port, port) pairs of the cell under test whose
@@ -233,7 +258,8 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     seq: the vectors in order (default sequence(m)); the last is also the
     warm-up, and the first is applied once more after the sequence (the
     tail), neither of them measured. tail=False leaves the tail out: a
-    damaged bench, for the tests."""
+    damaged bench, for the tests. accuracy: ngspice's tolerance and largest
+    step (RECORD_ACCURACY for the committed record, FAST_ACCURACY else)."""
     vdd, temp = corner_supply(corner, vdd, temp)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -428,11 +454,11 @@ def write_deck(m: CellModel, dut_net: Path, buf_net: Path, corner: str, ramps, o
     # 0.015 %, the same violations; pfal_fa_2's tt deck alone on an idle
     # core 102 -> 62 s, but the whole library run beside other jobs took as
     # long as without it. RELTOL: see its comment.
-    L.append(f".options klu reltol={RELTOL:g} abstol=1e-14 chgtol=1e-17")
+    L.append(f".options klu reltol={accuracy.reltol:g} abstol=1e-14 chgtol=1e-17")
     L.append(".save " + " ".join(saves))
-    # Largest step: a hundredth of the fastest ramp in the deck (the library
-    # runs one deck per ramp, core.characterise). See STEP_DIV.
-    L.append(f".tran {rmin / 100:.4g} {tstop:.6g} 0 {rmin / STEP_DIV:.4g}")
+    # Largest step: the fastest ramp in the deck over accuracy.step_div (the
+    # library runs one deck per ramp, core.characterise). See STEP_DIV.
+    L.append(f".tran {rmin / 100:.4g} {tstop:.6g} 0 {rmin / accuracy.step_div:.4g}")
     L.append(".end")
     out.write_text("\n".join(L) + "\n")
     return {"cell": m.name, "top": m.top, "corner": corner, "vdd": vdd, "temp": temp,

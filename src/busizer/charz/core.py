@@ -13,7 +13,8 @@ from pathlib import Path
 
 from ..signoff.common import run_key
 from ..signoff.spice import corner_supply, ngspice_batch
-from .bench import BUF_CELL, BUF_TOP, LOADS_FF, SENSE_LOAD_FF, fanout, write_deck
+from .bench import (BUF_CELL, BUF_TOP, FAST_ACCURACY, LOADS_FF, RECORD_ACCURACY, SENSE_LOAD_FF, Accuracy,
+                    fanout, write_deck)
 from .cellmodel import cell_model
 from .clock import CORNERS, PHASES, RAMPS, SPECIFIED_RAMPS
 from .measure import Wave, measure
@@ -86,7 +87,8 @@ def run_dir(top: str, corner: str, tag: str | None, key: str | None = None) -> P
 
 def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str | None = None,
                  dut_netlist=None, vdd: float | None = None, temp: float | None = None, save: bool = True,
-                 log=print, loads=(0.0,), leakage: bool = True, buf_netlist=None, seq=None) -> list[Result]:
+                 log=print, loads=(0.0,), leakage: bool = True, buf_netlist=None, seq=None,
+                 accuracy: Accuracy = FAST_ACCURACY) -> list[Result]:
     """Simulate the extracted cell at one corner for every ramp and vector
     in one ngspice session per ramp and load point (extra output capacitance
     in fF, see bench.LOADS_FF); measure and check it. Writes
@@ -95,17 +97,21 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
     then None): the sizing loop's points need no leakage. buf_netlist: the
     driver and load stage's netlist (default: the library's pfal_buf_1).
     seq: the vectors in order (default: bench.sequence, every ordered pair
-    once); any other makes it a non-library run."""
+    once); any other makes it a non-library run. accuracy: ngspice's
+    tolerance and largest step; the library run (the committed record's,
+    `make characterise`) is the one at RECORD_ACCURACY with nothing else
+    changed."""
     m = cell_model(cell)
     if corner not in CORNERS:
         raise ValueError(f"corner {corner!r}: choose one of {CORNERS}")
-    library_run = not (swap or tag or dut_netlist or buf_netlist or seq) and vdd is None and temp is None
+    library_run = not (swap or tag or dut_netlist or buf_netlist or seq) and vdd is None and temp is None \
+        and accuracy == RECORD_ACCURACY
     vdd, temp = corner_supply(corner, vdd, temp)
     _say(log, f"{m.name} {corner}: extracted netlist")
     dut = Path(dut_netlist) if dut_netlist else extracted_netlist(m.name)
     buf = Path(buf_netlist) if buf_netlist else extracted_netlist(BUF_CELL)
     key = None if library_run else run_key(tuple(ramps), tuple(loads), swap, dut, buf, vdd, temp, leakage,
-                                           [sorted(v.items()) for v in seq or ()])
+                                           [sorted(v.items()) for v in seq or ()], accuracy)
     wd = run_dir(m.top, corner, tag, key)
     results = []
     leak_wave = None
@@ -123,7 +129,7 @@ def characterise(cell: str, corner: str = "tt", ramps=RAMPS, swap=None, tag: str
             stem = f"charz.r{r * 1e9:.3g}" + (f".c{cx:g}" if cx else "")
             deck, raw = wd / f"{stem}.spice", wd / f"{stem}.raw"
             plan = write_deck(m, dut, buf, corner, [r], deck, raw, vdd=vdd, temp=temp, swap=swap,
-                              extra_load_ff=cx, seq=seq)
+                              extra_load_ff=cx, seq=seq, accuracy=accuracy)
             leak_raw = Path(plan["leak_raw"])
             for f in (raw, leak_raw):
                 if f.exists():

@@ -70,14 +70,14 @@ def build_dir_models() -> Path:
 
 
 def lib_line(corner: str = "tt") -> str:
-    from ..charz.clock import pvt
+    from ..corners import pvt
     return f".lib \"{lean_model_lib()}\" {pvt(corner).model}"
 
 
 def corner_supply(corner: str, vdd: float | None = None, temp: float | None = None):
     """(VDD, temperature) of a corner unless given: every bench runs at its
     corner's supply, and the power clock swings to that supply."""
-    from ..charz.clock import pvt
+    from ..corners import pvt
     c = pvt(corner)
     return (c.vdd if vdd is None else vdd), (c.temp_c if temp is None else temp)
 
