@@ -41,13 +41,16 @@ def record(name: str):
 
 def library_charz():
     """The library characterisation (every clocked cell at every corner and
-    ramp, both loads) that `busizer check` ran in `make library`; the charz
-    tests, the Liberty checks and the datasheets all read this one run."""
+    ramp, both loads) as the committed record keeps it (busizer.charz.record,
+    written by `make characterise`); `make library` refused it if stale (the
+    record `charz` says it was fresh), and the charz tests, the Liberty
+    checks and the datasheets all read this one run."""
     if "res" not in _LIBRARY:
         record("charz")
-        from busizer.charz.core import load_results
-        from busizer.charz.netlists import charz_dir
-        _LIBRARY["res"] = load_results(charz_dir() / "charz.json")
+        from busizer.charz import record as charz_record
+        from busizer.charz.clock import CORNERS
+        _LIBRARY["res"] = [r for c in charz_record.clocked_cells() for k in CORNERS
+                           for r in charz_record.results(c, k)]
     return _LIBRARY["res"]
 
 

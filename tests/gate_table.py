@@ -502,3 +502,72 @@ GATES += [
          outside=tuple(_C + f"test_limits_just_outside_fail[{c}]"
                        for c in ("hold_hi", "hold_lo", "swing", "reset_hi", "reset_lo"))),
 ]
+
+# ---------------------------------------------------------------- the characterisation record
+
+_R = "test_charz_record.py::"
+GATES += [
+    Gate("characterisation record: an entry is used only when made with the same inputs",
+         "busizer.charz.record:stale",
+         "drawing, the driver's drawing, extraction sources, Magic, bench sources, models, ngspice and "
+         "options all equal to what this checkout, PATH and kit would use",
+         inside=(_R + "test_an_entry_made_with_the_same_inputs_is_fresh", _R + "test_make_library_found_the_record_fresh"),
+         outside=tuple(_R + f"test_each_part_that_differs_is_named[{k}]"
+                       for k in ("drawing", "driver_drawing", "extraction", "magic", "bench", "models",
+                                 "ngspice", "options"))
+         + (_R + "test_an_entry_made_from_another_drawing_is_stale_with_one_line",
+            _R + "test_a_record_that_says_nothing_of_what_made_it_is_stale",
+            _R + "test_the_check_refuses_a_missing_cell_and_a_stale_entry")),
+    Gate("characterisation record: every point, context and vector pair, with numbers",
+         "busizer.charz.record:validate",
+         "every corner; every ramp at tt, the specified ones elsewhere; +10 fF where the load stage works; "
+         "both contexts; every ordered pair of vectors; every figure a finite number",
+         inside=(_R + "test_a_copy_of_the_record_reads_back",
+                 _R + "test_every_point_context_and_vector_pair_is_in_the_record[pfal_xor2_1]"),
+         outside=(_R + "test_a_missing_cell_is_one_line",)
+         + tuple(_R + f"test_a_missing_corner_is_one_line[{k}]" for k in ("tt", "ss", "ff"))
+         + (_R + "test_a_truncated_file_is_one_line", _R + "test_a_delay_that_is_not_a_number_is_one_line",
+            _R + "test_a_missing_point_is_one_line", _R + "test_a_sequence_one_pair_short_is_one_line",
+            _R + "test_one_context_missing_is_one_line")
+         + tuple(_R + f"test_a_value_that_is_not_a_number_is_one_line[{k}]" for k in ("text", "null", "nan", "bool"))),
+    Gate("busizer check: the function at tt and ss is the record's", "busizer.spotcheck:compare_clocked",
+         "the check's verdict at the fastest specified ramp, load stage, equal to the record's at each corner",
+         inside=(_R + "test_function_and_arc_that_agree_pass", _R + "test_a_failure_the_record_has_is_no_difference"),
+         outside=tuple(_R + f"test_a_failure_the_record_does_not_have_fails_alone[{k}]" for k in ("tt", "ss"))
+         + tuple(_R + f"test_a_pass_where_the_record_fails_fails_alone[{k}]" for k in ("tt", "ss"))
+         + (_R + "test_a_missing_check_run_fails", "test_damage.py::test_mux2_with_select_and_data_swapped_fails",
+            "test_damage.py::test_xor3_with_an_inner_node_cut_fails")),
+    Gate("busizer check: one arc per clocked cell within 10 % of the record", "busizer.spotcheck:RESIM_TOL",
+         "|check - record| <= 10 % of the record's figure, at the first point the tt Liberty tables",
+         inside=tuple(_R + f"test_an_arc_just_inside_the_tolerance_passes[{i}]" for i in ("minus9.99", "plus9.99"))
+         + (_R + "test_the_arc_moves_to_the_first_ramp_the_record_tables",),
+         outside=tuple(_R + f"test_an_arc_just_past_the_tolerance_fails[{i}]"
+                       for i in ("minus10.01", "plus10.01", "doubled", "halved"))
+         + (_R + "test_a_doubled_table_value_at_the_arc_point_is_caught",
+            _R + "test_a_cell_the_record_has_no_arc_point_for_fails")),
+    Gate("busizer check: the static cells' arc and function", "busizer.spotcheck:compare_static",
+         "|check - record| <= 10 % at the middle of the slew x load table; the same verdict",
+         inside=tuple(_R + f"test_a_static_arc_just_inside_the_tolerance_passes[{i}]"
+                      for i in ("minus9.99", "equal", "plus9.99")),
+         outside=tuple(_R + f"test_a_static_arc_just_past_the_tolerance_fails[{i}]" for i in ("minus10.01", "plus10.01"))
+         + tuple(_R + f"test_a_static_function_verdict_other_than_the_records_fails[{i}]"
+                 for i in ("check-fails", "check-passes"))),
+]
+
+_U = "test_unmet.py::"
+GATES += [
+    Gate("unmet: CI time on a fresh clone on two cores", "busizer.views.unmet:CI_BUDGET_S",
+         "the last measured run: 2 cores, exit 0, <= 1800 s",
+         inside=tuple(_U + f"test_ci_time_within_the_budget_is_no_row[{i}]" for i in ("at", "under", "fast"))
+         + (_U + "test_only_the_last_ci_run_counts",),
+         outside=(_U + "test_ci_time_past_the_budget_is_a_row", _U + "test_no_ci_measurement_is_a_row",
+                  _U + "test_a_garbled_ci_time_is_one_line")
+         + tuple(_U + f"test_a_failed_ci_run_or_one_on_other_cores_is_a_row[{i}]" for i in ("failed", "more_cores"))),
+    Gate("unmet: the record's figures against a finer run", "busizer.views.unmet:CONVERGENCE_LIMIT",
+         "|finer - record| <= 1 % of the record's figure, on a table made from the committed record",
+         inside=tuple(_U + f"test_a_record_within_1_percent_of_the_finer_run_is_no_row[{i}]"
+                      for i in ("plus1", "minus1", "under")),
+         outside=tuple(_U + f"test_a_figure_past_1_percent_of_the_finer_run_is_a_row[{i}]" for i in ("plus", "minus"))
+         + (_U + "test_a_convergence_table_of_another_record_is_a_row", _U + "test_no_convergence_table_is_a_row")
+         + tuple(_U + f"test_a_garbled_convergence_table_is_one_line[{i}]" for i in ("change", "corner", "head"))),
+]

@@ -318,8 +318,11 @@ def test_additivity(ramp, kit):
     """The block's cells' Liberty dissipation at their actual loads, summed,
     within 5 % of the block's measured total (its cells' own energy plus what
     enters through its inputs minus what leaves through its outputs), or the
-    miss is a row of the committed unmet list with its number. The record
-    `busizer views` made holds the same numbers as this run."""
+    miss is a row of the committed unmet list with its number. The
+    committed characterisation record holds the block as this run measures
+    it, within views.consistency.REL_TOL (an extraction is not
+    bit-reproducible), and `busizer views` set it beside the Liberty it
+    rendered (record `additivity`)."""
     plan, _, e, _ = block(ramp, kit)
     # the Liberty `busizer views --check` rendered in this build, which the
     # record was made from (the committed one equals it within
@@ -341,8 +344,9 @@ def test_additivity(ramp, kit):
         summary["copies_liberty_fj"] = {t: sum(v for n, v in pred.items() if n.endswith(t)) for t in pb.COPIES}
     # the numbers beside the run (build/), for the report
     (Path(plan["deck"]).parent / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
+    from busizer.views.consistency import REL_TOL
     got = record("additivity")[f"{ramp * 1e9:.3g}"]
-    assert got["block_fj"] == pytest.approx(e["block"], rel=1e-12)
+    assert got["block_fj"] == pytest.approx(e["block"], rel=REL_TOL)
     what = (f"energy additivity: the block's cells' Liberty dissipation against the block "
             f"measured whole, {ramp * 1e9:.3g} ns ramp")
     if pred is None:
@@ -351,6 +355,7 @@ def test_additivity(ramp, kit):
     assert set(pred) == set(core)
     total, sum_lib = e["block"], sum(pred.values())
     assert got["liberty_fj"] == pytest.approx(sum_lib, rel=1e-12)
+    assert got["deviation"] == pytest.approx(sum_lib / got["block_fj"] - 1, rel=1e-9)
     if not pb.within(sum_lib, total):
         rows = ", ".join(f"{n} {pred[n]:.3f}/{e['cells'][n]:.3f}" for n in pred)
         assert _committed(what), (f"Liberty sum {sum_lib:.3f} fJ/cycle against block {total:.3f} "

@@ -125,24 +125,33 @@ def test_swapped_buf_fails(kit):
 
 
 @pytest.mark.parametrize("cell,corner", [("pfal_fa_2", "ss"), ("pfal_xor2_1", "tt")])
-def test_one_deck_per_ramp_with_its_own_step(cell, corner, kit):
-    """The library's run simulated each ramp and load point in a deck of its
-    own whose largest step is that ramp / bench.STEP_DIV (README,
-    'Characterisation': at one step for every ramp the 10 ns block set the
-    step of the fast ones, and pfal_fa_2's worst delays moved 1 % between
-    two builds)."""
+def test_one_deck_per_ramp_with_its_own_step(cell, corner, kit, tmp_path):
+    """The library's run (the committed record) simulated each ramp and load
+    point in a deck of its own whose largest step is that ramp /
+    RECORD_ACCURACY.step_div (README, 'Characterisation': at one step for
+    every ramp the 10 ns block set the step of the fast ones, and
+    pfal_fa_2's worst delays moved 1 % between two builds); the deck
+    write_deck makes at that accuracy says so."""
     import re
-    from pathlib import Path
 
-    from busizer.charz.bench import STEP_DIV
+    from busizer.charz import record
+    from busizer.charz.bench import BUF_CELL, RECORD_ACCURACY, write_deck
+    from busizer.charz.netlists import extracted_netlist
     res = run(cell, corner, kit)
     stems = [r.extra["stem"] for r in res]
     assert len(set(stems)) == len(res)
+    ent = record.read(cell)["corners"][corner]
+    assert ent["made_with"]["options"]["step"] == f"ramp/{RECORD_ACCURACY.step_div}"
+    m = cell_model(cell)
     for r in res:
-        deck = Path(r.raw).with_suffix(".spice").read_text()
-        assert f"ramps={r.ramp_ns * 1e-9:.4g}\n" in deck.splitlines()[0] + "\n"
-        tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
-        assert float(tran.group(3)) == pytest.approx(r.ramp_ns * 1e-9 / STEP_DIV, rel=1e-3)
+        deck = tmp_path / f"{r.extra['stem']}.spice"
+        write_deck(m, extracted_netlist(cell), extracted_netlist(BUF_CELL), corner, [r.ramp_ns * 1e-9], deck,
+                   tmp_path / "x.raw", extra_load_ff=r.extra_load_ff, accuracy=RECORD_ACCURACY)
+        text = deck.read_text()
+        assert f"ramps={r.ramp_ns * 1e-9:.4g}\n" in text.splitlines()[0] + "\n"
+        tran = re.search(r"^\.tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+        assert float(tran.group(3)) == pytest.approx(r.ramp_ns * 1e-9 / RECORD_ACCURACY.step_div, rel=1e-3)
+        assert f"reltol={RECORD_ACCURACY.reltol:g} " in text
 
 
 def _charge_ups(plan, wave):
@@ -160,8 +169,8 @@ def _charge_ups(plan, wave):
 
 
 def test_every_measured_window_holds_the_next_vector(kit, tmp_path):
-    """Every measured window of the library's pfal_buf_1 run at tt and 10 ns
-    holds its driver charging the next vector (about 3 fJ into the inputs),
+    """Every measured window of the library bench's pfal_buf_1 run at tt and
+    10 ns holds its driver charging the next vector (about 3 fJ into the inputs),
     the last one too: the bench applies the first vector once more after the
     sequence. A bench without that tail gives its last window none (the
     library read 0.89 fJ for the buf's dissipation where it dissipates 1.6
@@ -174,7 +183,7 @@ def test_every_measured_window_holds_the_next_vector(kit, tmp_path):
     from busizer.charz.raw import read_raw
     from busizer.signoff.spice import corner_supply, ngspice_batch
     m = cell_model("pfal_buf_1")
-    res = [r for r in run("pfal_buf_1", "tt", kit) if abs(r.ramp_ns - 10) < 1e-6 and not r.extra_load_ff]
+    res = characterise("pfal_buf_1", "tt", (1e-8,), loads=(0.0,), tag="windows", log=None, leakage=False)
     assert len(res) == 1
     dut, buf = extracted_netlist("pfal_buf_1"), extracted_netlist(BUF_CELL)
     vdd, temp = corner_supply("tt", None, None)

@@ -26,7 +26,8 @@ def test_cells_lists_library():
 
 @pytest.mark.parametrize("args", [("tree", "A & (B"), ("tree", ""), ("tree", "A | !A"),
                                   ("size", "pfal_nand3_1"), ("size", "pfal_xor2_7"), ("size", "inv_1"),
-                                  ("size", "xor2", "--max-points", "1")])
+                                  ("size", "xor2", "--max-points", "1"), ("characterise", "pfal_nand9_1"),
+                                  ("characterise", "tap_1")])
 def test_bad_input_one_line_status_2(args, tmp_path):
     r = run(*args, cwd=tmp_path)
     assert r.returncode == 2

@@ -8,7 +8,7 @@ import gdstk
 import pytest
 
 from busizer.cdl import library as cdl_library, write_atomic
-from busizer.charz import RAMPS, characterise
+from busizer.charz import characterise
 from busizer.layout.cells import build_library, circuit, gds_name
 from busizer.signoff import mutate
 from busizer.signoff.lvs import lvs
@@ -38,8 +38,16 @@ def _lvs(gds, cell, tmp_path):
 
 
 def _sim_ok(cell, netlist) -> bool:
-    res = characterise(cell, "tt", (RAMPS[1],), dut_netlist=netlist, tag="damaged", log=None)
-    return all(r.functional for r in res)
+    """busizer check's function check (spotcheck) at tt on this netlist: a
+    run of it against the committed record's verdict there (which passes)."""
+    from busizer import spotcheck
+    from busizer.charz import record
+    res = characterise(cell, "tt", (spotcheck.FUNCTION_RAMP,), loads=(0.0,), dut_netlist=netlist,
+                       tag="damaged", log=None, leakage=False)
+    bad, summary = spotcheck.compare_clocked(cell, {"tt": record.results(cell, "tt")},
+                                             {("tt", spotcheck.FUNCTION_RAMP): res[0]}, corners=("tt",), arc=False)
+    assert summary["function"]["tt"]["record"], f"the record has {cell} failing at tt: no damage to show"
+    return not bad
 
 
 def test_undamaged_cells_pass_the_same_checks(tools, tmp_path):

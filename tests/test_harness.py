@@ -14,7 +14,7 @@ def rows():
 
 
 def test_every_cell_and_the_array_were_checked(rows):
-    assert [r["cell"] for r in rows] == list(LAYOUT_CELLS) + ["(abutment array)"]
+    assert [r["cell"] for r in rows] == list(LAYOUT_CELLS) + ["(abutment array)", harness.RECORD_ROW]
 
 
 def test_every_cell_is_clean(rows):

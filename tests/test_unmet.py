@@ -594,3 +594,82 @@ def test_release_refuses_on_a_missing_file(gone, tmp_path, monkeypatch):
     with pytest.raises(BusizerError, match="release refused: .*(is missing|not built)"):
         release(repo, "9.9.9", tag=False, statement=st)
     assert not list((build / "release").glob("*.tar.gz*"))
+
+
+# ---------------------------------------------------------------- CI time and the record's convergence
+
+def _ci(tmp_path, seconds="1800", cores="2", exit_="0", extra=""):
+    p = tmp_path / "ci_time.csv"
+    p.write_text("commit,cores,seconds,exit,summary,date\n"
+                 + extra + f"abc1234,{cores},{seconds},{exit_},1000 passed in 900s,2026-12-17\n")
+    return p
+
+
+@pytest.mark.parametrize("seconds", ["1800", "1799", "60"], ids=["at", "under", "fast"])
+def test_ci_time_within_the_budget_is_no_row(tmp_path, seconds):
+    assert unmet.ci_time_rows(_ci(tmp_path, seconds)) == []
+
+
+def test_ci_time_past_the_budget_is_a_row(tmp_path):
+    rows = unmet.ci_time_rows(_ci(tmp_path, "1801"))
+    assert len(rows) == 1 and "30.0 min on 2 cores at abc1234" in rows[0].measured
+
+
+def test_only_the_last_ci_run_counts(tmp_path):
+    older = "old0000,2,4000,0,1000 passed,2026-12-01\n"
+    assert unmet.ci_time_rows(_ci(tmp_path, "1700", extra=older)) == []
+
+
+@pytest.mark.parametrize("kw", [{"exit_": "1"}, {"cores": "6"}], ids=["failed", "more_cores"])
+def test_a_failed_ci_run_or_one_on_other_cores_is_a_row(tmp_path, kw):
+    assert len(unmet.ci_time_rows(_ci(tmp_path, "900", **kw))) == 1
+
+
+def test_no_ci_measurement_is_a_row(tmp_path):
+    rows = unmet.ci_time_rows(tmp_path / "none.csv")
+    assert len(rows) == 1 and rows[0].measured.startswith("not measured")
+
+
+def test_a_garbled_ci_time_is_one_line(tmp_path):
+    with pytest.raises(BusizerError, match=r"ci_time.csv: its last line cannot be read"):
+        unmet.ci_time_rows(_ci(tmp_path, "fast"))
+
+
+def _conv(tmp_path, change, digest=None, corner="ff"):
+    from busizer.charz import record
+    d = digest or record.digest(["pfal_buf_1"])
+    p = tmp_path / "record_convergence.csv"
+    p.write_text(f"# record {d}; finer: reltol 5e-05\ncell,corner,ramp_ns,figure,record,finer,change,past_limit\n"
+                 f"pfal_buf_1,{corner},3.16,Y rise_delay,0.1,0.1,{change},0\n"
+                 f"pfal_buf_1,tt,10,dissipation,1.0,1.0,0.0001,0\n")
+    return p
+
+
+@pytest.mark.parametrize("change", ["0.0100", "-0.0100", "0.0099"], ids=["plus1", "minus1", "under"])
+def test_a_record_within_1_percent_of_the_finer_run_is_no_row(tmp_path, change):
+    assert unmet.convergence_rows(_conv(tmp_path, change)) == []
+
+
+@pytest.mark.parametrize("change", ["0.0101", "-0.0101"], ids=["plus", "minus"])
+def test_a_figure_past_1_percent_of_the_finer_run_is_a_row(tmp_path, change):
+    rows = unmet.convergence_rows(_conv(tmp_path, change))
+    assert len(rows) == 1 and rows[0].cell == "pfal_buf_1" and rows[0].corner == "ff_n40C_1v95"
+
+
+def test_a_convergence_table_of_another_record_is_a_row(tmp_path):
+    rows = unmet.convergence_rows(_conv(tmp_path, "0", digest="0" * 64))
+    assert len(rows) == 1 and "another record" in rows[0].measured
+
+
+def test_no_convergence_table_is_a_row(tmp_path):
+    rows = unmet.convergence_rows(tmp_path / "none.csv")
+    assert len(rows) == 1 and rows[0].measured.startswith("not measured")
+
+
+@pytest.mark.parametrize("bad", ["change", "corner", "head"])
+def test_a_garbled_convergence_table_is_one_line(tmp_path, bad):
+    p = _conv(tmp_path, "x" if bad == "change" else "0", corner="zz" if bad == "corner" else "ff")
+    if bad == "head":
+        p.write_text("\n".join(p.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(BusizerError, match=r"record_convergence.csv cannot be read"):
+        unmet.convergence_rows(p)

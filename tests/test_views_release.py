@@ -12,14 +12,13 @@ from conftest import CASES, need_tool, record
 
 from busizer.charz.clock import CORNERS
 from busizer.charz.static import STATIC_CHARZ_CELLS
-from busizer.views.consistency import (check_committed, compare_text, damage_liberty, resim,
-                                       resim_agrees, table_value)
+from busizer.charz.record import clocked_cells
+from busizer.views.consistency import check_committed, compare_text, damage_liberty, resim_agrees, table_value
 from busizer.views.liberty_charz import liberty_name
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "lib"
-CHARZ_CELLS = ["pfal_buf_1", "pfal_and2_1", "pfal_or2_1", "pfal_xor2_1", "pfal_mux2_1", "pfal_ao21_1", "pfal_maj3_1",
-               "pfal_xor3_1", "pfal_fa_1", "pfal_buf_2", "conv_1", "sense_1"]
+CLOCKED = clocked_cells()
 
 
 def committed(corner: str) -> str:
@@ -77,17 +76,32 @@ def test_damaged_liberty_is_caught(regenerated):
     assert compare_text(good, Path(regenerated["lib_tt"]).read_text(), "tt") == []
 
 
-@pytest.mark.parametrize("cell", CHARZ_CELLS + list(STATIC_CHARZ_CELLS))
-def test_one_arc_resimulates_within_10_percent(cell, kit):
-    need_tool("magic")
-    need_tool("ngspice")
-    table, fresh, arc = resim(cell, committed("tt"))
-    assert resim_agrees(table, fresh), f"{cell} {arc}: table {table}, fresh {fresh}"
+def _arc_table(cell: str) -> float:
+    """The committed tt Liberty's entry at the arc busizer check re-simulates
+    (spotcheck): a clocked cell's first output's cell_rise at its table's
+    first point, a static cell's at the middle of its slew x load table."""
+    from busizer import names
+    from busizer.charz.cellmodel import cell_model
+    if cell in STATIC_CHARZ_CELLS:
+        return table_value(committed("tt"), names.full(cell), "Y", "A", "cell_rise", 1, 1)
+    m = cell_model(cell)
+    return table_value(committed("tt"), names.full(cell), m.outputs[0], "A" if m.kind == "sense" else "PC",
+                       "cell_rise", 0, 0)
+
+
+@pytest.mark.parametrize("cell", CLOCKED + list(STATIC_CHARZ_CELLS))
+def test_one_arc_resimulated_by_the_check_within_10_percent(cell):
+    """busizer check re-simulated one arc per cell (record `spotcheck`): the
+    committed Liberty's entry there within 10 % of the fresh figure."""
+    arc = record("spotcheck")["checked"][cell]["arc"]
+    table = _arc_table(cell)
+    assert abs(table - arc["record_ns"]) <= 1e-4 * abs(table) + 5e-6, (cell, table, arc)
+    assert resim_agrees(table, arc["check_ns"]), f"{cell} {arc['arc']}: table {table}, fresh {arc['check_ns']}"
     if cell == "pfal_xor2_1":
         # the halved copy would not pass this check either
         bad = table_value(damage_liberty(committed("tt"), "busizer__pfal_xor2_1", "Y"),
                           "busizer__pfal_xor2_1", "Y", "PC", "cell_rise")
-        assert not resim_agrees(bad, fresh)
+        assert not resim_agrees(bad, arc["check_ns"])
 
 
 def test_every_liberty_parses_with_clock_pc_and_tables():

@@ -242,14 +242,14 @@ def main(argv=None) -> int:
     k.add_argument("-j", "--jobs", type=int, default=None, help="parallel workers (default: cores)")
     k.add_argument("--no-array", action="store_true", help="skip the abutment array")
     k.set_defaults(fn=cmd_check)
-    v = sub.add_parser("views", help="characterise every cell and write LEF, Liberty per corner, "
-                                      "Verilog, datasheets and reports/characterisation.md")
+    v = sub.add_parser("views", help="render LEF, Liberty per corner, Verilog, datasheets and the reports "
+                                      "from the drawn cells and the committed characterisation record")
     v.add_argument("-o", "--out", default=".", help="root of lib/, datasheets/, reports/ (default: .)")
     v.add_argument("--corners", nargs="*", default=["tt", "ss", "ff"],
                    help="tt = tt_025C_1v80, ss = ss_100C_1v60, ff = ff_n40C_1v95")
     v.add_argument("-j", "--jobs", type=int, default=None)
     v.add_argument("--render-only", action="store_true",
-                   help="reuse the characterisation results under build/charz")
+                   help="render without checking that the characterisation record is fresh")
     v.add_argument("--check", action="store_true",
                    help="render under build/views and compare with the committed views (make library)")
     v.set_defaults(fn=cmd_views)

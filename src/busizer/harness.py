@@ -7,9 +7,14 @@ Per cell (one worker process each):
   * Magic extraction with parasitics of the lone cell; netgen LVS of it
     against the CDL written from the algebra / the static netlist;
   * the extracted transient at tt and ss: static inverters/buffers rail to
-    rail; PFAL, conv and sense cells under the four-phase power clock, driven
-    by a PFAL stage and loading one, every input vector against the model;
+    rail; tie cells' DC level;
   * the XOR against every sky130_fd_sc_hd cell of the same width.
+Against the committed characterisation record (charz.record, written by
+`make characterise`), which it refuses when an entry is missing, garbled or
+stale: every clocked cell (PFAL, conv, sense) under the four-phase power
+clock at tt and ss, every ordered pair of input vectors in both contexts,
+against the record's verdict, and one arc per cell against the record's
+figure (spotcheck); the static cells' arc likewise.
 Once: the abutment array (every cell beside every other, R0/MX/MY) in both
 DRC decks. The table goes to stdout and build/reports/harness.md.
 """
@@ -102,11 +107,11 @@ SIM_CORNERS = ("tt", "ss")
 
 def charz_verdict(cell: str, results: list, row: Row) -> str:
     """The extracted cell under the four-phase power clock, every vector,
-    every ramp, both Liberty load points, every corner (the library
-    characterisation, run once here and read by `busizer views`). "pass":
-    every promised point works; "unmet N": N points fail and are rows of
-    reports/unmet.md (the Liberty leaves them out); "FAIL": some corner has
-    no specified ramp that works with the load stage alone."""
+    every ramp, both Liberty load points, every corner, as the committed
+    characterisation record keeps it. "pass": every promised point works;
+    "unmet N": N points fail and are rows of reports/unmet.md (the Liberty
+    leaves them out); "FAIL": some corner has no specified ramp that works
+    with the load stage alone."""
     from .views.unmet import promised, specified
     spec = [r for r in results if specified(r)]
     dead = sorted({r.corner for r in spec} - {r.corner for r in spec if not r.extra_load_ff and r.functional})
@@ -119,8 +124,8 @@ def charz_verdict(cell: str, results: list, row: Row) -> str:
 
 
 def check_cell(cell: str, gds: str, build: str) -> Row:
-    """Every per-cell check but the clocked cells' simulation (charz jobs of
-    their own). Runs in a worker; paths are absolute strings."""
+    """Every per-cell check but the clocked cells' simulation (spotcheck
+    jobs of their own). Runs in a worker; paths are absolute strings."""
     from .charz.netlists import extraction
     from .layout.arrays import tap_row
     from .layout.cells import cell_width_nm, build_cell, gds_name
@@ -187,22 +192,50 @@ def table(rows: list[Row]) -> str:
     return "\n".join(out)
 
 
+RECORD_ROW = "(characterisation record)"
+
+
+def _recorded(clocked: list[str], statics: list[str], rows: dict[str, Row]) -> tuple[dict, dict, list[str]]:
+    """The committed record's results of the cells ({cell: {corner:
+    [Result]}}, {cell: {corner: StaticResult}}) and the problems of the
+    entries that cannot be used (missing, garbled, stale), each also a
+    failure of its cell's row; problems of the record as a whole (the
+    additivity block) are returned."""
+    from .charz import record
+    from .charz.clock import CORNERS
+    rec_c, rec_s, whole = {}, {}, []
+    for c in clocked + statics + [record.ADDITIVITY]:
+        probs = record.stale_entries([c])
+        if c == record.ADDITIVITY:
+            whole += probs
+            continue
+        if probs:
+            rows[c].failures += [f"record: {p}" for p in probs]
+            continue
+        if c in clocked:
+            rec_c[c] = {k: record.results(c, k) for k in CORNERS}
+        else:
+            rec_s[c] = {k: record.static_result(c, k) for k in CORNERS}
+    return rec_c, rec_s, whole
+
+
 def run(cells: list[str] | None = None, jobs: int | None = None, build: str = "build",
         array: bool = True) -> list[Row]:
     """Every check of every cell in one pool of workers pinned one per core:
-    DRC, LVS and the static simulations per cell (check_cell), the
-    characterisation of every clocked cell at every corner (one job per cell
-    and corner, the longest first), the static cells' characterisation, and
-    the abutment array. Writes build/reports/harness.md, build/charz/ and the
-    records `harness` and `charz` that `busizer views` and the tests read."""
+    DRC, LVS and the static simulations per cell (check_cell), and, against
+    the committed characterisation record (charz.record), which it refuses
+    when an entry is missing, garbled or stale: every clocked cell's
+    function at tt and ss over every ordered pair of input vectors in both
+    contexts and one arc per cell (spotcheck), the static cells' arc, and
+    the abutment array. Writes build/reports/harness.md and the records
+    `harness`, `charz` and `spotcheck` that `busizer views`, the product
+    statement and the tests read."""
     import dataclasses
     import multiprocessing
-    from . import records
-    from .charz.bench import LOADS_FF
+    from . import records, spotcheck
     from .charz.cellmodel import cell_model
-    from .charz.clock import CORNERS, RAMPS
-    from .charz.core import _cpu_queue, _job, _pin_worker, _static_job, sort_results, write_json
-    from .charz.netlists import charz_dir
+    from .charz.clock import CORNERS
+    from .charz.core import _cpu_queue, _pin_worker
     from .charz.static import STATIC_CHARZ_CELLS
     from .layout.cells import LAYOUT_CELLS, build_library
 
@@ -218,47 +251,71 @@ def run(cells: list[str] | None = None, jobs: int | None = None, build: str = "b
     jobs = jobs or len(os.sched_getaffinity(0)) or 2
     clocked = sorted((c for c in cells if _sim_kind(c) == "charz"), key=lambda c: -len(cell_model(c).vectors()))
     statics = [c for c in cells if c in STATIC_CHARZ_CELLS]
-    rows: dict[str, Row] = {}
-    charz: dict[str, list] = {c: [] for c in clocked}
-    static_res = []
+    rows: dict[str, Row] = {c: Row(c) for c in cells}
+    rec_c, rec_s, whole = _recorded(clocked, statics, rows)
+    print(f"characterisation record: {len(rec_c) + len(rec_s)} of {len(clocked) + len(statics)} cells fresh"
+          + (f"; {len(whole)} problem(s) of the record as a whole" if whole else ""), flush=True)
+    runs: dict[str, dict] = {c: {} for c in clocked}
+    static_runs = {}
     mp = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
                              initargs=(_cpu_queue(mp, jobs),)) as ex:
         futs = {}
         for c in clocked:           # the long simulations first
-            for k in CORNERS:
-                futs[ex.submit(_job, c, k, RAMPS, LOADS_FF)] = "charz"
+            for k, r in spotcheck.jobs_for(c, rec_c.get(c, {}).get(spotcheck.ARC_CORNER, [])):
+                futs[ex.submit(spotcheck.run_clocked, c, k, r)] = "clocked"
         for c in cells:
             futs[ex.submit(check_cell, c, str(Path(paths[c]).resolve()), str(build_p))] = "cell"
         for c in statics:
-            for k in CORNERS:
-                futs[ex.submit(_static_job, c, k)] = "static"
+            futs[ex.submit(spotcheck.run_static, c)] = "static"
         if array:
             futs[ex.submit(check_array, cells, str(build_p))] = "array"
         for n, f in enumerate(as_completed(futs), 1):
             kind = futs[f]
-            if kind == "charz":
-                c, k, res, dt = f.result()
-                charz[c] += res
-                ok = all(r.functional for r in res)
-                print(f"[{n}/{len(futs)}] {c:<18} charz {k}: {'pass' if ok else 'some points fail'} ({dt:.0f} s)",
+            if kind == "clocked":
+                c, k, r, res, dt = f.result()
+                runs[c][(k, r)] = res
+                print(f"[{n}/{len(futs)}] {c:<18} function {k} {r * 1e9:.3g} ns: "
+                      f"{'pass' if res.functional else f'{len(res.violations)} violation(s)'} ({dt:.0f} s)",
                       flush=True)
             elif kind == "static":
-                c, k, res, dt = f.result()
-                static_res.append(res)
-                print(f"[{n}/{len(futs)}] {c:<18} static charz {k}: "
+                c, res, dt = f.result()
+                static_runs[c] = res
+                print(f"[{n}/{len(futs)}] {c:<18} static arc {spotcheck.ARC_CORNER}: "
                       f"{'pass' if res.functional else 'FAIL'} ({dt:.0f} s)", flush=True)
             else:
                 r = f.result()
+                failures = (rows[r.cell].failures if r.cell in rows else []) + r.failures
                 rows[r.cell] = r
-                print(f"[{n}/{len(futs)}] {r.cell:<18} {'checks clean' if r.passed else 'FAILED'} "
+                r.failures = failures
+                print(f"[{n}/{len(futs)}] {r.cell:<18} {'checks clean' if not r.failures else 'FAILED'} "
                       f"({r.seconds:.0f} s)", flush=True)
-    for c, res in charz.items():
-        rows[c].sim = charz_verdict(c, res, rows[c])
-    for s in static_res:
-        if not s.functional:
-            rows[s.cell].failures.append(f"static charz {s.corner}: {s.violations[:2]}")
+    checked = {}
+    for c in clocked:
+        if c not in rec_c:
+            rows[c].sim = "FAIL"
+            continue
+        bad, summary = spotcheck.compare_clocked(c, rec_c[c], runs[c])
+        checked[c] = summary
+        rows[c].failures += [f"sim: {b}" for b in bad]
+        verdict = charz_verdict(c, [r for k in CORNERS for r in rec_c[c][k]], rows[c])
+        rows[c].sim = "FAIL" if bad else verdict
+    for c in statics:
+        if c not in rec_s:
+            rows[c].sim = "FAIL"
+            continue
+        bad, summary = spotcheck.compare_static(c, rec_s[c][spotcheck.ARC_CORNER], static_runs[c])
+        checked[c] = summary
+        bad += [f"static charz {k}: {s.violations[:2]}" for k, s in rec_s[c].items() if not s.functional]
+        rows[c].failures += [f"sim: {b}" for b in bad]
+        if bad:
+            rows[c].sim = "FAIL"
     order = [rows[c] for c in cells] + ([rows["(abutment array)"]] if array else [])
+    if cells == known:
+        rec_row = Row(RECORD_ROW, failures=list(whole))
+        rec_row.magic = rec_row.klayout = rec_row.lvs = rec_row.nokit = "n/a"
+        rec_row.sim = "FAIL" if whole else "pass"
+        order.append(rec_row)
     text = table(order)
     bad = [f for r in order for f in r.failures]
     summary = (f"{sum(r.passed for r in order)}/{len(order)} clean in "
@@ -266,10 +323,14 @@ def run(cells: list[str] | None = None, jobs: int | None = None, build: str = "b
     rep = build_p / "reports" / "harness.md"
     write_atomic(rep, "# busizer sign-off\n\n" + text + "\n\n" + summary + "\n"
                  + "".join(f"\n- {b}" for b in bad) + "\n")
-    all_res = sort_results([r for res in charz.values() for r in res])
-    write_json(all_res, charz_dir() / "charz.json")
     if cells == known and array:
-        records.save("charz", {"cells": clocked, "static": statics, "corners": list(CORNERS)})
+        fresh_corners = [k for k in CORNERS if all(k in rec_c.get(c, {}) for c in clocked)
+                         and all(k in rec_s.get(c, {}) for c in statics)]
+        records.save("charz", {"cells": clocked, "static": statics, "corners": fresh_corners,
+                               "record": "src/busizer/charz_record"})
+        records.save("spotcheck", {"checked": checked,
+                                   "runs": {c: {spotcheck.run_key(k, r): dataclasses.asdict(x)
+                                                for (k, r), x in rs.items()} for c, rs in runs.items()}})
         records.save("harness", [dataclasses.asdict(r) | {"passed": r.passed} for r in order])
     print(text)
     print(summary)

@@ -79,7 +79,9 @@ The record (src/busizer/constraints_record.json, `busizer constraints
 --write-record`, `make constraints`; constraints_record.py) holds every
 clocked cell at every corner and tabled ramp with the digests of what it
 was searched on (digests(): this file's source among them);
-constraint() returns an entry or refuses a missing or stale one.
+constraints_record.constraint() returns an entry or refuses a missing or
+stale one. The record imports this search; the search never imports the
+record.
 """
 from __future__ import annotations
 
@@ -503,11 +505,3 @@ UNCHECKED = ("cell_pex", "buf_pex")
 
 def ramp_key(ramp: float) -> str:
     return f"{ramp * 1e9:.3g}"
-
-
-def constraint(cell: str, corner: str, ramp: float, path=None) -> dict:
-    """The record's entry (constraints_record.constraint, which says what it
-    returns and when it refuses); here so that the search's callers have one
-    module to import."""
-    from .constraints_record import RECORD, constraint as read
-    return read(cell, corner, ramp, path or RECORD)

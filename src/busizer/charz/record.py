@@ -420,6 +420,16 @@ def stale_entries(cells=None, root: Path | None = None, now=None) -> list[str]:
     return out
 
 
+def digest(cells) -> str:
+    """sha256 over the record files of `cells` (names and bytes): which
+    record a report compared (benchmarks/record_convergence.py)."""
+    h = hashlib.sha256()
+    for c in sorted(cells):
+        p = path(c)
+        h.update(c.encode() + b"\0" + (p.read_bytes() if p.exists() else b"absent") + b"\0")
+    return h.hexdigest()
+
+
 # ------------------------------------------------------------------ reading
 
 def clocked_cells() -> list[str]:

@@ -14,10 +14,10 @@
   in a Liberty file, whose numbers carry 5 significant digits (a last-digit
   difference is 0.01 % there; a stated 0.05 pF printed short would
   otherwise let 0.06 through).
-* resim: one arc per cell simulated afresh in a bench of its own (only the
-  first specified ramp, the load stage alone, so a different time line
-  from the library run) and compared with the committed table entry
-  within RESIM_TOL.
+* resim_agrees: one arc per cell simulated afresh by `busizer check`
+  (spotcheck: the first point of the cell's tt tables, the load stage
+  alone, the bench's fast accuracy) against the committed record's figure
+  there, within RESIM_TOL.
 """
 from __future__ import annotations
 
@@ -100,30 +100,6 @@ def table_value(lib_text: str, cell: str, pin: str, related: str, table: str,
                     arr = t.get_group(table).get_array("values")
                     return float(arr[i][j])
     raise KeyError(f"{cell}/{pin} has no {table} related to {related}")
-
-
-def resim(cell: str, lib_text: str, corner: str = "tt") -> tuple[float, float, str]:
-    """(table value, fresh value, arc) of one arc of `cell` (library name,
-    e.g. 'pfal_xor2_1', 'sense_1', 'inv_1'): the first output's rise at the
-    first table point."""
-    from ..charz.cellmodel import cell_model
-    from ..charz.clock import SPECIFIED_RAMPS
-    from ..charz.core import characterise
-    from ..charz.static import STATIC_CHARZ_CELLS, characterise_static, SLEWS_NS, LOADS_FF
-    gds = names.full(cell)
-    if cell in STATIC_CHARZ_CELLS:
-        s = characterise_static(cell, corner, slews=(SLEWS_NS[0],), loads=(LOADS_FF[0],), tag="resim")
-        y = "Y"
-        return table_value(lib_text, gds, y, "A", "cell_rise"), s.cell_rise_ns[0][0], f"A->{y} cell_rise"
-    m = cell_model(cell)
-    y = m.outputs[0]
-    # the table's first point: the first ramp this corner tables for the cell
-    from .liberty_charz import CornerData
-    ramp = CornerData(corner).ramps_for(cell)[0] if m.kind == "pfal" else SPECIFIED_RAMPS[0]
-    res = characterise(cell, corner, (ramp,), tag="resim", loads=(0.0,), log=None)
-    fresh = res[0].arcs_ns[y]["rise_delay"]
-    related = "A" if m.kind == "sense" else "PC"
-    return table_value(lib_text, gds, y, related, "cell_rise"), fresh, f"{related}->{y} cell_rise"
 
 
 def damage_liberty(lib_text: str, cell: str, pin: str, table: str = "cell_rise") -> str:

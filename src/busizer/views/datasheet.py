@@ -263,21 +263,40 @@ def datasheet(cv: CellView, data: dict, hd=None, pngs: dict | None = None) -> st
     return "\n".join(L) + "\n"
 
 
+def wave_runs() -> dict:
+    """{cell: the Result of `busizer check`'s function run at tt and the
+    first specified ramp} from this build's record `spotcheck`, whose raw
+    file the waveform pictures are drawn from ({} when the build has none:
+    the pictures are then not drawn, and the committed ones stay)."""
+    from .. import records
+    from ..spotcheck import runs_of
+    if not records.fresh("spotcheck"):
+        return {}
+    key = ("tt", SPECIFIED_RAMPS[0])
+    runs = {c: runs_of(rs) for c, rs in records.load("spotcheck")["runs"].items()}
+    return {c: rs[key] for c, rs in runs.items() if key in rs}
+
+
 def write_datasheets(views: dict[str, CellView], data: dict, outdir: Path, gds_lib, hd: dict,
-                     log=print) -> list[Path]:
+                     log=print, waves: dict | None = None) -> list[Path]:
+    """One page per cell. waves: {cell: Result with a raw file} to draw the
+    tt waveforms from (wave_runs()); a clocked cell's page names its
+    picture whether or not this run draws it."""
     from ..charz.cellmodel import cell_model
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     cells = {c.name: c for c in gds_lib.cells}
+    waves = wave_runs() if waves is None else waves
     out = []
     for name, cv in views.items():
         short = names.short(name)
         pngs = {"layout": layout_png(cells[name], outdir / f"{name}.layout.png")}
         ttd = data.get("tt")
         if ttd is not None and short in ttd.pfal:
-            r = next(x for x in ttd.pfal[short]
-                     if abs(x.ramp_ns - SPECIFIED_RAMPS[0] * 1e9) < 1e-6 and not x.extra_load_ff)
-            pngs["wave"] = waveform_png(r, cell_model(short), outdir / f"{name}.wave.png")
+            png = outdir / f"{name}.wave.png"
+            if short in waves:
+                waveform_png(waves[short], cell_model(short), png)
+            pngs["wave"] = png
         p = outdir / f"{name}.md"
         write_atomic(p, datasheet(cv, data, hd.get(short), pngs))
         out.append(p)

@@ -1,5 +1,6 @@
 """Characterised Liberty, one file per corner, from our own ngspice runs
-(build/charz/*.json, written by busizer.charz).
+as the committed characterisation record keeps them (charz.record,
+written by `busizer characterise`).
 
 PFAL cells and conv: PC is the clock pin (``clock : true``). Outputs time
 from PC's rising edge (``rising_edge``): ``cell_rise`` is PC at 50 % to
@@ -45,10 +46,8 @@ from ..cdl import write_atomic
 from ..cells import COMPLEMENTS
 from ..charz.bench import BUF_CELL, LOADS_FF, SENSE_LOAD_FF, fanout
 from ..charz.clock import SPECIFIED_RAMPS, pvt
-from ..charz.core import load_results
 from ..charz.measure import SLEW_HI, SLEW_LO
-from ..charz.netlists import charz_dir
-from ..charz.static import STATIC_CHARZ_CELLS, load_static
+from ..charz.static import STATIC_CHARZ_CELLS
 from ..errors import BusizerError
 from .cellview import CLOCK_NETS, POWER_NETS, CellView
 from .liberty import _PG, complement_views, functions, library_head
@@ -91,21 +90,22 @@ def _table(kind: str, tmpl: str, rows: list[list[float]], i: str, index_1=None, 
 # the data of one corner
 
 class CornerData:
-    """Characterisation results of one corner, looked up by library cell name."""
+    """Characterisation results of one corner, looked up by library cell
+    name: the committed record's (charz.record, src/busizer/charz_record/,
+    or the record folder `root`)."""
 
     def __init__(self, corner: str, root: Path | None = None):
+        from ..charz import record
         self.corner = corner
-        self.root = Path(root) if root else charz_dir()
+        self.root = Path(root) if root else record.RECORD_DIR
         self.pfal: dict[str, list] = {}
         self.static = {}
-        for p in sorted(self.root.glob(f"*.{corner}.json")):
-            rs = load_results(p)
-            if rs:
-                self.pfal[rs[0].cell] = rs
+        for c in record.clocked_cells():
+            if record.path(c, self.root).exists():
+                self.pfal[c] = record.results(c, corner, self.root)
         for c in STATIC_CHARZ_CELLS:
-            p = self.root / f"{c}.{corner}.static.json"
-            if p.exists():
-                self.static[c] = load_static(p)
+            if record.path(c, self.root).exists():
+                self.static[c] = record.static_result(c, corner, self.root)
 
     def point(self, cell: str, ramp: float, load: float):
         for r in self.pfal.get(cell, []):
@@ -116,7 +116,7 @@ class CornerData:
                                        f"writing its Liberty")
                 return r
         raise BusizerError(f"no characterisation of {cell} at {self.corner}, ramp {ramp * 1e9:.3g} ns, "
-                           f"+{load:g} fF under {self.root}: run `busizer views` first")
+                           f"+{load:g} fF in the record {self.root.name}: run `make characterise`")
 
     def _ok(self, cell: str, ramp: float, load: float) -> bool:
         return any(abs(r.ramp_ns - ramp * 1e9) < 1e-6 and abs(r.extra_load_ff - load) < 1e-9

@@ -78,7 +78,8 @@ def hd_comparison(v, data) -> dict:
 def render(root: Path, corners=CORNERS, views=None, charz_root=None, datasheets: bool = True,
            log=print) -> dict[str, Path]:
     """Write LEF, Liberty per corner, Verilog, datasheets and the reports from
-    the characterisation results already under build/charz."""
+    the committed characterisation record (charz_root: another record
+    folder)."""
     import gdstk
     from ..layout.cells import LAYOUT_CELLS, circuit
     from .unmet import check_shippable, render as render_unmet, rows_for
@@ -191,22 +192,22 @@ def write_report(path: Path, data: dict) -> Path:
     return path
 
 
-def characterised(corners=CORNERS, jobs: int | None = None) -> None:
-    """The library characterisation: reused when `busizer check` ran it on
-    these sources (record `charz`), otherwise run now."""
-    from .. import records
-    if records.fresh("charz") and set(corners) <= set(records.load("charz")["corners"]):
-        print("[views] characterisation from this build's `busizer check` (build/charz)", flush=True)
-        return
-    from ..charz.core import run_all
-    run_all(corners=corners, jobs=jobs)
+def characterised() -> None:
+    """Refuse a characterisation record that is missing, garbled or stale
+    (charz.record): every view is rendered from it, and `make
+    characterise` is what writes it."""
+    from ..charz import record
+    probs = record.stale_entries()
+    if probs:
+        raise BusizerError(f"{len(probs)} problem(s) of the characterisation record, first: {probs[0]}")
+    print(f"[views] characterisation from the committed record ({record.RECORD_DIR.name}/, fresh)", flush=True)
 
 
 def build(root: Path, corners=CORNERS, jobs: int | None = None) -> dict[str, Path]:
-    """Characterise every cell at every corner (unless already done), then render every view."""
+    """Check the committed characterisation record, then render every view from it."""
     t0 = time.monotonic()
     v = _views()
-    characterised(corners, jobs)
+    characterised()
     out = render(root, corners, views=v)
     print(f"[views] done in {time.monotonic() - t0:.0f} s: " + ", ".join(str(p) for p in out.values()))
     return out

@@ -254,12 +254,81 @@ def speed_rows(bench: Path) -> list[Row]:
             for r in csv.DictReader(open(bench)) if float(r["measured_s"]) > float(r["target_s"])]
 
 
+REPORTS = Path(__file__).resolve().parents[3] / "reports"
+CONVERGENCE = REPORTS / "record_convergence.csv"
+CONVERGENCE_LIMIT = 0.01
+CI_TIME = REPORTS / "ci_time.csv"
+# The project's CI budget (README, "The two commands"): a fresh clone on two
+# cores, `taskset -c 0,1 bash .ci/run` with an empty HOME.
+CI_BUDGET_S = 1800
+CI_CORES = 2
+
+
+def convergence_rows(path: Path = CONVERGENCE) -> list[Row]:
+    """The committed record against a finer run (benchmarks/record_convergence.py
+    --write): every figure more than CONVERGENCE_LIMIT apart is a row, and so
+    is a table made on another record than the committed one, or none."""
+    import csv
+    from ..charz import record
+    what = "the characterisation record converged: delays, transitions and dissipation against a finer run"
+    where = "benchmarks/record_convergence.py"
+    target = f"within {CONVERGENCE_LIMIT:.0%}"
+    path = Path(path)
+    if not path.exists():
+        return [Row(what, target, f"not measured: run {where} --write", "library", "all corners", where)]
+    lines = path.read_text().splitlines()
+    head = lines[0].split() if lines and lines[0].startswith("# record ") else []
+    rows = list(csv.DictReader(lines[1:])) if head else []
+    need = {"cell", "corner", "ramp_ns", "figure", "record", "finer", "change"}
+    try:
+        if not head or not rows or not need <= set(rows[0]):
+            raise ValueError("no '# record' line or no table")
+        for r in rows:
+            float(r["change"])
+            pvt(r["corner"])
+    except (ValueError, TypeError) as e:
+        raise BusizerError(f"{path.name} cannot be read ({e}): run {where} --write again") from None
+    cells = sorted({r["cell"] for r in rows})
+    if head[2].rstrip(";") != record.digest(cells):
+        return [Row(what, target, f"measured on another record: run {where} --write again", "library",
+                    "all corners", where)]
+    return [Row(f"{r['figure']} at {r['ramp_ns']} ns ramp, load stage, against a finer run", target,
+                f"{r['record']} in the record, {r['finer']} finer ({float(r['change']):+.2%})", r["cell"],
+                pvt(r["corner"]).tag, "reports/record_convergence.csv")
+            for r in rows if abs(float(r["change"])) > CONVERGENCE_LIMIT]
+
+
+def ci_time_rows(path: Path = CI_TIME) -> list[Row]:
+    """The CI time measured on a fresh clone on CI_CORES cores (the last line
+    of reports/ci_time.csv, written by benchmarks/ci_time.py --write; a
+    benchmark quoted, not re-measured in CI): a row while it is over
+    CI_BUDGET_S or its run failed."""
+    import csv
+    what = f"CI on a fresh clone on {CI_CORES} cores (taskset, empty HOME, .ci/run)"
+    where = "benchmarks/ci_time.py"
+    target = f"<= {CI_BUDGET_S // 60} min, green"
+    path = Path(path)
+    runs = list(csv.DictReader(open(path))) if path.exists() else []
+    if not runs:
+        return [Row(what, target, f"not measured: run {where} --write", "library", "-", where)]
+    r = runs[-1]
+    try:
+        int(r["cores"]), float(r["seconds"]), r["exit"].strip(), r["commit"].strip(), r["summary"]
+    except (KeyError, ValueError, TypeError, AttributeError) as e:
+        raise BusizerError(f"{path.name}: its last line cannot be read ({e!r}): run {where} --write again") from None
+    if int(r["cores"]) != CI_CORES or float(r["seconds"]) > CI_BUDGET_S or r["exit"] != "0":
+        return [Row(what, target, f"{float(r['seconds']) / 60:.1f} min on {r['cores']} cores at {r['commit']}, "
+                    f"exit {r['exit']}, {r['summary']}; quoted from {where} --write, not re-measured in CI",
+                    "library", "-", "reports/ci_time.csv")]
+    return []
+
+
 def rows_for(data: dict, hd: dict | None = None, sizing_dir: Path = SIZING_DIR,
              views_root: Path | None = None, additivity: dict | None = None) -> list[Row]:
     """The measured rows, then (given the root the views were just rendered
     under) a row for every item of the product statement not built."""
     rows = (function_rows(data) + ramp_rows(data) + energy_rows(data) + static_rows(data, hd or {})
-            + floor_rows(data, hd or {}) + sizing_rows(sizing_dir))
+            + floor_rows(data, hd or {}) + sizing_rows(sizing_dir) + convergence_rows() + ci_time_rows())
     if additivity is not None:
         rows += additivity_rows(additivity)
     if views_root is not None:
@@ -269,13 +338,15 @@ def rows_for(data: dict, hd: dict | None = None, sizing_dir: Path = SIZING_DIR,
 
 
 def measure_additivity(views_root: Path) -> dict:
-    """The mixed block of busizer.charz.additivity against the tt Liberty
-    just rendered under views_root, at every specified ramp; kept as the
-    record `additivity` for the tests."""
+    """The mixed block of busizer.charz.additivity, as the characterisation
+    record keeps it measured whole, against the tt Liberty just rendered
+    under views_root, at every specified ramp; kept as the record
+    `additivity` for the tests."""
     from .. import records
+    from ..charz import record
     from ..charz.additivity import measure_block
     from .liberty_charz import liberty_name
-    got = measure_block(Path(views_root) / "lib" / f"{liberty_name('tt')}.lib")
+    got = measure_block(Path(views_root) / "lib" / f"{liberty_name('tt')}.lib", record.additivity())
     records.save("additivity", got)
     return got
 

@@ -23,29 +23,32 @@ they generate goes under `build/` (git-ignored). `make library`:
 1. `busizer cdl`: derives every PFAL cell's tree, prints function, tree transistors, total
    transistors and tree depth, and writes every drawn cell's CDL (`build/cdl/busizer.cdl`
    and one file per cell);
-2. `busizer check`: draws every cell and signs each off in parallel (table below),
-   including the characterisation of every clocked cell at every corner, ramp and load;
+2. `busizer check`: draws every cell and signs each off in parallel (table below); for the
+   clocked cells it reads the committed characterisation record (next section) instead of
+   characterising again, refuses an entry that is missing, garbled or stale, and checks the
+   record against fresh runs: every clocked cell's function at tt and ss, and one arc per cell;
 3. `busizer block tests/cases/pnr/bz_demo.v` and `busizer block tests/cases/rtl/add8_pfal.v`:
    place and route the demo block and the 8-bit ripple adder that `busizer synth` made
    of `tests/cases/rtl/add8.v` in OpenROAD, and sign off each merged GDS (`make adder`
    runs the adder from its RTL);
-4. `busizer views --check`: renders every view from what step 2 measured under
-   `build/views/` (`lib/busizer.lef`, `lib/busizer__<pvt>.lib` per corner, `lib/busizer.v`,
-   `datasheets/*.md` + PNGs, `reports/characterisation.md`, `reports/unmet.md`) and fails
-   if the committed ones differ (LEF byte for byte, the rest after the normalisation of
-   `views/consistency.py`), or if a failing measurement is not in the committed unmet
-   list. `make views` rewrites the committed views (commit them after reading the diff).
+4. `busizer views --check`: renders every view from the drawn cells and the committed
+   record under `build/views/` (`lib/busizer.lef`, `lib/busizer__<pvt>.lib` per corner,
+   `lib/busizer.v`, `datasheets/*.md` + PNGs, `reports/characterisation.md`,
+   `reports/unmet.md`) and fails if the committed ones differ (LEF byte for byte, the rest
+   after the normalisation of `views/consistency.py`), or if a failing measurement is not in
+   the committed unmet list. `make views` rewrites the committed views (commit them after
+   reading the diff).
 
 Each step leaves a record under `build/records/` stamped with what made it: the package
 sources, the tool versions (as each tool prints them), the kit files the flow reads and the
 test inputs the library builds from (`tests/cases/pnr`, `tests/cases/rtl`). `make test` runs
 `make library` first and the tests then check those records
-(every harness row, the routed block, the characterisation, the views comparison) instead
+(every harness row, the routed block, the check's runs, the views comparison) instead
 of computing them again; a record made from any other of these fails the test that reads
 it, with one line naming the part that differs (`busizer.records`). So the
-tests fail whenever the main command fails, and nothing is simulated twice. The tests add
+tests fail whenever the main command fails. The tests add
 what the main command does not do: the damaged copies that prove each check can fail,
-one arc per cell re-simulated in a bench of its own, OpenSTA, Yosys and Icarus runs.
+OpenSTA, Yosys and Icarus runs.
 pytest runs one worker per CPU the process may use (`pytest-xdist`, `-n $(JOBS)`).
 Every ngspice run is started by one helper (`signoff.spice.ngspice_batch`) that gives it
 one thread (`set num_threads=1` in its `.spiceinit`: this ngspice otherwise runs two OpenMP
@@ -63,28 +66,88 @@ bits at every corner (`tests/test_spice_models.py`; a legacy device such as
 `.ci/run` runs `make test` and then prints the unmet list as this run rendered it
 (`build/views/reports/unmet.md`), or says that it prints the committed one when the run
 rendered none.
-Measured on a fresh clone on 2 cores (`taskset -c 0,1 bash .ci/run`, `../shared` beside
-it, an empty `HOME`, no pip cache), with one deck per ramp at the ramp / 100 (f55ef89,
-the commit before the bench's tail cycle): **91 min 50 s** in all (1024 passed), of which
-the venv and `busizer check` 78 min (4461 s for the check's 32 rows: every cell's DRC,
-LVS and the whole characterisation, every ordered pair of input vectors in both contexts
-at every ramp, load and corner), the views 297 s and the tests 535 s on two pytest
-workers; a second fresh clone beside it on five cores took 42 min 49 s (check 1946 s).
-The tail cycle adds one period to every deck (65 to 66 for a three-input cell, 17 to 18
-for a two-input one, 5 to 6 for a buf): a few per cent; with it (feee709) a fresh clone
-on six cores took 42 min 34 s (1025 passed, check 1774 s). The commit before, with one deck
-for every ramp at the slowest ramp / 20, took 87 min 40 s on 2 cores of this machine in an
-earlier session. **That is over the 45-minute budget and the 60-minute hard limit on these
-cores**, and open in issue 18; the project's CI, on its own machine, reached the end of
-the views in 1296 s with that commit. What is left is the
-characterisation itself (13 decks of one ramp and load per clocked cell: 5 at tt, 4 at
-ss and at ff; the x2 cells' four load bufs per output pair taking more than half of it), and
-its largest step sets most of that: a deck takes about a hundred points per ramp
-length whatever the ramp (see "Speed of the bench"). On six cores `make library` took
-18 min 19 s before the bench's speed-ups; its check took 1592 s on six workers with
-this bench. The
-check took 1862 s before ngspice was held to one thread: two OpenMP threads per run in a
-pool of one run per core spun against each other.
+
+**CI budget: 30 minutes on 2 cores**, measured on a fresh clone (`taskset -c 0,1 bash
+.ci/run`, `../shared` beside it, an empty `HOME`) by `benchmarks/ci_time.py --write`, which
+keeps each measurement with its commit in `reports/ci_time.csv`; the last one over the
+budget, failed or missing is a row of the unmet list. CI_TIME_FIGURES
+
+### Characterise once, check on every landing
+
+The library's whole characterisation is a release step, not part of every landing:
+
+```sh
+make characterise   # busizer characterise -j $(nproc): rewrites src/busizer/charz_record/
+make views          # renders lib/, datasheets/, reports/ from the record (commit both)
+```
+
+`make characterise` (`charz/library_run.py`) runs every clocked cell (PFAL, conv, sense) at
+every corner, every ramp at tt and the specified ramps elsewhere, the load stage alone and
+with 10 fF more per rail where the load stage works, both contexts, every ordered pair of
+input vectors; the static cells' tables at every corner; and the mixed additivity block at
+tt. One job per cell and corner on a pool of one worker per core, a line per finished job
+and a summary table at the end. It writes the committed record,
+`src/busizer/charz_record/<cell>.json` (one file per cell, and `additivity.json`): the
+measured numbers only, no waveforms and no netlists. Each entry (a cell at a corner)
+carries what made it (`charz/record.py`, `MADE_WITH`): the digest of the cell's drawing
+(the GDS bytes the generator writes) and of the bench's driver and load cell
+(`pfal_buf_1`), the extraction flow's sources and Magic's version, the bench and
+measurement sources, the kit's model files, ngspice's version and the simulation options.
+Extraction is not bit-reproducible, so an entry is keyed on the extraction's inputs, as the
+setup/hold record is. The record runs at `charz.bench.RECORD_ACCURACY`: reltol 1e-4 and a
+largest step of the ramp / 400 (one deck per ramp), where the delays have converged (see
+"Speed of the bench"); `benchmarks/record_convergence.py --write` compares it with a finer
+run (reltol 5e-5, the ramp / 800, extresist's whole network) at every corner and keeps the
+table in `reports/record_convergence.csv`, and every figure more than 1 % apart is a row
+of the unmet list. RECORD_FIGURES
+
+**Why the ff delays at 3.16 ns read higher than a bench of one context.** A bench written
+apart from `charz/` measured the ff Liberty's worst delays 12-56 % lower (pfal_xor2_1
+0.073 / 0.071 ns against 0.105 / 0.097, pfal_buf_1 0.022 against 0.028, pfal_fa_1 SUM
+0.364 against 0.482). Measured on the bench of cfc8c2b (the record's sources): the worst
+delays all come from the bench's context 2, the cell behind two driver stages, where the
+driver's residue was drained and the cell keeps its own on the rail that must now fall
+(ff, -40 C: 0.59-0.61 V on buf, 0.82 V on xor2's Y_N after 00 -> 10, 0.89 V on fa's SUM
+after 000 -> 100); the latch then parts the rails late. Worst rise / fall in ps, context 1
+against context 2: buf 14.9 / 15.6 against 27.9 / 28.9, xor2 69.5 / 65.0 against 104.6 /
+97.3, fa SUM 333 / 483 against 482 / 739. A deck written from scratch (the full kit
+model file, one or two buf stages before the cell) reproduces both contexts within 0.1 ps,
+and the other bench's three figures lie between them. Stages alternate between the two
+cases along a pipeline (a chain of six bufs at ff: 29, 15, 29, 15, 29 ps), so every
+other stage of a block meets the slow one, and the Liberty keeps the worst of both, by
+design. Neither the model file, `.tnom`, initial conditions nor the thresholds (50 % of the
+corner's VDD on PC and on the rail) move these by more than 1.2 %; the ramp / 400 moves them
+by at most 1.4 % from the ramp / 100. At 10 ns the residue has drained in both contexts
+(buf 14.8 ps in each). No change was made: the figures are the cells' own.
+
+`busizer check` (so `make library` and CI) never runs that table again. It:
+
+- refuses the record where an entry is missing or garbled (a truncated file, a value that
+  is not a number, a ramp, load, context or ordered pair of vectors missing) or stale (any
+  part of `MADE_WITH` that differs from what this checkout, `PATH` and kit would use): one
+  line that names the cell, the corner and the part, and says to run `make characterise`;
+- checks every clocked cell's function against its Verilog model at **tt and ss**, at the
+  fastest specified ramp (3.16 ns), with the load stage, over every ordered pair of input
+  vectors in both contexts (`spotcheck.py`): the verdict must be the record's, a pass where
+  it passes and a failure where it fails (pfal_fa_1 at tt and ss, pfal_xor3_1 at ss, each a
+  row of the unmet list that the Liberty cuts);
+- re-simulates **one arc per cell** and compares it with the record's figure there within
+  10 %: the first output's worst rise delay (`cell_rise`, PC to the true rail; A to Q for
+  sense_1) at tt, at the first point of the cell's tt tables, the load stage alone: 3.16 ns
+  for every clocked cell but pfal_fa_1, whose tt tables start at 10 ns; and inv_1, buf_1 and
+  buf_4's rise delay at 0.2 ns input slew and 10 fF;
+- runs these at `charz.bench.FAST_ACCURACY` (reltol 2e-4, the ramp / 100), about three
+  times faster than the record's: a verdict or an arc that moves between the two fails.
+
+Every view is rendered from the record: the Liberty files, the Verilog specify blocks, the
+datasheets, `reports/characterisation.md` and the unmet list (the additivity figure sets the
+record's block beside the Liberty just rendered). The datasheets' waveform pictures are
+drawn from the check's tt run when the build has one. `tests/test_charz_record.py` compares
+the record's keys with cells x corners x ramps x loads x contexts and every entry's
+sequence with every ordered pair of its vectors, and plants the damaged copies: a value
+doubled at the re-simulated arc's point, an entry made from another drawing (one shape
+moved by 5 nm), a cell or a corner missing, a truncated file and values that are not
+numbers.
 
 `make release` (after `make library`) tags `v<version>` and packs LEF, the Liberty files,
 Verilog, CDL, GDS and the datasheets into `build/release/busizer-<version>.tar.gz`; it
@@ -189,9 +252,11 @@ busizer check [CELL..]  # draw the cells and run every sign-off check (-j N work
 busizer block FILE.v    # place, route and sign off a block of busizer cells
 busizer synth RTL.v --top TOP -o OUT.v   # combinational RTL -> balanced dual-rail PFAL netlist
 busizer balance OUT.v   # prove a PFAL netlist phase-balanced (the checker synth runs itself)
-busizer views           # characterise (unless `check` just did) and write lib/, datasheets/,
-                        # reports/ (--check: under build/views, compared with the committed;
-                        # --render-only: reuse build/charz as it is)
+busizer characterise [CELL..]  # the whole characterisation, written into the committed
+                        # record src/busizer/charz_record/ (-j N; `make characterise`)
+busizer views           # render lib/, datasheets/, reports/ from the drawn cells and the record
+                        # (--check: under build/views, compared with the committed;
+                        # --render-only: without checking that the record is fresh)
 busizer release         # tag and pack a release; refused while reports/unmet.md has a row
 busizer size [CELL..]   # the sizing loop: widths searched on post-layout energy, settling
                         # and area (-j N, --max-points N, --write-record; see below)
@@ -206,11 +271,12 @@ busizer constraints [CELL..]  # search setup/hold of the clocked cells against P
 | Magic DRC | Magic 8.3, `sky130A.magicrc`, style `drc(full)`, counted with `drc listall why` on the flattened cell, placed between two `tap` cells in an R0 row and an MX row | 0 errors |
 | KLayout DRC | the kit's `sky130A_mr.drc` with `feol beol offgrid seal floating_met` all on, plus the kit's pin-label deck; report databases parsed | 0 items |
 | LVS | Magic extraction of the lone cell, netgen with `sky130A_setup.tcl` against the CDL written from the algebra / the static netlist (never from the layout) | "Circuits match uniquely." and no bad nets/elements/properties in the JSON |
-| extracted sim | the same Magic extraction with coupling capacitance and `extresist`, each node's capacitance counted once (see Deviations); static cells: a transient at tt and ss; clocked cells (PFAL, conv, sense): the library characterisation, every vector at every ramp, both load points, every corner | static cells rail to rail; clocked cells `pass`, or `unmet N` when N promised points fail and are rows of the unmet list; `FAIL` when a corner has no working specified ramp |
+| extracted sim | the same Magic extraction with coupling capacitance and `extresist`, each node's capacitance counted once (see Deviations); static cells: a transient at tt and ss, and one arc against the record; clocked cells (PFAL, conv, sense): the function at tt and ss, every ordered pair of vectors, both contexts, and one arc, against the committed record | the record fresh and its verdicts and arc matched; static cells rail to rail; clocked cells `pass`, or `unmet N` when N promised points of the record fail and are rows of the unmet list; `FAIL` when a corner has no working specified ramp |
 | not a kit cell | KLayout XOR of diff, poly, li1, met1 against every `sky130_fd_sc_hd` cell of the same width, in four orientations | no equal cell |
 
 plus one row for the abutment array (every cell beside every other and itself in R0, MX
-and MY, between taps) in both DRC decks. Each check has a damaged-copy test that proves
+and MY, between taps) in both DRC decks, and one for the characterisation record as a whole
+(the additivity block's entry). Each check has a damaged-copy test that proves
 it can fail (a spacing cut, a removed contact, swapped gate inputs, a LEF pin moved off
 its shape, a wrong phase in the routed block).
 
@@ -444,8 +510,9 @@ whose driver ends on another phase needs its own offset, which synth does not ta
 
 ## Power clock and characterisation
 
-`busizer check` runs it for the library; `python -m busizer.charz [--cells ..] [--corners
-tt ss ff]` (`charz/`) runs it alone. It simulates each
+`busizer characterise` (`make characterise`) runs it for the library and writes the
+committed record; `busizer check` runs its function and arc checks against that record (see
+"Characterise once, check on every landing"). It simulates each
 extracted cell (Magic R+C) in ngspice under a trapezoidal four-phase power clock:
 evaluate, hold, recover and wait each one ramp long (period = 4 × ramp), phases a quarter
 period apart, so a stage evaluates exactly while its driver holds. Each output pair loads
@@ -502,8 +569,9 @@ it with 10 fF more on every output rail (the Liberty's second load point), at th
 ramps where the load stage alone works (a ramp the load stage fails is cut from the
 Liberty whatever a heavier load does). It also records PC-to-output delays and
 transitions, PC's capacitance and the setup/hold margins its own stimulus kept (the Liberty
-takes the searched ones instead, see Views). Results go to `build/charz/*.json` for the
-Liberty writer; `reports/characterisation.md` is the committed summary.
+takes the searched ones instead, see Views). Results go to the committed record
+(`src/busizer/charz_record/`) for the Liberty writer; `reports/characterisation.md` is the
+committed summary.
 
 **Does the Liberty's energy add up over a block?** (`charz/additivity.py`, run by `busizer
 views` on the Liberty it renders; `tests/test_additivity.py`). A mixed block — xor2_1,
@@ -589,7 +657,9 @@ reltol 2e-4, resistors under 10 ohm shorted, the ramp / 100
 Every dissipation is within 0.11 % of the slow way, with the same violations; the delays
 of three cells within 0.36 %, but **pfal_buf_1's fall delay at 10 ns is 1.10 % off
 (0.0543 against 0.0537 ns: 0.6 ps) and pfal_maj3_1's 1.16 % (0.3723 against 0.3767 ns)**,
-past the 1 % that issue 18 allows: open. The step sets it. A latch that resolves from two
+past the 1 %: that is why the committed record runs at the slow way's step and tolerance
+(`RECORD_ACCURACY`, the ramp / 400 and reltol 1e-4) and only `busizer check`'s function
+and arc runs at these (`FAST_ACCURACY`), within 10 % of the record's figure by design. The step sets it. A latch that resolves from two
 rails rising together grows its difference with a time constant of tens of picoseconds,
 and a coarser step makes it resolve early: pfal_maj3_1's fall delay at 10 ns, every other
 setting the library's, reads 0.3723 ns with the largest step at 100 ps (the ramp / 100),
@@ -598,7 +668,8 @@ setting the library's, reads 0.3723 ns with the largest step at 100 ps (the ramp
 double those decks' points (pfal_maj3_1's 10 ns deck: 31,062 points at 100 ps, 55,026 at
 50 ps, 83,815 at 32 ps), about 40 % more characterisation in all; forcing small steps
 only inside the cell's evaluate (a sine on an isolated node, gated there: 45,732 points,
--0.29 %) saves a little of that. Neither is in, for the CI budget below. The earlier
+-0.29 %) saves a little of that. The record takes the ramp / 400 instead (no CI budget
+on `make characterise`). The earlier
 trials, one deck for all ramps: 3e-4 moved a delay by 2.0 % (pfal_and2_2) and chgtol
 1e-16 with 2e-4 one by 3.2 % (pfal_buf_1); shorting up to 100 ohm moved pfal_xor2_1's
 rise delay by 1.2 %; Gear integration took 26 % more points (pfal_xor2_1); device bypass,
@@ -896,17 +967,23 @@ simulated cells; nothing there is typed by hand.
 ```
 src/busizer/     algebra, expr, slx, trees, pfal, evaluate, cdl, cells: the algebra to CDL
                  names.py: busizer__<cell>_<drive>; records.py: what make library measured
-                 rules.py, template.py, layout/: design-rule table, template, generator
-                 signoff/: Magic, KLayout, netgen, ngspice drivers; harness.py: busizer check
-                 charz/: four-phase characterisation, PVT corners; views/: LEF, Liberty,
+                 rules.py, corners.py, template.py, layout/: design-rule table, the PVT
+                 corners, template, generator
+                 signoff/: Magic, KLayout, netgen, ngspice drivers; harness.py: busizer check;
+                 spotcheck.py: its function and arc runs against the record
+                 charz/: four-phase characterisation (library_run.py: make characterise;
+                 record.py: the committed record); views/: LEF, Liberty,
                  Verilog, datasheets, consistency, unmet list, release, node
                  capacitance; sizeloop/: busizer size; pnr/: OpenROAD
                  flow; synth/: RTL to balanced PFAL netlists and the balance checker;
                  hd_compare.py
+src/busizer/charz_record/  the committed characterisation record, one JSON file per cell
+                 (written by make characterise, never by hand)
 lib/             committed LEF, Liberty per corner, Verilog (rendered, never hand-edited)
 datasheets/      one page per cell, with layout and waveform PNGs
 reports/         short committed reports (area.md, characterisation.md, unmet.md,
-                 capacitance.md; sizing/: the loop's CSV, PNG and summary per cell)
+                 capacitance.md, record_convergence.csv, ci_time.csv; sizing/: the loop's
+                 CSV, PNG and summary per cell)
 benchmarks/      speed figures that print their numbers (not tests)
 tests/           pytest; tests/cases/ inputs we wrote (the papers' V4 tables as CSV,
                  block and STA netlists, RTL for synth with its benches), tests/fixtures/ files taken from elsewhere
