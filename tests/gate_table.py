@@ -540,7 +540,8 @@ GATES += [
     Gate("busizer check: one arc per clocked cell within 10 % of the record", "busizer.spotcheck:RESIM_TOL",
          "|check - record| <= 10 % of the record's figure, at the first point the tt Liberty tables",
          inside=tuple(_R + f"test_an_arc_just_inside_the_tolerance_passes[{i}]" for i in ("minus9.99", "plus9.99"))
-         + (_R + "test_the_arc_moves_to_the_first_ramp_the_record_tables",),
+         + (_R + "test_the_arc_moves_to_the_first_ramp_the_record_tables",
+            _R + "test_the_arc_stays_at_the_fastest_ramp_when_a_slower_one_fails"),
          outside=tuple(_R + f"test_an_arc_just_past_the_tolerance_fails[{i}]"
                        for i in ("minus10.01", "plus10.01", "doubled", "halved"))
          + (_R + "test_a_doubled_table_value_at_the_arc_point_is_caught",
@@ -559,8 +560,9 @@ GATES += [
     Gate("unmet: CI time on a fresh clone on two cores", "busizer.views.unmet:CI_BUDGET_S",
          "the last measured run: 2 cores, exit 0, <= 1800 s",
          inside=tuple(_U + f"test_ci_time_within_the_budget_is_no_row[{i}]" for i in ("at", "under", "fast"))
-         + (_U + "test_only_the_last_ci_run_counts",),
+         + (_U + "test_only_the_last_ci_run_counts[over_then_under]",),
          outside=(_U + "test_ci_time_past_the_budget_is_a_row", _U + "test_no_ci_measurement_is_a_row",
+                  _U + "test_only_the_last_ci_run_counts[under_then_over]",
                   _U + "test_a_garbled_ci_time_is_one_line")
          + tuple(_U + f"test_a_failed_ci_run_or_one_on_other_cores_is_a_row[{i}]" for i in ("failed", "more_cores"))),
     Gate("unmet: the record's figures against a finer run", "busizer.views.unmet:CONVERGENCE_LIMIT",
@@ -570,4 +572,11 @@ GATES += [
          outside=tuple(_U + f"test_a_figure_past_1_percent_of_the_finer_run_is_a_row[{i}]" for i in ("plus", "minus"))
          + (_U + "test_a_convergence_table_of_another_record_is_a_row", _U + "test_no_convergence_table_is_a_row")
          + tuple(_U + f"test_a_garbled_convergence_table_is_one_line[{i}]" for i in ("change", "corner", "head"))),
+]
+
+GATES += [
+    Gate("make characterise: what made the record is the same before and after the run", "busizer.charz.library_run:run",
+         "record.made_with of every cell equal at the start and the end of the run, else nothing is written",
+         inside=(_R + "test_characterise_writes_what_it_measured",),
+         outside=(_R + "test_characterise_writes_nothing_when_a_source_changes_during_the_run",)),
 ]

@@ -391,3 +391,63 @@ def test_the_corners_live_on_the_ground_floor():
     assert clock.PVT is corners.PVT and clock.pvt is corners.pvt
     assert not [m for m in _imports("signoff/spice.py") if m.startswith("busizer.charz")]
     assert not [m for m in _imports("corners.py") if m.startswith("busizer.")]
+
+
+# ---------------------------------------------------------------- make characterise
+
+def _no_extraction(cell):
+    return cell
+
+
+def _recorded_results(cell, corner, *a, **kw):
+    return record.results(cell, corner, _COMMITTED)
+
+
+_COMMITTED = record.RECORD_DIR
+
+
+def _fake_run(monkeypatch, tmp_path, made_with):
+    """library_run with its simulations replaced by the committed record's
+    results (a test of the writer and its refusal, not of the bench; the
+    pool's workers are forked, so they see these replacements)."""
+    from busizer.charz import library_run, netlists
+    from busizer.layout import cells as layout_cells
+    real = {c: {k: record.results(c, k) for k in CORNERS} for c in ("pfal_buf_1",)}
+    monkeypatch.setattr(library_run, "characterise", _recorded_results)
+    monkeypatch.setattr(netlists, "extracted_netlist", _no_extraction)
+    monkeypatch.setattr(layout_cells, "warm", lambda cells=None: None)
+    monkeypatch.setattr(record, "made_with", made_with)
+    out = tmp_path / "charz_record"
+    monkeypatch.setattr(record, "RECORD_DIR", out)
+    return library_run, out, real
+
+
+def test_characterise_writes_what_it_measured(tmp_path, monkeypatch):
+    mw = record.read("pfal_buf_1")["corners"]["tt"]["made_with"]
+    library_run, out, real = _fake_run(monkeypatch, tmp_path, lambda cell, kind="clocked", drawing=None: mw)
+    assert library_run.run(["pfal_buf_1"], jobs=1, additivity=False) == 0
+    for k in CORNERS:
+        got = record.results("pfal_buf_1", k, out)
+        assert [r.energy_fj for r in got] == [r.energy_fj for r in real["pfal_buf_1"][k]]
+        assert record.read("pfal_buf_1", out)["corners"][k]["made_with"] == mw
+
+
+def test_characterise_writes_nothing_when_a_source_changes_during_the_run(tmp_path, monkeypatch):
+    n = {"calls": 0}
+
+    def made_with(cell, kind="clocked", drawing=None):
+        n["calls"] += 1
+        return {"bench": f"digest {n['calls']}"}
+    library_run, out, _ = _fake_run(monkeypatch, tmp_path, made_with)
+    with pytest.raises(BusizerError, match=r"pfal_buf_1: bench and measurement sources differ while it was "
+                                           r"characterised: nothing written"):
+        library_run.run(["pfal_buf_1"], jobs=1, additivity=False)
+    assert not list(out.glob("*")) if out.exists() else True
+
+
+def test_the_arc_stays_at_the_fastest_ramp_when_a_slower_one_fails():
+    """arc_point in the other order: 3.16 ns works and 10 ns does not."""
+    tt = [_res(True, 0.1), _res(False, 0.3, ramp_ns=10.0)]
+    assert spotcheck.arc_point(tt) == spotcheck.FUNCTION_RAMP
+    assert spotcheck.arc_point(list(reversed(tt))) == spotcheck.FUNCTION_RAMP
+    assert spotcheck.jobs_for("pfal_xor2_1", tt) == [("tt", spotcheck.FUNCTION_RAMP), ("ss", spotcheck.FUNCTION_RAMP)]

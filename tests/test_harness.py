@@ -24,7 +24,8 @@ def test_every_cell_is_clean(rows):
 
 def test_every_check_ran(rows):
     cells = [r for r in rows if not r["cell"].startswith("(")]
-    assert all(r["magic"] == "0" and r["klayout"] == "0" for r in rows)
+    assert all(r["magic"] == "0" and r["klayout"] == "0" for r in rows if r["cell"] != harness.RECORD_ROW)
+    assert rows[-1]["cell"] == harness.RECORD_ROW and rows[-1]["sim"] == "pass"
     assert all(r["nokit"] == "pass" for r in cells)
     # LVS on every cell that has devices; "n/a" only for tap and fillers
     assert {r["cell"] for r in cells if r["lvs"] == "n/a"} <= {"tap_1", "fill_1", "fill_2", "fill_4"}

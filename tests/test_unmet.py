@@ -615,9 +615,11 @@ def test_ci_time_past_the_budget_is_a_row(tmp_path):
     assert len(rows) == 1 and "30.0 min on 2 cores at abc1234" in rows[0].measured
 
 
-def test_only_the_last_ci_run_counts(tmp_path):
-    older = "old0000,2,4000,0,1000 passed,2026-12-01\n"
-    assert unmet.ci_time_rows(_ci(tmp_path, "1700", extra=older)) == []
+@pytest.mark.parametrize("older, last, rows", [("4000", "1700", 0), ("1700", "4000", 1)], ids=["over_then_under",
+                                                                                             "under_then_over"])
+def test_only_the_last_ci_run_counts(tmp_path, older, last, rows):
+    line = f"old0000,2,{older},0,1000 passed,2026-12-01\n"
+    assert len(unmet.ci_time_rows(_ci(tmp_path, last, extra=line))) == rows
 
 
 @pytest.mark.parametrize("kw", [{"exit_": "1"}, {"cores": "6"}], ids=["failed", "more_cores"])

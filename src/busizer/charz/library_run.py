@@ -42,6 +42,12 @@ def ramps_at(corner: str) -> tuple:
     return RAMPS if corner == "tt" else tuple(r for r in RAMPS if r >= SPECIFIED_RAMPS[0] * 0.999)
 
 
+def _extract(cell: str) -> str:
+    from .netlists import extracted_netlist
+    extracted_netlist(cell)
+    return cell
+
+
 def _clocked_job(cell: str, corner: str):
     t0, c0 = time.monotonic(), _cpu()
     res = characterise(cell, corner, ramps_at(corner), loads=LOADS_FF, log=None, accuracy=RECORD_ACCURACY)
@@ -65,7 +71,6 @@ def _block_job(ramp: float):
 def run(cells=None, jobs: int | None = None, additivity: bool = True) -> int:
     """Characterise `cells` (default: every cell the record holds) and write
     their files of the record; 0 when every file was written."""
-    from .netlists import extracted_netlist
     from .static import STATIC_CHARZ_CELLS
     from ..layout.cells import warm
     everything = record.library_cells()
@@ -85,8 +90,8 @@ def run(cells=None, jobs: int | None = None, additivity: bool = True) -> int:
     mp = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(jobs, mp_context=mp, initializer=_pin_worker,
                              initargs=(_cpu_queue(mp, jobs),)) as ex:
-        for p in ex.map(extracted_netlist, drawn):
-            print(f"[characterise] extracted {p.name}", flush=True)
+        for c in ex.map(_extract, drawn):
+            print(f"[characterise] extracted {c}", flush=True)
     before = {c: record.made_with(c, "clocked") for c in clocked}
     before |= {c: record.made_with(c, "static") for c in statics}
     if block:

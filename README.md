@@ -99,7 +99,15 @@ largest step of the ramp / 400 (one deck per ramp), where the delays have conver
 "Speed of the bench"); `benchmarks/record_convergence.py --write` compares it with a finer
 run (reltol 5e-5, the ramp / 800, extresist's whole network) at every corner and keeps the
 table in `reports/record_convergence.csv`, and every figure more than 1 % apart is a row
-of the unmet list. RECORD_FIGURES
+of the unmet list. The committed record (6143854) was made by `busizer characterise -j 6`
+on the bench sources of cfc8c2b: 3311 s wall on six workers, 19,426 CPU-seconds (the same
+table took about 6,900 at the ramp / 100 and reltol 2e-4). `benchmarks/record_convergence.py
+-j 2 --write` on it (c28d8ac): 174 figures (every worst delay and transition and the
+dissipation of pfal_fa_1, pfal_xor2_1, pfal_buf_1, pfal_and2_2 and pfal_maj3_1 at tt, ss and
+ff, 3.16 and 10 ns, the load stage), largest change 0.79 % (pfal_buf_1's rise delay at ff
+and 10 ns, 14.75 against 14.87 ps), none past 1 %, the same verdicts; the finer decks took
+11-398 CPU-seconds each. On the same run `busizer check`'s arcs (at the fast accuracy)
+read within 0.44 % of the record's (pfal_maj3_2), every function verdict the record's.
 
 **Why the ff delays at 3.16 ns read higher than a bench of one context.** A bench written
 apart from `charz/` measured the ff Liberty's worst delays 12-56 % lower (pfal_xor2_1
