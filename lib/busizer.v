@@ -337,10 +337,10 @@ module busizer__pfal_xor2_1 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.218, 0.218);
-    (negedge PC => (Y +: 1'b0)) = (0.218, 0.218);
-    (posedge PC => (Y_N +: 1'b1)) = (0.218, 0.218);
-    (negedge PC => (Y_N +: 1'b0)) = (0.218, 0.218);
+    (posedge PC => (Y +: 1'b1)) = (0.217, 0.217);
+    (negedge PC => (Y +: 1'b0)) = (0.217, 0.217);
+    (posedge PC => (Y_N +: 1'b1)) = (0.217, 0.217);
+    (negedge PC => (Y_N +: 1'b0)) = (0.217, 0.217);
     $setup(A, posedge PC, 0.508);
     $hold(posedge PC, A, 1.299);
     $setup(A_N, posedge PC, 0.508);
@@ -456,10 +456,10 @@ module busizer__pfal_maj3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.744, 0.744);
-    (negedge PC => (Y +: 1'b0)) = (0.744, 0.744);
-    (posedge PC => (Y_N +: 1'b1)) = (0.744, 0.744);
-    (negedge PC => (Y_N +: 1'b0)) = (0.744, 0.744);
+    (posedge PC => (Y +: 1'b1)) = (0.746, 0.746);
+    (negedge PC => (Y +: 1'b0)) = (0.746, 0.746);
+    (posedge PC => (Y_N +: 1'b1)) = (0.746, 0.746);
+    (negedge PC => (Y_N +: 1'b0)) = (0.746, 0.746);
     $setup(A, posedge PC, 1.15);
     $hold(posedge PC, A, 1.743);
     $setup(A_N, posedge PC, 1.15);
@@ -497,10 +497,10 @@ module busizer__pfal_xor3_1 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.618, 0.618);
-    (negedge PC => (Y +: 1'b0)) = (0.618, 0.618);
-    (posedge PC => (Y_N +: 1'b1)) = (0.618, 0.618);
-    (negedge PC => (Y_N +: 1'b0)) = (0.618, 0.618);
+    (posedge PC => (Y +: 1'b1)) = (0.619, 0.619);
+    (negedge PC => (Y +: 1'b0)) = (0.619, 0.619);
+    (posedge PC => (Y_N +: 1'b1)) = (0.619, 0.619);
+    (negedge PC => (Y_N +: 1'b0)) = (0.619, 0.619);
     $setup(A, posedge PC, 1.051);
     $hold(posedge PC, A, 1.644);
     $setup(A_N, posedge PC, 1.051);
@@ -542,14 +542,14 @@ module busizer__pfal_fa_1 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.96, 0.96);
-    (negedge PC => (SUM +: 1'b0)) = (0.96, 0.96);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.96, 0.96);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.96, 0.96);
-    (posedge PC => (COUT +: 1'b1)) = (0.96, 0.96);
-    (negedge PC => (COUT +: 1'b0)) = (0.96, 0.96);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.96, 0.96);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.96, 0.96);
+    (posedge PC => (SUM +: 1'b1)) = (0.962, 0.962);
+    (negedge PC => (SUM +: 1'b0)) = (0.962, 0.962);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.962, 0.962);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.962, 0.962);
+    (posedge PC => (COUT +: 1'b1)) = (0.962, 0.962);
+    (negedge PC => (COUT +: 1'b0)) = (0.962, 0.962);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.962, 0.962);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.962, 0.962);
     $setup(A, posedge PC, 7.075);
     $hold(posedge PC, A, 4.731);
     $setup(A_N, posedge PC, 7.075);
@@ -755,10 +755,10 @@ module busizer__pfal_xor2_2 (A, A_N, B, B_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.214, 0.214);
-    (negedge PC => (Y +: 1'b0)) = (0.214, 0.214);
-    (posedge PC => (Y_N +: 1'b1)) = (0.214, 0.214);
-    (negedge PC => (Y_N +: 1'b0)) = (0.214, 0.214);
+    (posedge PC => (Y +: 1'b1)) = (0.213, 0.213);
+    (negedge PC => (Y +: 1'b0)) = (0.213, 0.213);
+    (posedge PC => (Y_N +: 1'b1)) = (0.213, 0.213);
+    (negedge PC => (Y_N +: 1'b0)) = (0.213, 0.213);
     $setup(A, posedge PC, 0.211);
     $hold(posedge PC, A, 0.607);
     $setup(A_N, posedge PC, 0.211);
@@ -792,10 +792,10 @@ module busizer__pfal_mux2_2 (A0, A0_N, A1, A1_N, S, S_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.204, 0.204);
-    (negedge PC => (Y +: 1'b0)) = (0.204, 0.204);
-    (posedge PC => (Y_N +: 1'b1)) = (0.204, 0.204);
-    (negedge PC => (Y_N +: 1'b0)) = (0.204, 0.204);
+    (posedge PC => (Y +: 1'b1)) = (0.203, 0.203);
+    (negedge PC => (Y +: 1'b0)) = (0.203, 0.203);
+    (posedge PC => (Y_N +: 1'b1)) = (0.203, 0.203);
+    (negedge PC => (Y_N +: 1'b0)) = (0.203, 0.203);
     $setup(A0, posedge PC, 0.261);
     $hold(posedge PC, A0, 0.755);
     $setup(A0_N, posedge PC, 0.261);
@@ -833,10 +833,10 @@ module busizer__pfal_ao21_2 (A1, A1_N, A2, A2_N, B1, B1_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.304, 0.304);
-    (negedge PC => (Y +: 1'b0)) = (0.304, 0.304);
-    (posedge PC => (Y_N +: 1'b1)) = (0.304, 0.304);
-    (negedge PC => (Y_N +: 1'b0)) = (0.304, 0.304);
+    (posedge PC => (Y +: 1'b1)) = (0.305, 0.305);
+    (negedge PC => (Y +: 1'b0)) = (0.305, 0.305);
+    (posedge PC => (Y_N +: 1'b1)) = (0.305, 0.305);
+    (negedge PC => (Y_N +: 1'b0)) = (0.305, 0.305);
     $setup(A1, posedge PC, 0.162);
     $hold(posedge PC, A1, 0.755);
     $setup(A1_N, posedge PC, 0.162);
@@ -874,10 +874,10 @@ module busizer__pfal_maj3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.425, 0.425);
-    (negedge PC => (Y +: 1'b0)) = (0.425, 0.425);
-    (posedge PC => (Y_N +: 1'b1)) = (0.425, 0.425);
-    (negedge PC => (Y_N +: 1'b0)) = (0.425, 0.425);
+    (posedge PC => (Y +: 1'b1)) = (0.427, 0.427);
+    (negedge PC => (Y +: 1'b0)) = (0.427, 0.427);
+    (posedge PC => (Y_N +: 1'b1)) = (0.427, 0.427);
+    (negedge PC => (Y_N +: 1'b0)) = (0.427, 0.427);
     $setup(A, posedge PC, 0.36);
     $hold(posedge PC, A, 1.051);
     $setup(A_N, posedge PC, 0.36);
@@ -915,10 +915,10 @@ module busizer__pfal_xor3_2 (A, A_N, B, B_N, C, C_N, Y, Y_N, PC
   assign Y = PC & Y_q;
   assign Y_N = PC & ~Y_q;
   specify
-    (posedge PC => (Y +: 1'b1)) = (0.773, 0.773);
-    (negedge PC => (Y +: 1'b0)) = (0.773, 0.773);
-    (posedge PC => (Y_N +: 1'b1)) = (0.773, 0.773);
-    (negedge PC => (Y_N +: 1'b0)) = (0.773, 0.773);
+    (posedge PC => (Y +: 1'b1)) = (0.776, 0.776);
+    (negedge PC => (Y +: 1'b0)) = (0.776, 0.776);
+    (posedge PC => (Y_N +: 1'b1)) = (0.776, 0.776);
+    (negedge PC => (Y_N +: 1'b0)) = (0.776, 0.776);
     $setup(A, posedge PC, 0.903);
     $hold(posedge PC, A, 1.2);
     $setup(A_N, posedge PC, 0.903);
@@ -960,14 +960,14 @@ module busizer__pfal_fa_2 (A, A_N, B, B_N, CIN, CIN_N, SUM, SUM_N, COUT, COUT_N,
   assign COUT = PC & COUT_q;
   assign COUT_N = PC & ~COUT_q;
   specify
-    (posedge PC => (SUM +: 1'b1)) = (0.591, 0.591);
-    (negedge PC => (SUM +: 1'b0)) = (0.591, 0.591);
-    (posedge PC => (SUM_N +: 1'b1)) = (0.591, 0.591);
-    (negedge PC => (SUM_N +: 1'b0)) = (0.591, 0.591);
-    (posedge PC => (COUT +: 1'b1)) = (0.591, 0.591);
-    (negedge PC => (COUT +: 1'b0)) = (0.591, 0.591);
-    (posedge PC => (COUT_N +: 1'b1)) = (0.591, 0.591);
-    (negedge PC => (COUT_N +: 1'b0)) = (0.591, 0.591);
+    (posedge PC => (SUM +: 1'b1)) = (0.592, 0.592);
+    (negedge PC => (SUM +: 1'b0)) = (0.592, 0.592);
+    (posedge PC => (SUM_N +: 1'b1)) = (0.592, 0.592);
+    (negedge PC => (SUM_N +: 1'b0)) = (0.592, 0.592);
+    (posedge PC => (COUT +: 1'b1)) = (0.592, 0.592);
+    (negedge PC => (COUT +: 1'b0)) = (0.592, 0.592);
+    (posedge PC => (COUT_N +: 1'b1)) = (0.592, 0.592);
+    (negedge PC => (COUT_N +: 1'b0)) = (0.592, 0.592);
     $setup(A, posedge PC, 0.508);
     $hold(posedge PC, A, 1.2);
     $setup(A_N, posedge PC, 0.508);

@@ -28,12 +28,12 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 4.65 | – | 0.97 | 1.80 | 0.034 | 0.501 | pass |
-| tt_025C_1v80 | 3.16 | 3.45 | 5.73 | 2.95 | 1.80 | 0.038 | 0.501 | pass |
-| tt_025C_1v80 | 10 | 3.48 | 4.22 | 9.22 | 1.80 | 0.034 | 0.501 | pass |
-| ss_100C_1v60 | 3.16 | 3.09 | 5.94 | 2.98 | 1.60 | 0.098 | 2.990 | pass |
-| ss_100C_1v60 | 10 | 2.66 | 3.63 | 9.24 | 1.60 | 0.121 | 2.990 | pass |
-| ff_n40C_1v95 | 3.16 | 3.91 | 5.77 | 2.94 | 1.95 | 0.017 | 0.119 | pass |
-| ff_n40C_1v95 | 10 | 4.99 | 5.58 | 9.20 | 1.95 | 0.017 | 0.119 | pass |
+| tt_025C_1v80 | 3.16 | 3.44 | 5.73 | 2.95 | 1.80 | 0.038 | 0.501 | pass |
+| tt_025C_1v80 | 10 | 3.47 | 4.21 | 9.22 | 1.80 | 0.034 | 0.501 | pass |
+| ss_100C_1v60 | 3.16 | 3.08 | 5.94 | 2.98 | 1.60 | 0.099 | 2.990 | pass |
+| ss_100C_1v60 | 10 | 2.65 | 3.62 | 9.24 | 1.60 | 0.121 | 2.990 | pass |
+| ff_n40C_1v95 | 3.16 | 3.90 | 5.76 | 2.94 | 1.95 | 0.017 | 0.119 | pass |
+| ff_n40C_1v95 | 10 | 4.98 | 5.57 | 9.20 | 1.95 | 0.017 | 0.119 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

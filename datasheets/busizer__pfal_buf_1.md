@@ -34,7 +34,7 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 | ss_100C_1v60 | 3.16 | 2.19 | 9.47 | 2.96 | 1.60 | 0.106 | 1.913 | pass |
 | ss_100C_1v60 | 10 | 1.45 | 5.62 | 9.20 | 1.60 | 0.143 | 1.913 | pass |
 | ff_n40C_1v95 | 3.16 | 2.44 | 9.65 | 2.93 | 1.95 | 0.029 | 0.076 | pass |
-| ff_n40C_1v95 | 10 | 1.93 | 7.24 | 9.16 | 1.95 | 0.015 | 0.076 | pass |
+| ff_n40C_1v95 | 10 | 1.93 | 7.25 | 9.16 | 1.95 | 0.015 | 0.076 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -28,13 +28,13 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 8.27 | – | 0.98 | 1.81 | 0.031 | 0.812 | pass |
+| tt_025C_1v80 | 1 (not specified) | 8.26 | – | 0.98 | 1.81 | 0.031 | 0.812 | pass |
 | tt_025C_1v80 | 3.16 | 5.04 | 11.14 | 2.95 | 1.80 | 0.038 | 0.812 | pass |
-| tt_025C_1v80 | 10 | 3.60 | 7.80 | 9.19 | 1.80 | 0.044 | 0.812 | pass |
+| tt_025C_1v80 | 10 | 3.60 | 7.81 | 9.19 | 1.80 | 0.044 | 0.812 | pass |
 | ss_100C_1v60 | 3.16 | 4.73 | 10.71 | 2.97 | 1.60 | 0.086 | 4.648 | pass |
 | ss_100C_1v60 | 10 | 3.07 | 6.72 | 9.21 | 1.60 | 0.111 | 4.648 | pass |
 | ff_n40C_1v95 | 3.16 | 5.25 | 11.69 | 2.94 | 1.95 | 0.026 | 0.193 | pass |
-| ff_n40C_1v95 | 10 | 3.99 | 8.71 | 9.18 | 1.95 | 0.016 | 0.193 | pass |
+| ff_n40C_1v95 | 10 | 4.00 | 8.72 | 9.18 | 1.95 | 0.016 | 0.193 | pass |
 
 Vectors: 2. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -40,13 +40,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 33.11 | – | 1.40 | -1.78 | 0.519 | 0.684 | FAIL |
-| tt_025C_1v80 | 3.16 | 25.40 | – | 3.32 | -1.79 | 1.380 | 0.684 | FAIL |
-| tt_025C_1v80 | 10 | 18.90 | 27.64 | 9.17 | 1.80 | 0.960 | 0.684 | pass |
+| tt_025C_1v80 | 1 (not specified) | 33.10 | – | 1.40 | -1.78 | 0.518 | 0.684 | FAIL |
+| tt_025C_1v80 | 3.16 | 25.40 | – | 3.32 | -1.79 | 1.381 | 0.684 | FAIL |
+| tt_025C_1v80 | 10 | 18.90 | 27.64 | 9.17 | 1.80 | 0.962 | 0.684 | pass |
 | ss_100C_1v60 | 3.16 | 23.39 | – | 3.54 | -1.60 | 1.254 | 3.990 | FAIL |
-| ss_100C_1v60 | 10 | 14.42 | 24.56 | 9.36 | 1.60 | 3.210 | 3.990 | pass |
-| ff_n40C_1v95 | 3.16 | 26.17 | 41.14 | 2.93 | 1.95 | 0.739 | 0.207 | pass |
-| ff_n40C_1v95 | 10 | 25.68 | 33.35 | 9.16 | 1.95 | 0.348 | 0.207 | pass |
+| ss_100C_1v60 | 10 | 14.42 | 24.56 | 9.36 | 1.60 | 3.214 | 3.990 | pass |
+| ff_n40C_1v95 | 3.16 | 26.18 | 41.14 | 2.93 | 1.95 | 0.740 | 0.207 | pass |
+| ff_n40C_1v95 | 10 | 25.71 | 33.36 | 9.16 | 1.95 | 0.349 | 0.207 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -64,7 +64,7 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__fa_1, kit, activity 0.5 | 20.02 | 174 avg, 342 max | 10.64 |
 | sky130_fd_sc_hd__fa_1, extracted, activity 1 | 20.02 | 337 avg, 621 max | 27.49 |
 | sky130_fd_sc_hd__fa_1, extracted, activity 0.5 | 20.02 | 283 avg, 618 max | 16.64 |
-| busizer__pfal_fa_1 | 90.09 | valid 3323 after evaluate starts (settling) | 25.40 (18.31-36.59) |
+| busizer__pfal_fa_1 | 90.09 | valid 3324 after evaluate starts (settling) | 25.40 (18.31-36.58) |
 | ratio | 4.50x | | 1.53x |
 
 ## Layout

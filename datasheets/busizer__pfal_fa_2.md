@@ -41,12 +41,12 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 38.80 | – | 1.15 | 1.81 | 0.445 | 1.624 | FAIL |
-| tt_025C_1v80 | 3.16 | 22.32 | 40.56 | 2.96 | 1.80 | 0.591 | 1.624 | pass |
-| tt_025C_1v80 | 10 | 15.87 | 26.04 | 9.22 | 1.80 | 0.582 | 1.624 | pass |
-| ss_100C_1v60 | 3.16 | 23.13 | 43.03 (FAIL) | 3.09 | 1.60 | 1.086 | 9.152 | pass |
-| ss_100C_1v60 | 10 | 14.40 | 24.50 | 9.24 | 1.60 | 1.556 | 9.152 | pass |
-| ff_n40C_1v95 | 3.16 | 22.69 | 39.97 | 2.95 | 1.95 | 0.303 | 0.416 | pass |
-| ff_n40C_1v95 | 10 | 18.01 | 29.11 | 9.20 | 1.95 | 0.210 | 0.416 | pass |
+| tt_025C_1v80 | 3.16 | 22.32 | 40.55 | 2.96 | 1.80 | 0.592 | 1.624 | pass |
+| tt_025C_1v80 | 10 | 15.86 | 26.04 | 9.22 | 1.80 | 0.587 | 1.624 | pass |
+| ss_100C_1v60 | 3.16 | 23.13 | 43.03 (FAIL) | 3.09 | 1.60 | 1.087 | 9.152 | pass |
+| ss_100C_1v60 | 10 | 14.40 | 24.51 | 9.24 | 1.60 | 1.559 | 9.152 | pass |
+| ff_n40C_1v95 | 3.16 | 22.68 | 39.96 | 2.95 | 1.95 | 0.303 | 0.416 | pass |
+| ff_n40C_1v95 | 10 | 18.01 | 29.12 | 9.20 | 1.95 | 0.210 | 0.416 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -30,7 +30,7 @@
 | C_N | input | signal | 1.22 |
 | Y | output | signal | – |
 | Y_N | output | signal | – |
-| PC | input | clock | 17.30 |
+| PC | input | clock | 17.31 |
 
 ## Power-clock characterisation
 
@@ -38,13 +38,13 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 20.99 | – | 1.23 | -1.80 | 0.515 | 0.428 | FAIL |
-| tt_025C_1v80 | 3.16 | 10.49 | 18.54 | 2.95 | 1.80 | 0.744 | 0.428 | pass |
-| tt_025C_1v80 | 10 | 8.66 | 13.15 | 9.18 | 1.80 | 0.433 | 0.428 | pass |
-| ss_100C_1v60 | 3.16 | 8.81 | 18.54 (FAIL) | 3.19 | 1.60 | 1.294 | 2.342 | pass |
-| ss_100C_1v60 | 10 | 6.16 | 10.99 | 9.19 | 1.60 | 1.221 | 2.342 | pass |
-| ff_n40C_1v95 | 3.16 | 13.09 | 19.88 | 2.93 | 1.95 | 0.450 | 0.126 | pass |
-| ff_n40C_1v95 | 10 | 12.86 | 16.39 | 9.17 | 1.95 | 0.165 | 0.126 | pass |
+| tt_025C_1v80 | 1 (not specified) | 20.73 | – | 1.45 | -1.80 | 0.806 | 0.428 | FAIL |
+| tt_025C_1v80 | 3.16 | 10.49 | 18.54 | 2.95 | 1.80 | 0.746 | 0.428 | pass |
+| tt_025C_1v80 | 10 | 8.66 | 13.15 | 9.18 | 1.80 | 0.435 | 0.428 | pass |
+| ss_100C_1v60 | 3.16 | 8.81 | 18.54 (FAIL) | 3.19 | 1.60 | 1.295 | 2.342 | pass |
+| ss_100C_1v60 | 10 | 6.16 | 10.99 | 9.19 | 1.60 | 1.230 | 2.342 | pass |
+| ff_n40C_1v95 | 3.16 | 13.10 | 19.88 | 2.93 | 1.95 | 0.451 | 0.126 | pass |
+| ff_n40C_1v95 | 10 | 12.89 | 16.40 | 9.17 | 1.95 | 0.167 | 0.126 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

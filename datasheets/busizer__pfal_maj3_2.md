@@ -38,13 +38,13 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 1 (not specified) | 17.96 | – | 1.11 | 1.82 | 0.373 | 0.432 | FAIL |
-| tt_025C_1v80 | 3.16 | 10.50 | 20.72 | 3.01 | 1.81 | 0.425 | 0.432 | pass |
-| tt_025C_1v80 | 10 | 7.59 | 13.46 | 9.26 | 1.80 | 0.367 | 0.432 | pass |
-| ss_100C_1v60 | 3.16 | 10.95 | 21.90 (FAIL) | 3.06 | 1.61 | 0.964 | 2.365 | pass |
-| ss_100C_1v60 | 10 | 6.92 | 12.51 | 9.30 | 1.60 | 1.198 | 2.365 | pass |
+| tt_025C_1v80 | 1 (not specified) | 17.95 | – | 1.11 | 1.82 | 0.374 | 0.432 | FAIL |
+| tt_025C_1v80 | 3.16 | 10.50 | 20.71 | 3.01 | 1.81 | 0.427 | 0.432 | pass |
+| tt_025C_1v80 | 10 | 7.59 | 13.46 | 9.26 | 1.80 | 0.366 | 0.432 | pass |
+| ss_100C_1v60 | 3.16 | 10.95 | 21.90 (FAIL) | 3.06 | 1.61 | 0.965 | 2.365 | pass |
+| ss_100C_1v60 | 10 | 6.92 | 12.51 | 9.30 | 1.60 | 1.206 | 2.365 | pass |
 | ff_n40C_1v95 | 3.16 | 10.58 | 20.67 | 2.99 | 1.95 | 0.208 | 0.130 | pass |
-| ff_n40C_1v95 | 10 | 8.38 | 14.85 | 9.25 | 1.95 | 0.127 | 0.130 | pass |
+| ff_n40C_1v95 | 10 | 8.38 | 14.86 | 9.25 | 1.95 | 0.127 | 0.130 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -39,12 +39,12 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 12.50 | – | 1.02 | 1.81 | 0.177 | 0.805 | pass |
-| tt_025C_1v80 | 3.16 | 7.32 | 14.78 | 2.96 | 1.80 | 0.204 | 0.805 | pass |
-| tt_025C_1v80 | 10 | 5.38 | 9.93 | 9.21 | 1.80 | 0.246 | 0.805 | pass |
-| ss_100C_1v60 | 3.16 | 7.65 | 15.82 | 2.98 | 1.60 | 0.579 | 4.574 | pass |
-| ss_100C_1v60 | 10 | 4.94 | 9.26 | 9.24 | 1.60 | 0.686 | 4.574 | pass |
-| ff_n40C_1v95 | 3.16 | 7.35 | 14.64 | 2.95 | 1.95 | 0.118 | 0.199 | pass |
-| ff_n40C_1v95 | 10 | 5.83 | 10.84 | 9.20 | 1.95 | 0.082 | 0.199 | pass |
+| tt_025C_1v80 | 3.16 | 7.32 | 14.78 | 2.96 | 1.80 | 0.203 | 0.805 | pass |
+| tt_025C_1v80 | 10 | 5.38 | 9.93 | 9.21 | 1.80 | 0.248 | 0.805 | pass |
+| ss_100C_1v60 | 3.16 | 7.65 | 15.82 | 2.98 | 1.60 | 0.580 | 4.574 | pass |
+| ss_100C_1v60 | 10 | 4.94 | 9.26 | 9.24 | 1.60 | 0.687 | 4.574 | pass |
+| ff_n40C_1v95 | 3.16 | 7.34 | 14.63 | 2.95 | 1.95 | 0.119 | 0.199 | pass |
+| ff_n40C_1v95 | 10 | 5.82 | 10.84 | 9.20 | 1.95 | 0.082 | 0.199 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

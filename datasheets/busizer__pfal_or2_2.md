@@ -33,12 +33,12 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 10.30 | – | 1.01 | 1.81 | 0.190 | 0.543 | pass |
-| tt_025C_1v80 | 3.16 | 5.97 | 13.86 | 2.98 | 1.80 | 0.234 | 0.543 | pass |
+| tt_025C_1v80 | 3.16 | 5.96 | 13.86 | 2.98 | 1.80 | 0.234 | 0.543 | pass |
 | tt_025C_1v80 | 10 | 4.21 | 9.16 | 9.25 | 1.80 | 0.203 | 0.543 | pass |
-| ss_100C_1v60 | 3.16 | 6.04 | 14.42 | 3.01 | 1.60 | 0.639 | 2.900 | pass |
-| ss_100C_1v60 | 10 | 3.75 | 8.35 | 9.27 | 1.60 | 0.738 | 2.900 | pass |
+| ss_100C_1v60 | 3.16 | 6.04 | 14.42 | 3.01 | 1.60 | 0.640 | 2.900 | pass |
+| ss_100C_1v60 | 10 | 3.75 | 8.35 | 9.27 | 1.60 | 0.744 | 2.900 | pass |
 | ff_n40C_1v95 | 3.16 | 6.10 | 13.98 | 2.97 | 1.95 | 0.115 | 0.148 | pass |
-| ff_n40C_1v95 | 10 | 4.64 | 10.02 | 9.24 | 1.95 | 0.075 | 0.148 | pass |
+| ff_n40C_1v95 | 10 | 4.65 | 10.03 | 9.24 | 1.95 | 0.075 | 0.148 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

@@ -33,12 +33,12 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 9.04 | – | 1.05 | 1.80 | 0.315 | 0.420 | FAIL |
-| tt_025C_1v80 | 3.16 | 6.29 | 13.88 | 2.90 | 1.80 | 0.218 | 0.420 | pass |
-| tt_025C_1v80 | 10 | 5.32 | 9.96 | 9.05 | 1.80 | 0.193 | 0.420 | pass |
+| tt_025C_1v80 | 3.16 | 6.29 | 13.88 | 2.90 | 1.80 | 0.217 | 0.420 | pass |
+| tt_025C_1v80 | 10 | 5.32 | 9.96 | 9.05 | 1.80 | 0.195 | 0.420 | pass |
 | ss_100C_1v60 | 3.16 | 5.62 | 14.01 (FAIL) | 2.92 | 1.60 | 0.672 | 2.358 | pass |
 | ss_100C_1v60 | 10 | 4.06 | 8.55 | 9.07 | 1.60 | 0.508 | 2.358 | pass |
 | ff_n40C_1v95 | 3.16 | 7.61 | 14.83 | 2.89 | 1.95 | 0.105 | 0.112 | pass |
-| ff_n40C_1v95 | 10 | 7.56 | 12.08 | 9.03 | 1.95 | 0.045 | 0.112 | pass |
+| ff_n40C_1v95 | 10 | 7.57 | 12.08 | 9.03 | 1.95 | 0.045 | 0.112 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
@@ -56,7 +56,7 @@ Our ngspice runs at tt, 1.8 fF per output (the PFAL load stage), one operation p
 | sky130_fd_sc_hd__xor2_1, kit, activity 0.5 | 8.76 | 84 avg, 113 max | 6.07 |
 | sky130_fd_sc_hd__xor2_1, extracted, activity 1 | 8.76 | 116 avg, 169 max | 14.14 |
 | sky130_fd_sc_hd__xor2_1, extracted, activity 0.5 | 8.76 | 129 avg, 172 max | 8.94 |
-| busizer__pfal_xor2_1 | 27.53 | valid 2903 after evaluate starts (settling) | 6.29 (5.94-7.09) |
+| busizer__pfal_xor2_1 | 27.53 | valid 2903 after evaluate starts (settling) | 6.29 (5.94-7.10) |
 | ratio | 3.14x | | 0.70x |
 
 ## Layout

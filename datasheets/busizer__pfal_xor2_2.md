@@ -33,12 +33,12 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 11.67 | – | 1.00 | 1.81 | 0.186 | 0.801 | pass |
-| tt_025C_1v80 | 3.16 | 6.58 | 14.12 | 2.93 | 1.80 | 0.214 | 0.801 | pass |
-| tt_025C_1v80 | 10 | 4.65 | 9.25 | 9.14 | 1.80 | 0.278 | 0.801 | pass |
-| ss_100C_1v60 | 3.16 | 6.94 | 15.20 | 2.96 | 1.60 | 0.639 | 4.570 | pass |
-| ss_100C_1v60 | 10 | 4.27 | 8.62 | 9.17 | 1.60 | 0.789 | 4.570 | pass |
+| tt_025C_1v80 | 3.16 | 6.58 | 14.11 | 2.93 | 1.80 | 0.213 | 0.801 | pass |
+| tt_025C_1v80 | 10 | 4.65 | 9.25 | 9.14 | 1.80 | 0.282 | 0.801 | pass |
+| ss_100C_1v60 | 3.16 | 6.94 | 15.21 | 2.96 | 1.60 | 0.640 | 4.570 | pass |
+| ss_100C_1v60 | 10 | 4.27 | 8.63 | 9.17 | 1.60 | 0.791 | 4.570 | pass |
 | ff_n40C_1v95 | 3.16 | 6.61 | 13.99 | 2.92 | 1.95 | 0.127 | 0.195 | pass |
-| ff_n40C_1v95 | 10 | 5.08 | 10.17 | 9.12 | 1.95 | 0.082 | 0.195 | pass |
+| ff_n40C_1v95 | 10 | 5.07 | 10.17 | 9.12 | 1.95 | 0.081 | 0.195 | pass |
 
 Vectors: 4. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

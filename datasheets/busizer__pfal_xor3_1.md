@@ -39,12 +39,12 @@ Extracted R+C cell between PFAL driver stages and a PFAL buf load stage, four-ph
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 13.53 | – | 1.31 | -1.78 | 0.488 | 0.436 | FAIL |
-| tt_025C_1v80 | 3.16 | 9.32 | 17.62 | 2.90 | 1.80 | 0.618 | 0.436 | pass |
-| tt_025C_1v80 | 10 | 8.01 | 12.63 | 9.02 | 1.80 | 0.340 | 0.436 | pass |
-| ss_100C_1v60 | 3.16 | 8.86 | – | 3.54 | -1.60 | 1.524 | 2.416 | FAIL |
+| tt_025C_1v80 | 3.16 | 9.32 | 17.62 | 2.90 | 1.80 | 0.619 | 0.436 | pass |
+| tt_025C_1v80 | 10 | 8.00 | 12.63 | 9.02 | 1.80 | 0.338 | 0.436 | pass |
+| ss_100C_1v60 | 3.16 | 8.86 | – | 3.54 | -1.60 | 1.523 | 2.416 | FAIL |
 | ss_100C_1v60 | 10 | 6.52 | 11.44 | 9.06 | 1.60 | 1.168 | 2.416 | pass |
 | ff_n40C_1v95 | 3.16 | 10.56 | 18.24 | 2.88 | 1.95 | 0.260 | 0.125 | pass |
-| ff_n40C_1v95 | 10 | 10.40 | 15.04 | 8.99 | 1.95 | 0.162 | 0.125 | pass |
+| ff_n40C_1v95 | 10 | 10.41 | 15.04 | 8.99 | 1.95 | 0.163 | 0.125 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 

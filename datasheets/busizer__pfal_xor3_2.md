@@ -39,12 +39,12 @@ Extracted R+C cell between PFAL driver stages and 4 PFAL buf load stages per out
 | corner | ramp (ns) | E/cycle (fJ) | E +10 fF (fJ) | settle (ns) | swing (V) | PC to out (ns) | leak (nW) | function |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1 (not specified) | 25.44 | – | 1.34 | -1.80 | 0.664 | 0.829 | FAIL |
-| tt_025C_1v80 | 3.16 | 14.32 | 22.86 | 2.92 | 1.80 | 0.773 | 0.829 | pass |
-| tt_025C_1v80 | 10 | 11.07 | 16.07 | 9.08 | 1.80 | 0.480 | 0.829 | pass |
-| ss_100C_1v60 | 3.16 | 13.69 | 23.05 (FAIL) | 3.07 | 1.60 | 1.162 | 4.716 | pass |
-| ss_100C_1v60 | 10 | 9.24 | 13.94 | 9.11 | 1.60 | 1.228 | 4.716 | pass |
-| ff_n40C_1v95 | 3.16 | 16.40 | 24.55 | 2.91 | 1.95 | 0.576 | 0.210 | pass |
-| ff_n40C_1v95 | 10 | 14.39 | 19.59 | 9.06 | 1.95 | 0.235 | 0.210 | pass |
+| tt_025C_1v80 | 3.16 | 14.32 | 22.86 | 2.92 | 1.80 | 0.776 | 0.829 | pass |
+| tt_025C_1v80 | 10 | 11.07 | 16.07 | 9.08 | 1.80 | 0.481 | 0.829 | pass |
+| ss_100C_1v60 | 3.16 | 13.70 | 23.06 (FAIL) | 3.07 | 1.60 | 1.162 | 4.716 | pass |
+| ss_100C_1v60 | 10 | 9.24 | 13.94 | 9.11 | 1.60 | 1.239 | 4.716 | pass |
+| ff_n40C_1v95 | 3.16 | 16.40 | 24.55 | 2.91 | 1.95 | 0.580 | 0.210 | pass |
+| ff_n40C_1v95 | 10 | 14.41 | 19.61 | 9.06 | 1.95 | 0.238 | 0.210 | pass |
 
 Vectors: 8. The Liberty tables only what worked (a FAIL above is a row of reports/unmet.md):
 
