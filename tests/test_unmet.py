@@ -51,7 +51,9 @@ def test_the_committed_list_covers_this_build():
     unmet.check_covered(rows, unmet.parse((ROOT / "reports" / "unmet.md").read_text()))
     assert unmet.render(rows) == gen.read_text()
     measured = [r for r in rows if not r.where.startswith(product.WHERE)]
-    assert all(any(ch.isdigit() for ch in r.measured) for r in measured)
+    # a number, or a benchmark quoted that has not been run ("not measured: run ...")
+    assert all(any(ch.isdigit() for ch in r.measured) or r.measured.startswith("not measured: ")
+               for r in measured)
     # the product's rows say what is missing
     assert all(r.measured.startswith(("not built: ", "not measured: ", "not met: "))
                for r in rows if r.where.startswith(product.WHERE))
