@@ -2,12 +2,13 @@
 (own PC and VPWR energy + energy in through its input pins - energy out
 through its output pins), which adds over any partition of a block. A mixed
 pipeline of extracted cells (busizer.charz.additivity) is simulated once per
-ramp with every pin on an ammeter; its total energy must equal the sum of
-its cells' measured dissipation (conservation), and the sum of its cells'
-Liberty dissipation at their actual loads must be within 5 % of it
-(additivity). The same run checks every stage's function in every cycle."""
+ramp with every pin on an ammeter by `busizer characterise` and kept in the
+committed record; its total energy must equal the sum of its cells'
+measured dissipation (conservation, also checked here on short runs of the
+same deck), and the sum of its cells' Liberty dissipation at their actual
+loads must be within 5 % of it (additivity). The same run checks every
+stage's function in every cycle."""
 import functools
-import json
 from pathlib import Path
 
 import pytest
@@ -251,22 +252,39 @@ def test_pair_load_is_the_readers_capacitance(tmp_path):
 
 
 # ---------------------------------------------------------------- the simulated block
+#
+# The block is measured whole over its CYCLES of seeded data by `busizer
+# characterise` and kept in the committed record (charz.record.additivity):
+# the figures below are read from there. The bookkeeping itself (every pin
+# on an ammeter, conservation, a damaged copy caught) is checked here on
+# SHORT-cycle runs of the same deck, which hold for any number of cycles.
+
+SHORT = 4
+
+
+def _recorded(ramp: float) -> dict:
+    from busizer.charz import record as charz_record
+    return charz_record.additivity()[f"{ramp * 1e9:.3g}"]
+
 
 @pytest.mark.parametrize("ramp", list(RAMPS.values()), ids=list(RAMPS))
 def test_energy_conservation(ramp, kit):
     """Block total (every PC and VPWR source and the ideal input sources) =
     the cells' measured dissipation + the terminal capacitors' energy: the
-    same saved branch currents on both sides (busizer.charz.additivity's docstring)."""
-    plan, _, e, _ = block(ramp, kit)
+    same saved branch currents on both sides (busizer.charz.additivity's
+    docstring), on a short run here and as the record's full run kept it."""
+    plan, _, e, _ = block(ramp, kit, cycles=SHORT)
     got = sum(e["cells"].values()) + e["caps"]
     assert abs(got - e["total"]) <= pb.CONSERVATION_TOL * abs(e["total"]), \
         f"block {e['total']:.6f} fJ/cycle, cells + capacitors {got:.6f}"
+    rec = _recorded(ramp)
+    assert rec["cycles"] == pb.CYCLES and rec["conservation"] <= pb.CONSERVATION_TOL, rec["conservation"]
 
 
 def test_conservation_catches_a_forgotten_pin(kit):
     """Damaged bookkeeping: the pin with the least energy left out of its
     cell's sum breaks the balance."""
-    plan, _, e, _ = block(SPECIFIED_RAMPS[-1], kit)
+    plan, _, e, _ = block(SPECIFIED_RAMPS[-1], kit, cycles=SHORT)
     # the least of the pins that carry energy (a harness load's open output
     # carries none)
     carrying = {k: v for k, v in e["pins"].items() if abs(v) > 1e3 * pb.CONSERVATION_TOL * abs(e["total"])}
@@ -276,9 +294,10 @@ def test_conservation_catches_a_forgotten_pin(kit):
 
 
 @pytest.mark.parametrize("ramp", list(RAMPS.values()), ids=list(RAMPS))
-def test_no_cell_dissipation_is_negative(ramp, kit):
-    _, _, e, _ = block(ramp, kit)
-    neg = {n: round(v, 4) for n, v in e["cells"].items() if v < 0}
+def test_no_cell_dissipation_is_negative(ramp):
+    cells = _recorded(ramp)["cells_fj"]
+    assert sorted(cells) == sorted(i.name for i in pb.block_cells())
+    neg = {n: round(v, 4) for n, v in cells.items() if v < 0}
     assert not neg, f"negative dissipation (fJ/cycle): {neg}"
 
 
@@ -289,75 +308,57 @@ def _committed(what: str) -> list:
 
 
 @pytest.mark.parametrize("ramp", list(RAMPS.values()), ids=list(RAMPS))
-def test_every_stage_right_in_every_cycle(ramp, kit):
-    """Every stage of the random-data pipeline right in every cycle, or the
-    failure is a row of the committed unmet list (pfal_fa_1 at 3.16 ns kept
-    SUM at 1 after (1,0,0)->(0,0,0) and (0,0,1)->(1,0,1) before its tree
-    was widened)."""
-    plan, _, _, bad = block(ramp, kit)
+def test_every_stage_right_in_every_cycle(ramp):
+    """Every stage of the random-data pipeline right in every cycle of the
+    record's run, or the failure is a row of the committed unmet list
+    (pfal_fa_1 at 3.16 ns keeps SUM at 1 after (1,0,0)->(0,0,0) and
+    (0,0,1)->(1,0,1))."""
+    rec = _recorded(ramp)
     got = record("additivity")[f"{ramp * 1e9:.3g}"]
-    assert got["function"] == len(bad)
-    if bad:
-        what = (f"function in a random-data pipeline ({plan['cycles']} cycles, seed {pb.SEED}), "
+    assert got["function"] == rec["function"] and got["first"] == rec["first"]
+    if rec["function"]:
+        what = (f"function in a random-data pipeline ({rec['cycles']} cycles, seed {pb.SEED}), "
                 f"{ramp * 1e9:.3g} ns ramp")
-        assert _committed(what), f"{len(bad)} violation(s) in {plan['n']} cycles, no committed row; " \
-                                 f"first: " + "; ".join(bad[:6])
+        assert _committed(what), f"{rec['function']} violation(s), no committed row; first: {rec['first']}"
 
 
 def test_a_swapped_pair_is_caught(kit):
     """Damaged copy: x1A's output rails exchanged at the cell; its output is
     wrong in every cycle (and so is everything it feeds)."""
     ramp = SPECIFIED_RAMPS[-1]
-    plan, _, _, bad = block(ramp, kit, cycles=4, swap=("x1A", "Y", "Y_N"))
+    plan, _, _, bad = block(ramp, kit, cycles=SHORT, swap=("x1A", "Y", "Y_N"))
     cycles = {int(v.split(" cycle ")[1].split(":")[0]) for v in bad if v.startswith("x1A ")}
     assert cycles == set(range(plan["n"])), bad[:6]
 
 
 @pytest.mark.parametrize("ramp", list(RAMPS.values()), ids=list(RAMPS))
-def test_additivity(ramp, kit):
+def test_additivity(ramp):
     """The block's cells' Liberty dissipation at their actual loads, summed,
-    within 5 % of the block's measured total (its cells' own energy plus what
-    enters through its inputs minus what leaves through its outputs), or the
-    miss is a row of the committed unmet list with its number. The
-    committed characterisation record holds the block as this run measures
-    it, within views.consistency.REL_TOL (an extraction is not
-    bit-reproducible), and `busizer views` set it beside the Liberty it
+    within 5 % of the block's measured total in the record (its cells' own
+    energy plus what enters through its inputs minus what leaves through its
+    outputs), or the miss is a row of the committed unmet list with its
+    number; `busizer views` set the same figures beside the Liberty it
     rendered (record `additivity`)."""
-    plan, _, e, _ = block(ramp, kit)
-    # the Liberty `busizer views --check` rendered in this build, which the
-    # record was made from (the committed one equals it within
-    # views.consistency's tolerance, not to the bit)
+    rec = _recorded(ramp)
+    # the Liberty `busizer views --check` rendered in this build from the record
     lib = pb.read_liberty(Path(record("views")["paths"]["lib_tt"]))
     core = [i.name for i in pb.block_cells()]
-    summary = {"ramp_ns": ramp * 1e9, "cycles": plan["cycles"], "seed": pb.SEED,
-               "block_fj": e["block"], "copies_fj": e["copies"], "deck_total_fj": e["total"],
-               "cells_measured_fj": e["cells"], "ideal_sources_fj": e["sources"], "own_fj": e["own"],
-               "loads_pf": pb.pair_loads(lib)}
+    got = record("additivity")[f"{ramp * 1e9:.3g}"]
+    assert got["block_fj"] == rec["block_fj"]
+    assert rec["block_fj"] == pytest.approx(sum(rec["cells_fj"].values()), rel=1e-12)
+    what = (f"energy additivity: the block's cells' Liberty dissipation against the block "
+            f"measured whole, {ramp * 1e9:.3g} ns ramp")
     try:
         pred = pb.liberty_sum_fj(lib, ramp)
     except pb.LibertyLookupError as err:
-        pred = None
-        summary["liberty_fj"] = str(err)
-    else:
-        summary["liberty_fj"] = pred
-        summary["sum_liberty_fj"] = sum(pred.values())
-        summary["copies_liberty_fj"] = {t: sum(v for n, v in pred.items() if n.endswith(t)) for t in pb.COPIES}
-    # the numbers beside the run (build/), for the report
-    (Path(plan["deck"]).parent / "summary.json").write_text(json.dumps(summary, indent=1, default=str))
-    from busizer.views.consistency import REL_TOL
-    got = record("additivity")[f"{ramp * 1e9:.3g}"]
-    assert got["block_fj"] == pytest.approx(e["block"], rel=REL_TOL)
-    what = (f"energy additivity: the block's cells' Liberty dissipation against the block "
-            f"measured whole, {ramp * 1e9:.3g} ns ramp")
-    if pred is None:
-        assert got["liberty_fj"] is None and _committed(what), summary["liberty_fj"]
+        assert got["liberty_fj"] is None and _committed(what), str(err)
         return
     assert set(pred) == set(core)
-    total, sum_lib = e["block"], sum(pred.values())
+    total, sum_lib = rec["block_fj"], sum(pred.values())
     assert got["liberty_fj"] == pytest.approx(sum_lib, rel=1e-12)
-    assert got["deviation"] == pytest.approx(sum_lib / got["block_fj"] - 1, rel=1e-9)
+    assert got["deviation"] == pytest.approx(sum_lib / total - 1, rel=1e-9)
     if not pb.within(sum_lib, total):
-        rows = ", ".join(f"{n} {pred[n]:.3f}/{e['cells'][n]:.3f}" for n in pred)
+        rows = ", ".join(f"{n} {pred[n]:.3f}/{rec['cells_fj'][n]:.3f}" for n in pred)
         assert _committed(what), (f"Liberty sum {sum_lib:.3f} fJ/cycle against block {total:.3f} "
                                   f"({(sum_lib - total) / total:+.1%}), no committed row; per cell "
                                   f"Liberty/measured: {rows}")

@@ -43,7 +43,7 @@ def _sim_ok(cell, netlist) -> bool:
     from busizer import spotcheck
     from busizer.charz import record
     res = characterise(cell, "tt", (spotcheck.FUNCTION_RAMP,), loads=(0.0,), dut_netlist=netlist,
-                       tag="damaged", log=None, leakage=False)
+                       tag="damaged", log=None, leakage=False, accuracy=spotcheck.CHECK_ACCURACY)
     bad, summary = spotcheck.compare_clocked(cell, {"tt": record.results(cell, "tt")},
                                              {("tt", spotcheck.FUNCTION_RAMP): res[0]}, corners=("tt",), arc=False)
     assert summary["function"]["tt"]["record"], f"the record has {cell} failing at tt: no damage to show"

@@ -13,16 +13,26 @@ against the committed record (charz.record), which it never re-runs:
   there (the figure the Liberty's cell_rise is rendered from); the static
   cells' rise delay at their tables' middle point likewise.
 
-These runs use the bench's FAST_ACCURACY (the record's is RECORD_ACCURACY):
-a verdict or an arc that moves between the two is a difference to look at,
-and fails the check.
+These runs use CHECK_ACCURACY (the record's is RECORD_ACCURACY): a verdict
+or an arc that moves between the two is a difference to look at, and fails
+the check.
 """
 from __future__ import annotations
 
 import time
 
+from .charz.bench import Accuracy
 from .charz.clock import SPECIFIED_RAMPS
 from .views.consistency import RESIM_TOL, resim_agrees
+
+# The check's runs: reltol 3e-4 and a largest step of the ramp / 40. Against
+# the bench's FAST_ACCURACY (2e-4, the ramp / 100) on every clocked cell at
+# tt and ss, 3.16 ns, the load stage (and pfal_fa_1 at tt, 10 ns), the same
+# verdicts and the same violation counts everywhere, every arc within 1.8 %
+# of the committed record's (pfal_maj3_2), in 59 % of the CPU time (758
+# against 1279 CPU-s on six workers, README "Characterise once"). The
+# ramp / 50 alone saved 9 %.
+CHECK_ACCURACY = Accuracy(3e-4, 40)
 
 FUNCTION_CORNERS = ("tt", "ss")
 FUNCTION_RAMP = SPECIFIED_RAMPS[0]
@@ -91,10 +101,11 @@ def jobs_for(cell: str, tt_results) -> list[tuple[str, float]]:
 def run_clocked(cell: str, corner: str, ramp: float):
     """One check run: the extracted cell at one corner and ramp with the
     load stage alone, both contexts, every ordered pair (bench.sequence),
-    FAST_ACCURACY. Returns (cell, corner, ramp, Result, wall seconds)."""
+    CHECK_ACCURACY. Returns (cell, corner, ramp, Result, wall seconds)."""
     from .charz.core import characterise
     t0 = time.monotonic()
-    res = characterise(cell, corner, (ramp,), loads=(0.0,), tag=TAG, log=None, leakage=False)
+    res = characterise(cell, corner, (ramp,), loads=(0.0,), tag=TAG, log=None, leakage=False,
+                       accuracy=CHECK_ACCURACY)
     return cell, corner, ramp, res[0], time.monotonic() - t0
 
 

@@ -586,14 +586,20 @@ def _simulated(args) -> None:
 def block_figures(ramp: float, corner: str = "tt") -> dict:
     """The block measured whole at one ramp: {'block_fj', 'copies_fj',
     'function' (count of violations of the random-data check), 'first' (the
-    first of them), 'cycles', 'seed', 'corner'} (what the characterisation
-    record keeps; measure_block sets the Liberty beside it)."""
+    first of them), 'cycles', 'seed', 'corner', 'cells_fj' (each block
+    cell's measured dissipation), 'total_fj' (every source of the deck),
+    'caps_fj', 'conservation' (|cells + capacitors - total| / total, every
+    cell of the deck)} (what the characterisation record keeps;
+    measure_block sets the Liberty beside it)."""
     plan, w = simulate(ramp, corner)
     e = energies(plan, w)
     bad = function_violations(plan, w)
+    core = [i.name for i in block_cells(plan["block"])]
     return {"block_fj": e["block"], "copies_fj": e["copies"], "function": len(bad),
             "first": bad[0] if bad else None, "cycles": plan["cycles"], "seed": SEED,
-            "corner": pvt(corner).tag}
+            "corner": pvt(corner).tag, "cells_fj": {n: e["cells"][n] for n in core},
+            "total_fj": e["total"], "caps_fj": e["caps"],
+            "conservation": abs(sum(e["cells"].values()) + e["caps"] - e["total"]) / abs(e["total"])}
 
 
 def measure_block(lib_path, figures: dict) -> dict:

@@ -107,7 +107,8 @@ dissipation of pfal_fa_1, pfal_xor2_1, pfal_buf_1, pfal_and2_2 and pfal_maj3_1 a
 ff, 3.16 and 10 ns, the load stage), largest change 0.79 % (pfal_buf_1's rise delay at ff
 and 10 ns, 14.75 against 14.87 ps), none past 1 %, the same verdicts; the finer decks took
 11-398 CPU-seconds each. On the same run `busizer check`'s arcs (at the fast accuracy)
-read within 0.44 % of the record's (pfal_maj3_2), every function verdict the record's.
+read within 0.44 % of the record's (pfal_maj3_2) at `FAST_ACCURACY`, every function verdict
+the record's.
 
 **Why the ff delays at 3.16 ns read higher than a bench of one context.** A bench written
 apart from `charz/` measured the ff Liberty's worst delays 12-56 % lower (pfal_xor2_1
@@ -144,12 +145,18 @@ by at most 1.4 % from the ramp / 100. At 10 ns the residue has drained in both c
   sense_1) at tt, at the first point of the cell's tt tables, the load stage alone: 3.16 ns
   for every clocked cell but pfal_fa_1, whose tt tables start at 10 ns; and inv_1, buf_1 and
   buf_4's rise delay at 0.2 ns input slew and 10 fF;
-- runs these at `charz.bench.FAST_ACCURACY` (reltol 2e-4, the ramp / 100), about three
-  times faster than the record's: a verdict or an arc that moves between the two fails.
+- runs these at `spotcheck.CHECK_ACCURACY` (reltol 3e-4, the ramp / 40), about five times
+  faster than the record's: a verdict or an arc that moves between the two fails. Against
+  the bench's `FAST_ACCURACY` (reltol 2e-4, the ramp / 100; the sizing loop's and the
+  other tests' runs) on every clocked cell at tt and ss (and pfal_fa_1 at tt, 10 ns), it
+  gave the same verdicts and violation counts everywhere, every arc within 1.8 % of the
+  record's (pfal_maj3_2), in 59 % of the CPU time (758 against 1279 CPU-s on six workers);
+  the ramp / 50 alone saved 9 %.
 
 Every view is rendered from the record: the Liberty files, the Verilog specify blocks, the
 datasheets, `reports/characterisation.md` and the unmet list (the additivity figure sets the
-record's block beside the Liberty just rendered). The datasheets' waveform pictures are
+record's block beside the Liberty just rendered; the tests read the block's figures from
+the record too, and check its bookkeeping on runs of four cycles). The datasheets' waveform pictures are
 drawn from the check's tt run when the build has one. `tests/test_charz_record.py` compares
 the record's keys with cells x corners x ramps x loads x contexts and every entry's
 sequence with every ordered pair of its vectors, and plants the damaged copies: a value
