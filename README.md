@@ -70,7 +70,17 @@ rendered none.
 **CI budget: 30 minutes on 2 cores**, measured on a fresh clone (`taskset -c 0,1 bash
 .ci/run`, `../shared` beside it, an empty `HOME`) by `benchmarks/ci_time.py --write`, which
 keeps each measurement with its commit in `reports/ci_time.csv`; the last one over the
-budget, failed or missing is a row of the unmet list. CI_TIME_FIGURES
+budget, failed or missing is a row of the unmet list. At 2dd9dea: **21.4 min** (1282 s,
+exit 0, 1142 passed), of which the venv 15 s, `busizer check` 696 s (its function and arc
+runs about 620 of the two workers' seconds each, the DRC, LVS and extraction of 31 cells and
+the abutment array the rest), the two blocks 118 s, the views 86 s and the tests 343 s on two
+pytest workers; the other six cores ran `make library` and the tests of the same tree for
+part of it. The commit before the check's accuracy and the additivity tests moved to the
+record (c87bc00) took 33.3 min (check 1146 s, tests 527 s, 355 worker-seconds of them the
+additivity block's two 32-cycle runs). Both figures are those `benchmarks/ci_time.py` printed,
+kept in `reports/ci_time.csv`. `make library` on six cores of this machine took 7 min 45 s
+at 2dd9dea (check 295 s on six workers) and the tests 126 s on six workers, beside the
+2-core CI run; the library's whole characterisation is `make characterise`, above.
 
 ### Characterise once, check on every landing
 
