@@ -20,9 +20,11 @@ $(STAMP): pyproject.toml
 
 venv: $(STAMP)
 
-# Draw every cell and sign it off (DRC x2, LVS, the characterisation at
-# every corner), route the demo block, render every view under build/views
-# and compare it with the committed lib/, datasheets/ and reports/.
+# Draw every cell and sign it off (DRC x2, LVS; the clocked cells' function
+# at tt and ss and one arc each against the committed characterisation
+# record, refused when stale), route the demo block and the adder, render
+# every view under build/views and compare it with the committed lib/,
+# datasheets/ and reports/.
 library: $(STAMP)
 	$(BIN)/busizer cdl -o build/cdl
 	$(BIN)/busizer check -j $(JOBS)
@@ -51,7 +53,8 @@ characterise: $(STAMP)
 	$(BIN)/busizer characterise -j $(JOBS)
 
 # rewrite the committed lib/, datasheets/, reports/characterisation.md and
-# reports/unmet.md (characterising first unless `busizer check` just did)
+# reports/unmet.md from the drawn cells and the committed characterisation
+# record (refused while the record is stale: `make characterise` first)
 views: $(STAMP)
 	$(BIN)/busizer views -j $(JOBS)
 

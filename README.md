@@ -118,7 +118,9 @@ ff, 3.16 and 10 ns, the load stage), largest change 0.79 % (pfal_buf_1's rise de
 and 10 ns, 14.75 against 14.87 ps), none past 1 %, the same verdicts; the finer decks took
 11-398 CPU-seconds each. On the same run `busizer check`'s arcs (at the fast accuracy)
 read within 0.44 % of the record's (pfal_maj3_2) at `FAST_ACCURACY`, every function verdict
-the record's.
+the record's. The additivity block's entry was written again at 2dd9dea from the
+same two block runs (their stored waveforms, the decks unchanged), to keep each cell's
+dissipation and the conservation figure beside the block's total.
 
 **Why the ff delays at 3.16 ns read higher than a bench of one context.** A bench written
 apart from `charz/` measured the ff Liberty's worst delays 12-56 % lower (pfal_xor2_1
@@ -160,8 +162,8 @@ by at most 1.4 % from the ramp / 100. At 10 ns the residue has drained in both c
   the bench's `FAST_ACCURACY` (reltol 2e-4, the ramp / 100; the sizing loop's and the
   other tests' runs) on every clocked cell at tt and ss (and pfal_fa_1 at tt, 10 ns), it
   gave the same verdicts and violation counts everywhere, every arc within 1.8 % of the
-  record's (pfal_maj3_2), in 59 % of the CPU time (758 against 1279 CPU-s on six workers);
-  the ramp / 50 alone saved 9 %.
+  record's (pfal_maj3_2), in 59 % of the CPU time (758 against 1279 CPU-s on six workers,
+  the sources of c87bc00 and the record of 6143854); the ramp / 50 alone saved 9 %.
 
 Every view is rendered from the record: the Liberty files, the Verilog specify blocks, the
 datasheets, `reports/characterisation.md` and the unmet list (the additivity figure sets the
