@@ -111,14 +111,13 @@ run (reltol 5e-5, the ramp / 800, extresist's whole network) at every corner and
 table in `reports/record_convergence.csv`, and every figure more than 1 % apart is a row
 of the unmet list. The committed record (6143854) was made by `busizer characterise -j 6`
 on the bench sources of cfc8c2b: 3311 s wall on six workers, 19,426 CPU-seconds (the same
-table took about 6,900 at the ramp / 100 and reltol 2e-4). `benchmarks/record_convergence.py
+table took 6,858 at the ramp / 100 and reltol 2e-4 at 8adc2fd). `benchmarks/record_convergence.py
 -j 2 --write` on it (c28d8ac): 174 figures (every worst delay and transition and the
 dissipation of pfal_fa_1, pfal_xor2_1, pfal_buf_1, pfal_and2_2 and pfal_maj3_1 at tt, ss and
 ff, 3.16 and 10 ns, the load stage), largest change 0.79 % (pfal_buf_1's rise delay at ff
 and 10 ns, 14.75 against 14.87 ps), none past 1 %, the same verdicts; the finer decks took
-11-398 CPU-seconds each. On the same run `busizer check`'s arcs (at the fast accuracy)
-read within 0.44 % of the record's (pfal_maj3_2) at `FAST_ACCURACY`, every function verdict
-the record's. The additivity block's entry was written again at 2dd9dea from the
+11-398 CPU-seconds each. `busizer check` at `FAST_ACCURACY` (c28d8ac's sources) read its
+arcs within 0.44 % of the record's (pfal_maj3_2), every function verdict the record's. The additivity block's entry was written again at 2dd9dea from the
 same two block runs (their stored waveforms, the decks unchanged), to keep each cell's
 dissipation and the conservation figure beside the block's total.
 
@@ -168,7 +167,10 @@ by at most 1.4 % from the ramp / 100. At 10 ns the residue has drained in both c
 Every view is rendered from the record: the Liberty files, the Verilog specify blocks, the
 datasheets, `reports/characterisation.md` and the unmet list (the additivity figure sets the
 record's block beside the Liberty just rendered; the tests read the block's figures from
-the record too, and check its bookkeeping on runs of four cycles). The datasheets' waveform pictures are
+the record too, and check its bookkeeping on runs of four cycles). The one simulation
+`busizer views` still runs is the comparison with the kit's `sky130_fd_sc_hd` cells at tt
+(`hd_compare.py`: the kit cells, not ours), whose figures the datasheets and the unmet
+list quote. The datasheets' waveform pictures are
 drawn from the check's tt run when the build has one. `tests/test_charz_record.py` compares
 the record's keys with cells x corners x ramps x loads x contexts and every entry's
 sequence with every ordered pair of its vectors, and plants the damaged copies: a value
