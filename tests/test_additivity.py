@@ -26,8 +26,8 @@ RAMPS = {f"{r * 1e9:.3g}ns": r for r in SPECIFIED_RAMPS}       # 3.16 and 10 ns
 
 
 @functools.lru_cache(maxsize=None)
-def _block(ramp: float, cycles: int = pb.CYCLES, swap=None):
-    plan, w = pb.simulate(ramp, "tt", cycles, swap=swap, tag="damaged" if swap else "block")
+def _block(ramp: float, cycles: int = pb.CYCLES):
+    plan, w = pb.simulate(ramp, "tt", cycles, tag="block")
     return plan, w, pb.energies(plan, w), pb.function_violations(plan, w)
 
 
@@ -322,11 +322,33 @@ def test_every_stage_right_in_every_cycle(ramp):
         assert _committed(what), f"{rec['function']} violation(s), no committed row; first: {rec['first']}"
 
 
-def test_a_swapped_pair_is_caught(kit):
+def _swapped_block(tmp_path, ramp: float, cycles: int):
+    """A deliberate test bug: a copy of the block's deck with x1A's Y and
+    Y_N exchanged at the cell (the nets of its two output ammeters),
+    simulated in tmp_path; (plan, function violations)."""
+    from busizer.charz.measure import Wave
+    from busizer.charz.raw import read_raw
+    from busizer.signoff.spice import ngspice_batch
+    deck = tmp_path / "block.spice"
+    plan = pb.write_deck(deck, ramp, "tt", cycles)
+    y, yn = plan["pins"][("x1A", "Y")][1], plan["pins"][("x1A", "Y_N")][1]
+    text = deck.read_text()
+    good = {f"Vam_x1A_y {y} q_x1A_y 0": f"Vam_x1A_y {yn} q_x1A_y 0",
+            f"Vam_x1A_y_n {yn} q_x1A_y_n 0": f"Vam_x1A_y_n {y} q_x1A_y_n 0"}
+    lines = text.splitlines()
+    assert all(lines.count(ln) == 1 for ln in good), "the patch no longer finds x1A's output ammeters"
+    deck.write_text("\n".join(good.get(ln, ln) for ln in lines) + "\n")
+    run = ngspice_batch(["-r", "block.raw", deck.name], tmp_path, log=tmp_path / "ngspice.log")
+    assert run.returncode == 0, f"ngspice failed on the damaged copy (see {tmp_path / 'ngspice.log'})"
+    return plan, pb.function_violations(plan, Wave(read_raw(tmp_path / "block.raw")))
+
+
+def test_a_swapped_pair_is_caught(kit, tmp_path):
     """Damaged copy: x1A's output rails exchanged at the cell; its output is
     wrong in every cycle (and so is everything it feeds)."""
+    need_tool("ngspice")
     ramp = SPECIFIED_RAMPS[-1]
-    plan, _, _, bad = block(ramp, kit, cycles=SHORT, swap=("x1A", "Y", "Y_N"))
+    plan, bad = _swapped_block(tmp_path, ramp, SHORT)
     cycles = {int(v.split(" cycle ")[1].split(":")[0]) for v in bad if v.startswith("x1A ")}
     assert cycles == set(range(plan["n"])), bad[:6]
 

@@ -37,6 +37,16 @@ def _put(d, cell, doc):
     record.path(cell, d).write_text(json.dumps(doc))
 
 
+def _damaged(tmp_path, edit, cell="pfal_xor2_1"):
+    """A copy of the committed file of `cell` with edit(doc) applied: the
+    record folder that holds it."""
+    d = _copy(tmp_path, cell)
+    doc = _doc(d, cell)
+    edit(doc)
+    _put(d, cell, doc)
+    return d
+
+
 # ---------------------------------------------------------------- coverage
 
 def test_the_record_holds_every_characterised_cell():
@@ -156,10 +166,9 @@ def test_a_missing_cell_is_one_line(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_a_missing_corner_is_one_line(tmp_path, corner):
-    d = _copy(tmp_path, "pfal_xor2_1")
-    doc = _doc(d, "pfal_xor2_1")
-    del doc["corners"][corner]
-    _put(d, "pfal_xor2_1", doc)
+    def edit(doc):
+        del doc["corners"][corner]
+    d = _damaged(tmp_path, edit)
     with pytest.raises(BusizerError, match=rf"no entry for pfal_xor2_1 {corner}: run `make characterise`"):
         record.read("pfal_xor2_1", d)
 
@@ -185,38 +194,34 @@ def test_a_value_that_is_not_a_number_is_one_line(tmp_path, value):
 
 
 def test_a_delay_that_is_not_a_number_is_one_line(tmp_path):
-    d = _copy(tmp_path, "pfal_xor2_1")
-    doc = _doc(d, "pfal_xor2_1")
-    doc["corners"]["tt"]["results"][0]["arcs_ns"]["Y"]["rise_delay"] = "fast"
-    _put(d, "pfal_xor2_1", doc)
+    def edit(doc):
+        doc["corners"]["tt"]["results"][0]["arcs_ns"]["Y"]["rise_delay"] = "fast"
+    d = _damaged(tmp_path, edit)
     with pytest.raises(BusizerError, match=r"arcs_ns.Y.rise_delay = 'fast' is not a number"):
         record.read("pfal_xor2_1", d)
 
 
 def test_a_missing_point_is_one_line(tmp_path):
-    d = _copy(tmp_path, "pfal_xor2_1")
-    doc = _doc(d, "pfal_xor2_1")
-    rs = doc["corners"]["ff"]["results"]
-    doc["corners"]["ff"]["results"] = [r for r in rs if not (round(r["ramp_ns"], 3) == R10 and r["extra_load_ff"])]
-    _put(d, "pfal_xor2_1", doc)
+    def edit(doc):
+        rs = doc["corners"]["ff"]["results"]
+        doc["corners"]["ff"]["results"] = [r for r in rs if not (round(r["ramp_ns"], 3) == R10 and r["extra_load_ff"])]
+    d = _damaged(tmp_path, edit)
     with pytest.raises(BusizerError, match=r"pfal_xor2_1 ff: no point at ramp 10 ns, \+10 fF"):
         record.read("pfal_xor2_1", d)
 
 
 def test_a_sequence_one_pair_short_is_one_line(tmp_path):
-    d = _copy(tmp_path, "pfal_xor2_1")
-    doc = _doc(d, "pfal_xor2_1")
-    doc["corners"]["tt"]["results"][2]["extra"]["sequence"].pop()
-    _put(d, "pfal_xor2_1", doc)
+    def edit(doc):
+        doc["corners"]["tt"]["results"][2]["extra"]["sequence"].pop()
+    d = _damaged(tmp_path, edit)
     with pytest.raises(BusizerError, match=r"does not hold every ordered pair of input vectors once"):
         record.read("pfal_xor2_1", d)
 
 
 def test_one_context_missing_is_one_line(tmp_path):
-    d = _copy(tmp_path, "pfal_xor2_1")
-    doc = _doc(d, "pfal_xor2_1")
-    del doc["corners"]["ss"]["results"][0]["extra"]["contexts"]["2"]
-    _put(d, "pfal_xor2_1", doc)
+    def edit(doc):
+        del doc["corners"]["ss"]["results"][0]["extra"]["contexts"]["2"]
+    d = _damaged(tmp_path, edit)
     with pytest.raises(BusizerError, match=r"pfal_xor2_1 ss ramp 3.16 ns \+0 fF: contexts \['1'\]"):
         record.read("pfal_xor2_1", d)
 

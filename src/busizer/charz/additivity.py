@@ -189,16 +189,12 @@ def rails(sig: str) -> tuple[str, str]:
     return f"n_{_n(sig)}", f"n_{_n(sig)}_n"
 
 
-def pin_nets(i: Inst, swap=None) -> dict[str, str]:
-    """Port -> net of every signal pin of i; swap=(inst, pin, pin) exchanges
-    two of one instance's nets (a damaged copy)."""
+def pin_nets(i: Inst) -> dict[str, str]:
+    """Port -> net of every signal pin of i."""
     m = {}
     for pins in (i.inputs, i.outputs):
         for p, s in pins.items():
             m[p], m[p + "_N"] = rails(s)
-    if swap and swap[0] == i.name:
-        a, b = swap[1], swap[2]
-        m[a], m[b] = m[b], m[a]
     return m
 
 
@@ -208,7 +204,7 @@ def stage_start(ck: FourPhaseClock, t0: float, stage: int, k: int) -> float:
 
 
 def write_deck(out: Path, ramp: float, corner: str = "tt", cycles: int = CYCLES,
-               warmup: int = WARMUP, seed: int = SEED, swap=None, block=BLOCK) -> dict:
+               warmup: int = WARMUP, seed: int = SEED, block=BLOCK) -> dict:
     """The block's deck at one ramp; returns the plan (window, nodes, data)."""
     vdd, temp = corner_supply(corner)
     ck = FourPhaseClock(ramp)
@@ -220,7 +216,7 @@ def write_deck(out: Path, ramp: float, corner: str = "tt", cycles: int = CYCLES,
     nets = {c: extracted_netlist(c) for c in cells}
     ports = {c: subckt_ports(nets[c], full(c)) for c in cells}
     L = [f"* busizer additivity block: {len(block)} cells, ramp {ramp * 1e9:.4g} ns, "
-         f"{n} cycles, seed {seed}" + (f", damaged: {swap}" if swap else ""),
+         f"{n} cycles, seed {seed}",
          lib_line(corner)]
     L += [f'.include "{nets[c].resolve()}"' for c in cells]
     L.append(f".temp {temp}")
@@ -243,7 +239,7 @@ def write_deck(out: Path, ramp: float, corner: str = "tt", cycles: int = CYCLES,
         L.append(f"Vvp_{i.name} vp_{i.name} 0 {vdd}")
         node = {"VPWR": f"vp_{i.name}", "VPB": f"vp_{i.name}", "VGND": "0", "VNB": "0",
                 "PC": f"pc_{i.name}"}
-        for p, net in pin_nets(i, swap).items():
+        for p, net in pin_nets(i).items():
             q = f"q_{i.name}_{_n(p)}"
             L.append(f"Vam_{i.name}_{_n(p)} {net} {q} 0")
             am_pins[(i.name, p)] = (f"vam_{i.name}_{_n(p)}", net)
@@ -275,29 +271,29 @@ def write_deck(out: Path, ramp: float, corner: str = "tt", cycles: int = CYCLES,
     t_a = t0 + warmup * T
     return {"deck": str(out), "ramp": ramp, "period": T, "t0": t0, "vdd": vdd, "corner": corner,
             "n": n, "warmup": warmup, "cycles": cycles, "window": (t_a, t_a + cycles * T),
-            "bits": bits, "swap": list(swap) if swap else None, "block": block,
+            "bits": bits, "block": block,
             "pins": am_pins, "caps": am_caps, "sources": sources, "netlists": nets}
 
 
-def run_dir(tag: str, ramp: float, corner: str, cycles: int, swap, block=BLOCK) -> Path:
+def run_dir(tag: str, ramp: float, corner: str, cycles: int, block=BLOCK) -> Path:
     """build/additivity/<tag>/<key>: keyed by the netlists' bytes and every
-    option that changes what runs (a damaged copy never shares a folder)."""
+    option that changes what runs."""
     nets = [extracted_netlist(c) for c in sorted({i.cell for i in block})]
-    key = run_key(*nets, ramp, corner, cycles, WARMUP, SEED, TERMINAL_CAP_FF, swap, repr(block))
+    key = run_key(*nets, ramp, corner, cycles, WARMUP, SEED, TERMINAL_CAP_FF, repr(block))
     d = build_dir() / "additivity" / tag / key
     d.mkdir(parents=True, exist_ok=True)
     return d
 
 
-def simulate(ramp: float, corner: str = "tt", cycles: int = CYCLES, swap=None, tag="block") -> tuple[dict, Wave]:
+def simulate(ramp: float, corner: str = "tt", cycles: int = CYCLES, tag="block") -> tuple[dict, Wave]:
     """Write and run the deck (one ngspice thread, ngspice_batch); (plan, waves).
     The run folder is keyed by everything the run reads, and the deck is
     written afresh: a run whose deck and raw file are already there with a
     completed-stamp of that deck's digest is read, not run again (the views
     and the tests read one run)."""
     import hashlib
-    wd = run_dir(tag, ramp, corner, cycles, swap)
-    plan = write_deck(wd / "block.spice", ramp, corner, cycles, swap=swap)
+    wd = run_dir(tag, ramp, corner, cycles)
+    plan = write_deck(wd / "block.spice", ramp, corner, cycles)
     raw, stamp = wd / "block.raw", wd / "block.done"
     digest = hashlib.sha256((wd / "block.spice").read_bytes()).hexdigest()
     if raw.exists() and stamp.exists() and stamp.read_text().strip() == digest:

@@ -773,7 +773,7 @@ and 10 ns with both loads. Those are every point the library promises.
 
 - **Objective**: fewest failing promised points, then the least dissipation per cycle at
   3.16 ns (tt, load stage: own PC and VPWR + in − out, the Liberty's figure), among points
-  no larger in area than the start. Before issue 18 it was the cell's own PC and VPWR
+  no larger in area than the start. Before dissipation was measured it was the cell's own PC and VPWR
   energy plus its bench drivers' and loads': the own figure moves with what the
   neighbours push into the cell, so the loop optimised an artefact (with four loads an x2
   cell's own net reads below zero). A cell whose committed run used that objective is a row
@@ -857,7 +857,7 @@ its own frame and 11 in the 0.84 µm one. The default cells draw the same bytes 
 ## Views
 
 Everything in `lib/` and `datasheets/` is rendered by `busizer views` from the drawn and
-simulated cells; nothing there is typed by hand.
+simulated cells (the committed characterisation record); nothing there is typed.
 
 - **LEF** (`lib/busizer.lef`, `views/lef.py`): SITE, MACROs with SIZE/SYMMETRY/CLASS (tap
   WELLTAP, fills SPACER, ties TIEHIGH/TIELOW), pins on their exact shapes (PC on met1),
@@ -955,7 +955,7 @@ simulated cells; nothing there is typed by hand.
   together with the kit's `sky130_fd_sc_hd` Liberty of the same PVT name and times a path
   from an hd flop through an hd inverter into `busizer__conv_1`'s D (setup against PC).
 
-## Deviations from the request, and kit facts that override it
+## Deviations from the product statement, and kit facts that override it
 
 - `sky130_fd_pr__nfet_01v8_lvt` needs W ≥ 0.42 µm (model bins and Magic rule diff/tap.2);
   W = 0.36 µm is legal only for plain nfets inside `areaid.sc`, which extract as
@@ -1008,14 +1008,14 @@ src/busizer/     algebra, expr, slx, trees, pfal, evaluate, cdl, cells: the alge
                  flow; synth/: RTL to balanced PFAL netlists and the balance checker;
                  hd_compare.py
 src/busizer/charz_record/  the committed characterisation record, one JSON file per cell
-                 (written by make characterise, never by hand)
-lib/             committed LEF, Liberty per corner, Verilog (rendered, never hand-edited)
+                 (written only by make characterise)
+lib/             committed LEF, Liberty per corner, Verilog (rendered by busizer views only)
 datasheets/      one page per cell, with layout and waveform PNGs
 reports/         short committed reports (area.md, characterisation.md, unmet.md,
                  capacitance.md, record_convergence.csv, ci_time.csv; sizing/: the loop's
                  CSV, PNG and summary per cell)
 benchmarks/      speed figures that print their numbers (not tests)
-tests/           pytest; tests/cases/ inputs we wrote (the papers' V4 tables as CSV,
+tests/           pytest; tests/cases/ inputs written for this project (the papers' V4 tables as CSV,
                  block and STA netlists, RTL for synth with its benches), tests/fixtures/ files taken from elsewhere
 build/           everything generated (GDS, netlists, records, reports) — never committed
 .ci/run          calls `make test`, then prints the unmet list
