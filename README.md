@@ -70,8 +70,9 @@ rendered none.
 **CI budget: 30 minutes on 2 cores**, measured on a fresh clone (`taskset -c 0,1 bash
 .ci/run`, `../shared` beside it, an empty `HOME`) by `benchmarks/ci_time.py --write`, which
 keeps each measurement with its commit in `reports/ci_time.csv`; the last one over the
-budget, failed or missing is a row of the unmet list. At d6c5e1d, the other six cores
-idle: **20.1 min** (1209 s, exit 0, 1142 passed, the tests 305 s). At 2dd9dea, the same
+budget, failed or missing is a row of the unmet list. At c234168, the other six cores
+idle: **17.9 min** (1076 s, exit 0, 1142 passed, the tests 276 s); at d6c5e1d 20.1 min
+(1209 s, the tests 305 s, the additivity test's damaged block still a switch of the product). At 2dd9dea, the same
 sources: 21.4 min (1282 s, exit 0, 1142 passed), of which the venv 15 s, `busizer check` 696 s (its function and arc
 runs about 620 of the two workers' seconds each, the DRC, LVS and extraction of 31 cells and
 the abutment array the rest), the two blocks 118 s, the views 86 s and the tests 343 s on two
